@@ -1,0 +1,206 @@
+..
+   -----------------------------------------------------------------------------
+   design_review.rst  Design review findings and their coverage
+   -----------------------------------------------------------------------------
+
+=====================
+llaclk Design Review
+=====================
+
+1 Method
+========
+
+The architecture of llaclk was checked before design work by working concrete
+cases through it: headroom, range, stability and start-up at the worst corner
+with real loads and parasitics, the logic's sequences, and the CPU time of the
+longest run. A fault was kept only when a failing case showed it. Every fault
+was removed by a change to the architecture, and no requirement was eased. A
+second check of the same kind covered the mode changes between LOCKED,
+HOLDOVER and SEARCH, the length of the holdover run, and the vtune points at
+which the loop rows are judged.
+
+Every finding is rated high, because each one either keeps the part from
+locking or lets a binding row of the specification be missed without a
+failing figure. A fix marked built is in the cells or benches together with
+the run that covers it. A fix marked pending waits for the part named in the
+table, and the rows it covers stand in signoff/pending until that part is built.
+
+2 Architecture Findings
+=======================
+
+Table 1 lists the seven faults found in the architecture before design work.
+
+.. list-table:: Table 1. Architecture findings
+   :header-rows: 1
+   :widths: 5 30 7 26 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The varactors put 0.48 to 0.6 pF on vtune, while C3 was 0.20 pF
+       including them. The third pole falls from 25 to about 10 MHz, and at
+       ss_hot with \|Kvco\| of 90 MHz/V the phase margin is 43 to 49°.
+     - High
+     - C3 is the measured vtune input with no MIM of its own, with R3 at
+       5 kΩ and C2 at 0.6 to 0.8 pF. Over the same spread the loop keeps at
+       least 55° and 1.25 to 2.86 MHz.
+     - The vco bench prints cvt_low_pf and cvt_high_pf at both window ends at
+       every corner, and the model takes them. Rows bandwidth and phase_margin.
+     - Built: the capacitance readout. Pending: rows bandwidth and
+       phase_margin, with the z-domain model.
+   * - R2
+     - With a 3 ns watchdog, 300 fC lands on C2 and C3 (1.2 pF) before C1
+       absorbs it. vtune peaks 170 mV off after 13 ns, which is 0.63 % of
+       2.40 GHz at 90 MHz/V against the 0.5 % of row ref_loss_drift.
+     - High
+     - The holdover budget uses the peak, Icp·t/(C2 + C3). The watchdog
+       latches hold after 0.6 to 1.0 ns of UP or DN while lock is high, which
+       gives about 0.3 % and leaves 0.15 % for a net leakage of 25 nA at
+       125 °C.
+     - The holdover bench runs the filter in continuous time with the measured
+       watchdog delay and the leakage at 125 °C, and reports the peak in the
+       first 100 ns. Row ref_loss_drift.
+     - Built: the watchdog in pfd. Pending: the holdover bench.
+   * - R3
+     - A 64-cycle window resolves 37.5 MHz, or 2.9 band steps. With the tank
+       40 fF light, code 16 runs at 2.429 GHz and reads 64 in about a quarter
+       of window phases, so bit 4 is cleared and the search ends 40 MHz off,
+       beyond the 33 MHz that the varactor reaches. ACQUIRE had no exit, and up
+       to 44 % of random-phase starts near codes 8, 16 and 24 never lock.
+     - High
+     - All five bits use 256-cycle windows (worst error about 1.7 steps).
+       ACQUIRE times out into one neighbour step and a new search. Cold start
+       is budgeted at about 24 µs.
+     - Model cold start swept over tank offsets of ±5 band steps and random
+       window phase at every corner (row lock_time). A logic bench case with
+       the tank offset.
+     - Pending: the logic with its 256-cycle windows and ACQUIRE timeout, and
+       the model's cold-start sweep.
+   * - R4
+     - The reference returns 5 µs after loss with the divider about 4.9 ns
+       off. ACQUIRE turns the pump on against that error, and the output swings
+       2.4 to 3.8 % before relock, inside the 20 µs of row ref_loss_drift.
+     - High
+     - The pump stays off and the divider stages are held, then released on a
+       returning reference edge by a flop clocked from ref_in. At most about
+       0.5 ns of phase error remains. The register file's dead-clock flag
+       releases the hold if the reference stops again during the pause.
+     - A holdover case that returns the reference after 5 µs, held to 0.5 %.
+     - Built: rst ports on div2 and div3. Pending: the holdover relock case.
+   * - R5
+     - After a holdover the reference returns for 320 ns and stops again
+       during ACQUIRE. With the watchdog disarmed DN stays high, vtune moves
+       0.13 V (0.5 %) in 5 ns and reaches the pump's compliance in 20 ns.
+       Nothing flags it, because no count window closes without reference
+       edges. A gap inside a SEARCH window inflates a count in the same way.
+     - High
+     - A long watchdog (15 ns) runs whenever the pump is on, ACQUIRE may enter
+       HOLDOVER, and a count window that loses its reference is discarded and
+       restarted.
+     - Logic bench cases that stop the reference in SEARCH, in ACQUIRE and
+       after a return (row logic_bench).
+     - Built: the long watchdog in pfd, armed while arm is high. Pending: the
+       logic and its cases.
+   * - R6
+     - out_en came from a clk_div flop whose clock-to-Q alone moves from
+       0.17 ns at ff_cold to 0.58 ns at ss_hot, more than one 417 ps period.
+       An enable edge just before the latch closes gives a runt shorter than
+       40 % of the period at about a tenth of all phases, and eight bench
+       phases 52 ps apart can miss them all.
+     - High
+     - en is retimed by two flops on the falling edge of the output clock
+       inside outgate, ahead of the latch.
+     - The gate bench sweeps enable and disable over one period in 5 ps steps
+       and bisects around the worst phase, at every corner and at the cold
+       crossing (row gate_pulse).
+     - Built.
+   * - R7
+     - With vtune on source and drain and the bias on the gates, the upper
+       varactor group needs a gate bias of about 1.83 V at ss_hot and 1.95 V
+       at ff_cold. That is above the supply, so the two groups merge and the
+       Kvco flattening is lost. The coupled swing also put about 2.4 V across
+       a 1.8 V oxide.
+     - High
+     - vtune drives the varactor gates through the poly resistors, and vvar1
+       and vvar2 (near 0.1 and 0.42 V) from the bias block drive source and
+       drain as vco_core ports. Kvco becomes negative, so the pump polarity is
+       reversed.
+     - The vco bench at every corner, with vvar from the bias block, prints
+       \|Kvco\| at the lock point and the peak varactor gate-to-body voltage
+       (vvar_peak_v), held below 1.95 V by the project's own row
+       vco_gate_peak.
+     - Built.
+
+3 Findings on Mode Changes and Judging Points
+=============================================
+
+Table 2 lists the four cases found in the mode changes, the holdover run and
+the points at which the loop rows are judged.
+
+.. list-table:: Table 2. Mode change and judging point findings
+   :header-rows: 1
+   :widths: 5 30 7 26 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - Loss of lock with the reference present cycles between HOLDOVER and
+       LOCKED on the same band without end. A 0.2 % drift gives a 0.5-count
+       error, so LOCKED is declared, the short watchdog fires again about
+       every 6 µs, and the 8 bad windows that trigger a neighbour step never
+       accumulate.
+     - High
+     - If hold recurs within a few windows of relocking while reference edges
+       are present, the logic takes the neighbour step and then enters
+       SEARCH.
+     - A drift case in the logic bench (row logic_bench).
+     - Pending: the logic.
+   * - S2
+     - The holdover bench returned the reference after 5 µs, so 20 µs of
+       drift was never measured. A net leakage of 200 nA at 125 °C passes at
+       5 µs but gives 0.58 % at 20 µs.
+     - High
+     - ref_loss_drift is measured with the reference absent for the full
+       20 µs. The 5 µs return becomes a separate relock case.
+     - The holdover bench (row ref_loss_drift) and its relock case.
+     - Pending: the holdover bench.
+   * - S3
+     - Divider realignment can leave the PFD nearly a full cycle out. DN, left
+       set by the last clk_div edge, gives 9.5 ns pulses and about 0.7 V on
+       C2 and C3.
+     - High
+     - Both PFD flops are held reset while arm is low. The logic raises arm
+       only after the first clk_div edge of the restarted divider.
+     - The holdover bench with the PFD state modelled (row ref_loss_drift).
+     - Built: the reset hold in pfd. Pending: the logic and the holdover
+       bench.
+   * - S4
+     - The loop and spur rows were judged at one lock point, while the band
+       search can leave vtune at 0.48 or 1.32 V where the local Kvco is
+       lower.
+     - High
+     - The pump and its buffer are designed to match over 0.45 to 1.35 V.
+       Bandwidth, phase margin and spur are evaluated at both extreme vtune
+       values with the local Kvco, and the worst is reported.
+     - The model and the pump bench at both vtune extremes (rows bandwidth,
+       phase_margin and ref_spur).
+     - Built: the matching range of cp. Pending: the model and the pump
+       bench.
+
+4 Items Found Sound
+===================
+
+The following were worked through and needed no change: band coverage with
+the kit's ±12 % MIM corners (2.30 to 2.53 GHz), the varactor span of about 4.5
+steps at ss_hot, the start-up gm condition, the nominal loop, the jitter sum,
+the mismatch spur, power, and the 3 µs loop run, which settles to 50 ps by
+1.6 µs. The loss flag meets its limit at the fourth missing edge with no edge
+to spare in the original architecture, and within two edges with the watchdog.
