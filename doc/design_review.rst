@@ -45,9 +45,13 @@ Table 1 lists the seven faults found in the architecture before design work.
        including them. The third pole falls from 25 to about 10 MHz, and at
        ss_hot with \|Kvco\| of 90 MHz/V the phase margin is 43 to 49°.
      - High
-     - C3 is the measured vtune input with no MIM of its own, with R3 at
-       5 kΩ and C2 at 0.6 to 0.8 pF. Over the same spread the loop keeps at
-       least 55° and 1.25 to 2.86 MHz.
+     - C3 is the measured vtune input with no MIM of its own. The vco bench
+       measured 1.24 to 2.12 pF, not 0.5 to 0.6 pF, because the varactor
+       coupling MIMs are seen through the gate resistors at loop
+       frequencies. The filter was therefore resized to R2 24 kΩ, C1
+       36.9 pF, C2 0.30 pF and R3 3 kΩ, for which a continuous-time hand
+       calculation gives at least 55° and 1.56 to 1.78 MHz at the three
+       corners over the measured C3 range.
      - The vco bench prints cvt_low_pf and cvt_high_pf at both window ends at
        every corner, and the model takes them. Rows bandwidth and phase_margin.
      - Built: the capacitance readout. Pending: rows bandwidth and

@@ -28,7 +28,7 @@ def main(lock_csv, png):
     top.grid(True, alpha=0.3)
 
     bottom.plot(1e6 * vtune[:, 0], vtune[:, 1])
-    bottom.set_ylabel("vtune (V)")
+    bottom.set_ylabel("vtune, 10 ns mean (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
 

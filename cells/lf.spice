@@ -1,0 +1,57 @@
+*------------------------------------------------------------------------------
+* lf.spice  Passive third-order loop filter with vtune preset
+*------------------------------------------------------------------------------
+
+.subckt lf in vtune preset vmid vss
+
+* Loop values at tt: Icp 100 uA, |Kvco| 70 MHz/V, N 24. Crossover is
+* Icp R2 |Kvco| / (2 pi N), near 1.1 MHz. The zero 1/(2 pi R2 C1) sits at
+* 180 kHz. The VCO's own vtune input is the C3 of the loop and measures 1.2 to
+* 2.1 pF over the window and corners, because the varactor coupling MIMs are
+* seen through the gate resistors at loop frequencies. C2 is kept small and
+* C1 large so that C2 + C3 stays under a tenth of C1, which holds the phase
+* margin above 55 deg at the worst C3. vtune carries no MIM of its own.
+
+*------------------------------------------------------------------------------
+* Zero branch
+*------------------------------------------------------------------------------
+
+xr2        in     zero   vss         sky130_fd_pr__res_high_po w=1.41 l=103                                   $ R2 24 kohm, same width as the bias rset
+xc1a       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1, one of eighteen 2.05 pF units
+xc1b       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1c       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1d       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1e       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1f       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1g       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1h       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1i       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1j       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1k       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1l       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1m       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1n       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1o       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1p       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1q       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit
+xc1r       zero   vss                sky130_fd_pr__cap_mim_m3_1 w=31.86 l=31.86                               $ C1 unit, 36.9 pF in all
+
+*------------------------------------------------------------------------------
+* Ripple poles
+*------------------------------------------------------------------------------
+
+xc2        in     vss                sky130_fd_pr__cap_mim_m3_1 w=12.11 l=12.11                               $ C2 0.30 pF
+xr3        in     vtune  vss         sky130_fd_pr__res_high_po w=1.41 l=11.8                                  $ R3 3 kohm
+
+*------------------------------------------------------------------------------
+* Preset switch
+*------------------------------------------------------------------------------
+
+* Both ends of R2 are tied to vmid, so C1 charges through the switch alone
+* instead of through R2. An nfet alone serves, because both channel ends stay
+* at 0.45 V or more in lock, so the switch is held off with negative gate
+* drive and leaks only through its junctions.
+xmnpreset  in     preset vmid   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15      ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.7 kohm at 0.8 V drive
+xmnpresetz zero   preset vmid   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15      ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.7 kohm, C1 within 1 % in 0.7 us at ss_hot
+
+.ends lf

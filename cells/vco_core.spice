@@ -1,0 +1,148 @@
+*------------------------------------------------------------------------------
+* vco_core.spice  Complementary LC VCO core, bank and varactors
+*------------------------------------------------------------------------------
+
+*------------------------------------------------------------------------------
+* Bank unit
+*------------------------------------------------------------------------------
+
+* The switch nodes a and b are biased from outside the unit, one resistor
+* pair for each bit, so that the bias loss stays that of five pairs.
+
+.subckt vco_core_bankunit tp tn a b sw vss
+
+xcap_p     tp   a    sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45                                              $ 26 fF a side, 13 fF in series when on
+xswitch    a    sw   b    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ Lmin, 190 ohm on at tt, unit Q near 27 at 2.4 GHz
+xcap_n     tn   b    sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45                                              $ matches xcap_p
+
+.ends vco_core_bankunit
+
+*------------------------------------------------------------------------------
+* Core
+*------------------------------------------------------------------------------
+
+.subckt vco_core tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd vss
+
+* Cross-coupled pairs
+* The pfet threshold at 0.3 um is near 0.95 V, so the stack has little
+* headroom and both pairs sit near weak inversion at the DC balance point.
+* Their width sets the start-up gm, 8.7 mS for gm_n + gm_p at ss_hot.
+xpair_np   tp     tn     vss    vss    sky130_fd_pr__nfet_01v8 w=72  l=0.3 nf=12 ad=20.88 as=20.88 pd=150.96 ps=150.96 $ gm/ID 16 at the balance point, 2x Lmin for flicker up-conversion
+xpair_nn   tn     tp     vss    vss    sky130_fd_pr__nfet_01v8 w=72  l=0.3 nf=12 ad=20.88 as=20.88 pd=150.96 ps=150.96 $ matches xpair_np
+xpair_pp   tp     tn     ptail  ptail  sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=24 ad=41.76 as=41.76 pd=301.92 ps=301.92 $ 2x the nfet for hole mobility, body at ptail to avoid body effect
+xpair_pn   tn     tp     ptail  ptail  sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=24 ad=41.76 as=41.76 pd=301.92 ps=301.92 $ matches xpair_pp
+
+* Tail mirror, 22 fingers against one
+xmirror    ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=30  l=0.5 nf=1  ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 100 uA at 0.2 V overdrive, 0.5 um for output resistance
+xtail      ptail  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=22 ad=191.4 as=191.4 pd=1332.76 ps=1332.76 $ 22 fingers of the mirror for 2.2 mA, about 0.2 V across it in oscillation
+
+* Tail filter
+* The tail's own noise, and the mirror's, is shorted at the tail node before
+* it can modulate the pairs.
+xcap_tail  ptail  vss    sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                              $ 2.47 pF, 27 ohm at 2.4 GHz against 1/gm of the pairs
+
+* Disable
+xdisable   ibias  en     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ holds the mirror gate within 0.1 V of vdd against the 100 uA sink
+
+* Fixed tank capacitance
+xcap_fixed tp     tn     sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3                                          $ 0.26 pF, centres code 16 on 2.40 GHz at vtune 0.9 V
+
+*------------------------------------------------------------------------------
+* Varactors
+*------------------------------------------------------------------------------
+
+* Each gate takes vtune through its own poly resistor and sees the tank
+* through a MIM, so vtune can sit above the tank's common mode. Source and
+* drain of group 1 sit at vvar1 and of group 2 at vvar2, which spreads the
+* two turn-on points across the 0.4 to 1.4 V window.
+
+* Group 1
+xcouple_1p tp      gate_1p sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25                                     $ 0.26 pF, equal to the varactor's inversion capacitance
+xfeed_1p   vtune   gate_1p vss   sky130_fd_pr__res_high_po w=0.35 l=11.5                                   $ 12.4 kohm, 10.6 to 14.4 kohm over corners
+xvar_1p    vvar1   gate_1p vvar1 vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 1 um keeps overlap small against the gate area
+xcouple_1n tn      gate_1n sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25                                     $ matches xcouple_1p
+xfeed_1n   vtune   gate_1n vss   sky130_fd_pr__res_high_po w=0.35 l=11.5                                   $ matches xfeed_1p
+xvar_1n    vvar1   gate_1n vvar1 vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matches xvar_1p
+
+* Group 2
+xcouple_2p tp      gate_2p sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25                                     $ matches group 1
+xfeed_2p   vtune   gate_2p vss   sky130_fd_pr__res_high_po w=0.35 l=11.5                                   $ matches group 1
+xvar_2p    vvar2   gate_2p vvar2 vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matches group 1
+xcouple_2n tn      gate_2n sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25                                     $ matches group 1
+xfeed_2n   vtune   gate_2n vss   sky130_fd_pr__res_high_po w=0.35 l=11.5                                   $ matches group 1
+xvar_2n    vvar2   gate_2n vvar2 vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matches group 1
+
+*------------------------------------------------------------------------------
+* Bank
+*------------------------------------------------------------------------------
+
+* A set bit closes its switches. The switch nodes then sit at 0 V through
+* the inverted bit, and at vdd when the bit is clear, which keeps the
+* junctions reverse-biased and the switch off over the whole swing.
+
+* Bit inverters
+xinv_n0    bbar0  b0     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, loaded only by two bias resistors
+xinv_p0    bbar0  b0     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x the nfet
+xinv_n1    bbar1  b1     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
+xinv_p1    bbar1  b1     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
+xinv_n2    bbar2  b2     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
+xinv_p2    bbar2  b2     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
+xinv_n3    bbar3  b3     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
+xinv_p3    bbar3  b3     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
+xinv_n4    bbar4  b4     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
+xinv_p4    bbar4  b4     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
+
+* Switch-node bias
+xbias_p0   swp0   bbar0  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ 53 kohm, ten pairs load the tank by under 4 %
+xbias_n0   swn0   bbar0  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
+xbias_p1   swp1   bbar1  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
+xbias_n1   swn1   bbar1  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
+xbias_p2   swp2   bbar2  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
+xbias_n2   swn2   bbar2  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
+xbias_p3   swp3   bbar3  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
+xbias_n3   swn3   bbar3  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
+xbias_p4   swp4   bbar4  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
+xbias_n4   swn4   bbar4  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
+
+* Bit 0
+xbank0_0   tp tn swp0 swn0 b0 vss vco_core_bankunit
+
+* Bit 1
+xbank1_0   tp tn swp1 swn1 b1 vss vco_core_bankunit
+xbank1_1   tp tn swp1 swn1 b1 vss vco_core_bankunit
+
+* Bit 2
+xbank2_0   tp tn swp2 swn2 b2 vss vco_core_bankunit
+xbank2_1   tp tn swp2 swn2 b2 vss vco_core_bankunit
+xbank2_2   tp tn swp2 swn2 b2 vss vco_core_bankunit
+xbank2_3   tp tn swp2 swn2 b2 vss vco_core_bankunit
+
+* Bit 3
+xbank3_0   tp tn swp3 swn3 b3 vss vco_core_bankunit
+xbank3_1   tp tn swp3 swn3 b3 vss vco_core_bankunit
+xbank3_2   tp tn swp3 swn3 b3 vss vco_core_bankunit
+xbank3_3   tp tn swp3 swn3 b3 vss vco_core_bankunit
+xbank3_4   tp tn swp3 swn3 b3 vss vco_core_bankunit
+xbank3_5   tp tn swp3 swn3 b3 vss vco_core_bankunit
+xbank3_6   tp tn swp3 swn3 b3 vss vco_core_bankunit
+xbank3_7   tp tn swp3 swn3 b3 vss vco_core_bankunit
+
+* Bit 4
+xbank4_0   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_1   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_2   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_3   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_4   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_5   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_6   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_7   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_8   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_9   tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_10  tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_11  tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_12  tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_13  tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_14  tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_15  tp tn swp4 swn4 b4 vss vco_core_bankunit
+
+.ends vco_core
