@@ -11,7 +11,7 @@ RUN      := build/signoff/llaclk
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test tables signoff sim plots lock clean
+.PHONY: all venv test tables signoff sim plots results lock clean
 
 all: tables signoff
 
@@ -46,6 +46,10 @@ sim: venv
 plots: venv
 	$(VPY) tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/plots/tuning.png
 	$(VPY) tools/plot_lock.py $(RUN)/spec/loop/tt/lock.csv doc/plots/lock_tt.png
+
+# README results table from the last sign-off run
+results: venv
+	$(VPY) tools/results_table.py $(RUN) README.md
 
 lock:
 	signoff lock

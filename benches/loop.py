@@ -52,7 +52,7 @@ def environment():
 
 
 def jobs():
-    return max(1, int(os.environ.get("LLACLK_JOBS", "4")))
+    return max(1, int(os.environ.get("LLACLK_JOBS", "1")))
 
 
 #------------------------------------------------------------------------------
@@ -129,8 +129,8 @@ rusage totaltime
 
 
 def simulate(env, folder, code, vtune, t_stop, saves, **options):
-    log = spice.run(deck(env, code, vtune, t_stop, saves, **options),
-                    folder, folder.name)
+    spice.run(deck(env, code, vtune, t_stop, saves, **options),
+              folder, folder.name)
     return spice.read_wrdata(folder / "result.dat")
 
 
@@ -147,7 +147,8 @@ def tank_frequency(env, folder, code, vtune):
     return measure.frequency(time[window], swing[window], 0.0)
 
 
-def sweep(env, folder, points):
+def sweep(env, folder, points, known=()):
+    points = [point for point in points if point not in known]
     with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
         runs = {point: pool.submit(tank_frequency, env,
                                    folder / f"c{point[0]:02d}_v{point[1]:.2f}",
@@ -166,11 +167,11 @@ def lock_point(env, folder):
     guess = int(round((F_TARGET ** -2 - offset) / slope))
     guess = min(max(guess, 1), CODES - 2)
     found.update(sweep(env, folder, [(code, 0.9) for code in
-                                     (guess - 1, guess, guess + 1)]))
+                                     (guess - 1, guess, guess + 1)], found))
     code = min((point[0] for point in found),
                key=lambda c: abs(found[(c, 0.9)] - F_TARGET))
 
-    found.update(sweep(env, folder, [(code, v) for v in TUNE_POINTS]))
+    found.update(sweep(env, folder, [(code, v) for v in TUNE_POINTS], found))
     volts = numpy.array(TUNE_POINTS)
     hertz = numpy.array([found[(code, v)] for v in TUNE_POINTS])
     fit = numpy.polyfit(volts, hertz, 2)

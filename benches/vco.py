@@ -171,11 +171,6 @@ coutwire    outclk   0  10f
 """
 
 
-def filter_ic(vtune, path="xana.xvco.xcore"):
-    """.ic entries that start the varactor gate feeds at vtune."""
-    return " ".join(f"v({path}.{gate})={vtune:.4f}" for gate in VARACTOR_GATES)
-
-
 def oscillation_deck(env, code, vtune):
     vdd = float(env["VDD"])
     gates = " ".join(f"v(xvco.{gate})" for gate in VARACTOR_GATES)
@@ -348,39 +343,6 @@ def lock_from_band(env, folder, code, known, pool):
                          sides)
     kvco = (high - low) / (2.0 * KVCO_OFFSET)
     return vtune_lock, kvco
-
-
-def lock_point(env, folder, target=F_TARGET):
-    """(band code, vtune) that puts the oscillator at target, for the loop bench.
-
-    Frequency falls as the code rises, so the band is found by bisection at the
-    middle of the window.
-    """
-    if target != F_TARGET:
-        raise BenchError(f"lock point is defined at {F_TARGET / 1e9} GHz only")
-    folder = pathlib.Path(folder)
-    cache = {}
-
-    def f_middle(code):
-        if code not in cache:
-            cache[code] = oscillation_frequency(env, folder, code, VTUNE_MIDDLE)
-        return cache[code]
-
-    low, high = CODES[0], CODES[-1]
-    if not f_middle(high) <= target <= f_middle(low):
-        raise BenchError("2.40 GHz lies outside the bank at vtune 0.9 V")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if f_middle(middle) >= target:
-            low = middle
-        else:
-            high = middle
-    code = min((low, high), key=lambda c: abs(f_middle(c) - target))
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
-        vtune_lock, _ = lock_from_band(env, folder, code,
-                                       {VTUNE_MIDDLE: f_middle(code)}, pool)
-    return code, float(vtune_lock)
 
 
 # ------------------------------------------------------------------------------
