@@ -82,9 +82,13 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | makes the Python environment and runs the pytest cases of the measurement code |
 | `make signoff` | makes the Python environment and runs `signoff run signoff/llaclk.toml` whole |
 
-`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, and `make plots` draws doc/plots from the last sign-off run. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
+`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make plots` draws doc/plots from the last sign-off run, and `make results` writes the table of section 1 from it (tools/results_table.py). CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
-The whole transistor loop is the longest run. It holds about 350 kit transistors and needs about 5 ms of CPU for each of its 370,000 time points, so on this 8-core machine one corner of the loop bench took 37 to 40 minutes in a whole sign-off run (32 to 34 minutes for the 3 µs lock run alone, with the other benches running beside it). That is above the 30 minutes a corner beyond which the specification lets a settling run with a behavioural oscillator and dividers, plus ten reference cycles on transistors, serve instead. That pair of runs is not built yet and stands in signoff/pending. The sign-off tool runs the three corners in parallel, so a whole CI run takes about an hour.
+The whole transistor loop is the longest run. It holds about 350 kit transistors and needs about 5 ms of CPU for each of its 370,000 time points, so on this 8-core machine one corner of the loop bench took 31 to 34 minutes in the last whole sign-off run (27 to 29 minutes for the 3 µs lock run alone, with the other benches running beside it). That is above the 30 minutes a corner beyond which the specification lets a settling run with a behavioural oscillator and dividers, plus ten reference cycles on transistors, serve instead. That pair of runs is not built yet and stands in signoff/pending. The sign-off tool runs the three corners in parallel, so a whole CI run took 53 minutes here.
+
+The configuration plants one circuit fault, tests/faults/bank_switch_small.patch, which draws the bank switch at minimum width and 1.5 µm length so that a set bit adds almost no capacitance. The sign-off tool applies it to a copy and requires row tune_low to fail, and it did in the run behind section 1.
+
+Not run yet: the corner crossings (ss at −40 °C, ff at 125 °C and 1.71 V) on every block's shortest bench. Of them, the bias, the pump and the gate bench ran at the slow cold crossing outside CI and worked, and the bias and pump also ran at the fast hot one. The mismatch samples of duty_stretch run at tt alone, as the row asks.
 
 ## 3 Layout of the repository
 
