@@ -11,7 +11,7 @@ RUN      := build/signoff/llaclk
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test tables signoff sim plots results lock clean
+.PHONY: all venv test tables signoff sim logic plots results crossings lock clean
 
 all: tables signoff
 
@@ -42,10 +42,23 @@ CORNER ?= tt
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Logic bench and reset test on their own
+logic: venv
+	signoff sim $(CONFIG) logic
+
 # Plots from the last sign-off run
+NOISE_CORNER ?= ss_hot
 plots: venv
 	$(VPY) tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/plots/tuning.png
-	$(VPY) tools/plot_lock.py $(RUN)/spec/loop/tt/lock.csv doc/plots/lock_tt.png
+	$(VPY) tools/plot_lock.py $(RUN)/spec/loop/tt/lock.csv doc/plots/lock_tt.png tt
+	$(VPY) tools/plot_noise.py $(RUN)/spec/model/$(NOISE_CORNER)/noise/phase_noise.csv \
+		doc/plots/phase_noise.png $(NOISE_CORNER)
+
+# Corner crossings, once outside CI: each block's shortest bench
+CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
+crossings: venv
+	signoff sim tests/crossings/crossings.toml gate pump model \
+		--corner $(CROSSINGS) --samples 1 --out build/crossings
 
 # README results table from the last sign-off run
 results: venv

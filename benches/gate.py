@@ -4,7 +4,6 @@
 #------------------------------------------------------------------------------
 
 import concurrent.futures
-import os
 import pathlib
 import sys
 
@@ -13,7 +12,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from llaclk import measure, spice  # noqa: E402
+from llaclk import bench, measure, spice  # noqa: E402
 
 #------------------------------------------------------------------------------
 # Run settings
@@ -44,27 +43,6 @@ DEFAULT_JOBS   = 4
 CHUNKS_PER_JOB = 3
 
 
-def environment():
-    try:
-        env = {name: os.environ[f"SIGNOFF_{name}"]
-               for name in ("HEADER", "NETLIST", "DIR", "CORNER", "VDD")}
-    except KeyError as missing:
-        sys.exit(f"gate: {missing} is not set")
-    env["TEMP"] = os.environ.get("SIGNOFF_TEMP")
-    return env
-
-
-def jobs():
-    value = os.environ.get("LLACLK_JOBS", str(DEFAULT_JOBS))
-    try:
-        count = int(value)
-    except ValueError:
-        sys.exit(f"gate: LLACLK_JOBS={value!r} is not a number")
-    if count < 1:
-        sys.exit(f"gate: LLACLK_JOBS={count} must be at least 1")
-    return count
-
-
 #------------------------------------------------------------------------------
 # Deck
 #------------------------------------------------------------------------------
@@ -83,13 +61,10 @@ def enable_source(vdd, events):
     return f"ven en_drive 0 pwl({text})"
 
 
-def deck(env, events, t_stop, saves):
-    vdd = float(env["VDD"])
-    temperature = f".temp {env['TEMP']}" if env["TEMP"] else ""
-    return f"""* gate bench, corner {env['CORNER']}
-.include {env['HEADER']}
-.include {env['NETLIST']}
-{temperature}
+def deck(corner, events, t_stop, saves):
+    vdd = corner.vdd
+    return f"""* gate bench, corner {corner.name}
+{bench.preamble(corner)}.temp {corner.temp:g}
 
 * supplies
 vsup    vdd    0 {vdd:.4f}
@@ -116,7 +91,6 @@ cclk    clk   0 {C_CLK_WIRE:.4e}
 cwire   out   0 {C_OUT_WIRE:.4e}
 cload   out   0 {C_LOAD:.4e}
 
-.option method=trap
 .control
 set num_threads=1
 set wr_singlescale
@@ -218,10 +192,10 @@ def sweep_events(phases):
     return events, (cycle + 1) * PERIOD
 
 
-def run_events(env, folder, name, phases):
-    vdd = float(env["VDD"])
+def run_events(corner, folder, name, phases):
+    vdd = corner.vdd
     events, t_stop = sweep_events(phases)
-    log = spice.run(deck(env, events, t_stop, ["v(out)"]), folder / name, name)
+    log = spice.run(deck(corner, events, t_stop, ["v(out)"]), folder / name, name)
     data = spice.read_wrdata(log.parent / "gate.dat")
     return event_figures(data["time"], data["v(out)"], vdd, events)
 
@@ -230,11 +204,11 @@ def run_events(env, folder, name, phases):
 # Duty cycle and supply
 #------------------------------------------------------------------------------
 
-def run_duty(env, folder):
-    vdd = float(env["VDD"])
+def run_duty(corner, folder):
+    vdd = corner.vdd
     t_stop = DUTY_START + (DUTY_CYCLES + 2) * PERIOD
     events = [(EDGE, "enable")]
-    log = spice.run(deck(env, events, t_stop, ["v(out)", "i(vsup)"]),
+    log = spice.run(deck(corner, events, t_stop, ["v(out)", "i(vsup)"]),
                     folder / "duty", "duty")
     data = spice.read_wrdata(log.parent / "gate.dat")
     time, out = data["time"], data["v(out)"]
@@ -262,12 +236,12 @@ def run_duty(env, folder):
 # Sweep and bisection
 #------------------------------------------------------------------------------
 
-def sweep(env, folder, pool, workers):
+def sweep(corner, folder, pool, workers):
     phases = [k * SWEEP_STEP for k in range(SWEEP_PHASES)]
     phases = [phase for phase in phases if phase < PERIOD]
     count = CHUNKS_PER_JOB * workers
     chunks = [phases[i::count] for i in range(count) if phases[i::count]]
-    futures = [pool.submit(run_events, env, folder, f"sweep{i}",
+    futures = [pool.submit(run_events, corner, folder, f"sweep{i}",
                            [(phase, phase) for phase in chunk])
                for i, chunk in enumerate(chunks)]
     results = {"enable": [], "disable": []}
@@ -301,14 +275,14 @@ def bracket(figures, direction):
     return figures[worst], figures[other]
 
 
-def bisect(env, folder, pool, results):
+def bisect(corner, folder, pool, results):
     intervals = {direction: bracket(figures, direction)
                  for direction, figures in results.items()}
     refined = {direction: [] for direction in results}
     for step in range(BISECTIONS):
         middles = {direction: 0.5 * (a["phase"] + b["phase"])
                    for direction, (a, b) in intervals.items()}
-        future = pool.submit(run_events, env, folder, f"bisect{step}",
+        future = pool.submit(run_events, corner, folder, f"bisect{step}",
                              [(middles["enable"], middles["disable"])])
         for figure in future.result():
             direction = figure["direction"]
@@ -327,17 +301,16 @@ def bisect(env, folder, pool, results):
 #------------------------------------------------------------------------------
 
 def main():
-    env = environment()
-    folder = pathlib.Path(env["DIR"])
-    workers = jobs()
-
     try:
+        corner = bench.environment()
+        folder = corner.folder
+        workers = bench.jobs(DEFAULT_JOBS)
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            duty_future = pool.submit(run_duty, env, folder)
-            results = sweep(env, folder, pool, workers)
-            refined = bisect(env, folder, pool, results)
+            duty_future = pool.submit(run_duty, corner, folder)
+            results = sweep(corner, folder, pool, workers)
+            refined = bisect(corner, folder, pool, results)
             duty, current = duty_future.result()
-    except (spice.SpiceError, ValueError) as error:
+    except (bench.BenchError, spice.SpiceError, ValueError) as error:
         sys.exit(f"gate: {error}")
 
     rows = [(figure["direction"], 1e12 * figure["phase"],

@@ -1,58 +1,50 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# loop.py  Closed transistor loop from preset codes
+# loop.py  Loop model at the corner, then the transistor loop
 #------------------------------------------------------------------------------
 
 import concurrent.futures
-import os
 import pathlib
 import sys
 
 import numpy
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
-from llaclk import measure, spice  # noqa: E402
+from llaclk import bench, blocks, measure, model, spice, vco  # noqa: E402
 
 #------------------------------------------------------------------------------
 # Run settings
 #------------------------------------------------------------------------------
 
-F_TARGET     = 2.40e9
-F_REFERENCE  = 100e6
-PHASE_STEP   = 1e-9         # reference leads the first feedback edge by this
-T_RELEASE    = 60e-9        # divider reset released once the tank has settled
-T_PRERUN     = 140e-9
-T_LOCK       = 3e-6         # loop run after the first armed edge pair
-T_TUNE       = 60e-9        # open-loop run for one VCO frequency
-T_COUNT      = 25e-9        # counted at the end of that run
-STEPS_CYCLE  = 50
-LAST_CYCLES  = 20
-EDGE         = 100e-12
-R_SOURCE     = 50.0         # reference source impedance
-R_CONTROL    = 1e3          # output impedance standing for a logic flop
-C_LOAD       = 200e-15      # ADC clock input
-CODES        = 32
-START_CODES  = (6, 16, 26)
-TUNE_POINTS  = (0.6, 0.9, 1.2)
+F_TARGET       = 2.40e9
+F_REFERENCE    = 100e6
+PHASE_STEP     = 1e-9         # reference leads the first feedback edge by this
+T_RELEASE      = 60e-9        # divider reset released once the tank has settled
+T_PRERUN       = 140e-9
+T_TUNE         = 60e-9        # open-loop run for one VCO frequency
+T_COUNT        = 25e-9        # counted at the end of that run
+STEPS_CYCLE    = 50
+LAST_CYCLES    = 20
+EDGE           = 100e-12
+R_SOURCE       = 50.0         # reference source impedance
+R_CONTROL      = 1e3          # output impedance standing for a logic flop
+C_LOAD         = 200e-15      # ADC clock input
+
+# The transistor run lasts until the model's step response has stayed within
+# SETTLED of its final value, times MARGIN, and then LAST_CYCLES more.
+SETTLED        = 5e-12
+MARGIN         = 1.3
+T_LOCK_MIN     = 1.0e-6
+T_LOCK_MAX     = 4.0e-6
+
+# cold start cases of the model bench
+TANK_OFFSETS   = tuple(range(-5, 6))
+WINDOW_PHASES  = (0.0, 0.37, 0.71)
 
 # filter nodes preset with vtune (pump output, C1 top plate)
-FILTER_NODES = ("xana.cpout", "xana.vtune", "xana.xlf.zero")
-
-LEVELS = ("vco", "divider", "llaclk_analog")
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name}"]
-                for name in ("HEADER", "NETLIST", "DIR", "CORNER", "VDD")}
-    except KeyError as missing:
-        sys.exit(f"loop: {missing} is not set")
-
-
-def jobs():
-    return max(1, int(os.environ.get("LLACLK_JOBS", "1")))
+FILTER_NODES   = ("xana.cpout", "xana.vtune", "xana.xlf.zero")
+LEVELS         = ("vco", "divider", "llaclk_analog")
 
 
 #------------------------------------------------------------------------------
@@ -69,12 +61,10 @@ def control(name, node, vdd, at=None, start=0):
     return f"{source}\nr{name} {node}_s {node} {R_CONTROL}"
 
 
-def deck(env, code, vtune, t_stop, saves, t_arm=None, t_reference=0.0,
+def deck(corner, code, vtune, t_stop, saves, t_arm=None, t_reference=0.0,
          release=True):
-    vdd = float(env["VDD"])
+    vdd = corner.vdd
     step = 1.0 / (F_TARGET * STEPS_CYCLE)
-    levels = "\n".join(f".include {ROOT / 'cells' / 'levels' / name}.spice"
-                       for name in LEVELS)
     band = "\n".join(control(f"b{bit}", f"b{bit}", vdd, start=(code >> bit) & 1)
                      for bit in range(5))
     arm = control("arm", "arm", vdd, at=t_arm)
@@ -83,11 +73,8 @@ def deck(env, code, vtune, t_stop, saves, t_arm=None, t_reference=0.0,
     preset = " ".join(f"v({node})={vtune:.4f}" for node in FILTER_NODES)
     half = 0.5 / F_REFERENCE - EDGE
 
-    return f"""* llaclk closed loop, corner {env['CORNER']}
-.include {env['HEADER']}
-.include {env['NETLIST']}
-{levels}
-
+    return f"""* llaclk closed loop, corner {corner.name}
+{bench.preamble(corner, LEVELS)}
 * supply
 vsup vdd 0 {vdd}
 
@@ -113,7 +100,6 @@ xana ref_in clk_out clk_div hold b0 b1 b2 b3 b4 en arm lock preset div_rst out_e
 cload clk_out 0 {C_LOAD}
 
 .ic {preset}
-.option method=trap
 .control
 set num_threads=1
 set wr_singlescale
@@ -128,18 +114,19 @@ rusage totaltime
 """
 
 
-def simulate(env, folder, code, vtune, t_stop, saves, **options):
-    spice.run(deck(env, code, vtune, t_stop, saves, **options),
+def simulate(corner, folder, code, vtune, t_stop, saves, **options):
+    spice.run(deck(corner, code, vtune, t_stop, saves, **options),
               folder, folder.name)
     return spice.read_wrdata(folder / "result.dat")
 
 
 #------------------------------------------------------------------------------
-# VCO at this corner, on the loop's own netlist with the pump disarmed
+# VCO on the loop's own netlist, pump disarmed
 #------------------------------------------------------------------------------
 
-def tank_frequency(env, folder, code, vtune):
-    data = simulate(env, folder, code, vtune, T_TUNE,
+def tank_frequency(corner, folder, code, vtune):
+    name = f"c{code:02d}_v{round(vtune * 1000):04d}"
+    data = simulate(corner, folder / name, code, vtune, T_TUNE,
                     ["v(xana.tp)", "v(xana.tn)"], release=False)
     time = data["time"]
     window = time >= T_TUNE - T_COUNT
@@ -147,109 +134,378 @@ def tank_frequency(env, folder, code, vtune):
     return measure.frequency(time[window], swing[window], 0.0)
 
 
-def sweep(env, folder, points, known=()):
-    points = [point for point in points if point not in known]
-    with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
-        runs = {point: pool.submit(tank_frequency, env,
-                                   folder / f"c{point[0]:02d}_v{point[1]:.2f}",
-                                   *point)
-                for point in points}
-        return {point: run.result() for point, run in runs.items()}
-
-
-def lock_point(env, folder):
-    """Band code nearest the target at 0.9 V, and vtune for the target in it."""
-    found = sweep(env, folder, [(code, 0.9) for code in START_CODES])
-
-    codes = numpy.array(START_CODES, dtype=float)
-    inverse_square = numpy.array([found[(code, 0.9)] ** -2 for code in START_CODES])
-    slope, offset = numpy.polyfit(codes, inverse_square, 1)
-    guess = int(round((F_TARGET ** -2 - offset) / slope))
-    guess = min(max(guess, 1), CODES - 2)
-    found.update(sweep(env, folder, [(code, 0.9) for code in
-                                     (guess - 1, guess, guess + 1)], found))
-    code = min((point[0] for point in found),
-               key=lambda c: abs(found[(c, 0.9)] - F_TARGET))
-
-    found.update(sweep(env, folder, [(code, v) for v in TUNE_POINTS], found))
-    volts = numpy.array(TUNE_POINTS)
-    hertz = numpy.array([found[(code, v)] for v in TUNE_POINTS])
-    fit = numpy.polyfit(volts, hertz, 2)
-    roots = [r.real for r in numpy.roots(fit - [0, 0, F_TARGET])
-             if abs(r.imag) < 1e-9 and 0.3 <= r.real <= 1.5]
-    if not roots:
-        sys.exit(f"loop: band {code} does not reach {F_TARGET:.4g} Hz "
-                 f"between 0.3 and 1.5 V: {hertz}")
-    vtune = min(roots, key=lambda r: abs(r - 0.9))
-    kvco = numpy.polyval(numpy.polyder(fit), vtune)
-    return code, vtune, kvco
-
-
-#------------------------------------------------------------------------------
-# Figures
-#------------------------------------------------------------------------------
-
 def rising(data, node, vdd):
     return measure.crossings(data["time"], data[node], 0.5 * vdd, "rise")
 
 
-def main():
-    env = environment()
-    vdd = float(env["VDD"])
-    folder = pathlib.Path(env["DIR"])
+#------------------------------------------------------------------------------
+# Model at the corner
+#------------------------------------------------------------------------------
 
-    code, vtune, kvco = lock_point(env, folder / "tune")
-    print(f"band_code = {code}")
-    print(f"vtune_preset_v = {vtune:.4f}")
-    print(f"kvco_mhz_v = {abs(kvco) / 1e6:.2f}")
+def model_figures(corner, jobs):
+    """Block measurements, then the loop rows of the model."""
+    from llaclk import cosim, noise
 
-    # feedback timing with the pump disarmed
-    data = simulate(env, folder / "prerun", code, vtune, T_PRERUN,
-                    ["v(ref_in)", "v(clk_div)"])
-    feedback = rising(data, "v(clk_div)", vdd)
-    feedback = feedback[feedback > T_RELEASE]
-    if feedback.size == 0:
-        sys.exit("loop: no feedback edge after the divider release")
-    first = feedback[0]
-    t_reference = first - PHASE_STEP
+    folder = corner.folder
+    measured = blocks.measure(corner, folder / "blocks", jobs)
+    parameters = model.Parameters.from_measurements(measured)
+
+    figures = []
+    extremes = model.extremes(parameters)
+    for label, (code, vtune) in zip(("low", "high"), extremes):
+        bandwidth = model.bandwidth_hz(parameters, code, vtune) / 1e6
+        margin = model.phase_margin_deg(parameters, code, vtune)
+        kvco = abs(parameters.tuning.slope(code, vtune)) / 1e6
+        figures += [(f"vtune_{label}_v", vtune, "{:.4f}"),
+                    (f"code_{label}", code, "{:d}"),
+                    (f"kvco_{label}_mhz_v", kvco, "{:.2f}"),
+                    (f"bandwidth_{label}_mhz", bandwidth, "{:.3f}"),
+                    (f"phase_margin_{label}_deg", margin, "{:.2f}"),
+                    ("bandwidth_mhz", bandwidth, "{:.3f}"),
+                    ("phase_margin_deg", margin, "{:.2f}")]
+
+    # cold starts and the noise estimate share the cores
+    code, vtune = model.lock_point(parameters)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        starts = pool.submit(cosim.cold_start, parameters, TANK_OFFSETS,
+                             WINDOW_PHASES, folder / "cold_start")
+        estimate = pool.submit(noise.estimate, corner, folder / "noise",
+                               parameters, code, vtune, max(1, jobs - 1))
+        starts, estimate = starts.result(), estimate.result()
+
+    with open(folder / "cold_start.csv", "w") as table:
+        table.write("offset_steps,phase,lock_s,band,cal_fail\n")
+        for start in starts:
+            lock = "" if start["lock_s"] is None else f"{start['lock_s']:.6e}"
+            table.write(f"{start['offset']},{start['phase']},{lock},"
+                        f"{start['band']},{int(bool(start['cal_fail']))}\n")
+    # A start that never locked counts as the whole run, a bound that fails
+    # the row, and is listed.
+    unlocked = [start for start in starts if start["lock_s"] is None]
+    for start in unlocked:
+        print(f"model: no lock within {1e6 * cosim.COLD_LIMIT:.0f} us at offset "
+              f"{start['offset']} steps, phase {start['phase']}", file=sys.stderr)
+    lock = [cosim.COLD_LIMIT + parameters.startup if start["lock_s"] is None
+            else start["lock_s"] for start in starts]
+    figures += [("lock_us", 1e6 * max(lock), "{:.3f}"),
+                ("unlocked_starts", len(unlocked), "{:d}"),
+                ("startup_us", 1e6 * parameters.startup, "{:.3f}"),
+                ("noise_code", code, "{:d}"),
+                ("noise_vtune_v", vtune, "{:.4f}")]
+
+    for name, value in estimate.items():
+        if isinstance(value, (int, float)):
+            figures.append((name, value, "{:.4g}"))
+    return figures
+
+
+#------------------------------------------------------------------------------
+# Two-run form
+#------------------------------------------------------------------------------
+
+# CPU time of one time point of the whole transistor loop, from the first
+# loop's runs (about 350 kit transistors). A run estimated above WHOLE_LIMIT
+# takes the two-run form: a settling run with a behavioural oscillator and
+# divider, and ten reference cycles on transistors alone, started in lock.
+POINT_SECONDS  = 5e-3
+WHOLE_LIMIT    = 30.0
+SETTLE_STEP    = 20e-12
+TEN_CYCLES     = 10
+TEN_STEP       = 100e-12      # reference leads the first edge of the ten cycles
+VTUNE_GRID     = numpy.linspace(0.3, 1.5, 121)
+
+
+def oscillator(corner, parameters, code, vtune, phase0):
+    """Behavioural oscillator and divider fitted to the loop netlist's band.
+
+    dev holds the VCO's phase against 2.40 GHz in cycles, so the divider's
+    phase is f_ref t + dev / N. The vtune input is the measured capacitance.
+    """
+    table = ", ".join(f"{v:.4f}, {parameters.tuning.frequency(code, v) - F_TARGET:.6e}"
+                      for v in VTUNE_GRID)
+    c3 = parameters.c3(vtune)
+    return f"""* behavioural oscillator
+cvco_in vtune 0 {c3:.4e}
+bdev 0 dev i = 1e-12 * pwl(v(vtune), {table})
+cdev dev 0 1e-12
+
+* behavioural divider
+bdiv div_s 0 v = {corner.vdd / 2:.4f} * (1 + tanh(40 * sin(6.283185307 * (1e8 * time + v(dev) / 24 - {phase0:.6f}))))
+rdiv div_s div {R_CONTROL}
+"""
+
+
+def settling_deck(corner, parameters, code, vtune, t_reference, t_first, t_stop):
+    vdd = corner.vdd
+    half = 0.5 / F_REFERENCE - EDGE
+    phase0 = (F_REFERENCE * t_first) % 1.0
+    return f"""* llaclk settling run, behavioural oscillator and divider, corner {corner.name}
+{bench.preamble(corner)}
+{blocks.pfd_and_pump(corner)}
+* reference through its source impedance
+vref ref_s 0 pulse(0 {vdd} {t_reference:.4e} {EDGE} {EDGE} {half:.4e} {1 / F_REFERENCE:.4e})
+rref ref_s ref {R_SOURCE}
+
+* controls
+{control("en", "en", vdd, start=1)}
+{control("preset", "preset", vdd)}
+{control("lock", "lock", vdd)}
+{control("arm", "arm", vdd, at=t_first - 3e-9)}
+
+{oscillator(corner, parameters, code, vtune, phase0)}
+.ic v(cpout)={vtune:.4f} v(vtune)={vtune:.4f} v(xlf.zero)={vtune:.4f} v(dev)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(ref) v(div) v(vtune)
+tran {SETTLE_STEP:.4e} {t_stop:.4e} 0 {SETTLE_STEP:.4e}
+wrdata result.dat v(ref) v(div) v(vtune)
+.endc
+.end
+"""
+
+
+def settling_run(corner, folder, parameters, code, vtune, t_run):
+    """Phase step on the transistor PFD, pump and filter, behavioural VCO."""
+    t_reference = 5e-9
+    t_first = t_reference + PHASE_STEP
+    deck = settling_deck(corner, parameters, code, vtune, t_reference,
+                         t_first, t_first + t_run)
+    spice.run(deck, folder / "settle", "settle")
+    data = spice.read_wrdata(folder / "settle" / "result.dat")
+    reference = rising(data, "v(ref)", corner.vdd)
+    feedback = rising(data, "v(div)", corner.vdd)
+    reference = reference[reference > t_reference - 0.5 / F_REFERENCE]
+    errors = measure.edge_errors(reference, feedback)
+    write_vtune(folder / "vtune.csv", data["time"], data["v(vtune)"])
+    return reference - reference[0], errors
+
+
+def counts_between(time, tank, edges):
+    """VCO cycles between consecutive divider edges."""
+    cycles = measure.crossings(time, tank, 0.0, "rise")
+    return numpy.diff(numpy.searchsorted(cycles, edges))
+
+
+def ten_cycle_run(corner, folder, code, vtune, first):
+    """The whole transistor loop for ten cycles, started in lock."""
+    vdd = corner.vdd
+    t_reference = first - TEN_STEP
     while t_reference > 1.0 / F_REFERENCE:
         t_reference -= 1.0 / F_REFERENCE
-    print(f"first_feedback_ns = {first * 1e9:.3f}")
-
-    # closed loop from the phase step
-    saves = ["v(ref_in)", "v(clk_div)", "v(xana.vtune)", "i(vsup)"]
-    data = simulate(env, folder / "lock", code, vtune, first + T_LOCK, saves,
+    saves = ["v(ref_in)", "v(clk_div)", "v(xana.tp)", "v(xana.tn)", "i(vsup)"]
+    t_stop = first + (TEN_CYCLES + 0.5) / F_REFERENCE
+    data = simulate(corner, folder / "ten", code, vtune, t_stop, saves,
                     t_arm=first - 3e-9, t_reference=t_reference)
     time = data["time"]
 
     reference = rising(data, "v(ref_in)", vdd)
     reference = reference[reference > first - 0.5 / F_REFERENCE]
     feedback = rising(data, "v(clk_div)", vdd)
+    feedback = feedback[feedback > first - 0.5 / F_REFERENCE]
     errors = measure.edge_errors(reference, feedback)
-    if errors.size < LAST_CYCLES + 10:
-        sys.exit(f"loop: only {errors.size} reference cycles after arming")
-    last = errors[-LAST_CYCLES:]
+    if errors.size < TEN_CYCLES:
+        raise bench.BenchError(f"only {errors.size} of {TEN_CYCLES} cycles")
 
+    counts = counts_between(time, data["v(xana.tp)"] - data["v(xana.tn)"],
+                            feedback[:TEN_CYCLES + 1])
+    window = (time >= feedback[0]) & (time <= feedback[TEN_CYCLES - 1])
+    span = time[window][-1] - time[window][0]
+    power = -vdd * numpy.trapezoid(data["i(vsup)"][window], time[window]) / span
+    return errors[:TEN_CYCLES], counts, power
+
+
+#------------------------------------------------------------------------------
+# Transistor loop
+#------------------------------------------------------------------------------
+
+def loop_parameters(corner, folder, jobs, points):
+    """Model parameters of this corner with the tuning of the loop netlist."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {
+            "pump":          pool.submit(blocks.pump, corner, folder),
+            "leakage":       pool.submit(blocks.leakage, corner, folder),
+            "filter":        pool.submit(blocks.filter_values, corner, folder),
+            "preset":        pool.submit(blocks.preset, corner, folder),
+            "reset_pulse":   pool.submit(blocks.reset_pulse, corner, folder),
+            "release_delay": pool.submit(blocks.release_delay, corner, folder),
+            "small_signal":  pool.submit(vco.small_signal, corner, folder / "vco"),
+            "watchdog":      pool.submit(blocks.watchdog, corner, folder),
+        }
+        results = {name: run.result() for name, run in runs.items()}
+    rows, icp_up, icp_dn = results["pump"]
+    cvt, gain = results["small_signal"]
+    vmid, preset_tau = results["preset"]
+    short, long = results["watchdog"]
+    # Bands probed at one point only took part in the band choice.
+    codes = [c for c in {c for c, _ in points}
+             if sum(1 for k, _ in points if k == c) >= 3]
+    measured = {
+        "tuning":         [[c, v, f] for (c, v), f in sorted(points.items())
+                           if c in codes],
+        "cvt":            cvt,
+        "vvar_gain":      gain,
+        "pump":           rows,
+        "icp_up":         icp_up,
+        "icp_dn":         icp_dn,
+        "leakage":        results["leakage"],
+        **results["filter"],
+        "vmid":           vmid,
+        "preset_tau":     preset_tau,
+        "reset_pulse":    results["reset_pulse"],
+        "watchdog_short": short,
+        "watchdog_long":  long,
+        "release_delay":  results["release_delay"],
+        # start-up plays no part in a phase step from a running tank
+        "startup":        results["release_delay"],
+    }
+    return model.Parameters.from_measurements(measured, every_code=False)
+
+
+def whole_run(corner, folder, code, vtune, first, t_lock):
+    """The whole transistor loop from the phase step."""
+    vdd = corner.vdd
+    t_reference = first - PHASE_STEP
+    while t_reference > 1.0 / F_REFERENCE:
+        t_reference -= 1.0 / F_REFERENCE
+    saves = ["v(ref_in)", "v(clk_div)", "v(xana.vtune)", "i(vsup)"]
+    data = simulate(corner, folder / "lock", code, vtune, first + t_lock, saves,
+                    t_arm=first - 3e-9, t_reference=t_reference)
+    time = data["time"]
+    reference = rising(data, "v(ref_in)", vdd)
+    reference = reference[reference > first - 0.5 / F_REFERENCE]
+    errors = measure.edge_errors(reference, rising(data, "v(clk_div)", vdd))
     window = time >= reference[-LAST_CYCLES]
     span = time[window][-1] - time[window][0]
     power = -vdd * numpy.trapezoid(data["i(vsup)"][window], time[window]) / span
+    write_vtune(folder / "vtune.csv", time, data["v(xana.vtune)"])
+    return reference - reference[0], errors, power
 
-    numpy.savetxt(folder / "lock.csv", numpy.column_stack([reference, errors]),
-                  delimiter=",", header="time_s,phase_error_s", comments="")
-    # vtune averaged over each reference period, which removes the tank
-    # ripple that reaches it through the varactor feeds
+
+def loop_figures(corner, jobs):
+    vdd = corner.vdd
+    folder = corner.folder
+    figures = []
+
+    # lock point on the loop's own netlist
+    points = {}
+
+    def frequency(code, vtune):
+        key = (code, round(vtune, 4))
+        if key not in points:
+            points[key] = tank_frequency(corner, folder / "tune", code, vtune)
+        return points[key]
+
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        code, vtune, slope = vco.lock_point(frequency, pool=pool)
+    figures += [("band_code", code, "{:d}"), ("vtune_preset_v", vtune, "{:.4f}"),
+                ("kvco_mhz_v", abs(slope) / 1e6, "{:.2f}")]
+
+    # feedback timing and free-running frequency with the pump disarmed
+    data = simulate(corner, folder / "prerun", code, vtune, T_PRERUN,
+                    ["v(clk_div)", "v(xana.tp)", "v(xana.tn)"])
+    feedback = rising(data, "v(clk_div)", vdd)
+    feedback = feedback[feedback > T_RELEASE]
+    if feedback.size == 0:
+        raise bench.BenchError("no feedback edge after the divider release")
+    first = feedback[0]
+    window = data["time"] >= T_PRERUN - 2 * T_COUNT
+    f_preset = measure.frequency(data["time"][window],
+                                 (data["v(xana.tp)"] - data["v(xana.tn)"])[window], 0.0)
+    figures += [("first_feedback_ns", first * 1e9, "{:.3f}"),
+                ("preset_offset_mhz", (f_preset - F_TARGET) / 1e6, "{:.3f}")]
+
+    # model of the step, which sets the run length
+    parameters = loop_parameters(corner, folder / "blocks", jobs, points)
+    span = T_LOCK_MAX + LAST_CYCLES / F_REFERENCE
+    offset = f_preset - parameters.tuning.frequency(code, vtune)
+    predicted = model.phase_step(parameters, code, vtune, PHASE_STEP, offset, span)
+    settle = model.settling_time(predicted, SETTLED)
+    t_lock = min(max(MARGIN * settle, T_LOCK_MIN), T_LOCK_MAX) + LAST_CYCLES / F_REFERENCE
+    estimate = t_lock * F_TARGET * STEPS_CYCLE * POINT_SECONDS / 60.0
+    figures += [("model_settle_us", settle * 1e6, "{:.3f}"),
+                ("run_us", t_lock * 1e6, "{:.3f}"),
+                ("whole_run_estimate_minutes", estimate, "{:.1f}")]
+
+    if estimate <= WHOLE_LIMIT:
+        time, errors, power = whole_run(corner, folder, code, vtune, first, t_lock)
+        compared = model.phase_step(parameters, code, vtune, PHASE_STEP, offset, t_lock)
+        figures.append(("two_runs", 0, "{:d}"))
+    else:
+        time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
+        compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
+
+        # ten cycles on transistors, vtune moved onto the prerun's frequency
+        locked = vtune - (f_preset - F_TARGET) / slope
+        ten, counts, power = ten_cycle_run(corner, folder, code, locked, first)
+        correction = numpy.sign(ten[0]) * (ten[0] - ten[-1])
+        figures += [("two_runs", 1, "{:d}"),
+                    ("ten_vtune_v", locked, "{:.4f}"),
+                    ("ten_first_error_ps", 1e12 * ten[0], "{:.2f}"),
+                    ("ten_last_error_ps", 1e12 * ten[-1], "{:.2f}"),
+                    ("correction_ps", 1e12 * correction, "{:.2f}"),
+                    ("cycle_count", int(counts.min()), "{:d}"),
+                    ("cycle_count", int(counts.max()), "{:d}")]
+
+    # model against the step response, cycle by cycle
+    predicted = -compared.error
+    count = min(errors.size, predicted.size)
+    if count < LAST_CYCLES + 10:
+        raise bench.BenchError(f"only {count} reference cycles after the step")
+    model_error = 100.0 * numpy.max(numpy.abs(errors[:count] - predicted[:count])) / PHASE_STEP
+    last = errors[count - LAST_CYCLES:count]
+    numpy.savetxt(folder / "lock.csv",
+                  numpy.column_stack([time[:count], errors[:count], predicted[:count]]),
+                  delimiter=",", header="time_s,phase_error_s,model_error_s",
+                  comments="")
+
+    figures += [("phase_error_ps", 1e12 * numpy.max(numpy.abs(last)), "{:.2f}"),
+                ("static_phase_ps", 1e12 * numpy.mean(last), "{:.2f}"),
+                ("model_error_pct", model_error, "{:.2f}"),
+                ("power_mw", 1e3 * power, "{:.3f}")]
+    return figures
+
+
+def write_vtune(path, time, vtune):
+    """vtune averaged over each reference period.
+
+    The average removes the tank ripple that reaches vtune through the
+    varactor feeds.
+    """
     charge = numpy.concatenate([[0.0], numpy.cumsum(
-        numpy.diff(time) * 0.5 * (data["v(xana.vtune)"][1:] + data["v(xana.vtune)"][:-1]))])
+        numpy.diff(time) * 0.5 * (vtune[1:] + vtune[:-1]))])
     grid = numpy.arange(time[0] + 1.0 / F_REFERENCE, time[-1], 1e-9)
     average = (numpy.interp(grid, time, charge)
                - numpy.interp(grid - 1.0 / F_REFERENCE, time, charge)) * F_REFERENCE
-    numpy.savetxt(folder / "vtune.csv", numpy.column_stack([grid, average]),
+    numpy.savetxt(path, numpy.column_stack([grid, average]),
                   delimiter=",", header="time_s,vtune_v", comments="")
 
-    print(f"phase_error_ps = {1e12 * numpy.max(numpy.abs(last)):.2f}")
-    print(f"static_phase_ps = {1e12 * numpy.mean(last):.2f}")
-    print(f"power_mw = {1e3 * power:.3f}")
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        print("usage: loop.py model|loop", file=sys.stderr)
+        return 2
+    try:
+        corner = bench.environment()
+        jobs = bench.jobs(2)
+        if sys.argv[1] == "model":
+            figures = model_figures(corner, jobs)
+        else:
+            figures = loop_figures(corner, jobs)
+    except (bench.BenchError, spice.SpiceError, ValueError) as error:
+        print(f"{sys.argv[1]}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value, form in figures:
+        print(f"{name} = {form.format(value)}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

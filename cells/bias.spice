@@ -101,10 +101,18 @@ xcmid      vmid   vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   
 * point vvar + Vth stays a fixed fraction of vdd.
 xmnrep1    vdd    vfix1  vvar1  vss  sky130_fd_pr__nfet_01v8 w=24   l=0.5  nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ varactor finger of 6 um by 0.5 um
 xrvar1     vvar1  vss    vss         sky130_fd_pr__res_high_po w=0.35 l=130                                   $ 130 kohm, under 1 uA near threshold
-xcvar1     vvar1  vss                sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                 $ 1 pF local decoupling
+xcvar1a    vvar1  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ 10 pF in five 2 pF units, holds the rail against vtune in the loop band
+xcvar1b    vvar1  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ decoupling unit
+xcvar1c    vvar1  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ decoupling unit
+xcvar1d    vvar1  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ decoupling unit
+xcvar1e    vvar1  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ decoupling unit
 
 xmnrep2    vdd    vfix2  vvar2  vss  sky130_fd_pr__nfet_01v8 w=24   l=0.5  nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ varactor finger of 6 um by 0.5 um
 xrvar2     vvar2  vss    vss         sky130_fd_pr__res_high_po w=0.35 l=200                                   $ 200 kohm, 2 uA
-xcvar2     vvar2  vss                sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                 $ 1 pF local decoupling
+xcvar2a    vvar2  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ 10 pF in five 2 pF units, holds the rail against vtune in the loop band
+xcvar2b    vvar2  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ decoupling unit
+xcvar2c    vvar2  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ decoupling unit
+xcvar2d    vvar2  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ decoupling unit
+xcvar2e    vvar2  vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ decoupling unit
 
 .ends bias

@@ -57,10 +57,10 @@ xmnupoff2  upoff1 ena    vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.
 *------------------------------------------------------------------------------
 
 xmpdiode   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=11.6 as=11.6 pd=82.32  ps=82.32  $ 20 uA at 0.5 uA per square, low Vdsat
-xmpsource  source ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=203  l=1    nf=20 ad=58.9 as=58.9 pd=417.6  ps=417.6  $ 5x, 100 uA; 1.5 % wide for the drain-voltage loss
+xmpsource  source ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=253.75 l=1  nf=25 ad=73.59 as=73.59 pd=522.0 ps=522.0 $ 6.25x, 125 uA; 1.5 % wide for the drain-voltage loss
 xmpcopy    ncopy  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=11.6 as=11.6 pd=82.32  ps=82.32  $ 1x into the nfet diode
 xmndiode   ncopy  ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=32.3 l=2    nf=4  ad=9.37 as=9.37 pd=66.92  ps=66.92  $ 20 uA; 1 % wide to centre the sink on the source
-xmnsink    sink   ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=160  l=2    nf=20 ad=46.4 as=46.4 pd=331.6  ps=331.6  $ 5x, 100 uA
+xmnsink    sink   ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=200  l=2    nf=25 ad=58.0 as=58.0 pd=414.5  ps=414.5  $ 6.25x, 125 uA
 
 *------------------------------------------------------------------------------
 * Steering switches

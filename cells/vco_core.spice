@@ -34,7 +34,35 @@ xpair_pn   tn     tp     ptail  ptail  sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=24
 
 * Tail mirror, 22 fingers against one
 xmirror    ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=30  l=0.5 nf=1  ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 100 uA at 0.2 V overdrive, 0.5 um for output resistance
-xtail      ptail  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=22 ad=191.4 as=191.4 pd=1332.76 ps=1332.76 $ 22 fingers of the mirror for 2.2 mA, about 0.2 V across it in oscillation
+xtail      ptail  tailgate vdd  vdd    sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=22 ad=191.4 as=191.4 pd=1332.76 ps=1332.76 $ 22 fingers of the mirror for 2.2 mA, about 0.2 V across it in oscillation
+
+* Tail gate filter
+* The tail turns current into frequency at about -43 MHz/mA, and the bias
+* reference reaches it multiplied by 110, so the gate is filtered near 10 kHz,
+* far below the loop band. A large resistor is used because its own noise
+* above the corner falls as 1/sqrt(R).
+xgate_r    ibias  tailgate vss         sky130_fd_pr__res_high_po w=0.35 l=1000                                   $ 1 Mohm
+xgate_c1   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ 16 pF in eight 2 pF units, to vdd so the gate follows the source
+xgate_c2   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c3   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c4   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c5   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c6   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c7   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c8   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+
+* Filter bypass at start-up
+* The 16 us time constant would hold the tail off for tens of microseconds
+* after en rises, so a transmission gate shorts the filter resistor until the
+* one-shot below has timed out, about 0.7 us later.
+xshot_r    en     shot   vss           sky130_fd_pr__res_high_po w=0.35 l=500                                    $ 500 kohm
+xshot_c    shot   vss                  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ 2 pF, 1 us with xshot_r
+xshot_n1   fast   shot   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, trips at half vdd
+xshot_p1   fast   shot   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+xshot_n2   fastb  fast   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ complement for the pfet of the gate
+xshot_p2   fastb  fast   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement for the pfet of the gate
+xbypass_n  ibias  fast   tailgate vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ a few kohm, settles the 16 pF within 0.2 us
+xbypass_p  ibias  fastb  tailgate vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ passes vdd while the core is disabled
 
 * Tail filter
 * The tail's own noise, and the mirror's, is shorted at the tail node before

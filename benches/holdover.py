@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# holdover.py  Loss of reference in lock, RTL around the model
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import json
+import math
+import pathlib
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from llaclk import bench, blocks, cosim, vco  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+F_TARGET      = 2.40e9
+NEAR_CODES    = 1           # bands measured either side of the lock band
+# No figure here depends on the start-up time, and its run takes minutes at
+# 125 C, so the design value stands in for it.
+STARTUP       = 2e-6
+
+
+class HoldoverError(bench.BenchError):
+    """A holdover figure that can't be computed."""
+
+
+# ------------------------------------------------------------------------------
+# Blocks at the corner
+# ------------------------------------------------------------------------------
+
+def tuning(corner, folder, pool):
+    """Lock point and tuning rows of the lock band and its neighbours.
+
+    The other codes follow from a line in 1/f^2 against the code through the
+    measured ones at each window vtune, since the bank adds capacitance in
+    equal steps. They only carry the band search to the lock band.
+    """
+    known = {}
+
+    def frequency(code, vtune):
+        f_hz = float(vco.oscillation(corner, folder / "vco", code, vtune).f_hz)
+        known[(code, vtune)] = f_hz
+        return f_hz
+
+    point = vco.lock_point(frequency, vco.CODES, pool)
+    codes = [c for c in range(point.code - NEAR_CODES, point.code + NEAR_CODES + 1)
+             if c in vco.CODES]
+    needed = [(c, v) for c in codes for v in vco.VTUNE_WINDOW if (c, v) not in known]
+    list(pool.map(lambda p: frequency(*p), needed))
+
+    rows = [[c, v, f] for (c, v), f in sorted(known.items()) if c in codes]
+    for vtune in vco.VTUNE_WINDOW:
+        inverse = [known[c, vtune] ** -2.0 for c in codes]
+        slope, offset = numpy.polyfit(codes, inverse, 1)
+        for code in vco.CODES:
+            if code not in codes:
+                rows.append([code, vtune, float((offset + slope * code) ** -0.5)])
+    return point, rows
+
+
+def measurements(corner, folder, jobs):
+    folder.mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        point, rows = tuning(corner, folder, pool)
+        cvt, gain = vco.small_signal(corner, folder / "vco")
+        pump, icp_up, icp_dn = blocks.pump(corner, folder)
+        vmid, preset_tau = blocks.preset(corner, folder)
+        watchdog_short, watchdog_long = blocks.watchdog(corner, folder, pool)
+        values = {
+            "corner":         corner.name,
+            "vdd":            corner.vdd,
+            "temp":           corner.temp,
+            "tuning":         rows,
+            "cvt":            cvt,
+            "vvar_gain":      gain,
+            "pump":           pump,
+            "icp_up":         icp_up,
+            "icp_dn":         icp_dn,
+            "leakage":        blocks.leakage(corner, folder),
+            **blocks.filter_values(corner, folder),
+            "vmid":           vmid,
+            "preset_tau":     preset_tau,
+            "reset_pulse":    blocks.reset_pulse(corner, folder),
+            "watchdog_short": watchdog_short,
+            "watchdog_long":  watchdog_long,
+            "release_delay":  blocks.release_delay(corner, folder),
+            "startup":        STARTUP,
+            "source":         (f"holdover bench at {corner.name}, {corner.temp:g} C: "
+                               f"codes {point.code - NEAR_CODES} to "
+                               f"{point.code + NEAR_CODES} simulated, the others "
+                               f"extrapolated; startup not measured"),
+        }
+    blocks.check(values)
+    return point, values
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def number(record, key):
+    value = record.get(key)
+    if value is None or not math.isfinite(value):
+        raise HoldoverError(f"{record['case']}: no {key}")
+    return value
+
+
+def main():
+    corner = bench.environment()
+    folder = corner.folder
+    point, values = measurements(corner, folder / "blocks", bench.jobs(1))
+    table = folder / "measurements.json"
+    table.write_text(json.dumps(values, indent=1) + "\n", encoding="utf-8")
+    cosim.load_parameters(table)
+
+    runner = cosim.build(folder / "build")
+    results = cosim.test(runner, "test_holdover", folder / "cosim",
+                         {cosim.PARAMETERS_ENV: str(table)})
+    records = {r["case"]: r for r in cosim.read_records(results)}
+    for case in ("loss_in_lock", "return_after_5us"):
+        if case not in records:
+            raise HoldoverError(f"case {case} gave no result, see {folder / 'cosim' / 'sim.log'}")
+    loss, back = records["loss_in_lock"], records["return_after_5us"]
+    if loss["state"] != 5 or loss["band_after"] != loss["band"]:
+        raise HoldoverError(f"after the loss the RTL is in state {loss['state']} "
+                            f"on band {loss['band_after']}, not holding band {loss['band']}")
+    if back["searched"] or back["band_after"] != back["band"]:
+        raise HoldoverError("the relock searched again or changed band")
+
+    print(f"# model around the RTL in Icarus, block figures from schematic runs at "
+          f"{corner.name} {corner.temp:g} C")
+    print(f"lock_band = {point.code}")
+    print(f"kvco_mhz_v = {abs(point.kvco) / 1e6:.2f}")
+    print(f"lock_vtune_v = {loss['lock_vtune']:.4f}")
+    print(f"leakage_na = {1e9 * values['leakage']:.4f}")
+    print(f"watchdog_short_ns = {1e9 * values['watchdog_short']:.4f}")
+    print(f"watchdog_long_ns = {1e9 * values['watchdog_long']:.3f}")
+    print(f"holdover_ns = {1e9 * number(loss, 'holdover_s'):.2f}")
+    print(f"peak_100ns_pct = {100 * number(loss, 'peak'):.4f}")
+    print(f"flag_edges = {number(loss, 'flag_edges'):d}")
+    print(f"drift_pct = {100 * number(loss, 'drift'):.4f}")
+    print(f"relock_us = {1e6 * number(back, 'relock_s'):.3f}")
+    print(f"relock_drift_pct = {100 * number(back, 'drift'):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.BenchError, cosim.CosimError) as error:
+        print(f"holdover: {error}", file=sys.stderr)
+        sys.exit(1)

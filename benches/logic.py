@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic.py  Control logic reset test and cases around the model
+# ------------------------------------------------------------------------------
+
+import ast
+import os
+import pathlib
+import sys
+import xml.etree.ElementTree
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from llaclk import bench, cosim  # noqa: E402
+
+# Block measurements that the cases close the loop with, recorded from
+# blocks.measure at tt; its "source" entry names the run.
+TABLE = ROOT / "tests" / "cases" / "logic_table_tt.json"
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def test_names(module):
+    """Names of the cocotb tests that a test module defines."""
+    tree = ast.parse((cosim.TESTS / f"{module}.py").read_text(encoding="utf-8"))
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.AsyncFunctionDef):
+            for decorator in node.decorator_list:
+                call = decorator.func if isinstance(decorator, ast.Call) else decorator
+                if isinstance(call, ast.Attribute) and call.attr == "test":
+                    names.append(node.name)
+    if not names:
+        raise bench.BenchError(f"{module} defines no cocotb test")
+    return names
+
+
+def outcomes(path):
+    """Test name to passed, from the simulator's JUnit file."""
+    if not path.is_file():
+        return {}
+    found = {}
+    for case in xml.etree.ElementTree.parse(path).iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        found[case.get("name")] = not failed
+    return found
+
+
+def describe(values):
+    return "  ".join(f"{key} {value}" for key, value in values.items())
+
+
+def run(runner, module, folder, environment):
+    results = cosim.test(runner, module, folder, environment)
+    return cosim.read_records(results), outcomes(folder / "results.xml")
+
+
+# ------------------------------------------------------------------------------
+# Reset test
+# ------------------------------------------------------------------------------
+
+def reset_test(runner, folder):
+    """unknown_outputs, and the failures that stop the count meaning anything."""
+    records, passed = run(runner, "test_reset", folder, {})
+    problems = []
+    unknown = 0
+    seen = {record["case"] for record in records}
+    for name in test_names("test_reset"):
+        if name not in seen:
+            problems.append(f"{name} did not run")
+        elif not passed.get(name, False):
+            problems.append(f"{name} failed")
+    for record in records:
+        unknown += record["unknown"]
+        print(f"reset {record['case']}: unknown {record['unknown']}"
+              f"  reached {record['reached']}  wrong {len(record['wrong'])}")
+    return unknown, problems
+
+
+# ------------------------------------------------------------------------------
+# Cases around the model
+# ------------------------------------------------------------------------------
+
+def logic_cases(runner, folder, table):
+    records, passed = run(runner, "test_logic", folder, {cosim.PARAMETERS_ENV: str(table)})
+    failures = 0
+    for record in records:
+        values = {key: value for key, value in record.items()
+                  if key not in ("case", "passed", "failed")}
+        failures += not record["passed"]
+        verdict = "pass" if record["passed"] else "MISS " + "; ".join(record["failed"])
+        print(f"case {record['case']}: {verdict}  {describe(values)}")
+
+    # A test that raised outside its checks counts as one more miss.
+    for name in test_names("test_logic"):
+        own = [r for r in records if r["case"].split(" ")[0] == name]
+        if not own:
+            failures += 1
+            state = "failed" if name in passed else "did not run"
+            print(f"case {name}: MISS {state} before its checks, see {folder / 'sim.log'}")
+        elif not passed.get(name, False) and all(r["passed"] for r in own):
+            failures += 1
+            print(f"case {name}: MISS failed after its checks, see {folder / 'sim.log'}")
+    return failures
+
+
+def main():
+    corner = bench.environment()
+    table = pathlib.Path(os.environ.get(cosim.PARAMETERS_ENV, TABLE))
+    cosim.load_parameters(table)
+    print(f"table {table}")
+
+    try:
+        runner = cosim.build(corner.folder / "build")
+    except Exception as error:
+        print(f"logic: the RTL does not build: {error}", file=sys.stderr)
+        return 1
+
+    unknown, problems = reset_test(runner, corner.folder / "reset")
+    failures = logic_cases(runner, corner.folder / "cases", table)
+
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    for problem in problems:
+        print(f"logic: reset test: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,402 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# pump.py  Reference spur and pump leakage bench
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import math
+import pathlib
+import sys
+from typing import NamedTuple
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from llaclk import bench, blocks, measure, spice, spur, vco  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+F_REFERENCE    = blocks.F_REFERENCE
+PERIOD         = 1.0 / F_REFERENCE
+F_TARGET       = vco.F_TARGET
+STEPS_CYCLE    = 50
+STEP           = 1.0 / (F_TARGET * STEPS_CYCLE)
+
+# The tank, its tail filter and the varactor feeds settle for T_ARM with the
+# pump off, because the ripple depends on the vtune load in oscillation.
+T_ARM          = 25e-9
+T_FIRST        = 28e-9         # first reference edge at its source
+SETTLE_PERIODS = 1
+WINDOW_PERIODS = 3             # whole periods in the ripple transform
+T_START        = T_FIRST + (SETTLE_PERIODS - 0.5) * PERIOD
+T_STOP         = T_START + (WINDOW_PERIODS + 1) * PERIOD
+
+# ------------------------------------------------------------------------------
+# Balance search
+# ------------------------------------------------------------------------------
+
+# The feedback source edge leads by 10 to 45 ps at balance, because clk_div
+# comes through a flop's impedance and the reference through 50 ohm, and the
+# high extreme needs 12 to 25 ps more lead than the low one, because the
+# pump's source current falls as vtune rises. The second run of an extreme
+# is steered by the nominal pump current (the first extreme) or the slope
+# measured there (the second), and never lies closer than MIN_STEP to the
+# first. Charge and ripple are linear in the offset within REACH.
+OFFSET_GUESS   = -30e-12
+OFFSET_SHIFT   = -18e-12       # from the low extreme's balance to the high's
+ICP_NOMINAL    = 125e-6
+MIN_STEP       = 5e-12
+REACH          = 20e-12
+BALANCE_RUNS   = 3
+F_TOLERANCE    = 3e6           # pump bench's tank against the lock point
+
+# ------------------------------------------------------------------------------
+# Circuit around the blocks
+# ------------------------------------------------------------------------------
+
+EDGE           = blocks.EDGE
+R_REFERENCE    = blocks.R_REFERENCE
+R_CONTROL      = blocks.R_CONTROL
+C_CLOCK_TREE   = blocks.C_CLOCK_TREE
+KICK           = vco.KICK
+
+FILTER_NODES   = ("cpout", "vtune", "xlf.zero")
+SAVES          = ("v(vtune)", "i(vprobe)", "v(ref_in)", "v(clk_div)",
+                  "v(hold)", "v(tp)", "v(tn)")
+
+
+class Extreme(NamedTuple):
+    name: str
+    code: int
+    vtune: float
+    kvco: float
+    common_mode: float
+
+
+class PumpRun(NamedTuple):
+    offset: float
+    charge: float
+    ripple: complex
+    static_phase: float
+    vtune: float
+
+
+class Spur(NamedTuple):
+    extreme: Extreme
+    vtune: float
+    static_phase: float
+    ripple: float
+    dbc: float
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def clock(name, node, vdd, delay, resistance):
+    half = 0.5 * PERIOD - EDGE
+    return (f"v{name} {node}_s 0 pulse(0 {vdd:.4f} {delay:.6e} {EDGE:.4e} "
+            f"{EDGE:.4e} {half:.6e} {PERIOD:.6e})\n"
+            f"r{name} {node}_s {node} {resistance}")
+
+
+def pump_deck(corner, extreme, offset):
+    vdd = corner.vdd
+    preset = " ".join(f"v({node})={extreme.vtune:.5f}" for node in FILTER_NODES)
+    tank = (f"v(tp)={extreme.common_mode + KICK:.4f} "
+            f"v(tn)={extreme.common_mode - KICK:.4f}")
+    saves = " ".join(SAVES)
+    return f"""\
+* pump bench, code {extreme.code} at {extreme.vtune:.4f} V, offset {offset * 1e12:.2f} ps, {corner.name}
+{vco.header(corner, levels=("vco",))}
+vsupply vdd 0 {vdd:.4f}
+
+* band and enable
+{vco.controls(vdd, extreme.code)}
+
+* loop controls, pump armed after the tank has started
+{blocks.step("arm", "arm", vdd, T_ARM)}
+{blocks.control("lock", "lock", vdd)}
+{blocks.control("preset", "preset", 0.0)}
+
+* reference, and clk_div from the div3 output stage
+{clock("ref", "ref_in", vdd, T_FIRST, R_REFERENCE)}
+{clock("div", "clk_div", vdd, T_FIRST + offset, R_CONTROL)}
+ctree clk_div 0 {C_CLOCK_TREE:.4e}
+cw_out clk_div 0 10f
+
+* blocks
+xbias vdd 0 en ibias_cp ibias_vco vmid vvar1 vvar2 bias
+xpfd  ref_in clk_div arm lock up upb dn dnb hold vdd 0 pfd
+xcp   up upb dn dnb arm hold ibias_cp cpprobe vdd 0 cp
+xlf   cpout vtune preset vmid 0 lf
+xvco  tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias_vco vdd 0 vco
+
+* The 0 V source reads the pump current into the filter.
+vprobe cpprobe cpout 0
+
+* wire loads of the pfd, pump and bias groups
+{blocks.wires(blocks.PUMP_NODES + blocks.BIAS_NODES)}
+{blocks.wires(("ref",), {"ref": "ref_in"})}
+{vco.loads()}
+* Filter preset at the lock point. The tank starts at its common mode in
+* oscillation, because a start from the DC balance point couples about
+* 100 fC through the varactor MIMs onto vtune. The varactors still draw some
+* charge as the swing builds, which leaves vtune about 10 mV low in the window.
+.ic {preset}
+.ic {tank}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran {STEP:.4e} {T_STOP + 4 * STEP:.4e} 0 {STEP:.4e}
+wrdata pump.dat {saves}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def pump_run(corner, folder, extreme, offset):
+    """Net charge per period, ripple phasor, static phase and mean vtune."""
+    spice.run(pump_deck(corner, extreme, offset), folder, folder.name)
+    data = spice.read_wrdata(folder / "pump.dat")
+    time = data["time"]
+    half = 0.5 * corner.vdd
+
+    window = (time >= T_START) & (time <= T_STOP)
+    if numpy.max(data["v(hold)"][time >= T_ARM]) > half:
+        raise bench.BenchError(f"{folder.name}: the watchdog raised hold")
+
+    differential = data["v(tp)"] - data["v(tn)"]
+    f_tank = measure.frequency(time[window], differential[window], 0.0)
+    if abs(f_tank - F_TARGET) > F_TOLERANCE:
+        raise bench.BenchError(f"{folder.name}: tank at {f_tank / 1e9:.5f} GHz, "
+                               f"not at the lock point")
+
+    charge = numpy.trapezoid(data["i(vprobe)"][window], time[window])
+    charge /= round((T_STOP - T_START) / PERIOD)
+
+    reference = measure.crossings(time, data["v(ref_in)"], half)
+    feedback = measure.crossings(time, data["v(clk_div)"], half)
+    errors = measure.edge_errors(reference[reference >= T_START],
+                                 feedback[feedback >= T_START - 0.5 * PERIOD])
+
+    vtune = data["v(vtune)"]
+    ripple = spur.phasor(time, vtune, F_REFERENCE, T_START, T_STOP)
+    level = numpy.trapezoid(vtune[window], time[window]) / (T_STOP - T_START)
+    return PumpRun(offset, charge, ripple, float(numpy.mean(errors)),
+                   float(level))
+
+
+def balance(corner, folder, extreme, offset, slope):
+    """Figures at the offset where the net charge per period is zero.
+
+    slope, the net charge a period against the offset in C/s (negative),
+    places the second run, and the line through the last two runs places
+    any later one. The figures are interpolated on that line once both runs
+    lie within REACH of its zero. Returns the figures and the line's offset
+    and slope.
+    """
+    runs = []
+    for count in range(1, BALANCE_RUNS + 1):
+        runs.append(pump_run(corner, folder / f"{extreme.name}_{count}",
+                             extreme, offset))
+        if count == 1:
+            step = -runs[0].charge / slope
+            offset += math.copysign(max(abs(step), MIN_STEP), step)
+            continue
+
+        first, last = runs[-2:]
+        slope = (last.charge - first.charge) / (last.offset - first.offset)
+        if not slope < 0.0:
+            raise bench.BenchError(f"{extreme.name}: net charge does not fall "
+                                   f"as the feedback edge comes later")
+        zero = last.offset - last.charge / slope
+        if max(abs(first.offset - zero), abs(last.offset - zero)) <= REACH:
+            break
+        offset = zero
+    else:
+        raise bench.BenchError(f"{extreme.name}: no two runs within "
+                               f"{REACH * 1e12:.0f} ps of balance after "
+                               f"{BALANCE_RUNS} runs")
+
+    share = (zero - first.offset) / (last.offset - first.offset)
+    ripple = abs(first.ripple + share * (last.ripple - first.ripple))
+    result = Spur(
+        extreme=extreme,
+        vtune=first.vtune + share * (last.vtune - first.vtune),
+        static_phase=(first.static_phase
+                      + share * (last.static_phase - first.static_phase)),
+        ripple=ripple,
+        dbc=spur.sideband_dbc(extreme.kvco, ripple, F_REFERENCE),
+    )
+    return result, zero, slope
+
+
+# ------------------------------------------------------------------------------
+# Lock points
+# ------------------------------------------------------------------------------
+
+class Tank:
+    """VCO runs of the vco module, each kept with its common mode."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = folder
+        self.results = {}
+
+    def frequency(self, code, vtune):
+        result = vco.oscillation(self.corner, self.folder, code, vtune)
+        self.results[code, vtune] = result
+        return result.f_hz
+
+    def run(self, pool, points):
+        missing = [point for point in points if point not in self.results]
+        list(pool.map(lambda point: self.frequency(*point), missing))
+        return [self.results[point].f_hz for point in points]
+
+    def curve(self, code):
+        return sorted((v, result.f_hz) for (c, v), result in self.results.items()
+                      if c == code)
+
+    def common_mode(self, code, vtune):
+        nearest = min((abs(v - vtune), v) for c, v in self.results if c == code)
+        return self.results[code, nearest[1]].common_mode_v
+
+
+def neighbour(tank, pool, lock, code):
+    """Lock point in a neighbouring band, refined as the vco module's is.
+
+    Each bank step adds the same capacitance, so 1/f^2 moves by one step from
+    band to band. The neighbour's curve is taken as the lock band's moved by
+    that step at mid-window, which puts the first pair of points within a few
+    tens of millivolts of the answer. A neighbour not yet run at mid-window
+    is placed one step beyond the lock band from the other side.
+    """
+    low, high = vco.VTUNE_WINDOW[0], vco.VTUNE_WINDOW[-1]
+    middle, offset = vco.VTUNE_MIDDLE, vco.KVCO_OFFSET
+    other = 2 * lock.code - code
+    if (code, middle) in tank.results or (other, middle) not in tank.results:
+        f_code = tank.run(pool, [(code, middle)])[0]
+        step = f_code ** -2.0 - tank.run(pool, [(lock.code, middle)])[0] ** -2.0
+    else:
+        f_other, f_lock = tank.run(pool, [(other, middle), (lock.code, middle)])
+        step = f_lock ** -2.0 - f_other ** -2.0
+
+    curve = tank.curve(lock.code)
+    target = (F_TARGET ** -2.0 - step) ** -0.5
+    guess = float(numpy.interp(-target, [-f for _, f in curve],
+                               [v for v, _ in curve]))
+
+    for _ in range(vco.LOCK_ROUNDS):
+        first = round(min(max(guess - offset, low), high - 2.0 * offset), 3)
+        second = round(first + 2.0 * offset, 3)
+        f_first, f_second = tank.run(pool, [(code, first), (code, second)])
+        slope = (f_second - f_first) / (second - first)
+        if slope == 0.0:
+            raise vco.LockError(f"band {code} is flat between {first:.3f} and "
+                                f"{second:.3f} V")
+        vtune = first + (F_TARGET - f_first) / slope
+        if first <= vtune <= second:
+            known = {point: result.f_hz for point, result in tank.results.items()}
+            return vco._refined(known, code, first, second, F_TARGET,
+                                vco.LockPoint(code, float(vtune), float(slope)))
+        if not low <= vtune <= high:
+            raise vco.LockError(f"band {code} reaches {F_TARGET / 1e9:.3f} GHz "
+                                f"only outside {low} to {high} V")
+
+        # The next pair keeps the nearer point when the answer lies within
+        # one pair width of it.
+        if second < vtune <= second + 2.0 * offset:
+            guess = second + offset
+        elif first - 2.0 * offset <= vtune < first:
+            guess = first - offset
+        else:
+            guess = vtune
+    raise vco.LockError(f"band {code}: vtune for {F_TARGET / 1e9:.3f} GHz not "
+                        f"bracketed after {vco.LOCK_ROUNDS} rounds")
+
+
+def lock_points(tank, pool):
+    """Lock point of the nearest band, then the extremes of the lock vtune.
+
+    The band search ends in the nearest band or one step off, so the lock
+    points of the two neighbouring bands bound the vtune that the loop can
+    be left at. A side that its neighbour can't reach inside the window is
+    taken at the lock point instead, and its figures are named lock.
+    """
+    lock = vco.lock_point(tank.frequency, vco.CODES, pool)
+    points = []
+    for code in (lock.code + 1, lock.code - 1):
+        try:
+            if code not in vco.CODES:
+                raise vco.LockError(f"band {lock.code} has no neighbour {code}")
+            point = neighbour(tank, pool, lock, code)
+            name = "low" if point.vtune < lock.vtune else "high"
+        except vco.LockError as error:
+            print(f"pump: {error}, so the lock point stands in", file=sys.stderr)
+            point, name = lock, "lock"
+        if name not in (extreme.name for extreme in points):
+            points.append(Extreme(name, point.code, point.vtune, point.kvco,
+                                  tank.common_mode(point.code, point.vtune)))
+    return lock, sorted(points, key=lambda extreme: extreme.vtune)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    try:
+        corner = bench.environment()
+        folder = corner.folder
+        with concurrent.futures.ThreadPoolExecutor(bench.jobs(1)) as pool:
+            tank = Tank(corner, folder / "tune")
+            lock, points = lock_points(tank, pool)
+        leak = blocks.leakage(corner, folder / "leakage")
+
+        spurs = []
+        offset, slope = OFFSET_GUESS, -ICP_NOMINAL
+        for extreme in points:
+            result, offset, slope = balance(corner, folder, extreme, offset,
+                                            slope)
+            spurs.append(result)
+            offset += OFFSET_SHIFT
+    except (bench.BenchError, spice.SpiceError, ValueError) as error:
+        print(f"pump: {error}", file=sys.stderr)
+        return 1
+
+    print(f"band_code = {lock.code}")
+    print(f"vtune_lock_v = {lock.vtune:.4f}")
+    print(f"kvco_mhz_v = {abs(lock.kvco) / 1e6:.2f}")
+    print(f"leakage_na = {leak * 1e9:.4e}")
+    for result in spurs:
+        name = result.extreme.name
+        print(f"vtune_{name}_v = {result.extreme.vtune:.4f}")
+        print(f"vtune_{name}_run_v = {result.vtune:.4f}")
+        print(f"kvco_{name}_mhz_v = {abs(result.extreme.kvco) / 1e6:.2f}")
+        print(f"static_phase_{name}_ps = {result.static_phase * 1e12:.3f}")
+        print(f"ripple_{name}_uv = {result.ripple * 1e6:.3f}")
+        print(f"spur_{name}_dbc = {result.dbc:.2f}")
+
+    name, level = spur.worst_sideband(
+        [(r.extreme.name, r.extreme.kvco, r.ripple) for r in spurs], F_REFERENCE)
+    worst = next(r for r in spurs if r.extreme.name == name)
+    print(f"static_phase_ps = {worst.static_phase * 1e12:.3f}")
+    print(f"ripple_uv = {worst.ripple * 1e6:.3f}")
+    print(f"spur_dbc = {level:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,905 @@
+# ------------------------------------------------------------------------------
+# blocks.py  Block measurements for the loop model
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import json
+import math
+import pathlib
+
+import numpy
+from scipy import optimize
+
+from llaclk import bench, spice, vco
+from llaclk import measure as waves
+
+# ------------------------------------------------------------------------------
+# Drive and loads
+# ------------------------------------------------------------------------------
+
+R_CONTROL      = 1e3         # a logic flop's output
+R_REFERENCE    = 50.0        # reference source
+R_TANK         = 362.0       # half of the coil's 724 ohm parallel resistance
+EDGE           = 100e-12
+TANK_SWING     = 0.75        # single-ended peak of the 1.5 V differential tank
+F_TANK         = 2.4e9
+F_REFERENCE    = 100e6
+C_CLOCK_TREE   = 20e-15      # logic clock input on clk_div beside the PFD
+
+# ------------------------------------------------------------------------------
+# Measurement plan
+# ------------------------------------------------------------------------------
+
+V_LOCK          = 0.9
+PUMP_STEP       = 0.05
+PUMP_MARGIN     = 0.1
+FIT_FREQUENCY   = (100e3, 20e6)
+CHECK_FREQUENCY = 1e6
+R3_FREQUENCY    = (1e6, 10e6)
+FIT_TOLERANCE   = 0.03
+
+PRESET_START   = 0.4
+PRESET_STOP    = 3e-6
+PRESET_STEP    = 1e-9
+TAIL           = (0.2, 0.02)  # error fractions between which the tail is fitted
+
+# The hold latch can power up set, and only a low arm clears it, so every
+# pfd deck holds arm low for its first ARM_AT.
+ARM_AT         = 5e-9
+FIRST_EDGE     = 8e-9
+PFD_CYCLES     = 6
+PFD_STEP       = 2e-12
+WATCHDOG_RUN   = {"short": 6e-9, "long": 30e-9}
+
+RELEASE_PHASES = 4
+RELEASE_HOLD   = 12e-9
+RELEASE_BLOCK  = 30e-9
+
+# The bias reference loop settles in 0.4 to 1 us over the corners, and the
+# tank amplitude follows its current, so the run is long and its step is
+# sized for the amplitude (28 steps a cycle) rather than the frequency.
+STARTUP_EN     = 1e-9
+STARTUP_STOP   = 1.5e-6
+STARTUP_STEP   = 15e-12
+STARTUP_LAST   = 100e-9
+STARTUP_LEVEL  = 0.9
+SETTLED_SPREAD = 0.03
+R_PARALLEL     = 724.0       # the coil's parallel loss resistance at 2.4 GHz
+NOISE_STOP     = 200e-9
+NOISE_INTERVAL = 15e-12
+BOLTZMANN      = 1.380649e-23
+
+# Wire loads of the pfd, pump and bias groups, as in the analog level netlist
+WIRES = {
+    "up":        5e-15,
+    "upb":       5e-15,
+    "dn":        5e-15,
+    "dnb":       5e-15,
+    "ref":       10e-15,
+    "hold":      5e-15,
+    "cpout":     15e-15,
+    "ibias_cp":  20e-15,
+    "ibias_vco": 20e-15,
+    "vmid":      20e-15,
+    "vvar1":     20e-15,
+    "vvar2":     20e-15,
+}
+PUMP_NODES = ("up", "upb", "dn", "dnb", "hold", "cpout")
+BIAS_NODES = ("ibias_cp", "ibias_vco", "vmid", "vvar1", "vvar2")
+
+# The vco's tail mirror diode on ibias_vco, where no vco is in the deck
+VCO_DIODE = ("xvco_diode ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 "
+             "w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58")
+
+
+class BlockError(bench.BenchError):
+    """A block figure that a simulation did not give."""
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def control(name, node, level):
+    """A static logic level through a flop-like source impedance."""
+    return f"v{name} {node}_s 0 {level:.4f}\nr{name} {node}_s {node} {R_CONTROL}"
+
+
+def step(name, node, vdd, at, resistance=R_CONTROL):
+    """One rising edge at time at through resistance, low before."""
+    return (f"v{name} {node}_s 0 pwl(0 0 {at:.6e} 0 {at + EDGE:.6e} {vdd:.4f})\n"
+            f"r{name} {node}_s {node} {resistance}")
+
+
+def wires(nodes, rename=None):
+    rename = rename or {}
+    return "\n".join(f"cw_{node:<10} {rename.get(node, node):<10} 0  "
+                     f"{WIRES[node]:.4e}" for node in nodes) + "\n"
+
+
+def supply_and_bias(corner):
+    return f"""\
+vsupply vdd 0 {corner.vdd:.4f}
+xbias vdd 0 en ibias_cp ibias_vco vmid vvar1 vvar2 bias
+{wires(BIAS_NODES)}"""
+
+
+def vco_load(corner):
+    """The vco level on vtune, disabled, as the filter's C3."""
+    return f"""\
+{control("vco_en", "vco_en", 0.0)}
+{control("b0", "b0", 0.0)}
+{control("b1", "b1", 0.0)}
+{control("b2", "b2", 0.0)}
+{control("b3", "b3", 0.0)}
+{control("b4", "b4", corner.vdd)}
+xvco tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 vco_en ibias_vco vdd 0 vco
+"""
+
+
+def pfd_and_pump(corner):
+    """pfd into cp into lf, biased, with the pfd and pump group's wires."""
+    return f"""\
+{supply_and_bias(corner)}
+xpfd ref div arm lock up upb dn dnb hold vdd 0 pfd
+xcp  up upb dn dnb arm hold ibias_cp cpout vdd 0 cp
+xlf  cpout vtune preset vmid 0 lf
+{VCO_DIODE}
+{wires(("ref",) + PUMP_NODES)}"""
+
+
+def transient(saves, stop, interval):
+    saves = " ".join(saves)
+    return f"""\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran {interval:.4e} {stop:.4e} 0 {interval:.4e}
+wrdata result.dat {saves}
+.endc
+.end
+"""
+
+
+def simulate(deck, folder, name, scale="time"):
+    log = spice.run(deck, pathlib.Path(folder) / name, name)
+    return spice.read_wrdata(log.parent / "result.dat", scale)
+
+
+# ------------------------------------------------------------------------------
+# Pump curve
+# ------------------------------------------------------------------------------
+
+def pump_grid(vdd):
+    count = int(math.floor((vdd - 2.0 * PUMP_MARGIN) / PUMP_STEP + 1e-6)) + 1
+    return [round(PUMP_MARGIN + PUMP_STEP * k, 4) for k in range(count)]
+
+
+def pump_deck(corner, direction):
+    """UP or DN held on through the pfd's own output drivers, out swept."""
+    vdd = corner.vdd
+    up_state = 0.0 if direction == "up" else vdd
+    dn_state = 0.0 if direction == "dn" else vdd
+    grid = pump_grid(vdd)
+    return f"""\
+* pump curve with {direction} held on, corner {corner.name}
+{vco.header(corner)}
+{supply_and_bias(corner)}
+{control("en", "en", vdd)}
+{control("arm", "arm", vdd)}
+{control("hold", "hold", 0.0)}
+
+* flop states into the pfd's output drivers
+{control("upstate", "upstate", up_state)}
+{control("dnstate", "dnstate", dn_state)}
+xdrive_up upstate up upb vdd 0 pfd_driver
+xdrive_dn dnstate dn dnb vdd 0 pfd_driver
+
+xcp up upb dn dnb arm hold ibias_cp out vdd 0 cp
+{VCO_DIODE}
+{wires(PUMP_NODES, {"cpout": "out"})}
+vout out 0 {V_LOCK:.4f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vout {grid[0]:.4f} {grid[-1] + 0.5 * PUMP_STEP:.4f} {PUMP_STEP:.4f}
+wrdata result.dat i(vout)
+.endc
+.end
+"""
+
+
+def read_pump(data, grid, direction):
+    """Current magnitude at every grid voltage; the sign must match direction.
+
+    ngspice gives a source's current as flowing into its positive terminal,
+    so it is negative while UP sinks from out and positive while DN sources.
+    """
+    sweep = data["v-sweep"]
+    current = data["i(vout)"]
+    values = []
+    for vout in grid:
+        index = int(numpy.argmin(numpy.abs(sweep - vout)))
+        if abs(sweep[index] - vout) > 1e-6:
+            raise BlockError(f"pump sweep has no point at {vout} V")
+        values.append(float(current[index]))
+    values = numpy.array(values)
+    middle = values[int(numpy.argmin(numpy.abs(numpy.array(grid) - V_LOCK)))]
+    sign = -1.0 if direction == "up" else 1.0
+    if sign * middle <= 0.0:
+        raise BlockError(f"{direction} held on gives {middle:.4g} A at "
+                         f"{V_LOCK} V, the wrong direction")
+    return numpy.abs(values)
+
+
+def pump(corner, folder):
+    """[[vout, i_up, i_dn], ...] and both currents at V_LOCK."""
+    grid = pump_grid(corner.vdd)
+    currents = {}
+    for direction in ("up", "dn"):
+        data = simulate(pump_deck(corner, direction), folder, f"pump_{direction}",
+                        scale="v-sweep")
+        currents[direction] = read_pump(data, grid, direction)
+    rows = [[vout, float(currents["up"][k]), float(currents["dn"][k])]
+            for k, vout in enumerate(grid)]
+    middle = grid.index(V_LOCK)
+    return rows, rows[middle][1], rows[middle][2]
+
+
+# ------------------------------------------------------------------------------
+# Leakage in hold
+# ------------------------------------------------------------------------------
+
+def leakage_deck(corner, stuck):
+    """Pump in hold with UP or DN stuck high, filter node held at V_LOCK."""
+    vdd = corner.vdd
+    up_state = 0.0 if stuck == "up" else vdd
+    dn_state = 0.0 if stuck == "dn" else vdd
+    return f"""\
+* leakage in hold, {stuck} stuck high, corner {corner.name}
+{vco.header(corner, levels=("vco",))}
+{supply_and_bias(corner)}
+{control("en", "en", vdd)}
+{control("arm", "arm", vdd)}
+{control("hold", "hold", vdd)}
+{control("preset", "preset", 0.0)}
+{control("upstate", "upstate", up_state)}
+{control("dnstate", "dnstate", dn_state)}
+xdrive_up upstate up upb vdd 0 pfd_driver
+xdrive_dn dnstate dn dnb vdd 0 pfd_driver
+
+xcp up upb dn dnb arm hold ibias_cp cpout vdd 0 cp
+xlf cpout vtune preset vmid 0 lf
+{vco_load(corner)}
+{wires(PUMP_NODES)}
+* the filter node held where the loop locks
+vnode cpout 0 {V_LOCK:.4f}
+
+.control
+set num_threads=1
+op
+let leak = i(vnode)
+print leak
+.endc
+.end
+"""
+
+
+def leakage(corner, folder):
+    """Signed current into the filter node in hold, worse of UP and DN stuck.
+
+    Positive current raises vtune. The source's current is positive when the
+    blocks drive current into the node, because it then flows into the
+    source's positive terminal.
+    """
+    values = []
+    for stuck in ("up", "dn"):
+        name = f"leakage_{stuck}"
+        log = spice.run(leakage_deck(corner, stuck), pathlib.Path(folder) / name,
+                        name)
+        values.append(spice.read_measures(log, ["leak"])["leak"])
+    return waves.worst_abs(values)
+
+
+# ------------------------------------------------------------------------------
+# Filter values
+# ------------------------------------------------------------------------------
+
+def filter_frequencies():
+    return sorted(set(FIT_FREQUENCY + (CHECK_FREQUENCY,) + R3_FREQUENCY))
+
+
+def filter_deck(corner):
+    """Two copies of lf: one driven at in with vtune open, one driven at
+    vtune with in held."""
+    vdd = corner.vdd
+    lines = []
+    for index, frequency in enumerate(filter_frequencies()):
+        lines += [f"ac lin 1 {frequency:.4e} {frequency:.4e}",
+                  f"let in{index}_re = real(-i(vdrive_in))",
+                  f"let in{index}_im = imag(-i(vdrive_in))",
+                  f"let vt{index}_re = real(-i(vdrive_vtune))",
+                  f"let vt{index}_im = imag(-i(vdrive_vtune))",
+                  f"print in{index}_re in{index}_im vt{index}_re vt{index}_im"]
+    analyses = "\n".join(lines)
+    return f"""\
+* loop filter admittance, corner {corner.name}
+{vco.header(corner)}
+{supply_and_bias(corner)}
+{control("en", "en", vdd)}
+{control("preset", "preset", 0.0)}
+{VCO_DIODE}
+{vco.CP_DIODE}
+
+* in driven, vtune open
+vdrive_in  in_a  0  dc {V_LOCK:.4f} ac 1
+xlf_a      in_a  vtune_a  preset  vmid  0  lf
+
+* vtune driven, in held
+vhold_in   in_b  0  {V_LOCK:.4f}
+vdrive_vtune vtune_b 0 dc {V_LOCK:.4f} ac 1
+xlf_b      in_b  vtune_b  preset  vmid  0  lf
+
+.control
+set num_threads=1
+{analyses}
+.endc
+.end
+"""
+
+
+def filter_admittance(model, frequency):
+    """Admittance into in of C2 beside R2 in series with C1."""
+    r2, c1, c2 = model
+    s = 2j * math.pi * frequency
+    return s * c2 + 1.0 / (r2 + 1.0 / (s * c1))
+
+
+def _checked(points, capacitive=True):
+    checked = []
+    for frequency, admittance in points:
+        admittance = complex(admittance)
+        if not (math.isfinite(frequency) and frequency > 0.0
+                and math.isfinite(admittance.real)
+                and math.isfinite(admittance.imag)):
+            raise BlockError(f"admittance {admittance} at {frequency} Hz")
+        if admittance.real <= 0.0 or (capacitive and admittance.imag <= 0.0):
+            raise BlockError(f"admittance {admittance:.4g} S at {frequency:.4g} Hz "
+                             "is not a passive RC load")
+        checked.append((float(frequency), admittance))
+    return checked
+
+
+def fit_filter(fit, check, vtune_points, tolerance=FIT_TOLERANCE):
+    """R2, C1, C2 and R3 from the lf's admittances.
+
+    fit and check are (f_hz, admittance into in with vtune open); the three
+    values are solved from the fit points and must predict every check point
+    within tolerance. vtune_points are (f_hz, admittance into vtune with in
+    held); R3 is the real part of their impedance and must agree between
+    points within tolerance.
+    """
+    fit = _checked(fit)
+    check = _checked(check)
+    vtune_points = _checked(vtune_points, capacitive=False)
+    if len(fit) < 2 or not check or len(vtune_points) < 2:
+        raise BlockError("the filter fit needs two fit points, a check point "
+                         "and two vtune points")
+
+    # first guess from the two ends: 1/R2 at the top, C1 + C2 at the bottom
+    low = min(fit, key=lambda point: point[0])
+    high = max(fit, key=lambda point: point[0])
+    r2 = 1.0 / high[1].real
+    c1 = low[1].imag / (2 * math.pi * low[0])
+    c2 = max(high[1].imag / (2 * math.pi * high[0]) - c1 / (
+        1.0 + (2 * math.pi * high[0] * r2 * c1) ** 2), 1e-3 * c1)
+
+    def residuals(logs):
+        model = numpy.exp(logs)
+        errors = []
+        for frequency, admittance in fit:
+            error = (filter_admittance(model, frequency) - admittance) / abs(admittance)
+            errors += [error.real, error.imag]
+        return errors
+
+    result = optimize.least_squares(residuals, numpy.log([r2, c1, c2]),
+                                    xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not result.success:
+        raise BlockError(f"filter fit did not converge: {result.message}")
+    r2, c1, c2 = (float(value) for value in numpy.exp(result.x))
+
+    for frequency, admittance in fit + check:
+        error = abs(filter_admittance((r2, c1, c2), frequency) - admittance) / abs(admittance)
+        if error > tolerance:
+            raise BlockError(f"filter fit is {100 * error:.1f} % off at "
+                             f"{frequency:.4g} Hz (R2 {r2:.4g}, C1 {c1:.4g}, "
+                             f"C2 {c2:.4g})")
+
+    resistances = [(1.0 / admittance).real for _, admittance in vtune_points]
+    r3 = float(numpy.mean(resistances))
+    if max(resistances) - min(resistances) > tolerance * r3:
+        raise BlockError(f"R3 differs between frequencies: {resistances}")
+    return {"r2": r2, "c1": c1, "c2": c2, "r3": r3}
+
+
+def filter_values(corner, folder):
+    log = spice.run(filter_deck(corner), pathlib.Path(folder) / "filter", "filter")
+    frequencies = filter_frequencies()
+    names = [f"{port}{index}_{part}" for index in range(len(frequencies))
+             for port in ("in", "vt") for part in ("re", "im")]
+    values = spice.read_measures(log, names)
+    admittance = {(port, frequency): complex(values[f"{port}{index}_re"],
+                                             values[f"{port}{index}_im"])
+                  for index, frequency in enumerate(frequencies)
+                  for port in ("in", "vt")}
+    return fit_filter([(f, admittance["in", f]) for f in FIT_FREQUENCY],
+                      [(CHECK_FREQUENCY, admittance["in", CHECK_FREQUENCY])],
+                      [(f, admittance["vt", f]) for f in R3_FREQUENCY])
+
+
+# ------------------------------------------------------------------------------
+# Preset level and settling
+# ------------------------------------------------------------------------------
+
+def preset_deck(corner):
+    vdd = corner.vdd
+    nodes = ("cpout", "vtune", "xlf.zero")
+    start = " ".join(f"v({node})={PRESET_START:.4f}" for node in nodes)
+    return f"""\
+* filter preset from {PRESET_START} V, corner {corner.name}
+{vco.header(corner, levels=("vco",))}
+{supply_and_bias(corner)}
+{control("en", "en", vdd)}
+{step("preset", "preset", vdd, 10 * PRESET_STEP)}
+{vco.CP_DIODE}
+xlf cpout vtune preset vmid 0 lf
+{wires(("cpout",))}{vco_load(corner)}
+.ic {start}
+
+{transient(["v(vmid)", "v(vtune)", "v(xlf.zero)", "v(preset)"],
+           PRESET_STOP, PRESET_STEP)}"""
+
+
+def settling_tau(time, value, final, start, tail=TAIL):
+    """Dominant time constant of value settling to final after start.
+
+    The log of the error is fitted by a line between the two error fractions
+    of tail, taken of the error at start.
+    """
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.shape != value.shape or not (numpy.all(numpy.isfinite(time))
+                                         and numpy.all(numpy.isfinite(value))
+                                         and math.isfinite(final)):
+        raise BlockError("settling waveform is garbled")
+    error = numpy.abs(value - final)
+    after = time >= start
+    if not numpy.any(after):
+        raise BlockError("no samples after the step")
+    initial = error[after][0]
+    if initial <= 0.0:
+        raise BlockError("the step starts settled")
+    high, low = tail[0] * initial, tail[1] * initial
+    window = after & (error <= high) & (error >= low)
+    first = numpy.flatnonzero(after & (error <= high))
+    last = numpy.flatnonzero(after & (error < low))
+    if first.size == 0 or last.size == 0:
+        raise BlockError(f"the error never falls to {tail[1]:.0%} of the step")
+    window[last[0]:] = False
+    window[:first[0]] = False
+    if numpy.count_nonzero(window) < 5:
+        raise BlockError("too few samples on the settling tail")
+    slope, _ = numpy.polyfit(time[window], numpy.log(error[window]), 1)
+    if slope >= 0.0:
+        raise BlockError("the error grows on the settling tail")
+    return -1.0 / slope
+
+
+def preset(corner, folder):
+    """vmid and the slower of the vtune and C1 settling time constants."""
+    data = simulate(preset_deck(corner), folder, "preset")
+    time = data["time"]
+    vmid = float(numpy.mean(data["v(vmid)"][time >= 0.9 * PRESET_STOP]))
+    start = waves.crossings(time, data["v(preset)"], 0.5 * corner.vdd, "rise")
+    if start.size != 1:
+        raise BlockError(f"preset rises {start.size} times")
+    taus = [settling_tau(time, data[node], vmid, start[0])
+            for node in ("v(vtune)", "v(xlf.zero)")]
+    tau = max(taus)
+    if tau > 0.1 * (PRESET_STOP - start[0]):
+        raise BlockError(f"preset settles with {tau:.3g} s, too slow for the "
+                         f"{PRESET_STOP:.3g} s run")
+    return vmid, tau
+
+
+# ------------------------------------------------------------------------------
+# PFD reset pulse and watchdog
+# ------------------------------------------------------------------------------
+
+def clock(name, node, resistance, vdd, delay, period=1.0 / F_REFERENCE):
+    half = 0.5 * period - EDGE
+    return (f"v{name} {node}_s 0 pulse(0 {vdd:.4f} {delay:.4e} {EDGE:.4e} "
+            f"{EDGE:.4e} {half:.4e} {period:.4e})\n"
+            f"r{name} {node}_s {node} {resistance}")
+
+
+def reset_deck(corner):
+    vdd = corner.vdd
+    return f"""\
+* pfd reset pulse with coincident edges, corner {corner.name}
+{vco.header(corner)}
+{pfd_and_pump(corner)}
+{control("en", "en", vdd)}
+{step("arm", "arm", vdd, ARM_AT)}
+{control("lock", "lock", vdd)}
+{control("preset", "preset", 0.0)}
+{clock("ref", "ref", R_REFERENCE, vdd, FIRST_EDGE)}
+{clock("div", "div", R_CONTROL, vdd, FIRST_EDGE)}
+.ic v(cpout)={V_LOCK:.4f} v(vtune)={V_LOCK:.4f} v(xlf.zero)={V_LOCK:.4f}
+
+{transient(["v(up)", "v(dn)", "v(ref)", "v(div)"],
+           FIRST_EDGE + PFD_CYCLES / F_REFERENCE, PFD_STEP)}"""
+
+
+def overlaps(time, up, dn, level):
+    """UP and DN overlap after each pair of coincident rising edges."""
+    pulses = []
+    for signal in (up, dn):
+        rises = waves.crossings(time, signal, level, "rise")
+        falls = waves.crossings(time, signal, level, "fall")
+        pairs = []
+        for rise in rises:
+            later = falls[falls > rise]
+            if later.size:
+                pairs.append((rise, later[0]))
+        pulses.append(pairs)
+    up_pulses, dn_pulses = pulses
+    if not up_pulses or len(up_pulses) != len(dn_pulses):
+        raise BlockError(f"{len(up_pulses)} UP pulses against "
+                         f"{len(dn_pulses)} DN pulses")
+    widths = []
+    for (up_rise, up_fall), (dn_rise, dn_fall) in zip(up_pulses, dn_pulses):
+        if abs(up_rise - dn_rise) > 0.5 / F_REFERENCE:
+            raise BlockError("UP and DN pulses do not pair up")
+        widths.append(min(up_fall, dn_fall) - max(up_rise, dn_rise))
+    widths = numpy.array(widths)
+    if numpy.any(widths <= 0.0):
+        raise BlockError("UP and DN do not overlap")
+    return widths
+
+
+def reset_pulse(corner, folder):
+    """Mean UP/DN overlap over the cycles after the first."""
+    data = simulate(reset_deck(corner), folder, "reset_pulse")
+    widths = overlaps(data["time"], data["v(up)"], data["v(dn)"],
+                      0.5 * corner.vdd)
+    if widths.size < 3:
+        raise BlockError(f"{widths.size} reset pulses")
+    return float(numpy.mean(widths[1:]))
+
+
+def watchdog_deck(corner, kind, side):
+    """One edge on side (ref or div) with no partner, lock high for short."""
+    vdd = corner.vdd
+    lock = vdd if kind == "short" else 0.0
+    other = "div" if side == "ref" else "ref"
+    resistance = {"ref": R_REFERENCE, "div": R_CONTROL}
+    return f"""\
+* pfd watchdog, {kind}, lone {side} edge, corner {corner.name}
+{vco.header(corner)}
+{pfd_and_pump(corner)}
+{control("en", "en", vdd)}
+{step("arm", "arm", vdd, ARM_AT)}
+{control("lock", "lock", lock)}
+{control("preset", "preset", 0.0)}
+{step(side, side, vdd, FIRST_EDGE, resistance[side])}
+{control(other, other, 0.0)}
+.ic v(cpout)={V_LOCK:.4f} v(vtune)={V_LOCK:.4f} v(xlf.zero)={V_LOCK:.4f}
+
+{transient(["v(up)", "v(dn)", "v(hold)"], FIRST_EDGE + WATCHDOG_RUN[kind],
+           PFD_STEP)}"""
+
+
+def hold_delay(time, pulse, hold, level):
+    """Time from the pulse's first rise to the first rise of hold after it."""
+    rises = waves.crossings(time, pulse, level, "rise")
+    if rises.size != 1:
+        raise BlockError(f"the lone edge gives {rises.size} pulses")
+    holds = waves.crossings(time, hold, level, "rise")
+    holds = holds[holds > rises[0]]
+    if holds.size == 0:
+        raise BlockError("hold never rises")
+    falls = waves.crossings(time, pulse, level, "fall")
+    if numpy.any((falls > rises[0]) & (falls < holds[0])):
+        raise BlockError("the pulse ends before hold rises")
+    return float(holds[0] - rises[0])
+
+
+def watchdog_run(corner, folder, kind, side):
+    name = f"watchdog_{kind}_{side}"
+    data = simulate(watchdog_deck(corner, kind, side), folder, name)
+    pulse = data["v(up)"] if side == "ref" else data["v(dn)"]
+    return hold_delay(data["time"], pulse, data["v(hold)"], 0.5 * corner.vdd)
+
+
+WATCHDOG_RUNS = tuple((kind, side) for kind in ("short", "long")
+                      for side in ("ref", "div"))
+
+
+def watchdog_figures(delays):
+    """(short, long) from {(kind, side): delay}, the longer side of each."""
+    missing = [run for run in WATCHDOG_RUNS if run not in delays]
+    if missing:
+        raise BlockError(f"no watchdog delay for {missing}")
+    return tuple(max(delays[kind, "ref"], delays[kind, "div"])
+                 for kind in ("short", "long"))
+
+
+def watchdog(corner, folder, pool=None):
+    """(short, long): the longer of the UP and DN delays until hold, each."""
+    if pool is None:
+        delays = [watchdog_run(corner, folder, *run) for run in WATCHDOG_RUNS]
+    else:
+        delays = list(pool.map(lambda run: watchdog_run(corner, folder, *run),
+                               WATCHDOG_RUNS))
+    return watchdog_figures(dict(zip(WATCHDOG_RUNS, delays)))
+
+
+# ------------------------------------------------------------------------------
+# Divider release
+# ------------------------------------------------------------------------------
+
+def release_events():
+    period = 1.0 / F_TANK
+    return [RELEASE_HOLD + k * RELEASE_BLOCK + k * period / RELEASE_PHASES
+            for k in range(RELEASE_PHASES)]
+
+
+def release_deck(corner):
+    vdd = corner.vdd
+    events = release_events()
+    points = [(0.0, vdd)]
+    for at in events:
+        points += [(at, vdd), (at + EDGE, 0.0),
+                   (at + RELEASE_BLOCK - RELEASE_HOLD, 0.0),
+                   (at + RELEASE_BLOCK - RELEASE_HOLD + EDGE, vdd)]
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    stop = events[-1] + RELEASE_BLOCK - RELEASE_HOLD
+    tank_step = 1.0 / (F_TANK * vco.STEPS_CYCLE)
+    return f"""\
+* divider release from div_rst, corner {corner.name}
+{vco.header(corner, levels=("divider",))}
+vsupply vdd 0 {corner.vdd:.4f}
+{control("en", "en", vdd)}
+
+* tank node through its own resistance
+vtank tank_s 0 sin({0.5 * vdd:.4f} {TANK_SWING} {F_TANK:.6e} 0 0 0)
+rtank tank_s tank {R_TANK}
+
+vrst div_rst_s 0 pwl({text})
+rrst div_rst_s div_rst {R_CONTROL}
+
+xdiv tank div_rst clk_div en vdd 0 divider
+
+* next stages, the pfd's div input and the logic clock tree
+xpfd ref clk_div arm lock up upb dn dnb hold vdd 0 pfd
+{control("ref", "ref", 0.0)}
+{control("arm", "arm", 0.0)}
+{control("lock", "lock", 0.0)}
+ctree clk_div 0 {C_CLOCK_TREE:.4e}
+
+{transient(["v(div_rst)", "v(clk_div)"], stop, tank_step)}"""
+
+
+def release_delays(time, reset, output, level, events, window):
+    """Delay from each div_rst fall to the first clk_div rise after it."""
+    falls = waves.crossings(time, reset, level, "fall")
+    rises = waves.crossings(time, output, level, "rise")
+    if falls.size != len(events):
+        raise BlockError(f"div_rst falls {falls.size} times, "
+                         f"expected {len(events)}")
+    delays = []
+    for fall in falls:
+        after = rises[(rises > fall) & (rises < fall + window)]
+        if after.size == 0:
+            raise BlockError(f"no clk_div edge within {window:.3g} s of the "
+                             f"release at {fall:.4g} s")
+        delays.append(after[0] - fall)
+    return numpy.array(delays)
+
+
+def release_delay(corner, folder):
+    """Mean release delay over tank phases spread across one period."""
+    data = simulate(release_deck(corner), folder, "release")
+    delays = release_delays(data["time"], data["v(div_rst)"], data["v(clk_div)"],
+                            0.5 * corner.vdd, release_events(),
+                            RELEASE_BLOCK - RELEASE_HOLD)
+    return float(numpy.mean(delays))
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def tank_noise(corner, stop, interval):
+    """The coil's thermal noise as a seeded PWL current across the tank.
+
+    A noiseless transient starts the tank from numerical error alone, which
+    sets no defined start-up time. The noise of R_PARALLEL alone is injected
+    (4kT/R one-sided, white up to 1/(2 interval)) until stop, and the
+    devices' own noise is left out, so the tank grows later than it would
+    with every source.
+    """
+    kelvin = corner.temp + 273.15
+    sigma = math.sqrt(4.0 * BOLTZMANN * kelvin / R_PARALLEL / (2.0 * interval))
+    count = int(math.ceil(stop / interval)) + 1
+    samples = numpy.random.default_rng(corner.seed).normal(0.0, sigma, count)
+    samples[-1] = 0.0
+    points = [f"{k * interval:.6e} {value:.4e}" for k, value in enumerate(samples)]
+    lines = [" ".join(points[k:k + 8]) for k in range(0, count, 8)]
+    return "inoise tn tp pwl(\n+ " + "\n+ ".join(lines) + ")"
+
+
+def startup_deck(corner):
+    vdd = corner.vdd
+    code, vtune = vco.POWER_POINT
+    enable = f"pwl(0 0 {STARTUP_EN:.4e} 0 {STARTUP_EN + EDGE:.4e} {vdd:.4f})"
+    return f"""\
+* bias and vco start-up from en, corner {corner.name}
+{vco.circuit(corner, code, f"vtune vtune 0 {vtune:.4f}", enable)}
+* tank noise
+{tank_noise(corner, NOISE_STOP, NOISE_INTERVAL)}
+
+{transient(["v(tp)", "v(tn)", "v(en)"], STARTUP_STOP, STARTUP_STEP)}"""
+
+
+def envelope_time(time, swing, start, last, level=STARTUP_LEVEL,
+                  spread=SETTLED_SPREAD):
+    """Time after start from which every peak of swing stays at or above
+    level of the settled peak, the mean peak over the final last seconds.
+
+    Returns (time, settled peak).
+    """
+    time = numpy.asarray(time, dtype=float)
+    swing = numpy.asarray(swing, dtype=float)
+    if time.shape != swing.shape or time.size < 3:
+        raise BlockError("time and swing do not match")
+    interior = (swing[1:-1] >= swing[:-2]) & (swing[1:-1] > swing[2:])
+    peaks = numpy.flatnonzero(interior) + 1
+    peaks = peaks[swing[peaks] > 0.0]
+    settled_peaks = peaks[time[peaks] >= time[-1] - last]
+    if settled_peaks.size < 10:
+        raise BlockError(f"{settled_peaks.size} peaks in the settled window")
+    settled = float(numpy.mean(swing[settled_peaks]))
+    if numpy.ptp(swing[settled_peaks]) > spread * settled:
+        raise BlockError("the amplitude has not settled by the end of the run")
+
+    peaks = peaks[time[peaks] > start]
+    low = numpy.flatnonzero(swing[peaks] < level * settled)
+    if low.size == 0:
+        raise BlockError("the swing is settled at the enable edge")
+    if low[-1] + 1 >= peaks.size:
+        raise BlockError("the swing never stays at its settled level")
+    return float(time[peaks[low[-1] + 1]] - start), settled
+
+
+def startup(corner, folder):
+    data = simulate(startup_deck(corner), folder, "startup")
+    time = data["time"]
+    start = waves.crossings(time, data["v(en)"], 0.5 * corner.vdd, "rise")
+    if start.size != 1:
+        raise BlockError(f"en rises {start.size} times")
+    delay, amplitude = envelope_time(time, data["v(tp)"] - data["v(tn)"],
+                                     start[0], STARTUP_LAST)
+    if amplitude < vco.MIN_AMPLITUDE:
+        raise BlockError(f"settled swing of {amplitude:.3f} V")
+    return delay
+
+
+# ------------------------------------------------------------------------------
+# Everything
+# ------------------------------------------------------------------------------
+
+def kvco(corner, folder, pool):
+    """Lock point of the vco at the corner: band, vtune and signed slope."""
+    return vco.lock(corner, pathlib.Path(folder) / "kvco", pool)
+
+
+def measure(corner, folder, jobs=4):
+    """Every block figure of the loop model at the corner.
+
+    Writes measurements.json into folder and returns the same dictionary.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+    try:
+        # Longest single runs go first so that the sweep fills in behind them.
+        futures = {
+            "startup":       pool.submit(startup, corner, folder),
+            "release_delay": pool.submit(release_delay, corner, folder),
+            "reset_pulse":   pool.submit(reset_pulse, corner, folder),
+            "preset":        pool.submit(preset, corner, folder),
+            "pump":          pool.submit(pump, corner, folder),
+            "leakage":       pool.submit(leakage, corner, folder),
+            "filter":        pool.submit(filter_values, corner, folder),
+            "small_signal":  pool.submit(vco.small_signal, corner, folder / "vco"),
+        }
+        watchdog_futures = {run: pool.submit(watchdog_run, corner, folder, *run)
+                            for run in WATCHDOG_RUNS}
+
+        tuning = vco.sweep(corner, folder / "vco", pool)
+        results = {name: future.result() for name, future in futures.items()}
+        delays = {run: future.result() for run, future in watchdog_futures.items()}
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown()
+
+    cvt, gain = results["small_signal"]
+    rows, icp_up, icp_dn = results["pump"]
+    vmid, preset_tau = results["preset"]
+    watchdog_short, watchdog_long = watchdog_figures(delays)
+    values = {
+        "corner":         corner.name,
+        "vdd":            corner.vdd,
+        "temp":           corner.temp,
+        "tuning":         [[code, vtune, float(result.f_hz)]
+                           for (code, vtune), result in sorted(tuning.items())],
+        "cvt":            cvt,
+        "vvar_gain":      gain,
+        "pump":           rows,
+        "icp_up":         icp_up,
+        "icp_dn":         icp_dn,
+        "leakage":        results["leakage"],
+        **results["filter"],
+        "vmid":           vmid,
+        "preset_tau":     preset_tau,
+        "reset_pulse":    results["reset_pulse"],
+        "watchdog_short": watchdog_short,
+        "watchdog_long":  watchdog_long,
+        "release_delay":  results["release_delay"],
+        "startup":        results["startup"],
+    }
+    check(values)
+    (folder / "measurements.json").write_text(json.dumps(values, indent=1) + "\n")
+    return values
+
+
+KEYS = ("corner", "vdd", "temp", "tuning", "cvt", "vvar_gain", "pump", "icp_up",
+        "icp_dn", "leakage", "r2", "c1", "c2", "r3", "vmid", "preset_tau",
+        "reset_pulse", "watchdog_short", "watchdog_long", "release_delay",
+        "startup")
+
+
+def check(values, keys=KEYS):
+    """Every key present, every number finite, positive where it must be."""
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise BlockError("measurements lack " + ", ".join(missing))
+
+    def numbers(value):
+        if isinstance(value, (list, tuple)):
+            for item in value:
+                yield from numbers(item)
+        else:
+            yield value
+
+    for key in keys:
+        if key == "corner":
+            continue
+        for number in numbers(values[key]):
+            if isinstance(number, bool) or not isinstance(number, (int, float)):
+                raise BlockError(f"{key} holds {number!r}")
+            if not math.isfinite(number):
+                raise BlockError(f"{key} holds {number}")
+    for key in ("vdd", "icp_up", "icp_dn", "r2", "c1", "c2", "r3", "vmid",
+                "preset_tau", "reset_pulse", "watchdog_short", "watchdog_long",
+                "release_delay", "startup"):
+        if values[key] <= 0.0:
+            raise BlockError(f"{key} = {values[key]} must be positive")
+    return values

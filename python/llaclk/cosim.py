@@ -1,0 +1,471 @@
+# ------------------------------------------------------------------------------
+# cosim.py  cocotb plant closing the loop around the control RTL
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import pickle
+import sys
+
+ROOT    = pathlib.Path(__file__).resolve().parents[2]
+RTL     = ROOT / "rtl"
+TESTS   = ROOT / "tests" / "cocotb"
+TOP     = "llaclk_control"
+
+# ------------------------------------------------------------------------------
+# Plant settings
+# ------------------------------------------------------------------------------
+
+# RTL clock edges land one step after the inputs that they sample, so that
+# hold, up and dn settle first. The model keeps exact times.
+STEP_PS        = 1
+PCLK_NS        = 20
+# div3 holds its output high for one of its three input cycles.
+DIVIDER_HIGH   = 8
+OUTPUTS        = ("band", "preset", "arm", "lock", "div_rst")
+STATUS         = ("state", "cal_fail", "ref_lost", "clk_dead", "count")
+F_TARGET       = 2.40e9
+
+PARAMETERS_ENV = "LLACLK_PARAMETERS"
+CASES_ENV      = "LLACLK_CASES"
+RESULTS_ENV    = "LLACLK_RESULTS"
+
+
+class CosimError(Exception):
+    """A cosimulation that cannot run or cannot give its result."""
+
+
+# ------------------------------------------------------------------------------
+# Parameters and results passed to the simulator process
+# ------------------------------------------------------------------------------
+
+def load_parameters(path=None):
+    """model.Parameters from a measurement JSON file or a pickled object."""
+    from llaclk import model
+
+    path = pathlib.Path(path or os.environ.get(PARAMETERS_ENV, ""))
+    if not path.is_file():
+        raise CosimError(f"no parameters file {path}")
+    if path.suffix == ".json":
+        return model.Parameters.from_json(path)
+    with open(path, "rb") as stream:
+        parameters = pickle.load(stream)
+    if not isinstance(parameters, model.Parameters):
+        raise CosimError(f"{path} holds no model.Parameters")
+    return parameters
+
+
+def save_parameters(parameters, path):
+    with open(path, "wb") as stream:
+        pickle.dump(parameters, stream)
+
+
+def record(name, **values):
+    """Append one case result to the file that the bench reads."""
+    path = os.environ.get(RESULTS_ENV)
+    if not path:
+        raise CosimError(f"{RESULTS_ENV} is not set")
+    with open(path, "a", encoding="utf-8") as stream:
+        stream.write(json.dumps({"case": name, **values}) + "\n")
+
+
+def read_records(path):
+    records = []
+    if not pathlib.Path(path).is_file():
+        return records
+    with open(path, encoding="utf-8") as stream:
+        for number, line in enumerate(stream, 1):
+            try:
+                records.append(json.loads(line))
+            except json.JSONDecodeError as error:
+                raise CosimError(f"{path} line {number}: {error}") from error
+    return records
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def missing_edges(edges, period, removed, flagged):
+    """Reference edges due after the last one before removed, up to flagged.
+
+    None when nothing was flagged.
+    """
+    if flagged is None:
+        return None
+    before = [time for time in edges if time < removed]
+    if not before:
+        raise CosimError("no reference edge before the loss")
+    return max(0, math.floor((flagged - max(before)) / period + 1e-9))
+
+
+def worst_error(samples, start, stop, target=F_TARGET):
+    """Largest |f - target| / target of the samples from start to stop."""
+    values = [abs(sample.frequency - target) / target
+              for sample in samples if start <= sample.time <= stop]
+    if not values:
+        raise CosimError(f"no loop samples from {start:.6g} to {stop:.6g} s")
+    return max(values)
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Sample:
+    time: float
+    frequency: float
+    vtune: float
+
+
+class Plant:
+    """Reference and clk_div edges into the RTL, its controls into the loop.
+
+    loop is a model.Loop or anything with the same methods, started at the
+    present simulation time or before. Reference edges fall at
+    reference_phase + k / f_ref after that time unless removed.
+    """
+
+    def __init__(self, dut, loop, f_ref=100e6, reference_phase=0.0):
+        self.dut = dut
+        self.loop = loop
+        self.period = 1.0 / f_ref
+        self.phase = self.now() + reference_phase
+        self.gaps = []
+        self.samples = []
+        self.probe = None
+        self.changes = []
+        self.reference_edges = []
+        self.divider_edges = []
+
+        self._edge = 1
+        self._divider_fall = None
+        self._last_ps = -STEP_PS
+        self._controls = {}
+        self._clock = None
+
+    # --------------------------------------------------------------------------
+    # Reference
+    # --------------------------------------------------------------------------
+
+    def remove_reference(self, start, stop=math.inf):
+        self.gaps.append([start, stop])
+
+    def restore_reference(self, time):
+        for gap in self.gaps:
+            if gap[1] == math.inf:
+                gap[1] = time
+
+    def present(self, time):
+        return not any(start <= time < stop for start, stop in self.gaps)
+
+    def next_reference(self):
+        return self.phase + self._edge * self.period
+
+    def sample_every(self, start, stop, step):
+        """Extra loop samples, for peaks between the clock edges."""
+        self.probe = [start, stop, step]
+
+    # --------------------------------------------------------------------------
+    # Drift
+    # --------------------------------------------------------------------------
+
+    def retune(self, time, tuning):
+        """Replace the loop's tuning table at time, for tank drift."""
+        loop = self.loop
+        loop.controls(time)
+        loop.parameters = dataclasses.replace(loop.parameters, tuning=tuning)
+        # The loop reads a band's curve only when the band changes, so the
+        # band moves away and back at the same instant.
+        code = loop.code
+        other = code + 1 if code < 31 else code - 1
+        loop.controls(time, band=other)
+        loop.controls(time, band=code)
+
+    # --------------------------------------------------------------------------
+    # RTL access
+    # --------------------------------------------------------------------------
+
+    def now(self):
+        return sim_time()
+
+    def output(self, name):
+        return int(getattr(self.dut, name).value)
+
+    def _push_controls(self, time, names=OUTPUTS + STATUS):
+        """Pass changed outputs to the loop and note every change."""
+        changed = {}
+        for name in names:
+            value = self.output(name)
+            if self._controls.get(name) != value:
+                self._controls[name] = value
+                self.changes.append((time, name, value))
+                if name in OUTPUTS:
+                    changed[name] = value
+        if changed:
+            self.loop.controls(max(time, self.loop.time), **changed)
+
+    def history(self, name):
+        """[(time, value)] of one output, from its first reading."""
+        return [(time, value) for time, key, value in self.changes if key == name]
+
+    def first(self, name, value, after=0.0):
+        """Time at which name next took value after the given time, or None."""
+        for time, key, new in self.changes:
+            if key == name and new == value and time >= after:
+                return time
+        return None
+
+    def _loop_inputs(self, time):
+        loop = self.loop
+        change = loop.next_change()
+        if change is not None and change <= time:
+            loop.controls(time)
+        self.dut.hold.value = int(loop.hold)
+        self.dut.up.value = int(loop.up)
+        self.dut.dn.value = int(loop.dn)
+
+    # --------------------------------------------------------------------------
+    # Event loop
+    # --------------------------------------------------------------------------
+
+    def _events(self):
+        events = [(self.next_reference(), "reference")]
+        divider = self.loop.next_divider_edge()
+        if divider is not None:
+            events.append((divider, "divider"))
+        if self._divider_fall is not None:
+            events.append((self._divider_fall, "divider_fall"))
+        if self.probe is not None:
+            start, stop, step = self.probe
+            if start < stop:
+                events.append((max(start, self.loop.time), "probe"))
+        return min(events)
+
+    async def start(self):
+        """Reset asserted, clocks idle low, pclk running, controls read."""
+        from cocotb.clock import Clock
+        from cocotb.triggers import Timer
+
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.enable.value = 0
+        dut.ref_in.value = 0
+        dut.clk_div.value = 0
+        dut.hold.value = 0
+        dut.up.value = 0
+        dut.dn.value = 0
+        self._clock = Clock(dut.pclk, PCLK_NS, unit="ns")
+        self._clock.start()
+        await Timer(STEP_PS, unit="ps")
+        self._controls = {}
+        await self.sync()
+
+    def stop(self):
+        self._clock.stop()
+
+    async def sync(self):
+        """Pass outputs that moved off a clock edge (rst_n, clk_dead) to the loop."""
+        from cocotb.triggers import ReadOnly, Timer
+
+        await ReadOnly()
+        self._push_controls(self.now())
+        await Timer(STEP_PS, unit="ps")
+        self._last_ps = round(self.now() * 1e12) - STEP_PS
+
+    async def run(self, duration=None, until=None, stop=None):
+        """Run for duration seconds, or to time stop, or until until() holds.
+
+        Returns True when until() ended the run. Every event ends with the
+        outputs read, so a change that no clock edge made (reset, or the
+        dead-clock release of div_rst) reaches the loop at the next event,
+        within a reference period.
+        """
+        from cocotb.triggers import ReadOnly, Timer
+
+        dut = self.dut
+        if stop is None:
+            stop = self.now() + duration
+        await self.sync()
+
+        while True:
+            if until is not None and until():
+                await Timer(STEP_PS, unit="ps")
+                return True
+            time, kind = self._events()
+            now_ps = round(self.now() * 1e12)
+            if time > stop:
+                stop_ps = round(stop * 1e12)
+                if stop_ps > now_ps:
+                    await Timer(stop_ps - now_ps, unit="ps")
+                else:
+                    await Timer(STEP_PS, unit="ps")
+                return False
+
+            if kind == "probe":
+                self.loop.controls(time)
+                self.samples.append(Sample(time, self.loop.frequency, self.loop.vtune))
+                self.probe[0] = time + self.probe[2]
+                continue
+
+            # inputs first, then the edge one step later
+            target = max(math.ceil(time * 1e12 - 1e-3), self._last_ps + 2 * STEP_PS,
+                         now_ps + STEP_PS)
+            await Timer(target - now_ps, unit="ps")
+            if kind == "reference":
+                dut.ref_in.value = 0
+            else:
+                self._loop_inputs(time)
+            await Timer(STEP_PS, unit="ps")
+            self._last_ps = target + STEP_PS
+
+            # Only div_rst moves on a reference edge, and nothing on a falling
+            # clk_div edge. Reading div_rst at every reference time, present
+            # or not, also catches its release by clk_dead.
+            if kind == "reference":
+                self._edge += 1
+                if self.present(time):
+                    dut.ref_in.value = 1
+                    self.loop.reference_edge(time)
+                    self.reference_edges.append(time)
+                await ReadOnly()
+                self._push_controls(time, ("div_rst", "clk_dead"))
+            elif kind == "divider":
+                self.loop.divider_edge(time)
+                self.divider_edges.append(time)
+                dut.clk_div.value = 1
+                self._divider_fall = time + DIVIDER_HIGH / self.loop.frequency
+                self.samples.append(Sample(time, self.loop.frequency, self.loop.vtune))
+                await ReadOnly()
+                self._push_controls(time)
+            else:
+                dut.clk_div.value = 0
+                self._divider_fall = None
+
+    # --------------------------------------------------------------------------
+    # Helpers for the cases
+    # --------------------------------------------------------------------------
+
+    async def reset(self, enable=True):
+        """rst_n pulsed low, then enable set."""
+        dut = self.dut
+        dut.enable.value = 0
+        dut.rst_n.value = 0
+        await self.run(duration=50e-9)
+        dut.rst_n.value = 1
+        await self.run(duration=50e-9)
+        if enable:
+            dut.enable.value = 1
+        return self.now()
+
+    def state(self):
+        return self.output("state")
+
+
+# ------------------------------------------------------------------------------
+# Cold start
+# ------------------------------------------------------------------------------
+
+COLD_LIMIT = 60e-6
+
+
+def sim_time():
+    from cocotb.utils import get_sim_time
+    return get_sim_time("ps") * 1e-12
+
+
+def make_loop(parameters, offset=0.0, code=16, vtune=None, vco_phase=0.0):
+    """model.Loop at the present simulation time, the tank moved by offset steps."""
+    from llaclk import model
+
+    if offset:
+        parameters = dataclasses.replace(parameters, tuning=parameters.tuning.shifted(offset))
+    vtune = parameters.vmid if vtune is None else vtune
+    return model.Loop(parameters, code, vtune, time=sim_time(), vco_phase=vco_phase)
+
+
+async def cold_case(dut, parameters, offset, phase, limit=COLD_LIMIT):
+    """One cold start; returns the plant and the enable-to-lock time or None."""
+    # the filter starts discharged and the preset brings it up
+    loop = make_loop(parameters, offset, vtune=0.0)
+    plant = Plant(dut, loop, f_ref=parameters.f_ref,
+                  reference_phase=phase / parameters.f_ref)
+    await plant.start()
+    enabled = await plant.reset()
+    locked = await plant.run(duration=limit, until=lambda: plant.output("lock") == 1)
+    plant.stop()
+    return plant, (plant.now() - enabled if locked else None)
+
+
+# ------------------------------------------------------------------------------
+# Simulator runs
+# ------------------------------------------------------------------------------
+
+def build(folder):
+    """Compile the RTL for Icarus once into folder."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    sources = sorted(RTL.glob("*.sv"))
+    if not sources:
+        raise CosimError(f"no RTL in {RTL}")
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder,
+                 timescale=("1ns", "1ps"), always=True)
+    return runner
+
+
+def test(runner, module, folder, environment, testcase=None):
+    """Run one cocotb test module; return the results file of the cases."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "records.jsonl"
+    if results.exists():
+        results.unlink()
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    for path in (str(ROOT / "python"), str(TESTS)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    env = {RESULTS_ENV: str(results), **environment}
+    log = folder / "sim.log"
+    runner.test(test_module=module, hdl_toplevel=TOP, test_dir=folder,
+                build_dir=runner.build_dir, extra_env=env, testcase=testcase,
+                results_xml=str(folder / "results.xml"), log_file=log)
+    return results
+
+
+def cold_start(parameters, offsets, phases, folder):
+    """Cold start of the RTL around the model at each tank offset and phase.
+
+    Returns one dict a case: offset (band steps), phase (of a reference
+    period), lock_s (enable to lock plus parameters.startup, None when no
+    lock came within the run), band and cal_fail.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cases = [{"offset": float(offset), "phase": float(phase)}
+             for offset in offsets for phase in phases]
+    save_parameters(parameters, folder / "parameters.pickle")
+    (folder / "cases.json").write_text(json.dumps(cases), encoding="utf-8")
+
+    runner = build(folder / "build")
+    results = test(runner, "test_cold_start", folder / "run", {
+        PARAMETERS_ENV: str(folder / "parameters.pickle"),
+        CASES_ENV: str(folder / "cases.json")})
+
+    found = {(r["offset"], r["phase"]): r for r in read_records(results)}
+    missing = [case for case in cases if (case["offset"], case["phase"]) not in found]
+    if missing:
+        raise CosimError(f"cold start gave no result for {len(missing)} of "
+                         f"{len(cases)} cases, see {folder / 'run' / 'sim.log'}")
+    out = []
+    for case in cases:
+        r = found[(case["offset"], case["phase"])]
+        lock = r["lock_s"]
+        out.append({"offset": case["offset"], "phase": case["phase"],
+                    "lock_s": None if lock is None else lock + parameters.startup,
+                    "band": r["band"], "cal_fail": r["cal_fail"]})
+    return out

@@ -1,0 +1,586 @@
+# ------------------------------------------------------------------------------
+# vco.py  VCO oscillation, tuning, loads and lock point
+# ------------------------------------------------------------------------------
+
+import math
+import pathlib
+from typing import NamedTuple
+
+import numpy
+
+from llaclk import bench, measure, spice
+
+# ------------------------------------------------------------------------------
+# Sweep plan
+# ------------------------------------------------------------------------------
+
+CODES          = tuple(range(32))
+VTUNE_WINDOW   = (0.4, 0.9, 1.4)
+VTUNE_MIDDLE   = 0.9
+VTUNE_GRID     = tuple(round(0.4 + 0.1 * step, 3) for step in range(11))
+GRID_CODES     = 2
+F_TARGET       = 2.40e9
+KVCO_OFFSET    = 0.05
+LOCK_ROUNDS    = 4
+POWER_POINT    = (16, 0.9)
+
+# ------------------------------------------------------------------------------
+# Transient
+# ------------------------------------------------------------------------------
+
+# 7 ps keeps at least 50 steps a cycle up to 2.86 GHz, above every band.
+# Start-up, the tail filter and the varactor feeds settle within about 30 ns.
+STEP           = 7e-12
+STEPS_CYCLE    = 50
+SETTLE         = 32e-9
+WINDOW         = 8e-9
+KICK           = 0.1
+MIN_AMPLITUDE  = 0.3
+
+# A slow drift of about 1 MHz remains over the next 40 ns at ff_cold, so the
+# two halves of the window need only agree to this.
+SETTLED_HZ     = 1e6
+
+# ------------------------------------------------------------------------------
+# Circuit around the core
+# ------------------------------------------------------------------------------
+
+R_CONTROL      = 300.0
+LOAD_FREQUENCY = 2.4e9
+CVT_FREQUENCY  = 1e6
+GAIN_FREQUENCY = (1e6, 3e6)
+RAILS          = (1, 2)
+
+# The pump's mirror diode on ibias_cp, where no pump is in the deck
+CP_DIODE       = ("xcp_diode ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 "
+                  "w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32")
+
+VARACTOR_GATES = ("gate_1p", "gate_1n", "gate_2p", "gate_2n")
+CORE           = "xvco.xcore"
+
+
+class Oscillation(NamedTuple):
+    f_hz: float
+    amplitude_v: float
+    common_mode_v: float
+    vvar_peak_v: float
+    core_power_w: float
+
+
+class LockPoint(NamedTuple):
+    code: int
+    vtune: float
+    kvco: float
+
+
+class LockError(bench.BenchError):
+    """A lock point that the band search or the tuning curve can't give."""
+
+
+def point_name(code, vtune):
+    return f"code{code:02d}_vt{round(vtune * 1000):04d}"
+
+
+def header(corner, levels=()):
+    """Deck preamble with the corner's temperature stated again.
+
+    A bench may hand in a corner at another temperature than its header
+    (the holdover figures at 125 C), so the deck's own .temp comes last.
+    """
+    return bench.preamble(corner, levels) + f".temp {corner.temp:g}\n"
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def controls(vdd, code, enable=None):
+    """Band bits and enable, each through a logic-like source impedance.
+
+    enable is the source behind en (a pwl for a start-up), or None for a
+    static high level.
+    """
+    lines = []
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"vb{bit}   b{bit}_drive   0  {level:.4f}")
+        lines.append(f"rb{bit}   b{bit}_drive   b{bit} {R_CONTROL}")
+    lines.append(f"ven   en_drive   0  {enable or f'{vdd:.4f}'}")
+    lines.append(f"ren   en_drive   en {R_CONTROL}")
+    return "\n".join(lines)
+
+
+def loads(tank_p="tp", tank_n="tn"):
+    """div_inbuf on tank_p and outbuf on tank_n, each into its next stage."""
+    return f"""\
+* tank loads
+xdivbuf {tank_p} divclk en vdd 0 div_inbuf
+xoutbuf {tank_n} outclk en vdd 0 outbuf
+
+* next stages, a div2 clock input and the outgate clock input
+xdivload_n  divload  divclk  0    0    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdivload_p  divload  divclk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cdivwire    divclk   0  5f
+xoutload_n  outload  outclk  0    0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutload_p  outload  outclk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+coutwire    outclk   0  10f
+"""
+
+
+def circuit(corner, code, vtune_source, enable=None):
+    """Bias, the vco level, both tank loads and their next stages."""
+    vdd = corner.vdd
+    return f"""\
+{header(corner, levels=("vco",))}
+* supplies, the core on its own for its power
+vsupply       vdd       0  {vdd:.4f}
+vsupply_core  vdd_core  0  {vdd:.4f}
+
+* controls
+{controls(vdd, code, enable)}
+{vtune_source}
+
+* bias block
+xbias vdd 0 en ibias_cp ibias vmid vvar1 vvar2 bias
+{CP_DIODE}
+cw_vvar1 vvar1 0 20f
+cw_vvar2 vvar2 0 20f
+
+* core, coil and the vco group's wire loads
+xvco tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd_core 0 vco
+
+{loads()}"""
+
+
+def oscillation_deck(corner, code, vtune):
+    gates = " ".join(f"v({CORE}.{gate})" for gate in VARACTOR_GATES)
+    return f"""\
+* vco oscillation, code {code}, vtune {vtune:.3f} V, corner {corner.name}
+{circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
+* The kick unbalances the tank at the operating point so that it starts.
+.ic v(tp)={0.5 * corner.vdd + KICK:.4f} v(tn)={0.5 * corner.vdd - KICK:.4f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn) i(vsupply_core) {gates}
+tran {STEP:.4e} {SETTLE + WINDOW:.4e} {SETTLE:.4e} {STEP:.4e}
+wrdata oscillation.dat v(tp) v(tn) i(vsupply_core) {gates}
+.endc
+.end
+"""
+
+
+def small_signal_deck(corner):
+    """vtune admittance at both window ends, then vvar/vtune at mid-window."""
+    low, high = VTUNE_WINDOW[0], VTUNE_WINDOW[-1]
+    omega = 2.0 * math.pi * CVT_FREQUENCY
+    # One single-point analysis for each frequency, because ngspice's
+    # "ac lin 2" returns the first point alone.
+    gains = []
+    for index, frequency in enumerate(GAIN_FREQUENCY):
+        gains.append(f"ac lin 1 {frequency:.4e} {frequency:.4e}")
+        for rail in RAILS:
+            name = f"vvar{rail}_{index}"
+            gains.append(f"let {name}_re = real(v(vvar{rail}) / v(vtune))")
+            gains.append(f"let {name}_im = imag(v(vvar{rail}) / v(vtune))")
+            gains.append(f"print {name}_re {name}_im")
+    gains = "\n".join(gains)
+    return f"""\
+* vco small signal at the operating point, corner {corner.name}
+{circuit(corner, POWER_POINT[0], f"vtune vtune 0 dc {low:.4f} ac 1")}
+.control
+set num_threads=1
+ac lin 1 {CVT_FREQUENCY:.4e} {CVT_FREQUENCY:.4e}
+let cvt_low = imag(-i(vtune)) / {omega:.6e}
+print cvt_low
+alter vtune dc = {high:.4f}
+ac lin 1 {CVT_FREQUENCY:.4e} {CVT_FREQUENCY:.4e}
+let cvt_high = imag(-i(vtune)) / {omega:.6e}
+print cvt_high
+alter vtune dc = {POWER_POINT[1]:.4f}
+{gains}
+.endc
+.end
+"""
+
+
+def tank_load_deck(corner, common_mode):
+    """Input admittance of both tank loads, biased at the tank common mode."""
+    omega = 2.0 * math.pi * LOAD_FREQUENCY
+    return f"""\
+* vco tank load of div_inbuf and outbuf, corner {corner.name}
+{header(corner)}
+vsupply  vdd  0  {corner.vdd:.4f}
+ven      en_drive  0  {corner.vdd:.4f}
+ren      en_drive  en {R_CONTROL}
+
+* both inputs at the tank's common mode in oscillation
+vdrive_p  in_p  0  dc {common_mode:.4f} ac 1
+vdrive_n  in_n  0  dc {common_mode:.4f} ac 1
+
+{loads("in_p", "in_n")}
+.control
+set num_threads=1
+ac lin 1 {LOAD_FREQUENCY:.4e} {LOAD_FREQUENCY:.4e}
+let load_div = imag(-i(vdrive_p)) / {omega:.6e}
+let load_out = imag(-i(vdrive_n)) / {omega:.6e}
+print load_div
+print load_out
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Single runs
+# ------------------------------------------------------------------------------
+
+def read_oscillation(data, vdd, name="oscillation"):
+    """Frequency, swing, common mode, varactor stress and core power."""
+    columns = ["time", "v(tp)", "v(tn)", "i(vsupply_core)"]
+    columns += [f"v({CORE}.{gate})" for gate in VARACTOR_GATES]
+    missing = [column for column in columns if column not in data]
+    if missing:
+        raise bench.BenchError(f"{name}: no column {', '.join(missing)}")
+    time = data["time"]
+    tp, tn = data["v(tp)"], data["v(tn)"]
+    differential = tp - tn
+
+    amplitude = 0.5 * (differential.max() - differential.min())
+    if amplitude < MIN_AMPLITUDE:
+        raise bench.BenchError(f"{name}: no oscillation, {amplitude:.3f} V "
+                               "differential amplitude")
+
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    if edges.size < 5:
+        raise bench.BenchError(f"{name}: {edges.size} cycles in the window")
+    f_hz = (edges.size - 1) / (edges[-1] - edges[0])
+    step = numpy.max(numpy.diff(time))
+    if f_hz * STEPS_CYCLE * step > 1.0 + 1e-6:
+        raise bench.BenchError(f"{name}: {f_hz / 1e9:.4f} GHz is too fast for "
+                               f"the {step * 1e12:.1f} ps step")
+
+    # The two halves of the window must agree, or the tail filter and the
+    # varactor feeds have not settled.
+    half = edges.size // 2
+    f_early = half / (edges[half] - edges[0])
+    f_late = (edges.size - 1 - half) / (edges[-1] - edges[half])
+    if abs(f_late - f_early) > SETTLED_HZ:
+        raise bench.BenchError(f"{name}: not settled, {f_early / 1e9:.5f} GHz "
+                               f"then {f_late / 1e9:.5f} GHz")
+
+    cycles = (time >= edges[0]) & (time <= edges[-1])
+    span = time[cycles][-1] - time[cycles][0]
+    supply = -numpy.trapezoid(data["i(vsupply_core)"][cycles], time[cycles]) / span
+    common_mode = numpy.trapezoid(0.5 * (tp + tn)[cycles], time[cycles]) / span
+
+    gates = [data[f"v({CORE}.{gate})"] for gate in VARACTOR_GATES]
+    vvar_peak = max(float(numpy.max(numpy.abs(v))) for v in gates)
+    return Oscillation(f_hz, amplitude, common_mode, vvar_peak, vdd * supply)
+
+
+def oscillation(corner, folder, code, vtune):
+    name = point_name(code, vtune)
+    log = spice.run(oscillation_deck(corner, code, vtune),
+                    pathlib.Path(folder) / name, name)
+    return read_oscillation(spice.read_wrdata(log.parent / "oscillation.dat"),
+                            corner.vdd, name)
+
+
+def small_signal(corner, folder):
+    """vtune input capacitance rows and vvar/vtune rows.
+
+    Returns ([[vtune, farad], ...], [[f_hz, rail, real, imag], ...]).
+    """
+    log = spice.run(small_signal_deck(corner),
+                    pathlib.Path(folder) / "small_signal", "small_signal")
+    names = ["cvt_low", "cvt_high"]
+    names += [f"vvar{rail}_{index}_{part}" for rail in RAILS
+              for index in range(len(GAIN_FREQUENCY)) for part in ("re", "im")]
+    values = spice.read_measures(log, names)
+    cvt = [[VTUNE_WINDOW[0], values["cvt_low"]],
+           [VTUNE_WINDOW[-1], values["cvt_high"]]]
+    gain = [[frequency, rail, values[f"vvar{rail}_{index}_re"],
+             values[f"vvar{rail}_{index}_im"]]
+            for rail in RAILS for index, frequency in enumerate(GAIN_FREQUENCY)]
+    for vtune, farad in cvt:
+        if not 0.0 < farad < 1e-10:
+            raise bench.BenchError(f"vtune input of {farad:.4g} F at {vtune} V")
+    return cvt, gain
+
+
+def tank_load(corner, folder, common_mode):
+    log = spice.run(tank_load_deck(corner, common_mode),
+                    pathlib.Path(folder) / "tank_load", "tank_load")
+    values = spice.read_measures(log, ["load_div", "load_out"])
+    return values["load_div"], values["load_out"]
+
+
+# ------------------------------------------------------------------------------
+# Tuning table
+# ------------------------------------------------------------------------------
+
+def nearest_band(frequency, codes, vtune=VTUNE_MIDDLE, target=F_TARGET):
+    """Code whose frequency at vtune is nearest target; the lower code wins a tie."""
+    found = [(abs(frequency[code, vtune] - target), code) for code in codes
+             if (code, vtune) in frequency]
+    if not found:
+        raise LockError(f"no band is known at {vtune} V")
+    return min(found)[1]
+
+
+def grid_codes(band, codes=CODES, reach=GRID_CODES):
+    return [code for code in codes if abs(code - band) <= reach]
+
+
+def span_steps(frequency, codes=CODES, window=VTUNE_WINDOW):
+    """Worst band's varactor span in band steps.
+
+    For band c the span is f(c, 0.4 V) - f(c, 1.4 V). Its step is the largest
+    |f(c, v) - f(n, v)| over the neighbouring bands n = c - 1 and c + 1 that
+    exist and over the three window points v. The figure is the smallest ratio
+    of span to step over all bands.
+    """
+    low, high = window[0], window[-1]
+    ratios = []
+    for code in codes:
+        span = frequency[code, low] - frequency[code, high]
+        steps = [abs(frequency[code, v] - frequency[neighbour, v])
+                 for neighbour in (code - 1, code + 1) if neighbour in codes
+                 for v in window]
+        if not steps or max(steps) <= 0.0:
+            raise bench.BenchError(f"band {code} has no step to its neighbours")
+        ratios.append(span / max(steps))
+    return min(ratios)
+
+
+def local_slopes(frequency, codes):
+    """[code, vtune, slope] between neighbouring points of each code's curve.
+
+    vtune is the middle of the pair and the slope is signed, in Hz/V.
+    """
+    rows = []
+    for code in codes:
+        curve = sorted((v, f) for (c, v), f in frequency.items() if c == code)
+        if len(curve) < 2:
+            raise bench.BenchError(f"band {code} has {len(curve)} tuning points")
+        for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
+            rows.append([code, 0.5 * (v0 + v1), (f1 - f0) / (v1 - v0)])
+    return rows
+
+
+def write_tuning(path, frequency):
+    rows = sorted((code, vtune, f) for (code, vtune), f in frequency.items())
+    with open(path, "w") as csv:
+        csv.write("code,vtune,f_hz\n")
+        for code, vtune, f_hz in rows:
+            csv.write(f"{code},{vtune:.3f},{f_hz:.6e}\n")
+
+
+def write_slopes(path, rows):
+    with open(path, "w") as csv:
+        csv.write("code,vtune,kvco_mhz_v\n")
+        for code, vtune, slope in rows:
+            csv.write(f"{code},{vtune:.3f},{slope / 1e6:.3f}\n")
+
+
+# ------------------------------------------------------------------------------
+# Lock point
+# ------------------------------------------------------------------------------
+
+class _Table:
+    """Frequencies by (code, vtune), each point simulated once."""
+
+    def __init__(self, frequency, pool, known):
+        self.frequency = frequency
+        self.pool = pool
+        self.known = {} if known is None else dict(known)
+
+    def get(self, points):
+        points = [(int(code), float(vtune)) for code, vtune in points]
+        missing = list(dict.fromkeys(p for p in points if p not in self.known))
+        for point, value in zip(missing, self.pool.map(
+                lambda p: self.frequency(*p), missing)):
+            value = float(value)
+            if not (math.isfinite(value) and value > 0.0):
+                raise LockError(f"code {point[0]} at {point[1]:.3f} V gave "
+                                f"{value!r} Hz")
+            self.known[point] = value
+        return [self.known[p] for p in points]
+
+
+def _band(table, codes, target, middle, probes):
+    """Nearest band at middle, from a 1/f^2 line through probe codes.
+
+    The bank adds capacitance linearly with the code, so 1/f^2 is nearly a
+    line in the code, and two probes and a bracketing pair usually suffice.
+    The walk stops once the target lies between two neighbouring codes.
+    """
+    if all((code, middle) in table.known for code in codes):
+        return nearest_band(table.known, codes, middle, target)
+
+    count = len(codes)
+    if count <= probes:
+        table.get([(code, middle) for code in codes])
+        return nearest_band(table.known, codes, middle, target)
+
+    chosen = sorted({codes[round((k + 1) * (count - 1) / (probes + 1))]
+                     for k in range(probes)})
+    f_probe = table.get([(code, middle) for code in chosen])
+    slope, offset = numpy.polyfit(chosen, numpy.asarray(f_probe) ** -2.0, 1)
+    if slope == 0.0:
+        raise LockError(f"codes {chosen} give one frequency at {middle} V")
+    guess = (target ** -2.0 - offset) / slope
+    guess = min(max(guess, codes[0]), codes[-1])
+    index = max(i for i in range(count - 1) if codes[i] <= guess)
+    table.get([(codes[index], middle), (codes[index + 1], middle)])
+
+    for _ in range(count):
+        lower = table.known[codes[index], middle]
+        upper = table.known[codes[index + 1], middle]
+        if (lower - target) * (upper - target) <= 0.0:
+            break
+        # Both on one side: step toward the target along the curve's slope.
+        falling = upper < lower
+        outside = (lower < target) if falling else (lower > target)
+        step = -1 if outside else 1
+        if not 0 <= index + step <= count - 2:
+            break
+        index += step
+        table.get([(codes[index], middle), (codes[index + 1], middle)])
+
+    evaluated = [code for code in codes if (code, middle) in table.known]
+    return nearest_band(table.known, evaluated, middle, target)
+
+
+def _first_guess(curve, target):
+    """vtune at target from the known points of one band's curve."""
+    pairs = [(a, b) for a, b in zip(curve, curve[1:])
+             if (a[1] - target) * (b[1] - target) <= 0.0 and a[1] != b[1]]
+    if not pairs:
+        reach = ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in curve)
+        raise LockError(f"{target / 1e9:.3f} GHz is outside the band's reach "
+                        f"({reach})")
+    (v0, f0), (v1, f1) = pairs[0]
+    linear = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    if len(curve) < 3:
+        return linear
+
+    # quadratic through the bracketing pair and its nearer outside neighbour
+    position = curve.index((v0, f0))
+    others = [i for i in (position - 1, position + 2) if 0 <= i < len(curve)]
+    third = min(others, key=lambda i: min(abs(curve[i][0] - v0),
+                                          abs(curve[i][0] - v1)))
+    points = sorted([curve[position], curve[position + 1], curve[third]])
+    fit = numpy.polyfit([v for v, _ in points], [f - target for _, f in points], 2)
+    roots = [r.real for r in numpy.roots(fit)
+             if abs(r.imag) < 1e-12 and v0 <= r.real <= v1]
+    return roots[0] if roots else linear
+
+
+def lock_point(frequency, codes=CODES, pool=None, known=None, target=F_TARGET,
+               middle=VTUNE_MIDDLE, window=(VTUNE_WINDOW[0], VTUNE_WINDOW[-1]),
+               offset=KVCO_OFFSET, probes=2, rounds=LOCK_ROUNDS):
+    """Band nearest target at middle, vtune for target in it, local Kvco there.
+
+    frequency(code, vtune) returns Hz and is called through pool.map, at
+    most a few times (known points are never run again). The slope is taken
+    from two points offset either side of the lock vtune, kept inside the
+    window, and is returned signed in Hz/V.
+    """
+    if pool is None:
+        pool = _Serial()
+    codes = sorted(set(int(code) for code in codes))
+    if not codes:
+        raise LockError("no band codes to search")
+    low, high = window
+    if not low < middle < high or offset <= 0.0 or 2.0 * offset > high - low:
+        raise ValueError(f"window {window}, middle {middle} and offset "
+                         f"{offset} do not fit")
+    table = _Table(frequency, pool, known)
+
+    code = _band(table, codes, target, middle, probes)
+
+    table.get([(code, low), (code, middle), (code, high)])
+    curve = sorted((v, f) for (c, v), f in table.known.items()
+                   if c == code and low <= v <= high)
+    guess = _first_guess(curve, target)
+
+    for _ in range(rounds):
+        first = round(min(max(guess - offset, low), high - 2.0 * offset), 3)
+        second = round(first + 2.0 * offset, 3)
+        f_first, f_second = table.get([(code, first), (code, second)])
+        slope = (f_second - f_first) / (second - first)
+        if slope == 0.0:
+            raise LockError(f"band {code} is flat between {first:.3f} and "
+                            f"{second:.3f} V")
+        vtune = first + (target - f_first) / slope
+        if first <= vtune <= second:
+            return _refined(table.known, code, first, second, target,
+                            LockPoint(code, float(vtune), float(slope)))
+        if not low <= vtune <= high:
+            raise LockError(f"band {code} reaches {target / 1e9:.3f} GHz only "
+                            f"outside {low} to {high} V")
+        guess = vtune
+    raise LockError(f"band {code}: vtune for {target / 1e9:.3f} GHz not "
+                    f"bracketed after {rounds} rounds")
+
+
+def _refined(known, code, first, second, target, linear):
+    """Root and slope of the quadratic through the pair and one more point.
+
+    The secant alone is off by up to f'' h^2 / (8 |f'|), about 1 mV on a
+    band's flat side, so the nearest other point of the band corrects it.
+    """
+    others = [v for (c, v) in known if c == code and v not in (first, second)]
+    if not others:
+        return linear
+    middle = 0.5 * (first + second)
+    third = min(others, key=lambda v: abs(v - middle))
+    volts = [first, second, third]
+    fit = numpy.polyfit(volts, [known[code, v] - target for v in volts], 2)
+    roots = [r.real for r in numpy.roots(fit)
+             if abs(r.imag) < 1e-12 and first <= r.real <= second]
+    if not roots:
+        return linear
+    vtune = float(roots[0])
+    return LockPoint(code, vtune, float(numpy.polyval(numpy.polyder(fit), vtune)))
+
+
+class _Serial:
+    def map(self, function, items):
+        return [function(item) for item in items]
+
+
+def lock(corner, folder, pool, known=None):
+    """Lock point of the vco circuit of this module at the corner."""
+    folder = pathlib.Path(folder)
+    return lock_point(lambda code, vtune: oscillation(corner, folder, code,
+                                                      vtune).f_hz,
+                      CODES, pool, known)
+
+
+# ------------------------------------------------------------------------------
+# Whole sweep
+# ------------------------------------------------------------------------------
+
+def sweep(corner, folder, pool):
+    """Every band at the window points, then the grid around the nearest band.
+
+    Returns {(code, vtune): Oscillation}. Every point must succeed.
+    """
+    folder = pathlib.Path(folder)
+
+    def run(point):
+        return oscillation(corner, folder, *point)
+
+    points = [(code, vtune) for code in CODES for vtune in VTUNE_WINDOW]
+    results = dict(zip(points, pool.map(run, points)))
+
+    band = nearest_band({p: r.f_hz for p, r in results.items()}, CODES)
+    grid = [(code, vtune) for code in grid_codes(band) for vtune in VTUNE_GRID
+            if (code, vtune) not in results]
+    results.update(zip(grid, pool.map(run, grid)))
+    return results

@@ -1,0 +1,410 @@
+// -----------------------------------------------------------------------------
+// llaclk_sequencer.sv  Start-up, band search, lock and holdover control
+// -----------------------------------------------------------------------------
+
+module llaclk_sequencer #(
+    parameter int SETTLE_CYCLES   = 128,
+    parameter int STEP_CYCLES     = 10,
+    parameter int WINDOW_EDGES    = 256,
+    parameter int LOCK_WINDOW     = 1,
+    parameter int REACH_COUNTS    = 3,
+    parameter int ACQUIRE_WINDOWS = 8,
+    parameter int PHASE_CYCLES    = 384,
+    parameter int RETURN_EDGES    = 32,
+    parameter int DRIFT_WINDOWS   = 4
+) (
+    input  logic       clk_div,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       hold,
+    input  logic       phase_late,
+    input  logic       up_late,
+    input  logic [1:0] steps,
+    input  logic       empty,
+    input  logic       missing,
+    input  logic       realigned,
+    output logic [4:0] band,
+    output logic       preset,
+    output logic       arm,
+    output logic       lock,
+    output logic       realign,
+    output logic [2:0] state,
+    output logic       cal_fail,
+    output logic       ref_lost,
+    output logic [9:0] count
+);
+
+    // -------------------------------------------------------------------------
+    // Encodings
+    // -------------------------------------------------------------------------
+
+    localparam logic [2:0] RESET    = 3'd0;
+    localparam logic [2:0] SETTLE   = 3'd1;
+    localparam logic [2:0] SEARCH   = 3'd2;
+    localparam logic [2:0] ACQUIRE  = 3'd3;
+    localparam logic [2:0] LOCKED   = 3'd4;
+    localparam logic [2:0] HOLDOVER = 3'd5;
+
+    localparam logic [1:0] WINDOW_IDLE  = 2'd0;
+    localparam logic [1:0] WINDOW_ARMED = 2'd1;
+    localparam logic [1:0] WINDOW_RUN   = 2'd2;
+
+    localparam logic [4:0] BAND_START   = 5'd16;
+    localparam logic [2:0] BIT_FINAL    = 3'd7;
+    localparam logic [9:0] TARGET       = WINDOW_EDGES[9:0];
+
+    // -------------------------------------------------------------------------
+    // Registers
+    // -------------------------------------------------------------------------
+
+    logic [1:0] window;
+    logic [9:0] cycles;
+    logic [8:0] edges;
+    logic [7:0] timer;
+    logic       measuring;
+    logic [2:0] trial_bit;
+    logic       measure_upper;
+    logic [9:0] lower_count;
+    logic [9:0] upper_count;
+    logic [3:0] windows;
+    logic       last_good;
+    logic [9:0] clean;
+    logic [5:0] present;
+    logic       realigning;
+    logic       clean_hold;
+    logic       slow;
+    logic       drift_armed;
+    logic [2:0] drift_left;
+
+    // -------------------------------------------------------------------------
+    // Count window
+    // -------------------------------------------------------------------------
+
+    logic [9:0] edges_next;
+    logic [9:0] cycles_next;
+    logic       window_done;
+    logic [9:0] result;
+    logic [9:0] error;
+    logic       result_good;
+    logic       result_fast;
+    logic       lock_ready;
+
+    assign edges_next  = {1'b0, edges} + {8'd0, steps};
+    assign cycles_next = (cycles == 10'h3ff) ? cycles : cycles + 10'd1;
+    assign window_done = window == WINDOW_RUN && !missing && edges_next >= TARGET;
+    assign result      = cycles_next;
+    assign result_fast = result > TARGET;
+    assign error       = result_fast ? result - TARGET : TARGET - result;
+    assign result_good = error <= LOCK_WINDOW[9:0];
+    assign lock_ready  = result_good && last_good && clean >= PHASE_CYCLES[9:0];
+
+    // -------------------------------------------------------------------------
+    // Band search arithmetic
+    // -------------------------------------------------------------------------
+
+    // The search ends on the fast code of the bracketing pair, and the final
+    // window measures the other code of the pair. A tie across the target
+    // keeps the slow code, whose lock point lies on the steep half of its
+    // tuning curve. Past either end of the bank the tie keeps the end code.
+    logic [4:0] trial_mask;
+    logic [4:0] kept_code;
+    logic [4:0] lower_code;
+    logic [9:0] lower_error;
+    logic [9:0] upper_error;
+    logic [9:0] lower_result;
+    logic [9:0] upper_result;
+    logic       keep_lower;
+    logic [4:0] best_code;
+    logic [9:0] best_count;
+
+    assign trial_mask   = 5'd1 << trial_bit;
+    assign kept_code    = result_fast ? band : band & ~trial_mask;
+
+    assign lower_result = measure_upper ? lower_count : result;
+    assign upper_result = measure_upper ? result : upper_count;
+    assign lower_code   = measure_upper ? band - 5'd1 : band;
+    assign lower_error  = lower_result > TARGET ? lower_result - TARGET : TARGET - lower_result;
+    assign upper_error  = upper_result > TARGET ? upper_result - TARGET : TARGET - upper_result;
+    assign keep_lower   = lower_error < upper_error
+                       || (lower_error == upper_error && lower_result < TARGET);
+    assign best_code    = keep_lower ? lower_code : lower_code + 5'd1;
+    assign best_count   = keep_lower ? lower_result : upper_result;
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= RESET;
+            band          <= BAND_START;
+            preset        <= 1'b1;
+            arm           <= 1'b0;
+            lock          <= 1'b0;
+            realign       <= 1'b0;
+            cal_fail      <= 1'b0;
+            ref_lost      <= 1'b0;
+            count         <= 10'd0;
+            window        <= WINDOW_IDLE;
+            cycles        <= 10'd0;
+            edges         <= 9'd0;
+            timer         <= 8'd0;
+            measuring     <= 1'b0;
+            trial_bit     <= 3'd4;
+            measure_upper <= 1'b0;
+            lower_count   <= 10'd0;
+            upper_count   <= 10'd0;
+            windows       <= 4'd0;
+            last_good     <= 1'b0;
+            clean         <= 10'd0;
+            present       <= 6'd0;
+            realigning    <= 1'b0;
+            clean_hold    <= 1'b0;
+            slow          <= 1'b0;
+            drift_armed   <= 1'b0;
+            drift_left    <= 3'd0;
+        end else begin
+
+            // Reference presence
+            if (missing) begin
+                ref_lost <= 1'b1;
+                present  <= 6'd0;
+            end else if (present < RETURN_EDGES[5:0]) begin
+                present  <= present + {4'd0, steps};
+            end else begin
+                ref_lost <= 1'b0;
+            end
+
+            // Phase condition, cycles since UP or DN was last seen late
+            if (!arm || phase_late)
+                clean <= 10'd0;
+            else if (clean != 10'h3ff)
+                clean <= clean + 10'd1;
+
+            // Count window
+            // A window that loses a reference edge is dropped and a new one
+            // starts once the reference is back. Windows run back to back, the
+            // closing edge of one opening the next.
+            case (window)
+                WINDOW_ARMED:
+                    if (!empty && !missing && !ref_lost) begin
+                        window <= WINDOW_RUN;
+                        cycles <= 10'd0;
+                        edges  <= 9'd0;
+                    end
+                WINDOW_RUN:
+                    if (missing) begin
+                        window <= WINDOW_ARMED;
+                    end else if (window_done) begin
+                        cycles <= 10'd0;
+                        edges  <= edges_next[8:0] - TARGET[8:0];
+                        count  <= result;
+                    end else begin
+                        cycles <= cycles_next;
+                        edges  <= edges_next[8:0];
+                    end
+                default: ;
+            endcase
+
+            // States
+            case (state)
+
+                RESET: begin
+                    band     <= BAND_START;
+                    preset   <= 1'b1;
+                    arm      <= 1'b0;
+                    lock     <= 1'b0;
+                    realign  <= 1'b0;
+                    cal_fail <= 1'b0;
+                    window   <= WINDOW_IDLE;
+                    if (enable) begin
+                        state <= SETTLE;
+                        timer <= 8'(SETTLE_CYCLES - 1);
+                    end
+                end
+
+                SETTLE: begin
+                    if (timer != 8'd0) begin
+                        timer <= timer - 8'd1;
+                    end else begin
+                        state         <= SEARCH;
+                        band          <= BAND_START;
+                        trial_bit     <= 3'd4;
+                        measure_upper <= 1'b0;
+                        measuring     <= 1'b0;
+                        timer         <= band == BAND_START ? 8'd0 : 8'(STEP_CYCLES - 1);
+                    end
+                end
+
+                SEARCH: begin
+                    if (!measuring) begin
+                        if (timer != 8'd0) begin
+                            timer <= timer - 8'd1;
+                        end else begin
+                            measuring <= 1'b1;
+                            window    <= WINDOW_ARMED;
+                        end
+                    end else if (window_done) begin
+                        window    <= WINDOW_IDLE;
+                        measuring <= 1'b0;
+                        timer     <= 8'(STEP_CYCLES - 1);
+
+                        if (trial_bit == BIT_FINAL) begin
+                            band     <= best_code;
+                            cal_fail <= best_count > TARGET + REACH_COUNTS[9:0]
+                                     || best_count < TARGET - REACH_COUNTS[9:0];
+                            state    <= ACQUIRE;
+                            preset   <= 1'b0;
+                            arm      <= 1'b1;
+                            window   <= WINDOW_ARMED;
+                            windows  <= 4'd0;
+                            last_good <= 1'b0;
+                        end else if (trial_bit != 3'd0) begin
+                            trial_bit <= trial_bit - 3'd1;
+                            band      <= kept_code | (trial_mask >> 1);
+                        end else if (result_fast && band == 5'd31) begin
+                            // slowest code still fast, nothing to compare with
+                            cal_fail <= error > REACH_COUNTS[9:0];
+                            state    <= ACQUIRE;
+                            preset   <= 1'b0;
+                            arm      <= 1'b1;
+                            window   <= WINDOW_ARMED;
+                            windows  <= 4'd0;
+                            last_good <= 1'b0;
+                        end else begin
+                            trial_bit <= BIT_FINAL;
+                            if (result_fast) begin
+                                lower_count   <= result;
+                                measure_upper <= 1'b1;
+                                band          <= band + 5'd1;
+                            end else begin
+                                upper_count   <= result;
+                                measure_upper <= 1'b0;
+                                band          <= kept_code;
+                            end
+                        end
+                    end
+                end
+
+                ACQUIRE: begin
+                    if (hold || missing) begin
+                        state      <= HOLDOVER;
+                        arm        <= 1'b0;
+                        window     <= WINDOW_IDLE;
+                        realigning <= 1'b0;
+                        present    <= 6'd0;
+                        clean_hold <= hold && !empty;
+                        slow       <= up_late;
+                    end else if (window_done) begin
+                        windows   <= windows + 4'd1;
+                        last_good <= result_good;
+                        if (lock_ready) begin
+                            state <= LOCKED;
+                            lock  <= 1'b1;
+                        end
+
+                        // ACQUIRE timeout, one band toward the error, then a
+                        // new search. At either end of the bank the search
+                        // would only return here, so the loop keeps trying.
+                        if (windows == 4'(ACQUIRE_WINDOWS - 1) && !lock_ready) begin
+                            if (result_fast ? band != 5'd31 : band != 5'd0) begin
+                                band   <= result_fast ? band + 5'd1 : band - 5'd1;
+                                state  <= SETTLE;
+                                timer  <= 8'(SETTLE_CYCLES - 1);
+                                preset <= 1'b1;
+                                arm    <= 1'b0;
+                                window <= WINDOW_IDLE;
+                            end else begin
+                                cal_fail <= 1'b1;
+                                windows  <= 4'd0;
+                            end
+                        end
+                    end
+                end
+
+                LOCKED: begin
+                    if (hold || missing) begin
+                        state      <= HOLDOVER;
+                        arm        <= 1'b0;
+                        lock       <= 1'b0;
+                        window     <= WINDOW_IDLE;
+                        realigning <= 1'b0;
+                        present    <= 6'd0;
+                        clean_hold <= hold && !empty;
+                        slow       <= up_late;
+                    end else if (window_done) begin
+                        if (!result_good) begin
+                            state     <= ACQUIRE;
+                            lock      <= 1'b0;
+                            windows   <= 4'd0;
+                            last_good <= 1'b0;
+                        end else if (drift_left != 3'd0) begin
+                            drift_left <= drift_left - 3'd1;
+                            if (drift_left == 3'd1)
+                                drift_armed <= 1'b0;
+                        end
+                    end
+                end
+
+                HOLDOVER: begin
+                    // Any cycle without a reference edge marks the hold as a
+                    // reference loss, never as drift.
+                    if (empty)
+                        clean_hold <= 1'b0;
+
+                    if (!realigning) begin
+                        if (present >= RETURN_EDGES[5:0] && !missing && !realigned) begin
+                            if (clean_hold && drift_armed) begin
+                                // Hold again soon after a relock with every
+                                // edge present: the tank has drifted beyond
+                                // the varactor, so step and search again.
+                                drift_armed <= 1'b0;
+                                drift_left  <= 3'd0;
+                                band        <= slow ? (band != 5'd0 ? band - 5'd1 : band)
+                                                    : (band != 5'd31 ? band + 5'd1 : band);
+                                state       <= SETTLE;
+                                timer       <= 8'(SETTLE_CYCLES - 1);
+                                preset      <= 1'b1;
+                            end else begin
+                                if (clean_hold) begin
+                                    drift_armed <= 1'b1;
+                                    drift_left  <= 3'(DRIFT_WINDOWS);
+                                end
+                                realign    <= 1'b1;
+                                realigning <= 1'b1;
+                            end
+                        end
+                    end else if (missing) begin
+                        realign    <= 1'b0;
+                        realigning <= 1'b0;
+                    end else if (realigned) begin
+                        // The restarted divider has given its first clk_div
+                        // edges, so the PFD starts from a clean edge pair.
+                        realign    <= 1'b0;
+                        realigning <= 1'b0;
+                        state      <= ACQUIRE;
+                        arm        <= 1'b1;
+                        window     <= WINDOW_ARMED;
+                        windows    <= 4'd0;
+                        last_good  <= 1'b0;
+                    end
+                end
+
+                default: state <= RESET;
+
+            endcase
+
+            // Enable low returns to RESET from any state
+            if (!enable && state != RESET) begin
+                state   <= RESET;
+                band    <= BAND_START;
+                preset  <= 1'b1;
+                arm     <= 1'b0;
+                lock    <= 1'b0;
+                realign <= 1'b0;
+                window  <= WINDOW_IDLE;
+            end
+        end
+    end
+
+endmodule

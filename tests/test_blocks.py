@@ -1,0 +1,347 @@
+# ------------------------------------------------------------------------------
+# test_blocks.py  Tests of the block measurement readers and fits
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import pathlib
+
+import numpy
+import pytest
+
+from llaclk import bench, blocks, measure
+
+
+# ------------------------------------------------------------------------------
+# Filter fit
+# ------------------------------------------------------------------------------
+
+NOMINAL = (24e3, 36.9e-12, 0.3e-12, 3e3)
+SLOW    = (28.6e3, 41.7e-12, 0.34e-12, 3.57e3)
+
+
+def network(values, extra_c2=0.0):
+    """Admittances of R2, C1, C2 and R3 at the fit, check and R3 points."""
+    r2, c1, c2, r3 = values
+    model = (r2, c1, c2 + extra_c2)
+    fit = [(f, blocks.filter_admittance(model, f)) for f in blocks.FIT_FREQUENCY]
+    check = [(blocks.CHECK_FREQUENCY,
+              blocks.filter_admittance(model, blocks.CHECK_FREQUENCY))]
+    vtune = [(f, 1.0 / r3 + 2j * math.pi * f * 5e-15) for f in blocks.R3_FREQUENCY]
+    return fit, check, vtune
+
+
+@pytest.mark.parametrize("values", [NOMINAL, SLOW])
+def test_fit_filter_known_network(values):
+    fitted = blocks.fit_filter(*network(values))
+    for key, expected in zip(("r2", "c1", "c2", "r3"), values):
+        assert fitted[key] == pytest.approx(expected, rel=1e-3), key
+
+
+def test_fit_filter_does_not_swap_the_capacitors():
+    fitted = blocks.fit_filter(*network(NOMINAL))
+    assert fitted["c1"] > 100 * fitted["c2"]
+
+
+def test_fit_filter_check_point_off_fails():
+    fit, check, vtune = network(NOMINAL)
+    check = [(f, 1.1 * y) for f, y in check]
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(fit, check, vtune)
+
+
+def test_fit_filter_other_topology_fails():
+    # C1 alone behind R3 never fits C2 beside R2 and C1
+    def wrong(f):
+        s = 2j * math.pi * f
+        return 1.0 / (3e3 + 1.0 / (s * 36.9e-12)) + s * 0.3e-12 + 1.0 / 200e3
+
+    fit = [(f, wrong(f)) for f in blocks.FIT_FREQUENCY]
+    check = [(blocks.CHECK_FREQUENCY, wrong(blocks.CHECK_FREQUENCY))]
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(fit, check, network(NOMINAL)[2])
+
+
+def test_fit_filter_r3_disagreeing_fails():
+    fit, check, _ = network(NOMINAL)
+    vtune = [(1e6, 1.0 / 3e3 + 0j), (10e6, 1.0 / 3.3e3 + 0j)]
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(fit, check, vtune)
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "inductive", "short"])
+def test_fit_filter_garbled_input_fails(garble):
+    fit, check, vtune = network(NOMINAL)
+    if garble == "nan":
+        fit[0] = (fit[0][0], complex(float("nan"), 1e-5))
+    elif garble == "negative":
+        fit[1] = (fit[1][0], -fit[1][1])
+    elif garble == "inductive":
+        check = [(f, y.conjugate()) for f, y in check]
+    else:
+        fit = fit[:1]
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(fit, check, vtune)
+
+
+# ------------------------------------------------------------------------------
+# Pump curve
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd, count, last", [(1.8, 33, 1.7), (1.71, 31, 1.6),
+                                              (1.89, 34, 1.75)])
+def test_pump_grid(vdd, count, last):
+    grid = blocks.pump_grid(vdd)
+    assert len(grid) == count
+    assert grid[0] == 0.1 and grid[-1] == pytest.approx(last)
+    assert 0.9 in grid
+
+
+def sweep(grid, current):
+    return {"v-sweep": numpy.array(grid), "i(vout)": numpy.array(current)}
+
+
+def test_read_pump_magnitudes_and_signs():
+    grid = blocks.pump_grid(1.8)
+    up = [-100e-6 - 1e-6 * k for k in range(len(grid))]
+    dn = [+90e-6 + 1e-6 * k for k in range(len(grid))]
+    assert blocks.read_pump(sweep(grid, up), grid, "up") == pytest.approx(
+        [-value for value in up])
+    assert blocks.read_pump(sweep(grid, dn), grid, "dn") == pytest.approx(dn)
+
+
+@pytest.mark.parametrize("direction, current", [("up", 120e-6), ("dn", -120e-6)])
+def test_read_pump_reversed_polarity_fails(direction, current):
+    grid = blocks.pump_grid(1.8)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_pump(sweep(grid, [current] * len(grid)), grid, direction)
+
+
+def test_read_pump_missing_point_fails():
+    grid = blocks.pump_grid(1.8)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_pump(sweep(grid[:-1], [-1e-4] * (len(grid) - 1)), grid, "up")
+
+
+@pytest.mark.parametrize("values, worst", [([2e-9, -5e-9], -5e-9),
+                                           ([-5e-9, 2e-9], -5e-9),
+                                           ([7e-9, -5e-9], 7e-9)])
+def test_leakage_keeps_sign_of_the_worse_case(values, worst):
+    assert measure.worst_abs(values) == worst
+
+
+# ------------------------------------------------------------------------------
+# Preset settling
+# ------------------------------------------------------------------------------
+
+def test_settling_tau_single_pole():
+    time = numpy.linspace(0.0, 3e-6, 3001)
+    start = 10e-9
+    value = numpy.where(time < start, 0.4,
+                        0.9 - 0.5 * numpy.exp(-(time - start) / 160e-9))
+    assert blocks.settling_tau(time, value, 0.9, start) == pytest.approx(
+        160e-9, rel=0.01)
+
+
+def test_settling_tau_takes_the_slow_pole():
+    time = numpy.linspace(0.0, 3e-6, 3001)
+    value = 0.9 - 0.25 * numpy.exp(-time / 20e-9) - 0.25 * numpy.exp(-time / 200e-9)
+    assert blocks.settling_tau(time, value, 0.9, 0.0) == pytest.approx(
+        200e-9, rel=0.05)
+
+
+def test_settling_tau_falling_step():
+    time = numpy.linspace(0.0, 3e-6, 3001)
+    value = 0.9 + 0.5 * numpy.exp(-time / 80e-9)
+    assert blocks.settling_tau(time, value, 0.9, 0.0) == pytest.approx(
+        80e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["never", "nan", "settled"])
+def test_settling_tau_bad_input_fails(case):
+    time = numpy.linspace(0.0, 1e-6, 1001)
+    value = 0.9 - 0.5 * numpy.exp(-time / 1e-6)
+    if case == "nan":
+        value[500] = numpy.nan
+    elif case == "settled":
+        value = numpy.full(time.size, 0.9)
+    with pytest.raises(blocks.BlockError):
+        blocks.settling_tau(time, value, 0.9, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# PFD pulses and watchdog
+# ------------------------------------------------------------------------------
+
+def pulses(edges, stop=70e-9, step=1e-12, vdd=1.8, edge=20e-12):
+    """Trapezoid pulses from (rise, fall) pairs on a fine time grid."""
+    time = numpy.arange(0.0, stop, step)
+    value = numpy.zeros(time.size)
+    for rise, fall in edges:
+        up = numpy.clip((time - rise) / edge, 0.0, 1.0)
+        down = numpy.clip((time - fall) / edge, 0.0, 1.0)
+        value = numpy.maximum(value, vdd * (up - down))
+    return time, value
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_overlaps_either_side_first(up_first):
+    period = 10e-9
+    early = [(8e-9 + k * period, 8.16e-9 + k * period) for k in range(6)]
+    late = [(8.02e-9 + k * period, 8.15e-9 + k * period) for k in range(6)]
+    time, first = pulses(early)
+    _, second = pulses(late)
+    up, dn = (first, second) if up_first else (second, first)
+    widths = blocks.overlaps(time, up, dn, 0.9)
+    assert widths == pytest.approx([0.13e-9] * 6, abs=1e-12)
+
+
+def test_overlaps_missing_partner_fails():
+    time, up = pulses([(8e-9, 8.2e-9), (18e-9, 18.2e-9)])
+    _, dn = pulses([(8e-9, 8.2e-9)])
+    with pytest.raises(blocks.BlockError):
+        blocks.overlaps(time, up, dn, 0.9)
+
+
+def test_hold_delay_known():
+    time, pulse = pulses([(8e-9, 60e-9)])
+    _, hold = pulses([(8.83e-9, 60e-9)])
+    assert blocks.hold_delay(time, pulse, hold, 0.9) == pytest.approx(0.83e-9,
+                                                                      abs=1e-12)
+
+
+def test_hold_delay_no_hold_fails():
+    time, pulse = pulses([(8e-9, 60e-9)])
+    with pytest.raises(blocks.BlockError):
+        blocks.hold_delay(time, pulse, numpy.zeros(time.size), 0.9)
+
+
+def test_hold_delay_pulse_reset_first_fails():
+    time, pulse = pulses([(8e-9, 8.5e-9)])
+    _, hold = pulses([(8.83e-9, 60e-9)])
+    with pytest.raises(blocks.BlockError):
+        blocks.hold_delay(time, pulse, hold, 0.9)
+
+
+@pytest.mark.parametrize("ref, div", [(0.8e-9, 0.9e-9), (0.9e-9, 0.8e-9)])
+def test_watchdog_figures_take_the_longer_side(ref, div):
+    delays = {("short", "ref"): ref, ("short", "div"): div,
+              ("long", "ref"): 20 * div, ("long", "div"): 20 * ref}
+    assert blocks.watchdog_figures(delays) == pytest.approx((0.9e-9, 18e-9))
+
+
+def test_watchdog_figures_missing_run_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.watchdog_figures({("short", "ref"): 1e-9})
+
+
+# ------------------------------------------------------------------------------
+# Divider release
+# ------------------------------------------------------------------------------
+
+def test_release_delays_known():
+    events = [12e-9, 42e-9]
+    time, reset = pulses([(0.0, 12e-9), (30e-9, 42e-9)], stop=70e-9)
+    _, output = pulses([(12.8e-9, 17e-9), (22.8e-9, 27e-9), (42.7e-9, 47e-9)],
+                       stop=70e-9)
+    delays = blocks.release_delays(time, reset, output, 0.9, events, 18e-9)
+    assert delays == pytest.approx([0.8e-9, 0.7e-9], abs=1e-12)
+
+
+def test_release_delays_stopped_divider_fails():
+    time, reset = pulses([(0.0, 12e-9), (30e-9, 42e-9)], stop=70e-9)
+    _, output = pulses([(12.8e-9, 17e-9)], stop=70e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.release_delays(time, reset, output, 0.9, [12e-9, 42e-9], 18e-9)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def tank(envelope, stop=1.5e-6, step=10e-12, f_hz=2.4e9):
+    time = numpy.arange(0.0, stop, step)
+    return time, envelope(time) * numpy.sin(2 * numpy.pi * f_hz * time + 0.3)
+
+
+def test_envelope_time_growing_tank():
+    def growth(time):
+        return 1.5 * numpy.minimum(1.0, numpy.exp((time - 300e-9) / 20e-9))
+
+    time, swing = tank(growth)
+    delay, settled = blocks.envelope_time(time, swing, 1e-9, 100e-9)
+    expected = 300e-9 + 20e-9 * math.log(0.9) - 1e-9
+    assert settled == pytest.approx(1.5, rel=1e-3)
+    assert delay == pytest.approx(expected, abs=0.5e-9)
+
+
+def test_envelope_time_ignores_an_early_overshoot():
+    def squeg(time):
+        early = numpy.where((time > 50e-9) & (time < 90e-9), 1.45, 0.5)
+        return numpy.where(time > 400e-9, 1.5, early)
+
+    time, swing = tank(squeg)
+    delay, _ = blocks.envelope_time(time, swing, 0.0, 100e-9)
+    assert delay == pytest.approx(400e-9, abs=0.5e-9)
+
+
+def test_envelope_time_unsettled_fails():
+    time, swing = tank(lambda t: 0.1 + t / 1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.envelope_time(time, swing, 0.0, 100e-9)
+
+
+def test_tank_noise_is_seeded_and_sized():
+    corner = bench.Corner(header=None, netlist=None, folder=None, name="tt",
+                          process="tt", vdd=1.8, temp=27.0, seed=3)
+    first = blocks.tank_noise(corner, 200e-9, 15e-12)
+    assert first == blocks.tank_noise(corner, 200e-9, 15e-12)
+    lines = first.split("pwl(")[1].rstrip(")").splitlines()
+    numbers = " ".join(line.lstrip("+") for line in lines).split()
+    currents = numpy.array([float(x) for x in numbers[1::2]])
+    assert len(numbers) % 2 == 0
+    assert 200e-9 <= float(numbers[-2]) < 200e-9 + 15e-12
+    sigma = math.sqrt(4 * 1.380649e-23 * 300.15 / 724.0 / (2 * 15e-12))
+    assert numpy.std(currents) == pytest.approx(sigma, rel=0.05)
+    assert currents[-1] == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Dictionary check
+# ------------------------------------------------------------------------------
+
+def complete():
+    values = {key: 1e-9 for key in blocks.KEYS}
+    values.update(corner="tt", vdd=1.8, temp=27.0, tuning=[[16, 0.9, 2.4e9]],
+                  cvt=[[0.4, 1.4e-12]], vvar_gain=[[1e6, 1, 0.04, 0.01]],
+                  pump=[[0.9, 1.25e-4, 1.25e-4]], leakage=-2e-12)
+    return values
+
+
+def test_check_accepts_a_complete_dictionary():
+    assert blocks.check(complete())["corner"] == "tt"
+
+
+@pytest.mark.parametrize("key, value", [("r2", None), ("c1", float("nan")),
+                                        ("startup", -1e-7), ("pump", [[0.9, "x"]]),
+                                        ("icp_up", True)])
+def test_check_garbled_value_fails(key, value):
+    values = complete()
+    values[key] = value
+    with pytest.raises(blocks.BlockError):
+        blocks.check(values)
+
+
+def test_check_missing_key_fails():
+    values = complete()
+    del values["release_delay"]
+    with pytest.raises(blocks.BlockError):
+        blocks.check(values)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_check_accepts_the_recorded_tables(corner):
+    path = pathlib.Path(__file__).resolve().parent / "cases" / f"blocks_{corner}.json"
+    values = json.loads(path.read_text())
+    assert blocks.check(values)["corner"] == corner
+    assert len(values["pump"]) == len(blocks.pump_grid(values["vdd"]))

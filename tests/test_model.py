@@ -1,0 +1,639 @@
+# ------------------------------------------------------------------------------
+# test_model.py  Tests of the loop model
+# ------------------------------------------------------------------------------
+
+import copy
+import json
+import math
+import pathlib
+import time
+
+import control
+import numpy
+import pytest
+from scipy import optimize
+
+from llaclk import model
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+KVCO     = 70e6
+STEP_HZ  = 13e6
+F_TARGET = 2.40e9
+
+
+# ------------------------------------------------------------------------------
+# Test loops
+# ------------------------------------------------------------------------------
+
+def linear_tuning(kvco=KVCO, offset=0.0):
+    """Bands 13 MHz apart, code 16 at 2.40 GHz + offset at 0.9 V, slope -kvco."""
+    rows = []
+    for code in range(32):
+        for vtune in (0.4, 0.9, 1.4):
+            rows.append([code, vtune, F_TARGET + offset + STEP_HZ * (16 - code) - kvco * (vtune - 0.9)])
+    return rows
+
+
+def pump_curve(icp_up, icp_dn, low=0.1, high=1.7, ramp=0.1):
+    """Flat currents that fall linearly to zero over ramp at each end."""
+    rows = []
+    for k in range(33):
+        vout = round(0.1 + 0.05 * k, 6)
+        share = max(0.0, min(1.0, (vout - low) / ramp, (high - vout) / ramp))
+        rows.append([vout, icp_up * share, icp_dn * share])
+    return rows
+
+
+def measurements(icp_up=125e-6, icp_dn=None, r2=24e3, c1=36.9e-12, c2=0.3e-12, r3=3e3,
+                 c3=1.7e-12, kvco=KVCO, leakage=0.0, watchdog_long=15e-9):
+    icp_dn = icp_up if icp_dn is None else icp_dn
+    return {
+        "corner": "test", "vdd": 1.8, "temp": 27,
+        "tuning": linear_tuning(kvco),
+        "cvt": [[0.4, c3], [1.4, c3]],
+        "vvar_gain": [[1e6, 1, 0.0, 0.0], [3e6, 1, 0.0, 0.0]],
+        "pump": pump_curve(icp_up, icp_dn),
+        "icp_up": icp_up, "icp_dn": icp_dn, "leakage": leakage,
+        "r2": r2, "c1": c1, "c2": c2, "r3": r3,
+        "vmid": 0.9, "preset_tau": 30e-9,
+        "reset_pulse": 150e-12,
+        "watchdog_short": 0.8e-9, "watchdog_long": watchdog_long,
+        "release_delay": 0.6e-9,
+        "startup": 1.5e-6,
+    }
+
+
+def parameters(**options):
+    return model.Parameters.from_measurements(measurements(**options))
+
+
+def corner(name):
+    return model.Parameters.from_json(CASES / f"model_{name}.json")
+
+
+def charge(loop):
+    p = loop.parameters
+    pump, zero, vtune = loop.filter_nodes
+    return p.c2 * pump + p.c1 * zero + p.c3(vtune) * vtune
+
+
+# ------------------------------------------------------------------------------
+# Tuning
+# ------------------------------------------------------------------------------
+
+def test_tuning_passes_through_its_points():
+    tuning = model.Tuning(json.loads((CASES / "model_tt.json").read_text())["tuning"])
+    for code, vtune, f_hz in tuning.points:
+        assert tuning.frequency(int(code), vtune) == pytest.approx(f_hz, rel=1e-12, abs=0)
+
+
+def test_tuning_three_points_give_the_parabola():
+    tuning = model.Tuning([[0, 0.4, 2.50e9], [0, 0.9, 2.45e9], [0, 1.4, 2.42e9]])
+    # Lagrange through the three points, at 0.65 V and its slope there
+    assert tuning.frequency(0, 0.65) == pytest.approx(2.4725e9, rel=1e-12, abs=0)
+    assert tuning.slope(0, 0.65) == pytest.approx(-0.10e9, rel=1e-9, abs=0)
+
+
+def test_tuning_slope_is_signed():
+    tuning = model.Tuning(linear_tuning(kvco=70e6))
+    assert tuning.slope(16, 0.9) == pytest.approx(-70e6, rel=1e-9, abs=0)
+    rising = model.Tuning([[3, 0.4, 2.3e9], [3, 0.9, 2.35e9], [3, 1.4, 2.4e9]])
+    assert rising.slope(3, 0.9) == pytest.approx(100e6, rel=1e-9, abs=0)
+
+
+def test_tuning_extends_linearly_outside_its_points():
+    tuning = model.Tuning([[0, 0.4, 2.50e9], [0, 0.9, 2.45e9], [0, 1.4, 2.42e9]])
+    end_slope = tuning.slope(0, 1.4)
+    assert tuning.frequency(0, 1.6) == pytest.approx(2.42e9 + 0.2 * end_slope, rel=1e-12, abs=0)
+    assert tuning.slope(0, 1.6) == pytest.approx(end_slope)
+
+
+def test_tuning_fine_bands_are_monotone():
+    tuning = corner("tt").tuning
+    vtune = numpy.linspace(0.4, 1.4, 401)
+    for code in (14, 15, 16, 17, 18):
+        f_hz = [tuning.frequency(code, v) for v in vtune]
+        assert numpy.all(numpy.diff(f_hz) < 0.0)
+
+
+def test_shift_moves_bands_toward_lower_frequency():
+    tuning = corner("tt").tuning
+    up, down = tuning.shifted(1.0), tuning.shifted(-1.0)
+    for code in range(1, 31):
+        for vtune in (0.4, 0.9, 1.4):
+            step = tuning.frequency(code, vtune) - tuning.frequency(code + 1, vtune)
+            assert abs(up.frequency(code, vtune) - tuning.frequency(code + 1, vtune)) < 0.1 * step
+            assert abs(down.frequency(code, vtune) - tuning.frequency(code - 1, vtune)) < 0.1 * step
+    assert tuning.shifted(0.0).frequency(16, 0.9) == pytest.approx(tuning.frequency(16, 0.9), rel=1e-14, abs=0)
+    half = tuning.shifted(0.5).frequency(16, 0.9)
+    assert tuning.frequency(17, 0.9) < half < tuning.frequency(16, 0.9)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [[0, 0.4]],
+    [[0, 0.4, float("nan")], [0, 0.9, 2.4e9], [0, 1.4, 2.3e9]],
+    [[0, 0.4, "2.5e9"], [0, 0.9, 2.4e9], [0, 1.4, 2.3e9]],
+    [[0, 0.4, -2.5e9], [0, 0.9, 2.4e9], [0, 1.4, 2.3e9]],
+    [[0.5, 0.4, 2.5e9], [0.5, 0.9, 2.4e9], [0.5, 1.4, 2.3e9]],
+    [[0, 0.4, 2.5e9], [0, 0.4, 2.4e9], [0, 1.4, 2.3e9]],
+    [[0, 0.4, 2.5e9], [0, 1.4, 2.3e9]],
+    "0 0.4 2.5e9",
+])
+def test_tuning_rejects_garbled_rows(rows):
+    with pytest.raises(model.ModelError):
+        model.Tuning(rows)
+
+
+def test_tuning_unknown_code_raises():
+    with pytest.raises(model.ModelError):
+        model.Tuning(linear_tuning()).frequency(32, 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def test_corner_files_load():
+    for name in ("tt", "ss_hot", "ff_cold"):
+        p = corner(name)
+        assert p.f_ref == 100e6 and p.divide == 24
+        assert p.v_low < p.vmid < p.v_high
+        assert p.tuning.codes == list(range(32))
+
+
+def test_compliance_where_the_weaker_current_falls():
+    measured = measurements()
+    # UP weakens below 0.5 V and DN above 1.5 V, each linearly to zero
+    measured["pump"] = [[v, 100e-6 * min(1.0, (v - 0.1) / 0.4), 80e-6 * min(1.0, (1.7 - v) / 0.2)]
+                        for v, _, _ in pump_curve(1, 1)]
+    p = model.Parameters.from_measurements(measured)
+    assert p.v_low == pytest.approx(0.46, abs=1e-9)
+    assert p.v_high == pytest.approx(1.52, abs=1e-9)
+
+    # The same curves with the roles of UP and DN exchanged
+    measured["pump"] = [[v, i_dn, i_up] for v, i_up, i_dn in measured["pump"]]
+    p = model.Parameters.from_measurements(measured)
+    assert p.v_low == pytest.approx(0.46, abs=1e-9)
+    assert p.v_high == pytest.approx(1.52, abs=1e-9)
+
+
+def test_input_capacitance_follows_vtune():
+    measured = measurements()
+    measured["cvt"] = [[1.4, 2.0e-12], [0.4, 1.4e-12]]
+    p = model.Parameters.from_measurements(measured)
+    assert p.c3(0.9) == pytest.approx(1.7e-12, rel=1e-9, abs=0)
+    assert p.c3(0.4) == pytest.approx(1.4e-12, rel=1e-9, abs=0)
+    assert p.c3(1.7) == pytest.approx(2.0e-12, rel=1e-9, abs=0)
+
+
+def rail_points(gain, rail=1):
+    return [[f, rail, gain(2j * math.pi * f).real, gain(2j * math.pi * f).imag] for f in (1e6, 3e6)]
+
+
+def test_rail_gain_fits_a_high_pass():
+    tau = 270e-9
+    fit = model.RailGain(rail_points(lambda s: 0.03 * s * tau / (1 + s * tau)))
+    a1, a0, pole = fit.rails[1]
+    assert a1 == pytest.approx(0.03, rel=1e-6, abs=0)
+    assert abs(a0) < 1e-6 * pole * 0.03
+    assert pole == pytest.approx(1 / tau, rel=1e-6, abs=0)
+
+
+def test_rail_gain_fits_a_low_pass_and_averages_rails():
+    pole = 2 * math.pi * 4e6
+    low_pass = model.RailGain(rail_points(lambda s: 0.1 / (1 + s / pole), 1)
+                              + rail_points(lambda s: 0.0 * s, 2))
+    a1, a0, fitted = low_pass.rails[1]
+    assert abs(a1) < 1e-9
+    assert a0 == pytest.approx(0.1 * pole, rel=1e-6, abs=0)
+    assert fitted == pytest.approx(pole, rel=1e-6, abs=0)
+    assert abs(low_pass(0.0)) == pytest.approx(0.05, rel=1e-6, abs=0)
+
+
+def garble(name, value):
+    measured = measurements()
+    if value is KeyError:
+        del measured[name]
+    else:
+        measured[name] = value
+    return measured
+
+
+@pytest.mark.parametrize("measured", [
+    garble("r2", KeyError),
+    garble("tuning", KeyError),
+    garble("r2", -24e3),
+    garble("c1", float("nan")),
+    garble("icp_up", "125e-6"),
+    garble("leakage", None),
+    garble("startup", True),
+    garble("tuning", linear_tuning()[3:]),
+    garble("cvt", [[0.4, 1.7e-12]]),
+    garble("cvt", [[0.4, 1.7e-12], [1.4, 0.0]]),
+    garble("vvar_gain", [[1e6, 1, 0.01, 0.01]]),
+    garble("vvar_gain", [[1e6, 1, 0.01], [3e6, 1, 0.01]]),
+    garble("pump", [[v, 1e-4, 1e-4] for v in (0.1, 0.5, 0.9, 1.3, 1.7)]),
+    garble("pump", [[v, 1e-4, 1e-4] for v in (0.1, 0.5)]),
+    garble("vmid", 900.0),
+    [],
+])
+def test_missing_or_garbled_measurements_raise(measured):
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_measurements(measured)
+
+
+def test_garbled_json_raises(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(measurements())[:-20])
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(path)
+
+
+# ------------------------------------------------------------------------------
+# Second-order loop
+# ------------------------------------------------------------------------------
+
+# With C2 and C3 negligible the loop has the textbook second-order form,
+# wn^2 = Icp Kvco / (N C1) with Kvco in Hz/V, and zeta = R2 C1 wn / 2.
+SECOND_ORDER = dict(icp_up=20e-6, r2=24e3, c2=1e-16, c3=1e-16)
+
+
+def second_order():
+    p = parameters(**SECOND_ORDER)
+    wn = math.sqrt(p.icp * KVCO / (p.divide * (p.c1 + p.c2 + 1e-16)))
+    return p, wn, p.r2 * p.c1 * wn / 2
+
+
+def test_second_order_step_response():
+    p, wn, zeta = second_order()
+    step = 1e-9
+    response = model.phase_step(p, 16, 0.9, step, 0.0, 8e-6)
+
+    # Error after a phase step: s^2 / (s^2 + 2 zeta wn s + wn^2)
+    damped = math.sqrt(1 - zeta ** 2)
+    t = response.time
+    ringing = numpy.cos(wn * damped * t) - zeta / damped * numpy.sin(wn * damped * t)
+    expected = -step * numpy.exp(-zeta * wn * t) * ringing
+    assert numpy.max(numpy.abs(response.error - expected)) < 0.02 * step
+    assert abs(response.error[-1]) < 0.01 * step
+
+
+def test_second_order_bandwidth_and_margin():
+    p, wn, zeta = second_order()
+    w3 = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    assert model.bandwidth_hz(p, 16, 0.9) == pytest.approx(w3 / (2 * math.pi), rel=0.01, abs=0)
+
+    # |L| = wn^2 |1 + 2 zeta s / wn| / w^2 crosses 1 at wc, and the delay
+    # is half a reference period
+    wc = wn * math.sqrt(2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 + 1))
+    margin = math.degrees(math.atan(2 * zeta * wc / wn) - wc * 0.5 / p.f_ref)
+    assert model.phase_margin_deg(p, 16, 0.9) == pytest.approx(margin, abs=0.2)
+
+
+def test_margin_agrees_with_python_control():
+    p = corner("tt")
+    gain = model.loop_gain(p, 16, 0.95)
+    _, margin, _, _, crossover, _ = control.stability_margins(gain)
+    assert model.phase_margin_deg(gain) == pytest.approx(margin, abs=0.05)
+    assert model.phase_margin_deg(p, 16, 0.95) == pytest.approx(margin, abs=0.05)
+    assert 1e6 < crossover / (2 * math.pi) < 3e6
+
+
+def test_filter_impedance_limits():
+    p = parameters()
+    z = model.filter_impedance(p, 0.9)
+    total = p.c1 + p.c2 + p.c3(0.9)
+    assert abs(z(2j * math.pi * 10.0)) == pytest.approx(1 / (2 * math.pi * 10.0 * total), rel=1e-6, abs=0)
+
+    # With C2 and C3 tiny, R2 and C1 alone are left well below their pole
+    p = parameters(c2=1e-16, c3=1e-16)
+    s = 2j * math.pi * 3e6
+    assert abs(model.filter_impedance(p, 0.9)(s)) == pytest.approx(abs(p.r2 + 1 / (s * p.c1)), rel=1e-3, abs=0)
+
+
+def test_rail_gain_costs_margin():
+    p = corner("tt")
+    stiff = copy.copy(p)
+    stiff.vvar_gain = model.RailGain(rail_points(lambda s: 0.0 * s))
+    assert model.phase_margin_deg(p, 16, 0.95) < model.phase_margin_deg(stiff, 16, 0.95)
+
+
+# ------------------------------------------------------------------------------
+# PFD, pump and watchdog
+# ------------------------------------------------------------------------------
+
+def pulse_charge(icp_up, icp_dn, lead):
+    """Charge into the filter over one PFD cycle, with the divider edge lead
+    seconds after the reference edge."""
+    p = parameters(icp_up=icp_up, icp_dn=icp_dn, watchdog_long=1e-6)
+    f_hz = p.tuning.frequency(16, 0.9)
+    reference = 1e-9
+    loop = model.Loop(p, 16, 0.9, time=0.0, vco_phase=p.divide - f_hz * (reference + lead))
+    before = charge(loop)
+    if lead > 0:
+        loop.reference_edge(reference)
+        divider = loop.next_divider_edge()
+        loop.divider_edge(divider)
+    else:
+        divider = loop.next_divider_edge()
+        loop.divider_edge(divider)
+        loop.reference_edge(reference)
+    assert loop.up and loop.dn
+    end = max(reference, divider) + p.reset_pulse
+    assert loop.next_change() == pytest.approx(end, abs=1e-18)
+    loop.controls(end + 1e-9)
+    assert not (loop.up or loop.dn)
+    return charge(loop) - before, divider - reference, p.reset_pulse
+
+
+@pytest.mark.parametrize("icp_up, icp_dn", [(120e-6, 100e-6), (100e-6, 120e-6)])
+def test_pfd_charge_per_period(icp_up, icp_dn):
+    charged, lead, overlap = pulse_charge(icp_up, icp_dn, 0.5e-9)
+    assert lead == pytest.approx(0.5e-9, rel=0.05, abs=0)
+    assert charged == pytest.approx(-icp_up * (lead + overlap) + icp_dn * overlap, rel=1e-3, abs=0)
+
+    charged, lead, overlap = pulse_charge(icp_up, icp_dn, -0.5e-9)
+    assert lead == pytest.approx(-0.5e-9, abs=1e-15)
+    assert charged == pytest.approx(icp_dn * (-lead + overlap) - icp_up * overlap, rel=1e-3, abs=0)
+
+
+def test_reference_lead_lowers_vtune_and_raises_frequency():
+    p = parameters()
+    f_start = p.tuning.frequency(16, 0.9)
+    loop = model.Loop(p, 16, 0.9, vco_phase=p.divide - f_start * 1.5e-9)
+    loop.reference_edge(1e-9)
+    loop.divider_edge(loop.next_divider_edge())
+    loop.controls(30e-9)
+    assert loop.vtune < 0.9 - 1e-3
+    assert loop.frequency > f_start + 70e3
+
+    loop = model.Loop(p, 16, 0.9, vco_phase=p.divide - f_start * 0.5e-9)
+    loop.divider_edge(loop.next_divider_edge())
+    loop.reference_edge(1e-9)
+    loop.controls(30e-9)
+    assert loop.vtune > 0.9 + 1e-3
+    assert loop.frequency < f_start - 70e3
+
+
+def test_compliance_clamps_the_pump_output():
+    p = parameters(watchdog_long=1e-3)
+    loop = model.Loop(p, 16, 0.9)
+    loop.controls(0.0, div_rst=True)
+    loop.reference_edge(1e-9)
+    lowest = 1.0
+    for k in range(1, 201):
+        loop.controls(1e-9 + k * 10e-9)
+        lowest = min(lowest, *loop.filter_nodes)
+    pump, zero, vtune = loop.filter_nodes
+    assert lowest > p.v_low
+    assert p.v_low < pump < p.v_low + model.COMPLIANCE_RAMP
+    # On the ramp the pump sinks Icp (v - v_low) / ramp, which R2 feeds
+    assert (pump - p.v_low) / (zero - pump) == pytest.approx(model.COMPLIANCE_RAMP / (p.r2 * p.icp_up), rel=0.02, abs=0)
+
+    loop = model.Loop(p, 16, 0.9, vco_phase=23.0)
+    loop.divider_edge(loop.next_divider_edge())
+    loop.controls(loop.time, div_rst=True)
+    for k in range(1, 201):
+        loop.controls(k * 10e-9)
+        assert max(loop.filter_nodes) < p.v_high
+    assert loop.filter_nodes[0] > p.v_high - model.COMPLIANCE_RAMP
+
+
+@pytest.mark.parametrize("lock, delay", [(False, "watchdog_long"), (True, "watchdog_short")])
+@pytest.mark.parametrize("first", ["reference", "divider"])
+def test_watchdog_latches_at_its_delay(lock, delay, first):
+    p = parameters(leakage=5e-9)
+    loop = model.Loop(p, 16, 0.9, vco_phase=23.5)
+    loop.controls(0.0, lock=lock)
+    if first == "reference":
+        start = 1e-10
+        loop.reference_edge(start)
+        loop.controls(start, div_rst=True)
+    else:
+        start = loop.next_divider_edge()
+        loop.divider_edge(start)
+    latch = start + getattr(p, delay)
+    assert loop.next_change() == pytest.approx(latch, abs=1e-18)
+    loop.controls(latch - 1e-12)
+    assert not loop.hold
+    loop.controls(latch + 1e-12)
+    assert loop.hold
+
+    # Hold tri-states the pump, so only the leakage moves the filter
+    before = charge(loop)
+    loop.controls(latch + 101e-12)
+    assert charge(loop) - before == pytest.approx(p.leakage * 100e-12, rel=1e-6, abs=0)
+
+    loop.controls(latch + 2e-9, arm=False)
+    assert not (loop.hold or loop.up or loop.dn)
+
+
+def test_lock_rising_late_latches_at_once():
+    p = parameters()
+    loop = model.Loop(p, 16, 0.9)
+    loop.controls(0.0, div_rst=True)
+    loop.reference_edge(1e-9)
+    loop.controls(3e-9, lock=True)
+    assert loop.hold
+
+
+def test_arm_low_holds_the_pfd_reset():
+    p = parameters()
+    loop = model.Loop(p, 16, 0.9)
+    loop.controls(0.0, arm=False)
+    loop.reference_edge(1e-9)
+    assert not loop.up
+    loop.divider_edge(loop.next_divider_edge())
+    assert not loop.dn
+    assert loop.vtune == pytest.approx(0.9, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# VCO and divider
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [0.0, 3e6])
+def test_divider_edges_at_constant_frequency(offset):
+    p = parameters()
+    f_hz = p.tuning.frequency(16, 0.9) + offset
+    loop = model.Loop(p, 16, 0.9, time=2e-9, vco_phase=5.25, frequency_offset=offset)
+    loop.controls(2e-9, arm=False)
+    for k in range(1, 6):
+        edge = loop.next_divider_edge()
+        assert edge == pytest.approx(2e-9 + (24 * k - 5.25) / f_hz, abs=1e-18)
+        loop.divider_edge(edge)
+
+
+def test_divider_edge_under_a_vtune_ramp():
+    # Tiny resistors put every capacitor in parallel, so the leakage ramps
+    # vtune linearly and the phase is quadratic in time.
+    leakage = 100e-6
+    p = parameters(r2=1e-6, r3=1e-6, leakage=leakage)
+    total = p.c1 + p.c2 + p.c3(0.9)
+    f0 = p.tuning.frequency(16, 0.9)
+    loop = model.Loop(p, 16, 0.9, vco_phase=0.0)
+    loop.controls(0.0, arm=False)
+    # f0 t - Kvco leakage t^2 / (2 C) = 24
+    a = KVCO * leakage / (2 * total)
+    expected = (f0 - math.sqrt(f0 * f0 - 4 * a * 24)) / (2 * a)
+    assert abs(expected - 24 / f0) > 1e-12
+    assert loop.next_divider_edge() == pytest.approx(expected, abs=1e-18)
+
+
+def test_divider_edges_on_a_bent_curve():
+    # Preset pulls vtune along an exponential across a strongly bent band, so
+    # the bend of the curve inside each divider period counts. Small C2, C3
+    # and resistors make every node follow vtune(t) = vmid + (v0 - vmid)
+    # e^(-t / tau) with tau = (C1 + C2 + C3) preset_tau / (2 C1). vtune moves
+    # about 0.1 V in the first period, far more than in any lock.
+    measured = measurements(r2=1e-3, r3=1e-3, c2=1e-14, c3=1e-14)
+    bend = 0.25e9
+    measured["tuning"] = [row for row in measured["tuning"] if row[0] != 16] + [
+        [16, v, F_TARGET - KVCO * (v - 0.9) + bend * (v - 0.9) ** 2] for v in (0.4, 0.9, 1.4)]
+    p = model.Parameters.from_measurements(measured)
+    total = p.c1 + p.c2 + p.c3(0.9)
+    tau = total * p.preset_tau / (2 * p.c1)
+    start = 0.7
+
+    def cycles(t):
+        # Closed-form integral of f(v(t)) over [0, t]
+        a = start - p.vmid
+        u0, u1, u2 = p.vmid - 0.9, a, a * a
+        first = tau * (1 - math.exp(-t / tau))
+        second = 0.5 * tau * (1 - math.exp(-2 * t / tau))
+        return (F_TARGET * t - KVCO * (u0 * t + u1 * first)
+                + bend * (u0 * u0 * t + 2 * u0 * u1 * first + u2 * second))
+
+    loop = model.Loop(p, 16, start)
+    loop.controls(0.0, arm=False, preset=True)
+    for k in range(1, 6):
+        edge = loop.next_divider_edge()
+        expected = optimize.brentq(lambda t: cycles(t) - 24 * k, 0.0, 1e-7, xtol=1e-22)
+        assert edge == pytest.approx(expected, abs=1e-15)
+        loop.divider_edge(edge)
+
+
+def test_divider_restarts_after_release():
+    p = parameters()
+    loop = model.Loop(p, 16, 0.9, vco_phase=3.0)
+    loop.controls(1e-9, div_rst=True, arm=False)
+    assert loop.next_divider_edge() is None
+    with pytest.raises(model.ModelError):
+        loop.divider_edge(5e-9)
+    loop.controls(20e-9, div_rst=False)
+    first = loop.next_divider_edge()
+    assert first == pytest.approx(20e-9 + p.release_delay, abs=1e-18)
+    loop.divider_edge(first)
+    second = loop.next_divider_edge()
+    assert second - first == pytest.approx(24 / p.tuning.frequency(16, 0.9), abs=1e-18)
+
+
+def test_band_change_moves_frequency_at_once():
+    p = parameters()
+    loop = model.Loop(p, 16, 0.9)
+    loop.controls(1e-9, arm=False, band=12)
+    assert loop.frequency == pytest.approx(p.tuning.frequency(12, 0.9), rel=1e-12, abs=0)
+
+
+def test_preset_pulls_the_filter_to_vmid():
+    p = parameters()
+    loop = model.Loop(p, 16, 0.6)
+    loop.controls(0.0, arm=False, preset=True)
+    loop.controls(p.preset_tau)
+    assert loop.filter_nodes[1] == pytest.approx(0.9 - 0.3 * math.exp(-1), abs=0.01)
+    loop.controls(20 * p.preset_tau)
+    assert loop.vtune == pytest.approx(0.9, abs=1e-6)
+
+
+def test_time_going_back_raises():
+    loop = model.Loop(parameters(), 16, 0.9, time=5e-9)
+    with pytest.raises(model.ModelError):
+        loop.reference_edge(4e-9)
+
+
+def test_events_per_cpu_second():
+    # Events are reference edges, divider edges and PFD resets, with the
+    # prediction of the next divider edge after each one, as a plant makes
+    # it. The best of three runs is taken, since other jobs share the cores.
+    p = corner("tt")
+    loop = model.Loop(p, 16, 0.957)
+    reference = 0.0
+    rates = []
+    for _ in range(3):
+        edges = resets = 0
+        start = time.process_time()
+        for _ in range(2000):
+            edge = loop.next_divider_edge()
+            if edge < reference:
+                loop.divider_edge(edge)
+            else:
+                loop.reference_edge(reference)
+                reference += 1 / p.f_ref
+            edges += 1
+            resets += loop.up and loop.dn
+        rates.append((edges + resets) / (time.process_time() - start))
+        assert 2 * resets == edges
+    assert max(rates) > 20000
+
+
+# ------------------------------------------------------------------------------
+# Band search outcomes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset, low, high", [
+    (4e6, (17, 0.9 - 9e6 / KVCO), (16, 0.9 + 4e6 / KVCO)),
+    (-4e6, (16, 0.9 - 4e6 / KVCO), (15, 0.9 + 9e6 / KVCO)),
+])
+def test_extremes_keep_the_near_bands(offset, low, high):
+    measured = measurements()
+    measured["tuning"] = linear_tuning(offset=offset)
+    p = model.Parameters.from_measurements(measured)
+    result = model.extremes(p)
+    assert sorted(band.code for band in result.bands) == sorted([low[0], high[0]])
+    (low_code, low_vtune), (high_code, high_vtune) = result
+    assert (low_code, high_code) == (low[0], high[0])
+    assert low_vtune == pytest.approx(low[1], abs=1e-9)
+    assert high_vtune == pytest.approx(high[1], abs=1e-9)
+    assert result.low == (low_code, low_vtune) and result.high == (high_code, high_vtune)
+    assert model.lock_point(p).code == 16
+
+
+def test_extremes_clamp_unreachable_bands():
+    measured = measurements(kvco=5e6)
+    measured["tuning"] = linear_tuning(kvco=5e6, offset=6e6)
+    p = model.Parameters.from_measurements(measured)
+    result = model.extremes(p)
+    assert result.high.vtune == p.v_high
+    assert not max(result.bands, key=lambda band: band.vtune).reachable
+
+
+def test_preset_centres_the_reach():
+    p = parameters()
+    middle = 0.5 * (p.v_low + p.v_high)
+    assert model.preset_vtune(p, 16) == pytest.approx(middle, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_settling_time_of_an_exponential():
+    period, tau = 10e-9, 400e-9
+    t = numpy.arange(1000) * period
+    response = model.StepResponse(t, 1e-9 * numpy.exp(-t / tau) + 2e-12)
+    settled = model.settling_time(response, 5e-12)
+    assert settled == pytest.approx(tau * math.log(1e-9 / 5e-12), abs=period)
+    assert model.settling_time(response, 5e-12, final_s=0.0) > settled
+
+
+@pytest.mark.parametrize("response", [
+    model.StepResponse(numpy.arange(5) * 1e-8, numpy.zeros(5)),
+    model.StepResponse(numpy.arange(50) * 1e-8, numpy.append(numpy.zeros(49), numpy.nan)),
+    model.StepResponse(numpy.arange(50) * 1e-8, numpy.zeros(49)),
+    model.StepResponse(numpy.arange(50) * 1e-8, 1e-9 * numpy.cos(numpy.arange(50) * 3.0)),
+])
+def test_settling_time_rejects_garbled_or_unsettled_input(response):
+    with pytest.raises(model.ModelError):
+        model.settling_time(response, 5e-12)

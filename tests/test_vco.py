@@ -1,0 +1,269 @@
+# ------------------------------------------------------------------------------
+# test_vco.py  Tests of the VCO readers and the lock-point search
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy
+import pytest
+from scipy import optimize
+
+from llaclk import bench, vco
+
+
+# ------------------------------------------------------------------------------
+# Known tuning curves
+# ------------------------------------------------------------------------------
+
+def falling(code, vtune):
+    """Bank as 1/sqrt of a linear capacitance, varactor flattening toward 1.4 V."""
+    x = vtune - 0.4
+    return 2.62e9 / math.sqrt(1.0 + 0.0125 * code) - 75e6 * x + 25e6 * x * x
+
+
+def rising(code, vtune):
+    return 2.40e9 + 4e6 * (code - 10) + 50e6 * (vtune - 0.9)
+
+
+class Counter:
+    def __init__(self, function):
+        self.function = function
+        self.calls = []
+
+    def __call__(self, code, vtune):
+        self.calls.append((code, vtune))
+        return self.function(code, vtune)
+
+
+class Pool:
+    def map(self, function, items):
+        return [function(item) for item in list(items)]
+
+
+def truth(function, codes=vco.CODES, target=2.40e9):
+    code = min(codes, key=lambda c: (abs(function(c, 0.9) - target), c))
+    vtune = optimize.brentq(lambda v: function(code, v) - target, 0.4, 1.4,
+                            xtol=1e-12)
+    step = 1e-6
+    slope = (function(code, vtune + step) - function(code, vtune - step)) / (2 * step)
+    return code, vtune, slope
+
+
+# ------------------------------------------------------------------------------
+# lock_point
+# ------------------------------------------------------------------------------
+
+def test_lock_point_known_table():
+    frequency = Counter(falling)
+    code, vtune, slope = truth(falling)
+    found = vco.lock_point(frequency, vco.CODES, Pool())
+    assert found.code == code
+    assert found.vtune == pytest.approx(vtune, abs=1e-4)
+    assert found.kvco == pytest.approx(slope, rel=0.01)
+    assert found.kvco < 0.0
+    assert len(frequency.calls) <= 10
+    assert len(set(frequency.calls)) == len(frequency.calls)
+
+
+def test_lock_point_positive_slope_keeps_sign():
+    code, vtune, slope = truth(rising)
+    found = vco.lock_point(rising, vco.CODES, Pool())
+    assert (found.code, found.kvco > 0.0) == (code, True)
+    assert found.vtune == pytest.approx(vtune, abs=1e-6)
+    assert found.kvco == pytest.approx(50e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset", [-6.0, 0.0, 7.0])
+def test_lock_point_band_far_from_the_probes(offset):
+    def shifted(code, vtune):
+        return falling(code + offset, vtune)
+
+    codes = [c for c in vco.CODES if 0 <= c + offset <= 40]
+    code, vtune, _ = truth(shifted, codes)
+    found = vco.lock_point(shifted, codes, Pool())
+    assert found.code == code
+    assert found.vtune == pytest.approx(vtune, abs=1e-3)
+
+
+def test_lock_point_runs_nothing_it_knows():
+    known = {(c, v): falling(c, v) for c in vco.CODES for v in vco.VTUNE_WINDOW}
+    frequency = Counter(falling)
+    found = vco.lock_point(frequency, vco.CODES, Pool(), known=known)
+    assert found.code == truth(falling)[0]
+    assert len(frequency.calls) == 2
+    assert not set(frequency.calls) & set(known)
+
+
+def test_lock_point_leaves_known_unchanged():
+    known = {(c, 0.9): falling(c, 0.9) for c in vco.CODES}
+    before = dict(known)
+    vco.lock_point(falling, vco.CODES, Pool(), known=known)
+    assert known == before
+
+
+def test_lock_point_near_window_end():
+    def late(code, vtune):
+        return falling(code, vtune) - falling(13, 1.37) + 2.40e9
+
+    code, vtune, slope = truth(late, [13])
+    found = vco.lock_point(late, [13], Pool())
+    assert vtune == pytest.approx(1.37)
+    assert found.vtune == pytest.approx(vtune, abs=1e-4)
+    assert found.kvco == pytest.approx(slope, rel=0.01)
+
+
+def test_lock_point_target_out_of_reach_fails():
+    def narrow(code, vtune):
+        return 2.40e9 + 20e6 * (code - 15.5) - 1e6 * vtune
+
+    with pytest.raises(vco.LockError):
+        vco.lock_point(narrow, vco.CODES, Pool())
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), 0.0, -2.4e9])
+def test_lock_point_garbled_frequency_fails(bad):
+    band = truth(falling)[0]
+
+    def broken(code, vtune):
+        return bad if code == band else falling(code, vtune)
+
+    with pytest.raises(vco.LockError):
+        vco.lock_point(broken, vco.CODES, Pool())
+
+
+def test_lock_point_no_codes_fails():
+    with pytest.raises(vco.LockError):
+        vco.lock_point(falling, [], Pool())
+
+
+def test_lock_point_failing_run_is_raised():
+    def crashed(code, vtune):
+        raise bench.BenchError("no oscillation")
+
+    with pytest.raises(bench.BenchError):
+        vco.lock_point(crashed, vco.CODES, Pool())
+
+
+# ------------------------------------------------------------------------------
+# nearest_band
+# ------------------------------------------------------------------------------
+
+def test_nearest_band_both_orders():
+    assert vco.nearest_band({(3, 0.9): 2.410e9, (4, 0.9): 2.395e9}, [3, 4]) == 4
+    assert vco.nearest_band({(3, 0.9): 2.395e9, (4, 0.9): 2.410e9}, [3, 4]) == 3
+
+
+def test_nearest_band_tie_takes_lower_code():
+    assert vco.nearest_band({(3, 0.9): 2.405e9, (4, 0.9): 2.395e9}, [4, 3]) == 3
+
+
+def test_nearest_band_nothing_known_fails():
+    with pytest.raises(vco.LockError):
+        vco.nearest_band({(3, 0.4): 2.4e9}, [3])
+
+
+# ------------------------------------------------------------------------------
+# span_steps and local_slopes
+# ------------------------------------------------------------------------------
+
+def stepped_table(steps, span=50e6):
+    table = {}
+    base = 2.5e9
+    for code in range(len(steps) + 1):
+        for vtune in vco.VTUNE_WINDOW:
+            table[code, vtune] = base - span * (vtune - 0.4)
+        if code < len(steps):
+            base -= steps[code]
+    return table
+
+
+@pytest.mark.parametrize("steps, expected", [
+    ([10e6, 12.5e6], 4.0),
+    ([12.5e6, 10e6], 4.0),
+    ([10e6, 10e6], 5.0),
+])
+def test_span_steps_worst_band_in_either_order(steps, expected):
+    table = stepped_table(steps)
+    assert vco.span_steps(table, codes=(0, 1, 2)) == pytest.approx(expected)
+
+
+def test_span_steps_narrow_band_in_either_order():
+    # The narrowed band spans 30 MHz and is 30 MHz from its neighbour at one
+    # window end, whether it is the fastest band or the slowest.
+    for narrow, sign, end in ((0, 1.0, 0.4), (2, -1.0, 1.4)):
+        table = stepped_table([10e6, 10e6])
+        for vtune in vco.VTUNE_WINDOW:
+            table[narrow, vtune] += sign * 20e6 * abs(vtune - end)
+        assert vco.span_steps(table, codes=(0, 1, 2)) == pytest.approx(1.0)
+
+
+def test_span_steps_missing_point_fails():
+    table = stepped_table([10e6, 10e6])
+    del table[1, 1.4]
+    with pytest.raises(KeyError):
+        vco.span_steps(table, codes=(0, 1, 2))
+
+
+def test_local_slopes_known_curve():
+    table = {(5, v): 2.4e9 - 60e6 * v for v in vco.VTUNE_GRID}
+    table[5, 1.0] += 1e6
+    rows = vco.local_slopes(table, [5])
+    assert len(rows) == len(vco.VTUNE_GRID) - 1
+    assert [row[1] for row in rows] == pytest.approx(
+        [v + 0.05 for v in vco.VTUNE_GRID[:-1]])
+    by_vtune = {round(row[1], 3): row[2] for row in rows}
+    assert by_vtune[0.55] == pytest.approx(-60e6)
+    assert by_vtune[0.95] == pytest.approx(-50e6)
+    assert by_vtune[1.05] == pytest.approx(-70e6)
+
+
+def test_local_slopes_single_point_fails():
+    with pytest.raises(bench.BenchError):
+        vco.local_slopes({(5, 0.9): 2.4e9}, [5])
+
+
+# ------------------------------------------------------------------------------
+# read_oscillation
+# ------------------------------------------------------------------------------
+
+def waveform(f_hz=2.4e9, amplitude=0.75, common=0.7, current=2e-3, chirp=0.0,
+             duration=8e-9, step=7e-12):
+    time = numpy.arange(0.0, duration, step) + 32e-9
+    phase = 2 * numpy.pi * (f_hz * (time - 32e-9) + 0.5 * chirp * (time - 32e-9) ** 2)
+    swing = amplitude * numpy.sin(phase)
+    data = {"time": time, "v(tp)": common + swing, "v(tn)": common - swing,
+            "i(vsupply_core)": numpy.full(time.size, -current)}
+    for index, gate in enumerate(vco.VARACTOR_GATES):
+        data[f"v({vco.CORE}.{gate})"] = 0.9 + (0.5 + 0.1 * index) * numpy.sin(phase)
+    return data
+
+
+def test_read_oscillation_known_sine():
+    result = vco.read_oscillation(waveform(), 1.8)
+    assert result.f_hz == pytest.approx(2.4e9, rel=1e-4)
+    assert result.amplitude_v == pytest.approx(1.5, rel=0.01)
+    assert result.common_mode_v == pytest.approx(0.7, abs=2e-3)
+    assert result.vvar_peak_v == pytest.approx(1.7, abs=5e-3)
+    assert result.core_power_w == pytest.approx(3.6e-3, rel=1e-6)
+
+
+def test_read_oscillation_stopped_tank_fails():
+    with pytest.raises(bench.BenchError):
+        vco.read_oscillation(waveform(amplitude=0.1), 1.8)
+
+
+def test_read_oscillation_drifting_tank_fails():
+    with pytest.raises(bench.BenchError):
+        vco.read_oscillation(waveform(chirp=5e16), 1.8)
+
+
+def test_read_oscillation_too_few_steps_a_cycle_fails():
+    with pytest.raises(bench.BenchError):
+        vco.read_oscillation(waveform(step=10e-12), 1.8)
+
+
+def test_read_oscillation_missing_column_fails():
+    data = waveform()
+    del data[f"v({vco.CORE}.gate_2n)"]
+    with pytest.raises(bench.BenchError):
+        vco.read_oscillation(data, 1.8)
