@@ -57,7 +57,7 @@ plots: venv
 # Corner crossings, once outside CI: each block's shortest bench
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 crossings: venv
-	signoff sim tests/crossings/crossings.toml gate pump model \
+	signoff sim tests/crossings/crossings.toml vco gate pump model \
 		--corner $(CROSSINGS) --samples 1 --out build/crossings
 
 # README results table from the last sign-off run

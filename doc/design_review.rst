@@ -54,8 +54,8 @@ Table 1 lists the seven faults found in the architecture before design work.
        corners over the measured C3 range.
      - The vco bench prints cvt_low_pf and cvt_high_pf at both window ends at
        every corner, and the model takes them. Rows bandwidth and phase_margin.
-     - Built: the capacitance readout. Pending: rows bandwidth and
-       phase_margin, with the z-domain model.
+     - Built. The model bench takes the measured input at both window ends
+       at every corner.
    * - R2
      - With a 3 ns watchdog, 300 fC lands on C2 and C3 (1.2 pF) before C1
        absorbs it. vtune peaks 170 mV off after 13 ns, which is 0.63 % of
@@ -68,7 +68,8 @@ Table 1 lists the seven faults found in the architecture before design work.
      - The holdover bench runs the filter in continuous time with the measured
        watchdog delay and the leakage at 125 °C, and reports the peak in the
        first 100 ns. Row ref_loss_drift.
-     - Built: the watchdog in pfd. Pending: the holdover bench.
+     - Built. The holdover bench measures the watchdog and the leakage at
+       125 °C and runs the logic around the model.
    * - R3
      - A 64-cycle window resolves 37.5 MHz, or 2.9 band steps. With the tank
        40 fF light, code 16 runs at 2.429 GHz and reads 64 in about a quarter
@@ -82,8 +83,9 @@ Table 1 lists the seven faults found in the architecture before design work.
      - Model cold start swept over tank offsets of ±5 band steps and random
        window phase at every corner (row lock_time). A logic bench case with
        the tank offset.
-     - Pending: the logic with its 256-cycle windows and ACQUIRE timeout, and
-       the model's cold-start sweep.
+     - Built. The model bench runs the RTL's cold start under cocotb at 11
+       tank offsets and 3 window phases at every corner, and the logic bench
+       has the offset cases.
    * - R4
      - The reference returns 5 µs after loss with the divider about 4.9 ns
        off. ACQUIRE turns the pump on against that error, and the output swings
@@ -94,7 +96,8 @@ Table 1 lists the seven faults found in the architecture before design work.
        0.5 ns of phase error remains. The register file's dead-clock flag
        releases the hold if the reference stops again during the pause.
      - A holdover case that returns the reference after 5 µs, held to 0.5 %.
-     - Built: rst ports on div2 and div3. Pending: the holdover relock case.
+     - Built. The holdover bench prints relock_drift_pct for the 5 µs
+       return, held by the project's row relock_drift.
    * - R5
      - After a holdover the reference returns for 320 ns and stops again
        during ACQUIRE. With the watchdog disarmed DN stays high, vtune moves
@@ -107,8 +110,8 @@ Table 1 lists the seven faults found in the architecture before design work.
        restarted.
      - Logic bench cases that stop the reference in SEARCH, in ACQUIRE and
        after a return (row logic_bench).
-     - Built: the long watchdog in pfd, armed while arm is high. Pending: the
-       logic and its cases.
+     - Built. Logic bench cases ref_stop_search, ref_stop_acquire and
+       ref_stop_after_return.
    * - R6
      - out_en came from a clk_div flop whose clock-to-Q alone moves from
        0.17 ns at ff_cold to 0.58 ns at ss_hot, more than one 417 ps period.
@@ -166,7 +169,8 @@ the points at which the loop rows are judged.
        are present, the logic takes the neighbour step and then enters
        SEARCH.
      - A drift case in the logic bench (row logic_bench).
-     - Pending: the logic.
+     - Built. Logic bench cases drift_past_reach and
+       drift_far_beyond_reach.
    * - S2
      - The holdover bench returned the reference after 5 µs, so 20 µs of
        drift was never measured. A net leakage of 200 nA at 125 °C passes at
@@ -175,7 +179,7 @@ the points at which the loop rows are judged.
      - ref_loss_drift is measured with the reference absent for the full
        20 µs. The 5 µs return becomes a separate relock case.
      - The holdover bench (row ref_loss_drift) and its relock case.
-     - Pending: the holdover bench.
+     - Built. The holdover bench keeps the reference absent for 20 µs.
    * - S3
      - Divider realignment can leave the PFD nearly a full cycle out. DN, left
        set by the last clk_div edge, gives 9.5 ns pulses and about 0.7 V on
@@ -184,9 +188,9 @@ the points at which the loop rows are judged.
      - Both PFD flops are held reset while arm is low. The logic raises arm
        only after the first clk_div edge of the restarted divider.
      - The holdover bench with the PFD state modelled (row ref_loss_drift).
-     - Built: the reset hold in pfd, which kept UP and DN low with arm low
-       in the block's runs outside CI. Pending: the logic and the holdover
-       bench.
+     - Built. The logic raises arm after the first edge of the restarted
+       divider (logic bench case return_after_5us), and the holdover bench
+       models the PFD's state.
    * - S4
      - The loop and spur rows were judged at one lock point, while the band
        search can leave vtune at 0.48 or 1.32 V where the local Kvco is
@@ -197,11 +201,80 @@ the points at which the loop rows are judged.
        values with the local Kvco, and the worst is reported.
      - The model and the pump bench at both vtune extremes (rows bandwidth,
        phase_margin and ref_spur).
-     - Built: the matching range of cp, within 3.6 % over 0.45 to 1.35 V
-       at the three corners in DC runs outside CI. Pending: the model and
-       the pump bench.
+     - Built. The model bench prints bandwidth and phase margin at both
+       extremes (bandwidth_low_mhz, bandwidth_high_mhz), and the pump bench
+       runs the spur at the lock points of the nearest band's two neighbours.
 
-4 Items Found Sound
+4 Findings on the First Transistor Loop
+=======================================
+
+Table 3 lists the four cases found after the first transistor loop, from its
+measured tuning curves, lock transients and run times.
+
+.. list-table:: Table 3. Findings on the first transistor loop
+   :header-rows: 1
+   :widths: 5 30 7 26 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R8
+     - The tuning curves flatten toward 1.4 V (42 to 52 MHz/V over 0.9 to
+       1.4 V against 63 to 79 MHz/V below). A plain SAR can end 1.7 steps
+       off on the flat side, where vtune pins at the pump's limit with an
+       error below one count, so a count-only test declares lock. Where the
+       point is just reachable the local \|Kvco\| gives 0.6 to 1.1 MHz.
+     - High
+     - The search ends with a window that keeps the nearer of two
+       neighbours. LOCKED also needs no UP or DN seen high at a clk_div
+       falling edge for 384 cycles. Icp was raised from 100 to 125 µA to
+       centre the bandwidth. The model clamps vtune at the pump's measured
+       compliance and judges bandwidth and margin at both vtune extremes
+       with the local slope.
+     - The model bench at every corner (rows lock_time, bandwidth,
+       phase_margin, both extremes printed), logic bench cases flat_side
+       and pinned_loop.
+     - Built.
+   * - R9
+     - The zero near 180 kHz leaves a closed-loop pole beside it, so the
+       1 ns step has a tail of tens of picoseconds. A 3 µs transistor run
+       neither proves settling nor fits 30 minutes a corner under load.
+     - High
+     - The loop bench takes the run length from the model's settling time
+       to 5 ps at the corner, times 1.3. Where the whole transistor loop
+       would then take over 30 minutes (5 ms of CPU a time point), the
+       specification's two-run form serves: a settling run with the
+       transistor PFD, pump, filter and bias around a behavioural oscillator
+       and divider fitted to the loop netlist's band, and ten reference
+       cycles of the whole transistor loop started in lock.
+     - The loop bench (rows lock_typical, lock_corners, model_agreement,
+       power, and the project's rows loop_count and loop_correction), and
+       doc/plots/lock_tt.png with the tail on a picosecond scale.
+     - Built.
+   * - R10
+     - vvar1 and vvar2 were 1 µA followers with 1 pF and followed vtune
+       through a pole near 4 MHz, costing 3 to 5° of margin.
+     - Medium
+     - Each rail has 10 pF. The vco bench measures vvar/vtune by AC at 1 and
+       3 MHz, and the model's loop gain includes it.
+     - The vco bench figures vvar1_gain_1mhz to vvar2_gain_3mhz at every
+       corner, the model bench's phase_margin, and the rail source of the
+       jitter estimate.
+     - Built.
+   * - R11
+     - One missing reference edge in lock, a relock within about 5.5 µs, and
+       a second single-edge dropout 3 µs later looked like a recurring hold
+       with the reference present, so the band was stepped by 13 MHz.
+     - Medium
+     - A hold counts as drift only if every reference edge arrived, checked
+       by the prescaled reference period in clk_div cycles.
+     - Logic bench case two_dropouts.
+     - Built.
+
+5 Items Found Sound
 ===================
 
 The following were worked through and needed no change: band coverage with

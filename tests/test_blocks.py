@@ -2,6 +2,7 @@
 # test_blocks.py  Tests of the block measurement readers and fits
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import json
 import math
 import pathlib
@@ -296,6 +297,8 @@ def test_tank_noise_is_seeded_and_sized():
                           process="tt", vdd=1.8, temp=27.0, seed=3)
     first = blocks.tank_noise(corner, 200e-9, 15e-12)
     assert first == blocks.tank_noise(corner, 200e-9, 15e-12)
+    assert first != blocks.tank_noise(dataclasses.replace(corner, seed=4),
+                                      200e-9, 15e-12)
     lines = first.split("pwl(")[1].rstrip(")").splitlines()
     numbers = " ".join(line.lstrip("+") for line in lines).split()
     currents = numpy.array([float(x) for x in numbers[1::2]])

@@ -14,7 +14,23 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = {"schematic": "schematic", "extracted": "extracted layout",
            "layout": "extracted layout"}
-MODEL_BENCHES = ("model",)
+MODEL_BENCHES = ("model", "holdover", "logic")
+
+# What each bench's figures are made from, where a row's bench is not a
+# plain schematic run
+BENCH_SOURCES = {
+    "model":    "model, schematic blocks",
+    "holdover": "model, schematic blocks",
+    "logic":    "RTL around the model",
+}
+LOOP_SOURCES = {
+    "lock_typical":    "settling run",
+    "lock_corners":    "settling run",
+    "model_agreement": "model against the settling run",
+    "power":           "ten transistor cycles",
+    "loop_count":      "ten transistor cycles",
+    "loop_correction": "ten transistor cycles",
+}
 
 
 def rows():
@@ -87,19 +103,93 @@ def main(run):
             status = "stretch, " + verdict
         else:
             status = verdict
-        if records and bench == "loop":
-            source = f"{source}, whole transistor loop"
+        if bench in BENCH_SOURCES:
+            source = BENCH_SOURCES[bench]
+        elif records and bench == "loop":
+            source = f"{source}, {LOOP_SOURCES.get(name, 'transistor loop')}"
         lines.append(f"| {name} | {limit_text(row)} | {figure} | {where} | "
                      f"{source} | {status} |")
     return "\n".join(lines)
 
 
-def update(readme, table):
-    """Put table between the results markers of readme."""
+#------------------------------------------------------------------------------
+# Further figures, from each bench's printed lines
+#------------------------------------------------------------------------------
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+FIGURES = (
+    ("band code nearest 2.40 GHz at vtune 0.9 V", "vco", "band_code", "{:.0f}"),
+    ("\\|Kvco\\| at the lock point (MHz/V)", "vco", "kvco_mhz_v", "{:.1f}"),
+    ("vtune input capacitance at 0.4 V (pF)", "vco", "cvt_low_pf", "{:.2f}"),
+    ("vtune input capacitance at 1.4 V (pF)", "vco", "cvt_high_pf", "{:.2f}"),
+    ("vvar1/vtune at 1 MHz", "vco", "vvar1_gain_1mhz", "{:.3f}"),
+    ("vvar2/vtune at 1 MHz", "vco", "vvar2_gain_1mhz", "{:.3f}"),
+    ("VCO core power at code 16, 0.9 V (mW)", "vco", "power_mw", "{:.2f}"),
+    ("lowest vtune the search leaves (V)", "model", "vtune_low_v", "{:.3f}"),
+    ("highest vtune the search leaves (V)", "model", "vtune_high_v", "{:.3f}"),
+    ("\\|Kvco\\| there, low / high (MHz/V)", "model", ("kvco_low_mhz_v", "kvco_high_mhz_v"), "{:.1f}"),
+    ("bandwidth, low / high (MHz)", "model", ("bandwidth_low_mhz", "bandwidth_high_mhz"), "{:.2f}"),
+    ("phase margin, low / high (deg)", "model", ("phase_margin_low_deg", "phase_margin_high_deg"), "{:.1f}"),
+    ("bias and core start-up (us)", "model", "startup_us", "{:.2f}"),
+    ("jitter from the VCO core (fs)", "model", "jitter_vco_fs", "{:.0f}"),
+    ("jitter from the pump and bias (fs)", "model", "jitter_pump_fs", "{:.0f}"),
+    ("jitter from the filter resistors (fs)", "model", "jitter_filter_fs", "{:.0f}"),
+    ("jitter from the feed resistors (fs)", "model", "jitter_feed_fs", "{:.0f}"),
+    ("jitter from vvar1 and vvar2 (fs)", "model", "jitter_rail_fs", "{:.0f}"),
+    ("jitter from the divider and PFD (fs)", "model", "jitter_divider_fs", "{:.0f}"),
+    ("jitter from the reference (fs)", "model", "jitter_reference_fs", "{:.0f}"),
+    ("VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz)", "model", ("l_1mhz_dbc", "leeson_1mhz_dbc"), "{:.1f}"),
+    ("model settling time to 5 ps (us)", "loop", "model_settle_us", "{:.2f}"),
+    ("settling run length (us)", "loop", "run_us", "{:.2f}"),
+    ("whole transistor run, estimated (min)", "loop", "whole_run_estimate_minutes", "{:.0f}"),
+    ("static phase offset, settling run (ps)", "loop", "static_phase_ps", "{:.2f}"),
+    ("correction over ten transistor cycles (ps)", "loop", "correction_ps", "{:.1f}"),
+    ("pump static phase offset at balance, low / high (ps)", "pump", ("static_phase_low_ps", "static_phase_high_ps"), "{:.1f}"),
+    ("pump leakage with hold, at the corner (nA)", "pump", "leakage_na", "{:.3f}"),
+    ("pump leakage with hold, at 125 C (nA)", "holdover", "leakage_na", "{:.3f}"),
+    ("vtune peak in the first 100 ns of a loss, 125 C (%)", "holdover", "peak_100ns_pct", "{:.3f}"),
+    ("relock after a 5 us loss, 125 C (us)", "holdover", "relock_us", "{:.2f}"),
+    ("output duty cycle, nominal (%)", "gate", "duty_pct", "{:.2f}"),
+)
+
+
+def printed(run, bench, corner):
+    """name = value lines of one bench run at one corner, the first of each."""
+    log = run / "spec" / bench / corner / "command.log"
+    found = {}
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            name, equals, value = line.partition("=")
+            if equals and name.strip() not in found:
+                try:
+                    found[name.strip()] = float(value)
+                except ValueError:
+                    pass
+    return found
+
+
+def figures(run):
+    run = pathlib.Path(run)
+    lines = ["| figure | " + " | ".join(CORNERS) + " | bench |",
+             "|---|" + "---|" * len(CORNERS) + "---|"]
+    for label, bench, names, form in FIGURES:
+        names = names if isinstance(names, tuple) else (names,)
+        cells = []
+        for corner in CORNERS:
+            found = printed(run, bench, corner)
+            parts = [form.format(found[name]) if name in found else "–"
+                     for name in names]
+            cells.append(" / ".join(parts))
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench} |")
+    return "\n".join(lines)
+
+
+def update(readme, marker, table):
+    """Put table between the named markers of readme."""
     text = readme.read_text()
-    start, end = "<!-- results -->\n", "<!-- end of results -->"
+    start, end = f"<!-- {marker} -->\n", f"<!-- end of {marker} -->"
     if text.count(start) != 1 or text.count(end) != 1:
-        sys.exit(f"results_table: {readme} needs one pair of results markers")
+        sys.exit(f"results_table: {readme} needs one pair of {marker} markers")
     head, rest = text.split(start)
     _, tail = rest.split(end)
     readme.write_text(head + start + table + "\n" + end + tail)
@@ -109,7 +199,11 @@ if __name__ == "__main__":
     if len(sys.argv) not in (2, 3):
         sys.exit("usage: results_table.py RUN_FOLDER [README]")
     table = main(sys.argv[1])
+    further = figures(sys.argv[1])
     if len(sys.argv) == 3:
-        update(pathlib.Path(sys.argv[2]), table)
+        update(pathlib.Path(sys.argv[2]), "results", table)
+        update(pathlib.Path(sys.argv[2]), "figures", further)
     else:
         print(table)
+        print()
+        print(further)

@@ -55,9 +55,10 @@ RELEASE_PHASES = 4
 RELEASE_HOLD   = 12e-9
 RELEASE_BLOCK  = 30e-9
 
-# The bias reference loop settles in 0.4 to 1 us over the corners, and the
-# tank amplitude follows its current, so the run is long and its step is
-# sized for the amplitude (28 steps a cycle) rather than the frequency.
+# The tail current arrives 0.4 to 0.7 us after en (bias reference and the
+# tail gate filter's start-up bypass), so the run is long and its step is
+# sized for the amplitude (28 steps a cycle) rather than the frequency. A
+# 7.5 ps step gave the same start and amplitude within 0.3 % at tt.
 STARTUP_EN     = 1e-9
 STARTUP_STOP   = 1.5e-6
 STARTUP_STEP   = 15e-12
@@ -65,8 +66,7 @@ STARTUP_LAST   = 100e-9
 STARTUP_LEVEL  = 0.9
 SETTLED_SPREAD = 0.03
 R_PARALLEL     = 724.0       # the coil's parallel loss resistance at 2.4 GHz
-NOISE_STOP     = 200e-9
-NOISE_INTERVAL = 15e-12
+NOISE_INTERVAL = 50e-12      # white to 10 GHz, 5 % down at 2.4 GHz
 BOLTZMANN      = 1.380649e-23
 
 # Wire loads of the pfd, pump and bias groups, as in the analog level netlist
@@ -730,9 +730,9 @@ def tank_noise(corner, stop, interval):
 
     A noiseless transient starts the tank from numerical error alone, which
     sets no defined start-up time. The noise of R_PARALLEL alone is injected
-    (4kT/R one-sided, white up to 1/(2 interval)) until stop, and the
-    devices' own noise is left out, so the tank grows later than it would
-    with every source.
+    (4kT/R one-sided, white up to 1/(2 interval)) over the whole run, and
+    the devices' own noise is left out, so the tank grows later than it
+    would with every source.
     """
     kelvin = corner.temp + 273.15
     sigma = math.sqrt(4.0 * BOLTZMANN * kelvin / R_PARALLEL / (2.0 * interval))
@@ -752,7 +752,7 @@ def startup_deck(corner):
 * bias and vco start-up from en, corner {corner.name}
 {vco.circuit(corner, code, f"vtune vtune 0 {vtune:.4f}", enable)}
 * tank noise
-{tank_noise(corner, NOISE_STOP, NOISE_INTERVAL)}
+{tank_noise(corner, STARTUP_STOP, NOISE_INTERVAL)}
 
 {transient(["v(tp)", "v(tn)", "v(en)"], STARTUP_STOP, STARTUP_STEP)}"""
 

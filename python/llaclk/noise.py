@@ -149,7 +149,10 @@ xcp_diode ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16
     return text + f"""
 * divider, detector and pump, the pump output held at vtune
 xdiv tp div_rst clk_div en vdd 0 divider
-vrst  rst_drive  0 0
+* The divider is held in reset through the operating point, because its
+* dynamic nodes otherwise leave ngspice to a transient operating point that
+* stops with the tail gate filter unsettled.
+vrst  rst_drive  0 pwl(0 {vdd:.4f} 2e-9 {vdd:.4f} 2.1e-9 0)
 rrst  rst_drive  div_rst {R_CONTROL}
 vref  ref_s 0 dc 0 pulse(0 {vdd:.4f} {REFERENCE_LAG:.4e} {EDGE:.4e} {EDGE:.4e} {half:.4e} 1e-8)
 rref  ref_s ref_in {R_REFERENCE}

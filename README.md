@@ -1,6 +1,6 @@
 # llaclk
 
-llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a high-speed ADC, on SKY130 at 1.8 V ±5 % from −40 to 125 °C. A 100 MHz reference is compared with the VCO divided by 24. The VCO is a complementary NMOS/PMOS cross-coupled LC oscillator with a capacitor-filtered PMOS tail, a 5-bit binary MIM bank and nfet varactors biased through poly resistors. A tri-state PFD with a watchdog drives a current-steering charge pump with a unity-gain dummy-branch buffer into a passive third-order filter. TSPC dividers close the loop, and an AC-coupled buffer with a latch-based glitch-free gate drives the ADC clock.
+llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a high-speed ADC, on SKY130 at 1.8 V ±5 % from −40 to 125 °C. A 100 MHz reference is compared with the VCO divided by 24. The VCO is a complementary NMOS/PMOS cross-coupled LC oscillator with a capacitor-filtered PMOS tail, a 5-bit binary MIM bank and nfet varactors biased through poly resistors. The tail gate sits behind a 10 kHz RC filter with a start-up bypass, because the core turns tail current into frequency. A tri-state PFD with a watchdog drives a 125 µA current-steering charge pump with a unity-gain dummy-branch buffer into a passive third-order filter. TSPC dividers close the loop, and an AC-coupled buffer with a latch-based glitch-free gate drives the ADC clock. Control logic in SystemVerilog, clocked from the divided clock, finds the band, declares lock and holds the loop when the reference is lost.
 
 ```
  ref_in ──►┌─────┐ up/dn ┌────┐ icp ┌────────┐ vtune ┌──────────────┐ tp/tn ┌──────────┐
@@ -21,55 +21,34 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), on the revision that carries this table. Figures marked schematic come from the hand-written transistor netlists with junction areas and the estimated wire loads of cells/levels. No block is drawn yet, so no figure comes from an extracted layout, and the model rows wait for the z-domain model. The table lists every row of the specification, with the worst corner where a row runs at several.
+Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), on the revision that carries them, and is written by `make results` (tools/results_table.py). No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
+
+| source | meaning |
+|---|---|
+| schematic | the hand-written transistor netlists with junction areas and the estimated wire loads of cells/levels |
+| model, schematic blocks | the z-domain model of python/llaclk/model.py, every parameter measured on the schematic blocks at that corner in the same bench run |
+| settling run | the transistor PFD, pump, filter and bias around a behavioural oscillator and divider fitted to the loop netlist's own band at that corner |
+| ten transistor cycles | the whole transistor loop (every analog block as transistors) for ten reference cycles started in lock |
+| RTL around the model | the controller's RTL in Icarus under cocotb, closed through the model |
+
+The table lists every row of the specification and the project's own rows, with the worst corner where a row runs at several.
 
 <!-- results -->
-| row | limit | figure | where | from | status |
-|---|---|---|---|---|---|
-| tune_low | ≤ 2.35 GHz | 2.285 | ff_cold | schematic | met |
-| tune_high | ≥ 2.45 GHz | 2.6113 | ss_hot | schematic | met |
-| band_overlap | ≥ 3 steps | 4.066 | ss_hot | schematic | met |
-| tank_load | ≤ 50 fF | 26.82 | ff_cold | schematic | met |
-| lock_time | ≤ 30 us | none | – | model | pending: the z-domain model and the band-search logic are not built yet |
-| bandwidth | ≥ 1.2 and ≤ 3 MHz | none | – | model | pending: the z-domain model is not built yet |
-| phase_margin | ≥ 50 deg | none | – | model | pending: the z-domain model is not built yet |
-| jitter | ≤ 1.5 ps rms | none | – | model | pending: the z-domain model and the noise estimate are not built yet |
-| jitter_stretch | ≤ 1.2 ps rms | none | – | model | stretch, not measured |
-| leeson_check | ≤ 6 dB | none | – | model | pending: the impulse-sensitivity estimate and the Leeson budget are not built yet |
-| ref_spur | ≤ -42 dBc | none | – | – | pending: the pump bench with mismatch samples is not built yet |
-| ref_loss_flag | ≤ 4 edges | none | – | – | pending: the holdover bench and the reference monitor logic are not built yet |
-| ref_loss_drift | ≤ 0.5 % | none | – | – | pending: the holdover bench and the reference monitor logic are not built yet |
-| gate_pulse | ≥ 40 % of period | 47.85 | ss_hot | schematic | met |
-| duty_stretch | ≥ 48 and ≤ 52 % | 48.781 | tt sample 6 | schematic | stretch, met |
-| power | ≤ 30 mW | 8.758 | tt | schematic, whole transistor loop | met |
-| lock_typical | ≤ 50 ps | 2.85 | tt | schematic, whole transistor loop | met |
-| lock_corners | ≤ 50 ps | 5.74 | ff_cold | schematic, whole transistor loop | met |
-| model_agreement | ≤ 20 % of step | none | – | – | pending: the z-domain model is not built yet, so the loop bench has nothing to compare |
-| logic_bench | ≤ 0 | none | – | – | pending: the control logic and its cocotb bench are not built yet |
-| logic_reset | ≤ 0 | none | – | – | pending: the control logic and its Icarus reset test are not built yet |
-| flow_violations | ≤ 0 | none | – | – | pending: the control logic and its stock flow script are not built yet |
-| flow_setup | ≥ 0 ns | none | – | – | pending: the control logic and its stock flow script are not built yet |
-| flow_hold | ≥ 0 ns | none | – | – | pending: the control logic and its stock flow script are not built yet |
-| vco_gate_peak | ≤ 1.95 V | 1.8787 | ff_cold | schematic | met |
 <!-- end of results -->
 
-The benches print further figures that no row holds. The next table lists them from the same run, per corner.
+The benches print further figures that no row holds. The next table lists them from the same run, per corner. The holdover figures are at 125 °C at every corner.
 
-| figure | tt | ss_hot | ff_cold | bench |
-|---|---|---|---|---|
-| band code nearest 2.40 GHz at vtune 0.9 V | 16 | 11 | 21 | vco |
-| \|Kvco\| at the lock point (MHz/V) | 71.8 | 80.4 | 62.2 | vco |
-| vtune input capacitance at 0.4 / 1.4 V (pF) | 1.37 / 2.02 | 1.54 / 2.12 | 1.22 / 1.91 | vco |
-| VCO core power at code 16, vtune 0.9 V (mW) | 3.60 | 2.87 | 4.52 | vco |
-| output duty cycle, nominal (%) | 50.26 | 49.08 | 51.14 | gate |
-| outbuf and outgate supply current into 200 fF (mA) | 2.11 | 2.00 | 2.21 | gate |
-| vtune preset from the loop's own lock-point search (V) | 0.908 | 0.875 | 0.903 | loop |
-| static phase offset in lock (ps) | 2.64 | −2.37 | 5.57 | loop |
-| loop supply power in lock (mW) | 8.76 | 7.42 | 10.34 | loop |
+<!-- figures -->
+<!-- end of figures -->
 
-The loop bench measures the VCO at its corner on the loop's own netlist, presets the band code nearest 2.40 GHz and vtune at the voltage that gives 2.40 GHz, releases the dividers, and arms the pump with the reference leading the first feedback edge by 1 ns. It then runs the whole transistor loop for 3 µs with trap integration and 50 steps a VCO cycle. The phase error is the largest reference-to-feedback edge error over the last 20 reference cycles, and the power is the supply power over the same cycles with the output enabled into 200 fF. The lock transient at tt is plotted in doc/plots/lock_tt.png and the tuning curves of every band in doc/plots/tuning.png.
+The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the lock transient at tt with its tail on a picosecond scale in doc/plots/lock_tt.png, and the tuning curves of every band in doc/plots/tuning.png.
 
-The review of the plan and the cases it found are in doc/design_review.rst, and each design failure met on the way has a short note in doc/notes.
+### 1.1 Corner crossings
+
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges, with `make crossings` (tests/crossings/crossings.toml). The crossings are ss at 1.71 V and −40 °C with passives high (ss_cold), ff at 1.71 V and 125 °C with passives low (ff_hot_low), ss at 1.71 V and 125 °C with passives low (ss_passives_low), and ff at 1.89 V and −40 °C with passives high (ff_passives_high).
+
+<!-- crossings -->
+<!-- end of crossings -->
 
 ## 2 Sign-off
 
@@ -79,26 +58,48 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make test` | makes the Python environment and runs the pytest cases of the measurement code |
+| `make test` | makes the Python environment and runs the pytest cases of the measurement code and the model |
 | `make signoff` | makes the Python environment and runs `signoff run signoff/llaclk.toml` whole |
 
-`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make plots` draws doc/plots from the last sign-off run, and `make results` writes the table of section 1 from it (tools/results_table.py). CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
+`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
-The whole transistor loop is the longest run. It holds about 350 kit transistors and needs about 5 ms of CPU for each of its 370,000 time points, so on this 8-core machine one corner of the loop bench took 31 to 34 minutes in the last whole sign-off run (27 to 29 minutes for the 3 µs lock run alone, with the other benches running beside it). That is above the 30 minutes a corner beyond which the specification lets a settling run with a behavioural oscillator and dividers, plus ten reference cycles on transistors, serve instead. That pair of runs is not built yet and stands in signoff/pending. The sign-off tool runs the three corners in parallel, so a whole CI run took 53 minutes here.
+<!-- runtime -->
+<!-- end of runtime -->
 
-The configuration plants one circuit fault, tests/faults/bank_switch_small.patch, which draws the bank switch at minimum width and 1.5 µm length so that a set bit adds almost no capacitance. The sign-off tool applies it to a copy and requires row tune_low to fail, and it did in the run behind section 1.
+The configuration plants three faults, each a patch that the sign-off tool applies to a copy. tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail. tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail.
 
-Not run yet: the corner crossings (ss at −40 °C, ff at 125 °C and 1.71 V) on every block's shortest bench. Of them, the bias, the pump and the gate bench ran at the slow cold crossing outside CI and worked, and the bias and pump also ran at the fast hot one. The mismatch samples of duty_stretch run at tt alone, as the row asks.
+## 3 Benches, model and logic
 
-## 3 Layout of the repository
+The next table lists the benches of signoff/llaclk.toml.
+
+| bench | what it runs | rows |
+|---|---|---|
+| vco | every band at vtune 0.4, 0.9 and 1.4 V and the bands within two steps of 2.40 GHz at 0.1 V steps, the tank load, the vtune input by AC and vvar/vtune at 1 and 3 MHz | tune_low, tune_high, band_overlap, tank_load, vco_gate_peak |
+| model | the block measurements at the corner (python/llaclk/blocks.py), then the model: bandwidth and phase margin at both vtune extremes the search can leave, the RTL's cold start under cocotb at 11 tank offsets and 3 window phases, and the noise estimate | lock_time, bandwidth, phase_margin, jitter, leeson_check |
+| loop | the lock point on the loop netlist, the model's phase step, which sets the run length, then the transistor loop and the comparison | lock_typical, lock_corners, model_agreement, power, loop_count, loop_correction |
+| pump | the transistor PFD, pump and filter with the oscillating VCO on vtune, balanced at zero net charge at the two neighbouring bands' lock points, 8 mismatch samples at every corner | ref_spur |
+| holdover | leakage, watchdog and tuning at 125 °C, then the RTL around the model with the filter in continuous time, the reference removed in lock for 20 µs, and a return after 5 µs | ref_loss_flag, ref_loss_drift, relock_drift |
+| gate | enable and disable swept over one period in 5 ps steps, then bisected around the worst phase, and the duty cycle | gate_pulse, duty_stretch |
+| logic | the cocotb self-checking cases around the model with the recorded tt tuning table of tests/cases, and the Icarus reset test | logic_bench, logic_reset |
+
+The loop bench takes its run length from the model's settling time to 5 ps at the corner, times 1.3, plus the 20 cycles of the lock measurement. At about 5 ms of CPU a time point for the whole transistor loop, every corner then needs more than 30 minutes, so the specification's two-run form serves at every corner. The settling run gives phase_error_ps and model_error_pct. The ten transistor cycles start in lock with the reference 100 ps ahead, and give power_mw, the VCO cycles counted in every divider period (24) and the part of the step removed (positive for a correction of the right sign).
+
+The model (python/llaclk/model.py) is event-driven. The filter is a linear state space solved exactly between events, the tri-state PFD has the measured reset pulse and watchdog, the pump has its measured up and down currents, leakage and compliance, and the VCO follows the measured tuning table. python-control gives the open loop with the vvar rails' measured gain and a half-period sampling delay, and the transfer function that shapes each noise source.
+
+The controller (rtl/llaclk_control.sv) holds a sequencer (RESET, SETTLE, SEARCH, ACQUIRE, LOCKED, HOLDOVER), the band search over 256 reference cycles a window with a final nearest-of-two comparison, lock detection with counts and a phase condition, and the reference monitor, which checks every prescaled reference period in clk_div cycles. A two-bit prescaler on ref_in releases the divider realignment, and a monitor on pclk flags a dead clk_div after 20 µs. Every output to the analog side comes from a flop with asynchronous reset. The register block comes later, so the controller has a plain port list.
+
+The review of the plan and the cases it found are in doc/design_review.rst, and each design failure met on the way has a short note in doc/notes.
+
+## 4 Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each leaf block |
 | cells/levels/ | level netlists (vco, divider, llaclk_analog) with the estimated wire loads |
-| benches/ | the vco, gate and loop benches that `signoff` runs |
-| python/llaclk/ | ngspice runner and the measurement code (frequency counter, edge errors) |
-| tests/ | pytest cases, hand-written inputs in tests/cases, planted faults in tests/faults |
-| tools/ | gm/ID and delay sweeps, plot generators |
+| benches/ | the benches that `signoff` runs |
+| rtl/ | the controller in SystemVerilog |
+| python/llaclk/ | bench environment, ngspice runner, measurements, block measurements, the model, the noise estimate and the cocotb plant |
+| tests/ | pytest cases, cocotb cases in tests/cocotb, inputs in tests/cases, planted faults in tests/faults, the crossing configuration in tests/crossings |
+| tools/ | gm/ID and delay sweeps, plot and table generators |
 | doc/ | design review table, design notes, sizing tables and plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
