@@ -11,7 +11,7 @@ RUN      := build/signoff/llaclk
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test tables signoff sim logic plots results crossings lock clean
+.PHONY: all venv test tables signoff sim logic logic-table plots results crossings lock clean
 
 all: tables signoff
 
@@ -46,6 +46,11 @@ sim: venv
 logic: venv
 	signoff sim $(CONFIG) logic
 
+# Logic bench tuning table from the last sign-off run's model bench at tt
+logic-table: venv
+	$(VPY) tools/record_logic_table.py $(RUN)/spec/model/tt/blocks/measurements.json \
+		tests/cases/logic_table_tt.json
+
 # Plots from the last sign-off run
 NOISE_CORNER ?= ss_hot
 plots: venv
@@ -58,7 +63,7 @@ plots: venv
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 crossings: venv
 	signoff sim tests/crossings/crossings.toml vco gate pump model \
-		--corner $(CROSSINGS) --samples 1 --out build/crossings
+		--corner $(CROSSINGS) --samples 2 --out build/crossings
 
 # README results table from the last sign-off run
 results: venv

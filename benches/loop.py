@@ -322,45 +322,16 @@ def ten_cycle_run(corner, folder, code, vtune, first):
 #------------------------------------------------------------------------------
 
 def loop_parameters(corner, folder, jobs, points):
-    """Model parameters of this corner with the tuning of the loop netlist."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = {
-            "pump":          pool.submit(blocks.pump, corner, folder),
-            "leakage":       pool.submit(blocks.leakage, corner, folder),
-            "filter":        pool.submit(blocks.filter_values, corner, folder),
-            "preset":        pool.submit(blocks.preset, corner, folder),
-            "reset_pulse":   pool.submit(blocks.reset_pulse, corner, folder),
-            "release_delay": pool.submit(blocks.release_delay, corner, folder),
-            "small_signal":  pool.submit(vco.small_signal, corner, folder / "vco"),
-            "watchdog":      pool.submit(blocks.watchdog, corner, folder),
-        }
-        results = {name: run.result() for name, run in runs.items()}
-    rows, icp_up, icp_dn = results["pump"]
-    cvt, gain = results["small_signal"]
-    vmid, preset_tau = results["preset"]
-    short, long = results["watchdog"]
-    # Bands probed at one point only took part in the band choice.
-    codes = [c for c in {c for c, _ in points}
-             if sum(1 for k, _ in points if k == c) >= 3]
-    measured = {
-        "tuning":         [[c, v, f] for (c, v), f in sorted(points.items())
-                           if c in codes],
-        "cvt":            cvt,
-        "vvar_gain":      gain,
-        "pump":           rows,
-        "icp_up":         icp_up,
-        "icp_dn":         icp_dn,
-        "leakage":        results["leakage"],
-        **results["filter"],
-        "vmid":           vmid,
-        "preset_tau":     preset_tau,
-        "reset_pulse":    results["reset_pulse"],
-        "watchdog_short": short,
-        "watchdog_long":  long,
-        "release_delay":  results["release_delay"],
-        # start-up plays no part in a phase step from a running tank
-        "startup":        results["release_delay"],
-    }
+    """Model parameters of this corner with the tuning of the loop netlist.
+
+    Bands probed at one point only took part in the band choice and are
+    left out.
+    """
+    measured = blocks.measure(corner, folder, jobs, bands=False)
+    codes = {code for code, _ in points}
+    codes = [code for code in codes if sum(1 for c, _ in points if c == code) >= 3]
+    measured["tuning"] = [[c, v, f] for (c, v), f in sorted(points.items())
+                          if c in codes]
     return model.Parameters.from_measurements(measured, every_code=False)
 
 
@@ -370,18 +341,23 @@ def whole_run(corner, folder, code, vtune, first, t_lock):
     t_reference = first - PHASE_STEP
     while t_reference > 1.0 / F_REFERENCE:
         t_reference -= 1.0 / F_REFERENCE
-    saves = ["v(ref_in)", "v(clk_div)", "v(xana.vtune)", "i(vsup)"]
+    saves = ["v(ref_in)", "v(clk_div)", "v(xana.vtune)", "v(xana.tp)", "v(xana.tn)",
+             "i(vsup)"]
     data = simulate(corner, folder / "lock", code, vtune, first + t_lock, saves,
                     t_arm=first - 3e-9, t_reference=t_reference)
     time = data["time"]
     reference = rising(data, "v(ref_in)", vdd)
     reference = reference[reference > first - 0.5 / F_REFERENCE]
-    errors = measure.edge_errors(reference, rising(data, "v(clk_div)", vdd))
+    feedback = rising(data, "v(clk_div)", vdd)
+    errors = measure.edge_errors(reference, feedback)
     window = time >= reference[-LAST_CYCLES]
     span = time[window][-1] - time[window][0]
     power = -vdd * numpy.trapezoid(data["i(vsup)"][window], time[window]) / span
+    feedback = feedback[feedback > first - 0.5 / F_REFERENCE]
+    counts = counts_between(time, data["v(xana.tp)"] - data["v(xana.tn)"],
+                            feedback[:TEN_CYCLES + 1])
     write_vtune(folder / "vtune.csv", time, data["v(xana.vtune)"])
-    return reference - reference[0], errors, power
+    return reference - reference[0], errors, power, counts
 
 
 def loop_figures(corner, jobs):
@@ -430,9 +406,13 @@ def loop_figures(corner, jobs):
                 ("whole_run_estimate_minutes", estimate, "{:.1f}")]
 
     if estimate <= WHOLE_LIMIT:
-        time, errors, power = whole_run(corner, folder, code, vtune, first, t_lock)
+        time, errors, power, counts = whole_run(corner, folder, code, vtune, first, t_lock)
         compared = model.phase_step(parameters, code, vtune, PHASE_STEP, offset, t_lock)
-        figures.append(("two_runs", 0, "{:d}"))
+        correction = numpy.sign(errors[0]) * (errors[0] - errors[TEN_CYCLES - 1])
+        figures += [("two_runs", 0, "{:d}"),
+                    ("correction_ps", 1e12 * correction, "{:.2f}"),
+                    ("cycle_count", int(counts.min()), "{:d}"),
+                    ("cycle_count", int(counts.max()), "{:d}")]
     else:
         time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
         compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)

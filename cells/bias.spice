@@ -85,11 +85,13 @@ xmnvco     ibias_vco nbias vss  vss  sky130_fd_pr__nfet_01v8 w=40   l=2    nf=5 
 * Preset level
 *------------------------------------------------------------------------------
 
-* About 3.5 kohm at vmid sets the filter preset within about 1 us, so the
-* divider draws 125 uA.
+* vmid sits at 0.42 of vdd, about 0.76 V, where the reach of the bands near
+* 2.40 GHz is centred over the pump's range, because the curves flatten
+* toward 1.4 V. About 3.4 kohm at vmid sets the filter preset within about
+* 1 us, so the divider draws 125 uA.
 xmpmid     mtop   enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 200 ohm on, trimmed out of xrmid1
-xrmid1     mtop   vmid   vss         sky130_fd_pr__res_high_po w=2.85 l=58.2                                  $ 7 kohm less the switch
-xrmid2     vmid   vss    vss         sky130_fd_pr__res_high_po w=2.85 l=60                                    $ 7 kohm
+xrmid1     mtop   vmid   vss         sky130_fd_pr__res_high_po w=2.85 l=67.8                                  $ 8.12 kohm less the switch
+xrmid2     vmid   vss    vss         sky130_fd_pr__res_high_po w=2.85 l=50.4                                  $ 5.88 kohm
 xcmid      vmid   vss                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                 $ 2 pF takes the first charge of C2 and C3
 
 *------------------------------------------------------------------------------

@@ -66,9 +66,9 @@ xmnsink    sink   ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=200  l=2    nf=25
 * Steering switches
 *------------------------------------------------------------------------------
 
-xmpswout   out    dn_off source vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 50 mV drop at 100 uA
+xmpswout   out    dn_off source vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 60 mV drop at 125 uA
 xmpswdum   dummy  dn_on  source vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ matches xmpswout
-xmnswout   out    up_on  sink   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 mV drop at 100 uA
+xmnswout   out    up_on  sink   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 60 mV drop at 125 uA
 xmnswdum   dummy  up_off sink   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xmnswout
 
 *------------------------------------------------------------------------------

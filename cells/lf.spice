@@ -4,8 +4,8 @@
 
 .subckt lf in vtune preset vmid vss
 
-* Loop values at tt: Icp 100 uA, |Kvco| 70 MHz/V, N 24. Crossover is
-* Icp R2 |Kvco| / (2 pi N), near 1.1 MHz. The zero 1/(2 pi R2 C1) sits at
+* Loop values at tt: Icp 125 uA, |Kvco| 70 MHz/V, N 24. Crossover is
+* Icp R2 |Kvco| / (2 pi N), near 1.4 MHz. The zero 1/(2 pi R2 C1) sits at
 * 180 kHz. The VCO's own vtune input is the C3 of the loop and measures 1.2 to
 * 2.1 pF over the window and corners, because the varactor coupling MIMs are
 * seen through the gate resistors at loop frequencies. C2 is kept small and

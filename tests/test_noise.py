@@ -411,3 +411,22 @@ def test_held_nodes_leave_out_device_and_body_nodes():
              "m.xvco.xcore.xpair_np.msky130_fd_pr__nfet_01v8#body", "xbias.gate", "outclk"]
     assert noise.held_nodes(names, noise.CORE_HOLD, exclude=noise.TANK) \
         == ["outclk", "xvco.xcore.gate_1p"]
+
+
+def test_load_generator_without_value_is_left_out_and_named():
+    columns = {"frequency": numpy.array([1e6]),
+               "onoise.m.xoutbuf.xfoot.msky130_fd_pr__nfet_01v8.id": numpy.array([numpy.nan]),
+               "onoise.m.xvco.xcore.xpair_np.msky130_fd_pr__nfet_01v8.id": numpy.array([1e-9])}
+    left_out = set()
+    found = noise.generators(columns, left_out)
+    assert list(found) == ["onoise.m.xvco.xcore.xpair_np.msky130_fd_pr__nfet_01v8.id"]
+    assert left_out == {"onoise.m.xoutbuf.xfoot.msky130_fd_pr__nfet_01v8.id"}
+    with pytest.raises(noise.NoiseError):
+        noise.generators(columns)
+
+
+def test_core_generator_without_value_fails_even_with_a_left_out_set():
+    columns = {"frequency": numpy.array([1e6]),
+               "onoise.m.xvco.xcore.xtail.msky130_fd_pr__pfet_01v8.id": numpy.array([numpy.nan])}
+    with pytest.raises(noise.NoiseError):
+        noise.generators(columns, set())

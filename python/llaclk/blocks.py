@@ -809,18 +809,23 @@ def kvco(corner, folder, pool):
     return vco.lock(corner, pathlib.Path(folder) / "kvco", pool)
 
 
-def measure(corner, folder, jobs=4):
+def measure(corner, folder, jobs=4, bands=True):
     """Every block figure of the loop model at the corner.
 
-    Writes measurements.json into folder and returns the same dictionary.
+    bands=False leaves out the band sweep and the start-up run, for a bench
+    that measures its own band on another netlist and starts from a running
+    tank. Writes measurements.json into folder and returns the same
+    dictionary.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
     try:
         # Longest single runs go first so that the sweep fills in behind them.
-        futures = {
-            "startup":       pool.submit(startup, corner, folder),
+        futures = {}
+        if bands:
+            futures["startup"] = pool.submit(startup, corner, folder)
+        futures.update({
             "release_delay": pool.submit(release_delay, corner, folder),
             "reset_pulse":   pool.submit(reset_pulse, corner, folder),
             "preset":        pool.submit(preset, corner, folder),
@@ -828,11 +833,11 @@ def measure(corner, folder, jobs=4):
             "leakage":       pool.submit(leakage, corner, folder),
             "filter":        pool.submit(filter_values, corner, folder),
             "small_signal":  pool.submit(vco.small_signal, corner, folder / "vco"),
-        }
+        })
         watchdog_futures = {run: pool.submit(watchdog_run, corner, folder, *run)
                             for run in WATCHDOG_RUNS}
 
-        tuning = vco.sweep(corner, folder / "vco", pool)
+        tuning = vco.sweep(corner, folder / "vco", pool) if bands else {}
         results = {name: future.result() for name, future in futures.items()}
         delays = {run: future.result() for run, future in watchdog_futures.items()}
     except BaseException:
@@ -863,9 +868,13 @@ def measure(corner, folder, jobs=4):
         "watchdog_short": watchdog_short,
         "watchdog_long":  watchdog_long,
         "release_delay":  results["release_delay"],
-        "startup":        results["startup"],
     }
-    check(values)
+    if bands:
+        values["startup"] = results["startup"]
+        check(values)
+    else:
+        del values["tuning"]
+        check(values, tuple(key for key in KEYS if key not in BAND_KEYS))
     (folder / "measurements.json").write_text(json.dumps(values, indent=1) + "\n")
     return values
 
@@ -874,6 +883,9 @@ KEYS = ("corner", "vdd", "temp", "tuning", "cvt", "vvar_gain", "pump", "icp_up",
         "icp_dn", "leakage", "r2", "c1", "c2", "r3", "vmid", "preset_tau",
         "reset_pulse", "watchdog_short", "watchdog_long", "release_delay",
         "startup")
+
+
+BAND_KEYS = ("tuning", "startup")
 
 
 def check(values, keys=KEYS):
@@ -900,6 +912,6 @@ def check(values, keys=KEYS):
     for key in ("vdd", "icp_up", "icp_dn", "r2", "c1", "c2", "r3", "vmid",
                 "preset_tau", "reset_pulse", "watchdog_short", "watchdog_long",
                 "release_delay", "startup"):
-        if values[key] <= 0.0:
+        if key in keys and values[key] <= 0.0:
             raise BlockError(f"{key} = {values[key]} must be positive")
     return values

@@ -316,21 +316,23 @@ class Parameters:
     watchdog_short: float
     watchdog_long:  float
     release_delay:  float
-    startup:        float
+    startup:        float | None
 
     @classmethod
     def from_measurements(cls, measured, every_code=True):
         """Parameters from the block measurements.
 
-        every_code=False accepts a tuning table of some bands only, as the
-        loop bench measures on the loop netlist, which serves the phase
-        step but not the band search.
+        every_code=False accepts a tuning table of some bands only and no
+        start-up time, as the loop bench measures on the loop netlist from a
+        running tank, which serves the phase step but not the band search.
         """
         if not isinstance(measured, dict):
             raise ModelError(f"measurements are not a dictionary: {type(measured).__name__}")
         names = ("tuning", "cvt", "vvar_gain", "pump", "icp_up", "icp_dn", "leakage",
                  "r2", "c1", "c2", "r3", "vmid", "preset_tau", "reset_pulse",
-                 "watchdog_short", "watchdog_long", "release_delay", "startup")
+                 "watchdog_short", "watchdog_long", "release_delay")
+        if every_code:
+            names += ("startup",)
         missing = [name for name in names if name not in measured]
         if missing:
             raise ModelError("measurements lack " + ", ".join(missing))
@@ -338,7 +340,9 @@ class Parameters:
         positive = {name: _number(name, measured[name], positive=True)
                     for name in ("icp_up", "icp_dn", "r2", "c1", "c2", "r3", "vmid",
                                  "preset_tau", "reset_pulse", "watchdog_short",
-                                 "watchdog_long", "release_delay", "startup")}
+                                 "watchdog_long", "release_delay", "startup")
+                    if name in names}
+        positive.setdefault("startup", None)
         tuning = Tuning(measured["tuning"])
         absent = sorted(set(range(32)) - set(tuning.codes))
         if absent and every_code:

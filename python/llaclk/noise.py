@@ -5,6 +5,7 @@
 import concurrent.futures
 import math
 import pathlib
+import sys
 
 import numpy
 
@@ -451,10 +452,20 @@ def _finite(columns, name, path=""):
     return values
 
 
-def generators(columns):
+# Devices of the tank's loads, behind their input coupling, whose generators
+# may be left out where ngspice gives no finite value. A fully-on enable
+# switch of outbuf gave -nan at the carrier at ff_cold, where at tt and ss_hot
+# the same generator lies 140 dB under the largest.
+LOAD_DEVICES = ("onoise.m.xoutbuf.", "onoise.m.xdivbuf.", "onoise.m.xoutload",
+                "onoise.m.xdivload")
+
+
+def generators(columns, left_out=None):
     """Noise generators of a .noise spectral plot, each with its density in V/rtHz.
 
-    A device total is left out wherever its own generators are listed.
+    A device total is left out wherever its own generators are listed. A
+    generator that is not finite fails the run, unless it belongs to a tank
+    load and left_out is a set, which then receives its name.
     """
     names = [name for name in columns
              if name.startswith("onoise") and name != "onoise_spectrum"]
@@ -468,6 +479,9 @@ def generators(columns):
             continue
         values = columns[name]
         if not numpy.all(numpy.isfinite(values)):
+            if left_out is not None and name.startswith(LOAD_DEVICES):
+                left_out.add(name)
+                continue
             raise NoiseError(f"noise generator {name} is not finite")
         found[name] = values
     if not found:
@@ -491,7 +505,7 @@ def snapshot(columns, times):
             for moment in times]
 
 
-def read_core_noise(folder, count):
+def read_core_noise(folder, count, left_out=None):
     """Generator densities (A^2/Hz) into each tank node and into each pair's difference.
 
     Returns the offset frequencies and two tables keyed by generator, one at
@@ -515,10 +529,15 @@ def read_core_noise(folder, count):
                         frequency = scale
                     elif scale.shape != frequency.shape or numpy.any(scale != frequency):
                         raise NoiseError(f"{path}: frequencies differ from the first run")
-                for name, density in generators(columns).items():
+                for name, density in generators(columns, left_out).items():
                     value = (density / R_SENSE) ** 2
                     table.setdefault(name, {}).setdefault(output, [None] * count)[index] = \
                         value[0] if kind == "carrier" else value
+
+    # a load generator left out of one run is left out of every run
+    for name in left_out or ():
+        for table in raw.values():
+            table.pop(name, None)
 
     tables = []
     for kind in ("carrier", "offset"):
@@ -1006,7 +1025,11 @@ def estimate(corner, folder, parameters, code, vtune, jobs):
     quasi_static = sensitivity - sensitivity.mean(axis=1, keepdims=True) + dc[:, None]
 
     # core phase noise and the Leeson budget
-    offsets, carrier, offset = read_core_noise(core_log.parent, BIAS_POINTS)
+    left_out = set()
+    offsets, carrier, offset = read_core_noise(core_log.parent, BIAS_POINTS, left_out)
+    for name in sorted(left_out):
+        print(f"noise: generator {name} gave no finite value and is left out",
+              file=sys.stderr)
     white, flicker = core_frequency_noise(sensitivity, quasi_static, carrier, offset)
     core_white = _on_grid(offsets, white, GRID)
     core_flicker = _on_grid(offsets, flicker, GRID)
@@ -1094,5 +1117,6 @@ def estimate(corner, folder, parameters, code, vtune, jobs):
         "rail1_mhz_v":        rail_gain[0] / 1e6,
         "rail2_mhz_v":        rail_gain[1] / 1e6,
         "edge_jitter_fs":     math.sqrt(sigma_square) * 1e15,
+        "generators_left_out": len(left_out),
     })
     return {name: float(value) for name, value in figures.items()}

@@ -27,7 +27,7 @@ RELOCK_LIMIT   = 8e-6
 DEAD_TIME      = 20e-6
 DEAD_SLACK     = 0.3e-6
 FLAT_SHARE     = 0.85
-PINNED_V_HIGH  = 0.95           # pump compliance narrowed for the pinned case
+PINNED_RANGE   = 0.05           # pump compliance narrowed to this above vmid for the pinned case
 PINNED_FAST    = 6e6            # code 31 above the target at vmid
 DRIFT_STEPS    = 4.0
 DRIFT_PAST     = 0.15           # steps past the reach of the locked band
@@ -480,7 +480,8 @@ async def pinned_loop(dut):
     and the loop pins at the narrowed upper limit with the VCO still fast,
     on the flat side that the phase condition guards.
     """
-    p = dataclasses.replace(parameters(), v_high=PINNED_V_HIGH)
+    p = parameters()
+    p = dataclasses.replace(p, v_high=p.vmid + PINNED_RANGE)
     case = Case("pinned_loop")
     offset = 0.0
     for _ in range(60):
