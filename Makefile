@@ -57,7 +57,7 @@ plots: venv
 	$(VPY) tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/plots/tuning.png
 	$(VPY) tools/plot_lock.py $(RUN)/spec/loop/tt/lock.csv doc/plots/lock_tt.png tt
 	$(VPY) tools/plot_noise.py $(RUN)/spec/model/$(NOISE_CORNER)/noise/phase_noise.csv \
-		doc/plots/phase_noise.png $(NOISE_CORNER)
+		$(NOISE_CORNER) doc/plots/phase_noise.png
 
 # Corner crossings, once outside CI: each block's shortest bench
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high

@@ -54,9 +54,13 @@ xgate_c8   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6       
 * Filter bypass at start-up
 * The 16 us time constant would hold the tail off for tens of microseconds
 * after en rises, so a transmission gate shorts the filter resistor until the
-* one-shot below has timed out, about 0.7 us later.
+* one-shot below has timed out, about 2 us later. The bias reference takes
+* up to about 1 us to come up at ss and -40 C, and the gate must follow it
+* before the bypass opens.
 xshot_r    en     shot   vss           sky130_fd_pr__res_high_po w=0.35 l=500                                    $ 500 kohm
-xshot_c    shot   vss                  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ 2 pF, 1 us with xshot_r
+xshot_c1   shot   vss                  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ 6 pF in three 2 pF units, 3 us with xshot_r
+xshot_c2   shot   vss                  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ one-shot unit
+xshot_c3   shot   vss                  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ one-shot unit
 xshot_n1   fast   shot   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, trips at half vdd
 xshot_p1   fast   shot   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xshot_n2   fastb  fast   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ complement for the pfet of the gate
