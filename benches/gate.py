@@ -95,6 +95,7 @@ cload   out   0 {C_LOAD:.4e}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save {' '.join(saves)}
 tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}
 wrdata gate.dat {' '.join(saves)}

@@ -154,6 +154,7 @@ vprobe cpprobe cpout 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save {saves}
 tran {STEP:.4e} {T_STOP + 4 * STEP:.4e} 0 {STEP:.4e}
 wrdata pump.dat {saves}

@@ -155,6 +155,7 @@ def transient(saves, stop, interval):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save {saves}
 tran {interval:.4e} {stop:.4e} 0 {interval:.4e}
 wrdata result.dat {saves}
@@ -206,6 +207,7 @@ vout out 0 {V_LOCK:.4f}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 dc vout {grid[0]:.4f} {grid[-1] + 0.5 * PUMP_STEP:.4f} {PUMP_STEP:.4f}
 wrdata result.dat i(vout)
 .endc

@@ -203,6 +203,7 @@ def _control(lines):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 {lines}
 .endc
 .end

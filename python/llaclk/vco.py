@@ -164,6 +164,7 @@ def oscillation_deck(corner, code, vtune):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save v(tp) v(tn) i(vsupply_core) {gates}
 tran {STEP:.4e} {SETTLE + WINDOW:.4e} {SETTLE:.4e} {STEP:.4e}
 wrdata oscillation.dat v(tp) v(tn) i(vsupply_core) {gates}
