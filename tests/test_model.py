@@ -6,7 +6,6 @@ import copy
 import json
 import math
 import pathlib
-import time
 
 import control
 import numpy

@@ -47,8 +47,25 @@ The jitter figures are estimates from simulated sensitivities and device noise: 
 
 Each block's shortest bench ran once outside CI at the crossings of the specification's ranges, with `make crossings` (tests/crossings/crossings.toml). The crossings are ss at 1.71 V and −40 °C with passives high (ss_cold), ff at 1.71 V and 125 °C with passives low (ff_hot_low), ss at 1.71 V and 125 °C with passives low (ss_passives_low), and ff at 1.89 V and −40 °C with passives high (ff_passives_high).
 
-<!-- crossings -->
-<!-- end of crossings -->
+The next table lists what those runs gave, on the schematic, with two mismatch samples for the pump bench. The gate bench ran on the cells of this revision. The pump and model benches ran before the tail filter's bypass was lengthened from 0.7 to 2 µs, and the start-up run of vco_core was repeated with the longer bypass where it had failed.
+
+| bench | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| gate | shortest pulse (% of period) | 48.13 | 48.64 | 48.05 | 48.20 |
+| pump | spur, worse sample (dBc) | −95.5 | −102.2 | −101.6 | stopped |
+| model | lock time (µs) | stopped | 22.86 | stopped | 22.99 |
+| model | bandwidth (MHz) | stopped | 1.64 to 1.83 | stopped | 2.00 to 2.31 |
+| model | phase margin (deg) | stopped | 59.7 | stopped | 55.3 |
+| model | jitter estimate (ps rms) | stopped | 0.48 | stopped | 0.47 |
+| model | leeson_check gap (dB) | stopped | 1.54 | stopped | 6.30 |
+
+Three cases missed, and one of them is mended:
+
+| crossing | miss | state |
+|---|---|---|
+| ss_passives_low | The tank's amplitude crept for microseconds after start-up, because the bias came up after the tail filter's 0.7 µs bypass had opened, so the model bench's start-up run never settled. | Mended: the bypass now lasts about 2 µs, and the start-up run at this crossing reaches full amplitude (1.47 V differential) 0.8 µs after enable. |
+| ss_cold | The core does not start from noise in the start-up run, although it oscillates when kicked (the pump bench's runs at this crossing lock). | Listed in signoff/pending as crossing_ss_cold_startup. |
+| ff_passives_high | leeson_check gives 6.30 dB against 6 dB, and the pump bench stops because its tank runs 3.7 MHz from the lock point. | Listed in signoff/pending as crossing_ff_passives_high. |
 
 ## 2 Sign-off
 
