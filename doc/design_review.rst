@@ -97,7 +97,9 @@ Table 1 lists the seven faults found in the architecture before design work.
        releases the hold if the reference stops again during the pause.
      - A holdover case that returns the reference after 5 µs, held to 0.5 %.
      - Built. The holdover bench prints relock_drift_pct for the 5 µs
-       return, held by the project's row relock_drift.
+       return, held by the project's row relock_drift. It misses at ss_hot
+       (0.524 %), because the restarted divider's first edge comes 0.96 ns
+       after the releasing reference edge, and is listed in signoff/pending.
    * - R5
      - After a holdover the reference returns for 320 ns and stops again
        during ACQUIRE. With the watchdog disarmed DN stays high, vtune moves

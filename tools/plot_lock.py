@@ -27,7 +27,7 @@ def main(lock_csv, png, corner):
 
     figure, (step, tail, tune) = plt.subplots(3, 1, figsize=(6, 6.5), sharex=True)
     for axis in (step, tail):
-        axis.plot(time, transistors, ".-", markersize=3, label="transistors")
+        axis.plot(time, transistors, ".-", markersize=3, label="loop bench")
         axis.plot(time, predicted, "-", linewidth=1, label="model")
         axis.axhline(50, color="grey", linestyle=":")
         axis.axhline(-50, color="grey", linestyle=":")
@@ -42,7 +42,7 @@ def main(lock_csv, png, corner):
     tune.set_xlabel("time (us)")
     tune.grid(True, alpha=0.3)
 
-    step.set_title(f"llaclk transistor loop and model, 1 ns phase step, {corner}")
+    step.set_title(f"llaclk loop bench, 1 ns phase step against the model, {corner}")
     figure.tight_layout()
     figure.savefig(png, dpi=90)
 

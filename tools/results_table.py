@@ -144,9 +144,9 @@ FIGURES = (
     ("whole transistor run, estimated (min)", "loop", "whole_run_estimate_minutes", "{:.0f}"),
     ("static phase offset, settling run (ps)", "loop", "static_phase_ps", "{:.2f}"),
     ("correction over ten transistor cycles (ps)", "loop", "correction_ps", "{:.1f}"),
-    ("pump static phase offset at balance, low / high (ps)", "pump", ("static_phase_low_ps", "static_phase_high_ps"), "{:.1f}"),
-    ("pump leakage with hold, at the corner (nA)", "pump", "leakage_na", "{:.3f}"),
-    ("pump leakage with hold, at 125 C (nA)", "holdover", "leakage_na", "{:.3f}"),
+    ("pump static phase offset at balance, low / high, sample 1 (ps)", "pump", ("static_phase_low_ps", "static_phase_high_ps"), "{:.1f}"),
+    ("pump leakage with hold, at the corner, sample 1 (nA)", "pump", "leakage_na", "{:.4f}"),
+    ("pump leakage with hold, at 125 C (nA)", "holdover", "leakage_na", "{:.4f}"),
     ("vtune peak in the first 100 ns of a loss, 125 C (%)", "holdover", "peak_100ns_pct", "{:.3f}"),
     ("relock after a 5 us loss, 125 C (us)", "holdover", "relock_us", "{:.2f}"),
     ("output duty cycle, nominal (%)", "gate", "duty_pct", "{:.2f}"),
@@ -154,8 +154,14 @@ FIGURES = (
 
 
 def printed(run, bench, corner):
-    """name = value lines of one bench run at one corner, the first of each."""
-    log = run / "spec" / bench / corner / "command.log"
+    """name = value lines of one bench run at one corner, the first of each.
+
+    A bench whose rows have samples or a temperature of their own runs in
+    a folder named after them, and its first sample stands for the corner.
+    """
+    logs = [run / "spec" / bench / folder / "command.log"
+            for folder in (corner, f"{corner}_temp_125", f"{corner}_sample_1")]
+    log = next((log for log in logs if log.is_file()), logs[0])
     found = {}
     if log.is_file():
         for line in log.read_text(errors="replace").splitlines():
