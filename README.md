@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), on the revision that carries them, and is written by `make results` (tools/results_table.py). No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
+Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), in the clean-clone rehearsal of CI that section 2 describes, and is written by `make results` (tools/results_table.py). That run had the circuits, benches and logic of this revision. The logic bench's recorded tuning table was renewed from its model bench at tt afterwards, and the logic bench alone was rerun on it with the same result (no failure). No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
