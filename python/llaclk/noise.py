@@ -9,7 +9,7 @@ import sys
 
 import numpy
 
-from llaclk import bench, jitter, measure, model, spice
+from llaclk import bench, jitter, measure, model, spice, vco
 
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
@@ -102,17 +102,6 @@ class NoiseError(Exception):
 # Circuit pieces
 # ------------------------------------------------------------------------------
 
-def _controls(vdd, code):
-    lines = []
-    for bit in range(5):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"vb{bit}   b{bit}_drive   0  {level:.4f}")
-        lines.append(f"rb{bit}   b{bit}_drive   b{bit} {R_CONTROL}")
-    lines.append(f"ven   en_drive   0  {vdd:.4f}")
-    lines.append(f"ren   en_drive   en {R_CONTROL}")
-    return "\n".join(lines) + "\n"
-
-
 def _oscillator(corner, code, vtune, shift=(0.0, 0.0), divider=False):
     """Bias, VCO level and the tank loads, with each rail raised by shift.
 
@@ -130,7 +119,8 @@ def _oscillator(corner, code, vtune, shift=(0.0, 0.0), divider=False):
     text = f"""\
 * supplies and controls
 vsupply   vdd    0  {vdd:.4f}
-{_controls(vdd, code)}vtune     vtune  0  {vtune:.4f}
+{vco.controls(vdd, code)}
+vtune     vtune  0  {vtune:.4f}
 
 * bias, VCO and rails
 xbias vdd 0 en ibias_cp ibias vmid vvar1 vvar2 bias
