@@ -134,6 +134,15 @@ def tank_frequency(corner, folder, code, vtune):
     return measure.frequency(time[window], swing[window], 0.0)
 
 
+def reference_start(first, lead):
+    """First reference edge of a run whose reference leads the feedback
+    edge at first by lead, within the first reference period."""
+    t_reference = first - lead
+    while t_reference > 1.0 / F_REFERENCE:
+        t_reference -= 1.0 / F_REFERENCE
+    return t_reference
+
+
 def rising(data, node, vdd):
     return measure.crossings(data["time"], data[node], 0.5 * vdd, "rise")
 
@@ -292,9 +301,7 @@ def counts_between(time, tank, edges):
 def ten_cycle_run(corner, folder, code, vtune, first):
     """The whole transistor loop for ten cycles, started in lock."""
     vdd = corner.vdd
-    t_reference = first - TEN_STEP
-    while t_reference > 1.0 / F_REFERENCE:
-        t_reference -= 1.0 / F_REFERENCE
+    t_reference = reference_start(first, TEN_STEP)
     saves = ["v(ref_in)", "v(clk_div)", "v(xana.tp)", "v(xana.tn)", "i(vsup)"]
     t_stop = first + (TEN_CYCLES + 0.5) / F_REFERENCE
     data = simulate(corner, folder / "ten", code, vtune, t_stop, saves,
@@ -338,9 +345,7 @@ def loop_parameters(corner, folder, jobs, points):
 def whole_run(corner, folder, code, vtune, first, t_lock):
     """The whole transistor loop from the phase step."""
     vdd = corner.vdd
-    t_reference = first - PHASE_STEP
-    while t_reference > 1.0 / F_REFERENCE:
-        t_reference -= 1.0 / F_REFERENCE
+    t_reference = reference_start(first, PHASE_STEP)
     saves = ["v(ref_in)", "v(clk_div)", "v(xana.vtune)", "v(xana.tp)", "v(xana.tn)",
              "i(vsup)"]
     data = simulate(corner, folder / "lock", code, vtune, first + t_lock, saves,
@@ -407,7 +412,7 @@ def loop_figures(corner, jobs):
 
     if estimate <= WHOLE_LIMIT:
         time, errors, power, counts = whole_run(corner, folder, code, vtune, first, t_lock)
-        compared = model.phase_step(parameters, code, vtune, PHASE_STEP, offset, t_lock)
+        compared = predicted
         correction = numpy.sign(errors[0]) * (errors[0] - errors[TEN_CYCLES - 1])
         figures += [("two_runs", 0, "{:d}"),
                     ("correction_ps", 1e12 * correction, "{:.2f}"),
