@@ -29,16 +29,19 @@ POWER_POINT    = (16, 0.9)
 # ------------------------------------------------------------------------------
 
 # 7 ps keeps at least 50 steps a cycle up to 2.86 GHz, above every band.
-# Start-up, the tail filter and the varactor feeds settle within about 30 ns.
+# The swing is full within 4 ns of the kick, and from 16 ns on the frequency
+# stays within 0.5 MHz of its value at 100 ns (code 16 at tt, ss_hot and
+# ff_cold, code 0 at ff_cold and 0.4 V, code 31 at ss_hot and 1.4 V), which is
+# 7 mV of vtune at 75 MHz/V.
 STEP           = 7e-12
 STEPS_CYCLE    = 50
-SETTLE         = 32e-9
+SETTLE         = 16e-9
 WINDOW         = 8e-9
 KICK           = 0.1
 MIN_AMPLITUDE  = 0.3
 
-# A slow drift of about 1 MHz remains over the next 40 ns at ff_cold, so the
-# two halves of the window need only agree to this.
+# The varactor feeds keep drifting by up to half a megahertz over the next
+# 80 ns, so the two halves of the window need only agree to this.
 SETTLED_HZ     = 1e6
 
 # ------------------------------------------------------------------------------
