@@ -89,12 +89,16 @@ module llaclk_sequencer #(
     logic       result_fast;
     logic       lock_ready;
 
+    function automatic logic [9:0] distance(input logic [9:0] counted);
+        return counted > TARGET ? counted - TARGET : TARGET - counted;
+    endfunction
+
     assign edges_next  = {1'b0, edges} + {8'd0, steps};
     assign cycles_next = (cycles == 10'h3ff) ? cycles : cycles + 10'd1;
     assign window_done = window == WINDOW_RUN && !missing && edges_next >= TARGET;
     assign result      = cycles_next;
     assign result_fast = result > TARGET;
-    assign error       = result_fast ? result - TARGET : TARGET - result;
+    assign error       = distance(result);
     assign result_good = error <= LOCK_WINDOW[9:0];
     assign lock_ready  = result_good && last_good && clean >= PHASE_CYCLES[9:0];
 
@@ -123,8 +127,8 @@ module llaclk_sequencer #(
     assign lower_result = measure_upper ? lower_count : result;
     assign upper_result = measure_upper ? result : upper_count;
     assign lower_code   = measure_upper ? band - 5'd1 : band;
-    assign lower_error  = lower_result > TARGET ? lower_result - TARGET : TARGET - lower_result;
-    assign upper_error  = upper_result > TARGET ? upper_result - TARGET : TARGET - upper_result;
+    assign lower_error  = distance(lower_result);
+    assign upper_error  = distance(upper_result);
     assign keep_lower   = lower_error < upper_error
                        || (lower_error == upper_error && lower_result < TARGET);
     assign best_code    = keep_lower ? lower_code : lower_code + 5'd1;
