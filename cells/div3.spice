@@ -47,8 +47,8 @@ Xnna  next first  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 Xnnb  next second vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 
 * output buffer
-Xpb1  firstb first vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1 of 2
-Xnb1  firstb first vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ taper 1 of 2
+Xpb1  firstb first vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper 1 of 2, geometric mean of the flop output and Xpb2
+Xnb1  firstb first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1 of 2, geometric mean of the flop output and Xpb2
 Xpb2  q    firstb vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ PFD input, logic clock tree and wiring, about 40 fF
 Xnb2  q    firstb vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PFD input, logic clock tree and wiring, about 40 fF
 

@@ -344,41 +344,120 @@ def test_integrated_power_law():
         noise.integrated(frequency, numpy.zeros(61))
 
 
-def square_wave(time, rises, width):
-    return numpy.array([1.8 if any(r <= t < r + width for r in rises) else 0.0
-                        for t in time])
+# ------------------------------------------------------------------------------
+# Divider and detector edges
+# ------------------------------------------------------------------------------
+
+VDD            = 1.8
+RAMP           = 40e-12
+REFERENCE_EDGE = 24.5e-9
+
+# stage edges of one comparison, each with its direction
+DOWN_EDGES = list(zip(noise.DOWN_PATH, "FRFRFRFRFRFRFRFFR",
+                      24.0e-9 + 50e-12 * numpy.arange(len(noise.DOWN_PATH))))
+DELAY_LINE = [f"xpfd.xdelay.n{index}" for index in range(1, 12)] + ["xpfd.ref_delayed"]
 
 
-def test_detector_edges_follow_the_chain_back():
-    time = numpy.linspace(20e-9, 32e-9, 12001)
+def stage_wave(time, moment, direction, width=300e-12):
+    """A 40 ps ramp at moment, again 3 ns before, each undone width later."""
+    wave = numpy.zeros(time.size)
+    for centre in (moment - 3e-9, moment):
+        wave += numpy.clip((time - centre) / RAMP + 0.5, 0.0, 1.0)
+        wave -= numpy.clip((time - centre - width) / RAMP + 0.5, 0.0, 1.0)
+    return VDD * (wave if direction == "R" else 1.0 - wave)
+
+
+def up_edges(delay=True):
+    names = (DELAY_LINE if delay else []) + list(noise.UP_PATH[1:])
+    directions = "FR" * 6 + "FFR" if delay else "FFR"
+    moments = REFERENCE_EDGE + 40e-12 * (1 + numpy.arange(len(names)))
+    return list(zip(names, directions, moments))
+
+
+def edge_columns(delay=True):
+    time = numpy.arange(20e-9, 34e-9, 1e-12)
     columns = {"time": time}
-    period = 1e-9 / 2.4
-    columns["xdiv.clk2400"] = square_wave(time, 20e-9 + period * numpy.arange(30), period / 2)
-    columns["xdiv.clk1200"] = square_wave(time, [22.1e-9, 23.0e-9, 23.9e-9], 0.4e-9)
-    columns["xdiv.clk600"] = square_wave(time, [22.2e-9, 23.1e-9, 24.0e-9], 0.4e-9)
-    columns["xdiv.clk300"] = square_wave(time, [22.3e-9, 24.1e-9], 0.8e-9)
-    columns["clk_div"] = square_wave(time, [24.2e-9], 5e-9)
-    columns["dn"] = square_wave(time, [21.0e-9, 24.3e-9], 0.2e-9)
-    columns["ref_in"] = square_wave(time, [26.0e-9], 5e-9)
-    columns["up"] = square_wave(time, [26.1e-9], 0.2e-9)
-    edges = {name: moment for name, moment, _ in noise.detector_edges(columns, 1.8)}
-    assert edges["clk_div"] == pytest.approx(24.2e-9, abs=2e-12)
-    assert edges["xdiv.clk300"] == pytest.approx(24.1e-9, abs=2e-12)
-    assert edges["xdiv.clk600"] == pytest.approx(24.0e-9, abs=2e-12)
-    assert edges["xdiv.clk1200"] == pytest.approx(23.9e-9, abs=2e-12)
-    assert edges["xdiv.clk2400"] < 23.9e-9
-    assert edges["xdiv.clk2400"] > 23.9e-9 - period
-    assert edges["dn"] == pytest.approx(24.3e-9, abs=2e-12)
-    assert edges["up"] == pytest.approx(26.1e-9, abs=2e-12)
+    for name, direction, moment in DOWN_EDGES:
+        columns[name] = stage_wave(time, moment, direction)
+
+    # The delay line goes in last first, so that neither order of names helps.
+    # Its pulses outlast the line, as the reference's own does.
+    for name, direction, moment in up_edges(delay)[::-1]:
+        columns[name] = stage_wave(time, moment, direction, width=2e-9)
+    columns["ref_in"] = stage_wave(time, REFERENCE_EDGE, "R", width=2e-9)
+    return columns
 
 
-def test_detector_edges_missing_edge_fails():
-    time = numpy.linspace(20e-9, 32e-9, 1201)
-    columns = {name: numpy.zeros(time.size) for name in
-               noise.FEEDBACK + ("dn", "up", "ref_in")}
-    columns["time"] = time
+@pytest.mark.parametrize("delay", [True, False])
+def test_detector_edges_take_every_stage_once(delay):
+    edges = noise.detector_edges(edge_columns(delay), VDD)
+    expected = DOWN_EDGES + up_edges(delay)
+    assert [name for name, _, _ in edges] == [name for name, _, _ in expected]
+    for (name, moment, slope), (_, direction, centre) in zip(edges, expected):
+        assert moment == pytest.approx(centre, abs=1e-13), name
+        assert slope == pytest.approx((VDD if direction == "R" else -VDD) / RAMP, rel=1e-6), name
+
+
+def test_detector_edges_missing_stage_fails():
+    columns = edge_columns()
+    del columns["xdiv.xdiv2b.state"]
     with pytest.raises(noise.NoiseError):
-        noise.detector_edges(columns, 1.8)
+        noise.detector_edges(columns, VDD)
+
+
+def test_detector_edges_stage_that_never_switches_fails():
+    columns = edge_columns()
+    columns["xpfd.xod.mid"] = numpy.full(columns["time"].size, VDD)
+    with pytest.raises(noise.NoiseError):
+        noise.detector_edges(columns, VDD)
+
+
+def test_dn_edge_from_an_older_clk_div_edge_fails():
+    columns = edge_columns()
+    columns["xpfd.dnstate"] = stage_wave(columns["time"], 24.6e-9, "F")
+    with pytest.raises(noise.NoiseError, match="clk_div"):
+        noise.detector_edges(columns, VDD)
+
+
+def test_up_path_before_its_reference_edge_fails():
+    columns = edge_columns()
+    columns["xpfd.xdelay.n1"] = stage_wave(columns["time"], REFERENCE_EDGE - 20e-12, "F",
+                                           width=2e-9)
+    with pytest.raises(noise.NoiseError, match="reference"):
+        noise.detector_edges(columns, VDD)
+
+
+# Two stages, b driven from a with a gain of 10. At its own edge each must
+# show the thermal noise of its own resistor alone, where a free a would give
+# b 101 times that. The run of a comes first, so that a release left in place
+# shows at b too.
+COUPLED_STAGES = """\
+* two coupled stages
+vin   in 0 dc 0 ac 1
+rin   in 0 1k
+ra    a  0 10k
+rb    b  0 10k
+gab   0  b  a  0  1m
+"""
+
+
+def test_edge_runs_take_only_their_own_stage(tmp_path):
+    held = ["a", "b"]
+    values = {"a": 0.0, "b": 0.0}
+    runs = [noise.edge_run(held, values, node, "vin", "dec 5 1e3 1e6", f"{node}.dat")
+            for node in held]
+    deck = COUPLED_STAGES + noise._hold_lines(held, noise.HOLD_STIFF) + \
+        noise._control("\n".join(runs))
+    noise.spice.run(deck, tmp_path, "stages")
+    thermal = 4.0 * noise.BOLTZMANN * (27.0 + noise.KELVIN) * 10e3
+    for node in held:
+        _, density = noise.spectrum(tmp_path / f"{node}.dat")
+        assert density == pytest.approx(numpy.full(density.size, thermal), rel=1e-3), node
+
+
+def test_edge_run_needs_a_held_node():
+    with pytest.raises(noise.NoiseError):
+        noise.edge_run(["a"], {"a": 0.0}, "b", "vin", "dec 5 1e3 1e6", "b.dat")
 
 
 def test_oscillation_amplitude_and_frequency():

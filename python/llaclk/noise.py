@@ -54,7 +54,14 @@ EDGE_NOISE    = (1e3, 1e11)
 
 # Each held node sees its DC value through this inductance, which is open at
 # every frequency of the noise runs, so the node keeps its own impedance.
+# The divider and detector runs hold every node but the edge's own through
+# HOLD_STIFF, so that each edge takes the noise of its own stage and each
+# stage is counted once, at its own edge. Left free, the held nodes pass the
+# noise of earlier stages, of the detector's reset loop and of floating
+# precharged nodes to the edge at DC gains that no edge lasts long enough to
+# reach.
 HOLD_HENRY    = 1e3
+HOLD_STIFF    = 1e-12
 
 R_CONTROL     = 300.0
 R_REFERENCE   = 50.0
@@ -74,9 +81,18 @@ GATES         = ("xvco.xcore.gate_1p", "xvco.xcore.gate_1n",
                  "xvco.xcore.gate_2p", "xvco.xcore.gate_2n")
 GATE_RAIL     = (0, 0, 1, 1)
 
-# Edges on the path to the detector, each the last rising one before the next
-FEEDBACK      = ("xdiv.clk2400", "xdiv.clk1200", "xdiv.clk600", "xdiv.clk300",
-                 "clk_div")
+# Stages from the tank to dn and from the reference pin to up, each frozen at
+# its last crossing before the next stage's. A tuple stands for the nodes
+# under its prefixes, in the order they switch, so a reference delay line of
+# any length is followed, or none where the detector has no delay.
+DOWN_PATH     = ("xdiv.xinbuf.gate", "xdiv.xinbuf.mid", "xdiv.xinbuf.sq",
+                 "xdiv.clk2400", "xdiv.xdiv2a.state", "xdiv.clk1200",
+                 "xdiv.xdiv2b.state", "xdiv.clk600", "xdiv.xdiv2c.state",
+                 "xdiv.clk300", "xdiv.xdiv3.xf1.state", "xdiv.xdiv3.first",
+                 "xdiv.xdiv3.firstb", "clk_div", "xpfd.dnstate", "xpfd.xod.mid",
+                 "dn")
+UP_PATH       = (("xpfd.xdelay.", "xpfd.ref_delayed"), "xpfd.upstate",
+                 "xpfd.xou.mid", "up")
 
 SOURCES       = ("vco", "feed", "rail", "pump", "filter", "divider", "reference")
 
@@ -157,11 +173,11 @@ vcpout cpout 0 {vtune:.4f}
 """
 
 
-def _hold_lines(nodes):
+def _hold_lines(nodes, henry=HOLD_HENRY):
     """An inductor to a DC source for every node held at its waveform value."""
     lines = []
     for index, node in enumerate(nodes):
-        lines.append(f"lhold{index} {node} hold{index} {HOLD_HENRY:g}")
+        lines.append(f"lhold{index} {node} hold{index} {henry:g}")
         lines.append(f"vhold{index} hold{index} 0 dc 0")
     return "\n".join(lines) + "\n"
 
@@ -376,6 +392,17 @@ hsense sense 0 vout {R_SENSE}
 {_control(_noise_run("sense", "vout", f"dec {PER_DECADE} {low:.4e} {high:.4e}", "pump.dat"))}"""
 
 
+def edge_run(held, values, output, source, sweep, name):
+    """One edge's .noise run, its own node alone released from a stiff hold."""
+    if output not in held:
+        raise NoiseError(f"edge node {output} is not held")
+    index = held.index(output)
+    return "\n".join((_alter_lines(held, values),
+                      f"alter lhold{index} = {HOLD_HENRY:g}",
+                      _noise_run(output, source, sweep, name),
+                      f"alter lhold{index} = {HOLD_STIFF:g}"))
+
+
 def divider_noise_deck(corner, code, vtune, points, held, outputs):
     """Divider and detector held at each edge, the noise voltage at its output."""
     low, high = EDGE_NOISE
@@ -385,15 +412,14 @@ def divider_noise_deck(corner, code, vtune, points, held, outputs):
         runs += [f"alter vtp dc = {values['tp']:.6f}",
                  f"alter vtn dc = {values['tn']:.6f}",
                  f"alter vref dc = {values['ref_s']:.6f}",
-                 _alter_lines(held, values),
-                 _noise_run(output, "vtp", sweep, f"edge{index}.dat")]
+                 edge_run(held, values, output, "vtp", sweep, f"edge{index}.dat")]
     return f"""\
 * divider and detector noise at their edges, corner {corner.name}
 {bench.preamble(corner, levels=("vco", "divider"))}{_oscillator(corner, code, vtune, divider=True)}
 * tank held
 vtp tp 0 dc 0 ac 1
 vtn tn 0 dc 0
-{_hold_lines(held)}
+{_hold_lines(held, HOLD_STIFF)}
 * KLU breaks .noise
 .option sparse
 {_control(chr(10).join(runs))}"""
@@ -824,12 +850,13 @@ def _on_grid(frequency, density, grid):
     return 10.0 ** (jitter.interpolate(frequency, 10.0 * numpy.log10(density), grid) / 10.0)
 
 
-def last_rising(time, values, level, before, label):
-    """The last rising crossing of level before a time, and the slope there."""
-    edges = measure.crossings(time, values, level, "rise")
-    edges = edges[edges < before]
+def last_crossing(time, values, level, before, label):
+    """The last crossing of level either way before a time, and the slope there."""
+    edges = numpy.concatenate((measure.crossings(time, values, level, "rise"),
+                               measure.crossings(time, values, level, "fall")))
+    edges = numpy.sort(edges[edges < before])
     if edges.size == 0:
-        raise NoiseError(f"no rising edge of {label} before {before:.4e} s")
+        raise NoiseError(f"no edge of {label} before {before:.4e} s")
     return edges[-1], _slope(time, values, edges[-1])
 
 
@@ -847,28 +874,53 @@ def _slope(time, values, moment):
     return (values[index] - values[index - 1]) / (time[index] - time[index - 1])
 
 
-def detector_edges(columns, vdd):
-    """Times and slopes of the edges that set one detector comparison.
+def stages_before(time, columns, path, moment, level):
+    """Each stage of a path at its last crossing before the next stage's, the
+    last stage's before moment, in path order."""
+    edges = []
+    for entry in reversed(path):
+        if isinstance(entry, tuple):
+            members = [name for name in columns if name.startswith(entry)]
+        else:
+            members = [entry]
+        while members:
+            found = [last_crossing(time, _finite(columns, name), level, moment, name) + (name,)
+                     for name in members]
+            moment, slope, name = max(found)
+            members.remove(name)
+            edges.append((name, moment, slope))
+    return edges[::-1]
 
-    The feedback chain is followed back from the first clk_div rising edge
-    whose whole chain lies in the window. The detector's dn follows that edge
-    and its up follows the first reference edge in the window.
+
+def detector_edges(columns, vdd):
+    """Times and slopes of the stage edges that set one detector comparison.
+
+    dn is taken at its first rising edge after the first clk_div rising edge
+    in the window, and up at its first after the first reference edge. Each
+    path is followed back from its output, and must pass through that
+    clk_div edge or start after that reference edge.
     """
     time = _finite(columns, "time")
     level = 0.5 * vdd
     start = time[0] + 2e-9
-    edges = []
-    moment, slope = first_rising(time, _finite(columns, "clk_div"), level, start, "clk_div")
-    chain = [(FEEDBACK[-1], moment, slope)]
-    for node in reversed(FEEDBACK[:-1]):
-        moment, slope = last_rising(time, _finite(columns, node), level, moment, node)
-        chain.append((node, moment, slope))
-    edges += reversed(chain)
-    dn = first_rising(time, _finite(columns, "dn"), level, chain[0][1], "dn")
-    reference = first_rising(time, _finite(columns, "ref_in"), level, start, "ref_in")
-    up = first_rising(time, _finite(columns, "up"), level, reference[0], "up")
-    edges += [("dn",) + dn, ("up",) + up]
-    return edges
+
+    # feedback path to dn
+    divider, _ = first_rising(time, _finite(columns, "clk_div"), level, start, "clk_div")
+    dn = first_rising(time, _finite(columns, DOWN_PATH[-1]), level, divider, DOWN_PATH[-1])
+    down = stages_before(time, columns, DOWN_PATH[:-1], dn[0], level)
+    passed = [moment for name, moment, _ in down if name == "clk_div"]
+    if passed != [divider]:
+        raise NoiseError(f"the dn edge at {dn[0]:.4e} s does not follow the clk_div "
+                         f"edge at {divider:.4e} s")
+
+    # reference path to up
+    reference, _ = first_rising(time, _finite(columns, "ref_in"), level, start, "ref_in")
+    up = first_rising(time, _finite(columns, UP_PATH[-1]), level, reference, UP_PATH[-1])
+    rising = stages_before(time, columns, UP_PATH[:-1], up[0], level)
+    if rising and rising[0][1] <= reference:
+        raise NoiseError(f"the up path starts at {rising[0][1]:.4e} s, before the "
+                         f"reference edge at {reference:.4e} s")
+    return down + [(DOWN_PATH[-1],) + dn] + rising + [(UP_PATH[-1],) + up]
 
 
 def edge_density(frequency, density, f_ref, grid):
