@@ -253,8 +253,51 @@ def test_read_oscillation_stopped_tank_fails():
 
 
 def test_read_oscillation_drifting_tank_fails():
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(vco.NotSettled):
         vco.read_oscillation(waveform(chirp=5e16), 1.8)
+
+
+def corner(tmp_path):
+    return bench.Corner(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                        folder=tmp_path, name="tt", process="tt", vdd=1.8, temp=27.0,
+                        seed=None)
+
+
+def settling_runs(monkeypatch, tmp_path, settled_from):
+    """oscillation() with spice.run replaced: a run settles at or after settled_from."""
+    settles = []
+
+    def run(deck, folder, name):
+        settle = float(deck.split("tran ")[1].split()[2])
+        settles.append(settle)
+        return tmp_path / name / "run.log"
+
+    def read(path):
+        return waveform(chirp=0.0 if settles[-1] >= settled_from else 5e16)
+
+    monkeypatch.setattr(vco.spice, "run", run)
+    monkeypatch.setattr(vco.spice, "read_wrdata", read)
+    return settles
+
+
+def test_oscillation_settled_point_runs_once(monkeypatch, tmp_path):
+    settles = settling_runs(monkeypatch, tmp_path, vco.SETTLE)
+    result = vco.oscillation(corner(tmp_path), tmp_path, 16, 0.9)
+    assert result.f_hz == pytest.approx(2.4e9, rel=1e-4)
+    assert settles == pytest.approx([vco.SETTLE])
+
+
+def test_oscillation_slow_point_runs_longer(monkeypatch, tmp_path):
+    settles = settling_runs(monkeypatch, tmp_path, vco.SETTLE_RETRIES[-1])
+    vco.oscillation(corner(tmp_path), tmp_path, 16, 0.9)
+    assert settles == pytest.approx([vco.SETTLE, *vco.SETTLE_RETRIES])
+
+
+def test_oscillation_never_settled_fails(monkeypatch, tmp_path):
+    settles = settling_runs(monkeypatch, tmp_path, 1.0)
+    with pytest.raises(vco.NotSettled):
+        vco.oscillation(corner(tmp_path), tmp_path, 16, 0.9)
+    assert len(settles) == 1 + len(vco.SETTLE_RETRIES)
 
 
 def test_read_oscillation_too_few_steps_a_cycle_fails():

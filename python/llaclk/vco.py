@@ -36,6 +36,10 @@ POWER_POINT    = (16, 0.9)
 STEP           = 7e-12
 STEPS_CYCLE    = 50
 SETTLE         = 16e-9
+# A point whose window halves still disagree after SETTLE runs again with
+# each of these longer settles in turn (a slow bank node or varactor feed),
+# and fails if the last one has not settled either.
+SETTLE_RETRIES = (48e-9, 112e-9)
 WINDOW         = 8e-9
 KICK           = 0.1
 MIN_AMPLITUDE  = 0.3
@@ -155,7 +159,7 @@ xvco tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd_core 0 vco
 {loads()}"""
 
 
-def oscillation_deck(corner, code, vtune):
+def oscillation_deck(corner, code, vtune, settle=SETTLE):
     gates = " ".join(f"v({CORE}.{gate})" for gate in VARACTOR_GATES)
     return f"""\
 * vco oscillation, code {code}, vtune {vtune:.3f} V, corner {corner.name}
@@ -169,7 +173,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(tp) v(tn) i(vsupply_core) {gates}
-tran {STEP:.4e} {SETTLE + WINDOW:.4e} {SETTLE:.4e} {STEP:.4e}
+tran {STEP:.4e} {settle + WINDOW:.4e} {settle:.4e} {STEP:.4e}
 wrdata oscillation.dat v(tp) v(tn) i(vsupply_core) {gates}
 .endc
 .end
@@ -241,6 +245,10 @@ print load_out
 # Single runs
 # ------------------------------------------------------------------------------
 
+class NotSettled(bench.BenchError):
+    """The two halves of the window disagree by more than SETTLED_HZ."""
+
+
 def read_oscillation(data, vdd, name="oscillation"):
     """Frequency, swing, common mode, varactor stress and core power."""
     columns = ["time", "v(tp)", "v(tn)", "i(vsupply_core)"]
@@ -272,7 +280,7 @@ def read_oscillation(data, vdd, name="oscillation"):
     f_early = half / (edges[half] - edges[0])
     f_late = (edges.size - 1 - half) / (edges[-1] - edges[half])
     if abs(f_late - f_early) > SETTLED_HZ:
-        raise bench.BenchError(f"{name}: not settled, {f_early / 1e9:.5f} GHz "
+        raise NotSettled(f"{name}: not settled, {f_early / 1e9:.5f} GHz "
                                f"then {f_late / 1e9:.5f} GHz")
 
     cycles = (time >= edges[0]) & (time <= edges[-1])
@@ -287,10 +295,17 @@ def read_oscillation(data, vdd, name="oscillation"):
 
 def oscillation(corner, folder, code, vtune):
     name = point_name(code, vtune)
-    log = spice.run(oscillation_deck(corner, code, vtune),
-                    pathlib.Path(folder) / name, name)
-    return read_oscillation(spice.read_wrdata(log.parent / "oscillation.dat"),
-                            corner.vdd, name)
+    settles = (SETTLE,) + SETTLE_RETRIES
+    for attempt, settle in enumerate(settles):
+        run = name if attempt == 0 else f"{name}_settle{settle * 1e9:.0f}ns"
+        log = spice.run(oscillation_deck(corner, code, vtune, settle),
+                        pathlib.Path(folder) / run, run)
+        try:
+            return read_oscillation(spice.read_wrdata(log.parent / "oscillation.dat"),
+                                    corner.vdd, run)
+        except NotSettled:
+            if attempt == len(settles) - 1:
+                raise
 
 
 def small_signal(corner, folder):
