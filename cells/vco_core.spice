@@ -24,25 +24,31 @@ xcap_n     tn   b    sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45                   
 .subckt vco_core tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd vss
 
 * Cross-coupled pairs
-* The pfet threshold at 0.3 um is near 0.95 V, so the stack has little
-* headroom and both pairs sit near weak inversion at the DC balance point.
-* Their width sets the start-up gm, 8.7 mS for gm_n + gm_p at ss_hot.
-xpair_np   tp     tn     vss    vss    sky130_fd_pr__nfet_01v8 w=72  l=0.3 nf=12 ad=20.88 as=20.88 pd=150.96 ps=150.96 $ gm/ID 16 at the balance point, 2x Lmin for flicker up-conversion
+* At ss, 1.71 V and -40 C the nfet threshold (0.73 V) and that of a 0.3 um
+* pfet (1.08 V) together exceed the supply, and pairs of that length carry
+* 26 uA at the DC balance point, with gm_n + gm_p of 1.2 mS against the
+* 3.4 mS that the tank's loss needs to start. The pfets are therefore drawn
+* at Lmin, where their threshold is lower, and gm_n + gm_p rises to 8.1 mS
+* there. The price is more flicker noise in the pfets, which the tail filter
+* keeps from reaching the tank at the crossover.
+xpair_np   tp     tn     vss    vss    sky130_fd_pr__nfet_01v8 w=72  l=0.3 nf=12 ad=20.88 as=20.88 pd=150.96 ps=150.96 $ 2x Lmin for flicker up-conversion
 xpair_nn   tn     tp     vss    vss    sky130_fd_pr__nfet_01v8 w=72  l=0.3 nf=12 ad=20.88 as=20.88 pd=150.96 ps=150.96 $ matches xpair_np
-xpair_pp   tp     tn     ptail  ptail  sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=24 ad=41.76 as=41.76 pd=301.92 ps=301.92 $ 2x the nfet for hole mobility, body at ptail to avoid body effect
-xpair_pn   tn     tp     ptail  ptail  sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=24 ad=41.76 as=41.76 pd=301.92 ps=301.92 $ matches xpair_pp
+xpair_pp   tp     tn     ptail  ptail  sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=24 ad=41.76 as=41.76 pd=301.92 ps=301.92 $ Lmin for start-up at ss and -40 C, 2x the nfet for hole mobility, body at ptail to avoid body effect
+xpair_pn   tn     tp     ptail  ptail  sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=24 ad=41.76 as=41.76 pd=301.92 ps=301.92 $ matches xpair_pp
 
 * Tail mirror, 22 fingers against one
 xmirror    ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=30  l=0.5 nf=1  ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 100 uA at 0.2 V overdrive, 0.5 um for output resistance
 xtail      ptail  tailgate vdd  vdd    sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=22 ad=191.4 as=191.4 pd=1332.76 ps=1332.76 $ 22 fingers of the mirror for 2.2 mA, about 0.2 V across it in oscillation
 
 * Tail gate filter
-* The tail turns current into frequency at about -43 MHz/mA, and the bias
-* reference reaches it multiplied by 110, so the gate is filtered near 10 kHz,
-* far below the loop band. A large resistor is used because its own noise
-* above the corner falls as 1/sqrt(R).
+* The tail turns current into frequency at -34 MHz/mA at tt and up to
+* -68 MHz/mA at ff and -40 C with passives high, and the bias reference
+* reaches it multiplied by 110, so the gate is filtered near 5 kHz, far below
+* the loop band. A large resistor is used because its own noise above the
+* corner falls as 1/sqrt(R). With 16 pF that noise still made a third of the
+* core's phase noise at 1 MHz at ff, -40 C with passives high, hence 32 pF.
 xgate_r    ibias  tailgate vss         sky130_fd_pr__res_high_po w=0.35 l=1000                                   $ 1 Mohm
-xgate_c1   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ 16 pF in eight 2 pF units, to vdd so the gate follows the source
+xgate_c1   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ 32 pF in sixteen 2 pF units, to vdd so the gate follows the source
 xgate_c2   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
 xgate_c3   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
 xgate_c4   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
@@ -50,9 +56,17 @@ xgate_c5   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6       
 xgate_c6   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
 xgate_c7   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
 xgate_c8   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c9   tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c10  tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c11  tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c12  tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c13  tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c14  tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c15  tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
+xgate_c16  tailgate vdd          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                  $ gate filter unit
 
 * Filter bypass at start-up
-* The 16 us time constant would hold the tail off for tens of microseconds
+* The 32 us time constant would hold the tail off for tens of microseconds
 * after en rises, so a transmission gate shorts the filter resistor until the
 * one-shot below has timed out, about 2 us later. The bias reference takes
 * up to about 1 us to come up at ss and -40 C, and the gate must follow it
@@ -65,8 +79,8 @@ xshot_n1   fast   shot   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=
 xshot_p1   fast   shot   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xshot_n2   fastb  fast   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ complement for the pfet of the gate
 xshot_p2   fastb  fast   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement for the pfet of the gate
-xbypass_n  ibias  fast   tailgate vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ a few kohm, settles the 16 pF within 0.2 us
-xbypass_p  ibias  fastb  tailgate vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ passes vdd while the core is disabled
+xbypass_n  ibias  fast   tailgate vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ a few kohm, settles the 32 pF within 0.2 us
+xbypass_p  ibias  fastb  tailgate vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ passes vdd while the core is disabled
 
 * Tail filter
 * The tail's own noise, and the mirror's, is shorted at the tail node before
@@ -77,7 +91,7 @@ xcap_tail  ptail  vss    sky130_fd_pr__cap_mim_m3_1 w=35 l=35                   
 xdisable   ibias  en     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ holds the mirror gate within 0.1 V of vdd against the 100 uA sink
 
 * Fixed tank capacitance
-xcap_fixed tp     tn     sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3                                          $ 0.26 pF, centres code 16 on 2.40 GHz at vtune 0.9 V
+xcap_fixed tp     tn     sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3                                          $ 0.31 pF, centres code 16 on 2.40 GHz at vtune 0.9 V
 
 *------------------------------------------------------------------------------
 * Varactors
