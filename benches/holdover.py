@@ -25,6 +25,9 @@ NEAR_CODES    = 1           # bands measured either side of the lock band
 # No figure here depends on the start-up time, and its run takes minutes at
 # 125 C, so the design value stands in for it.
 STARTUP       = 2e-6
+# The return case restarts the divider at the mean restart error and at the
+# earliest and latest of the tank phases that the release run spreads.
+RESTART_MATCH = 1e-12
 
 
 class HoldoverError(bench.BenchError):
@@ -73,6 +76,7 @@ def measurements(corner, folder, jobs):
         pump, icp_up, icp_dn = blocks.pump(corner, folder)
         vmid, preset_tau = blocks.preset(corner, folder)
         watchdog_short, watchdog_long = blocks.watchdog(corner, folder, pool)
+        release = blocks.release(corner, folder)
         values = {
             "corner":         corner.name,
             "vdd":            corner.vdd,
@@ -90,7 +94,7 @@ def measurements(corner, folder, jobs):
             "reset_pulse":    blocks.reset_pulse(corner, folder),
             "watchdog_short": watchdog_short,
             "watchdog_long":  watchdog_long,
-            "release_delay":  blocks.release_delay(corner, folder),
+            **{key: release[key] for key in blocks.RELEASE_KEYS},
             "startup":        STARTUP,
             "source":         (f"holdover bench at {corner.name}, {corner.temp:g} C: "
                                f"codes {point.code - NEAR_CODES} to "
@@ -98,7 +102,7 @@ def measurements(corner, folder, jobs):
                                f"extrapolated; startup not measured"),
         }
     blocks.check(values)
-    return point, values
+    return point, values, release["restart_errors"]
 
 
 # ------------------------------------------------------------------------------
@@ -112,27 +116,47 @@ def number(record, key):
     return value
 
 
+def restart_cases(values, restarts):
+    mean = values["release_flop"] + values["release_delay"] - values["reference_delay"]
+    return [{"name": "mean", "restart_s": mean},
+            {"name": "earliest", "restart_s": min(restarts)},
+            {"name": "latest", "restart_s": max(restarts)}]
+
+
 def main():
     corner = bench.environment()
     folder = corner.folder
-    point, values = measurements(corner, folder / "blocks", bench.jobs(1))
+    point, values, restarts = measurements(corner, folder / "blocks", bench.jobs(1))
     table = folder / "measurements.json"
     table.write_text(json.dumps(values, indent=1) + "\n", encoding="utf-8")
     cosim.load_parameters(table)
+    cases = restart_cases(values, restarts)
+    (folder / "cases.json").write_text(json.dumps(cases) + "\n", encoding="utf-8")
 
     runner = cosim.build(folder / "build")
     results = cosim.test(runner, "test_holdover", folder / "cosim",
-                         {cosim.PARAMETERS_ENV: str(table)})
-    records = {r["case"]: r for r in cosim.read_records(results)}
-    for case in ("loss_in_lock", "return_after_5us"):
-        if case not in records:
-            raise HoldoverError(f"case {case} gave no result, see {folder / 'cosim' / 'sim.log'}")
-    loss, back = records["loss_in_lock"], records["return_after_5us"]
+                         {cosim.PARAMETERS_ENV: str(table),
+                          cosim.CASES_ENV: str(folder / "cases.json")})
+    records = cosim.read_records(results)
+    losses = [r for r in records if r["case"] == "loss_in_lock"]
+    returns = {r["restart"]: r for r in records if r["case"] == "return_after_5us"}
+    missing = [case["name"] for case in cases if case["name"] not in returns]
+    if len(losses) != 1 or missing:
+        raise HoldoverError(f"cases gave no result ({', '.join(missing) or 'loss_in_lock'}), "
+                            f"see {folder / 'cosim' / 'sim.log'}")
+    loss = losses[0]
     if loss["state"] != 5 or loss["band_after"] != loss["band"]:
         raise HoldoverError(f"after the loss the RTL is in state {loss['state']} "
                             f"on band {loss['band_after']}, not holding band {loss['band']}")
-    if back["searched"] or back["band_after"] != back["band"]:
-        raise HoldoverError("the relock searched again or changed band")
+    for case in cases:
+        back = returns[case["name"]]
+        if back["searched"] or back["band_after"] != back["band"]:
+            raise HoldoverError(f"the {case['name']} relock searched again or changed band")
+        restart = number(back, "restart_s")
+        if abs(restart - case["restart_s"]) > RESTART_MATCH:
+            raise HoldoverError(f"the {case['name']} relock restarted {1e9 * restart:.4f} ns "
+                                f"off the detector's reference, not "
+                                f"{1e9 * case['restart_s']:.4f} ns")
 
     print(f"# model around the RTL in Icarus, block figures from schematic runs at "
           f"{corner.name} {corner.temp:g} C")
@@ -142,12 +166,20 @@ def main():
     print(f"leakage_na = {1e9 * values['leakage']:.4f}")
     print(f"watchdog_short_ns = {1e9 * values['watchdog_short']:.4f}")
     print(f"watchdog_long_ns = {1e9 * values['watchdog_long']:.3f}")
+    print(f"release_flop_ns = {1e9 * values['release_flop']:.4f}")
+    print(f"release_delay_ns = {1e9 * values['release_delay']:.4f}")
+    print(f"reference_delay_ns = {1e9 * values['reference_delay']:.4f}")
     print(f"holdover_ns = {1e9 * number(loss, 'holdover_s'):.2f}")
     print(f"peak_100ns_pct = {100 * number(loss, 'peak'):.4f}")
     print(f"flag_edges = {number(loss, 'flag_edges'):d}")
     print(f"drift_pct = {100 * number(loss, 'drift'):.4f}")
-    print(f"relock_us = {1e6 * number(back, 'relock_s'):.3f}")
-    print(f"relock_drift_pct = {100 * number(back, 'drift'):.4f}")
+    for case in cases:
+        back = returns[case["name"]]
+        print(f"restart_{case['name']}_ns = {1e9 * number(back, 'restart_s'):.4f}")
+        print(f"relock_{case['name']}_us = {1e6 * number(back, 'relock_s'):.3f}")
+        print(f"relock_drift_{case['name']}_pct = {100 * number(back, 'drift'):.4f}")
+    print(f"relock_us = {1e6 * max(number(r, 'relock_s') for r in returns.values()):.3f}")
+    print(f"relock_drift_pct = {100 * max(number(r, 'drift') for r in returns.values()):.4f}")
     return 0
 
 

@@ -46,6 +46,11 @@ WINDOW_PHASES  = (0.0, 0.37, 0.71)
 FILTER_NODES   = ("xana.cpout", "xana.vtune", "xana.xlf.zero")
 LEVELS         = ("vco", "divider", "llaclk_analog")
 
+# The lock rows compare clk_div with the reference at the detector's own
+# input, behind its delay line.
+LOOP_REFERENCE     = "v(xana.xpfd.ref_delayed)"
+DETECTOR_REFERENCE = "v(xpfd.ref_delayed)"
+
 
 #------------------------------------------------------------------------------
 # Deck
@@ -268,25 +273,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(ref) v(div) v(vtune)
+save {DETECTOR_REFERENCE} v(div) v(vtune)
 tran {SETTLE_STEP:.4e} {t_stop:.4e} 0 {SETTLE_STEP:.4e}
-wrdata result.dat v(ref) v(div) v(vtune)
+wrdata result.dat {DETECTOR_REFERENCE} v(div) v(vtune)
 .endc
 .end
 """
 
 
 def settling_run(corner, folder, parameters, code, vtune, t_run):
-    """Phase step on the transistor PFD, pump and filter, behavioural VCO."""
+    """Phase step on the transistor PFD, pump and filter, behavioural VCO.
+
+    The step is taken against the reference at the detector, behind its
+    delay line.
+    """
     t_reference = 5e-9
-    t_first = t_reference + PHASE_STEP
+    t_first = t_reference + parameters.reference_delay + PHASE_STEP
     deck = settling_deck(corner, parameters, code, vtune, t_reference,
                          t_first, t_first + t_run)
     spice.run(deck, folder / "settle", "settle")
     data = spice.read_wrdata(folder / "settle" / "result.dat")
-    reference = rising(data, "v(ref)", corner.vdd)
+    reference = rising(data, DETECTOR_REFERENCE, corner.vdd)
     feedback = rising(data, "v(div)", corner.vdd)
-    reference = reference[reference > t_reference - 0.5 / F_REFERENCE]
+    reference = reference[reference > t_first - PHASE_STEP - 0.5 / F_REFERENCE]
     errors = measure.edge_errors(reference, feedback)
     write_vtune(folder / "vtune.csv", data["time"], data["v(vtune)"])
     return reference - reference[0], errors
@@ -298,17 +307,18 @@ def counts_between(time, tank, edges):
     return numpy.diff(numpy.searchsorted(cycles, edges))
 
 
-def ten_cycle_run(corner, folder, code, vtune, first):
-    """The whole transistor loop for ten cycles, started in lock."""
+def ten_cycle_run(corner, folder, code, vtune, first, delay):
+    """The whole transistor loop for ten cycles, started in lock, with the
+    reference at the detector leading by TEN_STEP."""
     vdd = corner.vdd
-    t_reference = reference_start(first, TEN_STEP)
-    saves = ["v(ref_in)", "v(clk_div)", "v(xana.tp)", "v(xana.tn)", "i(vsup)"]
+    t_reference = reference_start(first, TEN_STEP + delay)
+    saves = [LOOP_REFERENCE, "v(clk_div)", "v(xana.tp)", "v(xana.tn)", "i(vsup)"]
     t_stop = first + (TEN_CYCLES + 0.5) / F_REFERENCE
     data = simulate(corner, folder / "ten", code, vtune, t_stop, saves,
                     t_arm=first - 3e-9, t_reference=t_reference)
     time = data["time"]
 
-    reference = rising(data, "v(ref_in)", vdd)
+    reference = rising(data, LOOP_REFERENCE, vdd)
     reference = reference[reference > first - 0.5 / F_REFERENCE]
     feedback = rising(data, "v(clk_div)", vdd)
     feedback = feedback[feedback > first - 0.5 / F_REFERENCE]
@@ -342,16 +352,17 @@ def loop_parameters(corner, folder, jobs, points):
     return model.Parameters.from_measurements(measured, every_code=False)
 
 
-def whole_run(corner, folder, code, vtune, first, t_lock):
-    """The whole transistor loop from the phase step."""
+def whole_run(corner, folder, code, vtune, first, t_lock, delay):
+    """The whole transistor loop from the phase step, taken against the
+    reference at the detector."""
     vdd = corner.vdd
-    t_reference = reference_start(first, PHASE_STEP)
-    saves = ["v(ref_in)", "v(clk_div)", "v(xana.vtune)", "v(xana.tp)", "v(xana.tn)",
+    t_reference = reference_start(first, PHASE_STEP + delay)
+    saves = [LOOP_REFERENCE, "v(clk_div)", "v(xana.vtune)", "v(xana.tp)", "v(xana.tn)",
              "i(vsup)"]
     data = simulate(corner, folder / "lock", code, vtune, first + t_lock, saves,
                     t_arm=first - 3e-9, t_reference=t_reference)
     time = data["time"]
-    reference = rising(data, "v(ref_in)", vdd)
+    reference = rising(data, LOOP_REFERENCE, vdd)
     reference = reference[reference > first - 0.5 / F_REFERENCE]
     feedback = rising(data, "v(clk_div)", vdd)
     errors = measure.edge_errors(reference, feedback)
@@ -406,12 +417,14 @@ def loop_figures(corner, jobs):
     settle = model.settling_time(predicted, SETTLED)
     t_lock = min(max(MARGIN * settle, T_LOCK_MIN), T_LOCK_MAX) + LAST_CYCLES / F_REFERENCE
     estimate = t_lock * F_TARGET * STEPS_CYCLE * POINT_SECONDS / 60.0
-    figures += [("model_settle_us", settle * 1e6, "{:.3f}"),
+    figures += [("reference_delay_ns", parameters.reference_delay * 1e9, "{:.4f}"),
+                ("model_settle_us", settle * 1e6, "{:.3f}"),
                 ("run_us", t_lock * 1e6, "{:.3f}"),
                 ("whole_run_estimate_minutes", estimate, "{:.1f}")]
 
     if estimate <= WHOLE_LIMIT:
-        time, errors, power, counts = whole_run(corner, folder, code, vtune, first, t_lock)
+        time, errors, power, counts = whole_run(corner, folder, code, vtune, first, t_lock,
+                                                parameters.reference_delay)
         compared = predicted
         correction = numpy.sign(errors[0]) * (errors[0] - errors[TEN_CYCLES - 1])
         figures += [("two_runs", 0, "{:d}"),
@@ -424,7 +437,8 @@ def loop_figures(corner, jobs):
 
         # ten cycles on transistors, vtune moved onto the prerun's frequency
         locked = vtune - (f_preset - F_TARGET) / slope
-        ten, counts, power = ten_cycle_run(corner, folder, code, locked, first)
+        ten, counts, power = ten_cycle_run(corner, folder, code, locked, first,
+                                           parameters.reference_delay)
         correction = numpy.sign(ten[0]) * (ten[0] - ten[-1])
         figures += [("two_runs", 1, "{:d}"),
                     ("ten_vtune_v", locked, "{:.4f}"),

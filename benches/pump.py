@@ -39,13 +39,15 @@ T_STOP         = T_START + (WINDOW_PERIODS + 1) * PERIOD
 # Balance search
 # ------------------------------------------------------------------------------
 
-# The feedback source edge leads by 10 to 45 ps at balance, because clk_div
-# comes through a flop's impedance and the reference through 50 ohm, and the
-# high extreme needs 12 to 25 ps more lead than the low one, because the
-# pump's source current falls as vtune rises. The second run of an extreme
-# is steered by the nominal pump current (the first extreme) or the slope
-# measured there (the second), and never lies closer than MIN_STEP to the
-# first. Charge and ripple are linear in the offset within REACH.
+# The detector sees the reference behind its delay line, so at balance the
+# feedback source edge follows the reference source edge by that delay,
+# measured at the corner first, less a few tens of picoseconds
+# (OFFSET_GUESS). The high extreme needs up to 25 ps more lead than the low
+# one, because the pump's source current falls as vtune rises. The second
+# run of an extreme is steered by the nominal pump current (the first
+# extreme) or the slope measured there (the second), and never lies closer
+# than MIN_STEP to the first. Charge and ripple are linear in the offset
+# within REACH.
 OFFSET_GUESS   = -30e-12
 OFFSET_SHIFT   = -18e-12       # from the low extreme's balance to the high's
 ICP_NOMINAL    = 125e-6
@@ -65,7 +67,7 @@ C_CLOCK_TREE   = blocks.C_CLOCK_TREE
 KICK           = vco.KICK
 
 FILTER_NODES   = ("cpout", "vtune", "xlf.zero")
-SAVES          = ("v(vtune)", "i(vprobe)", "v(ref_in)", "v(clk_div)",
+SAVES          = ("v(vtune)", "i(vprobe)", "v(xpfd.ref_delayed)", "v(clk_div)",
                   "v(hold)", "v(tp)", "v(tn)")
 
 
@@ -187,7 +189,8 @@ def pump_run(corner, folder, extreme, offset):
     charge = numpy.trapezoid(data["i(vprobe)"][window], time[window])
     charge /= round((T_STOP - T_START) / PERIOD)
 
-    reference = measure.crossings(time, data["v(ref_in)"], half)
+    # static phase at the detector's inputs
+    reference = measure.crossings(time, data["v(xpfd.ref_delayed)"], half)
     feedback = measure.crossings(time, data["v(clk_div)"], half)
     errors = measure.edge_errors(reference[reference >= T_START],
                                  feedback[feedback >= T_START - 0.5 * PERIOD])
@@ -350,7 +353,54 @@ def lock_points(tank, pool):
         if name not in (extreme.name for extreme in points):
             points.append(Extreme(name, point.code, point.vtune, point.kvco,
                                   tank.common_mode(point.code, point.vtune)))
+
+    folder = tank.folder.parent
+    points = list(pool.map(lambda extreme: on_spur_tank(tank.corner, folder, extreme),
+                           points))
     return lock, sorted(points, key=lambda extreme: extreme.vtune)
+
+
+# The vco module's runs start the tank from another state than the spur deck,
+# and the tail gate filter keeps the difference for the whole run (2.7 mV and
+# 3.6 MHz at ff and -40 C with passives high). The spur deck's longer step and
+# the varactors' charge drawn from the filter move its tank further, so each
+# extreme is run once in the spur deck with the pump held off and moved along
+# its slope onto the target.
+SPUR_TANK_CLOSE = F_TOLERANCE / 3.0
+
+
+def disarmed(corner, folder, extreme):
+    """Tank frequency in the spur deck's window with the pump held off."""
+    deck = pump_deck(corner, extreme, OFFSET_GUESS)
+    armed = blocks.step("arm", "arm", corner.vdd, T_ARM)
+    if deck.count(armed) != 1:
+        raise bench.BenchError("the spur deck has no single arm step to hold low")
+    deck = deck.replace(armed, blocks.control("arm", "arm", 0.0))
+
+    spice.run(deck, folder, folder.name)
+    data = spice.read_wrdata(folder / "pump.dat")
+    time = data["time"]
+    window = (time >= T_START) & (time <= T_STOP)
+    if numpy.max(numpy.abs(data["i(vprobe)"][window])) > 0.1 * ICP_NOMINAL:
+        raise bench.BenchError(f"{folder.name}: the pump drives the filter while held off")
+    return measure.frequency(time[window], (data["v(tp)"] - data["v(tn)"])[window], 0.0)
+
+
+def on_spur_tank(corner, folder, extreme):
+    """The extreme moved to where the spur deck's tank runs at the target."""
+    f_tank = disarmed(corner, folder / f"{extreme.name}_tank", extreme)
+    error = f_tank - F_TARGET
+    if abs(error) <= SPUR_TANK_CLOSE:
+        return extreme
+
+    vtune = extreme.vtune - error / extreme.kvco
+    low, high = vco.VTUNE_WINDOW[0], vco.VTUNE_WINDOW[-1]
+    if not low <= vtune <= high:
+        raise vco.LockError(f"band {extreme.code} runs at {f_tank / 1e9:.5f} GHz in "
+                            f"the spur deck and would need {vtune:.3f} V")
+    print(f"pump: {extreme.name} extreme moved {1e3 * (vtune - extreme.vtune):+.1f} mV, "
+          f"its tank ran at {f_tank / 1e9:.5f} GHz in the spur deck", file=sys.stderr)
+    return extreme._replace(vtune=float(vtune))
 
 
 # ------------------------------------------------------------------------------
@@ -365,9 +415,10 @@ def main():
             tank = Tank(corner, folder / "tune")
             lock, points = lock_points(tank, pool)
         leak = blocks.leakage(corner, folder / "leakage")
+        delay = blocks.reference_delay(corner, folder / "reference_delay")
 
         spurs = []
-        offset, slope = OFFSET_GUESS, -ICP_NOMINAL
+        offset, slope = delay + OFFSET_GUESS, -ICP_NOMINAL
         for extreme in points:
             result, offset, slope = balance(corner, folder, extreme, offset,
                                             slope)
@@ -381,6 +432,7 @@ def main():
     print(f"vtune_lock_v = {lock.vtune:.4f}")
     print(f"kvco_mhz_v = {abs(lock.kvco) / 1e6:.2f}")
     print(f"leakage_na = {leak * 1e9:.4e}")
+    print(f"reference_delay_ns = {delay * 1e9:.4f}")
     for result in spurs:
         name = result.extreme.name
         print(f"vtune_{name}_v = {result.extreme.vtune:.4f}")

@@ -58,6 +58,48 @@ Xcap  vss   ramp  vss  vss  sky130_fd_pr__nfet_01v8 w={cw} l={cl} nf=1 ad={0.29*
 .ends pfd_ramp
 
 *------------------------------------------------------------------------------
+* Reference delay
+*------------------------------------------------------------------------------
+
+* After a realignment the release flop clears div_rst on a reference edge,
+* and the restarted divider's first clk_div edge follows 0.95 to 1.42 ns
+* later. The reference reaches its detector flop through a delay of the
+* same kind of stages (the kit flop's clock inverters first, then the
+* divider's), which tracks that path over process and temperature. The kit
+* flop's pull-ups are hvt devices, and the copies here are pfet_01v8 of the
+* same size, like every device of the loop. The delay is a quarter of a
+* nanosecond shorter than the path, so that the reference still comes first
+* at every tank phase and arrives while arm is low.
+
+* Each stage is an inverter loaded by two more gates of its own size, so that
+* it switches at a fanout of three.
+.subckt pfd_delay_flop in out vdd vss
+Xp    out   in    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ the kit flop's clock inverter
+Xn    out   in    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the kit flop's clock inverter
+Xlp   vdd   out   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ two more gates, fanout of three
+Xln   vss   out   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two more gates, fanout of three
+.ends pfd_delay_flop
+
+.subckt pfd_delay_divider in out vdd vss
+Xp    out   in    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.29 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, about 0.15 ns a stage
+Xn    out   in    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, about 0.15 ns a stage
+Xlp   vdd   out   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.29 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two more gates, fanout of three
+Xln   vss   out   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.29 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two more gates, fanout of three
+.ends pfd_delay_divider
+
+.subckt pfd_delay in out vdd vss
+Xf1   in    f1    vdd vss pfd_delay_flop $ release flop's clock-to-output
+Xf2   f1    f2    vdd vss pfd_delay_flop $ release flop's clock-to-output
+Xd1   f2    d1    vdd vss pfd_delay_divider $ divider restart
+Xd2   d1    d2    vdd vss pfd_delay_divider $ divider restart
+Xd3   d2    d3    vdd vss pfd_delay_divider $ divider restart
+Xd4   d3    d4    vdd vss pfd_delay_divider $ divider restart
+Xd5   d4    d5    vdd vss pfd_delay_divider $ divider restart
+Xop   out   d5    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sharp clock edge into the flop
+Xon   out   d5    vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharp clock edge into the flop
+.ends pfd_delay
+
+*------------------------------------------------------------------------------
 * Detector
 *------------------------------------------------------------------------------
 
@@ -67,9 +109,10 @@ Xcap  vss   ramp  vss  vss  sky130_fd_pr__nfet_01v8 w={cw} l={cl} nf=1 ad={0.29*
 Xpa   armb  arm   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control
 Xna   armb  arm   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control
 
-* flip-flops
-Xfu   ref  rst  upstate vdd vss pfd_flop
-Xfd   div  rst  dnstate vdd vss pfd_flop
+* flip-flops, the reference behind its matched delay
+Xdelay ref   ref_delayed vdd vss pfd_delay
+Xfu   ref_delayed rst upstate vdd vss pfd_flop
+Xfd   div    rst  dnstate vdd vss pfd_flop
 
 * rst = not (arm and (upstate or dnstate)), a single stage so that the reset
 * loop alone sets the minimum pulse

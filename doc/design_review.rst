@@ -96,10 +96,13 @@ Table 1 lists the seven faults found in the architecture before design work.
        0.5 ns of phase error remains. The register file's dead-clock flag
        releases the hold if the reference stops again during the pause.
      - A holdover case that returns the reference after 5 µs, held to 0.5 %.
-     - Built. The holdover bench prints relock_drift_pct for the 5 µs
-       return, held by the project's row relock_drift. It misses at ss_hot
-       (0.524 %), because the restarted divider's first edge comes 0.96 ns
-       after the releasing reference edge, and is listed in signoff/pending.
+     - Built. The detector takes the reference through a delay matched to
+       the release flop and the divider's restart, so the restarted clk_div
+       edge comes 0.04 to 0.39 ns after the reference at the detector. The
+       holdover bench's return_after_5us case runs at the mean and at the
+       earliest and latest tank phase and prints relock_drift_pct, held by
+       the project's row relock_drift (0.18 to 0.22 % on the schematic at
+       125 °C at the three corners).
    * - R5
      - After a holdover the reference returns for 320 ns and stops again
        during ACQUIRE. With the watchdog disarmed DN stays high, vtune moves

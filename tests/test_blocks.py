@@ -240,20 +240,108 @@ def test_watchdog_figures_missing_run_fails():
 # Divider release
 # ------------------------------------------------------------------------------
 
-def test_release_delays_known():
-    events = [12e-9, 42e-9]
-    time, reset = pulses([(0.0, 12e-9), (30e-9, 42e-9)], stop=70e-9)
-    _, output = pulses([(12.8e-9, 17e-9), (22.8e-9, 27e-9), (42.7e-9, 47e-9)],
-                       stop=70e-9)
-    delays = blocks.release_delays(time, reset, output, 0.9, events, 18e-9)
-    assert delays == pytest.approx([0.8e-9, 0.7e-9], abs=1e-12)
+# References at 10, 20, 40 and 50 ns; div_rst set on the first of each pair
+# and cleared on the second, with a fall at the start that the run's own
+# operating point gives.
+RELEASES   = [20e-9, 50e-9]
+REFERENCES = [(10e-9, 15e-9), (20e-9, 25e-9), (40e-9, 45e-9), (50e-9, 55e-9)]
+RESETS     = [(0.0, 0.05e-9), (10.3e-9, 20.3e-9), (40.35e-9, 50.35e-9)]
+DIVIDED    = [(21.1e-9, 25e-9), (31.1e-9, 35e-9), (51.0e-9, 55e-9)]
+DELAYED    = [(11.2e-9, 15e-9), (21.2e-9, 25e-9), (41.25e-9, 45e-9), (51.25e-9, 55e-9)]
 
 
-def test_release_delays_stopped_divider_fails():
-    time, reset = pulses([(0.0, 12e-9), (30e-9, 42e-9)], stop=70e-9)
-    _, output = pulses([(12.8e-9, 17e-9)], stop=70e-9)
+def release_waves(references=REFERENCES, resets=RESETS, divided=DIVIDED,
+                  delayed=DELAYED):
+    time, reference = pulses(references)
+    waves = [reference] + [pulses(edges)[1] for edges in (resets, divided, delayed)]
+    return time, waves
+
+
+def test_release_timing_known():
+    time, waves = release_waves()
+    flop, divider, matched = blocks.release_timing(time, *waves, 0.9, RELEASES,
+                                                   10e-9, 15e-9)
+    assert flop == pytest.approx([0.3e-9, 0.35e-9], abs=1e-12)
+    assert divider == pytest.approx([0.8e-9, 0.65e-9], abs=1e-12)
+    assert matched == pytest.approx([1.2e-9, 1.25e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("name, edges", [
+    ("divided", [(21.1e-9, 25e-9)]),
+    ("delayed", DELAYED[:3]),
+    ("resets", RESETS + [(52e-9, 53e-9)]),
+    ("resets", [(0.0, 50.35e-9)]),
+])
+def test_release_timing_missing_or_extra_edge_fails(name, edges):
+    time, waves = release_waves(**{name: edges})
     with pytest.raises(blocks.BlockError):
-        blocks.release_delays(time, reset, output, 0.9, [12e-9, 42e-9], 18e-9)
+        blocks.release_timing(time, *waves, 0.9, RELEASES, 10e-9, 15e-9)
+
+
+def test_release_deck_sets_and_clears_div_rst_on_reference_edges(monkeypatch):
+    corner = bench.Corner(header=pathlib.Path("/kit/sky130A/libs.tech/header.spice"),
+                          netlist=pathlib.Path("cells.spice"), folder=pathlib.Path("."),
+                          name="tt", process="tt", vdd=1.8, temp=27.0, seed=None)
+    cells = pathlib.Path("/kit/sky130A") / blocks.KIT_CELLS
+    monkeypatch.setattr(blocks, "kit_cells", lambda corner: cells)
+    deck = blocks.release_deck(corner)
+    assert f".include {cells}" in deck
+    assert "xflop ref d reset_b 0 0 vdd vdd div_rst sky130_fd_sc_hd__dfrtp_1" in deck
+    assert "xdiv tank div_rst clk_div en vdd 0 divider" in deck
+
+    def source(name):
+        line = next(line for line in deck.splitlines() if line.startswith(f"v{name} "))
+        numbers = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+        return numpy.array(numbers[0::2]), numpy.array(numbers[1::2])
+
+    data_time, data = source("d")
+    reference_time, reference = source("ref")
+    assert numpy.all(numpy.diff(data_time) > 0) and numpy.all(numpy.diff(reference_time) > 0)
+    period = 1.0 / blocks.F_REFERENCE
+    for at in blocks.release_events():
+        for edge, level in ((at - period, 1.8), (at, 0.0)):
+            middle = numpy.interp(edge + 0.5 * blocks.EDGE, reference_time, reference)
+            assert middle == pytest.approx(0.9, abs=1e-3)
+            for moment in (edge - 1e-9, edge + 1e-9):
+                assert numpy.interp(moment, data_time, data) == pytest.approx(level)
+
+
+def test_reference_delays_known():
+    time, reference = pulses([(8e-9, 13e-9), (18e-9, 23e-9)], stop=30e-9)
+    _, delayed = pulses([(8.9e-9, 13.9e-9), (19.1e-9, 24.1e-9)], stop=30e-9)
+    delays = blocks.reference_delays(time, reference, delayed, 0.9, 5e-9)
+    assert delays == pytest.approx([0.9e-9, 1.1e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("edges", [
+    [(8.9e-9, 13.9e-9)],
+    [(8.9e-9, 13.9e-9), (24.0e-9, 26e-9)],
+    [(7.9e-9, 12.9e-9), (19.1e-9, 24.1e-9)],
+])
+def test_reference_delays_missing_late_or_early_edge_fails(edges):
+    time, reference = pulses([(8e-9, 13e-9), (18e-9, 23e-9)], stop=30e-9)
+    _, delayed = pulses(edges, stop=30e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_delays(time, reference, delayed, 0.9, 5e-9)
+
+
+def test_kit_cells_from_the_header(tmp_path):
+    kit = tmp_path / "pdk" / "sky130A"
+    cells = kit / blocks.KIT_CELLS
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* cells\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.param vdd=1.8\n.include {kit}/libs.tech/combined/corners/tt.spice\n")
+    corner = bench.Corner(header=header, netlist=header, folder=tmp_path, name="tt",
+                          process="tt", vdd=1.8, temp=27.0, seed=None)
+    assert blocks.kit_cells(corner) == cells
+
+    cells.unlink()
+    with pytest.raises(blocks.BlockError):
+        blocks.kit_cells(corner)
+    header.write_text("* tt\n.param vdd=1.8\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.kit_cells(corner)
 
 
 # ------------------------------------------------------------------------------

@@ -135,3 +135,39 @@ def test_parameters_garbled_json_fails(tmp_path):
     path.write_text("{\"tuning\": [[16, 0.9,")
     with pytest.raises(model.ModelError):
         cosim.load_parameters(path)
+
+
+# ------------------------------------------------------------------------------
+# restart_error
+# ------------------------------------------------------------------------------
+
+# div_rst set at 100 ns and cleared by the reference edge at 110 ns; an earlier
+# pulse before the loss does not count.
+HISTORY = [(0.0, 0), (20 * NS, 1), (30 * NS, 0), (100 * NS, 1), (110 * NS, 0)]
+
+
+@pytest.mark.parametrize("edge, delay, expected", [
+    (111.3 * NS, 1.1 * NS, 0.2 * NS),
+    (110.9 * NS, 1.1 * NS, -0.2 * NS),
+    (110.9 * NS, 0.4 * NS, 0.5 * NS),
+])
+def test_restart_error_known_answer(edge, delay, expected):
+    edges = [31.0 * NS, 95.0 * NS, edge, edge + 10 * NS]
+    error = cosim.restart_error(HISTORY, edges, delay, 50 * NS)
+    assert error == pytest.approx(expected, abs=1e-15)
+
+
+def test_restart_error_takes_the_first_release_after_the_loss():
+    edges = [31.3 * NS, 111.0 * NS]
+    assert cosim.restart_error(HISTORY, edges, 1 * NS, 0.0) == pytest.approx(0.3 * NS, abs=1e-15)
+    assert cosim.restart_error(HISTORY, edges, 1 * NS, 40 * NS) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_restart_error_without_release_fails():
+    with pytest.raises(cosim.CosimError):
+        cosim.restart_error(HISTORY[:4], [31.0 * NS, 120.0 * NS], 1 * NS, 50 * NS)
+
+
+def test_restart_error_stopped_divider_fails():
+    with pytest.raises(cosim.CosimError):
+        cosim.restart_error(HISTORY, [31.0 * NS, 95.0 * NS], 1 * NS, 50 * NS)

@@ -45,7 +45,8 @@ def pump_curve(icp_up, icp_dn, low=0.1, high=1.7, ramp=0.1):
 
 
 def measurements(icp_up=125e-6, icp_dn=None, r2=24e3, c1=36.9e-12, c2=0.3e-12, r3=3e3,
-                 c3=1.7e-12, kvco=KVCO, leakage=0.0, watchdog_long=15e-9):
+                 c3=1.7e-12, kvco=KVCO, leakage=0.0, watchdog_long=15e-9,
+                 reference_delay=0.0):
     icp_dn = icp_up if icp_dn is None else icp_dn
     return {
         "corner": "test", "vdd": 1.8, "temp": 27,
@@ -58,7 +59,9 @@ def measurements(icp_up=125e-6, icp_dn=None, r2=24e3, c1=36.9e-12, c2=0.3e-12, r
         "vmid": 0.9, "preset_tau": 30e-9,
         "reset_pulse": 150e-12,
         "watchdog_short": 0.8e-9, "watchdog_long": watchdog_long,
+        "release_flop": 0.3e-9,
         "release_delay": 0.6e-9,
+        "reference_delay": reference_delay,
         "startup": 1.5e-6,
     }
 
@@ -211,6 +214,22 @@ def test_rail_gain_fits_a_low_pass_and_averages_rails():
     assert abs(low_pass(0.0)) == pytest.approx(0.05, rel=1e-6, abs=0)
 
 
+def test_rail_gain_lead_turning_to_lag_fits_at_the_pole_bound():
+    # Rail 1 as measured at ss, 1.71 V and -40 C: 0.0395 at +9.4 deg, 0.0400 at -3.5 deg
+    points = [[1e6, 1, 0.039007, 0.006471], [3e6, 1, 0.039924, -0.002469]]
+    fit = model.RailGain(points)
+    a1, a0, pole = fit.rails[1]
+    assert pole == pytest.approx(model.RAIL_POLE_MIN, rel=1e-6, abs=0)
+    assert abs(fit(2j * math.pi * 2e6)) == pytest.approx(0.0397, rel=0.05, abs=0)
+
+
+def test_rail_gain_with_no_stable_fit_fails():
+    # A gain that turns over in sign between the points fits no stable form
+    points = [[1e6, 1, 0.04, 0.0], [3e6, 1, -0.04, 0.0]]
+    with pytest.raises(model.ModelError):
+        model.RailGain(points)
+
+
 def garble(name, value):
     measured = measurements()
     if value is KeyError:
@@ -236,6 +255,11 @@ def garble(name, value):
     garble("pump", [[v, 1e-4, 1e-4] for v in (0.1, 0.5, 0.9, 1.3, 1.7)]),
     garble("pump", [[v, 1e-4, 1e-4] for v in (0.1, 0.5)]),
     garble("vmid", 900.0),
+    garble("release_flop", KeyError),
+    garble("release_flop", 0.0),
+    garble("reference_delay", KeyError),
+    garble("reference_delay", -1e-9),
+    garble("reference_delay", "1e-9"),
     [],
 ])
 def test_missing_or_garbled_measurements_raise(measured):
@@ -523,7 +547,7 @@ def test_divider_restarts_after_release():
         loop.divider_edge(5e-9)
     loop.controls(20e-9, div_rst=False)
     first = loop.next_divider_edge()
-    assert first == pytest.approx(20e-9 + p.release_delay, abs=1e-18)
+    assert first == pytest.approx(20.9e-9, abs=1e-18)
     loop.divider_edge(first)
     second = loop.next_divider_edge()
     assert second - first == pytest.approx(24 / p.tuning.frequency(16, 0.9), abs=1e-18)
@@ -553,22 +577,126 @@ def test_time_going_back_raises():
 
 
 def test_every_edge_pair_resets_the_detector_once():
-    # A locked loop pairs each reference edge with one divider edge, and
-    # each pair ends in one PFD reset.
+    # A locked loop pairs each reference edge, once it has passed the delay
+    # line, with one divider edge, and each pair ends in one PFD reset.
     p = corner("tt")
+    assert p.reference_delay > 0.0
     loop = model.Loop(p, 16, 0.957)
     reference = 0.0
     edges = resets = 0
-    for _ in range(6000):
-        edge = loop.next_divider_edge()
-        if edge < reference:
-            loop.divider_edge(edge)
+    paired = False
+    for _ in range(20000):
+        if edges >= 6000:
+            break
+        divider = loop.next_divider_edge()
+        change = loop.next_change()
+        if change is not None and change < min(divider, reference):
+            loop.controls(change)
+        elif divider < reference:
+            loop.divider_edge(divider)
+            edges += 1
         else:
             loop.reference_edge(reference)
             reference += 1 / p.f_ref
-        edges += 1
-        resets += loop.up and loop.dn
+            edges += 1
+        resets += (loop.up and loop.dn) and not paired
+        paired = loop.up and loop.dn
+    assert edges == 6000
+
+    # the last reference edge may still be in the delay line
+    arrival = loop.next_change()
+    if arrival is not None and arrival < reference:
+        loop.controls(arrival)
+        resets += (loop.up and loop.dn) and not paired
     assert 2 * resets == edges
+
+
+# ------------------------------------------------------------------------------
+# Reference delay and divider restart
+# ------------------------------------------------------------------------------
+
+DELAY = 1.2e-9
+
+
+def test_reference_reaches_the_detector_after_its_delay():
+    p = parameters(reference_delay=DELAY)
+    loop = model.Loop(p, 16, 0.9)
+    loop.controls(0.0, div_rst=True)
+    loop.reference_edge(1e-9)
+    assert not loop.up
+    assert loop.next_change() == pytest.approx(1e-9 + DELAY, abs=1e-18)
+    loop.controls(1e-9 + DELAY - 1e-12)
+    assert not loop.up
+    loop.controls(1e-9 + DELAY + 1e-12)
+    assert loop.up
+
+
+def test_pump_follows_the_delayed_reference():
+    # The divider edge comes 0.5 ns after the reference reaches the detector
+    # and 0.7 ns after it leaves ref_in, so UP lasts 0.5 ns and the overlap.
+    p = parameters(reference_delay=DELAY, watchdog_long=1e-6)
+    f_hz = p.tuning.frequency(16, 0.9)
+    arrival = 1e-9 + DELAY
+    loop = model.Loop(p, 16, 0.9, vco_phase=p.divide - f_hz * (arrival + 0.5e-9))
+    before = charge(loop)
+    loop.reference_edge(1e-9)
+    divider = loop.next_divider_edge()
+    loop.divider_edge(divider)
+    assert loop.up and loop.dn
+    assert divider - arrival == pytest.approx(0.5e-9, rel=0.05, abs=0)
+    loop.controls(divider + p.reset_pulse + 1e-9)
+    assert not (loop.up or loop.dn)
+    expected = -p.icp_up * (divider - arrival + p.reset_pulse) + p.icp_dn * p.reset_pulse
+    assert charge(loop) - before == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("low, high, up", [(1.5e-9, 3e-9, False), (0.5e-9, 1.5e-9, True)])
+def test_arm_at_the_arrival_decides_up(low, high, up):
+    # arm low from low to high; the edge leaves ref_in at 1 ns and arrives
+    # at 2.2 ns
+    p = parameters(reference_delay=DELAY)
+    loop = model.Loop(p, 16, 0.9)
+    loop.controls(0.0, div_rst=True)
+    if low < 1e-9:
+        loop.controls(low, arm=False)
+        loop.reference_edge(1e-9)
+    else:
+        loop.reference_edge(1e-9)
+        loop.controls(low, arm=False)
+    loop.controls(high, arm=True)
+    loop.controls(4e-9)
+    assert loop.up == up
+
+
+def test_reference_edge_inside_the_delay_raises():
+    loop = model.Loop(parameters(reference_delay=DELAY), 16, 0.9)
+    loop.reference_edge(1e-9)
+    with pytest.raises(model.ModelError):
+        loop.reference_edge(1.5e-9)
+
+
+@pytest.mark.parametrize("delay", [0.5e-9, 1.2e-9])
+def test_restart_error_at_the_detector(delay):
+    # div_rst falls on the reference edge at 20 ns, as the release flop does
+    p = parameters(reference_delay=delay)
+    assert p.restart_error == pytest.approx(0.9e-9 - delay, abs=1e-18)
+    loop = model.Loop(p, 16, 0.9, vco_phase=3.0)
+    loop.controls(1e-9, div_rst=True, arm=False)
+    loop.reference_edge(20e-9)
+    loop.controls(20e-9, div_rst=False)
+    first = loop.next_divider_edge()
+    assert first - (20e-9 + delay) == pytest.approx(p.restart_error, abs=1e-18)
+
+
+def test_phase_step_is_taken_at_the_detector():
+    p, _, _ = second_order()
+    delayed = copy.copy(p)
+    delayed.reference_delay = DELAY
+    plain = model.phase_step(p, 16, 0.9, 1e-9, 0.0, 2e-6)
+    late = model.phase_step(delayed, 16, 0.9, 1e-9, 0.0, 2e-6)
+    assert late.error[0] == pytest.approx(-1e-9, rel=0.05, abs=0)
+    assert numpy.max(numpy.abs(late.error - plain.error)) < 1e-15
+    assert numpy.array_equal(late.time, plain.time)
 
 
 # ------------------------------------------------------------------------------

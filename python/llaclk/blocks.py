@@ -51,9 +51,14 @@ PFD_CYCLES     = 6
 PFD_STEP       = 2e-12
 WATCHDOG_RUN   = {"short": 6e-9, "long": 30e-9}
 
+# The release flop sets div_rst on one reference edge and clears it on the
+# next, as the logic does after a return, once in each block.
 RELEASE_PHASES = 4
-RELEASE_HOLD   = 12e-9
+RELEASE_HOLD   = 20e-9       # first release, div_rst set a reference period before
 RELEASE_BLOCK  = 30e-9
+RELEASE_SETUP  = 5e-9        # D of the release flop moves this far from a clock edge
+KIT_CELLS      = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+RELEASE_KEYS   = ("release_flop", "release_delay", "reference_delay")
 
 # The tail current arrives 0.4 to 0.7 us after en (bias reference and the
 # tail gate filter's start-up bypass), so the run is long and its step is
@@ -661,66 +666,171 @@ def release_events():
             for k in range(RELEASE_PHASES)]
 
 
+def kit_cells(corner):
+    """The kit's standard-cell SPICE, from the kit that the header loads."""
+    for line in corner.header.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and "/libs.tech/" in words[1]:
+            path = pathlib.Path(words[1].split("/libs.tech/")[0]) / KIT_CELLS
+            if not path.is_file():
+                raise BlockError(f"no standard cells at {path}")
+            return path
+    raise BlockError(f"{corner.header} loads no kit library")
+
+
+def pwl(points):
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
 def release_deck(corner):
+    """The release flop clocked by ref_in into the divider and the logic.
+
+    The flop is the kit cell that synthesis gives div_rst, loaded by the
+    divider and the two gates of the logic that read div_rst. The pfd on the
+    same ref_in shows the reference edge at its flop.
+    """
     vdd = corner.vdd
-    events = release_events()
-    points = [(0.0, vdd)]
-    for at in events:
-        points += [(at, vdd), (at + EDGE, 0.0),
-                   (at + RELEASE_BLOCK - RELEASE_HOLD, 0.0),
-                   (at + RELEASE_BLOCK - RELEASE_HOLD + EDGE, vdd)]
-    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    stop = events[-1] + RELEASE_BLOCK - RELEASE_HOLD
+    period = 1.0 / F_REFERENCE
+    reference, data = [(0.0, 0.0)], [(0.0, vdd)]
+    for index, at in enumerate(release_events()):
+        for edge in (at - period, at):
+            reference += [(edge, 0.0), (edge + EDGE, vdd),
+                          (edge + 0.5 * period, vdd), (edge + 0.5 * period + EDGE, 0.0)]
+        rise, fall = at - period - RELEASE_SETUP, at - period + RELEASE_SETUP
+        if index:
+            data += [(rise, 0.0), (rise + EDGE, vdd)]
+        data += [(fall, vdd), (fall + EDGE, 0.0)]
+    stop = release_events()[-1] + RELEASE_BLOCK - RELEASE_HOLD
     tank_step = 1.0 / (F_TANK * vco.STEPS_CYCLE)
+    saves = ["v(ref)", "v(div_rst)", "v(clk_div)", "v(xpfd.ref_delayed)"]
     return f"""\
-* divider release from div_rst, corner {corner.name}
-{vco.header(corner, levels=("divider",))}
-vsupply vdd 0 {corner.vdd:.4f}
+* divider release from a reference edge, corner {corner.name}
+{vco.header(corner, levels=("divider",))}.include {kit_cells(corner)}
+vsupply vdd 0 {vdd:.4f}
 {control("en", "en", vdd)}
 
 * tank node through its own resistance
 vtank tank_s 0 sin({0.5 * vdd:.4f} {TANK_SWING} {F_TANK:.6e} 0 0 0)
 rtank tank_s tank {R_TANK}
 
-vrst div_rst_s 0 pwl({text})
-rrst div_rst_s div_rst {R_CONTROL}
+* reference and the release flop's data
+vref ref_s 0 pwl({pwl(reference)})
+rref ref_s ref {R_REFERENCE}
+vd d_s 0 pwl({pwl(data)})
+rd d_s d {R_CONTROL}
+{control("reset_b", "reset_b", vdd)}
+
+* release flop and the logic gates that read div_rst
+xflop ref d reset_b 0 0 vdd vdd div_rst sky130_fd_sc_hd__dfrtp_1
+xnext div_rst 0 vdd 0 0 vdd vdd next_set sky130_fd_sc_hd__nor3b_1
+xkeep 0 0 div_rst 0 0 vdd vdd next_realigned sky130_fd_sc_hd__a21o_1
+
+* The operating point starts with div_rst set, because none is found at ff
+* and -40 C for a running divider whose clock sits at mid-rail. The flop
+* may drop that level at once, so only the falls after the first reference
+* edge count.
+.ic v(div_rst)={vdd:.4f}
 
 xdiv tank div_rst clk_div en vdd 0 divider
 
-* next stages, the pfd's div input and the logic clock tree
+* next stages, the pfd on ref and clk_div and the logic clock tree
 xpfd ref clk_div arm lock up upb dn dnb hold vdd 0 pfd
-{control("ref", "ref", 0.0)}
 {control("arm", "arm", 0.0)}
 {control("lock", "lock", 0.0)}
 ctree clk_div 0 {C_CLOCK_TREE:.4e}
+{wires(("ref",))}
+{transient(saves, stop, tank_step)}"""
 
-{transient(["v(div_rst)", "v(clk_div)"], stop, tank_step)}"""
 
+def release_timing(time, reference, reset, output, delayed, level, events, window,
+                   start=0.0):
+    """Per release event: ref rising to div_rst falling (the flop), div_rst
+    falling to the first clk_div rising edge (the divider), and ref rising
+    to the pfd's delayed reference rising (the matched delay).
 
-def release_delays(time, reset, output, level, events, window):
-    """Delay from each div_rst fall to the first clk_div rise after it."""
+    div_rst must fall once for each event after start.
+    """
+    references = waves.crossings(time, reference, level, "rise")
     falls = waves.crossings(time, reset, level, "fall")
-    rises = waves.crossings(time, output, level, "rise")
+    falls = falls[falls > start]
+    outputs = waves.crossings(time, output, level, "rise")
+    arrivals = waves.crossings(time, delayed, level, "rise")
     if falls.size != len(events):
-        raise BlockError(f"div_rst falls {falls.size} times, "
+        raise BlockError(f"div_rst falls {falls.size} times after {start:.4g} s, "
                          f"expected {len(events)}")
+
+    def first(edges, after, name):
+        found = edges[(edges > after) & (edges < after + window)]
+        if found.size == 0:
+            raise BlockError(f"no {name} within {window:.3g} s of {after:.4g} s")
+        return found[0]
+
+    flop, divider, matched = [], [], []
+    for at in events:
+        edge = first(references, at, "reference edge")
+        fall = first(falls, edge, "div_rst fall")
+        flop.append(fall - edge)
+        divider.append(first(outputs, fall, "clk_div edge") - fall)
+        matched.append(first(arrivals, edge, "delayed reference edge") - edge)
+    return numpy.array(flop), numpy.array(divider), numpy.array(matched)
+
+
+def release(corner, folder):
+    """Release flop, divider release and matched delay, each the mean over
+    tank phases spread across one period, and the restart error of each
+    phase."""
+    data = simulate(release_deck(corner), folder, "release")
+    flop, divider, matched = release_timing(
+        data["time"], data["v(ref)"], data["v(div_rst)"], data["v(clk_div)"],
+        data["v(xpfd.ref_delayed)"], 0.5 * corner.vdd, release_events(),
+        RELEASE_BLOCK - RELEASE_HOLD, RELEASE_HOLD - 1.0 / F_REFERENCE)
+    return {"release_flop":    float(numpy.mean(flop)),
+            "release_delay":   float(numpy.mean(divider)),
+            "reference_delay": float(numpy.mean(matched)),
+            "restart_errors":  [float(e) for e in flop + divider - matched]}
+
+
+def reference_deck(corner):
+    """The pfd's delay line alone, for a bench that needs it before its runs."""
+    vdd = corner.vdd
+    return f"""\
+* pfd reference delay, corner {corner.name}
+{vco.header(corner)}
+{pfd_and_pump(corner)}
+{control("en", "en", vdd)}
+{control("arm", "arm", 0.0)}
+{control("lock", "lock", 0.0)}
+{control("preset", "preset", 0.0)}
+{control("div", "div", 0.0)}
+{clock("ref", "ref", R_REFERENCE, vdd, FIRST_EDGE)}
+.ic v(cpout)={V_LOCK:.4f} v(vtune)={V_LOCK:.4f} v(xlf.zero)={V_LOCK:.4f}
+
+{transient(["v(ref)", "v(xpfd.ref_delayed)"], FIRST_EDGE + 2.0 / F_REFERENCE, PFD_STEP)}"""
+
+
+def reference_delays(time, reference, delayed, level, window):
+    """Each ref rising edge to the first delayed reference rising edge within
+    window after it, one delayed edge for each."""
+    edges = waves.crossings(time, reference, level, "rise")
+    arrivals = waves.crossings(time, delayed, level, "rise")
+    if edges.size == 0 or arrivals.size != edges.size:
+        raise BlockError(f"{edges.size} reference edges against {arrivals.size} "
+                         "delayed ones")
     delays = []
-    for fall in falls:
-        after = rises[(rises > fall) & (rises < fall + window)]
-        if after.size == 0:
-            raise BlockError(f"no clk_div edge within {window:.3g} s of the "
-                             f"release at {fall:.4g} s")
-        delays.append(after[0] - fall)
+    for edge in edges:
+        later = arrivals[(arrivals > edge) & (arrivals < edge + window)]
+        if later.size == 0:
+            raise BlockError(f"no delayed reference within {window:.3g} s of {edge:.4g} s")
+        delays.append(later[0] - edge)
     return numpy.array(delays)
 
 
-def release_delay(corner, folder):
-    """Mean release delay over tank phases spread across one period."""
-    data = simulate(release_deck(corner), folder, "release")
-    delays = release_delays(data["time"], data["v(div_rst)"], data["v(clk_div)"],
-                            0.5 * corner.vdd, release_events(),
-                            RELEASE_BLOCK - RELEASE_HOLD)
-    return float(numpy.mean(delays))
+def reference_delay(corner, folder):
+    """ref rising to the delayed reference rising, the mean over two edges."""
+    data = simulate(reference_deck(corner), folder, "reference_delay")
+    return float(numpy.mean(reference_delays(
+        data["time"], data["v(ref)"], data["v(xpfd.ref_delayed)"], 0.5 * corner.vdd,
+        0.5 / F_REFERENCE)))
 
 
 # ------------------------------------------------------------------------------
@@ -828,7 +938,7 @@ def measure(corner, folder, jobs=4, bands=True):
         if bands:
             futures["startup"] = pool.submit(startup, corner, folder)
         futures.update({
-            "release_delay": pool.submit(release_delay, corner, folder),
+            "release":       pool.submit(release, corner, folder),
             "reset_pulse":   pool.submit(reset_pulse, corner, folder),
             "preset":        pool.submit(preset, corner, folder),
             "pump":          pool.submit(pump, corner, folder),
@@ -869,7 +979,7 @@ def measure(corner, folder, jobs=4, bands=True):
         "reset_pulse":    results["reset_pulse"],
         "watchdog_short": watchdog_short,
         "watchdog_long":  watchdog_long,
-        "release_delay":  results["release_delay"],
+        **{key: results["release"][key] for key in RELEASE_KEYS},
     }
     if bands:
         values["startup"] = results["startup"]
@@ -883,8 +993,8 @@ def measure(corner, folder, jobs=4, bands=True):
 
 KEYS = ("corner", "vdd", "temp", "tuning", "cvt", "vvar_gain", "pump", "icp_up",
         "icp_dn", "leakage", "r2", "c1", "c2", "r3", "vmid", "preset_tau",
-        "reset_pulse", "watchdog_short", "watchdog_long", "release_delay",
-        "startup")
+        "reset_pulse", "watchdog_short", "watchdog_long", "release_flop",
+        "release_delay", "reference_delay", "startup")
 
 
 BAND_KEYS = ("tuning", "startup")
@@ -913,7 +1023,7 @@ def check(values, keys=KEYS):
                 raise BlockError(f"{key} holds {number}")
     for key in ("vdd", "icp_up", "icp_dn", "r2", "c1", "c2", "r3", "vmid",
                 "preset_tau", "reset_pulse", "watchdog_short", "watchdog_long",
-                "release_delay", "startup"):
+                "release_flop", "release_delay", "reference_delay", "startup"):
         if key in keys and values[key] <= 0.0:
             raise BlockError(f"{key} = {values[key]} must be positive")
     return values

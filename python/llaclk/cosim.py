@@ -111,6 +111,28 @@ def worst_error(samples, start, stop, target=F_TARGET):
     return max(values)
 
 
+def restart_error(history, divider_edges, delay, after):
+    """First clk_div edge of the restarted divider against its reference
+    edge at the detector.
+
+    history is [(time, value)] of div_rst. The release flop clears div_rst
+    on a reference edge at ref_in, which reaches the detector delay later.
+    """
+    level = None
+    release = None
+    for time, value in history:
+        if time >= after and level == 1 and value == 0:
+            release = time
+            break
+        level = value
+    if release is None:
+        raise CosimError(f"div_rst does not fall after {after:.6g} s")
+    later = [edge for edge in divider_edges if edge > release]
+    if not later:
+        raise CosimError(f"no clk_div edge after the release at {release:.6g} s")
+    return min(later) - (release + delay)
+
+
 # ------------------------------------------------------------------------------
 # Plant
 # ------------------------------------------------------------------------------

@@ -32,6 +32,12 @@ C3_RESOLUTION = 1e-3
 # time then stands.
 TIME_TOLERANCE = 1e-12
 
+# The rail fit keeps its pole at or above RAIL_POLE_MIN, 1 kHz, far below the
+# loop band where the rails' feed from vtune is measured, and must then come
+# within RAIL_FIT_TOLERANCE of every measured point, in part of its magnitude.
+RAIL_POLE_MIN      = 2.0 * math.pi * 1e3
+RAIL_FIT_TOLERANCE = 0.2
+
 # Band search
 SEARCH_TARGET  = 2.40e9
 SEARCH_WINDOW  = 256
@@ -213,7 +219,10 @@ class RailGain:
     """vvar/vtune of each varactor rail, fitted as (a1 s + a0) / (s + p).
 
     The fit is linear least squares on g (s + p) = a1 s + a0 over the
-    measured points. Each rail carries one of the equal varactor groups, so
+    measured points, with p held at or above RAIL_POLE_MIN so that the fit
+    is stable; where that bound binds (a rail whose phase turns from lead to
+    lag between the points), the fit must still come within
+    RAIL_FIT_TOLERANCE of each point. Each rail carries one of the equal varactor groups, so
     the VCO sees Kvco (1 - mean of the rails' g(s)).
     """
 
@@ -238,9 +247,19 @@ class RailGain:
                 equation = (s, 1.0, -gain)
                 matrix += [[e.real for e in equation], [e.imag for e in equation]]
                 vector += [(gain * s).real, (gain * s).imag]
-            (a1, a0, pole), *_ = numpy.linalg.lstsq(numpy.array(matrix), numpy.array(vector), rcond=None)
-            if pole <= 0.0:
-                raise ModelError(f"vvar_gain rail {rail} fits no stable pole ({pole:.3g} rad/s)")
+            fit = optimize.lsq_linear(numpy.array(matrix), numpy.array(vector),
+                                      bounds=([-numpy.inf, -numpy.inf, RAIL_POLE_MIN],
+                                              [numpy.inf, numpy.inf, numpy.inf]),
+                                      method="bvls")
+            if not fit.success:
+                raise ModelError(f"vvar_gain rail {rail}: the fit did not converge")
+            a1, a0, pole = fit.x
+            for f_hz, gain in rows:
+                s = 2j * math.pi * f_hz
+                miss = abs((a1 * s + a0) / (s + pole) - gain)
+                if miss > RAIL_FIT_TOLERANCE * abs(gain):
+                    raise ModelError(f"vvar_gain rail {rail} fits no stable pole: "
+                                     f"{abs(gain):.3g} at {f_hz:.3g} Hz missed by {miss:.3g}")
             self.rails[rail] = (float(a1), float(a0), float(pole))
 
     def __call__(self, s):
@@ -296,27 +315,29 @@ def _compliance(rows):
 
 @dataclasses.dataclass(kw_only=True)
 class Parameters:
-    f_ref:          float = F_REF
-    divide:         int = DIVIDE
-    icp_up:         float
-    icp_dn:         float
-    leakage:        float
-    reset_pulse:    float
-    v_low:          float
-    v_high:         float
-    r2:             float
-    c1:             float
-    c2:             float
-    r3:             float
-    c3:             InputCapacitance
-    vmid:           float
-    preset_tau:     float
-    tuning:         Tuning
-    vvar_gain:      RailGain
-    watchdog_short: float
-    watchdog_long:  float
-    release_delay:  float
-    startup:        float | None
+    f_ref:           float = F_REF
+    divide:          int = DIVIDE
+    icp_up:          float
+    icp_dn:          float
+    leakage:         float
+    reset_pulse:     float
+    v_low:           float
+    v_high:          float
+    r2:              float
+    c1:              float
+    c2:              float
+    r3:              float
+    c3:              InputCapacitance
+    vmid:            float
+    preset_tau:      float
+    tuning:          Tuning
+    vvar_gain:       RailGain
+    watchdog_short:  float
+    watchdog_long:   float
+    release_flop:    float
+    release_delay:   float
+    reference_delay: float
+    startup:         float | None
 
     @classmethod
     def from_measurements(cls, measured, every_code=True):
@@ -330,7 +351,8 @@ class Parameters:
             raise ModelError(f"measurements are not a dictionary: {type(measured).__name__}")
         names = ("tuning", "cvt", "vvar_gain", "pump", "icp_up", "icp_dn", "leakage",
                  "r2", "c1", "c2", "r3", "vmid", "preset_tau", "reset_pulse",
-                 "watchdog_short", "watchdog_long", "release_delay")
+                 "watchdog_short", "watchdog_long", "release_flop", "release_delay",
+                 "reference_delay")
         if every_code:
             names += ("startup",)
         missing = [name for name in names if name not in measured]
@@ -340,9 +362,14 @@ class Parameters:
         positive = {name: _number(name, measured[name], positive=True)
                     for name in ("icp_up", "icp_dn", "r2", "c1", "c2", "r3", "vmid",
                                  "preset_tau", "reset_pulse", "watchdog_short",
-                                 "watchdog_long", "release_delay", "startup")
+                                 "watchdog_long", "release_flop", "release_delay",
+                                 "startup")
                     if name in names}
         positive.setdefault("startup", None)
+        # zero stands for a detector without a delay line
+        delay = _number("reference_delay", measured["reference_delay"])
+        if delay < 0.0:
+            raise ModelError(f"reference_delay must not be negative: {delay!r}")
         tuning = Tuning(measured["tuning"])
         absent = sorted(set(range(32)) - set(tuning.codes))
         if absent and every_code:
@@ -353,7 +380,7 @@ class Parameters:
             raise ModelError(f"vmid {positive['vmid']} V lies outside the pump sweep")
 
         return cls(leakage=_number("leakage", measured["leakage"]),
-                   v_low=v_low, v_high=v_high,
+                   reference_delay=delay, v_low=v_low, v_high=v_high,
                    c3=InputCapacitance(measured["cvt"]),
                    vvar_gain=RailGain(measured["vvar_gain"]),
                    tuning=tuning, **positive)
@@ -370,6 +397,12 @@ class Parameters:
     @property
     def icp(self):
         return 0.5 * (self.icp_up + self.icp_dn)
+
+    @property
+    def restart_error(self):
+        """First clk_div edge after a realignment against the reference edge
+        at the detector, positive when clk_div is late."""
+        return self.release_flop + self.release_delay - self.reference_delay
 
 
 # ------------------------------------------------------------------------------
@@ -573,11 +606,13 @@ class Loop:
     A new loop is armed, with preset, lock and div_rst low, the divider
     running and every filter node at vtune. frequency_offset moves the VCO
     off its tuning table by a fixed amount. Between events the filter is
-    solved exactly and the VCO phase is integrated over vtune.
+    solved exactly and the VCO phase is integrated over vtune. Reference
+    edges are given at ref_in and reach the detector reference_delay later.
     """
 
     _STATE = ("_time", "_x", "_phase", "_up", "_dn", "_up_since", "_dn_since",
-              "_reset_at", "_hold", "_divider", "_next_phase", "_release_at")
+              "_reset_at", "_hold", "_divider", "_next_phase", "_release_at",
+              "_arrival")
     _getter = staticmethod(operator.attrgetter(*_STATE))
 
     def __init__(self, parameters, code, vtune, time=0.0, vco_phase=0.0, frequency_offset=0.0):
@@ -600,6 +635,7 @@ class Loop:
         self._up = self._dn = False
         self._up_since = self._dn_since = None
         self._reset_at = None
+        self._arrival = None
         self._hold = False
 
         self._divider = _RUNNING
@@ -681,8 +717,10 @@ class Loop:
         """The logic's outputs at time, None leaving one as it is.
 
         arm low tri-states the pump, holds both PFD flops reset and clears
-        hold. preset ties the filter to vmid. div_rst stops the divider, and
-        its fall restarts the count with the first edge release_delay later.
+        hold. preset ties the filter to vmid. div_rst stops the divider. Its
+        fall, which the release flop makes on a reference edge at time,
+        reaches the divider release_flop later, and the first edge follows
+        release_delay after that.
         """
         time = self._to(time)
         if band is not None and band != self._code:
@@ -705,17 +743,19 @@ class Loop:
             elif self._div_rst:
                 self._div_rst = False
                 self._divider = _RELEASING
-                self._release_at = time + self.parameters.release_delay
+                self._release_at = (time + self.parameters.release_flop
+                                    + self.parameters.release_delay)
         self._watchdog()
 
     def reference_edge(self, time):
-        """A rising ref_in edge, which sets UP."""
+        """A rising ref_in edge, which sets UP once it reaches the detector."""
         time = self._to(time)
-        if self._arm and not self._up:
-            self._up = True
-            self._up_since = time
-            self._pfd_reset()
-            self._watchdog()
+        if self._arrival is not None:
+            raise ModelError(f"reference edge at {time:.15g} s while the one at "
+                             f"{self._arrival - self.parameters.reference_delay:.15g} s "
+                             "is still in the delay")
+        self._arrival = time + self.parameters.reference_delay
+        self._internal_event()
 
     def next_divider_edge(self):
         """Time of the next clk_div rising edge if no input comes first, or
@@ -756,7 +796,8 @@ class Loop:
 
     def next_change(self):
         """Time of the next change of up, dn or hold that no input causes."""
-        times = [t for t in (self._reset_at, self._latch_time()) if t is not None]
+        times = [t for t in (self._reset_at, self._arrival, self._latch_time())
+                 if t is not None]
         return min(times) if times else None
 
     # --------------------------------------------------------------------------
@@ -787,6 +828,12 @@ class Loop:
         if self._reset_at is not None and self._reset_at <= self._time:
             self._up = self._dn = False
             self._up_since = self._dn_since = self._reset_at = None
+        if self._arrival is not None and self._arrival <= self._time:
+            self._arrival = None
+            if self._arm and not self._up:
+                self._up = True
+                self._up_since = self._time
+                self._pfd_reset()
         self._watchdog()
 
     # --------------------------------------------------------------------------
@@ -891,6 +938,8 @@ class Loop:
             t_stop = t_end
             if self._reset_at is not None and self._reset_at < t_stop:
                 t_stop = self._reset_at
+            if self._arrival is not None and self._arrival < t_stop:
+                t_stop = self._arrival
             latch = self._latch_time()
             if latch is not None and latch < t_stop:
                 t_stop = latch
@@ -1129,8 +1178,10 @@ class StepResponse(NamedTuple):
 def phase_step(parameters, code, vtune_preset, step_s, frequency_offset_hz, duration_s):
     """Phase errors per reference cycle after a step, from the transistor
     loop's own start: every filter node at the preset vtune, the divider's
-    first edge step_s after the first reference edge (at time 0), and the
-    VCO frequency_offset_hz off its table."""
+    first edge step_s after the first reference edge at the detector (at
+    time 0), and the VCO frequency_offset_hz off its table. The errors are
+    taken at the detector, so ref_in leads every reference time by
+    reference_delay."""
     p = parameters
     period = 1.0 / p.f_ref
     if not abs(step_s) < period:
@@ -1138,7 +1189,7 @@ def phase_step(parameters, code, vtune_preset, step_s, frequency_offset_hz, dura
     if duration_s <= 0.0:
         raise ModelError(f"duration {duration_s} s is not positive")
 
-    start = min(0.0, step_s) - 0.25 * period
+    start = min(0.0, step_s) - 0.25 * period - p.reference_delay
     f_start = p.tuning.frequency(code, vtune_preset) + frequency_offset_hz
     loop = Loop(p, code, vtune_preset, time=start,
                 vco_phase=p.divide - f_start * (step_s - start),
@@ -1146,14 +1197,15 @@ def phase_step(parameters, code, vtune_preset, step_s, frequency_offset_hz, dura
 
     count = int(math.floor(duration_s / period)) + 1
     references = numpy.arange(count) * period
+    inputs = references - p.reference_delay
     dividers = []
     k = 0
     for _ in range(4 * count + 10):
         if k >= count and len(dividers) >= count:
             break
         edge = loop.next_divider_edge()
-        if k < count and references[k] <= edge:
-            loop.reference_edge(references[k])
+        if k < count and inputs[k] <= edge:
+            loop.reference_edge(inputs[k])
             k += 1
         else:
             loop.divider_edge(edge)

@@ -6,12 +6,14 @@
 # Test inputs for the model, one dictionary per corner in the layout of the
 # block measurements. Taken from the last transistor runs are |Kvco| at 0.9 V,
 # the band nearest 2.40 GHz there, the band step, the vtune input capacitance,
-# R2, C1, C2 and R3 with the kit's spread at ss_hot, Icp, the reset pulse and
-# the watchdog delays. Icp follows 1/R2, because the bias holds Icp R2. The
-# tuning curves come from an LC formula with two logistic varactor groups,
-# and the pump curve shape, leakage, vvar rail gains, preset time constant,
-# release delay and start-up time are assumed values of the right order, so
-# no figure computed from these files stands for the circuit.
+# R2, C1, C2 and R3 with the kit's spread at ss_hot, Icp, the reset pulse,
+# the watchdog delays, and the release flop, divider release and reference
+# delay of the release run at each corner's temperature. Icp follows 1/R2,
+# because the bias holds Icp R2. The tuning curves come from an LC formula
+# with two logistic varactor groups, and the pump curve shape, leakage, vvar
+# rail gains, preset time constant and start-up time are assumed values of
+# the right order, so no figure computed from these files stands for the
+# circuit.
 
 import json
 import math
@@ -24,10 +26,10 @@ HERE = pathlib.Path(__file__).resolve().parent
 # ------------------------------------------------------------------------------
 
 CORNERS = {
-    #           vdd    temp code  f_code   kvco  lsb       r2       c1        c2         cvt_low   cvt_high  leakage reset    short    long     vmid  tau    release  startup
-    "tt":      (1.80,   27, 16, 2.404e9, 72e6, 12.0e-15, 24.0e3,  36.9e-12, 0.300e-12, 1.37e-12, 2.02e-12, -3e-9,  150e-12, 0.80e-9, 14.8e-9, 0.90, 30e-9, 0.60e-9, 1.5e-6),
-    "ss_hot":  (1.71,  125, 11, 2.397e9, 80e6, 13.6e-15, 28.56e3, 41.7e-12, 0.339e-12, 1.54e-12, 2.12e-12, 12e-9,  170e-12, 0.93e-9, 15.9e-9, 0.89, 40e-9, 0.80e-9, 2.0e-6),
-    "ff_cold": (1.89,  -40, 21, 2.402e9, 62e6, 10.6e-15, 24.0e3,  36.9e-12, 0.300e-12, 1.22e-12, 1.91e-12, -1e-9,  135e-12, 0.70e-9, 13.7e-9, 0.91, 25e-9, 0.50e-9, 1.2e-6),
+    #           vdd    temp code  f_code   kvco  lsb       r2       c1        c2         cvt_low   cvt_high  leakage reset    short    long     vmid  tau    flop      release   matched   startup
+    "tt":      (1.80,   27, 16, 2.404e9, 72e6, 12.0e-15, 24.0e3,  36.9e-12, 0.300e-12, 1.37e-12, 2.02e-12, -3e-9,  150e-12, 0.80e-9, 14.8e-9, 0.90, 30e-9, 0.295e-9, 0.843e-9, 0.886e-9, 1.5e-6),
+    "ss_hot":  (1.71,  125, 11, 2.397e9, 80e6, 13.6e-15, 28.56e3, 41.7e-12, 0.339e-12, 1.54e-12, 2.12e-12, 12e-9,  170e-12, 0.93e-9, 15.9e-9, 0.89, 40e-9, 0.419e-9, 0.988e-9, 1.178e-9, 2.0e-6),
+    "ff_cold": (1.89,  -40, 21, 2.402e9, 62e6, 10.6e-15, 24.0e3,  36.9e-12, 0.300e-12, 1.22e-12, 1.91e-12, -1e-9,  135e-12, 0.70e-9, 13.7e-9, 0.91, 25e-9, 0.219e-9, 0.702e-9, 0.667e-9, 1.2e-6),
 }
 
 COIL          = 4e-9
@@ -111,7 +113,7 @@ def pump_curve(vdd, icp):
 
 def corner_dictionary(name):
     (vdd, temp, code, f_code, kvco, lsb, r2, c1, c2, cvt_low, cvt_high, leakage,
-     reset, short, long, vmid, tau, release, startup) = CORNERS[name]
+     reset, short, long, vmid, tau, flop, release, matched, startup) = CORNERS[name]
     fixed, scale = tank(code, f_code, kvco, lsb)
 
     tuning = []
@@ -143,7 +145,9 @@ def corner_dictionary(name):
         "vmid": vmid, "preset_tau": tau,
         "reset_pulse": reset,
         "watchdog_short": short, "watchdog_long": long,
+        "release_flop": flop,
         "release_delay": release,
+        "reference_delay": matched,
         "startup": startup,
     }
 

@@ -2,6 +2,10 @@
 # test_holdover.py  Reference removed in lock, held off or returned
 # ------------------------------------------------------------------------------
 
+import dataclasses
+import json
+import os
+
 import cocotb
 
 from llaclk import cosim
@@ -66,21 +70,30 @@ async def loss_in_lock(dut):
 
 @cocotb.test()
 async def return_after_5us(dut):
-    """Reference back 5 us after the loss, then the relock."""
+    """Reference back 5 us after the loss, then the relock, once for each
+    restart error of the divider that the bench lists."""
     p = cosim.load_parameters()
-    plant = await in_lock(dut, p)
-    band = plant.output("band")
-    removed = remove(plant)
-    plant.restore_reference(removed + RETURN_TIME)
-    await plant.run(duration=RETURN_TIME)
-    returned = plant.now()
-    relocked = await plant.run(duration=RELOCK_RUN, until=lambda: plant.output("lock") == 1)
-    lock = plant.now()
-    await plant.run(duration=AFTER_LOCK)
-    searched = plant.first("state", 2, removed)
-    cosim.record(
-        "return_after_5us",
-        relock_s=(lock - returned) if relocked else None,
-        drift=cosim.worst_error(plant.samples, removed, plant.now()),
-        band=band, band_after=plant.output("band"), searched=searched is not None)
-    plant.stop()
+    with open(os.environ[cosim.CASES_ENV], encoding="utf-8") as stream:
+        cases = json.load(stream)
+    for case in cases:
+        # the tank phase at the release moves the divider's own delay alone
+        release = p.release_delay + case["restart_s"] - p.restart_error
+        plant = await in_lock(dut, dataclasses.replace(p, release_delay=release))
+        band = plant.output("band")
+        removed = remove(plant)
+        plant.restore_reference(removed + RETURN_TIME)
+        await plant.run(duration=RETURN_TIME)
+        returned = plant.now()
+        relocked = await plant.run(duration=RELOCK_RUN, until=lambda: plant.output("lock") == 1)
+        lock = plant.now()
+        await plant.run(duration=AFTER_LOCK)
+        searched = plant.first("state", 2, removed)
+        cosim.record(
+            "return_after_5us",
+            restart=case["name"],
+            relock_s=(lock - returned) if relocked else None,
+            restart_s=cosim.restart_error(plant.history("div_rst"), plant.divider_edges,
+                                          p.reference_delay, removed),
+            drift=cosim.worst_error(plant.samples, removed, plant.now()),
+            band=band, band_after=plant.output("band"), searched=searched is not None)
+        plant.stop()

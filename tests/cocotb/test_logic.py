@@ -155,8 +155,10 @@ def realignment(plant, case, after):
                 "arm rose before the first clk_div edge of the restarted divider")
     if arm is None:
         return None
+    # The detector sees each reference edge after its delay line.
+    delay = plant.loop.parameters.reference_delay
     edges = [t for t in plant.divider_edges if t > arm]
-    references = [t for t in plant.reference_edges if t > arm - 0.5 * plant.period]
+    references = [t + delay for t in plant.reference_edges if t > arm - 0.5 * plant.period]
     if edges and references:
         nearest = min(references, key=lambda t: abs(t - edges[0]))
         error = edges[0] - nearest
