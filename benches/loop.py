@@ -217,11 +217,13 @@ def model_figures(corner, jobs):
 # Two-run form
 #------------------------------------------------------------------------------
 
-# CPU time of one time point of the whole transistor loop, from the first
-# loop's runs (about 350 kit transistors). A run estimated above WHOLE_LIMIT
+# Wall time of one time point of the whole transistor loop with the machine
+# full, as in CI: the whole runs at ss_hot (2.33 us) and ff_cold (2.92 us)
+# took 30 and 38 minutes, about 6 ms a point, against the 5 ms that the first
+# loop's runs gave alone. A run estimated above WHOLE_LIMIT
 # takes the two-run form: a settling run with a behavioural oscillator and
 # divider, and ten reference cycles on transistors alone, started in lock.
-POINT_SECONDS  = 5e-3
+POINT_SECONDS  = 6.5e-3
 WHOLE_LIMIT    = 30.0
 SETTLE_STEP    = 20e-12
 TEN_CYCLES     = 10

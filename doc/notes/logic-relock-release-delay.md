@@ -22,11 +22,13 @@ Each attempt is a delay line in the detector's reference path, inside cells/pfd.
 
 1. Four inverters with the kit flop's hvt pull-ups and fifteen minimum-length inverters, each at a fanout of three, 1.17 ns at tt and 125 C. The mean restart error was -0.003 ns at tt, -0.15 ns at ss_hot and +0.07 ns at ff_cold (125 C). At ff_cold and -40 C the release run never left its transient operating point. That run started with the divider running and its clock at mid-rail, which the release deck now avoids by starting with div_rst set.
 2. Three hvt inverters and six inverters of 0.3 um length, 1.20 ns at tt and 125 C, with mean restart errors of -0.12 to +0.07 ns over the three corners at both temperature ends. The holdover bench at ss_hot still gave 1.64 % of relock drift, with the mean restart error at -0.124 ns and the earliest tank phase at -0.273 ns, and 0.12 % at the latest phase (+0.038 ns). With clk_div first, the logic raises arm on that clk_div edge, the delayed reference then sets UP alone, and UP stays on for a whole reference period. In the circuit arm follows the clk_div edge by a flop delay, which would hide a small negative error, but the margin is too thin to rely on.
-3. Two hvt inverters and five inverters of 0.29 um length, the fix below.
+3. Two hvt inverters and five inverters of 0.29 um length. The specification allows only pfet_01v8 among the pfets, so the fix below keeps this line with pfet_01v8 of the same size in place of the hvt pull-ups.
 
 ## Fix
 
 The reference passes pfd_delay before the detector's UP flop. The line is 0.19 to 0.28 ns shorter than the release path at every corner and both temperature ends, so the reference still reaches the detector first at every tank phase, while arm is low. The line's first stages use the kit flop's devices and its later ones the divider's, which keeps that difference within 0.09 ns. Wider devices would lower the line's noise, but four fingers of the same width spread that difference over 0.13 ns, so the narrow devices were kept.
+
+The table above was measured with the hvt pull-ups of attempt 3. With pfet_01v8 of the same size in their place, the holdover bench at ss_hot and 125 C gave 1.139 ns of reference delay, restart errors of +0.268 ns (mean), +0.119 ns (earliest) and +0.430 ns (latest), and 0.228 % of relock drift, on the schematic; the figures at every corner are those of the README's table, from the run named there.
 
 The holdover bench runs the return case at the mean restart error and at the earliest and latest tank phases, and relock_drift_pct is the largest of the three.
 

@@ -22,3 +22,5 @@ Fix: the pump bench runs each extreme once in the spur deck with the pump held o
 | before the lvt pair | 1 | +41.7 low, +53.0 high | -98.41 |
 | lvt pair, 32 pF gate filter | 1 | +27.7 low, +41.7 high | -99.03 |
 | lvt pair, 32 pF gate filter | 2 | none | -101.63 |
+
+The lvt pair of this table was later replaced by a minimum-length pfet_01v8 pair, because the specification does not allow lvt devices (see the note Core does not start at ss and -40 C). The pump bench's figure at this crossing for the core as built is the one in the README's crossing table, from the run named there.
