@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), in the clean-clone rehearsal of CI that section 2 describes, and is written by `make results` (tools/results_table.py). That run had the circuits, benches and logic of this revision. The logic bench's recorded tuning table was renewed from its model bench at tt afterwards, and the logic bench alone was rerun on it with the same result (no failure). No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
+Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), in the clean-clone rehearsal of CI that section 2 describes, and is written by `make results` (tools/results_table.py). That run had the circuits, benches and logic of this revision. The logic bench's tuning table in tests/cases was recorded from the model bench at tt of an earlier revision, before the core's pfet pair was redrawn, and its release_flop, release_delay and reference_delay entries were added from a blocks run at tt of the reference delay line with hvt pull-ups; it was not renewed from this run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
@@ -36,34 +36,34 @@ The table lists every row of the specification and the project's own rows, with 
 <!-- results -->
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| tune_low | ≤ 2.35 GHz | 2.2797 | ff_cold | schematic | met |
+| tune_low | ≤ 2.35 GHz | 2.2824 | ff_cold | schematic | met |
 | tune_high | ≥ 2.45 GHz | 2.6068 | ss_hot | schematic | met |
-| band_overlap | ≥ 3 steps | 3.961 | ss_hot | schematic | met |
+| band_overlap | ≥ 3 steps | 3.983 | ss_hot | schematic | met |
 | tank_load | ≤ 50 fF | 26.82 | ff_cold | schematic | met |
-| lock_time | ≤ 30 us | 23.436 | ss_hot | model, schematic blocks | met |
-| bandwidth | ≥ 1.2 and ≤ 3 MHz | 1.64 | ff_cold | model, schematic blocks | met |
-| phase_margin | ≥ 50 deg | 54.05 | ss_hot | model, schematic blocks | met |
-| jitter | ≤ 1.5 ps rms | 1.182 | ss_hot | model, schematic blocks | met |
-| jitter_stretch | ≤ 1.2 ps rms | 1.182 | ss_hot | model, schematic blocks | stretch, met |
-| leeson_check | ≤ 6 dB | 3.479 | ff_cold | model, schematic blocks | met |
-| ref_spur | ≤ -42 dBc | -96.79 | ss_hot sample 5 | schematic | met |
+| lock_time | ≤ 30 us | 23.614 | ss_hot | model, schematic blocks | met |
+| bandwidth | ≥ 1.2 and ≤ 3 MHz | 1.664 | ff_cold | model, schematic blocks | met |
+| phase_margin | ≥ 50 deg | 53.52 | ss_hot | model, schematic blocks | met |
+| jitter | ≤ 1.5 ps rms | 0.7835 | ss_hot | model, schematic blocks | met |
+| jitter_stretch | ≤ 1.2 ps rms | 0.7835 | ss_hot | model, schematic blocks | stretch, met |
+| leeson_check | ≤ 6 dB | 4.722 | ff_cold | model, schematic blocks | met |
+| ref_spur | ≤ -42 dBc | -97.1 | ff_cold sample 6 | schematic | met |
 | ref_loss_flag | ≤ 4 edges | 2 | tt temp=125 | model, schematic blocks | met |
-| ref_loss_drift | ≤ 0.5 % | 0.1244 | ff_cold temp=125 | model, schematic blocks | met |
+| ref_loss_drift | ≤ 0.5 % | 0.1172 | ff_cold temp=125 | model, schematic blocks | met |
 | gate_pulse | ≥ 40 % of period | 47.85 | ss_hot | schematic | met |
 | duty_stretch | ≥ 48 and ≤ 52 % | 48.781 | tt sample 6 | schematic | stretch, met |
-| power | ≤ 30 mW | 8.901 | tt | schematic, ten transistor cycles | met |
-| lock_typical | ≤ 50 ps | 0.79 | tt | schematic, settling run | met |
-| lock_corners | ≤ 50 ps | 8.25 | ss_hot | schematic, settling run | met |
-| model_agreement | ≤ 20 % of step | 10.83 | ff_cold | schematic, model against the settling run | met |
+| power | ≤ 30 mW | 9.039 | tt | schematic, ten transistor cycles | met |
+| lock_typical | ≤ 50 ps | 4.99 | tt | schematic, settling run | met |
+| lock_corners | ≤ 50 ps | 11.65 | ss_hot | schematic, settling run | met |
+| model_agreement | ≤ 20 % of step | 8.94 | ff_cold | schematic, model against the settling run | met |
 | logic_bench | ≤ 0 | 0 | tt | RTL around the model | met |
 | logic_reset | ≤ 0 | 0 | tt | RTL around the model | met |
 | flow_violations | ≤ 0 | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
 | flow_setup | ≥ 0 ns | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
 | flow_hold | ≥ 0 ns | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
-| vco_gate_peak | ≤ 1.95 V | 1.8724 | ff_cold | schematic | met |
+| vco_gate_peak | ≤ 1.95 V | 1.8377 | ff_cold | schematic | met |
 | loop_count | ≥ 24 and ≤ 24 cycles | 24 | tt | schematic, ten transistor cycles | met |
-| loop_correction | ≥ 0 ps | 17.89 | ff_cold | schematic, ten transistor cycles | met |
-| relock_drift | ≤ 0.5 % | 0.5236 | ss_hot temp=125 | model, schematic blocks | pending: 0.524 % at ss_hot against 0.5 %, because the restarted divider edge comes 0.96 ns after the releasing reference edge |
+| loop_correction | ≥ 0 ps | -5.67 | ss_hot | schematic, ten transistor cycles | not met |
+| relock_drift | ≤ 0.5 % | 0.2277 | ss_hot temp=125 | model, schematic blocks | met |
 <!-- end of results -->
 
 The benches print further figures that no row holds. The next table lists them from the same run, per corner. The holdover figures are at 125 °C at every corner.
@@ -71,43 +71,43 @@ The benches print further figures that no row holds. The next table lists them f
 <!-- figures -->
 | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| band code nearest 2.40 GHz at vtune 0.9 V | 16 | 10 | 20 | vco |
-| \|Kvco\| at the lock point (MHz/V) | 74.0 | 67.1 | 53.4 | vco |
+| band code nearest 2.40 GHz at vtune 0.9 V | 16 | 10 | 21 | vco |
+| \|Kvco\| at the lock point (MHz/V) | 74.9 | 72.3 | 67.9 | vco |
 | vtune input capacitance at 0.4 V (pF) | 1.38 | 1.55 | 1.23 | vco |
 | vtune input capacitance at 1.4 V (pF) | 2.02 | 2.13 | 1.91 | vco |
 | vvar1/vtune at 1 MHz | 0.040 | 0.035 | 0.044 | vco |
 | vvar2/vtune at 1 MHz | 0.012 | 0.016 | 0.007 | vco |
-| VCO core power at code 16, 0.9 V (mW) | 3.75 | 2.98 | 4.66 | vco |
-| lowest vtune the search leaves (V) | 0.671 | 0.633 | 0.669 | model |
-| highest vtune the search leaves (V) | 0.830 | 0.809 | 0.991 | model |
-| \|Kvco\| there, low / high (MHz/V) | 75.6 / 74.2 | 79.9 / 80.2 | 69.1 / 53.6 | model |
-| bandwidth, low / high (MHz) | 2.20 / 2.15 | 2.17 / 2.15 | 2.12 / 1.64 | model |
-| phase margin, low / high (deg) | 58.1 / 57.4 | 55.0 / 54.0 | 60.2 / 59.6 | model |
-| bias and core start-up (us) | 0.60 | 1.00 | 0.37 | model |
-| jitter from the VCO core (fs) | 154 | 178 | 143 | model |
-| jitter from the pump and bias (fs) | 408 | 527 | 301 | model |
-| jitter from the filter resistors (fs) | 110 | 146 | 82 | model |
-| jitter from the feed resistors (fs) | 47 | 65 | 34 | model |
-| jitter from vvar1 and vvar2 (fs) | 97 | 106 | 81 | model |
-| jitter from the divider and PFD (fs) | 83 | 1023 | 60 | model |
-| jitter from the reference (fs) | 66 | 66 | 66 | model |
-| VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz) | -120.6 / -123.5 | -119.5 / -122.2 | -120.9 / -124.3 | model |
-| model settling time to 5 ps (us) | 2.54 | 2.50 | 2.18 | loop |
-| settling run length (us) | 3.50 | 3.45 | 3.03 | loop |
-| whole transistor run, estimated (min) | 35 | 34 | 30 | loop |
-| static phase offset, settling run (ps) | -0.64 | -7.97 | 1.76 | loop |
-| correction over ten transistor cycles (ps) | 18.3 | 20.6 | 17.9 | loop |
-| pump static phase offset at balance, low / high, sample 1 (ps) | 7.2 / -8.8 | -12.5 / -19.1 | 3.5 / -11.1 | pump |
+| VCO core power at code 16, 0.9 V (mW) | 3.87 | 2.99 | 4.99 | vco |
+| lowest vtune the search leaves (V) | 0.709 | 0.618 | 0.712 | model |
+| highest vtune the search leaves (V) | 0.863 | 0.793 | 1.023 | model |
+| \|Kvco\| there, low / high (MHz/V) | 77.7 / 75.5 | 79.3 / 83.3 | 70.9 / 54.3 | model |
+| bandwidth, low / high (MHz) | 2.25 / 2.19 | 2.15 / 2.23 | 2.18 / 1.66 | model |
+| phase margin, low / high (deg) | 57.5 / 57.0 | 55.2 / 53.5 | 59.8 / 59.5 | model |
+| bias and core start-up (us) | 0.77 | 1.18 | 0.51 | model |
+| jitter from the VCO core (fs) | 154 | 145 | 190 | model |
+| jitter from the pump and bias (fs) | 415 | 532 | 306 | model |
+| jitter from the filter resistors (fs) | 112 | 150 | 83 | model |
+| jitter from the feed resistors (fs) | 48 | 67 | 35 | model |
+| jitter from vvar1 and vvar2 (fs) | 92 | 113 | 82 | model |
+| jitter from the divider and PFD (fs) | 372 | 515 | 270 | model |
+| jitter from the reference (fs) | 67 | 67 | 66 | model |
+| VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz) | -119.6 / -122.4 | -119.9 / -121.3 | -118.3 / -123.0 | model |
+| model settling time to 5 ps (us) | 2.27 | 1.64 | 2.09 | loop |
+| settling run length (us) | 3.15 | 2.33 | 2.92 | loop |
+| whole transistor run, estimated (min) | 41 | 30 | 38 | loop |
+| static phase offset, settling run (ps) | -4.80 | -10.93 | -5.86 | loop |
+| correction over ten transistor cycles (ps) | 7.8 | -5.7 | 10.7 | loop |
+| pump static phase offset at balance, low / high, sample 1 (ps) | 9.9 / -0.4 | -1.4 / -6.3 | 13.5 / -1.3 | pump |
 | pump leakage with hold, at the corner, sample 1 (nA) | -0.0018 | -0.1663 | -0.0017 | pump |
 | pump leakage with hold, at 125 C (nA) | -0.1662 | -0.1663 | -0.1661 | holdover |
-| vtune peak in the first 100 ns of a loss, 125 C (%) | 0.120 | 0.104 | 0.124 | holdover |
-| relock after a 5 us loss, 125 C (us) | 5.53 | 5.52 | 5.53 | holdover |
+| vtune peak in the first 100 ns of a loss, 125 C (%) | 0.113 | 0.109 | 0.117 | holdover |
+| relock after a 5 us loss, 125 C (us) | 5.53 | 5.53 | 5.53 | holdover |
 | output duty cycle, nominal (%) | 50.26 | 49.08 | 51.14 | gate |
 <!-- end of figures -->
 
-The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. At ss_hot the divider and PFD source gives 1.02 ps of the 1.18 ps total, against 0.06 to 0.08 ps at tt and ff_cold. The estimate freezes each divider and detector edge at its crossing and divides the noise there by the edge's slope, and the ss_hot figure has not yet been traced to one edge, so it is reported as it stands. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the lock transient at tt with its tail on a picosecond scale in doc/plots/lock_tt.png, and the tuning curves of every band in doc/plots/tuning.png.
+The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. The estimate freezes each stage of the divider and detector paths at its own crossing, with every other node held stiff, and divides its noise by its slope. An earlier form, which left the other nodes free, counted the detector's reset loop at its DC gain and gave 1.02 ps at ss_hot (see doc/notes/noise-divider-ss-hot.md). For slow noise the estimate still reads 2 to 4 times high, on the safe side. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the lock transient at tt with its tail on a picosecond scale in doc/plots/lock_tt.png, and the tuning curves of every band in doc/plots/tuning.png.
 
-Row relock_drift is the project's own row for the case that returns the reference 5 µs after its loss. It misses at ss_hot (0.524 % against 0.5 %), because the restarted divider's first edge comes 0.96 ns after the releasing reference edge, and stands in signoff/pending with that reason.
+Row relock_drift is the project's own row for the case that returns the reference 5 µs after its loss. The detector now takes the reference through a delay line (pfd_delay in cells/pfd.spice) that tracks the release flop and the divider's restart, so that the restarted clk_div edge follows the releasing reference edge by only 0.1 to 0.4 ns, and the holdover bench runs the return at the mean, earliest and latest tank phases (doc/notes/logic-relock-release-delay.md).
 
 ### 1.1 Corner crossings
 
@@ -125,13 +125,15 @@ The next table lists what those runs gave, on the schematic, with two mismatch s
 | model | jitter estimate (ps rms) | stopped | 0.48 | stopped | 0.47 |
 | model | leeson_check gap (dB) | stopped | 1.54 | stopped | 6.30 |
 
+Since that run the core's pfet pair was redrawn at minimum length and its tail gate filter doubled to 32 pF, the detector gained its reference delay line, and the pump bench moves an extreme whose spur-deck tank runs more than 1 MHz off 2.40 GHz onto the target. Of the crossings, only two benches were rerun on this revision, each with `signoff sim` at ss_cold on the schematic. The vco bench met its five rows there (tune_low 2.1414 GHz, tune_high 2.6276 GHz, band_overlap 4.223 steps, tank_load 20.22 fF, vco_gate_peak 1.8303 V). The model bench stopped at its rail-gain fit, because the measured vvar1/vtune turns from a 9.4° lead at 1 MHz to a 3.5° lag at 3 MHz, which no stable single-pole form fitted; the fit now holds its pole at or above 1 kHz and must still come within 20 % of each point, and the model bench at ss_cold has not been rerun since. The table above and the misses below therefore stand for the earlier revision until `make crossings` runs again.
+
 Three cases missed, and one of them is mended:
 
 | crossing | miss | state |
 |---|---|---|
 | ss_passives_low | The tank's amplitude crept for microseconds after start-up, because the bias came up after the tail filter's 0.7 µs bypass had opened, so the model bench's start-up run never settled. | Mended: the bypass now lasts about 2 µs, and the start-up run at this crossing reaches full amplitude (1.47 V differential) 0.8 µs after enable. |
-| ss_cold | The core does not start from noise in the start-up run, although it oscillates when kicked (the pump bench's runs at this crossing lock). | Listed in signoff/pending as crossing_ss_cold_startup. |
-| ff_passives_high | leeson_check gives 6.30 dB against 6 dB, and the pump bench stops because its tank runs 3.7 MHz from the lock point. | Listed in signoff/pending as crossing_ff_passives_high. |
+| ss_cold | The core does not start from noise in the start-up run, although it oscillates when kicked (the pump bench's runs at this crossing lock). | The pfet pair is redrawn at minimum length, which raises the small-signal loop gain at the balance point from 0.36 to 1.86 (doc/notes/vco-cold-start-headroom.md). The start-up run at this crossing has not been rerun, so the case stays in signoff/pending as crossing_ss_cold_startup. |
+| ff_passives_high | leeson_check gives 6.30 dB against 6 dB, and the pump bench stops because its tank runs 3.7 MHz from the lock point. | The tail gate filter is doubled to 32 pF and the pump bench moves the extreme onto the target (doc/notes/vco-tail-gate-noise-passives-high.md, doc/notes/pump-spur-deck-tank.md); with the lvt pair of an intermediate revision the gap was 5.11 dB and the pump bench ran. Not rerun with the core as built, so the case stays in signoff/pending as crossing_ff_passives_high. |
 
 ## 2 Sign-off
 
@@ -147,7 +149,7 @@ Two commands do all the set-up on a fresh machine:
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine) took 80 minutes (4820 s) and ended in SIGNOFF OPEN with exit 0, with the pytest cases passed (380) and every planted fault caught. That is above the 60 minutes that CI must stay under, and the item stands in signoff/pending as ci_time. The sign-off tool's spec check took 54 minutes of it, and the three planted faults, which rerun the vco, model and logic benches at every corner they name, took 26 minutes more, because the tool ran each fault two corners at a time, so the filter fault's model bench at ff_cold ran last and alone. The tool started the vco, model and pump benches first and the loop bench last, so the loop bench's three corners (11 to 12 minutes each) ran alone at the end of the spec check. Each corner of the model bench took 26 minutes and of the vco bench 22 minutes with all of them running together, each pump sample 3 minutes, each gate run 4 to 5 minutes, the holdover bench 3 to 4 minutes and the logic bench 1 minute.
+The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine) took about 56 minutes: the sign-off tool's spec check 2478 s and its three planted faults 877 s, each fault caught. It ended in SIGNOFF FAIL with exit 2, because row loop_correction gave -5.67 ps at ss_hot in the two-run form (doc/notes/loop-correction-ss-hot.md), so the run printed no total of its own; that row and ci_time stand in signoff/pending. Every corner of the loop bench took the two-run form there, and the loop bench started 31 minutes into the spec check. The rehearsal before it, with the whole transistor run at ss_hot and ff_cold, spent 62 minutes in the spec check alone (doc/notes/ci-time.md).
 <!-- end of runtime -->
 
 The configuration plants three faults, each a patch that the sign-off tool applies to a copy. tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail. tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail.
@@ -166,7 +168,7 @@ The next table lists the benches of signoff/llaclk.toml.
 | gate | enable and disable swept over one period in 5 ps steps, then bisected around the worst phase, and the duty cycle | gate_pulse, duty_stretch |
 | logic | the cocotb self-checking cases around the model with the recorded tt tuning table of tests/cases, and the Icarus reset test | logic_bench, logic_reset |
 
-The loop bench takes its run length from the model's settling time to 5 ps at the corner, times 1.3, plus the 20 cycles of the lock measurement. At about 5 ms of CPU a time point for the whole transistor loop, every corner then needs more than 30 minutes, so the specification's two-run form serves at every corner. The settling run gives phase_error_ps and model_error_pct. The ten transistor cycles start in lock with the reference 100 ps ahead, and give power_mw, the VCO cycles counted in every divider period (24) and the part of the step removed (positive for a correction of the right sign).
+The loop bench takes its run length from the model's settling time to 5 ps at the corner, times 1.3, plus the 20 cycles of the lock measurement. At about 6.5 ms a time point for the whole transistor loop with the machine full (an earlier rehearsal's whole runs at ss_hot and ff_cold, 2.33 and 2.92 µs long, took 30 and 38 minutes), every corner then needs more than 30 minutes, so the specification's two-run form serves at every corner. The settling run gives phase_error_ps and model_error_pct. The ten transistor cycles start in lock with the reference 100 ps ahead, and give power_mw, the VCO cycles counted in every divider period (24) and the part of the step removed (positive for a correction of the right sign).
 
 The model (python/llaclk/model.py) is event-driven. The filter is a linear state space solved exactly between events, the tri-state PFD has the measured reset pulse and watchdog, the pump has its measured up and down currents, leakage and compliance, and the VCO follows the measured tuning table. python-control gives the open loop with the vvar rails' measured gain and a half-period sampling delay, and the transfer function that shapes each noise source.
 
