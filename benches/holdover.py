@@ -116,9 +116,8 @@ def number(record, key):
     return value
 
 
-def restart_cases(values, restarts):
-    mean = values["release_flop"] + values["release_delay"] - values["reference_delay"]
-    return [{"name": "mean", "restart_s": mean},
+def restart_cases(parameters, restarts):
+    return [{"name": "mean", "restart_s": parameters.restart_error},
             {"name": "earliest", "restart_s": min(restarts)},
             {"name": "latest", "restart_s": max(restarts)}]
 
@@ -129,8 +128,7 @@ def main():
     point, values, restarts = measurements(corner, folder / "blocks", bench.jobs(1))
     table = folder / "measurements.json"
     table.write_text(json.dumps(values, indent=1) + "\n", encoding="utf-8")
-    cosim.load_parameters(table)
-    cases = restart_cases(values, restarts)
+    cases = restart_cases(cosim.load_parameters(table), restarts)
     (folder / "cases.json").write_text(json.dumps(cases) + "\n", encoding="utf-8")
 
     runner = cosim.build(folder / "build")
