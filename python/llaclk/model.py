@@ -220,10 +220,10 @@ class RailGain:
 
     The fit is linear least squares on g (s + p) = a1 s + a0 over the
     measured points, with p held at or above RAIL_POLE_MIN so that the fit
-    is stable; where that bound binds (a rail whose phase turns from lead to
-    lag between the points), the fit must still come within
-    RAIL_FIT_TOLERANCE of each point. Each rail carries one of the equal varactor groups, so
-    the VCO sees Kvco (1 - mean of the rails' g(s)).
+    is stable; where that bound binds (a rail whose phase turns from advance
+    to delay between the points), the fit must still come within
+    RAIL_FIT_TOLERANCE of each point. Each rail carries one of the equal
+    varactor groups, so the VCO sees Kvco (1 - mean of the rails' g(s)).
     """
 
     def __init__(self, points):

@@ -125,7 +125,7 @@ The next table lists what those runs gave, on the schematic, with two mismatch s
 | model | jitter estimate (ps rms) | stopped | 0.48 | stopped | 0.47 |
 | model | leeson_check gap (dB) | stopped | 1.54 | stopped | 6.30 |
 
-Since that run the core's pfet pair was redrawn at minimum length and its tail gate filter doubled to 32 pF, the detector gained its reference delay line, and the pump bench moves an extreme whose spur-deck tank runs more than 1 MHz off 2.40 GHz onto the target. Of the crossings, only two benches were rerun on this revision, each with `signoff sim` at ss_cold on the schematic. The vco bench met its five rows there (tune_low 2.1414 GHz, tune_high 2.6276 GHz, band_overlap 4.223 steps, tank_load 20.22 fF, vco_gate_peak 1.8303 V). The model bench stopped at its rail-gain fit, because the measured vvar1/vtune turns from a 9.4° lead at 1 MHz to a 3.5° lag at 3 MHz, which no stable single-pole form fitted; the fit now holds its pole at or above 1 kHz and must still come within 20 % of each point, and the model bench at ss_cold has not been rerun since. The table above and the misses below therefore stand for the earlier revision until `make crossings` runs again.
+Since that run the core's pfet pair was redrawn at minimum length and its tail gate filter doubled to 32 pF, the detector gained its reference delay line, and the pump bench moves an extreme whose spur-deck tank runs more than 1 MHz off 2.40 GHz onto the target. Of the crossings, only two benches were rerun on this revision, each with `signoff sim` at ss_cold on the schematic. The vco bench met its five rows there (tune_low 2.1414 GHz, tune_high 2.6276 GHz, band_overlap 4.223 steps, tank_load 20.22 fF, vco_gate_peak 1.8303 V). The model bench stopped at its rail-gain fit, because the measured vvar1/vtune turns from a 9.4° phase advance at 1 MHz to a 3.5° delay at 3 MHz, which no stable single-pole form fitted; the fit now holds its pole at or above 1 kHz and must still come within 20 % of each point, and the model bench at ss_cold has not been rerun since. The table above and the misses below therefore stand for the earlier revision until `make crossings` runs again.
 
 Three cases missed, and one of them is mended:
 
