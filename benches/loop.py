@@ -140,12 +140,30 @@ def tank_frequency(corner, folder, code, vtune):
 
 
 def reference_start(first, lead):
-    """First reference edge of a run whose reference leads the feedback
-    edge at first by lead, within the first reference period."""
-    t_reference = first - lead
+    """Start of the first reference edge of a run whose reference, at its
+    mid-supply crossing, leads the feedback edge at first by lead, within
+    the first reference period. The source ramps over EDGE, so its
+    mid-supply crossing comes EDGE / 2 after the start that the source
+    names."""
+    t_reference = first - lead - 0.5 * EDGE
     while t_reference > 1.0 / F_REFERENCE:
         t_reference -= 1.0 / F_REFERENCE
     return t_reference
+
+
+def prerun(corner, folder, code, vtune):
+    """First feedback edge after the divider's release, and the tank's
+    frequency, with the pump disarmed and vtune held."""
+    data = simulate(corner, folder, code, vtune, T_PRERUN,
+                    ["v(clk_div)", "v(xana.tp)", "v(xana.tn)"])
+    feedback = rising(data, "v(clk_div)", corner.vdd)
+    feedback = feedback[feedback > T_RELEASE]
+    if feedback.size == 0:
+        raise bench.BenchError("no feedback edge after the divider release")
+    window = data["time"] >= T_PRERUN - 2 * T_COUNT
+    frequency = measure.frequency(data["time"][window],
+                                  (data["v(xana.tp)"] - data["v(xana.tn)"])[window], 0.0)
+    return feedback[0], frequency
 
 
 def rising(data, node, vdd):
@@ -290,7 +308,7 @@ def settling_run(corner, folder, parameters, code, vtune, t_run):
     delay line.
     """
     t_reference = 5e-9
-    t_first = t_reference + parameters.reference_delay + PHASE_STEP
+    t_first = t_reference + 0.5 * EDGE + parameters.reference_delay + PHASE_STEP
     deck = settling_deck(corner, parameters, code, vtune, t_reference,
                          t_first, t_first + t_run)
     spice.run(deck, folder / "settle", "settle")
@@ -398,16 +416,7 @@ def loop_figures(corner, jobs):
                 ("kvco_mhz_v", abs(slope) / 1e6, "{:.2f}")]
 
     # feedback timing and free-running frequency with the pump disarmed
-    data = simulate(corner, folder / "prerun", code, vtune, T_PRERUN,
-                    ["v(clk_div)", "v(xana.tp)", "v(xana.tn)"])
-    feedback = rising(data, "v(clk_div)", vdd)
-    feedback = feedback[feedback > T_RELEASE]
-    if feedback.size == 0:
-        raise bench.BenchError("no feedback edge after the divider release")
-    first = feedback[0]
-    window = data["time"] >= T_PRERUN - 2 * T_COUNT
-    f_preset = measure.frequency(data["time"][window],
-                                 (data["v(xana.tp)"] - data["v(xana.tn)"])[window], 0.0)
+    first, f_preset = prerun(corner, folder / "prerun", code, vtune)
     figures += [("first_feedback_ns", first * 1e9, "{:.3f}"),
                 ("preset_offset_mhz", (f_preset - F_TARGET) / 1e6, "{:.3f}")]
 
@@ -437,13 +446,17 @@ def loop_figures(corner, jobs):
         time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
         compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
 
-        # ten cycles on transistors, vtune moved onto the prerun's frequency
+        # ten cycles on transistors, vtune moved onto the prerun's frequency;
+        # a second prerun at that vtune times their first feedback edge,
+        # which moves with the tank's frequency from the divider's release
         locked = vtune - (f_preset - F_TARGET) / slope
-        ten, counts, power = ten_cycle_run(corner, folder, code, locked, first,
+        first_ten, f_ten = prerun(corner, folder / "prerun_ten", code, locked)
+        ten, counts, power = ten_cycle_run(corner, folder, code, locked, first_ten,
                                            parameters.reference_delay)
         correction = numpy.sign(ten[0]) * (ten[0] - ten[-1])
         figures += [("two_runs", 1, "{:d}"),
                     ("ten_vtune_v", locked, "{:.4f}"),
+                    ("ten_offset_mhz", (f_ten - F_TARGET) / 1e6, "{:.3f}"),
                     ("ten_first_error_ps", 1e12 * ten[0], "{:.2f}"),
                     ("ten_last_error_ps", 1e12 * ten[-1], "{:.2f}"),
                     ("correction_ps", 1e12 * correction, "{:.2f}"),

@@ -168,7 +168,7 @@ The next table lists the benches of signoff/llaclk.toml.
 | gate | enable and disable swept over one period in 5 ps steps, then bisected around the worst phase, and the duty cycle | gate_pulse, duty_stretch |
 | logic | the cocotb self-checking cases around the model with the recorded tt tuning table of tests/cases, and the Icarus reset test | logic_bench, logic_reset |
 
-The loop bench takes its run length from the model's settling time to 5 ps at the corner, times 1.3, plus the 20 cycles of the lock measurement. At about 6.5 ms a time point for the whole transistor loop with the machine full (an earlier rehearsal's whole runs at ss_hot and ff_cold, 2.33 and 2.92 µs long, took 30 and 38 minutes), every corner then needs more than 30 minutes, so the specification's two-run form serves at every corner. The settling run gives phase_error_ps and model_error_pct. The ten transistor cycles start in lock with the reference 100 ps ahead, and give power_mw, the VCO cycles counted in every divider period (24) and the part of the step removed (positive for a correction of the right sign).
+The loop bench takes its run length from the model's settling time to 5 ps at the corner, times 1.3, plus the 20 cycles of the lock measurement. At about 6.5 ms a time point for the whole transistor loop with the machine full (an earlier rehearsal's whole runs at ss_hot and ff_cold, 2.33 and 2.92 µs long, took 30 and 38 minutes), every corner then needs more than 30 minutes, so the specification's two-run form serves at every corner. The settling run gives phase_error_ps and model_error_pct. The ten transistor cycles start in lock with the reference 100 ps ahead at its mid-supply crossing, at the vtune moved onto the lock point and with their first feedback edge timed by a prerun at that vtune (doc/notes/loop-correction-ss-hot.md), and give power_mw, the VCO cycles counted in every divider period (24) and the part of the step removed (positive for a correction of the right sign).
 
 The model (python/llaclk/model.py) is event-driven. The filter is a linear state space solved exactly between events, the tri-state PFD has the measured reset pulse and watchdog, the pump has its measured up and down currents, leakage and compliance, and the VCO follows the measured tuning table. python-control gives the open loop with the vvar rails' measured gain and a half-period sampling delay, and the transfer function that shapes each noise source.
 
