@@ -111,29 +111,37 @@ Row relock_drift is the project's own row for the case that returns the referenc
 
 ### 1.1 Corner crossings
 
-Each block's shortest bench ran once outside CI at the crossings of the specification's ranges, with `make crossings` (tests/crossings/crossings.toml). The crossings are ss at 1.71 V and −40 °C with passives high (ss_cold), ff at 1.71 V and 125 °C with passives low (ff_hot_low), ss at 1.71 V and 125 °C with passives low (ss_passives_low), and ff at 1.89 V and −40 °C with passives high (ff_passives_high).
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges, on the schematic of this revision, with `signoff sim tests/crossings/crossings.toml vco gate pump model --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --samples 2 -j 2`, the command of `make crossings` run two corners at a time. The crossings are ss at 1.71 V and −40 °C with passives high (ss_cold), ff at 1.71 V and 125 °C with passives low (ff_hot_low), ss at 1.71 V and 125 °C with passives low (ss_passives_low), and ff at 1.89 V and −40 °C with passives high (ff_passives_high).
 
-The next table lists what those runs gave, on the schematic, with two mismatch samples for the pump bench. The gate bench ran on the cells of this revision. The pump and model benches ran before the tail filter's bypass was lengthened from 0.7 to 2 µs, and the start-up run of vco_core was repeated with the longer bypass where it had failed.
+Each bench ran at each crossing without mismatch and with two mismatch samples (the pump bench with the two samples only). The next table gives the worst figure of those three runs, or of the two samples for the pump; bandwidth is given as the range over both vtune extremes that the search can leave.
 
 | bench | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| gate | shortest pulse (% of period) | 48.13 | 48.64 | 48.05 | 48.20 |
-| pump | spur, worse sample (dBc) | −95.5 | −102.2 | −101.6 | stopped |
-| model | lock time (µs) | stopped | 22.86 | stopped | 22.99 |
-| model | bandwidth (MHz) | stopped | 1.64 to 1.83 | stopped | 2.00 to 2.31 |
-| model | phase margin (deg) | stopped | 59.7 | stopped | 55.3 |
-| model | jitter estimate (ps rms) | stopped | 0.48 | stopped | 0.47 |
-| model | leeson_check gap (dB) | stopped | 1.54 | stopped | 6.30 |
+| vco | lowest frequency, highest sample (GHz, at most 2.35) | 2.1419 | 2.2922 | 2.3010 | 2.1297 |
+| vco | highest frequency, lowest sample (GHz, at least 2.45) | 2.6260 | 2.7014 | 2.7090 | 2.6088 |
+| vco | band overlap (steps, at least 3) | 4.191 | 4.830 | 4.772 | 4.313 |
+| vco | tank load (fF, at most 50) | 20.33 | 25.05 | 22.61 | 28.66 |
+| vco | varactor gate peak (V, at most 1.95) | 1.8334 | 1.7565 | 1.7830 | 1.8387 |
+| gate | shortest pulse (% of period, at least 40) | 47.12 | 47.19 | 45.68 | 48.10 |
+| gate | output duty cycle (%, stretch 48 to 52) | 48.10 to 50.48 | 47.34 to 48.95 | 46.55 to 49.54 | 49.87 to 50.81 |
+| pump | spur, worse sample (dBc, at most −42) | −90.8 | −102.7 | −98.8 | −100.1 |
+| model | core start-up from noise, enable to settled swing (µs) | 1.075 | 0.653 | 0.835 | 0.771 |
+| model | lock time (µs, at most 30) | 23.52 | 23.02 | 23.20 | 23.23 |
+| model | bandwidth (MHz, 1.2 to 3.0) | 2.23 to 2.34 | 1.77 to 1.87 | 1.64 to 1.87 | 2.13 to 2.52 |
+| model | phase margin (deg, at least 50) | 54.4 | 59.3 | 59.5 | 52.1 |
+| model | jitter estimate (ps rms, at most 1.5) | 0.81 | 0.58 | 0.71 | 0.54 |
+| model | leeson_check gap (dB, at most 6) | 2.96 | 1.78 | 1.27 | 3.88 |
 
-Since that run the core's pfet pair was redrawn at minimum length and its tail gate filter doubled to 32 pF, the detector gained its reference delay line, and the pump bench moves an extreme whose spur-deck tank runs more than 1 MHz off 2.40 GHz onto the target. Of the crossings, only two benches were rerun on this revision, each with `signoff sim` at ss_cold on the schematic. The vco bench met its five rows there (tune_low 2.1414 GHz, tune_high 2.6276 GHz, band_overlap 4.223 steps, tank_load 20.22 fF, vco_gate_peak 1.8303 V). The model bench stopped at its rail-gain fit, because the measured vvar1/vtune turns from a 9.4° phase advance at 1 MHz to a 3.5° delay at 3 MHz, which no stable single-pole form fitted; the fit now holds its pole at or above 1 kHz and must still come within 20 % of each point, and the model bench at ss_cold has not been rerun since. The table above and the misses below therefore stand for the earlier revision until `make crossings` runs again.
+Every binding row was met at every crossing in that run. The stretch target of the output duty cycle was missed in one mismatch sample at ff_hot_low and one at ss_passives_low; it is not mended and stands in signoff/pending as crossing_duty_stretch (doc/notes/out-gate-duty-crossing-mismatch.md).
 
-Three cases missed, and one of them is mended:
+Earlier crossing runs found four cases. The table lists each with what this run showed.
 
 | crossing | miss | state |
 |---|---|---|
-| ss_passives_low | The tank's amplitude crept for microseconds after start-up, because the bias came up after the tail filter's 0.7 µs bypass had opened, so the model bench's start-up run never settled. | Mended: the bypass now lasts about 2 µs, and the start-up run at this crossing reaches full amplitude (1.47 V differential) 0.8 µs after enable. |
-| ss_cold | The core does not start from noise in the start-up run, although it oscillates when kicked (the pump bench's runs at this crossing lock). | The pfet pair is redrawn at minimum length, which raises the small-signal loop gain at the balance point from 0.36 to 1.86 (doc/notes/vco-cold-start-headroom.md). The start-up run at this crossing has not been rerun, so the case stays in signoff/pending as crossing_ss_cold_startup. |
-| ff_passives_high | leeson_check gives 6.30 dB against 6 dB, and the pump bench stops because its tank runs 3.7 MHz from the lock point. | The tail gate filter is doubled to 32 pF and the pump bench moves the extreme onto the target (doc/notes/vco-tail-gate-noise-passives-high.md, doc/notes/pump-spur-deck-tank.md); with the lvt pair of an intermediate revision the gap was 5.11 dB and the pump bench ran. Not rerun with the core as built, so the case stays in signoff/pending as crossing_ff_passives_high. |
+| ss_passives_low | The tank's amplitude crept for microseconds after start-up, because the bias came up after the tail filter's 0.7 µs bypass had opened, so the model bench's start-up run never settled. | Mended: the bypass lasts about 2 µs, and the start-up run holds its settled swing from 0.835 µs after enable in this run. |
+| ss_cold | The core did not start from noise in the start-up run, although it oscillated when kicked. | Mended: the pfet pair is drawn at minimum length, which raises the small-signal loop gain at the balance point from 0.36 to 1.86 (doc/notes/vco-cold-start-headroom.md); the start-up run starts from noise and holds its settled swing from 1.075 µs after enable in this run. |
+| ss_cold | The model bench stopped at its rail-gain fit, because the measured vvar1/vtune turns from a 9.4° phase advance at 1 MHz to a 3.5° delay at 3 MHz. | Mended: the fit holds its pole at or above 1 kHz and must still come within 20 % of each point; the model bench ran to the end at this crossing in this run. |
+| ff_passives_high | leeson_check gave 6.30 dB against 6 dB, and the pump bench stopped because its tank ran 3.7 MHz from the lock point. | Mended: the tail gate filter is 32 pF and the pump bench moves the extreme onto the target (doc/notes/vco-tail-gate-noise-passives-high.md, doc/notes/pump-spur-deck-tank.md); leeson_check gives 3.88 dB at worst and the pump bench ran both samples in this run. |
 
 ## 2 Sign-off
 
