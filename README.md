@@ -51,10 +51,10 @@ The table lists every row of the specification and the project's own rows, with 
 | ref_loss_drift | ≤ 0.5 % | 0.1172 | ff_cold temp=125 | model, schematic blocks | met |
 | gate_pulse | ≥ 40 % of period | 47.85 | ss_hot | schematic | met |
 | duty_stretch | ≥ 48 and ≤ 52 % | 48.781 | tt sample 6 | schematic | stretch, met |
-| power | ≤ 30 mW | 9.039 | tt | schematic, ten transistor cycles | met |
-| lock_typical | ≤ 50 ps | 4.99 | tt | schematic, settling run | met |
-| lock_corners | ≤ 50 ps | 11.65 | ss_hot | schematic, settling run | met |
-| model_agreement | ≤ 20 % of step | 8.94 | ff_cold | schematic, model against the settling run | met |
+| power | ≤ 30 mW | 9.04 | tt | schematic, ten transistor cycles | met |
+| lock_typical | ≤ 50 ps | 5.08 | tt | schematic, settling run | met |
+| lock_corners | ≤ 50 ps | 12.15 | ss_hot | schematic, settling run | met |
+| model_agreement | ≤ 20 % of step | 10.5 | ff_cold | schematic, model against the settling run | met |
 | logic_bench | ≤ 0 | 0 | tt | RTL around the model | met |
 | logic_reset | ≤ 0 | 0 | tt | RTL around the model | met |
 | flow_violations | ≤ 0 | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
@@ -62,7 +62,7 @@ The table lists every row of the specification and the project's own rows, with 
 | flow_hold | ≥ 0 ns | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
 | vco_gate_peak | ≤ 1.95 V | 1.8377 | ff_cold | schematic | met |
 | loop_count | ≥ 24 and ≤ 24 cycles | 24 | tt | schematic, ten transistor cycles | met |
-| loop_correction | ≥ 0 ps | -5.67 | ss_hot | schematic, ten transistor cycles | not met |
+| loop_correction | ≥ 0 ps | 46.05 | ff_cold | schematic, ten transistor cycles | met |
 | relock_drift | ≤ 0.5 % | 0.2277 | ss_hot temp=125 | model, schematic blocks | met |
 <!-- end of results -->
 
@@ -95,8 +95,8 @@ The benches print further figures that no row holds. The next table lists them f
 | model settling time to 5 ps (us) | 2.27 | 1.64 | 2.09 | loop |
 | settling run length (us) | 3.15 | 2.33 | 2.92 | loop |
 | whole transistor run, estimated (min) | 41 | 30 | 38 | loop |
-| static phase offset, settling run (ps) | -4.80 | -10.93 | -5.86 | loop |
-| correction over ten transistor cycles (ps) | 7.8 | -5.7 | 10.7 | loop |
+| static phase offset, settling run (ps) | -4.88 | -11.39 | -5.92 | loop |
+| correction over ten transistor cycles (ps) | 49.5 | 55.0 | 46.0 | loop |
 | pump static phase offset at balance, low / high, sample 1 (ps) | 9.9 / -0.4 | -1.4 / -6.3 | 13.5 / -1.3 | pump |
 | pump leakage with hold, at the corner, sample 1 (nA) | -0.0018 | -0.1663 | -0.0017 | pump |
 | pump leakage with hold, at 125 C (nA) | -0.1662 | -0.1663 | -0.1661 | holdover |
@@ -157,7 +157,7 @@ Two commands do all the set-up on a fresh machine:
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine) took about 56 minutes: the sign-off tool's spec check 2478 s and its three planted faults 877 s, each fault caught. It ended in SIGNOFF FAIL with exit 2, because row loop_correction gave -5.67 ps at ss_hot in the two-run form (doc/notes/loop-correction-ss-hot.md), so the run printed no total of its own; that row and ci_time stand in signoff/pending. Every corner of the loop bench took the two-run form there, and the loop bench started 31 minutes into the spec check. The rehearsal before it, with the whole transistor run at ss_hot and ff_cold, spent 62 minutes in the spec check alone (doc/notes/ci-time.md).
+The last clean-clone run of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) printed CI time: 2784 s, about 46 minutes, under the 60 minutes that CI must stay under: the sign-off tool's spec check took 2003 s and its three planted faults 748 s, each fault caught. It ended in SIGNOFF OPEN with exit 0, the spec check open only on the three flow rows, which are not built yet. Every corner of the loop bench took the two-run form. The tables of section 1 and the plots of doc/plots come from that run. Two earlier rehearsals overran (doc/notes/ci-time.md), and the one before this run took about 56 minutes but failed on loop_correction at ss_hot (doc/notes/loop-correction-ss-hot.md).
 <!-- end of runtime -->
 
 The configuration plants three faults, each a patch that the sign-off tool applies to a copy. tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail. tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail.

@@ -11,4 +11,4 @@ Fixes:
 - Each oscillation run of the vco module settles for 16 ns instead of 32, which the frequency reaches to within 0.5 MHz at every corner. A point whose two window halves still disagree by more than 1 MHz runs again with 48 ns and then 112 ns of settle, and fails after that; the bank-switch test bug, whose bank node settles slowly, needs the longer settle.
 - The loop bench estimates a whole run at 6.5 ms a point, so every corner whose whole run would take more than 30 minutes in CI takes the specification's two-run form.
 
-The CI time of the rehearsal that followed is printed in the README, section 2.
+The CI time of the last clean-clone run is printed in the README, section 2.

@@ -20,3 +20,5 @@ Attempt 1, each corner run alone with `signoff sim signoff/llaclk.toml loop --co
 | model_error_pct (at most 20) | 5.76 | 7.94 |
 
 The row is met at both corners on those runs. The remaining 4 to 5 ps between the first error and 100 ps has not been traced; the row asks for the sign of the correction, and ff_cold is judged by the sign-off run.
+
+In the clean-clone CI run that the README's section 2 names, the row gave 49.5 ps at tt, 55.0 ps at ss_hot and 46.0 ps at ff_cold, on the schematic.
