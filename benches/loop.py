@@ -27,6 +27,7 @@ T_COUNT        = 25e-9        # counted at the end of that run
 STEPS_CYCLE    = 50
 LAST_CYCLES    = 20
 EDGE           = 100e-12
+HALF_EDGE      = 0.5 * EDGE   # a source's mid-supply crossing after its start
 R_SOURCE       = 50.0         # reference source impedance
 R_CONTROL      = 1e3          # output impedance standing for a logic flop
 C_LOAD         = 200e-15      # ADC clock input
@@ -143,9 +144,9 @@ def reference_start(first, lead):
     """Start of the first reference edge of a run whose reference, at its
     mid-supply crossing, leads the feedback edge at first by lead, within
     the first reference period. The source ramps over EDGE, so its
-    mid-supply crossing comes EDGE / 2 after the start that the source
+    mid-supply crossing comes HALF_EDGE after the start that the source
     names."""
-    t_reference = first - lead - 0.5 * EDGE
+    t_reference = first - lead - HALF_EDGE
     while t_reference > 1.0 / F_REFERENCE:
         t_reference -= 1.0 / F_REFERENCE
     return t_reference
@@ -308,7 +309,7 @@ def settling_run(corner, folder, parameters, code, vtune, t_run):
     delay line.
     """
     t_reference = 5e-9
-    t_first = t_reference + 0.5 * EDGE + parameters.reference_delay + PHASE_STEP
+    t_first = t_reference + HALF_EDGE + parameters.reference_delay + PHASE_STEP
     deck = settling_deck(corner, parameters, code, vtune, t_reference,
                          t_first, t_first + t_run)
     spice.run(deck, folder / "settle", "settle")
