@@ -8,6 +8,7 @@ module llaclk_clock_monitor #(
     input  logic pclk,
     input  logic clk_div,
     input  logic rst_n,
+    input  logic reset_div_n,
     input  logic enable,
     output logic clk_dead
 );
@@ -17,13 +18,14 @@ module llaclk_clock_monitor #(
     // cycles, so pclk can synchronise it.
     logic [2:0] beat;
 
-    always_ff @(posedge clk_div or negedge rst_n)
-        if (!rst_n)
+    always_ff @(posedge clk_div or negedge reset_div_n)
+        if (!reset_div_n)
             beat <= 3'd0;
         else
             beat <= beat + 3'd1;
 
     // Idle time on pclk
+    logic       reset_n;
     logic       beat_meta;
     logic       beat_sync;
     logic       beat_last;
@@ -31,8 +33,11 @@ module llaclk_clock_monitor #(
     logic       enable_sync;
     logic [9:0] idle;
 
-    always_ff @(posedge pclk or negedge rst_n)
-        if (!rst_n) begin
+    llaclk_reset_sync reset_synchroniser (
+        .clk (pclk), .rst_n (rst_n), .rst_sync_n (reset_n));
+
+    always_ff @(posedge pclk or negedge reset_n)
+        if (!reset_n) begin
             beat_meta   <= 1'b0;
             beat_sync   <= 1'b0;
             beat_last   <= 1'b0;

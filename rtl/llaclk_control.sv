@@ -45,16 +45,21 @@ module llaclk_control (
     // Synchronisers into clk_div
     // -------------------------------------------------------------------------
 
+    logic reset_div_n;
+
+    llaclk_reset_sync reset_synchroniser (
+        .clk (clk_div), .rst_n (rst_n), .rst_sync_n (reset_div_n));
+
     logic enable_sync;
     logic realigned_sync;
     logic up_sync;
 
     llaclk_sync enable_synchroniser (
-        .clk (clk_div), .rst_n (rst_n), .d (enable), .q (enable_sync));
+        .clk (clk_div), .rst_n (reset_div_n), .d (enable), .q (enable_sync));
     llaclk_sync realigned_synchroniser (
-        .clk (clk_div), .rst_n (rst_n), .d (realigned), .q (realigned_sync));
+        .clk (clk_div), .rst_n (reset_div_n), .d (realigned), .q (realigned_sync));
     llaclk_sync up_synchroniser (
-        .clk (clk_div), .rst_n (rst_n), .d (up), .q (up_sync));
+        .clk (clk_div), .rst_n (reset_div_n), .d (up), .q (up_sync));
 
     // hold and the PFD pulses sampled on the falling edge
     // A normal PFD pulse ends within a nanosecond of the clk_div rising edge,
@@ -63,14 +68,15 @@ module llaclk_control (
     // rising-edge flops. clk_div is high for a third of its period, so DN is
     // seen late beyond 3.3 ns but UP only beyond 6.7 ns, and a loop pinned
     // with the VCO slow walks past the phase condition more slowly than one
-    // pinned with the VCO fast.
+    // pinned with the VCO fast. The rising-edge stage gives each sample
+    // two thirds of a period to settle before anything uses it.
     logic hold_meta;
     logic hold_sync;
     logic late_meta;
     logic phase_late;
 
-    always_ff @(negedge clk_div or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(negedge clk_div or negedge reset_div_n)
+        if (!reset_div_n) begin
             hold_meta <= 1'b0;
             late_meta <= 1'b0;
         end else begin
@@ -78,8 +84,8 @@ module llaclk_control (
             late_meta <= up | dn;
         end
 
-    always_ff @(posedge clk_div or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_div or negedge reset_div_n)
+        if (!reset_div_n) begin
             hold_sync  <= 1'b0;
             phase_late <= 1'b0;
         end else begin
@@ -94,22 +100,25 @@ module llaclk_control (
     logic [1:0] steps;
     logic       empty;
     logic       missing;
+    logic       irregular;
 
     llaclk_reference_monitor reference_monitor (
-        .clk_div (clk_div),
-        .rst_n   (rst_n),
-        .gray    (gray),
-        .locked  (lock),
-        .armed   (arm),
-        .late    (late_meta),
-        .steps   (steps),
-        .empty   (empty),
-        .missing (missing)
+        .clk_div   (clk_div),
+        .rst_n     (reset_div_n),
+        .gray      (gray),
+        .locked    (lock),
+        .armed     (arm),
+        .late      (phase_late),
+        .pause     (realign),
+        .steps     (steps),
+        .empty     (empty),
+        .missing   (missing),
+        .irregular (irregular)
     );
 
     llaclk_sequencer sequencer (
         .clk_div    (clk_div),
-        .rst_n      (rst_n),
+        .rst_n      (reset_div_n),
         .enable     (enable_sync),
         .hold       (hold_sync),
         .phase_late (phase_late),
@@ -117,6 +126,7 @@ module llaclk_control (
         .steps      (steps),
         .empty      (empty),
         .missing    (missing),
+        .irregular  (irregular),
         .realigned  (realigned_sync),
         .band       (band),
         .preset     (preset),
@@ -134,11 +144,12 @@ module llaclk_control (
     // -------------------------------------------------------------------------
 
     llaclk_clock_monitor clock_monitor (
-        .pclk     (pclk),
-        .clk_div  (clk_div),
-        .rst_n    (rst_n),
-        .enable   (enable),
-        .clk_dead (clk_dead)
+        .pclk        (pclk),
+        .clk_div     (clk_div),
+        .rst_n       (rst_n),
+        .reset_div_n (reset_div_n),
+        .enable      (enable),
+        .clk_dead    (clk_dead)
     );
 
 endmodule

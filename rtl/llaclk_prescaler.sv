@@ -12,11 +12,22 @@ module llaclk_prescaler (
     output logic       realigned
 );
 
+    // Reset synchronisers
+    // The realignment flops have their own, which release_hold also clears,
+    // so that a dead-clock release leaves the Gray count running.
+    logic reset_n;
+    logic clear_n;
+
+    llaclk_reset_sync reset_synchroniser (
+        .clk (ref_in), .rst_n (rst_n), .rst_sync_n (reset_n));
+    llaclk_reset_sync clear_synchroniser (
+        .clk (ref_in), .rst_n (rst_n & ~release_hold), .rst_sync_n (clear_n));
+
     // Gray count of reference edges
     // One bit changes on each edge, so the clk_div side can sample the pair
     // at any phase and read either the old or the new count, never a third.
-    always_ff @(posedge ref_in or negedge rst_n)
-        if (!rst_n)
+    always_ff @(posedge ref_in or negedge reset_n)
+        if (!reset_n)
             gray <= 2'b00;
         else
             gray <= {gray[0], ~gray[1]};
@@ -25,11 +36,8 @@ module llaclk_prescaler (
     // clk_div stops while div_rst is high, so only a reference edge can end
     // the pause. If the reference stops as well, the dead-clock monitor clears
     // these flops through release_hold, which lets the divider run again.
-    logic clear_n;
     logic request_meta;
     logic request;
-
-    assign clear_n = rst_n & ~release_hold;
 
     always_ff @(posedge ref_in or negedge clear_n)
         if (!clear_n) begin

@@ -2,16 +2,22 @@
 // llaclk_reference_monitor.sv  Reference edge check in the clk_div domain
 // -----------------------------------------------------------------------------
 
-module llaclk_reference_monitor (
+module llaclk_reference_monitor #(
+    parameter int PERIOD_SHORT = 3,
+    parameter int PERIOD_LONG  = 5,
+    parameter int MARK_CYCLES  = 4
+) (
     input  logic       clk_div,
     input  logic       rst_n,
     input  logic [1:0] gray,
     input  logic       locked,
     input  logic       armed,
     input  logic       late,
+    input  logic       pause,
     output logic [1:0] steps,
     output logic       empty,
-    output logic       missing
+    output logic       missing,
+    output logic       irregular
 );
 
     // Gray count synchroniser
@@ -19,6 +25,7 @@ module llaclk_reference_monitor (
     // sits on the clk_div rising edge, so this keeps the sample clear of it and
     // the count in lock exactly one edge a cycle.
     logic [1:0] sampled;
+    logic [1:0] current;
     logic [1:0] previous;
     logic [1:0] gap;
     logic       suspect;
@@ -30,17 +37,20 @@ module llaclk_reference_monitor (
             sampled <= gray;
 
     always_ff @(posedge clk_div or negedge rst_n)
-        if (!rst_n)
+        if (!rst_n) begin
+            current  <= 2'b00;
             previous <= 2'b00;
-        else
-            previous <= sampled;
+        end else begin
+            current  <= sampled;
+            previous <= current;
+        end
 
     // Edges this cycle
     function automatic logic [1:0] binary(input logic [1:0] code);
         return {code[1], code[1] ^ code[0]};
     endfunction
 
-    assign steps = binary(sampled) - binary(previous);
+    assign steps = binary(current) - binary(previous);
     assign empty = (steps == 2'd0);
 
     // Empty cycles in a row
@@ -67,5 +77,50 @@ module llaclk_reference_monitor (
 
     assign missing = empty && (locked || gap != 2'd0)
                   || suspect && !late;
+
+    // Prescaled reference period
+    // Every wrap of the count closes one period of four reference edges,
+    // which lasts exactly four cycles in lock. An extra edge closes one in
+    // three and a missing edge in five. The divider's realignment pause puts
+    // two edges between two samples as well, so the period that holds it is
+    // dropped, and counting starts again at the first wrap after the pause.
+    logic       wrap;
+    logic       paused;
+    logic       timed;
+    logic [2:0] span;
+    logic [3:0] length;
+    logic [2:0] mark;
+
+    assign wrap   = binary(current) < binary(previous);
+    assign length = {1'b0, span} + 4'd1;
+
+    always_ff @(posedge clk_div or negedge rst_n)
+        if (!rst_n) begin
+            paused <= 1'b0;
+            timed  <= 1'b0;
+            span   <= 3'd0;
+            mark   <= 3'd0;
+        end else begin
+            paused <= pause;
+
+            if (pause || paused) begin
+                timed <= 1'b0;
+                span  <= 3'd0;
+            end else if (wrap) begin
+                timed <= 1'b1;
+                span  <= 3'd0;
+            end else if (span != 3'd7) begin
+                span  <= span + 3'd1;
+            end
+
+            // Out-of-limit mark, held long enough for the hold it causes
+            if (!pause && !paused && wrap && timed
+                    && (length <= 4'(PERIOD_SHORT) || length >= 4'(PERIOD_LONG)))
+                mark <= 3'(MARK_CYCLES);
+            else if (mark != 3'd0)
+                mark <= mark - 3'd1;
+        end
+
+    assign irregular = mark != 3'd0;
 
 endmodule

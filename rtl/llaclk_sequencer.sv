@@ -22,6 +22,7 @@ module llaclk_sequencer #(
     input  logic [1:0] steps,
     input  logic       empty,
     input  logic       missing,
+    input  logic       irregular,
     input  logic       realigned,
     output logic [4:0] band,
     output logic       preset,
@@ -49,6 +50,10 @@ module llaclk_sequencer #(
     localparam logic [1:0] WINDOW_ARMED = 2'd1;
     localparam logic [1:0] WINDOW_RUN   = 2'd2;
 
+    localparam logic [1:0] ATTEMPT_SEARCHED  = 2'd0;
+    localparam logic [1:0] ATTEMPT_NEIGHBOUR = 2'd1;
+    localparam logic [1:0] ATTEMPT_FAILED    = 2'd2;
+
     localparam logic [4:0] BAND_START   = 5'd16;
     localparam logic [2:0] BIT_FINAL    = 3'd7;
     localparam logic [9:0] TARGET       = WINDOW_EDGES[9:0];
@@ -75,6 +80,12 @@ module llaclk_sequencer #(
     logic       slow;
     logic       drift_armed;
     logic [2:0] drift_left;
+    logic [1:0] attempt;
+    logic       retry;
+    logic       resume;
+    logic [4:0] searched_code;
+    logic [4:0] neighbour_code;
+    logic [8:0] lag;
 
     // -------------------------------------------------------------------------
     // Count window
@@ -135,6 +146,26 @@ module llaclk_sequencer #(
     assign best_count   = keep_lower ? lower_result : upper_result;
 
     // -------------------------------------------------------------------------
+    // ACQUIRE timeout arithmetic
+    // -------------------------------------------------------------------------
+
+    // Within the lock window the count cannot tell a loop pinned at the
+    // pump's limit from one still pulling in, so the detector's sign over
+    // the last window gives the direction. UP still high at the clk_div edge
+    // means the reference leads and the VCO is slow.
+    logic       vco_slow;
+    logic [4:0] neighbour;
+    logic       neighbour_exists;
+    logic       best_tried;
+    logic       last_tried;
+
+    assign vco_slow         = result_good ? lag >= 9'(WINDOW_EDGES / 2) : !result_fast;
+    assign neighbour        = vco_slow ? band - 5'd1 : band + 5'd1;
+    assign neighbour_exists = vco_slow ? band != 5'd0 : band != 5'd31;
+    assign best_tried       = retry && (best_code == searched_code || best_code == neighbour_code);
+    assign last_tried       = retry && (band == searched_code || band == neighbour_code);
+
+    // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
 
@@ -167,6 +198,12 @@ module llaclk_sequencer #(
             slow          <= 1'b0;
             drift_armed   <= 1'b0;
             drift_left    <= 3'd0;
+            attempt        <= ATTEMPT_SEARCHED;
+            retry          <= 1'b0;
+            resume         <= 1'b0;
+            searched_code  <= BAND_START;
+            neighbour_code <= BAND_START;
+            lag            <= 9'd0;
         end else begin
 
             // Reference presence
@@ -184,6 +221,12 @@ module llaclk_sequencer #(
                 clean <= 10'd0;
             else if (clean != 10'h3ff)
                 clean <= clean + 10'd1;
+
+            // Cycles of the running window with the VCO behind
+            if (window != WINDOW_RUN || window_done)
+                lag <= 9'd0;
+            else if (up_late && lag != 9'h1ff)
+                lag <= lag + 9'd1;
 
             // Count window
             // A window that loses a reference edge is dropped and a new one
@@ -214,13 +257,18 @@ module llaclk_sequencer #(
             case (state)
 
                 RESET: begin
-                    band     <= BAND_START;
-                    preset   <= 1'b1;
-                    arm      <= 1'b0;
-                    lock     <= 1'b0;
-                    realign  <= 1'b0;
-                    cal_fail <= 1'b0;
-                    window   <= WINDOW_IDLE;
+                    band        <= BAND_START;
+                    preset      <= 1'b1;
+                    arm         <= 1'b0;
+                    lock        <= 1'b0;
+                    realign     <= 1'b0;
+                    cal_fail    <= 1'b0;
+                    window      <= WINDOW_IDLE;
+                    attempt     <= ATTEMPT_SEARCHED;
+                    retry       <= 1'b0;
+                    resume      <= 1'b0;
+                    drift_armed <= 1'b0;
+                    drift_left  <= 3'd0;
                     if (enable) begin
                         state <= SETTLE;
                         timer <= 8'(SETTLE_CYCLES - 1);
@@ -230,6 +278,14 @@ module llaclk_sequencer #(
                 SETTLE: begin
                     if (timer != 8'd0) begin
                         timer <= timer - 8'd1;
+                    end else if (resume) begin
+                        resume    <= 1'b0;
+                        state     <= ACQUIRE;
+                        preset    <= 1'b0;
+                        arm       <= 1'b1;
+                        window    <= WINDOW_ARMED;
+                        windows   <= 4'd0;
+                        last_good <= 1'b0;
                     end else begin
                         state         <= SEARCH;
                         band          <= BAND_START;
@@ -254,9 +310,18 @@ module llaclk_sequencer #(
                         timer     <= 8'(STEP_CYCLES - 1);
 
                         if (trial_bit == BIT_FINAL) begin
-                            band     <= best_code;
-                            cal_fail <= best_count > TARGET + REACH_COUNTS[9:0]
-                                     || best_count < TARGET - REACH_COUNTS[9:0];
+                            // A repeat search that returns a code already
+                            // tried ends the calibration on that code.
+                            band          <= best_code;
+                            searched_code <= best_code;
+                            if (best_count > TARGET + REACH_COUNTS[9:0]
+                                    || best_count < TARGET - REACH_COUNTS[9:0]
+                                    || best_tried) begin
+                                cal_fail <= 1'b1;
+                                attempt  <= ATTEMPT_FAILED;
+                            end else begin
+                                attempt  <= ATTEMPT_SEARCHED;
+                            end
                             state    <= ACQUIRE;
                             preset   <= 1'b0;
                             arm      <= 1'b1;
@@ -268,7 +333,13 @@ module llaclk_sequencer #(
                             band      <= kept_code | (trial_mask >> 1);
                         end else if (result_fast && band == 5'd31) begin
                             // slowest code still fast, nothing to compare with
-                            cal_fail <= error > REACH_COUNTS[9:0];
+                            searched_code <= band;
+                            if (error > REACH_COUNTS[9:0] || last_tried) begin
+                                cal_fail <= 1'b1;
+                                attempt  <= ATTEMPT_FAILED;
+                            end else begin
+                                attempt  <= ATTEMPT_SEARCHED;
+                            end
                             state    <= ACQUIRE;
                             preset   <= 1'b0;
                             arm      <= 1'b1;
@@ -297,30 +368,52 @@ module llaclk_sequencer #(
                         window     <= WINDOW_IDLE;
                         realigning <= 1'b0;
                         present    <= 6'd0;
-                        clean_hold <= hold && !empty;
+                        clean_hold <= hold && !empty && !irregular;
                         slow       <= up_late;
                     end else if (window_done) begin
                         windows   <= windows + 4'd1;
                         last_good <= result_good;
                         if (lock_ready) begin
-                            state <= LOCKED;
-                            lock  <= 1'b1;
+                            state         <= LOCKED;
+                            lock          <= 1'b1;
+                            retry         <= 1'b0;
+                            searched_code <= band;
+                            if (attempt == ATTEMPT_NEIGHBOUR)
+                                attempt <= ATTEMPT_SEARCHED;
                         end
 
-                        // ACQUIRE timeout, one band toward the error, then a
-                        // new search. At either end of the bank the search
-                        // would only return here, so the loop keeps trying.
+                        // ACQUIRE timeout
+                        // The first steps one band toward the error and
+                        // acquires again with no search, after the preset
+                        // has brought vtune back from the pump's limit. The
+                        // second searches again, and a search that returns a
+                        // tried code, or a step past either end of the bank,
+                        // ends in cal_fail. After that the loop keeps trying
+                        // on its band.
                         if (windows == 4'(ACQUIRE_WINDOWS - 1) && !lock_ready) begin
-                            if (result_fast ? band != 5'd31 : band != 5'd0) begin
-                                band   <= result_fast ? band + 5'd1 : band - 5'd1;
+                            windows     <= 4'd0;
+                            last_good   <= 1'b0;
+                            window      <= WINDOW_ARMED;
+                            drift_armed <= 1'b0;
+                            drift_left  <= 3'd0;
+                            if (attempt == ATTEMPT_SEARCHED && neighbour_exists
+                                    || attempt == ATTEMPT_NEIGHBOUR) begin
                                 state  <= SETTLE;
                                 timer  <= 8'(SETTLE_CYCLES - 1);
                                 preset <= 1'b1;
                                 arm    <= 1'b0;
                                 window <= WINDOW_IDLE;
+                            end
+                            if (attempt == ATTEMPT_SEARCHED && neighbour_exists) begin
+                                band           <= neighbour;
+                                neighbour_code <= neighbour;
+                                attempt        <= ATTEMPT_NEIGHBOUR;
+                                resume         <= 1'b1;
+                            end else if (attempt == ATTEMPT_NEIGHBOUR) begin
+                                retry  <= 1'b1;
                             end else begin
                                 cal_fail <= 1'b1;
-                                windows  <= 4'd0;
+                                attempt  <= ATTEMPT_FAILED;
                             end
                         end
                     end
@@ -334,7 +427,7 @@ module llaclk_sequencer #(
                         window     <= WINDOW_IDLE;
                         realigning <= 1'b0;
                         present    <= 6'd0;
-                        clean_hold <= hold && !empty;
+                        clean_hold <= hold && !empty && !irregular;
                         slow       <= up_late;
                     end else if (window_done) begin
                         if (!result_good) begin
@@ -351,9 +444,10 @@ module llaclk_sequencer #(
                 end
 
                 HOLDOVER: begin
-                    // Any cycle without a reference edge marks the hold as a
-                    // reference loss, never as drift.
-                    if (empty)
+                    // A cycle without a reference edge, or a prescaled period
+                    // outside its limits, marks the hold as a reference
+                    // fault, never as drift.
+                    if (empty || irregular)
                         clean_hold <= 1'b0;
 
                     if (!realigning) begin
@@ -364,6 +458,7 @@ module llaclk_sequencer #(
                                 // the varactor, so step and search again.
                                 drift_armed <= 1'b0;
                                 drift_left  <= 3'd0;
+                                retry       <= 1'b0;
                                 band        <= slow ? (band != 5'd0 ? band - 5'd1 : band)
                                                     : (band != 5'd31 ? band + 5'd1 : band);
                                 state       <= SETTLE;
@@ -400,13 +495,16 @@ module llaclk_sequencer #(
 
             // Enable low returns to RESET from any state
             if (!enable && state != RESET) begin
-                state   <= RESET;
-                band    <= BAND_START;
-                preset  <= 1'b1;
-                arm     <= 1'b0;
-                lock    <= 1'b0;
-                realign <= 1'b0;
-                window  <= WINDOW_IDLE;
+                state       <= RESET;
+                band        <= BAND_START;
+                preset      <= 1'b1;
+                arm         <= 1'b0;
+                lock        <= 1'b0;
+                realign     <= 1'b0;
+                window      <= WINDOW_IDLE;
+                resume      <= 1'b0;
+                drift_armed <= 1'b0;
+                drift_left  <= 3'd0;
             end
         end
     end

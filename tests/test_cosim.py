@@ -171,3 +171,42 @@ def test_restart_error_without_release_fails():
 def test_restart_error_stopped_divider_fails():
     with pytest.raises(cosim.CosimError):
         cosim.restart_error(HISTORY, [31.0 * NS, 95.0 * NS], 1 * NS, 50 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Reference edges of the plant
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def plant(monkeypatch):
+    monkeypatch.setattr(cosim, "sim_time", lambda: 100 * NS)
+    return cosim.Plant(None, loop=None, f_ref=100e6, reference_phase=3 * NS)
+
+
+def test_reference_edges_known_answer(plant):
+    assert plant.next_reference() == pytest.approx(113 * NS)
+
+
+def test_shift_reference_delays_every_later_edge(plant):
+    plant.shift_reference(2.5 * NS)
+    assert plant.next_reference() == pytest.approx(115.5 * NS)
+    plant.shift_reference(4 * NS)
+    assert plant.next_reference() == pytest.approx(119.5 * NS)
+
+
+@pytest.mark.parametrize("offset", [-1 * NS, 10 * NS, 12 * NS])
+def test_shift_reference_outside_a_period_fails(plant, offset):
+    with pytest.raises(cosim.CosimError):
+        plant.shift_reference(offset)
+
+
+def test_add_reference_keeps_extra_edges_in_order(plant):
+    plant.add_reference(130 * NS)
+    plant.add_reference(118 * NS)
+    assert plant.extra == [118 * NS, 130 * NS]
+    assert plant.next_reference() == pytest.approx(113 * NS)
+
+
+def test_add_reference_in_the_past_fails(plant):
+    with pytest.raises(cosim.CosimError):
+        plant.add_reference(100 * NS)

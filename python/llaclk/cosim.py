@@ -162,7 +162,9 @@ class Plant:
         self.probe = None
         self.changes = []
         self.reference_edges = []
+        self.extra_edges = []
         self.divider_edges = []
+        self.extra = []
 
         self._edge = 1
         self._divider_fall = None
@@ -187,6 +189,23 @@ class Plant:
 
     def next_reference(self):
         return self.phase + self._edge * self.period
+
+    def add_reference(self, time):
+        """One extra reference edge at time, between the regular ones."""
+        if time <= self.now():
+            raise CosimError(f"extra reference edge at {time:.6g} s is not ahead")
+        self.extra.append(time)
+        self.extra.sort()
+
+    def shift_reference(self, offset):
+        """Delay every later reference edge by offset, under one period.
+
+        A delay moves no edge into the past and brings no two edges closer
+        than a period, so it may come at any time.
+        """
+        if not 0.0 <= offset < self.period:
+            raise CosimError(f"reference shift {offset:.6g} s is not within a period")
+        self.phase += offset
 
     def sample_every(self, start, stop, step):
         """Extra loop samples, for peaks between the clock edges."""
@@ -257,6 +276,8 @@ class Plant:
 
     def _events(self):
         events = [(self.next_reference(), "reference")]
+        if self.extra:
+            events.append((self.extra[0], "extra"))
         divider = self.loop.next_divider_edge()
         if divider is not None:
             events.append((divider, "divider"))
@@ -338,7 +359,7 @@ class Plant:
             target = max(math.ceil(time * 1e12 - 1e-3), self._last_ps + 2 * STEP_PS,
                          now_ps + STEP_PS)
             await Timer(target - now_ps, unit="ps")
-            if kind == "reference":
+            if kind in ("reference", "extra"):
                 dut.ref_in.value = 0
             else:
                 self._loop_inputs(time)
@@ -354,6 +375,13 @@ class Plant:
                     dut.ref_in.value = 1
                     self.loop.reference_edge(time)
                     self.reference_edges.append(time)
+                await ReadOnly()
+                self._push_controls(time, ("div_rst", "clk_dead"))
+            elif kind == "extra":
+                self.extra.pop(0)
+                dut.ref_in.value = 1
+                self.loop.reference_edge(time)
+                self.extra_edges.append(time)
                 await ReadOnly()
                 self._push_controls(time, ("div_rst", "clk_dead"))
             elif kind == "divider":

@@ -29,6 +29,19 @@ DEAD_SLACK     = 0.3e-6
 FLAT_SHARE     = 0.85
 PINNED_RANGE   = 0.05           # pump compliance narrowed to this above vmid for the pinned case
 PINNED_FAST    = 6e6            # code 31 above the target at vmid
+NEIGHBOUR_CODE = 16             # mid-bank code that reads nearest and pins
+NEIGHBOUR_FAST = 6.3e6          # that code above the target at vmid
+NEIGHBOUR_TRIES = 12            # window phases tried until the search keeps it
+NARROW_RANGE   = 0.06           # whole pump range around vmid, under one band step
+WINDOW_TIME    = 256e-8         # one count window of 256 reference cycles
+TIMEOUT_TIME   = 8 * WINDOW_TIME
+PRESET_TIME    = 1.28e-6        # preset ahead of the acquisition on the neighbour
+SEARCH_TIME    = 19e-6          # settle, search and final comparison, with slack
+RETURN_PHASES  = tuple(k / 8 for k in range(8))
+STOP_PHASES    = (0.0, 0.25, 0.5, 0.75)
+GLITCH_DELAY   = 5e-9           # extra reference edge after a regular one
+GLITCH_AFTER   = 3e-6
+PHASE_STEP     = 2e-9           # reference delay that trips the short watchdog
 DRIFT_STEPS    = 4.0
 DRIFT_PAST     = 0.15           # steps past the reach of the locked band
 DRIFT_TIME     = 8e-6
@@ -291,18 +304,50 @@ async def ref_stop_search(dut):
     case.finish()
 
 
+async def swept(cases):
+    """Run each case coroutine, then fail once for all that missed."""
+    missed = 0
+    for case in cases:
+        try:
+            await case
+        except AssertionError:
+            missed += 1
+    assert not missed, f"{missed} phases missed"
+
+
+async def return_shifted(plant, removed, gap, phase):
+    """Reference back after gap, moved by phase of a period against clk_div."""
+    plant.remove_reference(removed, removed + gap)
+    await plant.run(duration=0.5 * gap)
+    plant.shift_reference(phase * plant.period)
+    await plant.run(stop=removed + gap)
+
+
+def return_phase(plant, returned):
+    """First returning reference edge after the last clk_div edge, in periods."""
+    edge = next((t for t in plant.reference_edges if t >= returned), None)
+    last = [t for t in plant.divider_edges if edge is not None and t <= edge]
+    if not last:
+        return None
+    return round((edge - last[-1]) / plant.period, 3)
+
+
 @cocotb.test()
 async def ref_stop_acquire(dut):
-    """Reference gone for 5 us during ACQUIRE, then relock without a search."""
+    """Reference gone for 5 us during ACQUIRE, then relock without a search,
+    with the reference back at several phases against clk_div."""
+    await swept(ref_stop_acquire_at(dut, phase) for phase in STOP_PHASES)
+
+
+async def ref_stop_acquire_at(dut, phase):
     p = parameters()
-    case = Case("ref_stop_acquire")
+    case = Case(f"ref_stop_acquire phase {phase:.2f}")
     plant = await cold(dut, p)
     await plant.run(duration=LOCK_LIMIT, until=lambda: plant.state() == ACQUIRE)
     await plant.run(duration=1e-6)
     band = plant.output("band")
     removed = plant.now()
-    plant.remove_reference(removed, removed + 5e-6)
-    await plant.run(duration=5e-6)
+    await return_shifted(plant, removed, 5e-6, phase)
     flagged = plant.first("ref_lost", 1, removed)
     edges = missing_edges(plant, removed, flagged)
     case.note(flag_edges=edges)
@@ -314,7 +359,8 @@ async def ref_stop_acquire(dut):
     returned = plant.now()
     ok = await plant.run(duration=RELOCK_LIMIT, until=lambda: plant.output("lock") == 1)
     case.expect(ok, "no relock")
-    case.note(relock_us=round(1e6 * (plant.now() - returned), 3))
+    case.note(relock_us=round(1e6 * (plant.now() - returned), 3),
+              return_phase=return_phase(plant, returned))
     realignment(plant, case, returned)
     case.expect(entries(plant, SEARCH, removed) == 0, "searched again")
     case.expect(plant.output("band") == band, "band changed")
@@ -356,18 +402,23 @@ async def ref_stop_after_return(dut):
 
 @cocotb.test()
 async def return_after_5us(dut):
-    """Reference back after 5 us: one realignment and a relock without a search."""
+    """Reference back after 5 us: one realignment and a relock without a
+    search, with the reference back at phases over one clk_div period."""
+    await swept(return_after_5us_at(dut, phase) for phase in RETURN_PHASES)
+
+
+async def return_after_5us_at(dut, phase):
     p = parameters()
-    case = Case("return_after_5us")
+    case = Case(f"return_after_5us phase {phase:.3f}")
     plant = await locked(dut, p, case)
     band = plant.output("band")
     removed = plant.now()
-    plant.remove_reference(removed, removed + 5e-6)
-    await plant.run(duration=5e-6)
+    await return_shifted(plant, removed, 5e-6, phase)
     returned = plant.now()
     ok = await plant.run(duration=RELOCK_LIMIT, until=lambda: plant.output("lock") == 1)
     case.expect(ok, "no relock")
-    case.note(relock_us=round(1e6 * (plant.now() - returned), 3))
+    case.note(relock_us=round(1e6 * (plant.now() - returned), 3),
+              return_phase=return_phase(plant, returned))
     realignment(plant, case, returned)
     await plant.run(duration=2e-6)
     worst = peak_error(plant, removed, plant.now())
@@ -396,6 +447,39 @@ async def two_dropouts(dut):
     rises = sum(1 for t, v in plant.history("ref_lost") if v == 1 and t >= start)
     case.note(ref_lost_flags=rises, holdovers=entries(plant, HOLDOVER, start))
     case.expect(rises == 2, f"{rises} loss flags for two dropouts")
+    case.expect(entries(plant, SEARCH, start) == 0 and entries(plant, SETTLE, start) == 0,
+                "searched again")
+    case.expect(all(v == band for t, v in plant.history("band") if t >= start), "band changed")
+    plant.stop()
+    case.finish()
+
+
+@cocotb.test()
+async def two_glitches(dut):
+    """Two extra reference edges, each 5 ns after a regular one, the second
+    3 us after the relock from the first, keep the band."""
+    p = parameters()
+    case = Case("two_glitches")
+    plant = await locked(dut, p, case)
+    band = plant.output("band")
+    start = plant.now()
+    relocks = []
+    for number in range(2):
+        glitch = plant.next_reference() + GLITCH_DELAY
+        plant.add_reference(glitch)
+        await plant.run(stop=glitch + 1e-9)
+        held = await plant.run(duration=1e-6, until=lambda: plant.state() == HOLDOVER)
+        case.expect(held, f"glitch {number + 1} gave no hold, the case shows nothing")
+        ok = await plant.run(duration=RELOCK_LIMIT, until=lambda: plant.output("lock") == 1)
+        case.expect(ok, f"no relock {1e6 * RELOCK_LIMIT:.0f} us after glitch {number + 1}")
+        if number == 1:
+            realignment(plant, case, glitch)
+        relocks.append(round(1e6 * (plant.now() - glitch), 3))
+        if not ok:
+            break
+        await plant.run(duration=GLITCH_AFTER)
+    case.note(relock_us=relocks, holdovers=entries(plant, HOLDOVER, start),
+              ref_lost_flags=sum(1 for t, v in plant.history("ref_lost") if v == 1 and t >= start))
     case.expect(entries(plant, SEARCH, start) == 0 and entries(plant, SETTLE, start) == 0,
                 "searched again")
     case.expect(all(v == band for t, v in plant.history("band") if t >= start), "band changed")
@@ -435,14 +519,27 @@ async def drift(dut, name, steps, rule):
     for tick in range(1, ticks + 1):
         await plant.run(duration=DRIFT_TICK)
         plant.retune(plant.now(), p.tuning.shifted(steps * tick / ticks))
-    await plant.run(duration=70e-6, until=lambda: plant.state() == SEARCH)
-    searched = plant.first("state", SEARCH, start)
-    case.expect(searched is not None, "no new search")
-    if searched is not None:
-        stepped = band_before(plant, searched)
-        case.note(step_band=stepped)
-        case.expect(stepped is not None and abs(stepped - band) == 1, "no neighbour step")
-    ok = await plant.run(duration=LOCK_LIMIT, until=lambda: plant.output("lock") == 1)
+    if rule == "hold":
+        await plant.run(duration=70e-6, until=lambda: plant.state() == SEARCH)
+        searched = plant.first("state", SEARCH, start)
+        case.expect(searched is not None, "no new search")
+        if searched is not None:
+            stepped = band_before(plant, searched)
+            case.note(step_band=stepped)
+            case.expect(stepped is not None and abs(stepped - band) == 1, "no neighbour step")
+        ok = await plant.run(duration=LOCK_LIMIT, until=lambda: plant.output("lock") == 1)
+    else:
+        # The timeout acquires on the neighbour with no search, and only a
+        # second timeout there searches again.
+        await plant.run(duration=70e-6, until=lambda: plant.output("band") != band)
+        stepped = next((t for t, v in plant.history("band") if t >= start and v != band), None)
+        case.expect(stepped is not None, "no band step")
+        if stepped is not None:
+            case.note(step_band=plant.output("band"))
+            case.expect(abs(plant.output("band") - band) == 1, "no neighbour step")
+            case.expect(plant.first("state", SEARCH, start) is None, "stepped with a search")
+        ok = await plant.run(duration=TIMEOUT_TIME + SEARCH_TIME + LOCK_LIMIT,
+                             until=lambda: plant.output("lock") == 1)
     case.expect(ok, "no lock after the search")
     if ok:
         await stays_locked(plant, case, 10e-6)
@@ -458,6 +555,7 @@ async def drift(dut, name, steps, rule):
         case.expect(SETTLE in after_hold, "a second hold after the relock did not step the band")
     else:
         case.expect(SETTLE not in after_hold, "stepped from HOLDOVER, not from the ACQUIRE timeout")
+        case.expect(sequence.count(SEARCH) <= 1, "searched more than once")
     plant.stop()
     case.finish()
 
@@ -509,6 +607,168 @@ async def pinned_loop(dut):
                 "counts outside 1, the case shows nothing")
     case.expect(plant.first("lock", 1, entered) is None, "pinned loop declared locked")
     case.expect(windows >= 7.9, "ACQUIRE ended before its timeout")
+    plant.stop()
+    case.finish()
+
+
+def tank_offset(p, solve):
+    """Tank shift in band steps that brings solve(tuning) to zero."""
+    offset = 0.0
+    for _ in range(60):
+        here = solve(p.tuning.shifted(offset))
+        offset -= here / (solve(p.tuning.shifted(offset + 1.0)) - here)
+    return offset
+
+
+def windows_of(plant, state, start, stop):
+    """Count outputs of the windows closed in state between start and stop,
+    the first window after each entry left out for its pull-in."""
+    window = 256 * plant.period
+    entered = None
+    counts = []
+    marks = sorted([(t, 0, v) for t, v in plant.history("state")]
+                   + [(t, 1, v) for t, v in plant.history("count")])
+    for time, kind, value in marks:
+        if kind == 0:
+            entered = time if value == state else None
+        elif entered is not None and entered + 1.1 * window < time and start <= time <= stop:
+            counts.append(value)
+    return counts
+
+
+async def phase_hold(plant, case, text):
+    """Reference delayed in lock with every edge present, a hold that reads
+    as drift, then the relock."""
+    plant.shift_reference(PHASE_STEP)
+    held = await plant.run(duration=1e-6, until=lambda: plant.state() == HOLDOVER)
+    case.expect(held, f"no hold {text}, the case shows nothing")
+    ok = await plant.run(duration=RELOCK_LIMIT, until=lambda: plant.output("lock") == 1)
+    case.expect(ok, f"no relock {text}")
+
+
+@cocotb.test()
+async def drift_cleared_by_enable(dut):
+    """A hold with every edge present arms the drift rule, and enable low
+    clears it, so the same hold just after the next lock keeps the band."""
+    p = parameters()
+    case = Case("drift_cleared_by_enable")
+    plant = await locked(dut, p, case)
+    start = plant.now()
+    await phase_hold(plant, case, "before enable fell")
+
+    dut.enable.value = 0
+    await plant.run(duration=1e-6)
+    case.expect(plant.state() == RESET, "enable low left the controller running")
+    dut.enable.value = 1
+    ok = await plant.run(duration=LOCK_LIMIT, until=lambda: plant.output("lock") == 1)
+    case.expect(ok, "no lock after enable")
+    band = plant.output("band")
+    second = plant.now()
+    await phase_hold(plant, case, "after enable")
+    case.note(band=plant.output("band"), states=states(plant, start))
+    case.expect(entries(plant, SETTLE, second) == 0 and plant.output("band") == band,
+                "the hold after enable stepped the band")
+    plant.stop()
+    case.finish()
+
+
+@cocotb.test()
+async def pinned_neighbour(dut):
+    """Mid-bank band beyond the pump's upper limit: lock on its neighbour
+    after the timeout, with no second search.
+
+    Code 16 sits NEIGHBOUR_FAST above the target at vmid with the pump's
+    upper limit just above vmid, so it pins with the VCO fast while counting
+    within 1, and code 17 locks below vmid. The final comparison reads the
+    two codes about equally far off, so the window phase decides which one
+    the search keeps, and phases are tried until it keeps code 16.
+    """
+    p = parameters()
+    p = dataclasses.replace(p, v_high=p.vmid + PINNED_RANGE)
+    case = Case("pinned_neighbour")
+    code = NEIGHBOUR_CODE
+    offset = tank_offset(p, lambda t: t.frequency(code, p.vmid) - F_TARGET - NEIGHBOUR_FAST)
+    tuning = p.tuning.shifted(offset)
+    case.note(offset_steps=round(offset, 3),
+              limit_error_pct=round(100 * (tuning.frequency(code, p.v_high) / F_TARGET - 1), 4),
+              neighbour_error_pct=round(100 * (tuning.frequency(code + 1, p.vmid) / F_TARGET - 1), 4))
+
+    plant = None
+    for trial in range(NEIGHBOUR_TRIES):
+        phase = trial / NEIGHBOUR_TRIES
+        plant = await cold(dut, p, offset, phase)
+        await plant.run(duration=LOCK_LIMIT, until=lambda: plant.state() == ACQUIRE)
+        if plant.output("band") == code:
+            break
+        plant.stop()
+        plant = None
+    if not case.expect(plant is not None, f"no window phase left code {code} after the search"):
+        case.finish()
+    case.note(phase=round(phase, 3))
+
+    entered = plant.now()
+    ok = await plant.run(duration=TIMEOUT_TIME + LOCK_LIMIT, until=lambda: plant.output("lock") == 1)
+    lock = plant.now()
+    stepped = next((t for t, v in plant.history("band") if t >= entered and v != code), None)
+    case.note(enable_to_lock_us=round(1e6 * (lock - plant.enabled + p.startup), 3) if ok else None,
+              step_us=None if stepped is None else round(1e6 * (stepped - entered), 3),
+              band=plant.output("band"))
+    case.expect(ok, "no lock")
+    case.expect(stepped is not None and plant.output("band") == code + 1,
+                f"locked on {plant.output('band')}, not on {code + 1}")
+    if stepped is not None:
+        counts = windows_of(plant, ACQUIRE, entered, stepped)
+        case.note(pinned_counts=counts)
+        case.expect(counts and all(abs(v - 256) <= 1 for v in counts),
+                    "counts outside 1 before the step, the case shows nothing")
+        case.expect(stepped - entered >= TIMEOUT_TIME - 0.1 * WINDOW_TIME, "stepped before the timeout")
+        declared = plant.first("lock", 1, entered)
+        case.expect(declared is None or declared >= stepped, "pinned band declared locked")
+    case.expect(entries(plant, SEARCH) == 1, "searched again")
+    case.expect(plant.output("cal_fail") == 0, "cal_fail set")
+    if ok:
+        await stays_locked(plant, case)
+    plant.stop()
+    case.finish()
+
+
+@cocotb.test()
+async def narrow_range(dut):
+    """Pump range under one band step with the target between two codes:
+    cal_fail within one more search and two timeouts, then no search."""
+    p = parameters()
+    p = dataclasses.replace(p, v_low=p.vmid - 0.5 * NARROW_RANGE, v_high=p.vmid + 0.5 * NARROW_RANGE)
+    case = Case("narrow_range")
+    code = NEIGHBOUR_CODE
+    offset = tank_offset(p, lambda t: t.frequency(code, p.vmid) + t.frequency(code + 1, p.vmid)
+                         - 2 * F_TARGET)
+    tuning = p.tuning.shifted(offset)
+    reach = [round(100 * (tuning.frequency(c, v) / F_TARGET - 1), 4)
+             for c in (code, code + 1) for v in (p.v_low, p.v_high)]
+    case.note(offset_steps=round(offset, 3), reach_pct=reach)
+    case.expect(min(reach[:2]) > 0 and max(reach[2:]) < 0,
+                "a code reaches the target, the case shows nothing")
+
+    plant = await cold(dut, p, offset)
+    await plant.run(duration=LOCK_LIMIT, until=lambda: plant.state() == ACQUIRE)
+    first = plant.now()
+    bound = 2 * (TIMEOUT_TIME + PRESET_TIME) + SEARCH_TIME
+    failed = await plant.run(duration=bound + 2e-6, until=lambda: plant.output("cal_fail") == 1)
+    ended = plant.now()
+    acquired = [band_before(plant, t + 1e-12) for t, v in plant.history("state") if v == ACQUIRE]
+    case.note(cal_fail_us=round(1e6 * (ended - first), 3) if failed else None,
+              acquired_bands=acquired, band=plant.output("band"))
+    case.expect(failed and ended - first <= bound,
+                f"no cal_fail within {1e6 * bound:.1f} us of the first ACQUIRE")
+    case.expect(entries(plant, SEARCH) == 2, f"{entries(plant, SEARCH)} searches")
+    case.expect(plant.output("band") in (code, code + 1), "cal_fail on a code not tried")
+
+    band = plant.output("band")
+    await plant.run(duration=2 * TIMEOUT_TIME)
+    case.expect(entries(plant, SEARCH, ended) == 0 and plant.output("band") == band,
+                "searched or stepped after cal_fail")
+    case.expect(plant.output("cal_fail") == 1, "cal_fail fell")
+    case.expect(plant.first("lock", 1) is None, "lock declared")
     plant.stop()
     case.finish()
 
