@@ -11,7 +11,7 @@ RUN      := build/signoff/llaclk
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test tables signoff sim logic logic-table plots results crossings lock clean
+.PHONY: all venv test tables signoff sim logic logic-table plots results crossings lock-whole lock clean
 
 all: tables signoff
 
@@ -64,6 +64,11 @@ CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 crossings: venv
 	signoff sim tests/crossings/crossings.toml vco gate pump model \
 		--corner $(CROSSINGS) --samples 2 --out build/crossings
+
+# Whole transistor lock from the preset at one corner, outside CI
+WHOLE ?= build/whole
+lock-whole: venv
+	signoff sim tests/whole/whole.toml whole --corner $(CORNER) --out $(WHOLE)/$(CORNER)
 
 # README results table from the last sign-off run
 results: venv

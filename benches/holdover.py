@@ -73,6 +73,7 @@ def measurements(corner, folder, jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         point, rows = tuning(corner, folder, pool)
         cvt, gain = vco.small_signal(corner, folder / "vco")
+        port = blocks.port(corner, folder / "port", [(point.code, point.vtune)], pool)
         pump, icp_up, icp_dn = blocks.pump(corner, folder)
         vmid, preset_tau = blocks.preset(corner, folder)
         watchdog_short, watchdog_long = blocks.watchdog(corner, folder, pool)
@@ -83,6 +84,7 @@ def measurements(corner, folder, jobs):
             "temp":           corner.temp,
             "tuning":         rows,
             "cvt":            cvt,
+            "port":           port,
             "vvar_gain":      gain,
             "pump":           pump,
             "icp_up":         icp_up,

@@ -4,8 +4,12 @@
 #------------------------------------------------------------------------------
 
 import concurrent.futures
+import os
 import pathlib
+import re
 import sys
+import time as clock
+from typing import NamedTuple
 
 import numpy
 
@@ -51,6 +55,12 @@ LEVELS         = ("vco", "divider", "llaclk_analog")
 # input, behind its delay line.
 LOOP_REFERENCE     = "v(xana.xpfd.ref_delayed)"
 DETECTOR_REFERENCE = "v(xpfd.ref_delayed)"
+
+# The model's filter state: pump output, C1 top plate, and the port's C3,
+# which the varactor gates behind their feeds stand for
+PUMP_NODE      = "v(xana.cpout)"
+ZERO_NODE      = "v(xana.xlf.zero)"
+GATE_NODES     = tuple(f"v(xana.xvco.xcore.{gate})" for gate in vco.VARACTOR_GATES)
 
 
 #------------------------------------------------------------------------------
@@ -106,7 +116,7 @@ xana ref_in clk_out clk_div hold b0 b1 b2 b3 b4 en arm lock preset div_rst out_e
 cload clk_out 0 {C_LOAD}
 
 .ic {preset}
-.control
+{vco.tail_ic(corner, "xana.xvco.xcore")}.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -114,16 +124,34 @@ set numdgt=12
 save {' '.join(saves)}
 tran {step:.4e} {t_stop:.4e} 0 {step:.4e}
 wrdata result.dat {' '.join(saves)}
-rusage totaltime
+rusage everything
 .endc
 .end
 """
 
 
+class Timing(NamedTuple):
+    wall:   float     # s, the ngspice process
+    points: int       # accepted time points
+
+    @property
+    def point_seconds(self):
+        return self.wall / self.points
+
+
+ACCEPTED = re.compile(r"^\s*Accepted timepoints\s*=\s*(\d+)\s*$", re.MULTILINE)
+
+
 def simulate(corner, folder, code, vtune, t_stop, saves, **options):
-    spice.run(deck(corner, code, vtune, t_stop, saves, **options),
-              folder, folder.name)
-    return spice.read_wrdata(folder / "result.dat")
+    """Waveforms of one loop deck, and the wall time its run took."""
+    start = clock.perf_counter()
+    log = spice.run(deck(corner, code, vtune, t_stop, saves, **options),
+                    folder, folder.name)
+    wall = clock.perf_counter() - start
+    accepted = ACCEPTED.findall(log.read_text(errors="replace"))
+    if len(accepted) != 1 or int(accepted[0]) < 1:
+        raise bench.BenchError(f"{log}: no count of accepted time points")
+    return spice.read_wrdata(folder / "result.dat"), Timing(wall, int(accepted[0]))
 
 
 #------------------------------------------------------------------------------
@@ -132,8 +160,8 @@ def simulate(corner, folder, code, vtune, t_stop, saves, **options):
 
 def tank_frequency(corner, folder, code, vtune):
     name = f"c{code:02d}_v{round(vtune * 1000):04d}"
-    data = simulate(corner, folder / name, code, vtune, T_TUNE,
-                    ["v(xana.tp)", "v(xana.tn)"], release=False)
+    data, _ = simulate(corner, folder / name, code, vtune, T_TUNE,
+                       ["v(xana.tp)", "v(xana.tn)"], release=False)
     time = data["time"]
     window = time >= T_TUNE - T_COUNT
     swing = data["v(xana.tp)"] - data["v(xana.tn)"]
@@ -152,11 +180,18 @@ def reference_start(first, lead):
     return t_reference
 
 
+class Prerun(NamedTuple):
+    first:     float          # s, first feedback edge after the release
+    frequency: float          # Hz, over the last 2 T_COUNT
+    nodes:     tuple          # V, filter state over the same cycles
+
+
 def prerun(corner, folder, code, vtune):
     """First feedback edge after the divider's release, and the tank's
-    frequency, with the pump disarmed and vtune held."""
-    data = simulate(corner, folder, code, vtune, T_PRERUN,
-                    ["v(clk_div)", "v(xana.tp)", "v(xana.tn)"])
+    frequency and filter state, with the pump disarmed and vtune held."""
+    data, _ = simulate(corner, folder, code, vtune, T_PRERUN,
+                       ["v(clk_div)", "v(xana.tp)", "v(xana.tn)", PUMP_NODE, ZERO_NODE,
+                        *GATE_NODES])
     feedback = rising(data, "v(clk_div)", corner.vdd)
     feedback = feedback[feedback > T_RELEASE]
     if feedback.size == 0:
@@ -164,7 +199,23 @@ def prerun(corner, folder, code, vtune):
     window = data["time"] >= T_PRERUN - 2 * T_COUNT
     frequency = measure.frequency(data["time"][window],
                                   (data["v(xana.tp)"] - data["v(xana.tn)"])[window], 0.0)
-    return feedback[0], frequency
+    nodes = filter_state(data, T_PRERUN - 2 * T_COUNT, T_PRERUN)
+    return Prerun(feedback[0], frequency, nodes)
+
+
+def filter_state(data, start, stop):
+    """Pump output, C1 top plate and the varactor gates' mean, each averaged
+    over the whole tank cycles between start and stop, which removes the
+    tank's ripple on the gates."""
+    time = data["time"]
+    cycles = measure.crossings(time, data["v(xana.tp)"] - data["v(xana.tn)"], 0.0, "rise")
+    cycles = cycles[(cycles >= start) & (cycles <= stop)]
+    if cycles.size < 2:
+        raise bench.BenchError(f"no whole tank cycle between {start:.4g} and {stop:.4g} s")
+    gates = sum(data[node] for node in GATE_NODES) / len(GATE_NODES)
+    grid = numpy.linspace(cycles[0], cycles[-1], 20 * (cycles.size - 1) * STEPS_CYCLE + 1)
+    return tuple(float(numpy.mean(numpy.interp(grid, time, values)))
+                 for values in (data[PUMP_NODE], data[ZERO_NODE], gates))
 
 
 def rising(data, node, vdd):
@@ -236,17 +287,21 @@ def model_figures(corner, jobs):
 # Two-run form
 #------------------------------------------------------------------------------
 
-# Wall time of one time point of the whole transistor loop with the machine
-# full, as in CI: the whole runs at ss_hot (2.33 us) and ff_cold (2.92 us)
-# took 30 and 38 minutes, about 6 ms a point, against the 5 ms that the first
-# loop's runs gave alone. A run estimated above WHOLE_LIMIT
-# takes the two-run form: a settling run with a behavioural oscillator and
-# divider, and ten reference cycles on transistors alone, started in lock.
-POINT_SECONDS  = 6.5e-3
-WHOLE_LIMIT    = 30.0
+# Wall time of one time point of the whole transistor loop with KLU and the
+# machine full: a 0.5 us whole run at tt (make lock-whole with
+# LLACLK_WHOLE_US=0.5) took 454 s for 68014 points, 6.7 ms a point, with the
+# load average between 5 and 10 on the 8 cores. The loop bench takes the
+# two-run form at every corner: a settling run with a behavioural oscillator
+# and divider, and ten reference cycles on transistors alone, started in
+# lock. The whole transistor lock from the preset runs outside CI (bench
+# whole), and the estimate is a record only.
+POINT_SECONDS  = 6.7e-3
+WHOLE_US       = "LLACLK_WHOLE_US"   # shortens the whole run, for a check only
 SETTLE_STEP    = 20e-12
 TEN_CYCLES     = 10
 TEN_STEP       = 100e-12      # reference leads the first edge of the ten cycles
+MODEL_LEAD     = 2.5e-9       # model starts this long before the first reference
+STATE_SPAN     = 1e-9         # filter state averaged this long either side
 VTUNE_GRID     = numpy.linspace(0.3, 1.5, 121)
 
 
@@ -254,14 +309,16 @@ def oscillator(corner, parameters, code, vtune, phase0):
     """Behavioural oscillator and divider fitted to the loop netlist's band.
 
     dev holds the VCO's phase against 2.40 GHz in cycles, so the divider's
-    phase is f_ref t + dev / N. The vtune input is the measured capacitance.
+    phase is f_ref t + dev / N. The vtune input is the port measured with the
+    tank running, R_in in series with C3, and the frequency follows the
+    voltage on C3 (vcap).
     """
     table = ", ".join(f"{v:.4f}, {parameters.tuning.frequency(code, v) - F_TARGET:.6e}"
                       for v in VTUNE_GRID)
-    c3 = parameters.c3(vtune)
     return f"""* behavioural oscillator
-cvco_in vtune 0 {c3:.4e}
-bdev 0 dev i = 1e-12 * pwl(v(vtune), {table})
+rvco_in vtune vcap {parameters.r_in(vtune):.4e}
+cvco_in vcap 0 {parameters.c3(vtune):.4e}
+bdev 0 dev i = 1e-12 * pwl(v(vcap), {table})
 cdev dev 0 1e-12
 
 * behavioural divider
@@ -288,7 +345,7 @@ rref ref_s ref {R_SOURCE}
 {control("arm", "arm", vdd, at=t_first - 3e-9)}
 
 {oscillator(corner, parameters, code, vtune, phase0)}
-.ic v(cpout)={vtune:.4f} v(vtune)={vtune:.4f} v(xlf.zero)={vtune:.4f} v(dev)=0
+.ic v(cpout)={vtune:.4f} v(vtune)={vtune:.4f} v(vcap)={vtune:.4f} v(xlf.zero)={vtune:.4f} v(dev)=0
 .control
 set num_threads=1
 set wr_singlescale
@@ -328,15 +385,28 @@ def counts_between(time, tank, edges):
     return numpy.diff(numpy.searchsorted(cycles, edges))
 
 
+class TenCycles(NamedTuple):
+    errors:      numpy.ndarray  # s, clk_div minus the reference at the detector
+    counts:      numpy.ndarray
+    power:       float          # W
+    timing:      Timing
+    slip:        float          # s, ref_in crossing after the one meant
+    delay:       float          # s, ref_in to the detector in this run
+    feedback:    float          # s, first clk_div edge after the prerun's
+    nodes:       tuple          # V, filter state MODEL_LEAD before the first edge
+    first_delay: float          # s, divider's first edge late against its later ones
+
+
 def ten_cycle_run(corner, folder, code, vtune, first, delay):
     """The whole transistor loop for ten cycles, started in lock, with the
     reference at the detector leading by TEN_STEP."""
     vdd = corner.vdd
     t_reference = reference_start(first, TEN_STEP + delay)
-    saves = [LOOP_REFERENCE, "v(clk_div)", "v(xana.tp)", "v(xana.tn)", "i(vsup)"]
+    saves = [LOOP_REFERENCE, "v(ref_in)", "v(clk_div)", "v(xana.tp)", "v(xana.tn)",
+             "i(vsup)", PUMP_NODE, ZERO_NODE, *GATE_NODES]
     t_stop = first + (TEN_CYCLES + 0.5) / F_REFERENCE
-    data = simulate(corner, folder / "ten", code, vtune, t_stop, saves,
-                    t_arm=first - 3e-9, t_reference=t_reference)
+    data, timing = simulate(corner, folder / "ten", code, vtune, t_stop, saves,
+                            t_arm=first - 3e-9, t_reference=t_reference)
     time = data["time"]
 
     reference = rising(data, LOOP_REFERENCE, vdd)
@@ -347,12 +417,51 @@ def ten_cycle_run(corner, folder, code, vtune, first, delay):
     if errors.size < TEN_CYCLES:
         raise bench.BenchError(f"only {errors.size} of {TEN_CYCLES} cycles")
 
-    counts = counts_between(time, data["v(xana.tp)"] - data["v(xana.tn)"],
-                            feedback[:TEN_CYCLES + 1])
+    # where the first error departs from TEN_STEP
+    pin = rising(data, "v(ref_in)", vdd)
+    pin = pin[(pin > reference[0] - 0.5 / F_REFERENCE) & (pin < reference[0])]
+    if pin.size == 0:
+        raise bench.BenchError("no ref_in edge before the first detector edge")
+    slip = pin[-1] - (first - TEN_STEP - delay)
+    slip = (slip + 0.5 / F_REFERENCE) % (1.0 / F_REFERENCE) - 0.5 / F_REFERENCE
+
+    tank = data["v(xana.tp)"] - data["v(xana.tn)"]
+    counts = counts_between(time, tank, feedback[:TEN_CYCLES + 1])
     window = (time >= feedback[0]) & (time <= feedback[TEN_CYCLES - 1])
     span = time[window][-1] - time[window][0]
     power = -vdd * numpy.trapezoid(data["i(vsup)"][window], time[window]) / span
-    return errors[:TEN_CYCLES], counts, power
+    start = reference[0] - MODEL_LEAD
+    nodes = filter_state(data, start - STATE_SPAN, start + STATE_SPAN)
+    first_delay = divider_first_delay(measure.crossings(time, tank, 0.0, "rise"),
+                                      feedback[:TEN_CYCLES])
+    return TenCycles(errors[:TEN_CYCLES], counts, power, timing, slip,
+                     reference[0] - pin[-1], feedback[0] - first, nodes, first_delay)
+
+
+def divider_first_delay(cycles, feedback, spread=5e-12):
+    """How much later the divider's first edge after its release comes than
+    its later edges, each timed from the tank's rising crossing before it.
+
+    The later edges must agree within spread, or the delay is no constant
+    and the figure means nothing.
+    """
+    cycles = numpy.asarray(cycles, dtype=float)
+    feedback = numpy.asarray(feedback, dtype=float)
+    if feedback.size < 3:
+        raise bench.BenchError(f"{feedback.size} divider edges, need 3")
+    before = numpy.searchsorted(cycles, feedback) - 1
+    if before[0] < 0 or numpy.any(before >= cycles.size - 1):
+        raise bench.BenchError("a divider edge has no tank cycle around it")
+    period = cycles[before + 1] - cycles[before]
+    phase = (feedback - cycles[before]) / period
+    later = phase[1:]
+    # a delay near a whole tank period may fall either side of a crossing
+    later = later - numpy.round(later - later[0])
+    if numpy.ptp(later * period[1:]) > spread:
+        raise bench.BenchError(f"divider delay spreads by {numpy.ptp(later * period[1:]):.3g} s "
+                               "over its later edges")
+    excess = phase[0] - numpy.mean(later)
+    return float((excess - numpy.round(excess)) * period[0])
 
 
 #------------------------------------------------------------------------------
@@ -380,8 +489,8 @@ def whole_run(corner, folder, code, vtune, first, t_lock, delay):
     t_reference = reference_start(first, PHASE_STEP + delay)
     saves = [LOOP_REFERENCE, "v(clk_div)", "v(xana.vtune)", "v(xana.tp)", "v(xana.tn)",
              "i(vsup)"]
-    data = simulate(corner, folder / "lock", code, vtune, first + t_lock, saves,
-                    t_arm=first - 3e-9, t_reference=t_reference)
+    data, timing = simulate(corner, folder / "lock", code, vtune, first + t_lock, saves,
+                            t_arm=first - 3e-9, t_reference=t_reference)
     time = data["time"]
     reference = rising(data, LOOP_REFERENCE, vdd)
     reference = reference[reference > first - 0.5 / F_REFERENCE]
@@ -394,11 +503,29 @@ def whole_run(corner, folder, code, vtune, first, t_lock, delay):
     counts = counts_between(time, data["v(xana.tp)"] - data["v(xana.tn)"],
                             feedback[:TEN_CYCLES + 1])
     write_vtune(folder / "vtune.csv", time, data["v(xana.vtune)"])
-    return reference - reference[0], errors, power, counts
+    return reference - reference[0], errors, power, counts, timing
 
 
-def loop_figures(corner, jobs):
-    vdd = corner.vdd
+def whole_length(t_lock):
+    """Run length of the whole transistor lock, shortened by LLACLK_WHOLE_US
+    for a check of the bench alone."""
+    value = os.environ.get(WHOLE_US, "").strip()
+    if not value:
+        return t_lock
+    try:
+        short = float(value) * 1e-6
+    except ValueError as error:
+        raise bench.BenchError(f"{WHOLE_US}={value!r} is not a number") from error
+    if not (LAST_CYCLES + 10) / F_REFERENCE <= short <= t_lock:
+        raise bench.BenchError(f"{WHOLE_US}={value} lies outside "
+                               f"{1e6 * (LAST_CYCLES + 10) / F_REFERENCE:.2f} to "
+                               f"{1e6 * t_lock:.2f} us")
+    return short
+
+
+def loop_figures(corner, jobs, whole=False):
+    """The two-run form, or with whole the whole transistor lock from the
+    preset, into figures."""
     folder = corner.folder
     figures = []
 
@@ -417,7 +544,7 @@ def loop_figures(corner, jobs):
                 ("kvco_mhz_v", abs(slope) / 1e6, "{:.2f}")]
 
     # feedback timing and free-running frequency with the pump disarmed
-    first, f_preset = prerun(corner, folder / "prerun", code, vtune)
+    first, f_preset, _ = prerun(corner, folder / "prerun", code, vtune)
     figures += [("first_feedback_ns", first * 1e9, "{:.3f}"),
                 ("preset_offset_mhz", (f_preset - F_TARGET) / 1e6, "{:.3f}")]
 
@@ -434,53 +561,123 @@ def loop_figures(corner, jobs):
                 ("run_us", t_lock * 1e6, "{:.3f}"),
                 ("whole_run_estimate_minutes", estimate, "{:.1f}")]
 
-    if estimate <= WHOLE_LIMIT:
-        time, errors, power, counts = whole_run(corner, folder, code, vtune, first, t_lock,
-                                                parameters.reference_delay)
-        compared = predicted
-        correction = numpy.sign(errors[0]) * (errors[0] - errors[TEN_CYCLES - 1])
-        figures += [("two_runs", 0, "{:d}"),
-                    ("correction_ps", 1e12 * correction, "{:.2f}"),
-                    ("cycle_count", int(counts.min()), "{:d}"),
-                    ("cycle_count", int(counts.max()), "{:d}")]
-    else:
-        time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
-        compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
+    if whole:
+        try:
+            return figures + whole_figures(corner, parameters, code, vtune, first,
+                                           whole_length(t_lock), predicted)
+        except Unsettled as error:
+            error.figures = figures + error.figures
+            raise
 
-        # ten cycles on transistors, vtune moved onto the prerun's frequency;
-        # a second prerun at that vtune times their first feedback edge,
-        # which moves with the tank's frequency from the divider's release
-        locked = vtune - (f_preset - F_TARGET) / slope
-        first_ten, f_ten = prerun(corner, folder / "prerun_ten", code, locked)
-        ten, counts, power = ten_cycle_run(corner, folder, code, locked, first_ten,
-                                           parameters.reference_delay)
-        correction = numpy.sign(ten[0]) * (ten[0] - ten[-1])
-        figures += [("two_runs", 1, "{:d}"),
-                    ("ten_vtune_v", locked, "{:.4f}"),
-                    ("ten_offset_mhz", (f_ten - F_TARGET) / 1e6, "{:.3f}"),
-                    ("ten_first_error_ps", 1e12 * ten[0], "{:.2f}"),
-                    ("ten_last_error_ps", 1e12 * ten[-1], "{:.2f}"),
-                    ("correction_ps", 1e12 * correction, "{:.2f}"),
-                    ("cycle_count", int(counts.min()), "{:d}"),
-                    ("cycle_count", int(counts.max()), "{:d}")]
+    time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
+    compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
 
-    # model against the step response, cycle by cycle
+    # ten cycles on transistors, vtune moved onto the prerun's frequency;
+    # a second prerun at that vtune times their first feedback edge,
+    # which moves with the tank's frequency from the divider's release
+    locked = vtune - (f_preset - F_TARGET) / slope
+    first_ten, f_ten, settled = prerun(corner, folder / "prerun_ten", code, locked)
+    ten = ten_cycle_run(corner, folder, code, locked, first_ten,
+                        parameters.reference_delay)
+    correction = numpy.sign(ten.errors[0]) * (ten.errors[0] - ten.errors[-1])
+    figures += [("two_runs", 1, "{:d}"),
+                ("ten_vtune_v", locked, "{:.4f}"),
+                ("ten_offset_mhz", (f_ten - F_TARGET) / 1e6, "{:.3f}"),
+                ("ten_first_error_ps", 1e12 * ten.errors[0], "{:.2f}"),
+                ("ten_last_error_ps", 1e12 * ten.errors[-1], "{:.2f}"),
+                ("ten_reference_slip_ps", 1e12 * ten.slip, "{:.2f}"),
+                ("ten_reference_delay_ns", 1e9 * ten.delay, "{:.4f}"),
+                ("ten_feedback_shift_ps", 1e12 * ten.feedback, "{:.2f}"),
+                ("ten_pump_v", ten.nodes[0], "{:.4f}"),
+                ("ten_zero_v", ten.nodes[1], "{:.4f}"),
+                ("ten_gates_v", ten.nodes[2], "{:.4f}"),
+                ("ten_divider_first_ps", 1e12 * ten.first_delay, "{:.2f}"),
+                ("ten_point_ms", 1e3 * ten.timing.point_seconds, "{:.3f}"),
+                ("correction_ps", 1e12 * correction, "{:.2f}"),
+                ("cycle_count", int(ten.counts.min()), "{:d}"),
+                ("cycle_count", int(ten.counts.max()), "{:d}")]
+
+    # model against the settling run, cycle by cycle
     predicted = -compared.error
     count = min(errors.size, predicted.size)
     if count < LAST_CYCLES + 10:
         raise bench.BenchError(f"only {count} reference cycles after the step")
     model_error = 100.0 * numpy.max(numpy.abs(errors[:count] - predicted[:count])) / PHASE_STEP
     last = errors[count - LAST_CYCLES:count]
+    static = float(numpy.mean(last))
     numpy.savetxt(folder / "lock.csv",
                   numpy.column_stack([time[:count], errors[:count], predicted[:count]]),
                   delimiter=",", header="time_s,phase_error_s,model_error_s",
                   comments="")
 
+    # Model over the ten transistor cycles from the run's own filter state.
+    # The tank's start pulls the varactor gates below vtune, and C1
+    # recharges them through R2 and R3 for hundreds of nanoseconds.
+    ten_offset = f_ten - parameters.tuning.frequency(code, settled[2])
+    followed = model.ten_cycles(parameters, code, ten.nodes, ten.errors[0], ten_offset,
+                                static, MODEL_LEAD, ten.first_delay, TEN_CYCLES)
+    agreement = model.ten_cycle_agreement(ten.errors, followed.error)
+    numpy.savetxt(folder / "ten.csv",
+                  numpy.column_stack([numpy.arange(TEN_CYCLES), ten.errors, followed.error]),
+                  delimiter=",", fmt=("%d", "%.6e", "%.6e"),
+                  header="cycle,transistor_error_s,model_error_s", comments="")
+
     figures += [("phase_error_ps", 1e12 * numpy.max(numpy.abs(last)), "{:.2f}"),
-                ("static_phase_ps", 1e12 * numpy.mean(last), "{:.2f}"),
+                ("static_phase_ps", 1e12 * static, "{:.2f}"),
                 ("model_error_pct", model_error, "{:.2f}"),
-                ("power_mw", 1e3 * power, "{:.3f}")]
+                ("ten_model_correction_ps",
+                 1e12 * (followed.error[0] - followed.error[-1]), "{:.2f}"),
+                ("ten_agreement_pct", agreement, "{:.2f}"),
+                ("power_mw", 1e3 * ten.power, "{:.3f}")]
     return figures
+
+
+def whole_figures(corner, parameters, code, vtune, first, t_lock, predicted):
+    """The whole transistor lock against the model's step from the same
+    preset, with the wall time of its run."""
+    folder = corner.folder
+    time, errors, power, counts, timing = whole_run(
+        corner, folder, code, vtune, first, t_lock, parameters.reference_delay)
+    predicted = -predicted.error
+    count = min(errors.size, predicted.size)
+    if count < LAST_CYCLES + 10:
+        raise bench.BenchError(f"only {count} reference cycles after the step")
+    errors, predicted, time = errors[:count], predicted[:count], time[:count]
+    numpy.savetxt(folder / "lock.csv", numpy.column_stack([time, errors, predicted]),
+                  delimiter=",", header="time_s,phase_error_s,model_error_s",
+                  comments="")
+
+    last = errors[-LAST_CYCLES:]
+    correction = numpy.sign(errors[0]) * (errors[0] - errors[TEN_CYCLES - 1])
+    figures = [("two_runs", 0, "{:d}"),
+               ("whole_us", 1e6 * t_lock, "{:.3f}"),
+               ("correction_ps", 1e12 * correction, "{:.2f}"),
+               ("cycle_count", int(counts.min()), "{:d}"),
+               ("cycle_count", int(counts.max()), "{:d}"),
+               ("phase_error_ps", 1e12 * numpy.max(numpy.abs(last)), "{:.2f}"),
+               ("static_phase_ps", 1e12 * numpy.mean(last), "{:.2f}"),
+               ("model_error_pct",
+                100.0 * numpy.max(numpy.abs(errors - predicted)) / PHASE_STEP, "{:.2f}"),
+               ("power_mw", 1e3 * power, "{:.3f}"),
+               ("wall_minutes", timing.wall / 60.0, "{:.2f}"),
+               ("points", timing.points, "{:d}"),
+               ("point_ms", 1e3 * timing.point_seconds, "{:.3f}")]
+
+    # settling to SETTLED about its own final value, as model_settle_us
+    try:
+        settle = model.settling_time(model.StepResponse(time, errors), SETTLED)
+    except model.ModelError as error:
+        raise Unsettled(figures, f"transistor loop: {error}") from error
+    figures.append(("settle_us", 1e6 * settle, "{:.3f}"))
+    return figures
+
+
+class Unsettled(bench.BenchError):
+    """A whole run whose figures stand but whose error never settled."""
+
+    def __init__(self, figures, message):
+        super().__init__(message)
+        self.figures = figures
 
 
 def write_vtune(path, time, vtune):
@@ -503,23 +700,28 @@ def write_vtune(path, time, vtune):
 #------------------------------------------------------------------------------
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        print("usage: loop.py model|loop", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "whole"):
+        print("usage: loop.py model|loop|whole", file=sys.stderr)
         return 2
+    status = 0
     try:
         corner = bench.environment()
         jobs = bench.jobs(2)
         if sys.argv[1] == "model":
             figures = model_figures(corner, jobs)
         else:
-            figures = loop_figures(corner, jobs)
+            figures = loop_figures(corner, jobs, whole=sys.argv[1] == "whole")
+    except Unsettled as error:
+        # the whole run's record stands, its failure too
+        print(f"{sys.argv[1]}: {error}", file=sys.stderr)
+        figures, status = error.figures, 1
     except (bench.BenchError, spice.SpiceError, ValueError) as error:
         print(f"{sys.argv[1]}: {error}", file=sys.stderr)
         return 1
 
     for name, value, form in figures:
         print(f"{name} = {form.format(value)}")
-    return 0
+    return status
 
 
 if __name__ == "__main__":

@@ -68,7 +68,8 @@ KICK           = vco.KICK
 
 FILTER_NODES   = ("cpout", "vtune", "xlf.zero")
 SAVES          = ("v(vtune)", "i(vprobe)", "v(xpfd.ref_delayed)", "v(clk_div)",
-                  "v(hold)", "v(tp)", "v(tn)")
+                  "v(hold)", "v(tp)", "v(tn)", "v(vvar1)", "v(vvar2)")
+RAIL_NODES     = ("v(vvar1)", "v(vvar2)")
 
 
 class Extreme(NamedTuple):
@@ -83,6 +84,7 @@ class PumpRun(NamedTuple):
     offset: float
     charge: float
     ripple: complex
+    rails: tuple
     static_phase: float
     vtune: float
 
@@ -92,6 +94,8 @@ class Spur(NamedTuple):
     vtune: float
     static_phase: float
     ripple: float
+    rail_ripple: float
+    gate_ripple: float
     dbc: float
 
 
@@ -151,7 +155,7 @@ vprobe cpprobe cpout 0
 * charge as the swing builds, which leaves vtune about 10 mV low in the window.
 .ic {preset}
 .ic {tank}
-
+{vco.tail_ic(corner)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -197,8 +201,10 @@ def pump_run(corner, folder, extreme, offset):
 
     vtune = data["v(vtune)"]
     ripple = spur.phasor(time, vtune, F_REFERENCE, T_START, T_STOP)
+    rails = tuple(spur.phasor(time, data[node], F_REFERENCE, T_START, T_STOP)
+                  for node in RAIL_NODES)
     level = numpy.trapezoid(vtune[window], time[window]) / (T_STOP - T_START)
-    return PumpRun(offset, charge, ripple, float(numpy.mean(errors)),
+    return PumpRun(offset, charge, ripple, rails, float(numpy.mean(errors)),
                    float(level))
 
 
@@ -235,14 +241,18 @@ def balance(corner, folder, extreme, offset, slope):
                                f"{BALANCE_RUNS} runs")
 
     share = (zero - first.offset) / (last.offset - first.offset)
-    ripple = abs(first.ripple + share * (last.ripple - first.ripple))
+    ripple = first.ripple + share * (last.ripple - first.ripple)
+    rails = [a + share * (b - a) for a, b in zip(first.rails, last.rails)]
+    gate = spur.gate_ripple(ripple, rails)
     result = Spur(
         extreme=extreme,
         vtune=first.vtune + share * (last.vtune - first.vtune),
         static_phase=(first.static_phase
                       + share * (last.static_phase - first.static_phase)),
-        ripple=ripple,
-        dbc=spur.sideband_dbc(extreme.kvco, ripple, F_REFERENCE),
+        ripple=abs(ripple),
+        rail_ripple=max(abs(rail) for rail in rails),
+        gate_ripple=gate,
+        dbc=spur.sideband_dbc(extreme.kvco, gate, F_REFERENCE),
     )
     return result, zero, slope
 
@@ -440,13 +450,18 @@ def main():
         print(f"kvco_{name}_mhz_v = {abs(result.extreme.kvco) / 1e6:.2f}")
         print(f"static_phase_{name}_ps = {result.static_phase * 1e12:.3f}")
         print(f"ripple_{name}_uv = {result.ripple * 1e6:.3f}")
+        print(f"rail_ripple_{name}_uv = {result.rail_ripple * 1e6:.3f}")
+        print(f"gate_ripple_{name}_uv = {result.gate_ripple * 1e6:.3f}")
         print(f"spur_{name}_dbc = {result.dbc:.2f}")
 
+    # The spur covers the pump path alone, with an ideal supply and clk_div
+    # from a source. The vvar rails' ripple is counted across the varactors.
     name, level = spur.worst_sideband(
-        [(r.extreme.name, r.extreme.kvco, r.ripple) for r in spurs], F_REFERENCE)
+        [(r.extreme.name, r.extreme.kvco, r.gate_ripple) for r in spurs], F_REFERENCE)
     worst = next(r for r in spurs if r.extreme.name == name)
     print(f"static_phase_ps = {worst.static_phase * 1e12:.3f}")
     print(f"ripple_uv = {worst.ripple * 1e6:.3f}")
+    print(f"rail_ripple_uv = {worst.rail_ripple * 1e6:.3f}")
     print(f"spur_dbc = {level:.2f}")
     return 0
 

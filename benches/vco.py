@@ -13,7 +13,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from llaclk import bench, spice, vco  # noqa: E402
+from llaclk import bench, blocks, spice, vco  # noqa: E402
 
 DEFAULT_JOBS = 4
 
@@ -27,11 +27,19 @@ FIGURES = (
     ("band_code",    "{:d}"),
     ("vtune_lock_v", "{:.4f}"),
     ("kvco_mhz_v",   "{:.2f}"),
+    ("port_r_kohm",  "{:.3f}"),
+    ("port_c_pf",    "{:.4f}"),
     ("vvar_peak_v",  "{:.4f}"),
+    ("device_peak_v",     "{:.4f}"),
+    ("device_peak_code",  "{:d}"),
+    ("device_peak_vtune", "{:.3f}"),
     ("power_mw",     "{:.3f}"),
+    ("tail_start_v",      "{:.4f}"),
+    ("tail_offset_mv",    "{:.2f}"),
 )
 
-ROW_FIGURES = ("f_low_ghz", "f_high_ghz", "span_steps", "load_ff", "vvar_peak_v")
+ROW_FIGURES = ("f_low_ghz", "f_high_ghz", "span_steps", "load_ff", "vvar_peak_v",
+               "device_peak_v")
 
 FAILURES = (bench.BenchError, spice.SpiceError, ValueError)
 
@@ -69,6 +77,11 @@ def run(corner, folder, pool):
     figures["vvar_peak_v"] = max(r.vvar_peak_v for r in results.values())
     figures["power_mw"] = power_point.core_power_w * 1e3
 
+    # tail gate start, and the largest mean offset it leaves from the mirror
+    figures["tail_start_v"] = vco.start_state(corner).tail_v
+    figures["tail_offset_mv"] = max((r.tail_offset_v for r in results.values()),
+                                    key=abs) * 1e3
+
     try:
         figures["span_steps"] = vco.span_steps(window)
     except FAILURES as error:
@@ -95,14 +108,37 @@ def run(corner, folder, pool):
     grid = {point: f for point, f in frequency.items()
             if point[0] in vco.grid_codes(band)}
     slopes = vco.local_slopes(grid, vco.grid_codes(band))
+    searched = {}
+
+    def search(code, vtune):
+        searched[code, vtune] = vco.oscillation(corner, folder, code, vtune)
+        return searched[code, vtune].f_hz
+
     try:
-        lock = vco.lock_point(
-            lambda code, vtune: vco.oscillation(corner, folder, code, vtune).f_hz,
-            vco.CODES, pool, known=frequency)
+        lock = vco.lock_point(search, vco.CODES, pool, known=frequency)
         figures["vtune_lock_v"] = lock.vtune
         figures["kvco_mhz_v"] = abs(lock.kvco) / 1e6
     except FAILURES as error:
         errors.append(f"lock point: {error}")
+    else:
+        try:
+            r_in, farad = blocks.port_run(corner, folder, lock.code, lock.vtune)
+            figures["port_r_kohm"] = r_in / 1e3
+            figures["port_c_pf"] = farad * 1e12
+        except FAILURES as error:
+            errors.append(f"port: {error}")
+
+    # device stress over every point run, the lock search's too
+    try:
+        (code, vtune), stress = vco.worst_stress(
+            {point: r.stress for point, r in {**results, **searched}.items()})
+        figures["device_peak_v"] = stress.volts
+        figures["device_peak_code"] = code
+        figures["device_peak_vtune"] = vtune
+        print(f"vco: device peak {stress.volts:.4f} V, {stress.pair} of "
+              f"{stress.device} at code {code}, {vtune:.3f} V", file=sys.stderr)
+    except FAILURES as error:
+        errors.append(f"device_peak_v: {error}")
 
     return figures, gains, frequency, slopes, errors
 

@@ -78,7 +78,7 @@ xmnsenseoff sense enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.
 * Output mirrors
 *------------------------------------------------------------------------------
 
-xmncp      ibias_cp  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1x, 20 uA
+xmncp      ibias_cp  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=12   l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 1.5x, 30 uA, so the pump's 6.25x gives Icp 188 uA
 xmnvco     ibias_vco nbias vss  vss  sky130_fd_pr__nfet_01v8 w=40   l=2    nf=5 ad=11.6 as=11.6 pd=82.9  ps=82.9  $ 5x, 100 uA, saturated down to 0.35 V
 
 *------------------------------------------------------------------------------

@@ -56,19 +56,19 @@ xmnupoff2  upoff1 ena    vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.
 * Current mirrors
 *------------------------------------------------------------------------------
 
-xmpdiode   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=11.6 as=11.6 pd=82.32  ps=82.32  $ 20 uA at 0.5 uA per square, low Vdsat
-xmpsource  source ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=253.75 l=1  nf=25 ad=73.59 as=73.59 pd=522.0 ps=522.0 $ 6.25x, 125 uA; 1.5 % wide for the drain-voltage loss
+xmpdiode   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=11.6 as=11.6 pd=82.32  ps=82.32  $ 30 uA at 0.75 uA per square, low Vdsat
+xmpsource  source ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=253.75 l=1  nf=25 ad=73.59 as=73.59 pd=522.0 ps=522.0 $ 6.25x, 188 uA; 1.5 % wide for the drain-voltage loss
 xmpcopy    ncopy  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=11.6 as=11.6 pd=82.32  ps=82.32  $ 1x into the nfet diode
-xmndiode   ncopy  ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=32.3 l=2    nf=4  ad=9.37 as=9.37 pd=66.92  ps=66.92  $ 20 uA; 1 % wide to centre the sink on the source
-xmnsink    sink   ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=200  l=2    nf=25 ad=58.0 as=58.0 pd=414.5  ps=414.5  $ 6.25x, 125 uA
+xmndiode   ncopy  ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=32.3 l=2    nf=4  ad=9.37 as=9.37 pd=66.92  ps=66.92  $ 30 uA; 1 % wide to centre the sink on the source
+xmnsink    sink   ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=200  l=2    nf=25 ad=58.0 as=58.0 pd=414.5  ps=414.5  $ 6.25x, 188 uA
 
 *------------------------------------------------------------------------------
 * Steering switches
 *------------------------------------------------------------------------------
 
-xmpswout   out    dn_off source vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 60 mV drop at 125 uA
+xmpswout   out    dn_off source vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 90 mV drop at 188 uA
 xmpswdum   dummy  dn_on  source vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ matches xmpswout
-xmnswout   out    up_on  sink   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 60 mV drop at 125 uA
+xmnswout   out    up_on  sink   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 90 mV drop at 188 uA
 xmnswdum   dummy  up_off sink   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xmnswout
 
 *------------------------------------------------------------------------------
@@ -85,14 +85,14 @@ xmnin1     nload  out    ntail  vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  nf=2 
 xmnin2     dummy  dummy  ntail  vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16 $ matches xmnin1
 xmpload1   nload  nload  vdd    vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16 $ Lmin and wide, so nload stays high
 xmpload2   dummy  nload  vdd    vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16 $ matches xmpload1
-xmntail    ntail  ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=32   l=2    nf=4  ad=9.28 as=9.28 pd=66.32  ps=66.32  $ 20 uA
+xmntail    ntail  ncopy  vss    vss  sky130_fd_pr__nfet_01v8 w=32   l=2    nf=4  ad=9.28 as=9.28 pd=66.32  ps=66.32  $ 30 uA
 
 * pfet pair, nfet mirror load
 xmpin1     pload  out    ptail  vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16 $ Lmin, lowest pfet threshold
 xmpin2     dummy  dummy  ptail  vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16 $ matches xmpin1
-xmnload1   pload  pload  vss    vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1.25 uA per square
+xmnload1   pload  pload  vss    vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1.9 uA per square
 xmnload2   dummy  pload  vss    vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ matches xmnload1
-xmptail    ptail  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=11.6 as=11.6 pd=82.32  ps=82.32  $ 1x, 20 uA
+xmptail    ptail  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=11.6 as=11.6 pd=82.32  ps=82.32  $ 1x, 30 uA
 
 * The capacitor is the buffer's dominant pole and absorbs the switching
 * charge that the buffer is too slow to follow.

@@ -122,21 +122,34 @@ xvar_2n    vvar2   gate_2n vvar2 vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9
 * Bank
 *------------------------------------------------------------------------------
 
-* A set bit closes its switches. The switch nodes then sit at 0 V through
-* the inverted bit, and at vdd when the bit is clear, which keeps the
-* junctions reverse-biased and the switch off over the whole swing.
+* A set bit closes its switches, and its switch nodes sit at bank_on. A
+* clear bit's nodes sit at bank_off, near mid-supply, and swing with the tank
+* by up to 0.8 V through the MIMs. The nodes then stay between 0 V and 1.95 V
+* against the grounded gate, so the junctions stay reverse-biased and the
+* switch off. A set switch's nodes sit 0.1 V above ground, which its swing
+* and the tank's common-mode ripple never take below 0 V, so its gate sees
+* less than vdd against drain and source.
+
+* Bank levels
+xlevel_top vdd      bank_off vss  sky130_fd_pr__res_high_po w=0.35 l=190                                    $ 191 kohm, bank_off at 0.52 vdd
+xlevel_mid bank_off bank_on  vss  sky130_fd_pr__res_high_po w=0.35 l=184                                    $ 185 kohm
+xlevel_bot bank_on  vss      vss  sky130_fd_pr__res_high_po w=0.35 l=21                                     $ 22 kohm, bank_on at 0.055 vdd, 4.5 uA through the ladder
+xlevel_c1  bank_off vss      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                   $ 2 pF, holds the level against the nodes' ripple
+xlevel_c2  bank_on  vss      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                   $ 2 pF, as xlevel_c1
 
 * Bit inverters
-xinv_n0    bbar0  b0     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, loaded only by two bias resistors
-xinv_p0    bbar0  b0     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x the nfet
-xinv_n1    bbar1  b1     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
-xinv_p1    bbar1  b1     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
-xinv_n2    bbar2  b2     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
-xinv_p2    bbar2  b2     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
-xinv_n3    bbar3  b3     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
-xinv_p3    bbar3  b3     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
-xinv_n4    bbar4  b4     vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
-xinv_p4    bbar4  b4     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
+* The pfets sit in their own well at bank_off, so that no body effect adds
+* to their threshold.
+xinv_n0    bbar0  b0     bank_on  vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, loaded only by two bias resistors
+xinv_p0    bbar0  b0     bank_off bank_off sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x the nfet
+xinv_n1    bbar1  b1     bank_on  vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
+xinv_p1    bbar1  b1     bank_off bank_off sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
+xinv_n2    bbar2  b2     bank_on  vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
+xinv_p2    bbar2  b2     bank_off bank_off sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
+xinv_n3    bbar3  b3     bank_on  vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
+xinv_p3    bbar3  b3     bank_off bank_off sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
+xinv_n4    bbar4  b4     bank_on  vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as bit 0
+xinv_p4    bbar4  b4     bank_off bank_off sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as bit 0
 
 * Switch-node bias
 xbias_p0   swp0   bbar0  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ 53 kohm, ten pairs load the tank by under 4 %
@@ -150,45 +163,61 @@ xbias_n3   swn3   bbar3  vss    sky130_fd_pr__res_high_po w=0.35 l=52           
 xbias_p4   swp4   bbar4  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
 xbias_n4   swn4   bbar4  vss    sky130_fd_pr__res_high_po w=0.35 l=52                                      $ as xbias_p0
 
+* Switch gate filters
+* The switches' gate capacitance couples the tank's ripple back onto the bit
+* lines, 30 mV above vdd at ff_cold through a 300 ohm driver. Each gate line
+* is therefore filtered inside the core, so that a set switch's gate stays at
+* vdd whatever the driver's impedance.
+xbit_r0    b0     bsw0   vss    sky130_fd_pr__res_high_po w=0.35 l=10                                      $ 11 kohm, 6 ns with xbit_c0 against microseconds between band steps
+xbit_c0    bsw0   vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                         $ 0.5 pF, 66 ohm at twice the carrier
+xbit_r1    b1     bsw1   vss    sky130_fd_pr__res_high_po w=0.35 l=10                                      $ as bit 0
+xbit_c1    bsw1   vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                         $ as bit 0
+xbit_r2    b2     bsw2   vss    sky130_fd_pr__res_high_po w=0.35 l=10                                      $ as bit 0
+xbit_c2    bsw2   vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                         $ as bit 0
+xbit_r3    b3     bsw3   vss    sky130_fd_pr__res_high_po w=0.35 l=10                                      $ as bit 0
+xbit_c3    bsw3   vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                         $ as bit 0
+xbit_r4    b4     bsw4   vss    sky130_fd_pr__res_high_po w=0.35 l=10                                      $ as bit 0
+xbit_c4    bsw4   vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                         $ as bit 0
+
 * Bit 0
-xbank0_0   tp tn swp0 swn0 b0 vss vco_core_bankunit
+xbank0_0   tp tn swp0 swn0 bsw0 vss vco_core_bankunit
 
 * Bit 1
-xbank1_0   tp tn swp1 swn1 b1 vss vco_core_bankunit
-xbank1_1   tp tn swp1 swn1 b1 vss vco_core_bankunit
+xbank1_0   tp tn swp1 swn1 bsw1 vss vco_core_bankunit
+xbank1_1   tp tn swp1 swn1 bsw1 vss vco_core_bankunit
 
 * Bit 2
-xbank2_0   tp tn swp2 swn2 b2 vss vco_core_bankunit
-xbank2_1   tp tn swp2 swn2 b2 vss vco_core_bankunit
-xbank2_2   tp tn swp2 swn2 b2 vss vco_core_bankunit
-xbank2_3   tp tn swp2 swn2 b2 vss vco_core_bankunit
+xbank2_0   tp tn swp2 swn2 bsw2 vss vco_core_bankunit
+xbank2_1   tp tn swp2 swn2 bsw2 vss vco_core_bankunit
+xbank2_2   tp tn swp2 swn2 bsw2 vss vco_core_bankunit
+xbank2_3   tp tn swp2 swn2 bsw2 vss vco_core_bankunit
 
 * Bit 3
-xbank3_0   tp tn swp3 swn3 b3 vss vco_core_bankunit
-xbank3_1   tp tn swp3 swn3 b3 vss vco_core_bankunit
-xbank3_2   tp tn swp3 swn3 b3 vss vco_core_bankunit
-xbank3_3   tp tn swp3 swn3 b3 vss vco_core_bankunit
-xbank3_4   tp tn swp3 swn3 b3 vss vco_core_bankunit
-xbank3_5   tp tn swp3 swn3 b3 vss vco_core_bankunit
-xbank3_6   tp tn swp3 swn3 b3 vss vco_core_bankunit
-xbank3_7   tp tn swp3 swn3 b3 vss vco_core_bankunit
+xbank3_0   tp tn swp3 swn3 bsw3 vss vco_core_bankunit
+xbank3_1   tp tn swp3 swn3 bsw3 vss vco_core_bankunit
+xbank3_2   tp tn swp3 swn3 bsw3 vss vco_core_bankunit
+xbank3_3   tp tn swp3 swn3 bsw3 vss vco_core_bankunit
+xbank3_4   tp tn swp3 swn3 bsw3 vss vco_core_bankunit
+xbank3_5   tp tn swp3 swn3 bsw3 vss vco_core_bankunit
+xbank3_6   tp tn swp3 swn3 bsw3 vss vco_core_bankunit
+xbank3_7   tp tn swp3 swn3 bsw3 vss vco_core_bankunit
 
 * Bit 4
-xbank4_0   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_1   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_2   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_3   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_4   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_5   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_6   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_7   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_8   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_9   tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_10  tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_11  tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_12  tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_13  tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_14  tp tn swp4 swn4 b4 vss vco_core_bankunit
-xbank4_15  tp tn swp4 swn4 b4 vss vco_core_bankunit
+xbank4_0   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_1   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_2   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_3   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_4   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_5   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_6   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_7   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_8   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_9   tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_10  tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_11  tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_12  tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_13  tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_14  tp tn swp4 swn4 bsw4 vss vco_core_bankunit
+xbank4_15  tp tn swp4 swn4 bsw4 vss vco_core_bankunit
 
 .ends vco_core

@@ -398,13 +398,104 @@ def test_tank_noise_is_seeded_and_sized():
 
 
 # ------------------------------------------------------------------------------
+# vtune port
+# ------------------------------------------------------------------------------
+
+def port_signals(r_in, farad, sign=1.0, tones=blocks.PORT_FREQUENCY):
+    """vtune with two sine tones and the current of R_in in series with C,
+    with a slow settling current and a ripple a hundred times the tones'
+    current on top."""
+    time = numpy.arange(0.0, blocks.port_stop() + 0.05e-9, 0.1e-9)
+    voltage = numpy.full(time.size, 0.9)
+    current = 2e-9 * numpy.exp(-time / 20e-9) + 6e-6 * numpy.sin(2 * math.pi * 1.23e9 * time)
+    for frequency in tones:
+        omega = 2 * math.pi * frequency
+        impedance = r_in + 1 / (1j * omega * farad)
+        voltage += blocks.PORT_AMPLITUDE * numpy.sin(omega * time)
+        current += sign * numpy.real(-1j * blocks.PORT_AMPLITUDE / impedance
+                                     * numpy.exp(1j * omega * time))
+    return time, voltage, current
+
+
+def port_fit(time, voltage, current):
+    points = blocks.port_impedance(time, voltage, current, blocks.PORT_FREQUENCY,
+                                   blocks.PORT_SETTLE, blocks.PORT_AMPLITUDE)
+    return blocks.fit_port(points)
+
+
+@pytest.mark.parametrize("r_in, farad", [(3.1e3, 1.5e-12), (3.7e3, 2.2e-12), (1.2e3, 0.8e-12)])
+def test_port_known_series_rc(r_in, farad):
+    fitted_r, fitted_c = port_fit(*port_signals(r_in, farad))
+    assert fitted_r == pytest.approx(r_in, rel=0.01)
+    assert fitted_c == pytest.approx(farad, rel=0.002)
+
+
+def test_port_current_of_swapped_sign_fails():
+    with pytest.raises(blocks.BlockError):
+        port_fit(*port_signals(3.1e3, 1.5e-12, sign=-1.0))
+
+
+def test_port_parallel_rc_fails():
+    # R beside C gives a real part that falls as 1/f^2, no series pair
+    time, voltage, _ = port_signals(3.1e3, 1.5e-12)
+    current = numpy.zeros(time.size)
+    for frequency in blocks.PORT_FREQUENCY:
+        omega = 2 * math.pi * frequency
+        admittance = 1 / 50e3 + 1j * omega * 1.5e-12
+        current += numpy.real(-1j * blocks.PORT_AMPLITUDE * admittance
+                              * numpy.exp(1j * omega * time))
+    with pytest.raises(blocks.BlockError):
+        port_fit(time, voltage, current)
+
+
+def test_port_missing_tone_fails():
+    with pytest.raises(blocks.BlockError):
+        port_fit(*port_signals(3.1e3, 1.5e-12, tones=blocks.PORT_FREQUENCY[:1]))
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "flat"])
+def test_port_garbled_waveform_fails(garble):
+    time, voltage, current = port_signals(3.1e3, 1.5e-12)
+    if garble == "nan":
+        current[100] = float("nan")
+    elif garble == "short":
+        time, voltage, current = time[:10000], voltage[:10000], current[:10000]
+    else:
+        current = numpy.zeros(time.size)
+    with pytest.raises(blocks.BlockError):
+        port_fit(time, voltage, current)
+
+
+def test_fit_port_needs_two_frequencies():
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_port([(1e6, complex(3.1e3, -1.06e5))])
+
+
+def test_port_points_are_the_search_extremes():
+    rows = []
+    for code in range(32):
+        for vtune in (0.4, 0.9, 1.4):
+            rows.append([code, vtune, 2.40e9 + 13e6 * (16 - code) - 70e6 * (vtune - 0.9)])
+    tuning = {(code, vtune): blocks.vco.Oscillation(f_hz, 0.7, 0.9, 1.0, 4e-3)
+              for code, vtune, f_hz in rows}
+    # full current from 0.2 to 1.6 V, none at the ends
+    grid = [round(0.1 + 0.05 * k, 4) for k in range(33)]
+    share = [min(1.0, (v - 0.1) / 0.1, (1.7 - v) / 0.1) for v in grid]
+    pump = [[v, 1.25e-4 * k, 1.25e-4 * k] for v, k in zip(grid, share)]
+    points = blocks.port_points({"pump": pump, "vmid": 0.9}, tuning)
+    assert [code for code, _ in points] == [17, 15]
+    assert points[0][1] < 0.9 < points[1][1]
+
+
+# ------------------------------------------------------------------------------
 # Dictionary check
 # ------------------------------------------------------------------------------
 
 def complete():
     values = {key: 1e-9 for key in blocks.KEYS}
     values.update(corner="tt", vdd=1.8, temp=27.0, tuning=[[16, 0.9, 2.4e9]],
-                  cvt=[[0.4, 1.4e-12]], vvar_gain=[[1e6, 1, 0.04, 0.01]],
+                  cvt=[[0.4, 1.4e-12]], port=[[0.4, 3.1e3, 1.4e-12]],
+                  vvar_gain=[[1e6, 1, 0.04, 0.01]],
                   pump=[[0.9, 1.25e-4, 1.25e-4]], leakage=-2e-12)
     return values
 

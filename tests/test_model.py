@@ -45,13 +45,13 @@ def pump_curve(icp_up, icp_dn, low=0.1, high=1.7, ramp=0.1):
 
 
 def measurements(icp_up=125e-6, icp_dn=None, r2=24e3, c1=36.9e-12, c2=0.3e-12, r3=3e3,
-                 c3=1.7e-12, kvco=KVCO, leakage=0.0, watchdog_long=15e-9,
+                 c3=1.7e-12, r_in=3.1e3, kvco=KVCO, leakage=0.0, watchdog_long=15e-9,
                  reference_delay=0.0):
     icp_dn = icp_up if icp_dn is None else icp_dn
     return {
         "corner": "test", "vdd": 1.8, "temp": 27,
         "tuning": linear_tuning(kvco),
-        "cvt": [[0.4, c3], [1.4, c3]],
+        "port": [[0.4, r_in, c3], [1.4, r_in, c3]],
         "vvar_gain": [[1e6, 1, 0.0, 0.0], [3e6, 1, 0.0, 0.0]],
         "pump": pump_curve(icp_up, icp_dn),
         "icp_up": icp_up, "icp_dn": icp_dn, "leakage": leakage,
@@ -181,13 +181,23 @@ def test_compliance_where_the_weaker_current_falls():
     assert p.v_high == pytest.approx(1.52, abs=1e-9)
 
 
-def test_input_capacitance_follows_vtune():
+def test_port_follows_vtune():
     measured = measurements()
-    measured["cvt"] = [[1.4, 2.0e-12], [0.4, 1.4e-12]]
+    measured["port"] = [[1.4, 2.0e3, 2.0e-12], [0.4, 4.0e3, 1.4e-12]]
     p = model.Parameters.from_measurements(measured)
     assert p.c3(0.9) == pytest.approx(1.7e-12, rel=1e-9, abs=0)
     assert p.c3(0.4) == pytest.approx(1.4e-12, rel=1e-9, abs=0)
     assert p.c3(1.7) == pytest.approx(2.0e-12, rel=1e-9, abs=0)
+    assert p.r_in(0.9) == pytest.approx(3.0e3, rel=1e-9, abs=0)
+    assert p.r_in(0.2) == pytest.approx(4.0e3, rel=1e-9, abs=0)
+
+
+def test_one_port_row_holds_everywhere():
+    measured = measurements()
+    measured["port"] = [[0.8, 3.1e3, 1.6e-12]]
+    p = model.Parameters.from_measurements(measured)
+    assert p.c3(0.3) == p.c3(1.5) == 1.6e-12
+    assert p.r_in(0.3) == p.r_in(1.5) == 3.1e3
 
 
 def rail_points(gain, rail=1):
@@ -248,8 +258,11 @@ def garble(name, value):
     garble("leakage", None),
     garble("startup", True),
     garble("tuning", linear_tuning()[3:]),
-    garble("cvt", [[0.4, 1.7e-12]]),
-    garble("cvt", [[0.4, 1.7e-12], [1.4, 0.0]]),
+    garble("port", KeyError),
+    garble("port", [[0.4, 1.7e-12]]),
+    garble("port", [[0.4, 3.1e3, 1.7e-12], [1.4, 3.1e3, 0.0]]),
+    garble("port", [[0.4, -3.1e3, 1.7e-12], [1.4, 3.1e3, 1.7e-12]]),
+    garble("port", [[0.4, 3.1e3, 1.7e-12], [0.4, 3.1e3, 1.9e-12]]),
     garble("vvar_gain", [[1e6, 1, 0.01, 0.01]]),
     garble("vvar_gain", [[1e6, 1, 0.01], [3e6, 1, 0.01]]),
     garble("pump", [[v, 1e-4, 1e-4] for v in (0.1, 0.5, 0.9, 1.3, 1.7)]),
@@ -334,6 +347,61 @@ def test_filter_impedance_limits():
     p = parameters(c2=1e-16, c3=1e-16)
     s = 2j * math.pi * 3e6
     assert abs(model.filter_impedance(p, 0.9)(s)) == pytest.approx(abs(p.r2 + 1 / (s * p.c1)), rel=1e-3, abs=0)
+
+
+def test_filter_impedance_puts_r_in_beside_r3():
+    # Z = (1 + s R2 C1) / (s (C1 + C2 + C3 + s (...) + s^2 C2 R2 C1 (R3 + R_in) C3)),
+    # the third-order form with R3 + R_in in place of R3
+    p = parameters(r3=3e3, r_in=3.1e3)
+    r, c1, c2, c3, r2 = p.r3 + p.r_in(0.9), p.c1, p.c2, p.c3(0.9), p.r2
+    for f in (1e5, 2e6, 2e7):
+        s = 2j * math.pi * f
+        zero = 1 / (r2 + 1 / (s * c1))
+        # pump node: C2 and the zero branch beside the series branch to C3
+        branch = 1 / (r + 1 / (s * c3))
+        pump = 1 / (s * c2 + zero + branch)
+        expected = pump / (1 + s * r * c3)
+        assert model.filter_impedance(p, 0.9)(s) == pytest.approx(expected, rel=1e-9, abs=0)
+    lumped = parameters(r3=6.1e3, r_in=1e-3)
+    s = 2j * math.pi * 2e6
+    assert model.filter_impedance(p, 0.9)(s) == pytest.approx(
+        model.filter_impedance(lumped, 0.9)(s), rel=1e-6, abs=0)
+
+
+def test_r_in_costs_margin():
+    with_port = parameters(r_in=3.1e3)
+    without = parameters(r_in=1e-3)
+    assert model.phase_margin_deg(with_port, 16, 0.9) < model.phase_margin_deg(without, 16, 0.9) - 0.5
+
+
+def test_loop_nodes_follow_r3_and_r_in_in_series():
+    # A long UP pulse: with the same sum of R3 and R_in, split either way,
+    # the varactors' node and the VCO's phase must agree
+    runs = []
+    for r3, r_in in ((3e3, 3.1e3), (6.05e3, 50.0)):
+        p = parameters(r3=r3, r_in=r_in, watchdog_long=1e-6)
+        f_hz = p.tuning.frequency(16, 0.9)
+        loop = model.Loop(p, 16, 0.9, vco_phase=p.divide - f_hz * 3e-9)
+        loop.reference_edge(1e-9)
+        nodes = []
+        for t in (1.5e-9, 2.0e-9, 4e-9, 10e-9, 30e-9):
+            loop.controls(t)
+            nodes.append((*loop.filter_nodes, loop.vco_phase))
+        runs.append(numpy.array(nodes))
+    split, lumped = runs
+    assert numpy.max(numpy.abs(split[:, :3] - lumped[:, :3])) < 1e-9
+    assert numpy.max(numpy.abs(split[:, 3] - lumped[:, 3])) < 1e-6
+    # the pump node moves first and the varactors lag behind R3 and R_in
+    assert split[0, 0] < split[0, 2] < 0.9
+
+
+def test_search_extremes_match_the_parameters():
+    measured = measurements()
+    p = model.Parameters.from_measurements(measured)
+    assert model.search_extremes(measured["tuning"], measured["pump"], measured["vmid"]) == \
+        model.extremes(p)
+    with pytest.raises(model.ModelError):
+        model.search_extremes(measured["tuning"], measured["pump"], float("nan"))
 
 
 def test_rail_gain_costs_margin():
@@ -493,7 +561,7 @@ def test_divider_edge_under_a_vtune_ramp():
     # Tiny resistors put every capacitor in parallel, so the leakage ramps
     # vtune linearly and the phase is quadratic in time.
     leakage = 100e-6
-    p = parameters(r2=1e-6, r3=1e-6, leakage=leakage)
+    p = parameters(r2=1e-6, r3=1e-6, r_in=1e-6, leakage=leakage)
     total = p.c1 + p.c2 + p.c3(0.9)
     f0 = p.tuning.frequency(16, 0.9)
     loop = model.Loop(p, 16, 0.9, vco_phase=0.0)
@@ -511,7 +579,7 @@ def test_divider_edges_on_a_bent_curve():
     # and resistors make every node follow vtune(t) = vmid + (v0 - vmid)
     # e^(-t / tau) with tau = (C1 + C2 + C3) preset_tau / (2 C1). vtune moves
     # about 0.1 V in the first period, far more than in any lock.
-    measured = measurements(r2=1e-3, r3=1e-3, c2=1e-14, c3=1e-14)
+    measured = measurements(r2=1e-3, r3=1e-3, r_in=1e-3, c2=1e-14, c3=1e-14)
     bend = 0.25e9
     measured["tuning"] = [row for row in measured["tuning"] if row[0] != 16] + [
         [16, v, F_TARGET - KVCO * (v - 0.9) + bend * (v - 0.9) ** 2] for v in (0.4, 0.9, 1.4)]
@@ -758,3 +826,120 @@ def test_settling_time_of_an_exponential():
 def test_settling_time_rejects_garbled_or_unsettled_input(response):
     with pytest.raises(model.ModelError):
         model.settling_time(response, 5e-12)
+
+
+# ------------------------------------------------------------------------------
+# Ten cycles from a running loop
+# ------------------------------------------------------------------------------
+
+EVEN = (0.9, 0.9, 0.9)
+LEAD = 2.5e-9
+
+
+def test_ten_cycles_follow_the_phase_step_from_the_first_error():
+    p = parameters()
+    followed = model.ten_cycles(p, 16, EVEN, 96e-12, 0.0, 0.0, LEAD)
+    step = model.phase_step(p, 16, 0.9, 96e-12, 0.0, 9.5e-8)
+    assert followed.error.size == 10
+    # the pump acts for the 96 ps before the first edge, which moves it by 0.2 fs
+    assert followed.error[0] == pytest.approx(96e-12, abs=1e-15)
+    assert numpy.max(numpy.abs(followed.error + step.error)) < 1e-15
+    assert followed.error[-1] < 0.8 * followed.error[0]
+
+
+def test_ten_cycles_shift_by_the_static_phase():
+    p = parameters()
+    plain = model.ten_cycles(p, 16, EVEN, 90e-12, 0.0, 0.0, LEAD)
+    shifted = model.ten_cycles(p, 16, EVEN, 80e-12, 0.0, -10e-12, LEAD)
+    assert numpy.max(numpy.abs(shifted.error + 10e-12 - plain.error)) < 1e-15
+
+
+def test_ten_cycles_hold_a_loop_started_at_its_static_phase():
+    # Weak DN with the reset overlap gives the model an offset of its own,
+    # which must not pull a loop that already sits at the run's offset.
+    p = parameters(icp_dn=100e-6)
+    static = -7e-12
+    followed = model.ten_cycles(p, 16, EVEN, static, 0.0, static, LEAD)
+    assert numpy.max(numpy.abs(followed.error - static)) < 0.1e-12
+    free = model.phase_step(p, 16, 0.9, static, 0.0, 9.5e-8)
+    assert numpy.max(numpy.abs(-free.error - static)) > 1e-12
+
+
+def test_ten_cycles_start_from_the_run_filter_nodes():
+    # C1 30 mV above C3 recharges C3 through R2, R3 and R_in (about 1 uA),
+    # which lowers the frequency and delays every later edge.
+    p = parameters()
+    even = model.ten_cycles(p, 16, EVEN, 0.0, 0.0, 0.0, LEAD)
+    charging = model.ten_cycles(p, 16, (0.9, 0.93, 0.9), 0.0, 0.0, 0.0, LEAD)
+    assert charging.error[0] == pytest.approx(0.0, abs=1e-15)
+    assert numpy.all(numpy.diff(charging.error - even.error) > 0.0)
+    # C3 moves by about 1 uA / 1.7 pF over the first cycle, 6 mV, 0.4 MHz
+    # at 70 MHz/V, which alone delays the second edge by about 0.8 ps.
+    assert 0.3e-12 < charging.error[1] - even.error[1] < 2e-12
+
+
+def test_ten_cycles_take_the_divider_first_edge_delay_back():
+    p = parameters()
+    plain = model.ten_cycles(p, 16, EVEN, 96e-12, 0.0, 0.0, LEAD)
+    late = model.ten_cycles(p, 16, EVEN, 96e-12, 0.0, 0.0, LEAD, first_delay_s=5e-12)
+    assert late.error[0] == pytest.approx(plain.error[0], abs=1e-18)
+    assert late.error[1] - plain.error[1] == pytest.approx(-5e-12, abs=0.1e-12)
+    assert numpy.all(late.error[1:] < plain.error[1:] - 2e-12)
+
+
+@pytest.mark.parametrize("nodes, first, static, offset, lead, cycles, settle", [
+    (EVEN, math.nan, 0.0, 0.0, LEAD, 10, 3e-6),
+    (EVEN, 96e-12, math.inf, 0.0, LEAD, 10, 3e-6),
+    (EVEN, 96e-12, 0.0, math.nan, LEAD, 10, 3e-6),
+    ((0.9, math.nan, 0.9), 96e-12, 0.0, 0.0, LEAD, 10, 3e-6),
+    ((0.9, 0.9), 96e-12, 0.0, 0.0, LEAD, 10, 3e-6),
+    (EVEN, 96e-12, 0.0, 0.0, 0.0, 10, 3e-6),
+    (EVEN, 96e-12, 0.0, 0.0, 9.95e-9, 10, 3e-6),
+    (EVEN, 96e-12, 0.0, 0.0, LEAD, 1, 3e-6),
+    (EVEN, 96e-12, 0.0, 0.0, LEAD, 10, 1e-7),
+])
+def test_ten_cycles_reject_garbled_input(nodes, first, static, offset, lead, cycles, settle):
+    with pytest.raises(model.ModelError):
+        model.ten_cycles(parameters(), 16, nodes, first, offset, static, lead, 0.0, cycles,
+                         settle)
+
+
+PREDICTED = 1e-12 * numpy.array([96.0, 94.0, 90.0, 85.0, 79.0, 72.0, 66.0, 60.0, 55.0, 51.0])
+
+
+def test_agreement_in_percent_of_the_model_correction():
+    measured = PREDICTED.copy()
+    measured[6] -= 9e-12
+    # 9 ps against the model's own 45 ps, not against the 96 ps first error
+    assert model.ten_cycle_agreement(measured, PREDICTED) == pytest.approx(20.0, rel=1e-9)
+    measured[3] += 13.5e-12
+    assert model.ten_cycle_agreement(measured, PREDICTED) == pytest.approx(30.0, rel=1e-9)
+
+
+def test_agreement_of_a_lagging_start_mirrors_a_leading_one():
+    measured = PREDICTED.copy()
+    measured[8] += 4.5e-12
+    leading = model.ten_cycle_agreement(measured, PREDICTED)
+    assert model.ten_cycle_agreement(-measured, -PREDICTED) == pytest.approx(leading, rel=1e-12)
+    assert leading == pytest.approx(10.0, rel=1e-9)
+
+
+def test_agreement_fails_a_dead_loop_and_a_gain_off_by_half():
+    dead = numpy.full(10, PREDICTED[0]) + 0.5e-12
+    assert model.ten_cycle_agreement(dead, PREDICTED) > 95.0
+    fast = PREDICTED[0] - 1.5 * (PREDICTED[0] - PREDICTED)
+    assert model.ten_cycle_agreement(fast, PREDICTED) == pytest.approx(50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("measured, predicted", [
+    (PREDICTED, numpy.full(10, 96e-12)),
+    (PREDICTED, PREDICTED[::-1]),
+    (PREDICTED[:9], PREDICTED),
+    (PREDICTED[:1], PREDICTED[:1]),
+    (numpy.append(PREDICTED[:9], numpy.nan), PREDICTED),
+    (PREDICTED.reshape(2, 5), PREDICTED.reshape(2, 5)),
+    (["96e-12", "x"], PREDICTED[:2]),
+])
+def test_agreement_rejects_garbled_or_uncorrecting_input(measured, predicted):
+    with pytest.raises(ValueError):
+        model.ten_cycle_agreement(measured, predicted)

@@ -269,11 +269,40 @@ def test_loop_paths_limits():
     assert to_output == pytest.approx(2.0 * math.pi * p.divide / p.icp, rel=0.02)
 
 
+def test_series_noise_reaches_the_varactors_through_r3_and_r_in():
+    # A noise voltage in series with R3 and R_in reaches C3 as
+    # Y / (Y (1 + s (R3 + R_in) C3) + s C3), Y the pump node's own admittance
+    p = parameters()
+    frequency = numpy.array([1e4, 1e6, 2e7])
+    loop = noise.loop_responses(p, 16, 0.9, frequency)
+    s = 2j * math.pi * frequency
+    c3, r_in = p.c3(0.9), p.r_in(0.9)
+    assert r_in > 1e3
+    admittance = s * p.c2 + s * p.c1 / (1 + s * p.r2 * p.c1)
+    series = admittance / (admittance * (1 + s * (p.r3 + r_in) * c3) + s * c3)
+    assert numpy.abs(loop["r3"]) == pytest.approx(numpy.abs(series), rel=1e-9)
+    # the feeds' gate noise was read behind R_in with vtune held ideal
+    assert numpy.abs(loop["feed"]) == pytest.approx(numpy.abs(series * (1 + s * r_in * c3)),
+                                                    rel=1e-9)
+    assert 0.9 < abs(loop["feed"][0]) < 1.0
+
+
+def test_feed_noise_follows_its_filter_path():
+    frequency = numpy.array([1e4, 1e5])
+    ones = numpy.ones(2, dtype=complex)
+    loop = {"vco": ones, "reference": ones, "pump": ones, "r2": ones, "r3": ones,
+            "feed": 0.5 * ones, "kvco": 1.0}
+    levels = noise.output_levels(frequency, loop, numpy.full(2, -100.0), numpy.ones(2),
+                                 numpy.ones(2), numpy.ones(2), (1.0, 1.0), numpy.ones(2),
+                                 100e6, numpy.full(2, -150.0))
+    assert levels["feed"] - levels["rail"] == pytest.approx(20.0 * math.log10(0.5) * numpy.ones(2))
+
+
 def test_reference_and_divider_reach_the_output_with_n():
     frequency = numpy.array([1e4, 1e5])
     ones = numpy.ones(2, dtype=complex)
     loop = {"vco": 1e-3 * ones, "reference": 24.0 * ones, "pump": ones, "r2": ones,
-            "r3": ones, "kvco": 1.0}
+            "r3": ones, "feed": ones, "kvco": 1.0}
     sigma = 100e-15
     levels = noise.output_levels(frequency, loop, numpy.full(2, -100.0), numpy.ones(2),
                                  numpy.ones(2), numpy.ones(2), (1.0, 1.0),

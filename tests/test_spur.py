@@ -198,3 +198,38 @@ def test_worst_sideband_of_nothing_fails():
 def test_worst_sideband_with_a_bad_point_fails():
     with pytest.raises(ValueError):
         spur.worst_sideband([LOW, ("high", -54e6, numpy.nan)], F_REF)
+
+
+# ------------------------------------------------------------------------------
+# Ripple across the varactors
+# ------------------------------------------------------------------------------
+
+def test_gate_ripple_without_rail_ripple_is_the_tuning_ripple():
+    assert spur.gate_ripple(250e-6 + 100e-6j, [0.0, 0.0]) == pytest.approx(
+        abs(250e-6 + 100e-6j), rel=1e-12)
+
+
+def test_gate_ripple_of_a_rail_in_antiphase_adds():
+    assert spur.gate_ripple(200e-6, [-100e-6]) == pytest.approx(300e-6, rel=1e-12)
+
+
+def test_gate_ripple_of_a_rail_that_follows_subtracts():
+    assert spur.gate_ripple(200e-6, [150e-6]) == pytest.approx(50e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("rails", [[30e-6, -80e-6j], [-80e-6j, 30e-6]])
+def test_gate_ripple_takes_the_worse_rail_in_either_order(rails):
+    assert spur.gate_ripple(100e-6, rails) == pytest.approx(abs(100e-6 + 80e-6j),
+                                                            rel=1e-12)
+
+
+@pytest.mark.parametrize("tuning, rails", [
+    (100e-6, []),
+    (float("nan"), [0.0]),
+    (100e-6, [complex(0.0, float("inf"))]),
+    ("ripple", [0.0]),
+    (100e-6, ["rail"]),
+])
+def test_gate_ripple_garbled_input_fails(tuning, rails):
+    with pytest.raises(ValueError):
+        spur.gate_ripple(tuning, rails)

@@ -10,6 +10,8 @@ from scipy import optimize
 
 from llaclk import bench, vco
 
+# the module's own, before conftest replaces it in every test
+START_STATE = vco.start_state
 
 # ------------------------------------------------------------------------------
 # Known tuning curves
@@ -227,24 +229,34 @@ def test_local_slopes_single_point_fails():
 # ------------------------------------------------------------------------------
 
 def waveform(f_hz=2.4e9, amplitude=0.75, common=0.7, current=2e-3, chirp=0.0,
-             duration=8e-9, step=7e-12):
+             duration=8e-9, step=7e-12, tail_offset=0.0):
+    """Every column of an oscillation run. Nodes off the tank sit at 0.5 V,
+    except the tail gate, tail_offset above the mirror's 0.6 V."""
     time = numpy.arange(0.0, duration, step) + 32e-9
     phase = 2 * numpy.pi * (f_hz * (time - 32e-9) + 0.5 * chirp * (time - 32e-9) ** 2)
     swing = amplitude * numpy.sin(phase)
-    data = {"time": time, "v(tp)": common + swing, "v(tn)": common - swing,
-            "i(vsupply_core)": numpy.full(time.size, -current)}
+    data = {column: numpy.full(time.size, 0.5) for column in vco.oscillation_saves()}
+    data.update({"time": time, "v(tp)": common + swing, "v(tn)": common - swing,
+                 "i(vsupply_core)": numpy.full(time.size, -current),
+                 "v(ibias)": numpy.full(time.size, 0.6),
+                 f"v({vco.CORE}.tailgate)": 0.6 + tail_offset + 1e-3 * numpy.sin(2 * phase)})
     for index, gate in enumerate(vco.VARACTOR_GATES):
         data[f"v({vco.CORE}.{gate})"] = 0.9 + (0.5 + 0.1 * index) * numpy.sin(phase)
     return data
 
 
 def test_read_oscillation_known_sine():
-    result = vco.read_oscillation(waveform(), 1.8)
+    result = vco.read_oscillation(waveform(tail_offset=2e-3), 1.8)
     assert result.f_hz == pytest.approx(2.4e9, rel=1e-4)
     assert result.amplitude_v == pytest.approx(1.5, rel=0.01)
     assert result.common_mode_v == pytest.approx(0.7, abs=2e-3)
     assert result.vvar_peak_v == pytest.approx(1.7, abs=5e-3)
     assert result.core_power_w == pytest.approx(3.6e-3, rel=1e-6)
+    assert result.tail_offset_v == pytest.approx(2e-3, abs=5e-5)
+    # the last varactor's gate against its grounded body, above tp against tn
+    assert result.stress.volts == pytest.approx(1.7, abs=5e-3)
+    assert result.stress.device.endswith("xvar_2n")
+    assert result.stress.pair == "b-g"
 
 
 def test_read_oscillation_stopped_tank_fails():
@@ -266,6 +278,7 @@ def corner(tmp_path):
 def settling_runs(monkeypatch, tmp_path, settled_from):
     """oscillation() with spice.run replaced: a run settles at or after settled_from."""
     settles = []
+    monkeypatch.setattr(vco, "start_state", lambda corner: vco.StartState(0.61, 0.7))
 
     def run(deck, folder, name):
         settle = float(deck.split("tran ")[1].split()[2])
@@ -310,3 +323,178 @@ def test_read_oscillation_missing_column_fails():
     del data[f"v({vco.CORE}.gate_2n)"]
     with pytest.raises(bench.BenchError):
         vco.read_oscillation(data, 1.8)
+
+
+def test_oscillation_deck_starts_the_tail_gate_and_tank():
+    deck = vco.oscillation_deck(corner_at("tt"), 16, 0.9, state=vco.StartState(0.61234, 0.7))
+    assert f".ic v({vco.CORE}.tailgate)=0.61234" in deck
+    assert f".ic v(tp)={0.7 + vco.KICK:.4f} v(tn)={0.7 - vco.KICK:.4f}" in deck
+
+
+def corner_at(name):
+    return bench.Corner(header="header.spice", netlist="cells.spice", folder=".",
+                        name=name, process=name, vdd=1.8, temp=27.0, seed=None)
+
+
+# ------------------------------------------------------------------------------
+# Device stress
+# ------------------------------------------------------------------------------
+
+def stress_data(size=400):
+    phase = numpy.linspace(0.0, 4.0 * numpy.pi, size)
+    return {
+        "v(d)": 1.0 + numpy.sin(phase),         # 0 to 2 V
+        "v(g)": numpy.full(size, -0.5),
+        "v(s)": 0.9 - 0.8 * numpy.sin(phase),   # 0.1 to 1.7 V, opposite to d
+        "v(x)": numpy.full(size, 1.8),
+    }
+
+
+def test_device_peak_known_answer():
+    stress = vco.device_peak(stress_data(), {"m1": ("d", "g", "s", "0")})
+    # d against s peaks at 1.9 V, d against g at 2.5 V
+    assert stress.volts == pytest.approx(2.5, abs=1e-3)
+    assert (stress.device, stress.pair) == ("m1", "g-d")
+
+
+def test_device_peak_opposite_swings_add():
+    stress = vco.device_peak(stress_data(), {"m1": ("d", "x", "s", "x")})
+    assert stress.volts == pytest.approx(1.9, abs=1e-3)
+    assert stress.pair == "s-d"
+
+
+def test_device_peak_ground_terminal():
+    stress = vco.device_peak(stress_data(), {"m1": ("x", "x", "0", "0")})
+    assert stress.volts == pytest.approx(1.8, abs=1e-9)
+    assert stress.pair == "s-d"
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_device_peak_worst_device_either_order(order):
+    devices = {"low": ("s", "s", "0", "0"), "high": ("d", "0", "0", "0")}
+    stress = vco.device_peak(stress_data(), {name: devices[name] for name in order})
+    assert (stress.device, stress.volts) == ("high", pytest.approx(2.0, abs=1e-3))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_stress_either_order(order):
+    stresses = [((0, 0.4), vco.Stress(1.81, "a", "g-d")),
+                ((31, 1.4), vco.Stress(1.93, "b", "b-g"))]
+    point, stress = vco.worst_stress(dict(stresses[index] for index in order))
+    assert point == (31, 1.4) and stress.device == "b"
+
+
+def test_worst_stress_missing_point_fails():
+    with pytest.raises(bench.BenchError):
+        vco.worst_stress({(0, 0.4): vco.Stress(1.8, "a", "g-d"), (1, 0.4): None})
+    with pytest.raises(bench.BenchError):
+        vco.worst_stress({})
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "short", "terminals"])
+def test_device_peak_garbled_input_fails(garble):
+    data = stress_data()
+    devices = {"m1": ("d", "g", "s", "0")}
+    if garble == "missing":
+        del data["v(g)"]
+    elif garble == "nan":
+        data["v(s)"][7] = numpy.nan
+    elif garble == "short":
+        data["v(s)"] = data["v(s)"][:-1]
+    else:
+        devices = {"m1": ("d", "g", "s")}
+    with pytest.raises(bench.BenchError):
+        vco.device_peak(data, devices)
+
+
+def test_tank_devices_name_saved_nodes():
+    saved = set(vco.oscillation_saves())
+    for nodes in vco.TANK_DEVICES.values():
+        assert all(node == "0" or f"v({node})" in saved for node in nodes)
+
+
+# ------------------------------------------------------------------------------
+# Start state
+# ------------------------------------------------------------------------------
+
+REST = 0.6138
+
+
+def start_run(start, shift=1.8e-3, common=0.70, size=4000, swing=0.75):
+    """A start-state run: the gate begins at start and the swing adds shift."""
+    time = numpy.linspace(0.0, vco.SETTLE + vco.WINDOW, size)
+    phase = 2.0 * numpy.pi * 2.4e9 * time
+    rising = numpy.minimum(time / 4e-9, 1.0)
+    return {"time": time,
+            "v(tp)": common + swing * rising * numpy.sin(phase),
+            "v(tn)": common - swing * rising * numpy.sin(phase),
+            "v(ibias)": numpy.full(size, REST),
+            f"v({vco.CORE}.tailgate)": start + shift * rising}
+
+
+def test_read_start_known_answer():
+    gate, common, offset = vco.read_start(start_run(0.6100, shift=2e-3, common=0.71))
+    assert gate == pytest.approx(0.6100, abs=1e-9)
+    assert common == pytest.approx(0.71, abs=1e-3)
+    assert offset == pytest.approx(0.6120 - REST, abs=2e-5)
+
+
+def test_read_start_garbled_input_fails():
+    data = start_run(0.61)
+    del data["v(ibias)"]
+    with pytest.raises(bench.BenchError):
+        vco.read_start(data)
+    with pytest.raises(bench.BenchError):
+        vco.read_start(start_run(0.61, swing=0.05))
+    data = start_run(0.61)
+    data["v(tp)"][5] = numpy.inf
+    with pytest.raises(bench.BenchError):
+        vco.read_start(data)
+
+
+def fake_start_runs(monkeypatch, tmp_path, shifts):
+    """find_start_state() with spice replaced by start_run, the gate started
+    from the deck's .ic or at rest, and the swing's shift taken in turn."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return tmp_path / name / "run.log"
+
+    def read(path):
+        deck = decks[-1]
+        marker = f".ic v({vco.CORE}.tailgate)="
+        start = float(deck.split(marker)[1].split()[0]) if marker in deck else REST
+        return start_run(start, shift=shifts[min(len(decks), len(shifts)) - 1])
+
+    monkeypatch.setattr(vco.spice, "run", run)
+    monkeypatch.setattr(vco.spice, "read_wrdata", read)
+    return decks
+
+
+def test_find_start_state_meets_the_mirror(monkeypatch, tmp_path):
+    decks = fake_start_runs(monkeypatch, tmp_path, [1.8e-3])
+    state = vco.find_start_state(corner(tmp_path), tmp_path)
+    assert state.tail_v == pytest.approx(REST - 1.8e-3, abs=1e-4)
+    assert state.common_mode_v == pytest.approx(0.70, abs=1e-3)
+    assert len(decks) == 2
+    marker = f".ic v({vco.CORE}.tailgate)="
+    assert marker not in decks[0] and f"{marker}0.61" in decks[1]
+
+
+def test_find_start_state_unsettled_fails(monkeypatch, tmp_path):
+    fake_start_runs(monkeypatch, tmp_path, [1.8e-3, 5e-3, -5e-3, 5e-3, -5e-3])
+    with pytest.raises(bench.BenchError):
+        vco.find_start_state(corner(tmp_path), tmp_path)
+
+
+def test_start_state_found_once_a_corner(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(vco, "_start_states", {})
+    monkeypatch.setattr(vco, "find_start_state",
+                        lambda corner, folder: calls.append(corner) or vco.StartState(0.6, 0.7))
+    here = corner(tmp_path)
+    hot = bench.Corner(**{**here.__dict__, "temp": 125.0})
+    assert START_STATE(here) == START_STATE(here) == vco.StartState(0.6, 0.7)
+    START_STATE(hot)
+    assert calls == [here, hot]

@@ -80,8 +80,12 @@ def jobs(default=1):
     return count
 
 
-def preamble(corner, levels=()):
-    """Model header, cells, the named level netlists and trap integration."""
+def preamble(corner, levels=(), klu=True):
+    """Model header, cells, the named level netlists and trap integration.
+
+    A deck that runs .noise must pass klu=False, because ngspice's KLU
+    solver gives wrong noise there; Sparse 1.3 is ngspice's default.
+    """
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
     for level in levels:
         path = LEVELS / f"{level}.spice"
@@ -89,5 +93,7 @@ def preamble(corner, levels=()):
             raise BenchError(f"no level netlist {path}")
         lines.append(f".include {path}")
     lines.append(".option method=trap")
+    if klu:
+        lines.append(".option klu")
     return "\n".join(lines) + "\n"
 

@@ -10,7 +10,7 @@ import pathlib
 import numpy
 from scipy import optimize
 
-from llaclk import bench, spice, vco
+from llaclk import bench, model, spice, spur, vco
 from llaclk import measure as waves
 
 # ------------------------------------------------------------------------------
@@ -39,7 +39,9 @@ R3_FREQUENCY    = (1e6, 10e6)
 FIT_TOLERANCE   = 0.03
 
 PRESET_START   = 0.4
-PRESET_STOP    = 3e-6
+# C1 of 55 pF settles through the vmid divider with about 0.3 us at ss_hot,
+# and the run must last ten of those.
+PRESET_STOP    = 5e-6
 PRESET_STEP    = 1e-9
 TAIL           = (0.2, 0.02)  # error fractions between which the tail is fitted
 
@@ -73,6 +75,17 @@ SETTLED_SPREAD = 0.03
 R_PARALLEL     = 724.0       # the coil's parallel loss resistance at 2.4 GHz
 NOISE_INTERVAL = 50e-12      # white to 10 GHz, 5 % down at 2.4 GHz
 BOLTZMANN      = 1.380649e-23
+
+# vtune port: two tones of a few mV keep the varactors linear in them, and
+# the phasors need two periods of the lower tone after the tank has settled.
+# The step is the start-up run's. At tt, code 16 and 0.9 V, 7 ps gave the
+# same C within 0.2 % and R_in 9 % lower, so 15 ps errs on the side of less
+# phase margin.
+PORT_FREQUENCY = (1e6, 3e6)
+PORT_AMPLITUDE = 5e-3
+PORT_SETTLE    = 40e-9
+PORT_STEP      = 15e-12
+PORT_TOLERANCE = 0.02
 
 # Wire loads of the pfd, pump and bias groups, as in the analog level netlist
 WIRES = {
@@ -790,18 +803,24 @@ def release(corner, folder):
             "restart_errors":  [float(e) for e in flop + divider - matched]}
 
 
+# The detector is armed and clk_div follows each reference edge as in lock,
+# because the armed flops load the delay line's last stage and lengthen it
+# by 4 to 5 ps against a disarmed detector.
+DIVIDER_LAG    = 0.9e-9
+
+
 def reference_deck(corner):
-    """The pfd's delay line alone, for a bench that needs it before its runs."""
+    """The pfd's delay line in lock, for a bench that needs it before its runs."""
     vdd = corner.vdd
     return f"""\
 * pfd reference delay, corner {corner.name}
 {vco.header(corner)}
 {pfd_and_pump(corner)}
 {control("en", "en", vdd)}
-{control("arm", "arm", 0.0)}
+{control("arm", "arm", vdd)}
 {control("lock", "lock", 0.0)}
 {control("preset", "preset", 0.0)}
-{control("div", "div", 0.0)}
+{clock("div", "div", R_CONTROL, vdd, FIRST_EDGE + DIVIDER_LAG)}
 {clock("ref", "ref", R_REFERENCE, vdd, FIRST_EDGE)}
 .ic v(cpout)={V_LOCK:.4f} v(vtune)={V_LOCK:.4f} v(xlf.zero)={V_LOCK:.4f}
 
@@ -913,6 +932,140 @@ def startup(corner, folder):
 
 
 # ------------------------------------------------------------------------------
+# vtune port with the tank running
+# ------------------------------------------------------------------------------
+
+def port_deck(corner, code, vtune):
+    """Two small tones on vtune around its level, the tank at the code."""
+    low, high = PORT_FREQUENCY
+    stop = port_stop()
+    source = (f"vtune vtune_tone vtune_base sin(0 {PORT_AMPLITUDE:.4e} {high:.6e} 0 0 0)\n"
+              f"vtune_base vtune_base 0 dc {vtune:.4f} "
+              f"sin({vtune:.4f} {PORT_AMPLITUDE:.4e} {low:.6e} 0 0 0)\n"
+              f"vport vtune_tone vtune 0")
+    saves = ["v(vtune)", "i(vport)"]
+    return f"""\
+* vtune port, code {code}, vtune {vtune:.3f} V, corner {corner.name}
+{vco.circuit(corner, code, source)}
+* The kick unbalances the tank at the operating point so that it starts.
+{vco.start_lines(corner, vco.start_state(corner))}
+{transient(saves, stop, PORT_STEP)}"""
+
+
+def port_stop():
+    return PORT_SETTLE + 2.0 / min(PORT_FREQUENCY)
+
+
+def port_impedance(time, voltage, current, frequencies, start, amplitude):
+    """(f_hz, V/I) at each tone from the phasors after start.
+
+    current flows into the port. Each tone of the voltage must come within
+    a fifth of amplitude, or the drive is not the one the deck asked for.
+    Every transform spans one period of the lowest tone, whose harmonics the
+    others must be, so that no tone leaks into another.
+
+    The current carries the tank's ripple at twice its frequency, some
+    hundred times the tones, whose ends leak into a transform of the current
+    by about a percent, which is all of R_in at 1 MHz. The charge holds that
+    ripple down by the tank's frequency over the tones', so the current's
+    phasor is taken as j w times the charge's.
+    """
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1 or time.size < 2:
+        raise BlockError("port time and current do not match")
+    charge = numpy.concatenate([[0.0], numpy.cumsum(
+        numpy.diff(time) * 0.5 * (current[1:] + current[:-1]))])
+    window = 1.0 / min(frequencies)
+    points = []
+    for frequency in frequencies:
+        if abs(frequency * window - round(frequency * window)) > 1e-6:
+            raise BlockError(f"port tone {frequency:.4g} Hz is no harmonic of "
+                             f"{1.0 / window:.4g} Hz")
+        stop = start + window + 1.0 / frequency
+        try:
+            v = spur.phasor(time, voltage, frequency, start=start, stop=stop)
+            i = 2j * math.pi * frequency * spur.phasor(time, charge, frequency,
+                                                       start=start, stop=stop)
+        except ValueError as error:
+            raise BlockError(f"port at {frequency:.4g} Hz: {error}") from error
+        if not abs(abs(v) - amplitude) <= 0.2 * amplitude:
+            raise BlockError(f"port drive of {abs(v):.4g} V at {frequency:.4g} Hz, "
+                             f"not {amplitude:.4g} V")
+        if not abs(i) > 0.0:
+            raise BlockError(f"no port current at {frequency:.4g} Hz")
+        points.append((float(frequency), complex(v / i)))
+    return points
+
+
+def fit_port(points, tolerance=PORT_TOLERANCE):
+    """R_in and C in series from (f_hz, impedance) points.
+
+    The fit weighs each point by 1/|Z|^2, which makes its residual an
+    admittance, because the current's error does not grow with frequency.
+    Every point must come within tolerance of the fit in admittance.
+    """
+    if len({frequency for frequency, _ in points}) < 2:
+        raise BlockError("the port fit needs two frequencies")
+    rows, values = [], []
+    for frequency, impedance in points:
+        impedance = complex(impedance)
+        if not (math.isfinite(frequency) and frequency > 0.0
+                and math.isfinite(impedance.real) and math.isfinite(impedance.imag)
+                and impedance != 0.0):
+            raise BlockError(f"port impedance {impedance} at {frequency} Hz")
+        weight = 1.0 / abs(impedance) ** 2
+        omega = 2.0 * math.pi * frequency
+        rows += [[weight, 0.0], [0.0, -weight / omega]]
+        values += [weight * impedance.real, weight * impedance.imag]
+    (resistance, elastance), *_ = numpy.linalg.lstsq(numpy.array(rows),
+                                                    numpy.array(values), rcond=None)
+    if not (resistance > 0.0 and elastance > 0.0):
+        raise BlockError(f"the port fits R {resistance:.4g} ohm and 1/C "
+                         f"{elastance:.4g} /F, not a series R and C")
+    capacitance = 1.0 / elastance
+    for frequency, impedance in points:
+        model = resistance + 1.0 / (2j * math.pi * frequency * capacitance)
+        miss = abs(1.0 / model - 1.0 / impedance) * abs(impedance)
+        if miss > tolerance:
+            raise BlockError(f"port fit is {100 * miss:.1f} % off at {frequency:.4g} Hz "
+                             f"(R {resistance:.4g} ohm, C {capacitance:.4g} F)")
+    return float(resistance), float(capacitance)
+
+
+def port_run(corner, folder, code, vtune):
+    name = f"port_{vco.point_name(code, vtune)}"
+    data = simulate(port_deck(corner, code, vtune), folder, name)
+    # ngspice gives vport's current from vtune_tone into vtune, into the port
+    points = port_impedance(data["time"], data["v(vtune)"], data["i(vport)"],
+                            PORT_FREQUENCY, PORT_SETTLE, PORT_AMPLITUDE)
+    return fit_port(points)
+
+
+def port(corner, folder, points, pool):
+    """[[vtune, r_in, c], ...] of the vtune port at each (code, vtune)."""
+    points = sorted(set((int(code), round(float(vtune), 4)) for code, vtune in points),
+                    key=lambda point: point[1])
+    if len({vtune for _, vtune in points}) != len(points):
+        raise BlockError(f"port points share a vtune: {points}")
+    fits = pool.map(lambda point: port_run(corner, folder, *point), points)
+    return [[vtune, r_in, farad] for (_, vtune), (r_in, farad) in zip(points, fits)]
+
+
+def port_points(values, tuning):
+    """Lock points of the lowest and highest vtune that the search can leave.
+
+    The model's band search runs on the tuning, pump and preset figures
+    alone, so the port can be measured where the loop will lock.
+    """
+    rows = [[code, vtune, float(result.f_hz)] for (code, vtune), result in sorted(tuning.items())]
+    low, high = model.search_extremes(rows, values["pump"], values["vmid"])
+    if low == high:
+        return [low]
+    return [low, high]
+
+
+# ------------------------------------------------------------------------------
 # Everything
 # ------------------------------------------------------------------------------
 
@@ -950,6 +1103,14 @@ def measure(corner, folder, jobs=4, bands=True):
                             for run in WATCHDOG_RUNS}
 
         tuning = vco.sweep(corner, folder / "vco", pool) if bands else {}
+
+        # port where the search leaves the loop, or over the window without bands
+        if bands:
+            points = port_points({"pump": futures["pump"].result()[0],
+                                  "vmid": futures["preset"].result()[0]}, tuning)
+        else:
+            points = [(vco.POWER_POINT[0], vtune) for vtune in vco.VTUNE_WINDOW]
+        port_rows = port(corner, folder / "port", points, pool)
         results = {name: future.result() for name, future in futures.items()}
         delays = {run: future.result() for run, future in watchdog_futures.items()}
     except BaseException:
@@ -968,6 +1129,7 @@ def measure(corner, folder, jobs=4, bands=True):
         "tuning":         [[code, vtune, float(result.f_hz)]
                            for (code, vtune), result in sorted(tuning.items())],
         "cvt":            cvt,
+        "port":           port_rows,
         "vvar_gain":      gain,
         "pump":           rows,
         "icp_up":         icp_up,
@@ -991,7 +1153,7 @@ def measure(corner, folder, jobs=4, bands=True):
     return values
 
 
-KEYS = ("corner", "vdd", "temp", "tuning", "cvt", "vvar_gain", "pump", "icp_up",
+KEYS = ("corner", "vdd", "temp", "tuning", "cvt", "port", "vvar_gain", "pump", "icp_up",
         "icp_dn", "leakage", "r2", "c1", "c2", "r3", "vmid", "preset_tau",
         "reset_pulse", "watchdog_short", "watchdog_long", "release_flop",
         "release_delay", "reference_delay", "startup")

@@ -7,6 +7,7 @@ import dataclasses
 import json
 import math
 import operator
+import types
 from typing import NamedTuple
 
 import control
@@ -23,8 +24,8 @@ COMPLIANCE_RAMP  = 0.1
 COMPLIANCE_SHARE = 0.9
 COMPLIANCE_POINT = 0.9
 
-# The filter matrices are rebuilt when vtune has moved this far, since C3
-# follows vtune.
+# The filter matrices are rebuilt when vtune has moved this far, since the
+# port's R_in and C3 follow vtune.
 C3_RESOLUTION = 1e-3
 
 # A caller that rounds event times to its own time step may call up to this
@@ -195,23 +196,31 @@ class Tuning:
 # Measured functions
 # ------------------------------------------------------------------------------
 
-class InputCapacitance:
-    """vtune input capacitance, linear between its measured points and held beyond."""
+class Port:
+    """The VCO's vtune port as R_in in series with C, from [vtune, r_in, c]
+    rows measured with the tank running, linear between the rows and held
+    beyond them.
+
+    The varactors follow the voltage on C, behind R_in.
+    """
 
     def __init__(self, points):
-        table = sorted(_rows("cvt", points, 2))
-        if len(table) < 2:
-            raise ModelError("cvt needs 2 points")
-        for vtune, farad in table:
-            if farad <= 0.0:
-                raise ModelError(f"cvt capacitance {farad} at {vtune} V is not positive")
+        table = sorted(_rows("port", points, 3))
+        for vtune, ohm, farad in table:
+            if ohm <= 0.0 or farad <= 0.0:
+                raise ModelError(f"port R_in {ohm} ohm and C {farad} F at {vtune} V "
+                                 "must be positive")
         if any(b[0] <= a[0] for a, b in zip(table, table[1:])):
-            raise ModelError("cvt repeats a vtune")
+            raise ModelError("port repeats a vtune")
         self.points = table
         self._vtune = [row[0] for row in table]
-        self._farad = [row[1] for row in table]
+        self._ohm = [row[1] for row in table]
+        self._farad = [row[2] for row in table]
 
-    def __call__(self, vtune):
+    def resistance(self, vtune):
+        return float(numpy.interp(vtune, self._vtune, self._ohm))
+
+    def capacitance(self, vtune):
         return float(numpy.interp(vtune, self._vtune, self._farad))
 
 
@@ -327,7 +336,7 @@ class Parameters:
     c1:              float
     c2:              float
     r3:              float
-    c3:              InputCapacitance
+    port:            Port
     vmid:            float
     preset_tau:      float
     tuning:          Tuning
@@ -349,7 +358,7 @@ class Parameters:
         """
         if not isinstance(measured, dict):
             raise ModelError(f"measurements are not a dictionary: {type(measured).__name__}")
-        names = ("tuning", "cvt", "vvar_gain", "pump", "icp_up", "icp_dn", "leakage",
+        names = ("tuning", "port", "vvar_gain", "pump", "icp_up", "icp_dn", "leakage",
                  "r2", "c1", "c2", "r3", "vmid", "preset_tau", "reset_pulse",
                  "watchdog_short", "watchdog_long", "release_flop", "release_delay",
                  "reference_delay")
@@ -381,7 +390,7 @@ class Parameters:
 
         return cls(leakage=_number("leakage", measured["leakage"]),
                    reference_delay=delay, v_low=v_low, v_high=v_high,
-                   c3=InputCapacitance(measured["cvt"]),
+                   port=Port(measured["port"]),
                    vvar_gain=RailGain(measured["vvar_gain"]),
                    tuning=tuning, **positive)
 
@@ -398,6 +407,14 @@ class Parameters:
     def icp(self):
         return 0.5 * (self.icp_up + self.icp_dn)
 
+    def c3(self, vtune):
+        """The port's capacitance, the filter's C3."""
+        return self.port.capacitance(vtune)
+
+    def r_in(self, vtune):
+        """The port's series resistance, in series with R3."""
+        return self.port.resistance(vtune)
+
     @property
     def restart_error(self):
         """First clk_div edge after a realignment against the reference edge
@@ -409,12 +426,14 @@ class Parameters:
 # Filter state space
 # ------------------------------------------------------------------------------
 
-# Nodes: 0 pump output (C2), 1 R2-C1 junction, 2 vtune (C3 through R3)
+# Nodes: 0 pump output (C2), 1 R2-C1 junction, 2 the port's C3 behind R3 and
+# R_in in series. The varactors follow node 2, so the model's vtune is that
+# node and the vtune pin itself is no state.
 
 # Preset ties the pump output and the R2-C1 junction to vmid, each through a
 # switch whose conductance gives C1 the measured preset time constant.
-def _conductance(p, c3, preset, g_pump):
-    g2, g3 = 1.0 / p.r2, 1.0 / p.r3
+def _conductance(p, c3, r_in, preset, g_pump):
+    g2, g3 = 1.0 / p.r2, 1.0 / (p.r3 + r_in)
     g_preset = p.c1 / p.preset_tau if preset else 0.0
     conductance = numpy.array([[g2 + g3 + g_preset + g_pump, -g2,            -g3],
                                [-g2,                          g2 + g_preset,  0.0],
@@ -432,8 +451,8 @@ class _Modes:
 
     __slots__ = ("table", "g_preset")
 
-    def __init__(self, p, c3, preset, g_pump):
-        conductance, capacitance, self.g_preset = _conductance(p, c3, preset, g_pump)
+    def __init__(self, p, c3, r_in, preset, g_pump):
+        conductance, capacitance, self.g_preset = _conductance(p, c3, r_in, preset, g_pump)
         root = numpy.sqrt(capacitance)
         symmetric = conductance / root[:, None] / root[None, :]
         mu, q = numpy.linalg.eigh(symmetric)
@@ -658,7 +677,7 @@ class Loop:
 
     @property
     def filter_nodes(self):
-        """Pump output, R2-C1 junction and vtune, in volts."""
+        """Pump output, R2-C1 junction and the port's C3, in volts."""
         return self._x
 
     @property
@@ -875,8 +894,9 @@ class Loop:
         key = (round(self._x[2] / C3_RESOLUTION), self._preset, regime)
         modes = self._modes.get(key)
         if modes is None:
-            c3 = self.parameters.c3(key[0] * C3_RESOLUTION)
-            modes = self._modes[key] = _Modes(self.parameters, c3, self._preset, g_pump)
+            vtune = key[0] * C3_RESOLUTION
+            modes = self._modes[key] = _Modes(self.parameters, self.parameters.c3(vtune),
+                                              self.parameters.r_in(vtune), self._preset, g_pump)
         vmid = self.parameters.vmid
         source = (current + modes.g_preset * vmid, modes.g_preset * vmid)
         return _Segment(modes, self._x, source, self._curve, self._offset), regime, pumping
@@ -981,13 +1001,18 @@ class Loop:
 # ------------------------------------------------------------------------------
 
 def filter_impedance(parameters, vtune):
-    """vtune per pump current, with C3 taken at vtune."""
+    """Voltage on the port's C3 per pump current, with the port taken at vtune.
+
+    R3 and the port's R_in stand in series, and the varactors follow the
+    voltage behind R_in.
+    """
     p = parameters
     c3 = p.c3(vtune)
+    r3 = p.r3 + p.r_in(vtune)
     t1 = p.r2 * p.c1
     numerator = [t1, 1.0]
-    denominator = [p.c2 * t1 * p.r3 * c3,
-                   p.c2 * t1 + p.c2 * p.r3 * c3 + p.c1 * p.r3 * c3 + c3 * t1,
+    denominator = [p.c2 * t1 * r3 * c3,
+                   p.c2 * t1 + p.c2 * r3 * c3 + p.c1 * r3 * c3 + c3 * t1,
                    p.c1 + p.c2 + c3,
                    0.0]
     return control.tf(numerator, denominator)
@@ -1159,6 +1184,16 @@ def extremes(parameters, preset=None, target=SEARCH_TARGET, window=SEARCH_WINDOW
     return Extremes(bands, preset)
 
 
+def search_extremes(tuning, pump, vmid, f_ref=F_REF, divide=DIVIDE):
+    """extremes() from the tuning rows, the pump curve and vmid alone, for a
+    bench that measures the port where the loop will lock."""
+    v_low, v_high = _compliance(pump)
+    search = types.SimpleNamespace(tuning=Tuning(tuning), v_low=v_low, v_high=v_high,
+                                   vmid=_number("vmid", vmid, positive=True),
+                                   f_ref=f_ref, divide=divide)
+    return extremes(search)
+
+
 def lock_point(parameters, preset=None, target=SEARCH_TARGET, window=SEARCH_WINDOW):
     """The kept band nearest the target at the preset vtune, and its lock vtune."""
     nearest = min(extremes(parameters, preset, target, window).bands,
@@ -1213,6 +1248,107 @@ def phase_step(parameters, code, vtune_preset, step_s, frequency_offset_hz, dura
     else:
         raise ModelError("phase step ran out of events")
     return StepResponse(references, references - numpy.array(dividers[:count]))
+
+
+# Ten cycles from a running loop's state
+def ten_cycles(parameters, code, nodes, first_error_s, frequency_offset_hz, static_phase_s,
+               lead_s, first_delay_s=0.0, cycles=10, settle_s=3e-6):
+    """Errors of the transistor loop's ten-cycle run, predicted from its own
+    state: the filter nodes (pump output, R2-C1 junction and the port's C3)
+    as the run has them lead_s before its first reference edge at the
+    detector, the first divider edge first_error_s after that edge, and the
+    VCO frequency_offset_hz off its table. The divider's first edge after
+    its release comes first_delay_s later than its later edges do, so the
+    VCO phase behind that edge is first_delay_s ahead of it. The errors are
+    the divider edge minus the reference edge, as the loop bench measures
+    them.
+
+    The transistor loop settles to static_phase_s and the model to an offset
+    of its own (pump mismatch over the reset pulse), which a run of
+    settle_s from zero error gives. The first edge is placed at the run's
+    distance from static_phase_s, taken from the model's own offset, so that
+    only the dynamics are compared.
+    """
+    p = parameters
+    period = 1.0 / p.f_ref
+    nodes = tuple(float(value) for value in nodes)
+    if len(nodes) != 3:
+        raise ModelError(f"{len(nodes)} filter nodes, need 3")
+    for name, value in (("first error", first_error_s), ("static phase", static_phase_s),
+                        ("frequency offset", frequency_offset_hz), ("lead", lead_s),
+                        ("first delay", first_delay_s)) + \
+            tuple(("filter node", value) for value in nodes):
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is {value}")
+    if cycles < 2:
+        raise ModelError(f"{cycles} cycles, need 2")
+    if settle_s < 20 * period:
+        raise ModelError(f"settling run of {settle_s} s is under 20 reference periods")
+
+    settled = phase_step(p, code, nodes[2], 0.0, 0.0, settle_s)
+    own = -float(numpy.mean(settled.error[-10:]))
+    target = first_error_s - static_phase_s + own
+    if not p.reference_delay < lead_s < period - target:
+        raise ModelError(f"lead {lead_s} s does not fit before the first edges")
+
+    # VCO phase at the start that puts the first divider edge on target
+    f_start = p.tuning.frequency(code, nodes[2]) + frequency_offset_hz
+    phase = p.divide - f_start * (target + lead_s)
+    for _ in range(20):
+        loop = Loop(p, code, nodes[2], time=-lead_s, vco_phase=phase,
+                    frequency_offset=frequency_offset_hz)
+        # Loop starts every node at one vtune; the run's own nodes differ.
+        loop._x = nodes
+        miss = loop.next_divider_edge() - target
+        if abs(miss) < 1e-16:
+            break
+        phase += miss * f_start
+    else:
+        raise ModelError("first divider edge not placed")
+
+    references = numpy.arange(cycles) * period
+    inputs = references - p.reference_delay
+    dividers = []
+    k = 0
+    for _ in range(4 * cycles + 10):
+        if k >= cycles and len(dividers) >= cycles:
+            break
+        edge = loop.next_divider_edge()
+        if k < cycles and inputs[k] <= edge:
+            loop.reference_edge(inputs[k])
+            k += 1
+        else:
+            loop.divider_edge(edge)
+            if not dividers:
+                # the VCO ran on while the first edge was late
+                loop._phase += first_delay_s * loop.frequency
+            dividers.append(edge)
+    else:
+        raise ModelError("ten cycles ran out of events")
+    errors = numpy.array(dividers[:cycles]) - references
+    return StepResponse(references, errors - own + static_phase_s)
+
+
+def ten_cycle_agreement(measured, predicted):
+    """Largest difference between measured and predicted errors, in percent
+    of the prediction's own correction (its first error less its last).
+
+    A prediction that does not correct towards zero raises, because the
+    percentage would then say nothing about the loop's gain.
+    """
+    measured = numpy.asarray(measured, dtype=float)
+    predicted = numpy.asarray(predicted, dtype=float)
+    if measured.ndim != 1 or measured.shape != predicted.shape:
+        raise ModelError(f"measured {measured.shape} and predicted {predicted.shape} errors differ")
+    if measured.size < 2:
+        raise ModelError("need at least 2 cycles")
+    if not (numpy.all(numpy.isfinite(measured)) and numpy.all(numpy.isfinite(predicted))):
+        raise ModelError("errors hold NaN or inf")
+    correction = predicted[0] - predicted[-1]
+    if not numpy.sign(predicted[0]) * correction > 0.0:
+        raise ModelError(f"prediction corrects {correction:.4g} s from {predicted[0]:.4g} s, "
+                         "not towards zero")
+    return float(100.0 * numpy.max(numpy.abs(measured - predicted)) / abs(correction))
 
 
 def settling_time(response, band_s, final_s=None, tail=10):

@@ -236,8 +236,7 @@ def _pwl(times):
 
 
 def _start(corner):
-    return (f".ic v(tp)={0.5 * corner.vdd + START_OFFSET:.4f} "
-            f"v(tn)={0.5 * corner.vdd - START_OFFSET:.4f}\n")
+    return vco.start_lines(corner, vco.start_state(corner), kick=START_OFFSET)
 
 
 def isf_deck(corner, code, vtune, f_carrier):
@@ -325,7 +324,7 @@ def core_noise_deck(corner, code, vtune, f_carrier, points, held):
                                    f"p{index:02d}_{output}_offset.dat"))
     return f"""\
 * core device noise with the tank held over the cycle, corner {corner.name}
-{bench.preamble(corner, levels=("vco",))}{_oscillator(corner, code, vtune)}
+{bench.preamble(corner, levels=("vco",), klu=False)}{_oscillator(corner, code, vtune)}
 * tank nodes held, noise current sensed
 {chr(10).join(sense)}
 {_hold_lines(held)}
@@ -342,7 +341,7 @@ def static_deck(corner, code, vtune, f_carrier, common_mode):
             for node in RAILS + GATES]
     return f"""\
 * rail and varactor feed noise, coil admittance, corner {corner.name}
-{bench.preamble(corner, levels=("vco",))}{_oscillator(corner, code, vtune)}
+{bench.preamble(corner, levels=("vco",), klu=False)}{_oscillator(corner, code, vtune)}
 * tank at its mean level
 vtank   tp 0 dc {common_mode:.6f} ac 1
 vtank_n tn 0 dc {common_mode:.6f}
@@ -376,7 +375,7 @@ def pump_deck(corner, vtune):
         controls.append(f"r{name} {name}_drive {name} {R_CONTROL}")
     return f"""\
 * pump noise in the reset overlap, vtune {vtune:.4f} V, corner {corner.name}
-{bench.preamble(corner)}
+{bench.preamble(corner, klu=False)}
 vsupply vdd 0 {vdd:.4f}
 {chr(10).join(controls)}
 
@@ -415,7 +414,7 @@ def divider_noise_deck(corner, code, vtune, points, held, outputs):
                  edge_run(held, values, output, "vtp", sweep, f"edge{index}.dat")]
     return f"""\
 * divider and detector noise at their edges, corner {corner.name}
-{bench.preamble(corner, levels=("vco", "divider"))}{_oscillator(corner, code, vtune, divider=True)}
+{bench.preamble(corner, levels=("vco", "divider"), klu=False)}{_oscillator(corner, code, vtune, divider=True)}
 * tank held
 vtp tp 0 dc 0 ac 1
 vtn tn 0 dc 0
@@ -749,21 +748,27 @@ def loop_responses(parameters, code, vtune, frequency):
     """Output phase per unit of each kind of source, at the frequencies.
 
     Returns the VCO's own phase (1 / (1 + G)), the reference or detector-input
-    phase (N G / (1 + G)), vtune per pump current, vtune per R2 and per R3
-    noise voltage, and the VCO gain from vtune in rad/s/V, less the part
+    phase (N G / (1 + G)), the varactors' voltage (on the port's C3) per pump
+    current, per R2 noise voltage and per noise voltage in series with R3 and
+    the port's R_in, the feed noise against the varactor gates' own with
+    vtune held ideal, and the VCO gain from vtune in rad/s/V, less the part
     that the rails follow.
     """
     s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
     gain = _evaluate(model.loop_gain(parameters, code, vtune), s)
     impedance = _evaluate(model.filter_impedance(parameters, vtune), s)
     zero_branch = s * parameters.c1 / (1.0 + s * parameters.r2 * parameters.c1)
+    series = -impedance * (s * parameters.c2 + zero_branch)
     vco = 1.0 / (1.0 + gain)
     return {
         "vco":       vco,
         "reference": parameters.divide * gain * vco,
         "pump":      impedance,
         "r2":        impedance * zero_branch,
-        "r3":        -impedance * (s * parameters.c2 + zero_branch),
+        "r3":        series,
+        # The feeds' noise is read at the gates with vtune held ideal, where
+        # it passes 1 / (1 + s R_in C3); the filter replaces that source.
+        "feed":      series * (1.0 + s * parameters.r_in(vtune) * parameters.c3(vtune)),
         "kvco":      2.0 * math.pi * abs(parameters.tuning.slope(code, vtune))
                      * numpy.abs(1.0 - parameters.vvar_gain(s)),
     }
@@ -779,7 +784,9 @@ def output_levels(frequency, loop, core, feed, rail, pump, filter_noise, edge_ti
     """Each source's phase noise at the output, in dBc/Hz.
 
     core is the free-running L(f) of the core. feed and rail are frequency
-    noise densities (Hz^2/Hz) at the VCO, pump a current density at the
+    noise densities (Hz^2/Hz) at the VCO, feed the one with vtune held
+    ideal, which loop["feed"] turns into the filter's. pump is a current
+    density at the
     pump output (A^2/Hz), filter_noise the pair of R2 and R3 voltage
     densities, and edge_time the density of the time error of the edges at
     the detector (s^2/Hz).
@@ -792,7 +799,8 @@ def output_levels(frequency, loop, core, feed, rail, pump, filter_noise, edge_ti
     r2_density, r3_density = filter_noise
     return {
         "vco":       core + 10.0 * numpy.log10(vco),
-        "feed":      _level((2.0 * math.pi) ** 2 * feed / omega ** 2 * vco),
+        "feed":      _level((2.0 * math.pi) ** 2 * feed * numpy.abs(loop["feed"]) ** 2
+                            / omega ** 2 * vco),
         "rail":      _level((2.0 * math.pi) ** 2 * rail / omega ** 2 * vco),
         "pump":      _level(numpy.abs(loop["pump"]) ** 2 * pump * to_phase),
         "filter":    _level((numpy.abs(loop["r2"]) ** 2 * r2_density

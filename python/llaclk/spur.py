@@ -137,6 +137,27 @@ def sideband_dbc(kvco, ripple, f_ref):
     return 20.0 * math.log10(kvco * ripple / (2.0 * f_ref))
 
 
+def gate_ripple(tuning, rails):
+    """Largest ripple across a varactor group, vtune less its rail.
+
+    tuning and each rail are complex phasors at one frequency. Each group's
+    capacitance follows its gate less its rail, and the groups' slopes share
+    a sign, so the frequency ripple is at most |Kvco| times the largest of
+    these differences.
+    """
+    try:
+        tuning = complex(tuning)
+        rails = [complex(rail) for rail in rails]
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"ripple phasors are not numbers: {error}") from error
+    if not rails:
+        raise ValueError("no rail phasors")
+    values = [tuning] + rails
+    if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in values):
+        raise ValueError("ripple phasor holds NaN or inf")
+    return max(abs(tuning - rail) for rail in rails)
+
+
 def worst_sideband(points, f_ref):
     """(name, dBc) of the highest sideband among (name, kvco, ripple) points.
 

@@ -2,8 +2,10 @@
 # vco.py  VCO oscillation, tuning, loads and lock point
 # ------------------------------------------------------------------------------
 
+import itertools
 import math
 import pathlib
+import threading
 from typing import NamedTuple
 
 import numpy
@@ -65,6 +67,60 @@ CP_DIODE       = ("xcp_diode ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 "
 VARACTOR_GATES = ("gate_1p", "gate_1n", "gate_2p", "gate_2n")
 CORE           = "xvco.xcore"
 
+# ------------------------------------------------------------------------------
+# Devices on the tank nodes
+# ------------------------------------------------------------------------------
+
+# Drain, gate, source and body of every device that the tank swings, by the
+# vco bench's node names. MIM capacitors are left out.
+TERMINALS      = ("d", "g", "s", "b")
+TANK_DEVICES   = {
+    f"{CORE}.xpair_np": ("tp", "tn", "0", "0"),
+    f"{CORE}.xpair_nn": ("tn", "tp", "0", "0"),
+    f"{CORE}.xpair_pp": ("tp", "tn", f"{CORE}.ptail", f"{CORE}.ptail"),
+    f"{CORE}.xpair_pn": ("tn", "tp", f"{CORE}.ptail", f"{CORE}.ptail"),
+    f"{CORE}.xtail":    (f"{CORE}.ptail", f"{CORE}.tailgate", "vdd_core", "vdd_core"),
+    f"{CORE}.xvar_1p":  ("vvar1", f"{CORE}.gate_1p", "vvar1", "0"),
+    f"{CORE}.xvar_1n":  ("vvar1", f"{CORE}.gate_1n", "vvar1", "0"),
+    f"{CORE}.xvar_2p":  ("vvar2", f"{CORE}.gate_2p", "vvar2", "0"),
+    f"{CORE}.xvar_2n":  ("vvar2", f"{CORE}.gate_2n", "vvar2", "0"),
+    **{f"{CORE}.xbank{bit}_*.xswitch": (f"{CORE}.swp{bit}", f"{CORE}.bsw{bit}",
+                                        f"{CORE}.swn{bit}", "0")
+       for bit in range(5)},
+    "xdivbuf.xp1":      ("xdivbuf.mid", "xdivbuf.gate", "xdivbuf.hdr", "vdd"),
+    "xdivbuf.xn1":      ("xdivbuf.mid", "xdivbuf.gate", "0", "0"),
+    "xoutbuf.xp1":      ("xoutbuf.s1", "xoutbuf.gate", "vdd", "vdd"),
+    "xoutbuf.xn1":      ("xoutbuf.s1", "xoutbuf.gate", "xoutbuf.foot", "0"),
+}
+GROUND         = "0"
+
+# ------------------------------------------------------------------------------
+# Tail gate start
+# ------------------------------------------------------------------------------
+
+# Every deck starts at the operating point with the filter bypass timed out,
+# so the 32 pF tail gate keeps what the swing couples onto it as the tank
+# starts, where a real start-up leaves it at the mirror's mean. The tank's
+# common mode falls from the balance point as the swing builds and steps the
+# bank's switch nodes through the MIMs, which their 53 kohm feeds restore
+# only over some 50 ns. The decks therefore start the tail gate where its
+# mean in oscillation meets the mirror's, and the tank at its own common mode.
+TAIL_GATE      = "tailgate"
+TAIL_SETTLED   = 0.5e-3
+COMMON_SETTLED = 5e-3
+START_RUNS     = 4
+
+
+class StartState(NamedTuple):
+    tail_v: float
+    common_mode_v: float
+
+
+class Stress(NamedTuple):
+    volts: float
+    device: str
+    pair: str
+
 
 class Oscillation(NamedTuple):
     f_hz: float
@@ -72,6 +128,8 @@ class Oscillation(NamedTuple):
     common_mode_v: float
     vvar_peak_v: float
     core_power_w: float
+    stress: Stress | None = None
+    tail_offset_v: float = math.nan
 
 
 class LockPoint(NamedTuple):
@@ -124,9 +182,11 @@ def loads(tank_p="tp", tank_n="tn"):
 xdivbuf {tank_p} divclk en vdd 0 div_inbuf
 xoutbuf {tank_n} outclk en vdd 0 outbuf
 
-* next stages, a div2 clock input and the outgate clock input
-xdivload_n  divload  divclk  0    0    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdivload_p  divload  divclk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* next stages, the four clock devices of div2 and the outgate clock input
+xdivload_n1 divload  divclk  0    0    sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xdivload_n2 divload  divclk  0    0    sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdivload_p1 divload  divclk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdivload_p2 divload  divclk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cdivwire    divclk   0  5f
 xoutload_n  outload  outclk  0    0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoutload_p  outload  outclk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -159,22 +219,66 @@ xvco tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd_core 0 vco
 {loads()}"""
 
 
-def oscillation_deck(corner, code, vtune, settle=SETTLE):
-    gates = " ".join(f"v({CORE}.{gate})" for gate in VARACTOR_GATES)
+def oscillation_saves():
+    """Tank, core supply current, varactor gates and every tank device node."""
+    nodes = {node for terminals in TANK_DEVICES.values() for node in terminals
+             if node != GROUND}
+    nodes.update(f"{CORE}.{gate}" for gate in VARACTOR_GATES)
+    nodes.update(("tp", "tn", "ibias", f"{CORE}.{TAIL_GATE}"))
+    return ["i(vsupply_core)"] + [f"v({node})" for node in sorted(nodes)]
+
+
+def start_lines(corner, state=None, tank=("tp", "tn"), core=CORE, kick=KICK):
+    """.ic lines that start the tank, kicked, and the tail gate.
+
+    state=None starts the tank at mid-supply and leaves the tail gate at its
+    resting operating point.
+    """
+    if state is None:
+        return (f".ic v({tank[0]})={0.5 * corner.vdd + kick:.4f} "
+                f"v({tank[1]})={0.5 * corner.vdd - kick:.4f}\n")
+    return (f".ic v({tank[0]})={state.common_mode_v + kick:.4f} "
+            f"v({tank[1]})={state.common_mode_v - kick:.4f}\n"
+            f".ic v({core}.{TAIL_GATE})={state.tail_v:.5f}\n")
+
+
+def oscillation_deck(corner, code, vtune, settle=SETTLE, state=None):
+    """Settled oscillation over WINDOW from the start state."""
+    saves = " ".join(oscillation_saves())
     return f"""\
 * vco oscillation, code {code}, vtune {vtune:.3f} V, corner {corner.name}
 {circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
 * The kick unbalances the tank at the operating point so that it starts.
-.ic v(tp)={0.5 * corner.vdd + KICK:.4f} v(tn)={0.5 * corner.vdd - KICK:.4f}
-
+{start_lines(corner, state)}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(tp) v(tn) i(vsupply_core) {gates}
+save {saves}
 tran {STEP:.4e} {settle + WINDOW:.4e} {settle:.4e} {STEP:.4e}
-wrdata oscillation.dat v(tp) v(tn) i(vsupply_core) {gates}
+wrdata oscillation.dat {saves}
+.endc
+.end
+"""
+
+
+def start_deck(corner, state=None):
+    """Oscillation at POWER_POINT saved from the start, for the start state."""
+    code, vtune = POWER_POINT
+    saves = f"v(tp) v(tn) v(ibias) v({CORE}.{TAIL_GATE})"
+    return f"""\
+* vco start state, code {code}, vtune {vtune:.3f} V, corner {corner.name}
+{circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
+{start_lines(corner, state)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save {saves}
+tran {STEP:.4e} {SETTLE + WINDOW:.4e} 0 {STEP:.4e}
+wrdata start.dat {saves}
 .endc
 .end
 """
@@ -250,9 +354,9 @@ class NotSettled(bench.BenchError):
 
 
 def read_oscillation(data, vdd, name="oscillation"):
-    """Frequency, swing, common mode, varactor stress and core power."""
-    columns = ["time", "v(tp)", "v(tn)", "i(vsupply_core)"]
-    columns += [f"v({CORE}.{gate})" for gate in VARACTOR_GATES]
+    """Frequency, swing, common mode, varactor and device stress, core power
+    and the tail gate's mean offset from the mirror."""
+    columns = ["time"] + oscillation_saves()
     missing = [column for column in columns if column not in data]
     if missing:
         raise bench.BenchError(f"{name}: no column {', '.join(missing)}")
@@ -290,15 +394,69 @@ def read_oscillation(data, vdd, name="oscillation"):
 
     gates = [data[f"v({CORE}.{gate})"] for gate in VARACTOR_GATES]
     vvar_peak = max(float(numpy.max(numpy.abs(v))) for v in gates)
-    return Oscillation(f_hz, amplitude, common_mode, vvar_peak, vdd * supply)
+    stress = device_peak(data, TANK_DEVICES)
+    tail = data[f"v({CORE}.{TAIL_GATE})"] - data["v(ibias)"]
+    tail_offset = numpy.trapezoid(tail[cycles], time[cycles]) / span
+    return Oscillation(f_hz, amplitude, common_mode, vvar_peak, vdd * supply,
+                       stress, float(tail_offset))
+
+
+def device_peak(data, devices):
+    """Largest voltage between two terminals of any device, as a Stress.
+
+    devices maps a name to its drain, gate, source and body nodes, and data
+    maps v(node) to its waveform. Node 0 is ground. pair names the two
+    terminals, as in "g-d".
+    """
+    worst = None
+    for name, nodes in devices.items():
+        if len(nodes) != len(TERMINALS):
+            raise bench.BenchError(f"{name}: {len(nodes)} terminals")
+        waves = []
+        for node in nodes:
+            if node == GROUND:
+                waves.append(0.0)
+                continue
+            column = f"v({node})"
+            if column not in data:
+                raise bench.BenchError(f"{name}: no column {column}")
+            wave = numpy.asarray(data[column], dtype=float)
+            if wave.ndim != 1 or wave.size == 0 or not numpy.all(numpy.isfinite(wave)):
+                raise bench.BenchError(f"{name}: {column} is empty or garbled")
+            waves.append(wave)
+        sizes = {numpy.size(wave) for wave in waves if numpy.ndim(wave)}
+        if len(sizes) != 1:
+            raise bench.BenchError(f"{name}: terminal waveforms differ in length")
+        for first, second in itertools.combinations(range(len(TERMINALS)), 2):
+            if nodes[first] == nodes[second]:
+                continue
+            volts = float(numpy.max(numpy.abs(numpy.subtract(waves[second],
+                                                             waves[first]))))
+            if worst is None or volts > worst.volts:
+                pair = f"{TERMINALS[second]}-{TERMINALS[first]}"
+                worst = Stress(volts, name, pair)
+    if worst is None:
+        raise bench.BenchError("no device terminals to compare")
+    return worst
+
+
+def worst_stress(stresses):
+    """(point, Stress) with the highest voltage of {point: Stress}."""
+    if not stresses:
+        raise bench.BenchError("no device stress to compare")
+    for point, stress in stresses.items():
+        if stress is None or not math.isfinite(stress.volts):
+            raise bench.BenchError(f"no device stress at {point}")
+    return max(stresses.items(), key=lambda item: item[1].volts)
 
 
 def oscillation(corner, folder, code, vtune):
     name = point_name(code, vtune)
+    state = start_state(corner)
     settles = (SETTLE,) + SETTLE_RETRIES
     for attempt, settle in enumerate(settles):
         run = name if attempt == 0 else f"{name}_settle{settle * 1e9:.0f}ns"
-        log = spice.run(oscillation_deck(corner, code, vtune, settle),
+        log = spice.run(oscillation_deck(corner, code, vtune, settle, state),
                         pathlib.Path(folder) / run, run)
         try:
             return read_oscillation(spice.read_wrdata(log.parent / "oscillation.dat"),
@@ -306,6 +464,73 @@ def oscillation(corner, folder, code, vtune):
         except NotSettled:
             if attempt == len(settles) - 1:
                 raise
+
+
+def read_start(data, name="start"):
+    """Tail gate at the start, and the settled tank common mode and tail
+    gate offset from the mirror, as (gate, common mode, offset)."""
+    columns = ["time", "v(tp)", "v(tn)", "v(ibias)", f"v({CORE}.{TAIL_GATE})"]
+    missing = [column for column in columns if column not in data]
+    if missing:
+        raise bench.BenchError(f"{name}: no column {', '.join(missing)}")
+    time, tp, tn, mirror, gate = (numpy.asarray(data[column], dtype=float)
+                                  for column in columns)
+    values = (time, tp, tn, mirror, gate)
+    if (len({v.size for v in values}) != 1 or time.size < 3
+            or not all(numpy.all(numpy.isfinite(v)) for v in values)):
+        raise bench.BenchError(f"{name}: garbled waveforms")
+    window = time >= SETTLE
+    if numpy.count_nonzero(window) < 3 or time[0] > 0.0:
+        raise bench.BenchError(f"{name}: the run does not span 0 to {SETTLE:.3g} s")
+    swing = 0.5 * numpy.ptp((tp - tn)[window])
+    if swing < MIN_AMPLITUDE:
+        raise bench.BenchError(f"{name}: no oscillation, {swing:.3f} V")
+
+    span = time[window][-1] - time[window][0]
+    common_mode = numpy.trapezoid(0.5 * (tp + tn)[window], time[window]) / span
+    offset = numpy.trapezoid((gate - mirror)[window], time[window]) / span
+    return float(gate[0]), float(common_mode), float(offset)
+
+
+def find_start_state(corner, folder):
+    """Tail gate start at which its settled mean meets the mirror's, and the
+    tank's settled common mode, at POWER_POINT.
+
+    The first run starts at rest, and the shift that the starting swing
+    couples onto the gate is taken off its start. Later runs correct the
+    start by their own offset until both are settled.
+    """
+    folder = pathlib.Path(folder)
+    state = None
+    for attempt in range(START_RUNS):
+        name = f"start{attempt}"
+        log = spice.run(start_deck(corner, state), folder / name, name)
+        gate, common_mode, offset = read_start(
+            spice.read_wrdata(log.parent / "start.dat"), name)
+        if (state is not None and abs(offset) <= TAIL_SETTLED
+                and abs(common_mode - state.common_mode_v) <= COMMON_SETTLED):
+            return state
+        state = StartState(gate - offset, common_mode)
+    raise bench.BenchError(f"no start state after {START_RUNS} runs, the tail "
+                           f"gate {offset * 1e3:.2f} mV off")
+
+
+_start_states = {}
+_start_lock = threading.Lock()
+
+
+def start_state(corner):
+    """StartState for the corner, found once in each process."""
+    with _start_lock:
+        if corner not in _start_states:
+            folder = pathlib.Path(corner.folder) / f"start_state_{corner.temp:g}c"
+            _start_states[corner] = find_start_state(corner, folder)
+        return _start_states[corner]
+
+
+def tail_ic(corner, core=CORE):
+    """.ic line that starts the tail gate of the core at path core."""
+    return f".ic v({core}.{TAIL_GATE})={start_state(corner).tail_v:.5f}\n"
 
 
 def small_signal(corner, folder):

@@ -35,6 +35,7 @@ CORNERS = {
 COIL          = 4e-9
 ICP_NOMINAL   = 125e-6
 R2_NOMINAL    = 24.0e3
+R_IN_NOMINAL  = 3.1e3       # four 12.4 kohm varactor feeds, with R2's spread
 PUMP_MISMATCH = 0.02
 R3            = 3.0e3
 GROUP_CENTRES = (0.40, 0.95)
@@ -137,6 +138,8 @@ def corner_dictionary(name):
         "corner": name, "vdd": vdd, "temp": temp,
         "tuning": tuning,
         "cvt": [[0.4, cvt_low], [1.4, cvt_high]],
+        "port": [[0.4, R_IN_NOMINAL * r2 / R2_NOMINAL, cvt_low],
+                 [1.4, R_IN_NOMINAL * r2 / R2_NOMINAL, cvt_high]],
         "vvar_gain": vvar_gain,
         "pump": pump,
         "icp_up": middle[1], "icp_dn": middle[2],
