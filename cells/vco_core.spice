@@ -38,7 +38,7 @@ xpair_pn   tn     tp     ptail  ptail  sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=2
 
 * Tail mirror, 22 fingers against one
 xmirror    ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=30  l=0.5 nf=1  ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 100 uA at 0.2 V overdrive, 0.5 um for output resistance
-xtail      ptail  tailgate vdd  vdd    sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=22 ad=191.4 as=191.4 pd=1332.76 ps=1332.76 $ 22 fingers of the mirror for 2.2 mA, about 0.2 V across it in oscillation
+xtail      ptail  tailgate vdd  vdd    sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=22 ad=191.4 as=191.4 pd=1332.76 ps=1332.76 $ 22 fingers of the mirror for 2.2 mA, 0.35 to 0.39 V across it in oscillation
 
 * Tail gate filter
 * The tail turns current into frequency at -34 MHz/mA at tt and up to

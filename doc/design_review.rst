@@ -279,7 +279,138 @@ measured tuning curves, lock transients and run times.
      - Logic bench case two_dropouts.
      - Built.
 
-5 Items Found Sound
+5 Findings on the Closed Loop
+=============================
+
+Table 4 lists the six cases found in the closed loop with its logic and model
+(R12 to R17), and the five cases found in the repairs they asked for (R18 to
+R22), each amending one of them.
+
+.. list-table:: Table 4. Findings on the closed loop and its repairs
+   :header-rows: 1
+   :widths: 5 30 7 26 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12
+     - A clear bank bit's switch nodes sat at vdd and swung with the tank
+       through the bank MIMs, 2.5 to 2.7 V against the grounded gate (2.59 V
+       at tt and 2.75 V at ff_cold, code 0). vco_gate_peak held only the
+       varactor gates.
+     - High
+     - A ladder in vco_core sets a clear bit's nodes at 0.52 vdd and a set
+       bit's at 0.055 vdd, each level held by 2 pF. The bit inverters drive
+       the bias resistors between the two levels.
+     - Project row tank_device_peak (vco.device_peak_v): the largest voltage
+       between two terminals of any device on the tank nodes over every code
+       and vtune point of the vco bench, at every corner.
+     - Built (doc/notes/vco-bank-switch-stress.md).
+   * - R13
+     - vtune drives the varactors through about 3.1 kΩ of feeds in series
+       with the coupling MIMs, but the model put the capacitance measured at
+       rest straight behind R3, which overstated the margin at ss_hot's upper
+       extreme by about 2°.
+     - High
+     - blocks.measure fits R_in in series with C to two 5 mV tones (1 and
+       3 MHz) on vtune with the tank running, at both vtune extremes. The
+       model, its noise transfer functions and the settling run's
+       behavioural oscillator put R_in in series with R3 and follow the
+       voltage on C.
+     - The vco bench's port_r_kohm and port_c_pf, the model bench's
+       phase_margin and bandwidth at both extremes, row ten_cycle_agreement.
+     - Built (doc/notes/loop-vtune-port.md).
+   * - R14
+     - The ten transistor cycles were judged on the sign of their correction
+       alone, which a dead pump passes, and model_agreement compared the
+       model with a run whose oscillator was the model's own table.
+     - High
+     - The loop bench runs the model over the same ten cycles from the
+       ten-cycle run's own filter state, first error, frequency offset,
+       divider first-edge delay and static phase offset. The reference
+       delay is measured with the detector armed, which accounts for the
+       first error of 95 to 97 ps.
+     - Project row ten_cycle_agreement at every corner.
+     - Built (doc/notes/loop-ten-cycle-agreement.md).
+   * - R15
+     - Every corner took the two-run form, so the loop was never seen locking
+       on transistors from its preset, and the settling run's figures were
+       called schematic.
+     - Medium
+     - `make lock-whole CORNER=...` runs the whole transistor lock outside CI
+       through tests/whole/whole.toml. Transient decks use KLU. Settling-run
+       figures name the behavioural oscillator and divider.
+     - The README's record of the whole runs at tt, ss_hot and ff_cold, and
+       doc/plots/lock_tt.png from the whole run at tt.
+     - Built (doc/notes/loop-whole-lock.md, doc/notes/spice-klu-solver.md).
+   * - R16
+     - One extra reference edge in lock gave a hold with no empty cycle, and a
+       second one 3 µs after the relock was read as drift: the band stepped
+       and a whole search started.
+     - High
+     - The reference monitor times every prescaled reference period in
+       clk_div cycles against a short and a long limit, and a hold marked by
+       either is a reference fault that never steps the band.
+     - Logic bench case two_glitches.
+     - Built (doc/notes/logic-reference-glitch.md).
+   * - R17
+     - The move from SETTLE to SEARCH set the band back to the start code, so
+       the ACQUIRE timeout's neighbour step was lost and a band pinned
+       mid-bank cycled through searches with no lock and no cal_fail.
+     - High
+     - After a timeout the controller acquires on the neighbour with no new
+       search, in the direction of the count or, within ±1, of the phase
+       detector's sign.
+     - Logic bench case pinned_neighbour.
+     - Built (doc/notes/logic-timeout-neighbour.md).
+   * - R18
+     - A short-period limit would read the divider's realignment pause as an
+       extra edge, so every realignment would restart itself.
+     - High
+     - The monitor discards the prescaled period that holds the pause and
+       restarts its count after it.
+     - Logic bench cases return_after_5us and ref_stop_acquire, with the
+       return swept over a clk_div period.
+     - Built.
+   * - R19
+     - Agreement in percent of the first error would pass a loop gain off by
+       half, including the discrepancy of R14.
+     - High
+     - Row ten_cycle_agreement takes the largest difference in percent of
+       the model's own ten-cycle correction.
+     - Row ten_cycle_agreement.
+     - Built.
+   * - R20
+     - With a pump range narrower than one band step, ACQUIRE on the
+       neighbour would cycle with the first band forever.
+     - Medium
+     - After the neighbour also times out, one new search, and cal_fail with
+       the best code if it returns a code already tried. A bank end gives
+       cal_fail at once.
+     - Logic bench case narrow_range.
+     - Built.
+   * - R21
+     - A set bank switch had only 27 to 36 mV of room at ff_cold.
+     - Medium
+     - The set level of R12 sits 0.1 V above ground, and each bit line
+       reaches its switch gates through 11 kΩ with 0.5 pF, which holds the
+       gate within 6 mV of vdd.
+     - Row tank_device_peak over set and clear switches.
+     - Built.
+   * - R22
+     - Once the port's R_in counts, the pole R2 (C2 + C3) limits the margin,
+       and neither C2, R3 nor Icp alone restores 55°.
+     - Medium
+     - R2 and C1 scaled with Icp at a held Icp R2 and R2 C1: R2 16 kΩ, C1
+       55.4 pF, Icp 188 µA.
+     - Rows bandwidth and phase_margin at both extremes at every corner, and
+       the holdover rows.
+     - Built.
+
+6 Items Found Sound
 ===================
 
 The following were worked through and needed no change: band coverage with
@@ -288,3 +419,11 @@ steps at ss_hot, the start-up gm condition, the nominal loop, the jitter sum,
 the mismatch spur, power, and the 3 µs loop run, which settles to 50 ps by
 1.6 µs. The loss flag meets its limit at the fourth missing edge with no edge
 to spare in the original architecture, and within two edges with the watchdog.
+
+In the review of the closed loop, the closed-loop bandwidth and phase margin
+recomputed from the run's own filter, Icp and slopes, the jitter integration
+against closed forms, the Leeson figures' sources, the spur conversion and its
+mismatch samples, the holdover arithmetic, the divider at 2.75 GHz at ss with
+0.4 V of input, the absence of ideal elements between blocks, the controller's
+synthesis with no latch, and the measurement code on signals of known answer
+needed no change.

@@ -24,12 +24,13 @@ BENCH_SOURCES = {
     "logic":    "RTL around the model",
 }
 LOOP_SOURCES = {
-    "lock_typical":    "settling run",
-    "lock_corners":    "settling run",
-    "model_agreement": "model against the settling run",
-    "power":           "ten transistor cycles",
-    "loop_count":      "ten transistor cycles",
-    "loop_correction": "ten transistor cycles",
+    "lock_typical":        "settling run, behavioural oscillator and divider",
+    "lock_corners":        "settling run, behavioural oscillator and divider",
+    "model_agreement":     "model against the settling run, behavioural oscillator and divider",
+    "power":               "ten transistor cycles",
+    "loop_count":          "ten transistor cycles",
+    "loop_correction":     "ten transistor cycles",
+    "ten_cycle_agreement": "model against the ten transistor cycles",
 }
 
 
@@ -122,6 +123,8 @@ FIGURES = (
     ("\\|Kvco\\| at the lock point (MHz/V)", "vco", "kvco_mhz_v", "{:.1f}"),
     ("vtune input capacitance at 0.4 V (pF)", "vco", "cvt_low_pf", "{:.2f}"),
     ("vtune input capacitance at 1.4 V (pF)", "vco", "cvt_high_pf", "{:.2f}"),
+    ("vtune port with the tank running, R_in (kohm) / C (pF)", "vco", ("port_r_kohm", "port_c_pf"), "{:.2f}"),
+    ("worst tank device stress: code / vtune (V)", "vco", ("device_peak_code", "device_peak_vtune"), "{:g}"),
     ("vvar1/vtune at 1 MHz", "vco", "vvar1_gain_1mhz", "{:.3f}"),
     ("vvar2/vtune at 1 MHz", "vco", "vvar2_gain_1mhz", "{:.3f}"),
     ("VCO core power at code 16, 0.9 V (mW)", "vco", "power_mw", "{:.2f}"),
@@ -143,7 +146,8 @@ FIGURES = (
     ("settling run length (us)", "loop", "run_us", "{:.2f}"),
     ("whole transistor run, estimated (min)", "loop", "whole_run_estimate_minutes", "{:.0f}"),
     ("static phase offset, settling run (ps)", "loop", "static_phase_ps", "{:.2f}"),
-    ("correction over ten transistor cycles (ps)", "loop", "correction_ps", "{:.1f}"),
+    ("first error of the ten transistor cycles (ps)", "loop", "ten_first_error_ps", "{:.1f}"),
+    ("correction over ten cycles, transistors / model (ps)", "loop", ("correction_ps", "ten_model_correction_ps"), "{:.1f}"),
     ("pump static phase offset at balance, low / high, sample 1 (ps)", "pump", ("static_phase_low_ps", "static_phase_high_ps"), "{:.1f}"),
     ("pump leakage with hold, at the corner, sample 1 (nA)", "pump", "leakage_na", "{:.4f}"),
     ("pump leakage with hold, at 125 C (nA)", "holdover", "leakage_na", "{:.4f}"),

@@ -53,6 +53,12 @@ PFD_CYCLES     = 6
 PFD_STEP       = 2e-12
 WATCHDOG_RUN   = {"short": 6e-9, "long": 30e-9}
 
+# Pump charge per cycle at detector errors like those of the ten cycles
+PULSE_ERRORS   = (50e-12, 100e-12)
+PULSE_CYCLES   = 8
+PULSE_SKIP     = 3
+PULSE_MARK     = 5e-9
+
 # The release flop sets div_rst on one reference edge and clears it on the
 # next, as the logic does after a return, once in each block.
 RELEASE_PHASES = 4
@@ -268,6 +274,109 @@ def pump(corner, folder):
             for k, vout in enumerate(grid)]
     middle = grid.index(V_LOCK)
     return rows, rows[middle][1], rows[middle][2]
+
+
+# ------------------------------------------------------------------------------
+# Pump charge per cycle in lock
+# ------------------------------------------------------------------------------
+
+def pulse_deck(corner, offset, reference_delay):
+    """PFD, pump and filter with the disabled vco on vtune, clk_div offset
+    after the reference at the detector, the pump's output through a probe."""
+    vdd = corner.vdd
+    stop = FIRST_EDGE + PULSE_CYCLES / F_REFERENCE
+    return f"""\
+* pump charge per cycle, clk_div {1e12 * offset:.0f} ps after the reference, corner {corner.name}
+{vco.header(corner, levels=("vco",))}
+{supply_and_bias(corner)}
+xpfd ref div arm lock up upb dn dnb hold vdd 0 pfd
+xcp  up upb dn dnb arm hold ibias_cp pump vdd 0 cp
+vprobe pump cpout 0
+xlf  cpout vtune preset vmid 0 lf
+{vco_load(corner)}
+{wires(("ref",) + PUMP_NODES)}
+{control("en", "en", vdd)}
+{step("arm", "arm", vdd, ARM_AT)}
+{control("lock", "lock", vdd)}
+{control("preset", "preset", 0.0)}
+{clock("ref", "ref", R_REFERENCE, vdd, FIRST_EDGE)}
+{clock("div", "div", R_CONTROL, vdd, FIRST_EDGE + reference_delay + offset)}
+.ic v(cpout)={V_LOCK:.4f} v(vtune)={V_LOCK:.4f} v(xlf.zero)={V_LOCK:.4f}
+
+{transient(["v(xpfd.ref_delayed)", "v(div)", "i(vprobe)"], stop, PFD_STEP)}"""
+
+
+def cycle_charge(time, reference, divider, current, level):
+    """Mean detector error (divider less reference) and mean charge into
+    the filter per reference cycle, over the cycles after PULSE_SKIP.
+
+    Each cycle is counted from PULSE_MARK before its reference edge, clear
+    of the pulses, so that the pump's slow tail after a pulse stays in its
+    own cycle.
+    """
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise BlockError("pulse run has no matching time and current")
+    if not numpy.all(numpy.isfinite(current)):
+        raise BlockError("pulse run current holds NaN or inf")
+    references = waves.crossings(time, reference, level, "rise")
+    dividers = waves.crossings(time, divider, level, "rise")
+    errors = []
+    for edge in references[PULSE_SKIP:]:
+        nearest = dividers[numpy.argmin(numpy.abs(dividers - edge))] if dividers.size else math.inf
+        if abs(nearest - edge) > PULSE_MARK:
+            raise BlockError(f"no clk_div edge within {PULSE_MARK:.3g} s of the reference "
+                             f"edge at {edge:.4g} s")
+        errors.append(nearest - edge)
+    marks = references[PULSE_SKIP:] - PULSE_MARK
+    if marks.size < 3 or marks[0] < time[0]:
+        raise BlockError(f"{marks.size} reference edges to count, need 3")
+    charge = numpy.concatenate([[0.0], numpy.cumsum(
+        numpy.diff(time) * 0.5 * (current[1:] + current[:-1]))])
+    cycles = numpy.diff(numpy.interp(marks, time, charge))
+    return float(numpy.mean(errors[:-1])), float(numpy.mean(cycles))
+
+
+def pulse_gain(points):
+    """Charge slope against error, in amperes, from (error, charge) points
+    of one sign of error. More error on either side takes more charge out
+    of the filter per unit of time the reference leads, so the slope must
+    be positive."""
+    if len(points) != 2:
+        raise BlockError(f"{len(points)} pulse runs on one side, need 2")
+    (error_a, charge_a), (error_b, charge_b) = sorted(points)
+    if numpy.sign(error_a) != numpy.sign(error_b) or error_b - error_a < 10e-12:
+        raise BlockError(f"pulse errors {error_a:.3g} and {error_b:.3g} s are no pair "
+                         "on one side")
+    gain = -(charge_b - charge_a) / (error_b - error_a)
+    if not gain > 0.0:
+        raise BlockError(f"pump charge rises with the error ({gain:.3g} A)")
+    return float(gain)
+
+
+def pump_pulse(corner, folder, reference_delay, pool=None):
+    """The pump's charge per unit of detector error in lock, for the
+    reference leading (UP, the sink) and lagging (DN, the source), in
+    amperes.
+
+    The pulses in lock last about a reset pulse, and the pump goes on
+    drawing a decaying current for nanoseconds after each, so this
+    charge per unit of error differs from the DC currents of the pump
+    curve.
+    """
+    offsets = [side * error for side in (1, -1) for error in PULSE_ERRORS]
+
+    def one(offset):
+        name = f"pulse_{'ref' if offset > 0 else 'div'}_{round(1e12 * abs(offset))}ps"
+        data = simulate(pulse_deck(corner, offset, reference_delay), folder, name)
+        return cycle_charge(data["time"], data["v(xpfd.ref_delayed)"], data["v(div)"],
+                            data["i(vprobe)"], 0.5 * corner.vdd)
+
+    points = list(pool.map(one, offsets) if pool else map(one, offsets))
+    up = [point for point in points if point[0] > 0.0]
+    dn = [point for point in points if point[0] < 0.0]
+    return pulse_gain(up), pulse_gain(dn)
 
 
 # ------------------------------------------------------------------------------

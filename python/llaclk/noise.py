@@ -96,11 +96,13 @@ UP_PATH       = (("xpfd.xdelay.", "xpfd.ref_delayed"), "xpfd.upstate",
 
 SOURCES       = ("vco", "feed", "rail", "pump", "filter", "divider", "reference")
 
-# Stand-ins for the next stages, as in the vco bench: a div2 clock input
-# behind div_inbuf and the outgate clock input behind outbuf.
+# Stand-ins for the next stages, as in the vco bench: the four clock devices
+# of div2 behind div_inbuf and the outgate clock input behind outbuf.
 DIVIDER_LOAD = """\
-xdivload_n  divload  divclk  0    0    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdivload_p  divload  divclk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdivload_n1 divload  divclk  0    0    sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xdivload_n2 divload  divclk  0    0    sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdivload_p1 divload  divclk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdivload_p2 divload  divclk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cdivwire    divclk   0  5f
 """
 OUTPUT_LOAD = """\

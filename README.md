@@ -1,6 +1,6 @@
 # llaclk
 
-llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a high-speed ADC, on SKY130 at 1.8 V ±5 % from −40 to 125 °C. A 100 MHz reference is compared with the VCO divided by 24. The VCO is a complementary NMOS/PMOS cross-coupled LC oscillator with a capacitor-filtered PMOS tail, a 5-bit binary MIM bank and nfet varactors biased through poly resistors. The tail gate sits behind a 10 kHz RC filter with a start-up bypass, because the core turns tail current into frequency. A tri-state PFD with a watchdog drives a 125 µA current-steering charge pump with a unity-gain dummy-branch buffer into a passive third-order filter. TSPC dividers close the loop, and an AC-coupled buffer with a latch-based glitch-free gate drives the ADC clock. Control logic in SystemVerilog, clocked from the divided clock, finds the band, declares lock and holds the loop when the reference is lost.
+llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a high-speed ADC, on SKY130 at 1.8 V ±5 % from −40 to 125 °C. A 100 MHz reference is compared with the VCO divided by 24. The VCO is a complementary NMOS/PMOS cross-coupled LC oscillator with a capacitor-filtered PMOS tail, a 5-bit binary MIM bank and nfet varactors biased through poly resistors. The tail gate sits behind an RC filter of 1 MΩ and 32 pF (about 5 kHz) with a start-up bypass, because the core turns tail current into frequency. A tri-state PFD with a watchdog drives a 188 µA current-steering charge pump with a unity-gain dummy-branch buffer into a passive third-order filter. TSPC dividers close the loop, and an AC-coupled buffer with a latch-based glitch-free gate drives the ADC clock. Control logic in SystemVerilog, clocked from the divided clock, finds the band, declares lock and holds the loop when the reference is lost.
 
 ```
  ref_in ──►┌─────┐ up/dn ┌────┐ icp ┌────────┐ vtune ┌──────────────┐ tp/tn ┌──────────┐
@@ -168,19 +168,21 @@ The next table lists the benches of signoff/llaclk.toml.
 
 | bench | what it runs | rows |
 |---|---|---|
-| vco | every band at vtune 0.4, 0.9 and 1.4 V and the bands within two steps of 2.40 GHz at 0.1 V steps, the tank load, the vtune input by AC and vvar/vtune at 1 and 3 MHz | tune_low, tune_high, band_overlap, tank_load, vco_gate_peak |
+| vco | every band at vtune 0.4, 0.9 and 1.4 V and the bands within two steps of 2.40 GHz at 0.1 V steps, each from the tank's oscillating state, with the largest voltage across any tank device; the tank load, the vtune input by AC, the vtune port with the tank running, and vvar/vtune at 1 and 3 MHz | tune_low, tune_high, band_overlap, tank_load, vco_gate_peak, tank_device_peak |
 | model | the block measurements at the corner (python/llaclk/blocks.py), then the model: bandwidth and phase margin at both vtune extremes the search can leave, the RTL's cold start under cocotb at 11 tank offsets and 3 window phases, and the noise estimate | lock_time, bandwidth, phase_margin, jitter, leeson_check |
-| loop | the lock point on the loop netlist, the model's phase step, which sets the run length, then the transistor loop and the comparison | lock_typical, lock_corners, model_agreement, power, loop_count, loop_correction |
-| pump | the transistor PFD, pump and filter with the oscillating VCO on vtune, balanced at zero net charge at the two neighbouring bands' lock points, 8 mismatch samples at every corner | ref_spur |
+| loop | the lock point on the loop netlist, the model's phase step, which sets the run length, the settling run, and ten cycles of the whole transistor loop with the model run from their state | lock_typical, lock_corners, model_agreement, power, loop_count, loop_correction, ten_cycle_agreement |
+| pump | the transistor PFD, pump, bias and filter with the oscillating VCO on vtune, balanced at zero net charge at the two neighbouring bands' lock points, 8 mismatch samples at every corner; the ripple of vtune less vvar1 or vvar2 sets the sideband | ref_spur |
 | holdover | leakage, watchdog and tuning at 125 °C, then the RTL around the model with the filter in continuous time, the reference removed in lock for 20 µs, and a return after 5 µs | ref_loss_flag, ref_loss_drift, relock_drift |
 | gate | enable and disable swept over one period in 5 ps steps, then bisected around the worst phase, and the duty cycle | gate_pulse, duty_stretch |
 | logic | the cocotb self-checking cases around the model with the recorded tt tuning table of tests/cases, and the Icarus reset test | logic_bench, logic_reset |
 
-The loop bench takes its run length from the model's settling time to 5 ps at the corner, times 1.3, plus the 20 cycles of the lock measurement. At about 6.5 ms a time point for the whole transistor loop with the machine full (an earlier rehearsal's whole runs at ss_hot and ff_cold, 2.33 and 2.92 µs long, took 30 and 38 minutes), every corner then needs more than 30 minutes, so the specification's two-run form serves at every corner. The settling run gives phase_error_ps and model_error_pct. The ten transistor cycles start in lock with the reference 100 ps ahead at its mid-supply crossing, at the vtune moved onto the lock point and with their first feedback edge timed by a prerun at that vtune (doc/notes/loop-correction-ss-hot.md), and give power_mw, the VCO cycles counted in every divider period (24) and the part of the step removed (positive for a correction of the right sign).
+The loop bench takes its run length from the model's settling time to 5 ps at the corner, times 1.3, plus the 20 cycles of the lock measurement. At about 6.7 ms a time point for the whole transistor loop with KLU and the machine busy (doc/notes/loop-whole-lock.md), every corner then needs about 38 to 43 minutes, more than the 30 minutes after which the specification's two-run form serves, so the loop bench takes that form at every corner. The settling run, the transistor PFD, pump, filter and bias around a behavioural oscillator and divider, gives phase_error_ps and model_error_pct. The ten transistor cycles start in lock with the reference 100 ps ahead at its mid-supply crossing, at the vtune moved onto the lock point and with their first feedback edge timed by a prerun at that vtune (doc/notes/loop-correction-ss-hot.md). They give power_mw, the VCO cycles counted in every divider period (24) and the part of the step removed. The model then runs the same ten cycles from the run's own filter state, first error, frequency offset, divider first-edge delay and static phase offset, and ten_cycle_agreement holds the largest difference of the two error sequences to 20 % of the model's own ten-cycle correction, so that a loop gain off by half fails (doc/notes/loop-ten-cycle-agreement.md). `make lock-whole CORNER=...` runs the whole transistor lock from the preset outside CI (section 1.2).
 
-The model (python/llaclk/model.py) is event-driven. The filter is a linear state space solved exactly between events, the tri-state PFD has the measured reset pulse and watchdog, the pump has its measured up and down currents, leakage and compliance, and the VCO follows the measured tuning table. python-control gives the open loop with the vvar rails' measured gain and a half-period sampling delay, and the transfer function that shapes each noise source.
+The pump bench's spur covers the pump path alone, with an ideal supply and clk_div from a source. The ripple on vvar1 and vvar2 is counted across the varactors: each group's capacitance follows vtune less its rail, so the bench takes the larger of the two difference phasors at 100 MHz.
 
-The controller (rtl/llaclk_control.sv) holds a sequencer (RESET, SETTLE, SEARCH, ACQUIRE, LOCKED, HOLDOVER), the band search over 256 reference cycles a window with a final nearest-of-two comparison, lock detection with counts and a phase condition, and the reference monitor, which checks every prescaled reference period in clk_div cycles. A two-bit prescaler on ref_in releases the divider realignment, and a monitor on pclk flags a dead clk_div after 20 µs. Every output to the analog side comes from a flop with asynchronous reset. The register block comes later, so the controller has a plain port list.
+The model (python/llaclk/model.py) is event-driven. The filter is a linear state space solved exactly between events, the tri-state PFD has the measured reset pulse and watchdog, the pump has its measured up and down currents, leakage and compliance, and the VCO follows the measured tuning table. The VCO's vtune port is R_in in series with C, fitted to two 5 mV tones on vtune with the tank running at both vtune extremes, and the tuning follows the voltage on C. python-control gives the open loop with the vvar rails' measured gain and a half-period sampling delay, and the transfer function that shapes each noise source.
+
+The controller (rtl/llaclk_control.sv) holds a sequencer (RESET, SETTLE, SEARCH, ACQUIRE, LOCKED, HOLDOVER), the band search over 256 reference cycles a window with a final nearest-of-two comparison, lock detection with counts and a phase condition, and the reference monitor, which times every prescaled reference period in clk_div cycles against a short and a long limit, so that a missing or an extra reference edge marks the hold as a reference fault, which never steps the band. The period that holds the divider's realignment pause is discarded. An ACQUIRE timeout steps to the neighbour band toward the count's error, or toward the detector's sign within ±1 count, and acquires there without a new search. A second timeout starts one search, and cal_fail follows if that search returns a code already tried. A two-bit prescaler on ref_in releases the divider realignment, and a monitor on pclk flags a dead clk_div after 20 µs. Each clock domain releases its reset through its own synchroniser, and every signal crossing into clk_div passes two flops. Every output to the analog side comes from a flop with asynchronous reset. The register block comes later, so the controller has a plain port list.
 
 The review of the plan and the cases it found are in doc/design_review.rst, and each design failure met on the way has a short note in doc/notes.
 
@@ -193,7 +195,7 @@ The review of the plan and the cases it found are in doc/design_review.rst, and 
 | benches/ | the benches that `signoff` runs |
 | rtl/ | the controller in SystemVerilog |
 | python/llaclk/ | bench environment, ngspice runner, measurements, block measurements, the model, the noise estimate and the cocotb plant |
-| tests/ | pytest cases, cocotb cases in tests/cocotb, inputs in tests/cases, planted faults in tests/faults, the crossing configuration in tests/crossings |
+| tests/ | pytest cases, cocotb cases in tests/cocotb, inputs in tests/cases, planted faults in tests/faults, the crossing configuration in tests/crossings, the whole-lock configuration in tests/whole |
 | tools/ | gm/ID and delay sweeps, plot and table generators |
 | doc/ | design review table, design notes, sizing tables and plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

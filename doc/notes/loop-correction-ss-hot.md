@@ -19,6 +19,6 @@ Attempt 1, each corner run alone with `signoff sim signoff/llaclk.toml loop --co
 | correction_ps (at least 0) | 55.05 | 49.55 |
 | model_error_pct (at most 20) | 5.76 | 7.94 |
 
-The row is met at both corners on those runs. The remaining 4 to 5 ps between the first error and 100 ps has not been traced; the row asks for the sign of the correction, and ff_cold is judged by the sign-off run.
+The row is met at both corners on those runs. The remaining 4 to 5 ps between the first error and 100 ps was traced later to the reference delay line, which is 4 to 5 ps longer with the detector armed than the disarmed measurement gave (doc/notes/loop-ten-cycle-agreement.md); the row asks for the sign of the correction, and ff_cold is judged by the sign-off run.
 
 In the clean-clone CI run that the README's section 2 names, the row gave 49.5 ps at tt, 55.0 ps at ss_hot and 46.0 ps at ff_cold, on the schematic.

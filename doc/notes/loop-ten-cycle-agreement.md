@@ -13,6 +13,7 @@ The model is given the following from the ten-cycle run and its prerun, as the l
 | divider first-edge delay | how much later the first clk_div edge after div_rst comes than the later ones, each timed from the tank crossing before it |
 | frequency offset | the prerun's tank frequency over its last 50 ns less the tuning table at the gates' mean over the same cycles |
 | static phase offset | static_phase_ps of the settling run |
+| pump currents | charge per cycle of the PFD, pump and filter (disabled VCO on vtune) at detector errors of 50 and 100 ps either way, in place of the DC currents of the pump curve |
 
 The model's own static offset (pump mismatch over the reset pulse) comes from a 3 us run from zero error. The first edge is placed at the run's distance from its static offset, so only the dynamics are compared. Each run writes ten.csv with both error sequences.
 
