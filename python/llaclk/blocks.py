@@ -91,7 +91,11 @@ PORT_FREQUENCY = (1e6, 3e6)
 PORT_AMPLITUDE = 5e-3
 PORT_SETTLE    = 40e-9
 PORT_STEP      = 15e-12
-PORT_TOLERANCE = 0.02
+# The port is not exactly a series R and C, because the varactor channels see
+# the vvar rails' own impedance, and its capacitance falls by about 2 % from
+# 1 to 3 MHz at ff_cold. The fit weighs the 3 MHz point, nearer the loop's
+# limiting pole, and each point must come within PORT_TOLERANCE of it.
+PORT_TOLERANCE = 0.05
 
 # Wire loads of the pfd, pump and bias groups, as in the analog level netlist
 WIRES = {

@@ -77,6 +77,12 @@ def parameters():
     return cosim.load_parameters()
 
 
+def nearest_band(p):
+    """Band nearest the target at the preset vtune, as a clean search ends."""
+    return min(range(32), key=lambda code: abs(p.tuning.frequency(code, p.vmid)
+                                               - cosim.F_TARGET))
+
+
 async def cold(dut, p, offset=0.0, phase=0.37):
     """Plant after reset with enable set, filter discharged."""
     loop = cosim.make_loop(p, offset, vtune=0.0)
@@ -295,7 +301,9 @@ async def ref_stop_search(dut):
 
     ok = await plant.run(duration=LOCK_LIMIT, until=lambda: plant.output("lock") == 1)
     case.expect(ok, "no lock after the return")
-    case.expect(plant.output("band") == 16, f"band {plant.output('band')}, 16 without the gap")
+    clean = nearest_band(p)
+    case.expect(plant.output("band") == clean,
+                f"band {plant.output('band')}, {clean} without the gap")
     case.expect(plant.output("ref_lost") == 0, "ref_lost still high")
     worst = search_counts_match(plant, p.tuning, p.vmid, plant.enabled, plant.now())
     case.note(worst_count_error=round(worst, 2))
@@ -795,7 +803,7 @@ async def reset_mid_search(dut):
     ok = await plant.run(duration=LOCK_LIMIT, until=lambda: plant.output("lock") == 1)
     case.expect(ok, "no lock after the reset")
     case.note(lock_us=round(1e6 * (plant.now() - restarted), 3), band=plant.output("band"))
-    case.expect(plant.output("band") == 16, "wrong band after the reset")
+    case.expect(plant.output("band") == nearest_band(p), "wrong band after the reset")
     plant.stop()
     case.finish()
 
