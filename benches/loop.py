@@ -4,6 +4,7 @@
 #------------------------------------------------------------------------------
 
 import concurrent.futures
+import dataclasses
 import os
 import pathlib
 import re
@@ -569,16 +570,25 @@ def loop_figures(corner, jobs, whole=False):
             error.figures = figures + error.figures
             raise
 
-    time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
-    compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
+    # pump charge per cycle in lock, beside the transistor runs where two
+    # jobs are allowed
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        gains = side.submit(blocks.pump_pulse, corner, folder / "blocks" / "pulse",
+                            parameters.reference_delay)
+        if jobs < 2:
+            gains.result()
 
-    # ten cycles on transistors, vtune moved onto the prerun's frequency;
-    # a second prerun at that vtune times their first feedback edge,
-    # which moves with the tank's frequency from the divider's release
-    locked = vtune - (f_preset - F_TARGET) / slope
-    first_ten, f_ten, settled = prerun(corner, folder / "prerun_ten", code, locked)
-    ten = ten_cycle_run(corner, folder, code, locked, first_ten,
-                        parameters.reference_delay)
+        time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
+        compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
+
+        # ten cycles on transistors, vtune moved onto the prerun's frequency;
+        # a second prerun at that vtune times their first feedback edge,
+        # which moves with the tank's frequency from the divider's release
+        locked = vtune - (f_preset - F_TARGET) / slope
+        first_ten, f_ten, settled = prerun(corner, folder / "prerun_ten", code, locked)
+        ten = ten_cycle_run(corner, folder, code, locked, first_ten,
+                            parameters.reference_delay)
+        icp_up, icp_dn = gains.result()
     correction = numpy.sign(ten.errors[0]) * (ten.errors[0] - ten.errors[-1])
     figures += [("two_runs", 1, "{:d}"),
                 ("ten_vtune_v", locked, "{:.4f}"),
@@ -612,9 +622,13 @@ def loop_figures(corner, jobs, whole=False):
 
     # Model over the ten transistor cycles from the run's own filter state.
     # The tank's start pulls the varactor gates below vtune, and C1
-    # recharges them through R2 and R3 for hundreds of nanoseconds.
+    # recharges them through R2 and R3 for hundreds of nanoseconds. The
+    # pump takes its charge per cycle in lock, not the DC currents of its
+    # curve, because it goes on drawing current for nanoseconds after each
+    # short pulse.
     ten_offset = f_ten - parameters.tuning.frequency(code, settled[2])
-    followed = model.ten_cycles(parameters, code, ten.nodes, ten.errors[0], ten_offset,
+    pulsed = dataclasses.replace(parameters, icp_up=icp_up, icp_dn=icp_dn)
+    followed = model.ten_cycles(pulsed, code, ten.nodes, ten.errors[0], ten_offset,
                                 static, MODEL_LEAD, ten.first_delay, TEN_CYCLES)
     agreement = model.ten_cycle_agreement(ten.errors, followed.error)
     numpy.savetxt(folder / "ten.csv",
@@ -628,6 +642,8 @@ def loop_figures(corner, jobs, whole=False):
                 ("ten_model_correction_ps",
                  1e12 * (followed.error[0] - followed.error[-1]), "{:.2f}"),
                 ("ten_agreement_pct", agreement, "{:.2f}"),
+                ("ten_icp_up_ua", 1e6 * icp_up, "{:.1f}"),
+                ("ten_icp_dn_ua", 1e6 * icp_dn, "{:.1f}"),
                 ("power_mw", 1e3 * ten.power, "{:.3f}")]
     return figures
 

@@ -124,6 +124,95 @@ def test_read_pump_missing_point_fails():
         blocks.read_pump(sweep(grid[:-1], [-1e-4] * (len(grid) - 1)), grid, "up")
 
 
+# ------------------------------------------------------------------------------
+# Pump charge per cycle
+# ------------------------------------------------------------------------------
+
+def pulse_run(error, current=150e-6, tail=0.5e-6, cycles=8, step=2e-12, vdd=1.8):
+    """Reference and clk_div edges error apart and the pump current of an
+    ideal pulse, sinking while the reference leads and sourcing while it
+    lags, with a tail of tail amperes decaying over 2 ns after each."""
+    period = 10e-9
+    edges = [9e-9 + k * period for k in range(cycles)]
+    time, reference = pulses([(edge, edge + 5e-9) for edge in edges], stop=cycles * period + 9e-9,
+                             step=step, vdd=vdd, edge=step)
+    _, divider = pulses([(edge + error, edge + error + 5e-9) for edge in edges],
+                        stop=cycles * period + 9e-9, step=step, vdd=vdd, edge=step)
+    sign = -1.0 if error > 0 else 1.0
+    flow = numpy.zeros(time.size)
+    for edge in edges:
+        start, stop = min(edge, edge + error), max(edge, edge + error)
+        flow[(time >= start) & (time < stop)] = sign * current
+        after = time >= stop
+        flow[after] += sign * tail * abs(error) / 100e-12 * numpy.exp(-(time[after] - stop) / 2e-9)
+    return time, reference, divider, flow
+
+
+@pytest.mark.parametrize("error", [80e-12, -80e-12])
+def test_cycle_charge_counts_pulse_and_tail(error):
+    time, reference, divider, flow = pulse_run(error)
+    found, charge = blocks.cycle_charge(time, reference, divider, flow, 0.9)
+    assert found == pytest.approx(error, abs=1e-13)
+    # pulse plus tail, the tail 0.5 uA over 2 ns for every 100 ps of error
+    expected = -numpy.sign(error) * (150e-6 * abs(error) + 0.5e-6 * 0.8 * 2e-9)
+    assert charge == pytest.approx(expected, rel=0.02)
+
+
+def test_pulse_gain_known_slope_either_order():
+    points = [blocks.cycle_charge(*pulse_run(error, tail=0.0), 0.9) for error in (50e-12, 100e-12)]
+    assert blocks.pulse_gain(points) == pytest.approx(150e-6, rel=0.01)
+    assert blocks.pulse_gain(points[::-1]) == pytest.approx(150e-6, rel=0.01)
+    lagging = [blocks.cycle_charge(*pulse_run(error, current=120e-6, tail=0.0), 0.9)
+               for error in (-100e-12, -50e-12)]
+    assert blocks.pulse_gain(lagging) == pytest.approx(120e-6, rel=0.01)
+
+
+def test_pulse_gain_tail_raises_slope():
+    plain = [blocks.cycle_charge(*pulse_run(error, tail=0.0), 0.9) for error in (50e-12, 100e-12)]
+    tailed = [blocks.cycle_charge(*pulse_run(error), 0.9) for error in (50e-12, 100e-12)]
+    assert blocks.pulse_gain(tailed) == pytest.approx(blocks.pulse_gain(plain) + 10e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("errors", [(50e-12, -100e-12), (50e-12, 55e-12), (50e-12,)])
+def test_pulse_gain_bad_pair_fails(errors):
+    points = [blocks.cycle_charge(*pulse_run(error), 0.9) for error in errors]
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_gain(points)
+
+
+def test_pulse_gain_swapped_sign_fails():
+    # a pump that pushes the wrong way gives a negative slope
+    points = [(50e-12, 7.5e-15), (100e-12, 15e-15)]
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_gain(points)
+
+
+def test_cycle_charge_missing_divider_edge_fails():
+    time, reference, _, flow = pulse_run(80e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.cycle_charge(time, reference, numpy.zeros(time.size), flow, 0.9)
+
+
+def test_cycle_charge_garbled_current_fails():
+    time, reference, divider, flow = pulse_run(80e-12)
+    flow[100] = numpy.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.cycle_charge(time, reference, divider, flow, 0.9)
+    with pytest.raises(blocks.BlockError):
+        blocks.cycle_charge(time, reference, divider, flow[:-5], 0.9)
+
+
+def test_pulse_deck_probes_the_pump_and_places_clk_div():
+    corner = bench.Corner(header=pathlib.Path("/kit/header.spice"),
+                          netlist=pathlib.Path("/kit/cells.spice"), folder=None,
+                          name="ss_hot", process="ss", vdd=1.71, temp=125.0, seed=None)
+    deck = blocks.pulse_deck(corner, -50e-12, 1.14e-9)
+    assert "xcp  up upb dn dnb arm hold ibias_cp pump vdd 0 cp" in deck
+    assert "vprobe pump cpout 0" in deck
+    assert "xlf  cpout vtune" in deck and "xvco tp tn vtune" in deck
+    assert f"{blocks.FIRST_EDGE + 1.14e-9 - 50e-12:.4e}" in deck
+
+
 @pytest.mark.parametrize("values, worst", [([2e-9, -5e-9], -5e-9),
                                            ([-5e-9, 2e-9], -5e-9),
                                            ([7e-9, -5e-9], 7e-9)])

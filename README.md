@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), in the clean-clone rehearsal of CI that section 2 describes, and is written by `make results` (tools/results_table.py). That run had the circuits, benches and logic of this revision. The logic bench's tuning table in tests/cases was recorded from the model bench at tt of an earlier revision, before the core's pfet pair was redrawn, and its release_flop, release_delay and reference_delay entries were added from a blocks run at tt of the reference delay line with hvt pull-ups; it was not renewed from this run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
+Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), in the clean-clone rehearsal of CI that section 2 describes, and is written by `make results` (tools/results_table.py). That run had the circuits, benches and logic of this revision. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of this revision's circuits (`signoff sim signoff/llaclk.toml model --corner tt`), made before the sign-off run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
@@ -111,7 +111,7 @@ Row relock_drift is the project's own row for the case that returns the referenc
 
 ### 1.1 Corner crossings
 
-Each block's shortest bench ran once outside CI at the crossings of the specification's ranges, on the schematic of this revision, with `signoff sim tests/crossings/crossings.toml vco gate pump model --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --samples 2 -j 2`, the command of `make crossings` run two corners at a time. The crossings are ss at 1.71 V and −40 °C with passives high (ss_cold), ff at 1.71 V and 125 °C with passives low (ff_hot_low), ss at 1.71 V and 125 °C with passives low (ss_passives_low), and ff at 1.89 V and −40 °C with passives high (ff_passives_high).
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges, on the schematic of the revision before the bank bias, the running vtune port and the re-centred filter and pump (design review R12 to R22), with `signoff sim tests/crossings/crossings.toml vco gate pump model --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --samples 2 -j 2`, the command of `make crossings` run two corners at a time. The crossings are ss at 1.71 V and −40 °C with passives high (ss_cold), ff at 1.71 V and 125 °C with passives low (ff_hot_low), ss at 1.71 V and 125 °C with passives low (ss_passives_low), and ff at 1.89 V and −40 °C with passives high (ff_passives_high).
 
 Each bench ran at each crossing without mismatch and with two mismatch samples (the pump bench with the two samples only). The next table gives the worst figure of those three runs, or of the two samples for the pump; bandwidth is given as the range over both vtune extremes that the search can leave.
 

@@ -31,9 +31,11 @@ With the tank's own drift taken out (each clk_div interval of the ten-cycle run 
 
 The model now starts from the run's own filter state and is told the divider's first-edge delay (section 1), and the frequency offset is taken against the gates' voltage rather than the vtune preset. The reference delay measured with arm low is left for the blocks bench; the ten-cycle run prints the delay it sees (ten_reference_delay_ns), the placement slip at ref_in (ten_reference_slip_ps) and the shift of the first feedback edge from the prerun's (ten_feedback_shift_ps).
 
+The pump's charge per cycle in lock is larger than its DC currents give, by 24 % for UP at ss_hot (section 5). The loop bench therefore runs the transistor PFD, pump and filter with the disabled VCO on vtune at detector errors of 50 and 100 ps either way, beside the transistor runs, and gives the model the slopes of charge per cycle against error as icp_up and icp_dn for the ten cycles. It prints them as ten_icp_up_ua and ten_icp_dn_ua. The model's other rows keep the DC currents of the pump curve.
+
 ## 4 Attempts
 
-Each attempt is listed below with the run that gave its transistor errors and the model form it was held against. Attempts 1 and 2 were computed after the run from its saved waveforms, with the model of that revision (vtune port as C3 alone) and the run's own block measurements. Attempt 3 onwards are loop bench runs with the fix, taken while the tank, the filter and the pump current were still being changed, with the model that has the port's R_in in series with R3.
+Each attempt is listed below with the run that gave its transistor errors and the model form it was held against. Attempts 1 and 2 were computed after the run from its saved waveforms, with the model of that revision (vtune port as C3 alone) and the run's own block measurements. Attempts 3 and 6 are loop bench runs with the fix, attempt 3 taken while the tank, the filter and the pump current were still being changed, with the model that has the port's R_in in series with R3. Attempts 4, 5 and 7 were computed after the runs of attempt 3 from their saved waveforms, with that model and the pump currents named.
 
 | attempt | run (schematic) | model start | first error (ps) | transistor correction (ps) | model correction (ps) | agreement (%) |
 |---|---|---|---|---|---|---|
@@ -42,14 +44,31 @@ Each attempt is listed below with the run that gave its transistor errors and th
 | 2 | same | the run's filter state and the divider's first-edge delay (5.61 ps) | 125.07 | 27.34 | 23.08 | 18.5 |
 | 3 | `signoff sim signoff/llaclk.toml loop --corner tt --out build/ten/loop_tt1`, 01:30 to 02:02 UTC | as section 1 | 96.32 | 54.25 | 52.62 | 3.09 |
 | 3 | `signoff sim signoff/llaclk.toml loop --corner ss_hot --out build/ten/loop_ss_hot`, 02:08 to 02:30 UTC | as section 1 | 95.43 | 57.23 | 46.56 | 22.92 |
+| 4 | the ss_hot run of attempt 3, replayed from its saved waveforms | as section 1, pump currents 1.32 times the DC ones, the ratio counted on that run's own filter (a check of the cause, not a fix) | 95.43 | 57.23 | 56.98 | 2.41 |
+| 4 | the tt run of attempt 3, replayed the same way | as section 1, pump currents 1.10 times the DC ones, counted the same way | 96.32 | 54.25 | 56.26 | 3.57 |
+| 5 | the ss_hot run of attempt 3, replayed from its saved waveforms | as section 1, UP current 182.5 uA from an ad hoc pulse run at ss_hot (errors of 53.5 and 103.5 ps) on the cells of this revision, in place of 149.4 uA | 95.43 | 57.23 | 53.87 | 6.25 |
+| 6 | `signoff sim signoff/llaclk.toml loop --corner ss_hot --out build/ten2/loop_ss_hot_2`, 03:10 to 03:39 UTC | as section 1 with the pump currents of the loop bench's pulse runs, 185.4 uA UP and 168.1 uA DN (DC 149.2 and 149.6 uA) | 95.43 | 57.23 | 53.18 | 7.63 |
+| 7 | the tt run of attempt 3, replayed from its saved waveforms | as section 1 with the pump currents of blocks.pump_pulse at tt on the cells of this revision, run on their own, 194.7 uA UP and 189.1 uA DN (DC 185.9 and 186.2 uA) | 96.32 | 54.25 | 54.25 | 0.82 |
 
 The ff_cold run of attempt 3 (`--corner ff_cold --out build/ten/loop_ff_cold`, 02:08 to 02:25 UTC) stopped in the block measurements, where the vtune port fit came 2.0 % off at 1 MHz (R 2542 ohm, C 1.368 pF), so it gave no figure.
 
-## 5 Still missed at ss_hot
+## 5 Cause at ss_hot
 
-At ss_hot the transistor errors pull away from the model from the third cycle on and end 10.7 ps below it. The divider's first edge is 7.75 ps late there, and the reference delay grows by 5.2 ps with arm high (1.1438 against 1.1386 ns). Both are taken into account. Two replays of the same run, computed after it from its saved waveforms, narrow the cause down.
+At ss_hot the transistor errors pull away from the model from the third cycle on and, before the fix, ended 10.7 ps below it. The divider's first edge is 7.75 ps late there, and the reference delay grows by 5.2 ps with arm high (1.1438 against 1.1386 ns). Both are taken into account. The cause is the pump's charge per cycle in lock, which the DC currents of the pump curve understate.
 
-1. Filter state every cycle, averaged over whole tank cycles 5 ns after each reference edge. Over eight cycles the C1 top plate fell by 1.82 mV in the transistor run and by 1.44 mV in the model, and the varactor gates rose by 4.0 mV against 8.3 mV. Counted on the model's capacitances, the run removed about 104 fC from the filter against the model's 71 fC. The gates recover from the tank's start more slowly than the model's C3 behind R3 and R_in (3.69 kohm, 1.87 pF at 0.9 V from the port measurement), which keeps the pump output lower and draws more charge from C1 through R2.
-2. Tuning slope. With the table's 80.3 MHz/V the replay gives 22.9 %. A slope of 90 MHz/V gives 12.6 % and 100 MHz/V gives 5.6 %, while the prerun's own frequency against the gates' voltage falls at only 67.8 MHz/V. A gain error alone would therefore have to be a fast one, which the slow prerun cannot show.
+The filter and the vtune port are not the cause. With the pump disarmed (the prerun at the ten-cycle vtune of the ss_hot run of attempt 3) the filter's total charge, counted on C2, C1 and the port's C3 at the node voltages averaged over whole tank cycles, stays within 0.3 fC a cycle while the gates recover by 48 mV, and the model's filter started from that run's nodes at 20 ns follows its pump output, C1 top plate and gate voltage within 0.3 mV up to 130 ns. The gates' recovery, with its time constant near 55 ns, is therefore the filter's own R2 (C2 + C3) mode, which the model holds. The earlier replay found the varactor gates rising 4.0 mV against the model's 8.3 mV over eight cycles, with 104 fC taken from the filter against 71 fC, and the same count explains it.
 
-The port measured with the tank running, the varactor gates' slow recovery (its time constant near 55 ns is set by the feeds and the gates, not by R_in and C3 alone) and the pump's charge per pulse at ss_hot are the candidates left. None of them was settled by a run here.
+The charge taken out of the filter per cycle, counted the same way over each reference period in the ten-cycle runs of attempt 3, follows the detector error closely. The next table gives the slope of that charge against the error next to the DC current.
+
+| corner | charge per cycle, first and ninth (fC) | slope against the error (uA) | DC current at 0.9 V (uA) | ratio |
+|---|---|---|---|---|
+| tt | 19.78, 9.51 | 204.7 | 186.1 | 1.10 |
+| ss_hot | 19.61, 9.06 | 197.6 | 149.4 | 1.32 |
+
+The pump goes on drawing current after each short pulse. In a pulse run at ss_hot (PFD, pump and filter with a probe at the pump output, clk_div 153.5 ps behind the reference at the detector, no VCO on vtune) the sink drew 118 to 150 uA for about 200 ps and then 0.7 uA, which decays over the rest of the cycle and carried 3.3 fC of the cycle's 25.6 fC. With the disabled VCO on vtune, as the loop bench now runs it (attempt 6), the charge per cycle rises by 185.4 uA per unit of detector error for UP between 48.3 and 98.3 ps, 24 % above the DC current, and by 168.1 uA for DN, 12 % above it. Where inside the pump the tail comes from was not traced. The dummy node's offset from out, described in the note Charge sharing grows at the ends of the output range, is one candidate.
+
+Counted on the run's own filter the ratio is 1.32, and the ad hoc pulse run at the corner gives 1.22. The two charges agree within 0.6 fC a cycle over the ten cycles' errors of 43 to 95 ps, and their slopes differ because the pulse run's charge holds a larger part that does not scale with the error (1.8 fC against 0.65 fC). The ten transistor cycles of attempt 6 are those of attempt 3 (the same errors to 0.01 ps). With the DC currents its model gives 22.92 % again, computed after the run from its saved waveforms, and with the pulse runs' currents 7.63 %. At tt the same count gives a ratio of 1.10, and the pulse runs give 194.7 uA for UP and 189.1 uA for DN, 5 % and 2 % above the DC currents. With those the tt run of attempt 3 comes to 0.82 % (attempt 7). No loop bench run at tt or ff_cold has been made with the fix.
+
+The tuning slope is not the cause. The prerun's frequency against the gates' voltage falls at 67.8 MHz/V against the table's 80.3 MHz/V at ss_hot, which would slow the transistor loop, not speed it up.
+
+The model's bandwidth, phase margin, lock time and jitter rows still take the DC currents. A pump gain in lock 24 % above them at ss_hot raises the loop gain there, which no run here has judged.
