@@ -72,3 +72,16 @@ Counted on the run's own filter the ratio is 1.32, and the ad hoc pulse run at t
 The tuning slope is not the cause. The prerun's frequency against the gates' voltage falls at 67.8 MHz/V against the table's 80.3 MHz/V at ss_hot, which would slow the transistor loop, not speed it up.
 
 The model's bandwidth, phase margin, lock time and jitter rows still take the DC currents. A pump gain in lock 24 % above them at ss_hot raises the loop gain there, which no run here has judged.
+
+## 6 Effect on the loop rows
+
+The model's bandwidth and phase margin were computed again with the pulse runs' currents in place of the DC ones, from the block measurements of the model bench runs at ss_hot and tt of this revision's circuits (`signoff sim signoff/llaclk.toml model --corner ss_hot` and `--corner tt`), with model.bandwidth_hz and model.phase_margin_deg at both vtune extremes. The next table gives the figures (model, schematic blocks).
+
+| corner | extreme | DC currents | currents of the pulse runs |
+|---|---|---|---|
+| ss_hot | low (code 12, 0.594 V) | 2.18 MHz, 59.2 deg | 2.56 MHz, 56.6 deg |
+| ss_hot | high (code 11, 0.766 V) | 2.37 MHz, 56.9 deg | 2.75 MHz, 54.0 deg |
+| tt | low (code 18, 0.553 V) | 1.96 MHz, 62.7 deg | 2.02 MHz, 62.5 deg |
+| tt | high (code 16, 0.865 V) | 2.22 MHz, 60.3 deg | 2.29 MHz, 60.0 deg |
+
+Both rows stay met with the pulse runs' currents (at most 3.0 MHz, at least 50 deg), but at ss_hot's upper extreme the margin falls 1 deg below the 55 deg design target. The model bench still judges the rows with the DC currents; taking the loop gain from the pulse runs, and tracing the pump's tail, is the next change to the loop. ff_cold was not computed.
