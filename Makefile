@@ -51,11 +51,12 @@ logic-table: venv
 	$(VPY) tools/record_logic_table.py $(RUN)/spec/model/tt/blocks/measurements.json \
 		tests/cases/logic_table_tt.json
 
-# Plots from the last sign-off run
+# Plots from the last sign-off run, the lock from the whole run at tt
+WHOLE ?= build/whole
 NOISE_CORNER ?= ss_hot
 plots: venv
 	$(VPY) tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/plots/tuning.png
-	$(VPY) tools/plot_lock.py $(RUN)/spec/loop/tt/lock.csv doc/plots/lock_tt.png tt
+	$(VPY) tools/plot_lock.py $(WHOLE)/tt/spec/whole/tt/lock.csv doc/plots/lock_tt.png tt
 	$(VPY) tools/plot_noise.py $(RUN)/spec/model/$(NOISE_CORNER)/noise/phase_noise.csv \
 		$(NOISE_CORNER) doc/plots/phase_noise.png
 
@@ -66,7 +67,6 @@ crossings: venv
 		--corner $(CROSSINGS) --samples 2 --out build/crossings
 
 # Whole transistor lock from the preset at one corner, outside CI
-WHOLE ?= build/whole
 lock-whole: venv
 	signoff sim tests/whole/whole.toml whole --corner $(CORNER) --out $(WHOLE)/$(CORNER)
 

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# plot_lock.py  Lock transient plot from a loop bench run
+# plot_lock.py  Lock transient plot from a whole transistor run
 #------------------------------------------------------------------------------
-# Generates doc/plots/lock_CORNER.png from lock.csv and vtune.csv of the loop
-# bench (make plots after a sign-off run).
+# Generates doc/plots/lock_CORNER.png from lock.csv and vtune.csv of the whole
+# transistor lock (make plots after make lock-whole CORNER=tt).
 
 import pathlib
 import sys
@@ -27,7 +27,7 @@ def main(lock_csv, png, corner):
 
     figure, (step, tail, tune) = plt.subplots(3, 1, figsize=(6, 6.5), sharex=True)
     for axis in (step, tail):
-        axis.plot(time, transistors, ".-", markersize=3, label="loop bench")
+        axis.plot(time, transistors, ".-", markersize=3, label="whole transistor loop")
         axis.plot(time, predicted, "-", linewidth=1, label="model")
         axis.axhline(50, color="grey", linestyle=":")
         axis.axhline(-50, color="grey", linestyle=":")
@@ -42,7 +42,7 @@ def main(lock_csv, png, corner):
     tune.set_xlabel("time (us)")
     tune.grid(True, alpha=0.3)
 
-    step.set_title(f"llaclk loop bench, 1 ns phase step against the model, {corner}")
+    step.set_title(f"llaclk whole transistor lock, 1 ns phase step against the model, {corner}")
     figure.tight_layout()
     figure.savefig(png, dpi=90)
 

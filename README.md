@@ -105,7 +105,7 @@ The benches print further figures that no row holds. The next table lists them f
 | output duty cycle, nominal (%) | 50.26 | 49.08 | 51.14 | gate |
 <!-- end of figures -->
 
-The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. The estimate freezes each stage of the divider and detector paths at its own crossing, with every other node held stiff, and divides its noise by its slope. An earlier form, which left the other nodes free, counted the detector's reset loop at its DC gain and gave 1.02 ps at ss_hot (see doc/notes/noise-divider-ss-hot.md). For slow noise the estimate still reads 2 to 4 times high, on the safe side. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the lock transient at tt with its tail on a picosecond scale in doc/plots/lock_tt.png, and the tuning curves of every band in doc/plots/tuning.png.
+The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. The estimate freezes each stage of the divider and detector paths at its own crossing, with every other node held stiff, and divides its noise by its slope. An earlier form, which left the other nodes free, counted the detector's reset loop at its DC gain and gave 1.02 ps at ss_hot (see doc/notes/noise-divider-ss-hot.md). For slow noise the estimate still reads 2 to 4 times high, on the safe side. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the whole transistor lock at tt against the model, with its tail on a picosecond scale, in doc/plots/lock_tt.png, and the tuning curves of every band in doc/plots/tuning.png.
 
 Row relock_drift is the project's own row for the case that returns the reference 5 µs after its loss. The detector now takes the reference through a delay line (pfd_delay in cells/pfd.spice) that tracks the release flop and the divider's restart, so that the restarted clk_div edge follows the releasing reference edge by only 0.1 to 0.4 ns, and the holdover bench runs the return at the mean, earliest and latest tank phases (doc/notes/logic-relock-release-delay.md).
 
@@ -154,7 +154,7 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | makes the Python environment and runs the pytest cases of the measurement code and the model |
 | `make signoff` | makes the Python environment and runs `signoff run signoff/llaclk.toml` whole |
 
-`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
+`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt, `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
 The last clean-clone run of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) printed CI time: 2784 s, about 46 minutes, under the 60 minutes that CI must stay under: the sign-off tool's spec check took 2003 s and its three planted faults 748 s, each fault caught. It ended in SIGNOFF OPEN with exit 0, the spec check open only on the three flow rows, which are not built yet. Every corner of the loop bench took the two-run form. The tables of section 1 and the plots of doc/plots come from that run. Two earlier rehearsals overran (doc/notes/ci-time.md), and the one before this run took about 56 minutes but failed on loop_correction at ss_hot (doc/notes/loop-correction-ss-hot.md).
