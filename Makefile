@@ -34,7 +34,7 @@ tables: venv
 
 # Whole sign-off run
 signoff: venv
-	signoff run $(CONFIG)
+	signoff run -j 12 $(CONFIG)
 
 # One bench at one corner while designing: make sim BENCH=vco CORNER=tt
 BENCH  ?= vco
@@ -51,12 +51,14 @@ logic-table: venv
 	$(VPY) tools/record_logic_table.py $(RUN)/spec/model/tt/blocks/measurements.json \
 		tests/cases/logic_table_tt.json
 
-# Plots from the last sign-off run, the lock from the whole run at tt
-WHOLE ?= build/whole
+# Plots from the last sign-off run, the lock from a whole transistor run
+WHOLE       ?= build/whole
+LOCK_CORNER ?= ss_hot
 NOISE_CORNER ?= ss_hot
 plots: venv
 	$(VPY) tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/plots/tuning.png
-	$(VPY) tools/plot_lock.py $(WHOLE)/tt/spec/whole/tt/lock.csv doc/plots/lock_tt.png tt
+	$(VPY) tools/plot_lock.py $(WHOLE)/$(LOCK_CORNER)/spec/whole/$(LOCK_CORNER)/lock.csv \
+		doc/plots/lock_$(LOCK_CORNER).png $(LOCK_CORNER)
 	$(VPY) tools/plot_noise.py $(RUN)/spec/model/$(NOISE_CORNER)/noise/phase_noise.csv \
 		$(NOISE_CORNER) doc/plots/phase_noise.png
 

@@ -3,7 +3,7 @@
 # plot_lock.py  Lock transient plot from a whole transistor run
 #------------------------------------------------------------------------------
 # Generates doc/plots/lock_CORNER.png from lock.csv and vtune.csv of the whole
-# transistor lock (make plots after make lock-whole CORNER=tt).
+# transistor lock (make plots after make lock-whole).
 
 import pathlib
 import sys
@@ -42,7 +42,7 @@ def main(lock_csv, png, corner):
     tune.set_xlabel("time (us)")
     tune.grid(True, alpha=0.3)
 
-    step.set_title(f"llaclk whole transistor lock, 1 ns phase step against the model, {corner}")
+    step.set_title(f"llaclk whole transistor lock, 1 ns step, {corner}")
     figure.tight_layout()
     figure.savefig(png, dpi=90)
 

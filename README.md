@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), in the clean-clone rehearsal of CI that section 2 describes, and is written by `make results` (tools/results_table.py). That run had the circuits, benches and logic of this revision. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of this revision's circuits (`signoff sim signoff/llaclk.toml model --corner tt`), made before the sign-off run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
+Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), in the clean-clone run of CI of the revision before the bank bias, the running vtune port, the re-centred filter and pump and the controller repairs of design review R12 to R22, and is written by `make results` (tools/results_table.py). The tables were not renewed for this revision, because its rehearsal of CI did not finish (section 2). Section 1.1 gives this revision's figures from the benches that did run, and section 1.2 the whole transistor lock. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of this revision's circuits (`signoff sim signoff/llaclk.toml model --corner tt`), made before the sign-off run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
@@ -105,11 +105,53 @@ The benches print further figures that no row holds. The next table lists them f
 | output duty cycle, nominal (%) | 50.26 | 49.08 | 51.14 | gate |
 <!-- end of figures -->
 
-The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. The estimate freezes each stage of the divider and detector paths at its own crossing, with every other node held stiff, and divides its noise by its slope. An earlier form, which left the other nodes free, counted the detector's reset loop at its DC gain and gave 1.02 ps at ss_hot (see doc/notes/noise-divider-ss-hot.md). For slow noise the estimate still reads 2 to 4 times high, on the safe side. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the whole transistor lock at tt against the model, with its tail on a picosecond scale, in doc/plots/lock_tt.png, and the tuning curves of every band in doc/plots/tuning.png.
+The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. The estimate freezes each stage of the divider and detector paths at its own crossing, with every other node held stiff, and divides its noise by its slope. An earlier form, which left the other nodes free, counted the detector's reset loop at its DC gain and gave 1.02 ps at ss_hot (see doc/notes/noise-divider-ss-hot.md). For slow noise the estimate still reads 2 to 4 times high, on the safe side. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the whole transistor lock at ss_hot against the model, with its tail on a picosecond scale, in doc/plots/lock_ss_hot.png, and the tuning curves of every band in doc/plots/tuning.png.
 
 Row relock_drift is the project's own row for the case that returns the reference 5 µs after its loss. The detector now takes the reference through a delay line (pfd_delay in cells/pfd.spice) that tracks the release flop and the divider's restart, so that the restarted clk_div edge follows the releasing reference edge by only 0.1 to 0.4 ns, and the holdover bench runs the return at the mean, earliest and latest tank phases (doc/notes/logic-relock-release-delay.md).
 
-### 1.1 Corner crossings
+### 1.1 This revision
+
+The benches below ran on this revision's schematic in the clean-clone rehearsal of CI that section 2 describes (build/signoff/llaclk/spec of that rehearsal). Where a bench had not run when these figures were taken, or timed out, the table says so. The loop bench's figures at ss_hot come from `signoff sim signoff/llaclk.toml loop --corner ss_hot` on this revision.
+
+| row or figure | limit | tt | ss_hot | ff_cold | from |
+|---|---|---|---|---|---|
+| tune_low (GHz) | ≤ 2.35 | 2.2163 | 2.1304 | 2.2855 | schematic |
+| tune_high (GHz) | ≥ 2.45 | 2.6559 | 2.6007 | 2.6814 | schematic |
+| band_overlap (steps) | ≥ 3 | 4.713 | 4.126 | 4.984 | schematic |
+| tank_load (fF) | ≤ 50 | 26.22 | 24.35 | 26.82 | schematic |
+| vco_gate_peak (V) | ≤ 1.95 | 1.8172 | 1.7847 | 1.8346 | schematic |
+| tank_device_peak (V) | ≤ 1.95 | 1.8299 | 1.7847 | 1.9162 | schematic |
+| vtune port at the lock point, R_in (kΩ) / C (pF) | – | 3.160 / 1.695 | 3.688 / 1.907 | 2.742 / 1.563 | schematic, tank running |
+| bandwidth, low / high extreme (MHz) | 1.2 to 3.0 | 1.957 / 2.223 | 2.182 / 2.369 | time-out | model, schematic blocks |
+| phase_margin, low / high extreme (deg) | ≥ 50 | 62.75 / 60.34 | 59.19 / 56.91 | time-out | model, schematic blocks |
+| lock_time (µs) | ≤ 30 | 23.163 | 23.637 | time-out | model, schematic blocks |
+| jitter (ps rms) | ≤ 1.5 | 0.540 | 0.711 | time-out | model, schematic blocks |
+| leeson_check (dB) | ≤ 6 | 2.71 | 1.35 | time-out | model, schematic blocks |
+| ref_spur, worst of 8 samples (dBc) | ≤ −42 | −96.72 | −96.34 | −96.07 | schematic, pump path only |
+| ref_loss_flag (edges) / ref_loss_drift (%) / relock_drift (%), 125 °C | ≤ 4 / ≤ 0.5 / ≤ 0.5 | not run yet | 3 / 0.128 / 0.241 | not run yet | model, schematic blocks |
+| gate_pulse (% of period) | ≥ 40 | 48.98 | 47.85 | 48.16 | schematic |
+| ten_cycle_agreement (%) | ≤ 20 | not run yet | 7.63 | not run yet | model against the ten transistor cycles |
+
+The design margin against the 55° target, with the running vtune port in the model, is 5.3° at tt and 1.9° at ss_hot, both at the upper vtune extreme. With the pump's gain in lock, which pulse runs of the PFD, pump and filter measure 24 % above its DC current for UP at ss_hot, the model gives 54.0° and 2.75 MHz there, 1° under the target and still inside both rows (doc/notes/loop-ten-cycle-agreement.md, section 6). The model bench at ff_cold timed out in the rehearsal at the bench's former limit of 40 minutes, while the machine ran three whole transistor locks beside CI. It was not run to the end at ff_cold on this revision. An earlier loop bench run and the first whole run at ff_cold stopped at the vtune port fit, whose 1 MHz point came 2.0 % off the series pair against the fit's own limit of 2 %. The port's capacitance falls by about 2 % from 1 to 3 MHz there, and the fit's limit is now 5 %.
+
+### 1.2 Whole transistor lock
+
+`make lock-whole CORNER=...` runs the whole transistor loop, every analog block as transistors, from the preset codes and vtune with a 1 ns phase step, for the model's settling time to 5 ps times 1.3 plus 20 reference cycles, outside CI (tests/whole/whole.toml, doc/notes/loop-whole-lock.md). It ran once at each corner on this revision, side by side and beside the CI rehearsal, with the results in the next table.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| result | ended by the sign-off's 120-minute time-out of the bench, after 98 minutes of its ngspice run | locked | FF_RESULT |
+| run length (µs) | 3.29 | 2.80 | FF_RUN |
+| phase error, last 20 cycles (ps) | – | 2.93 | FF_ERROR |
+| static phase offset (ps) | – | 2.92 | FF_STATIC |
+| time to stay within 5 ps, transistors / model (µs) | – | 0.68 / 2.00 | FF_SETTLE |
+| largest difference from the model (% of the step) | – | 4.76 | FF_MODEL |
+| power (mW) | – | 7.73 | FF_POWER |
+| ngspice wall time (min), time points, ms a point | more than 98, –, – | 87.9, 346789, 15.2 | FF_WALL |
+
+The transistors undershoot by 42 ps at ss_hot against the model's 60 ps and reach 5 ps in a third of the model's time, which the model's slow tail does not follow (doc/plots/lock_ss_hot.png). The time-out at tt and the run times come from the load: about 15 ms a point against the 6.7 ms of a KLU run on a busy machine. The bench's time-out is now 240 minutes, and the tt run is to be repeated on a machine without CI beside it.
+
+### 1.3 Corner crossings
 
 Each block's shortest bench ran once outside CI at the crossings of the specification's ranges, on the schematic of the revision before the bank bias, the running vtune port and the re-centred filter and pump (design review R12 to R22), with `signoff sim tests/crossings/crossings.toml vco gate pump model --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --samples 2 -j 2`, the command of `make crossings` run two corners at a time. The crossings are ss at 1.71 V and −40 °C with passives high (ss_cold), ff at 1.71 V and 125 °C with passives low (ff_hot_low), ss at 1.71 V and 125 °C with passives low (ss_passives_low), and ff at 1.89 V and −40 °C with passives high (ff_passives_high).
 
@@ -157,7 +199,7 @@ Two commands do all the set-up on a fresh machine:
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt, `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last clean-clone run of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) printed CI time: 2784 s, about 46 minutes, under the 60 minutes that CI must stay under: the sign-off tool's spec check took 2003 s and its three planted faults 748 s, each fault caught. It ended in SIGNOFF OPEN with exit 0, the spec check open only on the three flow rows, which are not built yet. Every corner of the loop bench took the two-run form. The tables of section 1 and the plots of doc/plots come from that run. Two earlier rehearsals overran (doc/notes/ci-time.md), and the one before this run took about 56 minutes but failed on loop_correction at ss_hot (doc/notes/loop-correction-ss-hot.md).
+The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine) ran this revision's benches with three whole transistor locks of section 1.2 running beside it, from 03:45 UTC. Its pytest cases passed (535). Its model bench at ff_cold was ended by the bench's time-out, then 40 minutes, so that run cannot pass. REHEARSAL_STATE The previous revision's clean-clone CI printed CI time: 2784 s. Since the rehearsal, the model, loop and vco benches have a time-out of 90 minutes and the pump, holdover and gate benches one of 60, and `make signoff` runs `signoff run -j 12`, because the pump bench's 24 single-core samples and the benches after them kept fewer than 8 cores busy for most of the run. No rehearsal has run with these settings, so the CI time of this revision is not known, and it stands in signoff/pending as ci_time.
 <!-- end of runtime -->
 
 The configuration plants three faults, each a patch that the sign-off tool applies to a copy. tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail. tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail.

@@ -12,3 +12,9 @@ Fixes:
 - The loop bench estimates a whole run at 6.5 ms a point, so every corner whose whole run would take more than 30 minutes in CI takes the specification's two-run form.
 
 The CI time of the last clean-clone run is printed in the README, section 2.
+
+## Rehearsal after the repairs of design review R12 to R22
+
+3. A clean-clone rehearsal from 03:45 UTC, with three whole transistor locks beside it, took longer than 60 minutes before the loop bench even started: the sign-off starts the benches in the order of their rows, eight at a time, so the vco and model benches and then the 24 single-core pump samples (16 to 21 minutes each under that load) held the slots, and the loop bench, whose rows come last, started after 75 minutes. The model bench at ff_cold was ended by its 40-minute time-out. The new work in each corner's benches adds to the load: the vtune port's two-tone runs (about 10 minutes each under load), the tank's start state, the armed reference delay run and the pump pulse runs.
+
+Changes, not rehearsed yet: the model, loop and vco benches have a 90-minute time-out and the pump, holdover and gate benches a 60-minute one, and `make signoff` runs `signoff run -j 12`, so that single-core samples keep the eight cores busy. Shorter port runs need a phasor over one period, which the spur transform does not take (it asks for two), and were left for the next change.

@@ -33,3 +33,15 @@ The loop bench prints whole_run_estimate_minutes from POINT_SECONDS (6.7 ms, the
 | ff_cold | 2.92 | 39 | the clean-clone CI run that the README's section 1 names, before KLU |
 
 The ten-cycle runs of the same loop bench runs took 6.40 ms a point at tt and 6.50 ms at ss_hot with KLU, the load average between 2 and 7.
+
+## 4 Runs at the three corners
+
+`make lock-whole CORNER=tt`, `CORNER=ss_hot` and `CORNER=ff_cold` ran side by side from about 02:57 UTC on the circuits of this revision (schematic), the ff_cold run restarted at 03:27 after the vtune port fit's first limit stopped it. A clean-clone rehearsal of CI ran beside them from 03:45, with a load average of 10 to 27 on the 8 cores.
+
+| corner | result |
+|---|---|
+| ss_hot | locked: 2.93 ps of phase error over the last 20 cycles, static offset 2.92 ps, within 5 ps from 0.68 us (the model 2.00 us), 4.76 % of the step from the model at worst, 7.73 mW, 87.9 minutes of ngspice wall time for 346789 points (15.2 ms a point) |
+| tt | ended by the bench's 120-minute time-out of the sign-off, after 98 minutes of its 3.29 us ngspice run; no figure |
+| ff_cold | FF_NOTE |
+
+At about 15 ms a point beside CI, more than twice the 6.7 ms of the check run, a 3.3 us run needs about 100 minutes of ngspice alone, so whole.toml now gives the bench 240 minutes.
