@@ -111,7 +111,7 @@ Row relock_drift is the project's own row for the case that returns the referenc
 
 ### 1.1 This revision
 
-The benches below ran on this revision's schematic in the clean-clone rehearsal of CI that section 2 describes (build/signoff/llaclk/spec of that rehearsal). Where a bench had not run when these figures were taken, or timed out, the table says so. The loop bench at ff_cold had not finished when this revision was committed.
+The benches below ran on this revision's schematic in the clean-clone rehearsal of CI that section 2 describes (build/signoff/llaclk/spec of that rehearsal). Where a bench had not run when these figures were taken, or timed out, the table says so.
 
 | row or figure | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -130,11 +130,11 @@ The benches below ran on this revision's schematic in the clean-clone rehearsal 
 | ref_spur, worst of 8 samples (dBc) | ≤ −42 | −96.72 | −96.34 | −96.07 | schematic, pump path only |
 | ref_loss_flag (edges) / ref_loss_drift (%) / relock_drift (%), 125 °C | ≤ 4 / ≤ 0.5 / ≤ 0.5 | 3 / 0.131 / 0.229 | 3 / 0.128 / 0.241 | 3 / 0.147 / 0.214 | model, schematic blocks |
 | gate_pulse (% of period) | ≥ 40 | 48.98 | 47.85 | 48.16 | schematic |
-| lock_typical, lock_corners (ps) | ≤ 50 | 4.09 | 8.10 | not run yet | schematic, settling run, behavioural oscillator and divider |
-| model_agreement (% of step) | ≤ 20 | 9.31 | 3.06 | not run yet | model against the settling run, behavioural oscillator and divider |
-| loop_correction (ps) / loop_count | ≥ 0 / 24 | 54.40 / 24 | 57.23 / 24 | not run yet | schematic, ten transistor cycles |
+| lock_typical, lock_corners (ps) | ≤ 50 | 4.09 | 8.10 | 4.76 | schematic, settling run, behavioural oscillator and divider |
+| model_agreement (% of step) | ≤ 20 | 9.31 | 3.06 | 11.07 | model against the settling run, behavioural oscillator and divider |
+| loop_correction (ps) / loop_count | ≥ 0 / 24 | 54.40 / 24 | 57.23 / 24 | 50.75 / 24 | schematic, ten transistor cycles |
 | power (mW) | ≤ 30 | 9.22 | – | – | schematic, ten transistor cycles |
-| ten_cycle_agreement (%) | ≤ 20 | 1.04 | 7.63 | not run yet | model against the ten transistor cycles |
+| ten_cycle_agreement (%) | ≤ 20 | 1.04 | 7.63 | 0.42 | model against the ten transistor cycles |
 
 The design margin against the 55° target, with the running vtune port in the model, is 5.3° at tt and 1.9° at ss_hot, both at the upper vtune extreme. With the pump's gain in lock, which pulse runs of the PFD, pump and filter measure 24 % above its DC current for UP at ss_hot, the model gives 54.0° and 2.75 MHz there, 1° under the target and still inside both rows (doc/notes/loop-ten-cycle-agreement.md, section 6). The model bench at ff_cold timed out in the rehearsal at the bench's former limit of 40 minutes, while the machine ran three whole transistor locks beside CI. It was not run to the end at ff_cold on this revision. An earlier loop bench run and the first whole run at ff_cold stopped at the vtune port fit, whose 1 MHz point came 2.0 % off the series pair against the fit's own limit of 2 %. The port's capacitance falls by about 2 % from 1 to 3 MHz there, and the fit's limit is now 5 %.
 
@@ -203,7 +203,7 @@ Two commands do all the set-up on a fresh machine:
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt, `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine) ran this revision's benches with three whole transistor locks of section 1.2 running beside it, from 03:45 UTC. Its pytest cases passed (535). Its model bench at ff_cold was ended by the bench's time-out, then 40 minutes, so that run cannot pass. It had not finished when this revision was committed, after 107 minutes: its vco, model, pump, holdover and gate benches had run at every corner (the model bench at ff_cold ended by the time-out), the loop bench had given its tt and ss_hot figures, and the loop bench at ff_cold and the three planted faults were still to run. The previous revision's clean-clone CI printed CI time: 2784 s. Since the rehearsal, the model, loop and vco benches have a time-out of 90 minutes and the pump, holdover and gate benches one of 60, and `make signoff` runs `signoff run -j 12`, because the pump bench's 24 single-core samples and the benches after them kept fewer than 8 cores busy for most of the run. No rehearsal has run with these settings, so the CI time of this revision is not known, and it stands in signoff/pending as ci_time.
+The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine) ran this revision's benches with three whole transistor locks of section 1.2 running beside it, from 03:45 UTC. Its pytest cases passed (535). Its model bench at ff_cold was ended by the bench's time-out, then 40 minutes, so that run cannot pass. Its spec check ended after 6625 s with 20 of 28 items passed: every row that ran was met, the five rows of the model bench at ff_cold had no value because of that time-out, and the three flow rows are pending. Its three planted faults were still running when this revision was committed. The previous revision's clean-clone CI printed CI time: 2784 s. Since the rehearsal, the model, loop and vco benches have a time-out of 90 minutes and the pump, holdover and gate benches one of 60, and `make signoff` runs `signoff run -j 12`, because the pump bench's 24 single-core samples and the benches after them kept fewer than 8 cores busy for most of the run. No rehearsal has run with these settings, so the CI time of this revision is not known, and it stands in signoff/pending as ci_time.
 <!-- end of runtime -->
 
 The configuration plants three faults, each a patch that the sign-off tool applies to a copy. tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail. tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail.
