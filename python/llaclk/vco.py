@@ -242,6 +242,21 @@ def start_lines(corner, state=None, tank=("tp", "tn"), core=CORE, kick=KICK):
             f".ic v({core}.{TAIL_GATE})={state.tail_v:.5f}\n")
 
 
+def run_lines(saves, stop, start, data):
+    """Control block of a tank transient saved from start to stop."""
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save {saves}
+tran {STEP:.4e} {stop:.4e} {start} {STEP:.4e}
+wrdata {data} {saves}
+.endc
+.end
+"""
+
+
 def oscillation_deck(corner, code, vtune, settle=SETTLE, state=None):
     """Settled oscillation over WINDOW from the start state."""
     saves = " ".join(oscillation_saves())
@@ -250,17 +265,7 @@ def oscillation_deck(corner, code, vtune, settle=SETTLE, state=None):
 {circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
 * The kick unbalances the tank at the operating point so that it starts.
 {start_lines(corner, state)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save {saves}
-tran {STEP:.4e} {settle + WINDOW:.4e} {settle:.4e} {STEP:.4e}
-wrdata oscillation.dat {saves}
-.endc
-.end
-"""
+{run_lines(saves, settle + WINDOW, f"{settle:.4e}", "oscillation.dat")}"""
 
 
 def start_deck(corner, state=None):
@@ -271,17 +276,7 @@ def start_deck(corner, state=None):
 * vco start state, code {code}, vtune {vtune:.3f} V, corner {corner.name}
 {circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
 {start_lines(corner, state)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save {saves}
-tran {STEP:.4e} {SETTLE + WINDOW:.4e} 0 {STEP:.4e}
-wrdata start.dat {saves}
-.endc
-.end
-"""
+{run_lines(saves, SETTLE + WINDOW, "0", "start.dat")}"""
 
 
 def small_signal_deck(corner):
