@@ -301,10 +301,29 @@ def bisect(corner, folder, pool, results):
 # Main
 #------------------------------------------------------------------------------
 
+def duty_only(corner, folder):
+    """A mismatch sample: the duty run alone.
+
+    The specification judges only the duty cycle under mismatch
+    (duty_stretch); the shortest pulse is judged at the corners without
+    mismatch, so the enable sweep is not run for a sample.
+    """
+    try:
+        duty, current = run_duty(corner, folder)
+    except (bench.BenchError, spice.SpiceError, ValueError) as error:
+        sys.exit(f"gate: {error}")
+    print(f"gate: mismatch sample {corner.seed}, duty run only; the enable "
+          f"sweep runs at the corners without mismatch", file=sys.stderr)
+    print(f"duty_pct = {100.0 * duty:.3f}")
+    print(f"supply_ma = {1e3 * current:.3f}")
+
+
 def main():
     try:
         corner = bench.environment()
         folder = corner.folder
+        if corner.seed is not None:
+            return duty_only(corner, folder)
         workers = bench.jobs(DEFAULT_JOBS)
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             duty_future = pool.submit(run_duty, corner, folder)

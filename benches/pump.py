@@ -31,7 +31,10 @@ STEP           = 1.0 / (F_TARGET * STEPS_CYCLE)
 T_ARM          = 25e-9
 T_FIRST        = 28e-9         # first reference edge at its source
 SETTLE_PERIODS = 1
-WINDOW_PERIODS = 3             # whole periods in the ripple transform
+# The ripple is periodic in the reference once armed, and the transform
+# takes a one-period running mean off first, so one whole period gives
+# its phasor; the charge is counted over the two periods around it.
+WINDOW_PERIODS = 1             # whole periods in the ripple transform
 T_START        = T_FIRST + (SETTLE_PERIODS - 0.5) * PERIOD
 T_STOP         = T_START + (WINDOW_PERIODS + 1) * PERIOD
 

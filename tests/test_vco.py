@@ -422,7 +422,7 @@ REST = 0.6138
 
 def start_run(start, shift=1.8e-3, common=0.70, size=4000, swing=0.75):
     """A start-state run: the gate begins at start and the swing adds shift."""
-    time = numpy.linspace(0.0, vco.SETTLE + vco.WINDOW, size)
+    time = numpy.linspace(0.0, vco.START_SETTLE + vco.WINDOW, size)
     phase = 2.0 * numpy.pi * 2.4e9 * time
     rising = numpy.minimum(time / 4e-9, 1.0)
     return {"time": time,

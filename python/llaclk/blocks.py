@@ -83,7 +83,8 @@ NOISE_INTERVAL = 50e-12      # white to 10 GHz, 5 % down at 2.4 GHz
 BOLTZMANN      = 1.380649e-23
 
 # vtune port: two tones of a few mV keep the varactors linear in them, and
-# the phasors need two periods of the lower tone after the tank has settled.
+# the phasors are fitted over one period of the lower tone after the tank
+# has settled.
 # The step is the start-up run's. At tt, code 16 and 0.9 V, 7 ps gave the
 # same C within 0.2 % and R_in 9 % lower, so 15 ps errs on the side of less
 # phase margin.
@@ -91,6 +92,7 @@ PORT_FREQUENCY = (1e6, 3e6)
 PORT_AMPLITUDE = 5e-3
 PORT_SETTLE    = 40e-9
 PORT_STEP      = 15e-12
+PORT_MARGIN    = 1e-9        # run past the window's end
 # The port is not exactly a series R and C, because the varactor channels see
 # the vvar rails' own impedance, and its capacitance falls by about 2 % from
 # 1 to 3 MHz at ff_cold. The fit weighs the 3 MHz point, nearer the loop's
@@ -1066,7 +1068,42 @@ def port_deck(corner, code, vtune):
 
 
 def port_stop():
-    return PORT_SETTLE + 2.0 / min(PORT_FREQUENCY)
+    return PORT_SETTLE + 1.0 / min(PORT_FREQUENCY) + PORT_MARGIN
+
+
+def tone_phasors(time, value, frequencies, start, stop):
+    """Complex amplitudes c_k of Re(c_k exp(j 2 pi f_k t)) in value.
+
+    A least-squares fit over start to stop, each sample weighed by the time
+    it stands for, of a quadratic drift and a cosine and sine at each
+    frequency. The drift terms take off the offset and a slow settling, so
+    the window need only hold one period of the lowest tone.
+    """
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if (time.shape != value.shape or time.ndim != 1 or time.size < 2
+            or not numpy.all(numpy.isfinite(time))
+            or not numpy.all(numpy.isfinite(value))):
+        raise BlockError("port waveform is not a finite series against time")
+    if start < time[0] or stop > time[-1] or not start < stop:
+        raise BlockError(f"port window {start:.6g} to {stop:.6g} s is not inside "
+                         f"the run's {time[0]:.6g} to {time[-1]:.6g} s")
+    inside = (time >= start) & (time <= stop)
+    t, y = time[inside], value[inside]
+    if t.size < 100:
+        raise BlockError(f"{t.size} port samples in the window, need 100")
+    width = numpy.diff(t)
+    weight = numpy.sqrt(numpy.concatenate([[0.0], width]) * 0.5
+                        + numpy.concatenate([width, [0.0]]) * 0.5)
+    tau = 2.0 * (t - start) / (stop - start) - 1.0
+    columns = [numpy.ones(t.size), tau, tau ** 2]
+    for frequency in frequencies:
+        omega = 2.0 * math.pi * frequency
+        columns += [numpy.cos(omega * t), numpy.sin(omega * t)]
+    matrix = numpy.stack(columns, axis=1) * weight[:, None]
+    solution, *_ = numpy.linalg.lstsq(matrix, y * weight, rcond=None)
+    return [complex(solution[3 + 2 * k], -solution[4 + 2 * k])
+            for k in range(len(frequencies))]
 
 
 def port_impedance(time, voltage, current, frequencies, start, amplitude):
@@ -1074,8 +1111,8 @@ def port_impedance(time, voltage, current, frequencies, start, amplitude):
 
     current flows into the port. Each tone of the voltage must come within
     a fifth of amplitude, or the drive is not the one the deck asked for.
-    Every transform spans one period of the lowest tone, whose harmonics the
-    others must be, so that no tone leaks into another.
+    The fit spans one period of the lowest tone, whose harmonics the others
+    must be, so that no tone leaks into another.
 
     The current carries the tank's ripple at twice its frequency, some
     hundred times the tones, whose ends leak into a transform of the current
@@ -1090,18 +1127,16 @@ def port_impedance(time, voltage, current, frequencies, start, amplitude):
     charge = numpy.concatenate([[0.0], numpy.cumsum(
         numpy.diff(time) * 0.5 * (current[1:] + current[:-1]))])
     window = 1.0 / min(frequencies)
-    points = []
     for frequency in frequencies:
         if abs(frequency * window - round(frequency * window)) > 1e-6:
             raise BlockError(f"port tone {frequency:.4g} Hz is no harmonic of "
                              f"{1.0 / window:.4g} Hz")
-        stop = start + window + 1.0 / frequency
-        try:
-            v = spur.phasor(time, voltage, frequency, start=start, stop=stop)
-            i = 2j * math.pi * frequency * spur.phasor(time, charge, frequency,
-                                                       start=start, stop=stop)
-        except ValueError as error:
-            raise BlockError(f"port at {frequency:.4g} Hz: {error}") from error
+    stop = start + window
+    voltages = tone_phasors(time, voltage, frequencies, start, stop)
+    charges = tone_phasors(time, charge, frequencies, start, stop)
+    points = []
+    for frequency, v, q in zip(frequencies, voltages, charges):
+        i = 2j * math.pi * frequency * q
         if not abs(abs(v) - amplitude) <= 0.2 * amplitude:
             raise BlockError(f"port drive of {abs(v):.4g} V at {frequency:.4g} Hz, "
                              f"not {amplitude:.4g} V")

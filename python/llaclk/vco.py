@@ -31,13 +31,15 @@ POWER_POINT    = (16, 0.9)
 # ------------------------------------------------------------------------------
 
 # 7 ps keeps at least 50 steps a cycle up to 2.86 GHz, above every band.
-# The swing is full within 4 ns of the kick, and from 16 ns on the frequency
-# stays within 0.5 MHz of its value at 100 ns (code 16 at tt, ss_hot and
-# ff_cold, code 0 at ff_cold and 0.4 V, code 31 at ss_hot and 1.4 V), which is
-# 7 mV of vtune at 75 MHz/V.
+# From the start state the swing is full within 4 ns of the kick, and from
+# 8 ns on the frequency over WINDOW stays within 0.40 MHz of its value at
+# 92 to 100 ns (codes 16 at 0.9 V, 0 at 0.4 V and 31 at 1.4 V at tt, ss_hot
+# and ff_cold; 0.18 MHz from 16 ns), which is 6 mV of vtune at 70 MHz/V.
+# The start-state runs begin away from that state and keep 16 ns.
 STEP           = 7e-12
 STEPS_CYCLE    = 50
-SETTLE         = 16e-9
+SETTLE         = 8e-9
+START_SETTLE   = 16e-9
 # A point whose window halves still disagree after SETTLE runs again with
 # each of these longer settles in turn (a slow bank node or varactor feed),
 # and fails if the last one has not settled either.
@@ -276,7 +278,7 @@ def start_deck(corner, state=None):
 * vco start state, code {code}, vtune {vtune:.3f} V, corner {corner.name}
 {circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
 {start_lines(corner, state)}
-{run_lines(saves, SETTLE + WINDOW, "0", "start.dat")}"""
+{run_lines(saves, START_SETTLE + WINDOW, "0", "start.dat")}"""
 
 
 def small_signal_deck(corner):
@@ -474,9 +476,9 @@ def read_start(data, name="start"):
     if (len({v.size for v in values}) != 1 or time.size < 3
             or not all(numpy.all(numpy.isfinite(v)) for v in values)):
         raise bench.BenchError(f"{name}: garbled waveforms")
-    window = time >= SETTLE
+    window = time >= START_SETTLE
     if numpy.count_nonzero(window) < 3 or time[0] > 0.0:
-        raise bench.BenchError(f"{name}: the run does not span 0 to {SETTLE:.3g} s")
+        raise bench.BenchError(f"{name}: the run does not span 0 to {START_SETTLE:.3g} s")
     swing = 0.5 * numpy.ptp((tp - tn)[window])
     if swing < MIN_AMPLITUDE:
         raise bench.BenchError(f"{name}: no oscillation, {swing:.3f} V")
