@@ -34,7 +34,7 @@ tables: venv
 
 # Whole sign-off run
 signoff: venv
-	signoff run -j 12 $(CONFIG)
+	signoff run -j 48 $(CONFIG)
 
 # One bench at one corner while designing: make sim BENCH=vco CORNER=tt
 BENCH  ?= vco
@@ -53,7 +53,7 @@ logic-table: venv
 
 # Plots from the last sign-off run, the lock from a whole transistor run
 WHOLE       ?= build/whole
-LOCK_CORNER ?= ss_hot
+LOCK_CORNER ?= tt
 NOISE_CORNER ?= ss_hot
 plots: venv
 	$(VPY) tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/plots/tuning.png

@@ -5,6 +5,7 @@
 
 import concurrent.futures
 import dataclasses
+import json
 import os
 import pathlib
 import re
@@ -232,8 +233,28 @@ def model_figures(corner, jobs):
     from llaclk import cosim, noise
 
     folder = corner.folder
-    measured = blocks.measure(corner, folder / "blocks", jobs)
-    parameters = model.Parameters.from_measurements(measured)
+    # The start-up run is the longest single run, and only the cold starts
+    # need it, so it runs beside the other measurements and the noise runs.
+    side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    with side:
+        startup = side.submit(blocks.startup, corner, folder / "blocks")
+        measured = blocks.measure(corner, folder / "blocks", max(1, jobs - 1),
+                                  with_startup=False)
+        # every figure but the cold starts' lock time holds without it
+        parameters = model.Parameters.from_measurements(measured, every_code=False)
+        lock_code, lock_vtune = model.lock_point(parameters)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side_noise:
+            estimate = side_noise.submit(noise.estimate, corner, folder / "noise",
+                                         parameters, lock_code, lock_vtune,
+                                         max(1, jobs - 1))
+            measured["startup"] = startup.result()
+            blocks.check(measured)
+            (folder / "blocks" / "measurements.json").write_text(
+                json.dumps(measured, indent=1) + "\n")
+            parameters = model.Parameters.from_measurements(measured)
+            starts = cosim.cold_start(parameters, TANK_OFFSETS, WINDOW_PHASES,
+                                      folder / "cold_start")
+            estimate = estimate.result()
 
     figures = []
     extremes = model.extremes(parameters)
@@ -249,14 +270,9 @@ def model_figures(corner, jobs):
                     ("bandwidth_mhz", bandwidth, "{:.3f}"),
                     ("phase_margin_deg", margin, "{:.2f}")]
 
-    # cold starts and the noise estimate share the cores
-    code, vtune = model.lock_point(parameters)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        starts = pool.submit(cosim.cold_start, parameters, TANK_OFFSETS,
-                             WINDOW_PHASES, folder / "cold_start")
-        estimate = pool.submit(noise.estimate, corner, folder / "noise",
-                               parameters, code, vtune, max(1, jobs - 1))
-        starts, estimate = starts.result(), estimate.result()
+    code, vtune = lock_code, lock_vtune
+    if model.lock_point(parameters) != (code, vtune):
+        raise bench.BenchError("the lock point moved with the start-up time")
 
     with open(folder / "cold_start.csv", "w") as table:
         table.write("offset_steps,phase,lock_s,band,cal_fail\n")
@@ -469,13 +485,14 @@ def divider_first_delay(cycles, feedback, spread=5e-12):
 # Transistor loop
 #------------------------------------------------------------------------------
 
-def loop_parameters(corner, folder, jobs, points):
-    """Model parameters of this corner with the tuning of the loop netlist.
+def loop_parameters(measured, points):
+    """Model parameters of this corner from the block measurements, with
+    the tuning of the loop netlist.
 
     Bands probed at one point only took part in the band choice and are
     left out.
     """
-    measured = blocks.measure(corner, folder, jobs, bands=False)
+    measured = dict(measured)
     codes = {code for code, _ in points}
     codes = [code for code in codes if sum(1 for c, _ in points if c == code) >= 3]
     measured["tuning"] = [[c, v, f] for (c, v), f in sorted(points.items())
@@ -539,8 +556,14 @@ def loop_figures(corner, jobs, whole=False):
             points[key] = tank_frequency(corner, folder / "tune", code, vtune)
         return points[key]
 
-    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        code, vtune, slope = vco.lock_point(frequency, pool=pool)
+    # The block measurements need no lock point, so they run beside the
+    # search on the loop netlist.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        measuring = side.submit(blocks.measure, corner, folder / "blocks", jobs,
+                                bands=False)
+        with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+            code, vtune, slope = vco.lock_point(frequency, pool=pool)
+        measured = measuring.result()
     figures += [("band_code", code, "{:d}"), ("vtune_preset_v", vtune, "{:.4f}"),
                 ("kvco_mhz_v", abs(slope) / 1e6, "{:.2f}")]
 
@@ -550,7 +573,7 @@ def loop_figures(corner, jobs, whole=False):
                 ("preset_offset_mhz", (f_preset - F_TARGET) / 1e6, "{:.3f}")]
 
     # model of the step, which sets the run length
-    parameters = loop_parameters(corner, folder / "blocks", jobs, points)
+    parameters = loop_parameters(measured, points)
     span = T_LOCK_MAX + LAST_CYCLES / F_REFERENCE
     offset = f_preset - parameters.tuning.frequency(code, vtune)
     predicted = model.phase_step(parameters, code, vtune, PHASE_STEP, offset, span)
@@ -570,24 +593,29 @@ def loop_figures(corner, jobs, whole=False):
             error.figures = figures + error.figures
             raise
 
-    # pump charge per cycle in lock, beside the transistor runs where two
-    # jobs are allowed
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-        gains = side.submit(blocks.pump_pulse, corner, folder / "blocks" / "pulse",
-                            parameters.reference_delay)
-        if jobs < 2:
-            gains.result()
+    # ten cycles on transistors, vtune moved onto the prerun's frequency;
+    # a second prerun at that vtune times their first feedback edge,
+    # which moves with the tank's frequency from the divider's release
+    locked = vtune - (f_preset - F_TARGET) / slope
 
-        time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
-        compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
-
-        # ten cycles on transistors, vtune moved onto the prerun's frequency;
-        # a second prerun at that vtune times their first feedback edge,
-        # which moves with the tank's frequency from the divider's release
-        locked = vtune - (f_preset - F_TARGET) / slope
+    def ten_cycles():
         first_ten, f_ten, settled = prerun(corner, folder / "prerun_ten", code, locked)
         ten = ten_cycle_run(corner, folder, code, locked, first_ten,
                             parameters.reference_delay)
+        return f_ten, settled, ten
+
+    # The settling run, the ten cycles and the pump's charge per cycle in
+    # lock are independent: with three jobs or more they run side by side,
+    # the pulse runs two at a time from the fourth job.
+    workers = 3 if jobs >= 3 else 1
+    pulses = concurrent.futures.ThreadPoolExecutor(max_workers=2 if jobs >= 4 else 1)
+    with pulses, concurrent.futures.ThreadPoolExecutor(max_workers=workers) as side:
+        gains = side.submit(blocks.pump_pulse, corner, folder / "blocks" / "pulse",
+                            parameters.reference_delay, pulses)
+        cycles = side.submit(ten_cycles)
+        time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
+        compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
+        f_ten, settled, ten = cycles.result()
         icp_up, icp_dn = gains.result()
     correction = numpy.sign(ten.errors[0]) * (ten.errors[0] - ten.errors[-1])
     figures += [("two_runs", 1, "{:d}"),

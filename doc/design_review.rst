@@ -257,8 +257,8 @@ measured tuning curves, lock transients and run times.
        cycles of the whole transistor loop started in lock.
      - The loop bench (rows lock_typical, lock_corners, model_agreement,
        power, and the project's rows loop_count and loop_correction), and
-       doc/plots/lock_ss_hot.png, the whole transistor lock, with the tail on
-       a picosecond scale.
+       doc/plots/lock_tt.png, the whole transistor lock at tt, with the tail
+       on a picosecond scale.
      - Built.
    * - R10
      - vvar1 and vvar2 were 1 µA followers with 1 pF and followed vtune
@@ -345,10 +345,10 @@ R22), each amending one of them.
        through tests/whole/whole.toml. Transient decks use KLU. Settling-run
        figures name the behavioural oscillator and divider.
      - The README's record of the whole runs at tt, ss_hot and ff_cold, and
-       doc/plots/lock_ss_hot.png from the whole run at ss_hot.
-     - Built. The whole run locked at ss_hot; the tt run ended at the
-       bench's time-out and is listed as whole_lock_tt in signoff/pending
-       (doc/notes/loop-whole-lock.md, doc/notes/spice-klu-solver.md).
+       doc/plots/lock_tt.png from the whole run at tt.
+     - Built. The whole runs locked at tt, ss_hot and ff_cold; a first tt
+       run had ended at the bench's former 120-minute time-out and was run
+       again (doc/notes/loop-whole-lock.md, doc/notes/spice-klu-solver.md).
    * - R16
      - One extra reference edge in lock gave a hold with no empty cycle, and a
        second one 3 µs after the relock was read as drift: the band stepped

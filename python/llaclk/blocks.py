@@ -1222,13 +1222,14 @@ def kvco(corner, folder, pool):
     return vco.lock(corner, pathlib.Path(folder) / "kvco", pool)
 
 
-def measure(corner, folder, jobs=4, bands=True):
+def measure(corner, folder, jobs=4, bands=True, with_startup=True):
     """Every block figure of the loop model at the corner.
 
     bands=False leaves out the band sweep and the start-up run, for a bench
     that measures its own band on another netlist and starts from a running
-    tank. Writes measurements.json into folder and returns the same
-    dictionary.
+    tank. with_startup=False leaves out the start-up run alone, for a bench
+    that runs it beside the rest with startup() and adds it itself. Writes
+    measurements.json into folder and returns the same dictionary.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1236,7 +1237,7 @@ def measure(corner, folder, jobs=4, bands=True):
     try:
         # Longest single runs go first so that the sweep fills in behind them.
         futures = {}
-        if bands:
+        if bands and with_startup:
             futures["startup"] = pool.submit(startup, corner, folder)
         futures.update({
             "release":       pool.submit(release, corner, folder),
@@ -1291,9 +1292,11 @@ def measure(corner, folder, jobs=4, bands=True):
         "watchdog_long":  watchdog_long,
         **{key: results["release"][key] for key in RELEASE_KEYS},
     }
-    if bands:
+    if bands and with_startup:
         values["startup"] = results["startup"]
         check(values)
+    elif bands:
+        check(values, tuple(key for key in KEYS if key != "startup"))
     else:
         del values["tuning"]
         check(values, tuple(key for key in KEYS if key not in BAND_KEYS))

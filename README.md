@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the two tables below comes from one whole sign-off run, `signoff run signoff/llaclk.toml` (build/signoff/llaclk/report.json), in the clean-clone run of CI of the revision before the bank bias, the running vtune port, the re-centred filter and pump and the controller repairs of design review R12 to R22, and is written by `make results` (tools/results_table.py). The tables were not renewed for this revision, because its rehearsal of CI did not finish (section 2). Section 1.1 gives this revision's figures from the benches that did run, and section 1.2 the whole transistor lock. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of this revision's circuits (`signoff sim signoff/llaclk.toml model --corner tt`), made before the sign-off run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
+Every figure in the two tables below comes from one whole sign-off run of this revision's schematic, `signoff run signoff/llaclk.toml`, in the clean-clone rehearsal of CI from 08:26 UTC that section 2 describes (build/signoff/llaclk/spec of that rehearsal; its spec check finished, and the rehearsal was stopped during its faults), and is written by `make results` (tools/results_table.py). That rehearsal ran revision dda1a1b. The revision after it changes only the order in which the model and loop benches start their runs and the benches' CPU priority; the model and loop benches rerun at tt on it gave the same figures (lock_time 23.167 us, bandwidth 1.954 to 2.217 MHz, phase_margin 60.32 to 62.73 deg, jitter 0.5397 ps, lock_typical 4.09 ps, model_agreement 9.31 %, loop_correction 54.4 ps, ten_cycle_agreement 1.03 % against 1.04 %). The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of this revision's circuits (`signoff sim signoff/llaclk.toml model --corner tt`), made before the sign-off run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
@@ -36,34 +36,36 @@ The table lists every row of the specification and the project's own rows, with 
 <!-- results -->
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| tune_low | ≤ 2.35 GHz | 2.2824 | ff_cold | schematic | met |
-| tune_high | ≥ 2.45 GHz | 2.6068 | ss_hot | schematic | met |
-| band_overlap | ≥ 3 steps | 3.983 | ss_hot | schematic | met |
+| tune_low | ≤ 2.35 GHz | 2.2855 | ff_cold | schematic | met |
+| tune_high | ≥ 2.45 GHz | 2.6008 | ss_hot | schematic | met |
+| band_overlap | ≥ 3 steps | 4.139 | ss_hot | schematic | met |
 | tank_load | ≤ 50 fF | 26.82 | ff_cold | schematic | met |
-| lock_time | ≤ 30 us | 23.614 | ss_hot | model, schematic blocks | met |
-| bandwidth | ≥ 1.2 and ≤ 3 MHz | 1.664 | ff_cold | model, schematic blocks | met |
-| phase_margin | ≥ 50 deg | 53.52 | ss_hot | model, schematic blocks | met |
-| jitter | ≤ 1.5 ps rms | 0.7835 | ss_hot | model, schematic blocks | met |
-| jitter_stretch | ≤ 1.2 ps rms | 0.7835 | ss_hot | model, schematic blocks | stretch, met |
-| leeson_check | ≤ 6 dB | 4.722 | ff_cold | model, schematic blocks | met |
-| ref_spur | ≤ -42 dBc | -97.1 | ff_cold sample 6 | schematic | met |
-| ref_loss_flag | ≤ 4 edges | 2 | tt temp=125 | model, schematic blocks | met |
-| ref_loss_drift | ≤ 0.5 % | 0.1172 | ff_cold temp=125 | model, schematic blocks | met |
+| lock_time | ≤ 30 us | 23.635 | ss_hot | model, schematic blocks | met |
+| bandwidth | ≥ 1.2 and ≤ 3 MHz | 2.368 | ss_hot | model, schematic blocks | met |
+| phase_margin | ≥ 50 deg | 56.88 | ss_hot | model, schematic blocks | met |
+| jitter | ≤ 1.5 ps rms | 0.7106 | ss_hot | model, schematic blocks | met |
+| jitter_stretch | ≤ 1.2 ps rms | 0.7106 | ss_hot | model, schematic blocks | stretch, met |
+| leeson_check | ≤ 6 dB | 4.725 | ff_cold | model, schematic blocks | met |
+| ref_spur | ≤ -42 dBc | -95.38 | ss_hot sample 1 | schematic | met |
+| ref_loss_flag | ≤ 4 edges | 3 | tt temp=125 | model, schematic blocks | met |
+| ref_loss_drift | ≤ 0.5 % | 0.1333 | ff_cold temp=125 | model, schematic blocks | met |
 | gate_pulse | ≥ 40 % of period | 47.85 | ss_hot | schematic | met |
 | duty_stretch | ≥ 48 and ≤ 52 % | 48.781 | tt sample 6 | schematic | stretch, met |
-| power | ≤ 30 mW | 9.04 | tt | schematic, ten transistor cycles | met |
-| lock_typical | ≤ 50 ps | 5.08 | tt | schematic, settling run | met |
-| lock_corners | ≤ 50 ps | 12.15 | ss_hot | schematic, settling run | met |
-| model_agreement | ≤ 20 % of step | 10.5 | ff_cold | schematic, model against the settling run | met |
+| power | ≤ 30 mW | 9.221 | tt | schematic, ten transistor cycles | met |
+| lock_typical | ≤ 50 ps | 4.09 | tt | schematic, settling run, behavioural oscillator and divider | met |
+| lock_corners | ≤ 50 ps | 8.1 | ss_hot | schematic, settling run, behavioural oscillator and divider | met |
+| model_agreement | ≤ 20 % of step | 11.1 | ff_cold | schematic, model against the settling run, behavioural oscillator and divider | met |
 | logic_bench | ≤ 0 | 0 | tt | RTL around the model | met |
 | logic_reset | ≤ 0 | 0 | tt | RTL around the model | met |
 | flow_violations | ≤ 0 | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
 | flow_setup | ≥ 0 ns | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
 | flow_hold | ≥ 0 ns | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
-| vco_gate_peak | ≤ 1.95 V | 1.8377 | ff_cold | schematic | met |
+| vco_gate_peak | ≤ 1.95 V | 1.8388 | ff_cold | schematic | met |
+| tank_device_peak | ≤ 1.95 V | 1.9161 | ff_cold | schematic | met |
 | loop_count | ≥ 24 and ≤ 24 cycles | 24 | tt | schematic, ten transistor cycles | met |
-| loop_correction | ≥ 0 ps | 46.05 | ff_cold | schematic, ten transistor cycles | met |
-| relock_drift | ≤ 0.5 % | 0.2277 | ss_hot temp=125 | model, schematic blocks | met |
+| loop_correction | ≥ 0 ps | 50.75 | ff_cold | schematic, ten transistor cycles | met |
+| ten_cycle_agreement | ≤ 20 % of correction | 7.62 | ss_hot | schematic, model against the ten transistor cycles | met |
+| relock_drift | ≤ 0.5 % | 0.2401 | ss_hot temp=125 | model, schematic blocks | met |
 <!-- end of results -->
 
 The benches print further figures that no row holds. The next table lists them from the same run, per corner. The holdover figures are at 125 °C at every corner.
@@ -72,88 +74,66 @@ The benches print further figures that no row holds. The next table lists them f
 | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
 | band code nearest 2.40 GHz at vtune 0.9 V | 16 | 10 | 21 | vco |
-| \|Kvco\| at the lock point (MHz/V) | 74.9 | 72.3 | 67.9 | vco |
+| \|Kvco\| at the lock point (MHz/V) | 75.0 | 75.1 | 65.2 | vco |
 | vtune input capacitance at 0.4 V (pF) | 1.38 | 1.55 | 1.23 | vco |
 | vtune input capacitance at 1.4 V (pF) | 2.02 | 2.13 | 1.91 | vco |
+| vtune port with the tank running, R_in (kohm) / C (pF) | 3.16 / 1.70 | 3.71 / 1.91 | 2.75 / 1.57 | vco |
+| worst tank device stress: code / vtune (V) | 0 / 0.4 | 0 / 1.4 | 0 / 0.4 | vco |
 | vvar1/vtune at 1 MHz | 0.040 | 0.035 | 0.044 | vco |
 | vvar2/vtune at 1 MHz | 0.012 | 0.016 | 0.007 | vco |
-| VCO core power at code 16, 0.9 V (mW) | 3.87 | 2.99 | 4.99 | vco |
-| lowest vtune the search leaves (V) | 0.709 | 0.618 | 0.712 | model |
-| highest vtune the search leaves (V) | 0.863 | 0.793 | 1.023 | model |
-| \|Kvco\| there, low / high (MHz/V) | 77.7 / 75.5 | 79.3 / 83.3 | 70.9 / 54.3 | model |
-| bandwidth, low / high (MHz) | 2.25 / 2.19 | 2.15 / 2.23 | 2.18 / 1.66 | model |
-| phase margin, low / high (deg) | 57.5 / 57.0 | 55.2 / 53.5 | 59.8 / 59.5 | model |
+| VCO core power at code 16, 0.9 V (mW) | 3.82 | 2.98 | 4.90 | vco |
+| lowest vtune the search leaves (V) | 0.556 | 0.597 | 0.603 | model |
+| highest vtune the search leaves (V) | 0.868 | 0.769 | 0.891 | model |
+| \|Kvco\| there, low / high (MHz/V) | 67.3 / 75.5 | 77.6 / 85.1 | 63.8 / 65.2 | model |
+| bandwidth, low / high (MHz) | 1.95 / 2.22 | 2.18 / 2.37 | 1.92 / 1.98 | model |
+| phase margin, low / high (deg) | 62.7 / 60.3 | 59.2 / 56.9 | 63.1 / 62.1 | model |
 | bias and core start-up (us) | 0.77 | 1.18 | 0.51 | model |
-| jitter from the VCO core (fs) | 154 | 145 | 190 | model |
-| jitter from the pump and bias (fs) | 415 | 532 | 306 | model |
-| jitter from the filter resistors (fs) | 112 | 150 | 83 | model |
-| jitter from the feed resistors (fs) | 48 | 67 | 35 | model |
-| jitter from vvar1 and vvar2 (fs) | 92 | 113 | 82 | model |
-| jitter from the divider and PFD (fs) | 372 | 515 | 270 | model |
-| jitter from the reference (fs) | 67 | 67 | 66 | model |
-| VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz) | -119.6 / -122.4 | -119.9 / -121.3 | -118.3 / -123.0 | model |
-| model settling time to 5 ps (us) | 2.27 | 1.64 | 2.09 | loop |
-| settling run length (us) | 3.15 | 2.33 | 2.92 | loop |
-| whole transistor run, estimated (min) | 41 | 30 | 38 | loop |
-| static phase offset, settling run (ps) | -4.88 | -11.39 | -5.92 | loop |
-| correction over ten transistor cycles (ps) | 49.5 | 55.0 | 46.0 | loop |
-| pump static phase offset at balance, low / high, sample 1 (ps) | 9.9 / -0.4 | -1.4 / -6.3 | 13.5 / -1.3 | pump |
-| pump leakage with hold, at the corner, sample 1 (nA) | -0.0018 | -0.1663 | -0.0017 | pump |
-| pump leakage with hold, at 125 C (nA) | -0.1662 | -0.1663 | -0.1661 | holdover |
-| vtune peak in the first 100 ns of a loss, 125 C (%) | 0.113 | 0.109 | 0.117 | holdover |
-| relock after a 5 us loss, 125 C (us) | 5.53 | 5.53 | 5.53 | holdover |
+| jitter from the VCO core (fs) | 147 | 138 | 178 | model |
+| jitter from the pump and bias (fs) | 329 | 430 | 244 | model |
+| jitter from the filter resistors (fs) | 96 | 128 | 73 | model |
+| jitter from the feed resistors (fs) | 40 | 53 | 31 | model |
+| jitter from vvar1 and vvar2 (fs) | 89 | 106 | 75 | model |
+| jitter from the divider and PFD (fs) | 372 | 515 | 272 | model |
+| jitter from the reference (fs) | 68 | 68 | 68 | model |
+| VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz) | -119.7 / -122.4 | -119.9 / -121.2 | -118.3 / -123.0 | model |
+| model settling time to 5 ps (us) | 2.33 | 2.00 | 2.12 | loop |
+| settling run length (us) | 3.23 | 2.80 | 2.96 | loop |
+| whole transistor run, estimated (min) | 43 | 38 | 40 | loop |
+| static phase offset, settling run (ps) | -3.89 | -7.67 | -4.47 | loop |
+| first error of the ten transistor cycles (ps) | 96.4 | 95.4 | 96.9 | loop |
+| correction over ten cycles, transistors / model (ps) | 54.4 / 54.6 | 57.2 / 53.2 | 50.8 / 50.9 | loop |
+| pump static phase offset at balance, low / high, sample 1 (ps) | 7.5 / 1.4 | -0.3 / -3.4 | 8.1 / -0.5 | pump |
+| pump leakage with hold, at the corner, sample 1 (nA) | -0.0018 | -0.1662 | -0.0017 | pump |
+| pump leakage with hold, at 125 C (nA) | -0.1662 | -0.1662 | -0.1660 | holdover |
+| vtune peak in the first 100 ns of a loss, 125 C (%) | 0.130 | 0.127 | 0.133 | holdover |
+| relock after a 5 us loss, 125 C (us) | 5.54 | 5.54 | 5.54 | holdover |
 | output duty cycle, nominal (%) | 50.26 | 49.08 | 51.14 | gate |
 <!-- end of figures -->
 
-The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. The estimate freezes each stage of the divider and detector paths at its own crossing, with every other node held stiff, and divides its noise by its slope. An earlier form, which left the other nodes free, counted the detector's reset loop at its DC gain and gave 1.02 ps at ss_hot (see doc/notes/noise-divider-ss-hot.md). For slow noise the estimate still reads 2 to 4 times high, on the safe side. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the whole transistor lock at ss_hot against the model, with its tail on a picosecond scale, in doc/plots/lock_ss_hot.png, and the tuning curves of every band in doc/plots/tuning.png.
+The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. The estimate freezes each stage of the divider and detector paths at its own crossing, with every other node held stiff, and divides its noise by its slope. An earlier form, which left the other nodes free, counted the detector's reset loop at its DC gain and gave 1.02 ps at ss_hot (see doc/notes/noise-divider-ss-hot.md). For slow noise the estimate still reads 2 to 4 times high, on the safe side. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the whole transistor lock at tt against the model, with its tail on a picosecond scale, in doc/plots/lock_tt.png, and the tuning curves of every band in doc/plots/tuning.png.
 
 Row relock_drift is the project's own row for the case that returns the reference 5 µs after its loss. The detector now takes the reference through a delay line (pfd_delay in cells/pfd.spice) that tracks the release flop and the divider's restart, so that the restarted clk_div edge follows the releasing reference edge by only 0.1 to 0.4 ns, and the holdover bench runs the return at the mean, earliest and latest tank phases (doc/notes/logic-relock-release-delay.md).
 
-### 1.1 This revision
+### 1.1 Phase margin against the design target
 
-The benches below ran on this revision's schematic in the clean-clone rehearsal of CI that section 2 describes (build/signoff/llaclk/spec of that rehearsal). Where a bench had not run when these figures were taken, or timed out, the table says so.
-
-| row or figure | limit | tt | ss_hot | ff_cold | from |
-|---|---|---|---|---|---|
-| tune_low (GHz) | ≤ 2.35 | 2.2163 | 2.1304 | 2.2855 | schematic |
-| tune_high (GHz) | ≥ 2.45 | 2.6559 | 2.6007 | 2.6814 | schematic |
-| band_overlap (steps) | ≥ 3 | 4.713 | 4.126 | 4.984 | schematic |
-| tank_load (fF) | ≤ 50 | 26.22 | 24.35 | 26.82 | schematic |
-| vco_gate_peak (V) | ≤ 1.95 | 1.8172 | 1.7847 | 1.8346 | schematic |
-| tank_device_peak (V) | ≤ 1.95 | 1.8299 | 1.7847 | 1.9162 | schematic |
-| vtune port at the lock point, R_in (kΩ) / C (pF) | – | 3.160 / 1.695 | 3.688 / 1.907 | 2.742 / 1.563 | schematic, tank running |
-| bandwidth, low / high extreme (MHz) | 1.2 to 3.0 | 1.957 / 2.223 | 2.182 / 2.369 | time-out | model, schematic blocks |
-| phase_margin, low / high extreme (deg) | ≥ 50 | 62.75 / 60.34 | 59.19 / 56.91 | time-out | model, schematic blocks |
-| lock_time (µs) | ≤ 30 | 23.163 | 23.637 | time-out | model, schematic blocks |
-| jitter (ps rms) | ≤ 1.5 | 0.540 | 0.711 | time-out | model, schematic blocks |
-| leeson_check (dB) | ≤ 6 | 2.71 | 1.35 | time-out | model, schematic blocks |
-| ref_spur, worst of 8 samples (dBc) | ≤ −42 | −96.72 | −96.34 | −96.07 | schematic, pump path only |
-| ref_loss_flag (edges) / ref_loss_drift (%) / relock_drift (%), 125 °C | ≤ 4 / ≤ 0.5 / ≤ 0.5 | 3 / 0.131 / 0.229 | 3 / 0.128 / 0.241 | 3 / 0.147 / 0.214 | model, schematic blocks |
-| gate_pulse (% of period) | ≥ 40 | 48.98 | 47.85 | 48.16 | schematic |
-| lock_typical, lock_corners (ps) | ≤ 50 | 4.09 | 8.10 | 4.76 | schematic, settling run, behavioural oscillator and divider |
-| model_agreement (% of step) | ≤ 20 | 9.31 | 3.06 | 11.07 | model against the settling run, behavioural oscillator and divider |
-| loop_correction (ps) / loop_count | ≥ 0 / 24 | 54.40 / 24 | 57.23 / 24 | 50.75 / 24 | schematic, ten transistor cycles |
-| power (mW) | ≤ 30 | 9.22 | – | – | schematic, ten transistor cycles |
-| ten_cycle_agreement (%) | ≤ 20 | 1.04 | 7.63 | 0.42 | model against the ten transistor cycles |
-
-The design margin against the 55° target, with the running vtune port in the model, is 5.3° at tt and 1.9° at ss_hot, both at the upper vtune extreme. With the pump's gain in lock, which pulse runs of the PFD, pump and filter measure 24 % above its DC current for UP at ss_hot, the model gives 54.0° and 2.75 MHz there, 1° under the target and still inside both rows (doc/notes/loop-ten-cycle-agreement.md, section 6). The model bench at ff_cold timed out in the rehearsal at the bench's former limit of 40 minutes, while the machine ran three whole transistor locks beside CI. It was not run to the end at ff_cold on this revision. An earlier loop bench run and the first whole run at ff_cold stopped at the vtune port fit, whose 1 MHz point came 2.0 % off the series pair against the fit's own limit of 2 %. The port's capacitance falls by about 2 % from 1 to 3 MHz there, and the fit's limit is now 5 %.
+With the running vtune port in the model, the design margin against the 55° target is 5.3° at tt, 1.9° at ss_hot and 7.1° at ff_cold, each at the upper vtune extreme (the model bench of the run above). With the pump's gain in lock, which pulse runs of the PFD, pump and filter measure 5 % above its DC current for UP at tt, 24 % above at ss_hot and 8 % below at ff_cold, the model gives 59.9°, 54.0° and 62.3° at the upper extremes: ss_hot comes 1° under the target, still inside both rows (2.75 MHz, 54.0°). The model bench still judges the rows with the DC currents, and this stands in signoff/pending as loop_pulse_gain (doc/notes/loop-ten-cycle-agreement.md, section 6).
 
 ### 1.2 Whole transistor lock
 
-`make lock-whole CORNER=...` runs the whole transistor loop, every analog block as transistors, from the preset codes and vtune with a 1 ns phase step, for the model's settling time to 5 ps times 1.3 plus 20 reference cycles, outside CI (tests/whole/whole.toml, doc/notes/loop-whole-lock.md). It ran once at each corner on this revision, side by side and beside the CI rehearsal, with the results in the next table.
+`make lock-whole CORNER=...` runs the whole transistor loop, every analog block as transistors, from the preset codes and vtune with a 1 ns phase step, for the model's settling time to 5 ps times 1.3 plus 20 reference cycles, outside CI (tests/whole/whole.toml, doc/notes/loop-whole-lock.md). It ran at each corner on this revision's circuits, with the results in the next table. The ss_hot and ff_cold runs ran side by side beside a CI rehearsal; the tt run, the second at tt, ran from 07:50 UTC beside bench runs and then beside the CI rehearsal from 08:26 (its tuning runs used the 16 ns oscillation settle of the revision before section 2's change).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| result | ended by the sign-off's 120-minute time-out of the bench, after 98 minutes of its ngspice run | locked | locked |
-| run length (µs) | 3.29 | 2.80 | 2.96 |
-| phase error, last 20 cycles (ps) | – | 2.93 | 3.18 |
-| static phase offset (ps) | – | 2.92 | 3.08 |
-| time to stay within 5 ps, transistors / model (µs) | – | 0.68 / 2.00 | 1.77 / 2.12 |
-| largest difference from the model (% of the step) | – | 4.76 | 9.87 |
-| power (mW) | – | 7.73 | 11.04 |
-| ngspice wall time (min), time points, ms a point | more than 98, –, – | 87.9, 346789, 15.2 | 83.9, 368420, 13.7 |
+| result | locked (a first run was ended by the sign-off's former 120-minute time-out of the bench after 98 minutes) | locked | locked |
+| run length (µs) | 3.23 | 2.80 | 2.96 |
+| phase error, last 20 cycles (ps) | 5.86 | 2.93 | 3.18 |
+| static phase offset (ps) | 5.74 | 2.92 | 3.08 |
+| time to stay within 5 ps, transistors / model (µs) | 1.67 / 2.33 | 0.68 / 2.00 | 1.77 / 2.12 |
+| largest difference from the model (% of the step) | 8.59 | 4.76 | 9.87 |
+| power (mW) | 9.22 | 7.73 | 11.04 |
+| ngspice wall time (min), time points, ms a point | 88.7, 398777, 13.3 | 87.9, 346789, 15.2 | 83.9, 368420, 13.7 |
 
-The transistors undershoot by 42 ps at ss_hot against the model's 60 ps and reach 5 ps in a third of the model's time, which the model's slow tail does not follow (doc/plots/lock_ss_hot.png). The time-out at tt and the run times come from the load: about 15 ms a point against the 6.7 ms of a KLU run on a busy machine. The ff_cold run's sign-off process was paused from 05:02 UTC so that the 120-minute bench time-out of that run did not end it, and the bench and its ngspice run went on unchanged. The bench's time-out is now 240 minutes, and the tt run is to be repeated on a machine without CI beside it.
+The transistors undershoot by 42 ps at ss_hot against the model's 60 ps and reach 5 ps in a third of the model's time, which the model's slow tail does not follow. At tt they undershoot by about 42 ps and settle to a static offset of 5.7 ps, inside 5 ps of their end after 1.67 µs against the model's 2.33 µs (doc/plots/lock_tt.png, the whole run at tt with the model beside it, `make plots`). The run times come from the load, about 13 to 15 ms a point against the 6.7 ms of a KLU run on a busy machine. The ff_cold run's sign-off process was paused from 05:02 UTC so that the then 120-minute bench time-out did not end it, and the bench and its ngspice run went on unchanged. The bench's time-out is now 240 minutes.
 
 ### 1.3 Corner crossings
 
@@ -200,10 +180,12 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | makes the Python environment and runs the pytest cases of the measurement code and the model |
 | `make signoff` | makes the Python environment and runs `signoff run signoff/llaclk.toml` whole |
 
-`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt, `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
+`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt (LOCK_CORNER), `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine) ran this revision's benches with three whole transistor locks of section 1.2 running beside it, from 03:45 UTC. Its pytest cases passed (535). Its model bench at ff_cold was ended by the bench's time-out, then 40 minutes, so that run cannot pass. Its spec check ended after 6625 s with 20 of 28 items passed: every row that ran was met, the five rows of the model bench at ff_cold had no value because of that time-out, and the three flow rows are pending. Its three planted faults were still running when this revision was committed. The previous revision's clean-clone CI printed CI time: 2784 s. Since the rehearsal, the model, loop and vco benches have a time-out of 90 minutes and the pump, holdover and gate benches one of 60, and `make signoff` runs `signoff run -j 12`, because the pump bench's 24 single-core samples and the benches after them kept fewer than 8 cores busy for most of the run. No rehearsal has run with these settings, so the CI time of this revision is not known, and it stands in signoff/pending as ci_time.
+The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine, from 08:26 UTC, revision dda1a1b with `signoff run -j 12`) passed its pytest cases and ended its spec check as OPEN after 4587 s (76 minutes): 25 of 28 items passed, every row met at every corner, and the three flow rows pending. It was stopped after 21 minutes of its faults, which had not finished; two model and loop bench runs at tt and, for the first 74 minutes, the whole transistor lock at tt ran beside it. The last CI run on record, of the revision before, did not finish within its 120 minutes. The previous landed revision's clean-clone CI printed CI time: 2784 s.
+
+In that rehearsal the loop bench, whose rows come last, started after 48 minutes and ran alone for its last 20, with the cores mostly idle. Since then the loop bench runs its block measurements beside its band search and its settling run, ten cycles and pulse runs side by side, the model bench runs its start-up run beside its other measurements and the noise runs, `make signoff` runs `signoff run -j 48` so that every bench starts at once, and the pump, holdover and gate benches run at nice 10 with a 120-minute time-out so that the long chains of the model, loop and vco benches keep the cores (doc/notes/ci-time.md). This has not been rehearsed as a whole, so the CI time of this revision is not known; ci_time stays in signoff/pending.
 <!-- end of runtime -->
 
 The configuration plants three faults, each a patch that the sign-off tool applies to a copy. tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail. tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail.

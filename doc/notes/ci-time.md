@@ -18,3 +18,26 @@ The CI time of the last clean-clone run is printed in the README, section 2.
 3. A clean-clone rehearsal from 03:45 UTC, with three whole transistor locks beside it, took longer than 60 minutes before the loop bench even started: the sign-off starts the benches in the order of their rows, eight at a time, so the vco and model benches and then the 24 single-core pump samples (16 to 21 minutes each under that load) held the slots, and the loop bench, whose rows come last, started after 75 minutes. The model bench at ff_cold was ended by its 40-minute time-out. The new work in each corner's benches adds to the load: the vtune port's two-tone runs (about 10 minutes each under load), the tank's start state, the armed reference delay run and the pump pulse runs.
 
 Changes, not rehearsed yet: the model, loop and vco benches have a 90-minute time-out and the pump, holdover and gate benches a 60-minute one, and `make signoff` runs `signoff run -j 12`, so that single-core samples keep the eight cores busy. Shorter port runs need a phasor over one period, which the spur transform does not take (it asks for two), and were left for the next change.
+
+## Cutting the CPU time
+
+4. The CI run of that revision did not finish within its 120 minutes. Counted from the rehearsal's run folders (the time between each deck and its log), the sign-off asked for about 53 000 core-seconds: the 24 pump samples about 12 000, the model bench about 4 000 a corner and as much again for the filter fault, which reruns it at every corner two at a time, the vco bench about 1 500 a corner and again for the bank-switch fault, and the loop, holdover and gate benches most of the rest. On 8 cores that is about 110 minutes before any wait.
+
+Cause: the oscillation runs (every tuning point of the vco, model, holdover and pump benches) settled for 16 ns, set before the tank started from its start state; the vtune port runs lasted 2.04 us for a phasor transform that asks for two periods of the 1 MHz tone; the pump's spur runs transformed three reference periods; and every gate mismatch sample ran the whole enable sweep, which no row judges under mismatch.
+
+Fixes, each checked at tt against the run before it (`signoff sim signoff/llaclk.toml BENCH --corner tt`, run folders /tmp/base and /tmp/v2, not kept):
+- Oscillation runs settle for 8 ns. From the start state the frequency over the 8 ns window is within 0.40 MHz of its value at 92 to 100 ns from 8 ns on (0.18 MHz from 16 ns), for codes 16 at 0.9 V, 0 at 0.4 V and 31 at 1.4 V at tt, ss_hot and ff_cold. The start-state runs keep 16 ns. The vco bench at tt gave the same tune_low (2.2163 GHz), tune_high 2.6560 against 2.6559 GHz, band_overlap 4.721 against 4.713 steps, and its run took 8.5 minutes instead of 16 beside the other runs.
+- The port is fitted by least squares over one period of the 1 MHz tone, a quadratic drift and a cosine and sine at each tone, each sample weighed by the time it stands for, so the run lasts 1.04 us. Refitted from the rehearsal's own 2.04 us runs, the first microsecond gives R_in and C within 0.4 % of the old transform at tt and ss_hot and within 1.6 % (R_in) and 0.3 % (C) at ff_cold, and the second microsecond agrees with the first within 1.7 % except R_in at the lower extreme of ff_cold (4.9 %).
+- The spur transform takes one reference period after the settling one (its running mean still takes half a period either side). The pump bench at tt, two samples, gave -98.33 dBc worst against -99.48 dBc, and each sample took 6 minutes instead of 11.
+- A gate mismatch sample runs the duty deck alone; duty_stretch is the only row that the sign-off judges there (gate_pulse is judged at the three corners). The two samples at tt gave the same duty cycles as before (48.941 and 50.433 %).
+- The model bench has 6 jobs and the loop bench 3, because the model bench is rerun by the filter fault with two corners at a time and the loop bench starts last.
+- The model bench at tt gave lock_time 23.167 us, bandwidth 1.954 to 2.217 MHz, phase_margin 60.32 to 62.73 deg and jitter 0.5397 ps against 23.163 us, 1.957 to 2.223 MHz, 60.34 to 62.75 deg and 0.5395 ps before, in 13 minutes beside the other runs.
+
+A filter fault for a shorter bench was tried: R2 drawn ten times long (160 kohm) makes the holdover bench's relock_drift 0.5765 % at tt against its 0.5 % limit, too near the limit to stand as a catch at every corner, and R2 a decade short (the planted fault) leaves it at 0.10 %. The filter fault stays on the model bench's bandwidth row.
+
+5. A clean-clone rehearsal of those changes (revision dda1a1b, `signoff run -j 12`, from 08:26 UTC, with the whole transistor lock at tt and, later, two bench runs beside it) ended its spec check after 4587 s (76 minutes), every row met. The loop bench started after 48 minutes, because the sign-off starts the benches in the order of their rows and the pump, holdover and gate samples held the slots, and it then ran for 25 minutes, its runs one after another: the search, the prerun, the block measurements, the four pulse runs beside the settling run, then the ten-cycle prerun and run. For its last 20 minutes the load average was 2 to 9. The rehearsal was stopped 21 minutes into its faults, which rerun the vco and model benches at every corner two at a time.
+
+Changes after it, checked at tt with `signoff sim signoff/llaclk.toml model --corner tt` and `loop --corner tt` (same figures as the rehearsal, /tmp/v3, not kept) and not rehearsed as a whole:
+- The loop bench measures its blocks beside its band search, and runs the settling run, the ten-cycle prerun and run, and the pulse runs (two at a time) side by side, with 4 jobs.
+- The model bench runs its start-up run, the longest single run, beside the other measurements and the noise runs; only the cold starts wait for it.
+- `make signoff` runs `signoff run -j 48`, so that every bench starts at once, and the pump, holdover and gate benches run at nice 10 with a time-out of 120 minutes, so that the chains of the model, loop and vco benches keep the cores and the many short single runs fill what they leave.

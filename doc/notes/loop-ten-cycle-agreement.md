@@ -84,4 +84,17 @@ The model's bandwidth and phase margin were computed again with the pulse runs' 
 | tt | low (code 18, 0.553 V) | 1.96 MHz, 62.7 deg | 2.02 MHz, 62.5 deg |
 | tt | high (code 16, 0.865 V) | 2.22 MHz, 60.3 deg | 2.29 MHz, 60.0 deg |
 
-Both rows stay met with the pulse runs' currents (at most 3.0 MHz, at least 50 deg), but at ss_hot's upper extreme the margin falls 1 deg below the 55 deg design target. The model bench still judges the rows with the DC currents; taking the loop gain from the pulse runs, and tracing the pump's tail, is the next change to the loop. ff_cold was not computed.
+Both rows stay met with the pulse runs' currents (at most 3.0 MHz, at least 50 deg), but at ss_hot's upper extreme the margin falls 1 deg below the 55 deg design target. The model bench still judges the rows with the DC currents; taking the loop gain from the pulse runs, and tracing the pump's tail, is the next change to the loop.
+
+The same count was made later for all three corners from one clean-clone rehearsal of CI (its model bench's measurements.json and the pulse currents that its loop bench printed as ten_icp_up_ua and ten_icp_dn_ua, with a short script run by hand after it, not kept):
+
+| corner | extreme | DC currents | currents of the pulse runs |
+|---|---|---|---|
+| tt | low (code 18, 0.556 V) | 1.95 MHz, 62.7 deg | 2.03 MHz, 62.4 deg (195.6 / 190.1 uA) |
+| tt | high (code 16, 0.868 V) | 2.22 MHz, 60.3 deg | 2.30 MHz, 59.9 deg |
+| ss_hot | low (code 12, 0.597 V) | 2.18 MHz, 59.2 deg | 2.55 MHz, 56.5 deg (185.4 / 168.1 uA) |
+| ss_hot | high (code 11, 0.769 V) | 2.37 MHz, 56.9 deg | 2.75 MHz, 54.0 deg |
+| ff_cold | low (code 23, 0.603 V) | 1.92 MHz, 63.1 deg | 1.80 MHz, 63.3 deg (214.6 / 221.8 uA) |
+| ff_cold | high (code 21, 0.892 V) | 1.98 MHz, 62.1 deg | 1.85 MHz, 62.3 deg |
+
+At ff_cold the charge per cycle in lock is 4 to 8 % below the DC current, so only ss_hot comes under the 55 deg target.

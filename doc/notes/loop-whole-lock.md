@@ -45,3 +45,5 @@ The ten-cycle runs of the same loop bench runs took 6.40 ms a point at tt and 6.
 | ff_cold | locked: 3.18 ps over the last 20 cycles, static offset 3.08 ps, within 5 ps from 1.77 us (the model 2.12 us), 9.87 % of the step from the model at worst, 11.04 mW, 83.9 minutes of ngspice wall time for 368420 points. Its sign-off process was paused from 05:02 UTC so that the 120-minute bench time-out of that run, since raised to 240, did not end it; the bench and ngspice ran unchanged |
 
 At about 15 ms a point beside CI, more than twice the 6.7 ms of the check run, a 3.3 us run needs about 100 minutes of ngspice alone, so whole.toml now gives the bench 240 minutes.
+
+The tt run was repeated with the 240-minute time-out (`make lock-whole CORNER=tt`, from 07:50 UTC, beside bench runs and then a CI rehearsal): it locked, with 5.86 ps of phase error over the last 20 cycles, a static offset of 5.74 ps, 8.59 % of the step from the model, 9.22 mW, and 88.7 minutes of ngspice for 398777 points (13.3 ms a point). doc/plots/lock_tt.png is drawn from it.
