@@ -185,7 +185,7 @@ Two commands do all the set-up on a fresh machine:
 <!-- runtime -->
 The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine, from 08:26 UTC, revision dda1a1b with `signoff run -j 12`) passed its pytest cases and ended its spec check as OPEN after 4587 s (76 minutes): 25 of 28 items passed, every row met at every corner, and the three flow rows pending. It was stopped after 21 minutes of its faults, which had not finished; two model and loop bench runs at tt and, for the first 74 minutes, the whole transistor lock at tt ran beside it. The last CI run on record, of the revision before, did not finish within its 120 minutes. The previous landed revision's clean-clone CI printed CI time: 2784 s.
 
-In that rehearsal the loop bench, whose rows come last, started after 48 minutes and ran alone for its last 20, with the cores mostly idle. Since then the loop bench runs its block measurements beside its band search and its settling run, ten cycles and pulse runs side by side, the model bench runs its start-up run beside its other measurements and the noise runs, `make signoff` runs `signoff run -j 48` so that every bench starts at once, and the pump, holdover and gate benches run at nice 10 with a 120-minute time-out so that the long chains of the model, loop and vco benches keep the cores (doc/notes/ci-time.md). This has not been rehearsed as a whole, so the CI time of this revision is not known; ci_time stays in signoff/pending.
+In that rehearsal the loop bench, whose rows come last, started after 48 minutes and ran alone for its last 20, with the cores mostly idle. Since then the loop bench runs its block measurements beside its band search and its settling run, ten cycles and pulse runs side by side, the model bench runs its start-up run beside its other measurements and the noise runs, `make signoff` runs `signoff run -j 48` so that every bench starts at once, and the pump, holdover and gate benches run at nice 10 with a 120-minute time-out (the model, loop and vco benches have 110 minutes) so that the long chains of the model, loop and vco benches keep the cores (doc/notes/ci-time.md). This has not been rehearsed as a whole, so the CI time of this revision is not known; ci_time stays in signoff/pending.
 <!-- end of runtime -->
 
 The configuration plants three faults, each a patch that the sign-off tool applies to a copy. tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail. tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail.
