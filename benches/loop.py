@@ -5,7 +5,6 @@
 
 import concurrent.futures
 import dataclasses
-import json
 import os
 import pathlib
 import re
@@ -235,26 +234,21 @@ def model_figures(corner, jobs):
     folder = corner.folder
     # The start-up run is the longest single run, and only the cold starts
     # need it, so it runs beside the other measurements and the noise runs.
-    side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    with side:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as side:
         startup = side.submit(blocks.startup, corner, folder / "blocks")
         measured = blocks.measure(corner, folder / "blocks", max(1, jobs - 1),
                                   with_startup=False)
         # every figure but the cold starts' lock time holds without it
         parameters = model.Parameters.from_measurements(measured, every_code=False)
         lock_code, lock_vtune = model.lock_point(parameters)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side_noise:
-            estimate = side_noise.submit(noise.estimate, corner, folder / "noise",
-                                         parameters, lock_code, lock_vtune,
-                                         max(1, jobs - 1))
-            measured["startup"] = startup.result()
-            blocks.check(measured)
-            (folder / "blocks" / "measurements.json").write_text(
-                json.dumps(measured, indent=1) + "\n")
-            parameters = model.Parameters.from_measurements(measured)
-            starts = cosim.cold_start(parameters, TANK_OFFSETS, WINDOW_PHASES,
-                                      folder / "cold_start")
-            estimate = estimate.result()
+        estimate = side.submit(noise.estimate, corner, folder / "noise",
+                               parameters, lock_code, lock_vtune, max(1, jobs - 1))
+        measured["startup"] = startup.result()
+        blocks.save(folder / "blocks", measured)
+        parameters = model.Parameters.from_measurements(measured)
+        starts = cosim.cold_start(parameters, TANK_OFFSETS, WINDOW_PHASES,
+                                  folder / "cold_start")
+        estimate = estimate.result()
 
     figures = []
     extremes = model.extremes(parameters)
@@ -606,13 +600,17 @@ def loop_figures(corner, jobs, whole=False):
 
     # The settling run, the ten cycles and the pump's charge per cycle in
     # lock are independent: with three jobs or more they run side by side,
-    # the pulse runs two at a time from the fourth job.
-    workers = 3 if jobs >= 3 else 1
+    # the pulse runs two at a time from the fourth job; with two, the pulse
+    # runs and then the ten cycles run beside the settling run; with one,
+    # one run at a time.
     pulses = concurrent.futures.ThreadPoolExecutor(max_workers=2 if jobs >= 4 else 1)
-    with pulses, concurrent.futures.ThreadPoolExecutor(max_workers=workers) as side:
+    with pulses, concurrent.futures.ThreadPoolExecutor(
+            max_workers=2 if jobs >= 3 else 1) as side:
         gains = side.submit(blocks.pump_pulse, corner, folder / "blocks" / "pulse",
                             parameters.reference_delay, pulses)
         cycles = side.submit(ten_cycles)
+        if jobs < 2:
+            cycles.result()
         time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
         compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
         f_ten, settled, ten = cycles.result()

@@ -10,7 +10,7 @@ import pathlib
 import numpy
 from scipy import optimize
 
-from llaclk import bench, model, spice, spur, vco
+from llaclk import bench, model, spice, vco
 from llaclk import measure as waves
 
 # ------------------------------------------------------------------------------
@@ -1294,13 +1294,13 @@ def measure(corner, folder, jobs=4, bands=True, with_startup=True):
     }
     if bands and with_startup:
         values["startup"] = results["startup"]
-        check(values)
+        keys = KEYS
     elif bands:
-        check(values, tuple(key for key in KEYS if key != "startup"))
+        keys = tuple(key for key in KEYS if key != "startup")
     else:
         del values["tuning"]
-        check(values, tuple(key for key in KEYS if key not in BAND_KEYS))
-    (folder / "measurements.json").write_text(json.dumps(values, indent=1) + "\n")
+        keys = tuple(key for key in KEYS if key not in BAND_KEYS)
+    save(folder, values, keys)
     return values
 
 
@@ -1311,6 +1311,13 @@ KEYS = ("corner", "vdd", "temp", "tuning", "cvt", "port", "vvar_gain", "pump", "
 
 
 BAND_KEYS = ("tuning", "startup")
+
+
+def save(folder, values, keys=KEYS):
+    """Check values for keys and write them to measurements.json in folder."""
+    check(values, keys)
+    (pathlib.Path(folder) / "measurements.json").write_text(
+        json.dumps(values, indent=1) + "\n")
 
 
 def check(values, keys=KEYS):
