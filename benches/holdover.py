@@ -70,14 +70,26 @@ def tuning(corner, folder, pool):
 
 def measurements(corner, folder, jobs):
     folder.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    # The blocks need no lock point, so they run beside the band search in
+    # their own pool, and the port follows the search.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool, \
+            concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as side:
+        runs = {"small_signal": side.submit(vco.small_signal, corner, folder / "vco"),
+                "pump":         side.submit(blocks.pump, corner, folder),
+                "preset":       side.submit(blocks.preset, corner, folder),
+                "watchdog":     side.submit(blocks.watchdog, corner, folder),
+                "release":      side.submit(blocks.release, corner, folder),
+                "leakage":      side.submit(blocks.leakage, corner, folder),
+                "filter":       side.submit(blocks.filter_values, corner, folder),
+                "reset_pulse":  side.submit(blocks.reset_pulse, corner, folder)}
         point, rows = tuning(corner, folder, pool)
-        cvt, gain = vco.small_signal(corner, folder / "vco")
         port = blocks.port(corner, folder / "port", [(point.code, point.vtune)], pool)
-        pump, icp_up, icp_dn = blocks.pump(corner, folder)
-        vmid, preset_tau = blocks.preset(corner, folder)
-        watchdog_short, watchdog_long = blocks.watchdog(corner, folder, pool)
-        release = blocks.release(corner, folder)
+        done = {name: run.result() for name, run in runs.items()}
+        cvt, gain = done["small_signal"]
+        pump, icp_up, icp_dn = done["pump"]
+        vmid, preset_tau = done["preset"]
+        watchdog_short, watchdog_long = done["watchdog"]
+        release = done["release"]
         values = {
             "corner":         corner.name,
             "vdd":            corner.vdd,
@@ -89,11 +101,11 @@ def measurements(corner, folder, jobs):
             "pump":           pump,
             "icp_up":         icp_up,
             "icp_dn":         icp_dn,
-            "leakage":        blocks.leakage(corner, folder),
-            **blocks.filter_values(corner, folder),
+            "leakage":        done["leakage"],
+            **done["filter"],
             "vmid":           vmid,
             "preset_tau":     preset_tau,
-            "reset_pulse":    blocks.reset_pulse(corner, folder),
+            "reset_pulse":    done["reset_pulse"],
             "watchdog_short": watchdog_short,
             "watchdog_long":  watchdog_long,
             **{key: release[key] for key in blocks.RELEASE_KEYS},

@@ -27,7 +27,7 @@ F_REFERENCE    = 100e6
 PHASE_STEP     = 1e-9         # reference leads the first feedback edge by this
 T_RELEASE      = 60e-9        # divider reset released once the tank has settled
 T_PRERUN       = 140e-9
-T_TUNE         = 60e-9        # open-loop run for one VCO frequency
+T_TUNE         = 41e-9        # open-loop run for one VCO frequency, from the start state
 T_COUNT        = 25e-9        # counted at the end of that run
 STEPS_CYCLE    = 50
 LAST_CYCLES    = 20
@@ -79,7 +79,7 @@ def control(name, node, vdd, at=None, start=0):
 
 
 def deck(corner, code, vtune, t_stop, saves, t_arm=None, t_reference=0.0,
-         release=True):
+         release=True, started=False):
     vdd = corner.vdd
     step = 1.0 / (F_TARGET * STEPS_CYCLE)
     band = "\n".join(control(f"b{bit}", f"b{bit}", vdd, start=(code >> bit) & 1)
@@ -109,8 +109,7 @@ rref ref_s ref_in {R_SOURCE}
 {arm}
 
 * tank start
-* The kick stands for the noise that starts a real tank.
-ikick 0 xana.tp pulse(0 200u 1n 20p 20p 200p)
+{tank_start(corner, started)}
 
 xana ref_in clk_out clk_div hold b0 b1 b2 b3 b4 en arm lock preset div_rst out_en
 + vdd 0 llaclk_analog
@@ -129,6 +128,16 @@ rusage everything
 .endc
 .end
 """
+
+
+def tank_start(corner, started):
+    """A kick that stands for the noise that starts a real tank, or the
+    tank's start state for a run that only reads its frequency."""
+    if not started:
+        return "ikick 0 xana.tp pulse(0 200u 1n 20p 20p 200p)"
+    state = vco.start_state(corner)
+    return (f".ic v(xana.tp)={state.common_mode_v + vco.KICK:.4f} "
+            f"v(xana.tn)={state.common_mode_v - vco.KICK:.4f}")
 
 
 class Timing(NamedTuple):
@@ -162,7 +171,7 @@ def simulate(corner, folder, code, vtune, t_stop, saves, **options):
 def tank_frequency(corner, folder, code, vtune):
     name = f"c{code:02d}_v{round(vtune * 1000):04d}"
     data, _ = simulate(corner, folder / name, code, vtune, T_TUNE,
-                       ["v(xana.tp)", "v(xana.tn)"], release=False)
+                       ["v(xana.tp)", "v(xana.tn)"], release=False, started=True)
     time = data["time"]
     window = time >= T_TUNE - T_COUNT
     swing = data["v(xana.tp)"] - data["v(xana.tn)"]
@@ -259,6 +268,8 @@ def model_figures(corner, jobs):
         figures += [(f"vtune_{label}_v", vtune, "{:.4f}"),
                     (f"code_{label}", code, "{:d}"),
                     (f"kvco_{label}_mhz_v", kvco, "{:.2f}"),
+                    (f"port_{label}_r_kohm", parameters.r_in(vtune) / 1e3, "{:.3f}"),
+                    (f"port_{label}_c_pf", parameters.c3(vtune) * 1e12, "{:.4f}"),
                     (f"bandwidth_{label}_mhz", bandwidth, "{:.3f}"),
                     (f"phase_margin_{label}_deg", margin, "{:.2f}"),
                     ("bandwidth_mhz", bandwidth, "{:.3f}"),
@@ -554,15 +565,23 @@ def loop_figures(corner, jobs, whole=False):
     # search on the loop netlist.
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
         measuring = side.submit(blocks.measure, corner, folder / "blocks", jobs,
-                                bands=False)
+                                bands=False, with_port=False)
         with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
             code, vtune, slope = vco.lock_point(frequency, pool=pool)
         measured = measuring.result()
     figures += [("band_code", code, "{:d}"), ("vtune_preset_v", vtune, "{:.4f}"),
                 ("kvco_mhz_v", abs(slope) / 1e6, "{:.2f}")]
 
-    # feedback timing and free-running frequency with the pump disarmed
-    first, f_preset, _ = prerun(corner, folder / "prerun", code, vtune)
+    # feedback timing and free-running frequency with the pump disarmed,
+    # beside the vtune port at the lock point
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, jobs)) as pool:
+        porting = pool.submit(blocks.port_run, corner, folder / "blocks" / "port",
+                              code, vtune)
+        first, f_preset, _ = prerun(corner, folder / "prerun", code, vtune)
+        r_in, farad = porting.result()
+    measured["port"] = [[round(vtune, 4), r_in, farad]]
+    blocks.save(folder / "blocks", measured,
+                tuple(key for key in blocks.KEYS if key not in blocks.BAND_KEYS))
     figures += [("first_feedback_ns", first * 1e9, "{:.3f}"),
                 ("preset_offset_mhz", (f_preset - F_TARGET) / 1e6, "{:.3f}")]
 

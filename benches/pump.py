@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
+import itertools
 import math
 import pathlib
 import sys
@@ -27,7 +28,9 @@ STEPS_CYCLE    = 50
 STEP           = 1.0 / (F_TARGET * STEPS_CYCLE)
 
 # The tank, its tail filter and the varactor feeds settle for T_ARM with the
-# pump off, because the ripple depends on the vtune load in oscillation.
+# pump off, because the ripple depends on the vtune load in oscillation. The
+# spur is not fully settled there: at tt it reads 1 to 3 dB higher after 15 ns
+# and up to 2.3 dB lower after 35 ns, so 25 ns errs on the high side.
 T_ARM          = 25e-9
 T_FIRST        = 28e-9         # first reference edge at its source
 SETTLE_PERIODS = 1
@@ -90,6 +93,7 @@ class PumpRun(NamedTuple):
     rails: tuple
     static_phase: float
     vtune: float
+    f_tank: float
 
 
 class Spur(NamedTuple):
@@ -177,10 +181,17 @@ wrdata pump.dat {saves}
 # ------------------------------------------------------------------------------
 
 def pump_run(corner, folder, extreme, offset):
-    """Net charge per period, ripple phasor, static phase and mean vtune."""
+    """Net charge per period, ripple phasor, static phase, mean vtune and
+    tank frequency over the window."""
     spice.run(pump_deck(corner, extreme, offset), folder, folder.name)
     data = spice.read_wrdata(folder / "pump.dat")
+    missing = [name for name in ("time",) + SAVES if name not in data]
+    if missing:
+        raise bench.BenchError(f"{folder.name}: no column {', '.join(missing)}")
     time = data["time"]
+    if time[0] > 0.0 or time[-1] < T_STOP:
+        raise bench.BenchError(f"{folder.name}: the run does not span 0 to "
+                               f"{T_STOP * 1e9:.3f} ns")
     half = 0.5 * corner.vdd
 
     window = (time >= T_START) & (time <= T_STOP)
@@ -189,9 +200,6 @@ def pump_run(corner, folder, extreme, offset):
 
     differential = data["v(tp)"] - data["v(tn)"]
     f_tank = measure.frequency(time[window], differential[window], 0.0)
-    if abs(f_tank - F_TARGET) > F_TOLERANCE:
-        raise bench.BenchError(f"{folder.name}: tank at {f_tank / 1e9:.5f} GHz, "
-                               f"not at the lock point")
 
     charge = numpy.trapezoid(data["i(vprobe)"][window], time[window])
     charge /= round((T_STOP - T_START) / PERIOD)
@@ -206,42 +214,56 @@ def pump_run(corner, folder, extreme, offset):
     ripple = spur.phasor(time, vtune, F_REFERENCE, T_START, T_STOP)
     rails = tuple(spur.phasor(time, data[node], F_REFERENCE, T_START, T_STOP)
                   for node in RAIL_NODES)
-    level = numpy.trapezoid(vtune[window], time[window]) / (T_STOP - T_START)
+    span = time[window][-1] - time[window][0]
+    level = numpy.trapezoid(vtune[window], time[window]) / span
     return PumpRun(offset, charge, ripple, rails, float(numpy.mean(errors)),
-                   float(level))
+                   float(level), float(f_tank))
 
 
 def balance(corner, folder, extreme, offset, slope):
     """Figures at the offset where the net charge per period is zero.
 
-    slope, the net charge a period against the offset in C/s (negative),
-    places the second run, and the line through the last two runs places
-    any later one. The figures are interpolated on that line once both runs
+    The first run also reads the tank. An extreme whose tank is off the
+    target is moved onto it (on_spur_tank), and that run is set aside after
+    its charge has steered the first run at the new vtune. slope, the net
+    charge a period against the offset in C/s (negative), places both that
+    run and the second, and the line through the last two runs places any
+    later one. The figures are interpolated on that line once both runs
     lie within REACH of its zero. Returns the figures and the line's offset
     and slope.
     """
-    runs = []
-    for count in range(1, BALANCE_RUNS + 1):
-        runs.append(pump_run(corner, folder / f"{extreme.name}_{count}",
-                             extreme, offset))
-        if count == 1:
+    names = (f"{extreme.name}_{number}" for number in itertools.count(1))
+    first = pump_run(corner, folder / next(names), extreme, offset)
+    moved = on_spur_tank(extreme, first.f_tank)
+    if moved is not extreme:
+        offset -= first.charge / slope
+        extreme = moved
+        first = pump_run(corner, folder / next(names), extreme, offset)
+
+    runs = [first]
+    while True:
+        if abs(runs[-1].f_tank - F_TARGET) > F_TOLERANCE:
+            raise bench.BenchError(f"{extreme.name}: tank at "
+                                   f"{runs[-1].f_tank / 1e9:.5f} GHz, not at "
+                                   f"the lock point")
+        if len(runs) == 1:
             step = -runs[0].charge / slope
             offset += math.copysign(max(abs(step), MIN_STEP), step)
-            continue
-
-        first, last = runs[-2:]
-        slope = (last.charge - first.charge) / (last.offset - first.offset)
-        if not slope < 0.0:
-            raise bench.BenchError(f"{extreme.name}: net charge does not fall "
-                                   f"as the feedback edge comes later")
-        zero = last.offset - last.charge / slope
-        if max(abs(first.offset - zero), abs(last.offset - zero)) <= REACH:
-            break
-        offset = zero
-    else:
-        raise bench.BenchError(f"{extreme.name}: no two runs within "
-                               f"{REACH * 1e12:.0f} ps of balance after "
-                               f"{BALANCE_RUNS} runs")
+        else:
+            first, last = runs[-2:]
+            slope = (last.charge - first.charge) / (last.offset - first.offset)
+            if not slope < 0.0:
+                raise bench.BenchError(f"{extreme.name}: net charge does not fall "
+                                       f"as the feedback edge comes later")
+            zero = last.offset - last.charge / slope
+            if max(abs(first.offset - zero), abs(last.offset - zero)) <= REACH:
+                break
+            if len(runs) == BALANCE_RUNS:
+                raise bench.BenchError(f"{extreme.name}: no two runs within "
+                                       f"{REACH * 1e12:.0f} ps of balance after "
+                                       f"{BALANCE_RUNS} runs")
+            offset = zero
+        runs.append(pump_run(corner, folder / next(names), extreme, offset))
 
     share = (zero - first.offset) / (last.offset - first.offset)
     ripple = first.ripple + share * (last.ripple - first.ripple)
@@ -366,42 +388,23 @@ def lock_points(tank, pool):
         if name not in (extreme.name for extreme in points):
             points.append(Extreme(name, point.code, point.vtune, point.kvco,
                                   tank.common_mode(point.code, point.vtune)))
-
-    folder = tank.folder.parent
-    points = list(pool.map(lambda extreme: on_spur_tank(tank.corner, folder, extreme),
-                           points))
     return lock, sorted(points, key=lambda extreme: extreme.vtune)
 
 
 # The vco module's runs start the tank from another state than the spur deck,
 # and the tail gate filter keeps the difference for the whole run (2.7 mV and
 # 3.6 MHz at ff and -40 C with passives high). The spur deck's longer step and
-# the varactors' charge drawn from the filter move its tank further, so each
-# extreme is run once in the spur deck with the pump held off and moved along
-# its slope onto the target.
+# the varactors' charge drawn from the filter move its tank further, so the
+# first balance run of each extreme reads its tank, and an extreme that is off
+# is moved along its slope onto the target and balanced there. At tt the armed
+# run reads the tank within 0.1 MHz of a run with the pump held off, because the
+# pump, near balance, moves vtune by less than 2.5 mV.
 SPUR_TANK_CLOSE = F_TOLERANCE / 3.0
 
 
-def disarmed(corner, folder, extreme):
-    """Tank frequency in the spur deck's window with the pump held off."""
-    deck = pump_deck(corner, extreme, OFFSET_GUESS)
-    armed = blocks.step("arm", "arm", corner.vdd, T_ARM)
-    if deck.count(armed) != 1:
-        raise bench.BenchError("the spur deck has no single arm step to hold low")
-    deck = deck.replace(armed, blocks.control("arm", "arm", 0.0))
-
-    spice.run(deck, folder, folder.name)
-    data = spice.read_wrdata(folder / "pump.dat")
-    time = data["time"]
-    window = (time >= T_START) & (time <= T_STOP)
-    if numpy.max(numpy.abs(data["i(vprobe)"][window])) > 0.1 * ICP_NOMINAL:
-        raise bench.BenchError(f"{folder.name}: the pump drives the filter while held off")
-    return measure.frequency(time[window], (data["v(tp)"] - data["v(tn)"])[window], 0.0)
-
-
-def on_spur_tank(corner, folder, extreme):
-    """The extreme moved to where the spur deck's tank runs at the target."""
-    f_tank = disarmed(corner, folder / f"{extreme.name}_tank", extreme)
+def on_spur_tank(extreme, f_tank):
+    """The extreme moved to where the spur deck's tank runs at the target,
+    or the same extreme when f_tank lies within SPUR_TANK_CLOSE of it."""
     error = f_tank - F_TARGET
     if abs(error) <= SPUR_TANK_CLOSE:
         return extreme

@@ -13,7 +13,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from llaclk import bench, blocks, spice, vco  # noqa: E402
+from llaclk import bench, spice, vco  # noqa: E402
 
 DEFAULT_JOBS = 4
 
@@ -27,8 +27,6 @@ FIGURES = (
     ("band_code",    "{:d}"),
     ("vtune_lock_v", "{:.4f}"),
     ("kvco_mhz_v",   "{:.2f}"),
-    ("port_r_kohm",  "{:.3f}"),
-    ("port_c_pf",    "{:.4f}"),
     ("vvar_peak_v",  "{:.4f}"),
     ("device_peak_v",     "{:.4f}"),
     ("device_peak_code",  "{:d}"),
@@ -120,13 +118,6 @@ def run(corner, folder, pool):
         figures["kvco_mhz_v"] = abs(lock.kvco) / 1e6
     except FAILURES as error:
         errors.append(f"lock point: {error}")
-    else:
-        try:
-            r_in, farad = blocks.port_run(corner, folder, lock.code, lock.vtune)
-            figures["port_r_kohm"] = r_in / 1e3
-            figures["port_c_pf"] = farad * 1e12
-        except FAILURES as error:
-            errors.append(f"port: {error}")
 
     # device stress over every point run, the lock search's too
     try:

@@ -321,8 +321,8 @@ R22), each amending one of them.
        model, its noise transfer functions and the settling run's
        behavioural oscillator put R_in in series with R3 and follow the
        voltage on C.
-     - The vco bench's port_r_kohm and port_c_pf, the model bench's
-       phase_margin and bandwidth at both extremes, row ten_cycle_agreement.
+     - The model bench's port_low and port_high figures, its phase_margin
+       and bandwidth at both extremes, row ten_cycle_agreement.
      - Built (doc/notes/loop-vtune-port.md).
    * - R14
      - The ten transistor cycles were judged on the sign of their correction

@@ -565,8 +565,7 @@ def test_port_points_are_the_search_extremes():
     for code in range(32):
         for vtune in (0.4, 0.9, 1.4):
             rows.append([code, vtune, 2.40e9 + 13e6 * (16 - code) - 70e6 * (vtune - 0.9)])
-    tuning = {(code, vtune): blocks.vco.Oscillation(f_hz, 0.7, 0.9, 1.0, 4e-3)
-              for code, vtune, f_hz in rows}
+    tuning = {(code, vtune): f_hz for code, vtune, f_hz in rows}
     # full current from 0.2 to 1.6 V, none at the ends
     grid = [round(0.1 + 0.05 * k, 4) for k in range(33)]
     share = [min(1.0, (v - 0.1) / 0.1, (1.7 - v) / 0.1) for v in grid]

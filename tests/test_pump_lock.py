@@ -9,12 +9,11 @@ import pathlib
 import numpy
 import pytest
 
-from llaclk import bench, vco
+from llaclk import bench, spice, vco
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-SLOPE    = -80e6
-RUN_STOP = 75e-9
+SLOPE = -80e6
 
 
 @pytest.fixture(scope="module")
@@ -41,54 +40,160 @@ def extreme(pump, vtune=0.79):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("offset, shift", [(2.4e6, 0.030), (-1.6e6, -0.020)])
-def test_moves_along_the_negative_slope(pump, corner, tmp_path, monkeypatch, offset, shift):
-    monkeypatch.setattr(pump, "disarmed", lambda *args: pump.F_TARGET + offset)
-    moved = pump.on_spur_tank(corner, tmp_path, extreme(pump))
+def test_moves_along_the_negative_slope(pump, offset, shift):
+    moved = pump.on_spur_tank(extreme(pump), pump.F_TARGET + offset)
     assert moved.vtune == pytest.approx(0.79 + shift, abs=1e-9)
     assert (moved.code, moved.kvco, moved.common_mode) == (11, SLOPE, 0.71)
 
 
-def test_close_tank_keeps_the_extreme(pump, corner, tmp_path, monkeypatch):
-    monkeypatch.setattr(pump, "disarmed", lambda *args: pump.F_TARGET - 0.9e6)
+@pytest.mark.parametrize("offset", [0.9e6, -0.9e6])
+def test_close_tank_keeps_the_extreme(pump, offset):
     point = extreme(pump)
-    assert pump.on_spur_tank(corner, tmp_path, point) is point
+    assert pump.on_spur_tank(point, pump.F_TARGET + offset) is point
 
 
-def test_move_out_of_the_window_fails(pump, corner, tmp_path, monkeypatch):
-    monkeypatch.setattr(pump, "disarmed", lambda *args: pump.F_TARGET + 2.5e6)
+def test_move_out_of_the_window_fails(pump):
     with pytest.raises(vco.LockError):
-        pump.on_spur_tank(corner, tmp_path, extreme(pump, vtune=1.38))
+        pump.on_spur_tank(extreme(pump, vtune=1.38), pump.F_TARGET + 2.5e6)
 
 
 # ------------------------------------------------------------------------------
-# Held-off spur deck
+# Spur deck run
 # ------------------------------------------------------------------------------
 
-def tank_run(f_hz, probe=0.0):
-    time = numpy.arange(0.0, RUN_STOP, 5e-12)
-    phase = 2.0 * math.pi * f_hz * time
-    return {"time": time, "v(tp)": 0.7 + 0.8 * numpy.sin(phase),
-            "v(tn)": 0.7 - 0.8 * numpy.sin(phase), "i(vprobe)": numpy.full(time.size, probe)}
+def spur_run(pump, f_tank=2.4031e9, static_phase=7e-12, current=1e-6,
+             ripple=100e-6, stop=None):
+    stop = pump.T_STOP + 4 * pump.STEP if stop is None else stop
+    time = numpy.linspace(0.0, stop, round(stop / 2e-12) + 1)
+    half = 0.5 * 1.89
+    tank = 0.8 * numpy.sin(2.0 * math.pi * f_tank * time)
+    reference = 2.0 * math.pi * pump.F_REFERENCE * (time - pump.T_FIRST - 0.1e-9)
+    feedback = reference - 2.0 * math.pi * pump.F_REFERENCE * static_phase
+    return {"time": time,
+            "v(vtune)": 0.7 + ripple * numpy.cos(2.0 * math.pi * pump.F_REFERENCE * time),
+            "i(vprobe)": numpy.full(time.size, current),
+            "v(xpfd.ref_delayed)": half + half * numpy.sin(reference),
+            "v(clk_div)": half + half * numpy.sin(feedback),
+            "v(hold)": numpy.zeros(time.size),
+            "v(tp)": 0.7 + tank, "v(tn)": 0.7 - tank,
+            "v(vvar1)": numpy.full(time.size, 0.5), "v(vvar2)": numpy.full(time.size, 0.6)}
 
 
-def test_held_off_deck_reads_the_tank(pump, corner, tmp_path, monkeypatch):
-    decks = []
-    monkeypatch.setattr(pump.spice, "run", lambda deck, folder, name: decks.append(deck))
-    monkeypatch.setattr(pump.spice, "read_wrdata", lambda path: tank_run(2.4031e9))
-    f_tank = pump.disarmed(corner, tmp_path / "low_tank", extreme(pump))
-    assert f_tank == pytest.approx(2.4031e9, abs=0.1e6)
-    assert "varm arm_s 0 0.0000" in decks[0]
-    assert "pwl" not in next(line for line in decks[0].splitlines() if line.startswith("varm"))
-
-
-def test_held_off_deck_with_pump_current_fails(pump, corner, tmp_path, monkeypatch):
+@pytest.mark.parametrize("static_phase, current", [(7e-12, 1e-6), (-3e-12, -2e-6)])
+def test_run_reads_known_waveforms(pump, corner, tmp_path, monkeypatch, static_phase, current):
     monkeypatch.setattr(pump.spice, "run", lambda deck, folder, name: None)
-    monkeypatch.setattr(pump.spice, "read_wrdata", lambda path: tank_run(2.4e9, probe=100e-6))
-    with pytest.raises(bench.BenchError):
-        pump.disarmed(corner, tmp_path / "low_tank", extreme(pump))
+    monkeypatch.setattr(pump.spice, "read_wrdata",
+                        lambda path: spur_run(pump, static_phase=static_phase, current=current))
+    run = pump.pump_run(corner, tmp_path / "low_1", extreme(pump), 12e-12)
+    assert run.f_tank == pytest.approx(2.4031e9, abs=0.05e6)
+    assert run.static_phase == pytest.approx(static_phase, abs=0.05e-12)
+    assert run.charge == pytest.approx(current * pump.PERIOD, rel=1e-3)
+    assert abs(run.ripple) == pytest.approx(100e-6, rel=1e-2)
+    assert run.vtune == pytest.approx(0.7, abs=1e-6)
+    assert run.offset == 12e-12
 
 
-def test_deck_without_arm_step_fails(pump, corner, tmp_path, monkeypatch):
-    monkeypatch.setattr(pump, "pump_deck", lambda *args: "* no arm here\n.end\n")
+def short_run(pump):
+    return spur_run(pump, stop=pump.T_START + 1e-9)
+
+
+def no_tank(pump):
+    data = spur_run(pump)
+    del data["v(tp)"]
+    return data
+
+
+def flat_tank(pump):
+    data = spur_run(pump)
+    data["v(tp)"] = data["v(tn)"] = numpy.full(data["time"].size, 0.7)
+    return data
+
+
+@pytest.mark.parametrize("waveforms", [short_run, no_tank, flat_tank])
+def test_run_without_its_window_fails(pump, corner, tmp_path, monkeypatch, waveforms):
+    monkeypatch.setattr(pump.spice, "run", lambda deck, folder, name: None)
+    monkeypatch.setattr(pump.spice, "read_wrdata", lambda path: waveforms(pump))
+    with pytest.raises((bench.BenchError, ValueError)):
+        pump.pump_run(corner, tmp_path / "low_1", extreme(pump), 0.0)
+
+
+def test_garbled_run_fails(pump, corner, tmp_path, monkeypatch):
+    folder = tmp_path / "low_1"
+    folder.mkdir()
+    (folder / "pump.dat").write_text("time v(vtune)\n0.0 0.7\n1e-12 garbled\n")
+    monkeypatch.setattr(pump.spice, "run", lambda deck, folder, name: None)
+    with pytest.raises(spice.SpiceError):
+        pump.pump_run(corner, folder, extreme(pump), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Balance with the tank read from its first run
+# ------------------------------------------------------------------------------
+
+ZERO  = 80e-12
+DRIFT = -100e-12        # balance offset against vtune, s/V
+
+
+class Runs:
+    """Pump runs of a linear pump and a tank that follows vtune by SLOPE."""
+
+    def __init__(self, pump, tank_error, follows=True):
+        self.pump = pump
+        self.tank_error = tank_error
+        self.follows = follows
+        self.calls = []
+
+    def zero(self, vtune):
+        return ZERO + DRIFT * (vtune - 0.79)
+
+    def __call__(self, corner, folder, point, offset):
+        self.calls.append((folder.name, point.vtune, offset))
+        shift = point.vtune - 0.79
+        f_tank = self.pump.F_TARGET + self.tank_error + (SLOPE * shift if self.follows else 0.0)
+        charge = -self.pump.ICP_NOMINAL * (offset - self.zero(point.vtune))
+        return self.pump.PumpRun(offset, charge, complex(100e-6 * (1.0 + 10.0 * shift)),
+                                 (0j, 0j), offset - self.zero(point.vtune),
+                                 point.vtune - 0.01, f_tank)
+
+
+@pytest.mark.parametrize("tank_error", [0.9e6, -0.9e6])
+def test_close_first_run_is_kept(pump, corner, tmp_path, monkeypatch, tank_error):
+    runs = Runs(pump, tank_error)
+    monkeypatch.setattr(pump, "pump_run", runs)
+    point = extreme(pump)
+    result, zero, slope = pump.balance(corner, tmp_path, point, ZERO - 12e-12,
+                                       -pump.ICP_NOMINAL)
+    assert [call[0] for call in runs.calls] == ["low_1", "low_2"]
+    assert runs.calls[1][2] == pytest.approx(ZERO, abs=1e-15)
+    assert result.extreme is point
+    assert zero == pytest.approx(ZERO, abs=1e-15)
+    assert slope == pytest.approx(-pump.ICP_NOMINAL, rel=1e-9)
+    assert result.ripple == pytest.approx(100e-6, rel=1e-9)
+    assert result.vtune == pytest.approx(0.78, abs=1e-9)
+
+
+def test_off_first_run_moves_and_is_discarded(pump, corner, tmp_path, monkeypatch, capsys):
+    runs = Runs(pump, 2.4e6)
+    monkeypatch.setattr(pump, "pump_run", runs)
+    result, zero, _ = pump.balance(corner, tmp_path, extreme(pump), ZERO - 12e-12,
+                                   -pump.ICP_NOMINAL)
+    names, vtunes, offsets = zip(*runs.calls)
+    assert names == ("low_1", "low_2", "low_3")
+    assert vtunes == pytest.approx((0.79, 0.82, 0.82), abs=1e-9)
+
+    # the discarded run's charge places the first run at the new vtune
+    assert offsets[1] == pytest.approx(ZERO, abs=1e-15)
+    assert offsets[2] == pytest.approx(ZERO - pump.MIN_STEP, abs=1e-15)
+    assert zero == pytest.approx(runs.zero(0.82), abs=1e-15)
+    assert result.extreme.vtune == pytest.approx(0.82, abs=1e-9)
+    assert result.ripple == pytest.approx(130e-6, rel=1e-6)
+    assert result.vtune == pytest.approx(0.81, abs=1e-9)
+    assert "low extreme moved +30.0 mV" in capsys.readouterr().err
+
+
+def test_tank_that_does_not_follow_the_move_fails(pump, corner, tmp_path, monkeypatch):
+    runs = Runs(pump, 3.5e6, follows=False)
+    monkeypatch.setattr(pump, "pump_run", runs)
     with pytest.raises(bench.BenchError):
-        pump.disarmed(corner, tmp_path / "low_tank", extreme(pump))
+        pump.balance(corner, tmp_path, extreme(pump), ZERO, -pump.ICP_NOMINAL)
+    assert [call[0] for call in runs.calls] == ["low_1", "low_2"]

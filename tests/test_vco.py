@@ -165,6 +165,65 @@ def test_nearest_band_nothing_known_fails():
 
 
 # ------------------------------------------------------------------------------
+# fitted_codes and band_sweep
+# ------------------------------------------------------------------------------
+
+def parabolic_band(code, vtune):
+    """A bank whose 1/f^2 bends with the code, and a varactor slope."""
+    inverse = (2.43e9 ** -2.0) * (1.0 + 0.01 * (code - 16) + 2e-5 * (code - 16) ** 2)
+    return inverse ** -0.5 - 70e6 * (vtune - 0.9)
+
+
+def test_fitted_codes_recover_a_parabola_in_inverse_square():
+    measured = {(code, vtune): parabolic_band(code, vtune)
+                for code in vco.FIT_CODES for vtune in vco.VTUNE_WINDOW}
+    table = vco.fitted_codes(measured)
+    assert len(table) == 32 * len(vco.VTUNE_WINDOW)
+    for (code, vtune), f_hz in table.items():
+        assert f_hz == pytest.approx(parabolic_band(code, vtune), abs=2e5)
+
+
+def test_fitted_codes_keep_measured_points():
+    measured = {(code, vtune): parabolic_band(code, vtune)
+                for code in (0, 8, 16, 24, 31) for vtune in vco.VTUNE_WINDOW}
+    measured[16, 0.9] += 5e6
+    assert vco.fitted_codes(measured)[16, 0.9] == measured[16, 0.9]
+
+
+def test_fitted_codes_need_four_codes():
+    measured = {(code, vtune): parabolic_band(code, vtune)
+                for code in (0, 16, 31) for vtune in vco.VTUNE_WINDOW}
+    with pytest.raises(bench.BenchError):
+        vco.fitted_codes(measured)
+
+
+def test_band_sweep_grid_follows_the_nearest_band(monkeypatch, tmp_path):
+    runs = []
+
+    def oscillation(corner, folder, code, vtune):
+        runs.append((code, vtune))
+        return vco.Oscillation(parabolic_band(code, vtune), 0.7, 0.9, 1.0, 4e-3)
+
+    monkeypatch.setattr(vco, "oscillation", oscillation)
+    run, table = vco.band_sweep(None, tmp_path, Pool())
+    band = min(range(32), key=lambda code: abs(parabolic_band(code, 0.9) - vco.F_TARGET))
+    assert len(runs) == len(set(runs)) == len(run)
+    grid = sorted({code for code, vtune in run if vtune not in vco.VTUNE_WINDOW})
+    assert grid == list(range(band - vco.GRID_CODES, band + vco.GRID_CODES + 1))
+    assert all((code, vtune) in table for code in range(32) for vtune in vco.VTUNE_WINDOW)
+    assert len(run) < 80
+
+
+def test_band_sweep_failing_run_is_raised(monkeypatch, tmp_path):
+    def oscillation(corner, folder, code, vtune):
+        raise bench.BenchError("no oscillation")
+
+    monkeypatch.setattr(vco, "oscillation", oscillation)
+    with pytest.raises(bench.BenchError):
+        vco.band_sweep(None, tmp_path, Pool())
+
+
+# ------------------------------------------------------------------------------
 # span_steps and local_slopes
 # ------------------------------------------------------------------------------
 

@@ -50,7 +50,10 @@ TAIL           = (0.2, 0.02)  # error fractions between which the tail is fitted
 ARM_AT         = 5e-9
 FIRST_EDGE     = 8e-9
 PFD_CYCLES     = 6
-PFD_STEP       = 2e-12
+# Edges set their own steps. At tt, 5 ps gave the reset pulse, watchdog,
+# reference delay and pulse gains of 2 ps within 0.2 ps and 0.1 % in half
+# the time.
+PFD_STEP       = 5e-12
 WATCHDOG_RUN   = {"short": 6e-9, "long": 30e-9}
 
 # Pump charge per cycle at detector errors like those of the ten cycles
@@ -1206,7 +1209,7 @@ def port_points(values, tuning):
     The model's band search runs on the tuning, pump and preset figures
     alone, so the port can be measured where the loop will lock.
     """
-    rows = [[code, vtune, float(result.f_hz)] for (code, vtune), result in sorted(tuning.items())]
+    rows = [[code, vtune, float(f_hz)] for (code, vtune), f_hz in sorted(tuning.items())]
     low, high = model.search_extremes(rows, values["pump"], values["vmid"])
     if low == high:
         return [low]
@@ -1222,13 +1225,15 @@ def kvco(corner, folder, pool):
     return vco.lock(corner, pathlib.Path(folder) / "kvco", pool)
 
 
-def measure(corner, folder, jobs=4, bands=True, with_startup=True):
+def measure(corner, folder, jobs=4, bands=True, with_startup=True, with_port=True):
     """Every block figure of the loop model at the corner.
 
     bands=False leaves out the band sweep and the start-up run, for a bench
     that measures its own band on another netlist and starts from a running
     tank. with_startup=False leaves out the start-up run alone, for a bench
-    that runs it beside the rest with startup() and adds it itself. Writes
+    that runs it beside the rest with startup() and adds it itself.
+    with_port=False without bands leaves out the vtune port, for a bench
+    that measures it at its own lock point with port(). Writes
     measurements.json into folder and returns the same dictionary.
     """
     folder = pathlib.Path(folder)
@@ -1251,15 +1256,20 @@ def measure(corner, folder, jobs=4, bands=True, with_startup=True):
         watchdog_futures = {run: pool.submit(watchdog_run, corner, folder, *run)
                             for run in WATCHDOG_RUNS}
 
-        tuning = vco.sweep(corner, folder / "vco", pool) if bands else {}
+        if bands:
+            simulated, tuning = vco.band_sweep(corner, folder / "vco", pool)
+        else:
+            simulated, tuning = {}, {}
 
         # port where the search leaves the loop, or over the window without bands
         if bands:
             points = port_points({"pump": futures["pump"].result()[0],
                                   "vmid": futures["preset"].result()[0]}, tuning)
-        else:
+        elif with_port:
             points = [(vco.POWER_POINT[0], vtune) for vtune in vco.VTUNE_WINDOW]
-        port_rows = port(corner, folder / "port", points, pool)
+        else:
+            points = []
+        port_rows = port(corner, folder / "port", points, pool) if points else []
         results = {name: future.result() for name, future in futures.items()}
         delays = {run: future.result() for run, future in watchdog_futures.items()}
     except BaseException:
@@ -1275,8 +1285,9 @@ def measure(corner, folder, jobs=4, bands=True, with_startup=True):
         "corner":         corner.name,
         "vdd":            corner.vdd,
         "temp":           corner.temp,
-        "tuning":         [[code, vtune, float(result.f_hz)]
-                           for (code, vtune), result in sorted(tuning.items())],
+        "tuning":         [[code, vtune, float(f_hz)]
+                           for (code, vtune), f_hz in sorted(tuning.items())],
+        "fitted_codes":   sorted({code for code, _ in tuning} - {code for code, _ in simulated}),
         "cvt":            cvt,
         "port":           port_rows,
         "vvar_gain":      gain,
@@ -1298,8 +1309,11 @@ def measure(corner, folder, jobs=4, bands=True, with_startup=True):
     elif bands:
         keys = tuple(key for key in KEYS if key != "startup")
     else:
-        del values["tuning"]
+        del values["tuning"], values["fitted_codes"]
         keys = tuple(key for key in KEYS if key not in BAND_KEYS)
+        if not with_port:
+            del values["port"]
+            keys = tuple(key for key in keys if key != "port")
     save(folder, values, keys)
     return values
 

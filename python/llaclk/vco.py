@@ -21,6 +21,7 @@ VTUNE_WINDOW   = (0.4, 0.9, 1.4)
 VTUNE_MIDDLE   = 0.9
 VTUNE_GRID     = tuple(round(0.4 + 0.1 * step, 3) for step in range(11))
 GRID_CODES     = 2
+FIT_CODES      = (0, 8, 16, 24, 31)
 F_TARGET       = 2.40e9
 KVCO_OFFSET    = 0.05
 LOCK_ROUNDS    = 4
@@ -825,3 +826,65 @@ def sweep(corner, folder, pool):
             if (code, vtune) not in results]
     results.update(zip(grid, pool.map(run, grid)))
     return results
+
+
+# ------------------------------------------------------------------------------
+# Band table for the model
+# ------------------------------------------------------------------------------
+
+def fitted_codes(frequency, codes=CODES, window=VTUNE_WINDOW):
+    """Every code at the window points, the unmeasured ones from a parabola
+    in 1/f^2 against the code through the measured ones at that vtune.
+
+    The bank adds equal capacitance steps, and the parabola takes up the
+    swing's slow change with the load. Returns {(code, vtune): f_hz}.
+    """
+    table = {}
+    for vtune in window:
+        known = sorted((code, f) for (code, v), f in frequency.items() if v == vtune)
+        if len(known) < 4:
+            raise bench.BenchError(f"{len(known)} measured codes at {vtune} V, "
+                                   "the fit needs four")
+        fit = numpy.polyfit([code for code, _ in known],
+                            [f ** -2.0 for _, f in known], 2)
+        for code in codes:
+            if (code, vtune) in frequency:
+                table[code, vtune] = frequency[code, vtune]
+                continue
+            inverse = float(numpy.polyval(fit, code))
+            if not inverse > 0.0:
+                raise bench.BenchError(f"the fit at {vtune} V gives no frequency "
+                                       f"for code {code}")
+            table[code, vtune] = inverse ** -0.5
+    return table
+
+
+def band_sweep(corner, folder, pool):
+    """The fit codes at the window points and the grid around the nearest
+    band, the other bands fitted.
+
+    The model needs the whole band range only to carry its search to the
+    lock band, so the bands away from it are fitted. The grid grows until it
+    reaches GRID_CODES either side of the nearest band.
+    Returns ({(code, vtune): Oscillation} as run, {(code, vtune): f_hz} for
+    every code at the window points and every point run).
+    """
+    folder = pathlib.Path(folder)
+    results = {}
+
+    def run(points):
+        points = [point for point in dict.fromkeys(points) if point not in results]
+        results.update(zip(points, pool.map(
+            lambda point: oscillation(corner, folder, *point), points)))
+
+    run([(code, vtune) for code in FIT_CODES for vtune in VTUNE_WINDOW])
+    grid = set()
+    while True:
+        measured = {point: result.f_hz for point, result in results.items()}
+        table = fitted_codes(measured)
+        wanted = set(grid_codes(nearest_band(table, CODES)))
+        if wanted <= grid:
+            return results, {**table, **measured}
+        grid |= wanted
+        run([(code, vtune) for code in sorted(wanted) for vtune in VTUNE_GRID])
+

@@ -41,3 +41,19 @@ Changes after it, checked at tt with `signoff sim signoff/llaclk.toml model --co
 - The loop bench measures its blocks beside its band search, and runs the settling run, the ten-cycle prerun and run, and the pulse runs (two at a time) side by side, with 4 jobs.
 - The model bench runs its start-up run, the longest single run, beside the other measurements and the noise runs; only the cold starts wait for it.
 - `make signoff` runs `signoff run -j 48`, so that every bench starts at once, and the pump, holdover and gate benches run at nice 10 with a time-out of 120 minutes, so that the chains of the model, loop and vco benches keep the cores and the many short single runs fill what they leave.
+
+## The landed CI at 97 minutes
+
+6. The CI run of revision 9e9235d passed in 5828 s (97 minutes). Counted from the run folders of the clean-clone rehearsal of dda1a1b, each run's share of the cores taken from how many runs stood beside it, the spec check asked for about 32 000 core-seconds: the pump samples about 10 000, the model bench about 8 200 and the loop bench about 7 600 over the three corners, the vco bench 3 300, the holdover and gate benches about 1 500 each. The faults added the vco bench and the model bench at every corner again, about 13 000 more. At about 7.7 busy cores that is 97 minutes.
+
+Cause: the two circuit faults were aimed at the two longest benches, and each bench repeated runs that another run of the same bench or a coarser step would serve.
+
+Fixes, each checked at tt against the run before it (run folders under /tmp/s13 and build/pump, not kept):
+- The bank-switch and filter faults run with `--release` alone. CI plants two circuit faults that short benches catch (doc/notes/faults-short-benches.md).
+- The model bench runs bands 0, 8, 16, 24 and 31 at 0.4, 0.9 and 1.4 V and the bands within two steps of the nearest one at 0.1 V steps (67 runs at tt instead of 136), and fits the other bands with a parabola in 1/f² against the code at each window point. Refitted to the rehearsal's whole tables, such a parabola through five codes comes within 0.15 MHz of every band at tt and 0.9 MHz at ss_hot and ff_cold, against band steps of 9 to 10 MHz. At tt the bench gave the same lock_time (23.166 us), bandwidth (1.954 to 2.217 MHz), phase_margin (60.32 to 62.73 deg) and jitter (0.5397 ps) as before.
+- The loop bench measures the vtune port once, at its own lock point, beside its prerun, instead of at code 16 and three vtune points. At tt model_error_pct was 9.13 against 9.31 and ten_agreement_pct 0.98 against 1.03, with every other figure the same.
+- The vco bench no longer measures the vtune port, which no row of it judges; the model bench prints the port at both vtune extremes (port_low_r_kohm and the rest).
+- The PFD decks (reset pulse, watchdog, reference delay, pulse gains) take a 5 ps step limit instead of 2 ps. At tt the reset pulse, watchdog delays and reference delay moved by at most 0.13 ps and the pulse gains by 0.1 %, in half the time.
+- The pump bench reads the tank frequency from the first balance run of each extreme instead of a run with the pump held off. At tt the armed run read the tank within 0.1 MHz of the held-off one, and two mismatch samples gave the same figures (spur_dbc -98.33 and -101.84 dBc), with two of the eight spur decks of a sample gone (about 69 of 326 core-seconds). A shorter settle before arming was tried and not kept: at 15 and 20 ns the spur moved by 0.7 to 3.2 dB, and at 35 ns it read 1.1 to 2.3 dB lower than at 25 ns, so the 25 ns figure errs high.
+- The holdover bench measures its blocks beside its band search, and the holdover and gate benches take two jobs, so that their fault runs at every corner end sooner.
+- The loop bench's tuning runs on the loop netlist start the tank from its start state instead of a current kick and last 41 ns instead of 60, counted over the last 25 ns as before. At tt they read 1.1 to 1.4 MHz below the kicked runs, nearer the 140 ns prerun (preset_offset_mhz -1.11 against -1.34), and the bench gave the same rows (phase_error_ps 3.86 against 4.09, model_error_pct 9.25, ten_agreement_pct 0.89, correction_ps 54.62), its run folder taking 1529 run-seconds against 3467 for the run before under a similar load.

@@ -4,7 +4,7 @@ The VCO's vtune input is not a bare capacitor. vtune reaches each varactor gate 
 
 ## 1 Port measurement
 
-blocks.measure now drives vtune with two 5 mV tones (1 MHz and 3 MHz) in a transient with the tank running at the lock code, and fits R_in in series with C to the phasors of vtune and of the port's charge. It measures the port at both vtune extremes that the band search can leave, and the model interpolates between them. The vco bench prints the port at its lock point (port_r_kohm, port_c_pf). The next table gives the figures measured so far, all from the schematic.
+blocks.measure now drives vtune with two 5 mV tones (1 MHz and 3 MHz) in a transient with the tank running at the lock code, and fits R_in in series with C to the phasors of vtune and of the port's charge. It measures the port at both vtune extremes that the band search can leave, and the model interpolates between them. The model bench prints the port at both extremes (port_low_r_kohm, port_low_c_pf and the high pair), and the loop and holdover benches measure it once, at their own lock point. The next table gives the figures measured so far, all from the schematic.
 
 | run | code | vtune (V) | R_in (kohm) | C (pF) | AC at rest (pF) |
 |---|---|---|---|---|---|

@@ -24,3 +24,5 @@ Fix: the pump bench runs each extreme once in the spur deck with the pump held o
 | lvt pair, 32 pF gate filter | 2 | none | -101.63 |
 
 The lvt pair of this table was later replaced by a minimum-length pfet_01v8 pair, because the specification does not allow lvt devices (see the note Core does not start at ss and -40 C). The pump bench's figure at this crossing for the core as built is the one in the README's crossing table, from the run named there.
+
+Later the held-off run was dropped to save CPU time: the first balance run of each extreme reads the tank over its own window, and where that is more than 1 MHz from 2.40 GHz the extreme is moved the same way, that run is discarded and the balance starts again at the new vtune. At tt the armed run read the tank within 0.1 MHz of the held-off one on two mismatch samples (doc/notes/ci-time.md, item 6).
