@@ -188,7 +188,7 @@ The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an em
 In that rehearsal the loop bench, whose rows come last, started after 48 minutes and ran alone for its last 20, with the cores mostly idle. Since then the loop bench runs its block measurements beside its band search and its settling run, ten cycles and pulse runs side by side, the model bench runs its start-up run beside its other measurements and the noise runs, `make signoff` runs `signoff run -j 48` so that every bench starts at once, and the pump, holdover and gate benches run at nice 10 with a 120-minute time-out (the model, loop and vco benches have 110 minutes) so that the long chains of the model, loop and vco benches keep the cores (doc/notes/ci-time.md). This has not been rehearsed as a whole, so the CI time of this revision is not known; ci_time stays in signoff/pending.
 <!-- end of runtime -->
 
-The configuration plants three faults, each a patch that the sign-off tool applies to a copy. tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail. tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail.
+The configuration plants five faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs three of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md.
 
 ## 3 Benches, model and logic
 
