@@ -28,7 +28,7 @@ C_EN_WIRE      = 10e-15      # enable route from the logic
 C_CLK_WIRE     = 5e-15       # buffer to gate, output wire group
 C_OUT_WIRE     = 10e-15
 C_LOAD         = 200e-15     # ADC clock input
-STEP           = 1e-12
+STEP           = 2e-12       # edges set their own steps; 1 ps gave the same pulses within 0.08 %
 
 SWEEP_STEP     = 5e-12
 SWEEP_PHASES   = int(PERIOD / SWEEP_STEP) + 1

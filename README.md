@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the two tables below comes from one whole sign-off run of this revision's schematic, `signoff run signoff/llaclk.toml`, in the clean-clone rehearsal of CI from 08:26 UTC that section 2 describes (build/signoff/llaclk/spec of that rehearsal; its spec check finished, and the rehearsal was stopped during its faults), and is written by `make results` (tools/results_table.py). That rehearsal ran revision dda1a1b. The revision after it changes only the order in which the model and loop benches start their runs and the benches' CPU priority; the model and loop benches rerun at tt on it gave the same figures (lock_time 23.167 us, bandwidth 1.954 to 2.217 MHz, phase_margin 60.32 to 62.73 deg, jitter 0.5397 ps, lock_typical 4.09 ps, model_agreement 9.31 %, loop_correction 54.4 ps, ten_cycle_agreement 1.03 % against 1.04 %). The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of this revision's circuits (`signoff sim signoff/llaclk.toml model --corner tt`), made before the sign-off run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
+Every figure in the two tables below comes from one whole sign-off run of this revision's schematic, `signoff run signoff/llaclk.toml`, in the clean-clone rehearsal of CI from 17:45 UTC that section 2 describes (build/signoff/llaclk/spec of that rehearsal, revision 3828307), and is written by `make results` (tools/results_table.py). The revision after it takes a 2 ps step in the gate bench instead of 1 ps; the gate bench rerun on it at the three corners gave min_pulse_pct 48.99, 47.93 and 48.16 % (tt, ss_hot, ff_cold) against 48.98, 47.85 and 48.16 %. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of this revision's circuits (`signoff sim signoff/llaclk.toml model --corner tt`), made before the sign-off run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
@@ -40,21 +40,21 @@ The table lists every row of the specification and the project's own rows, with 
 | tune_high | ≥ 2.45 GHz | 2.6008 | ss_hot | schematic | met |
 | band_overlap | ≥ 3 steps | 4.139 | ss_hot | schematic | met |
 | tank_load | ≤ 50 fF | 26.82 | ff_cold | schematic | met |
-| lock_time | ≤ 30 us | 23.635 | ss_hot | model, schematic blocks | met |
+| lock_time | ≤ 30 us | 23.637 | ss_hot | model, schematic blocks | met |
 | bandwidth | ≥ 1.2 and ≤ 3 MHz | 2.368 | ss_hot | model, schematic blocks | met |
 | phase_margin | ≥ 50 deg | 56.88 | ss_hot | model, schematic blocks | met |
 | jitter | ≤ 1.5 ps rms | 0.7106 | ss_hot | model, schematic blocks | met |
 | jitter_stretch | ≤ 1.2 ps rms | 0.7106 | ss_hot | model, schematic blocks | stretch, met |
 | leeson_check | ≤ 6 dB | 4.725 | ff_cold | model, schematic blocks | met |
-| ref_spur | ≤ -42 dBc | -95.38 | ss_hot sample 1 | schematic | met |
+| ref_spur | ≤ -42 dBc | -95.37 | ss_hot sample 1 | schematic | met |
 | ref_loss_flag | ≤ 4 edges | 3 | tt temp=125 | model, schematic blocks | met |
 | ref_loss_drift | ≤ 0.5 % | 0.1333 | ff_cold temp=125 | model, schematic blocks | met |
 | gate_pulse | ≥ 40 % of period | 47.85 | ss_hot | schematic | met |
 | duty_stretch | ≥ 48 and ≤ 52 % | 48.781 | tt sample 6 | schematic | stretch, met |
 | power | ≤ 30 mW | 9.221 | tt | schematic, ten transistor cycles | met |
-| lock_typical | ≤ 50 ps | 4.09 | tt | schematic, settling run, behavioural oscillator and divider | met |
-| lock_corners | ≤ 50 ps | 8.1 | ss_hot | schematic, settling run, behavioural oscillator and divider | met |
-| model_agreement | ≤ 20 % of step | 11.1 | ff_cold | schematic, model against the settling run, behavioural oscillator and divider | met |
+| lock_typical | ≤ 50 ps | 3.86 | tt | schematic, settling run, behavioural oscillator and divider | met |
+| lock_corners | ≤ 50 ps | 5.33 | ff_cold | schematic, settling run, behavioural oscillator and divider | met |
+| model_agreement | ≤ 20 % of step | 10.98 | ff_cold | schematic, model against the settling run, behavioural oscillator and divider | met |
 | logic_bench | ≤ 0 | 0 | tt | RTL around the model | met |
 | logic_reset | ≤ 0 | 0 | tt | RTL around the model | met |
 | flow_violations | ≤ 0 | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
@@ -63,8 +63,8 @@ The table lists every row of the specification and the project's own rows, with 
 | vco_gate_peak | ≤ 1.95 V | 1.8388 | ff_cold | schematic | met |
 | tank_device_peak | ≤ 1.95 V | 1.9161 | ff_cold | schematic | met |
 | loop_count | ≥ 24 and ≤ 24 cycles | 24 | tt | schematic, ten transistor cycles | met |
-| loop_correction | ≥ 0 ps | 50.75 | ff_cold | schematic, ten transistor cycles | met |
-| ten_cycle_agreement | ≤ 20 % of correction | 7.62 | ss_hot | schematic, model against the ten transistor cycles | met |
+| loop_correction | ≥ 0 ps | 51.99 | ff_cold | schematic, ten transistor cycles | met |
+| ten_cycle_agreement | ≤ 20 % of correction | 7.38 | ss_hot | schematic, model against the ten transistor cycles | met |
 | relock_drift | ≤ 0.5 % | 0.2401 | ss_hot temp=125 | model, schematic blocks | met |
 <!-- end of results -->
 
@@ -77,7 +77,6 @@ The benches print further figures that no row holds. The next table lists them f
 | \|Kvco\| at the lock point (MHz/V) | 75.0 | 75.1 | 65.2 | vco |
 | vtune input capacitance at 0.4 V (pF) | 1.38 | 1.55 | 1.23 | vco |
 | vtune input capacitance at 1.4 V (pF) | 2.02 | 2.13 | 1.91 | vco |
-| vtune port with the tank running, R_in (kohm) / C (pF) | 3.16 / 1.70 | 3.71 / 1.91 | 2.75 / 1.57 | vco |
 | worst tank device stress: code / vtune (V) | 0 / 0.4 | 0 / 1.4 | 0 / 0.4 | vco |
 | vvar1/vtune at 1 MHz | 0.040 | 0.035 | 0.044 | vco |
 | vvar2/vtune at 1 MHz | 0.012 | 0.016 | 0.007 | vco |
@@ -85,9 +84,11 @@ The benches print further figures that no row holds. The next table lists them f
 | lowest vtune the search leaves (V) | 0.556 | 0.597 | 0.603 | model |
 | highest vtune the search leaves (V) | 0.868 | 0.769 | 0.891 | model |
 | \|Kvco\| there, low / high (MHz/V) | 67.3 / 75.5 | 77.6 / 85.1 | 63.8 / 65.2 | model |
+| vtune port with the tank running there, R_in low / high (kohm) | 3.13 / 3.16 | 3.69 / 3.68 | 2.86 / 2.75 | model |
+| vtune port with the tank running there, C low / high (pF) | 1.54 / 1.70 | 1.70 / 1.80 | 1.43 / 1.57 | model |
 | bandwidth, low / high (MHz) | 1.95 / 2.22 | 2.18 / 2.37 | 1.92 / 1.98 | model |
 | phase margin, low / high (deg) | 62.7 / 60.3 | 59.2 / 56.9 | 63.1 / 62.1 | model |
-| bias and core start-up (us) | 0.77 | 1.18 | 0.51 | model |
+| bias and core start-up (us) | 0.77 | 1.19 | 0.51 | model |
 | jitter from the VCO core (fs) | 147 | 138 | 178 | model |
 | jitter from the pump and bias (fs) | 329 | 430 | 244 | model |
 | jitter from the filter resistors (fs) | 96 | 128 | 73 | model |
@@ -96,13 +97,13 @@ The benches print further figures that no row holds. The next table lists them f
 | jitter from the divider and PFD (fs) | 372 | 515 | 272 | model |
 | jitter from the reference (fs) | 68 | 68 | 68 | model |
 | VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz) | -119.7 / -122.4 | -119.9 / -121.2 | -118.3 / -123.0 | model |
-| model settling time to 5 ps (us) | 2.33 | 2.00 | 2.12 | loop |
-| settling run length (us) | 3.23 | 2.80 | 2.96 | loop |
-| whole transistor run, estimated (min) | 43 | 38 | 40 | loop |
-| static phase offset, settling run (ps) | -3.89 | -7.67 | -4.47 | loop |
-| first error of the ten transistor cycles (ps) | 96.4 | 95.4 | 96.9 | loop |
-| correction over ten cycles, transistors / model (ps) | 54.4 / 54.6 | 57.2 / 53.2 | 50.8 / 50.9 | loop |
-| pump static phase offset at balance, low / high, sample 1 (ps) | 7.5 / 1.4 | -0.3 / -3.4 | 8.1 / -0.5 | pump |
+| model settling time to 5 ps (us) | 2.40 | 2.94 | 2.04 | loop |
+| settling run length (us) | 3.32 | 4.02 | 2.85 | loop |
+| whole transistor run, estimated (min) | 44 | 54 | 38 | loop |
+| static phase offset, settling run (ps) | -3.67 | -3.92 | -5.02 | loop |
+| first error of the ten transistor cycles (ps) | 96.3 | 95.4 | 97.2 | loop |
+| correction over ten cycles, transistors / model (ps) | 54.6 / 54.8 | 58.2 / 54.2 | 52.0 / 51.8 | loop |
+| pump static phase offset at balance, low / high, sample 1 (ps) | 7.5 / 1.4 | -0.3 / -3.3 | 8.2 / -0.5 | pump |
 | pump leakage with hold, at the corner, sample 1 (nA) | -0.0018 | -0.1662 | -0.0017 | pump |
 | pump leakage with hold, at 125 C (nA) | -0.1662 | -0.1662 | -0.1660 | holdover |
 | vtune peak in the first 100 ns of a loss, 125 C (%) | 0.130 | 0.127 | 0.133 | holdover |
@@ -183,9 +184,9 @@ Two commands do all the set-up on a fresh machine:
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt (LOCK_CORNER), `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine, from 08:26 UTC, revision dda1a1b with `signoff run -j 12`) passed its pytest cases and ended its spec check as OPEN after 4587 s (76 minutes): 25 of 28 items passed, every row met at every corner, and the three flow rows pending. It was stopped after 21 minutes of its faults, which had not finished; two model and loop bench runs at tt and, for the first 74 minutes, the whole transistor lock at tt ran beside it. The last CI run on record, of the revision before, did not finish within its 120 minutes. The previous landed revision's clean-clone CI printed CI time: 2784 s.
+The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine, from 17:45 UTC, revision 3828307) passed its pytest cases and printed CI time: 3703 s (62 minutes). Its spec check ended as OPEN after 3267 s with 25 of 28 items passed, every row met at every corner and the three flow rows pending, and its faults took 367 s, all three caught. For its first 8 minutes a fault search of up to two ngspice runs ran beside it. The landed CI of the revision before took 5828 s.
 
-In that rehearsal the loop bench, whose rows come last, started after 48 minutes and ran alone for its last 20, with the cores mostly idle. Since then the loop bench runs its block measurements beside its band search and its settling run, ten cycles and pulse runs side by side, the model bench runs its start-up run beside its other measurements and the noise runs, `make signoff` runs `signoff run -j 48` so that every bench starts at once, and the pump, holdover and gate benches run at nice 10 with a 120-minute time-out (the model, loop and vco benches have 110 minutes) so that the long chains of the model, loop and vco benches keep the cores (doc/notes/ci-time.md). This has not been rehearsed as a whole, so the CI time of this revision is not known; ci_time stays in signoff/pending.
+After that rehearsal the gate bench's step limit went from 1 ps to 2 ps, which the gate bench at the three corners (`signoff sim signoff/llaclk.toml gate --corner tt,ss_hot,ff_cold --samples 0`) showed to move min_pulse_pct by at most 0.08 % of the period and duty_pct by 0.005 %, and which halves the gate bench's runs in the spec check and in its fault. That revision has not been rehearsed as a whole; the gate bench's time alone puts it about 3 minutes under the rehearsal, near 59 minutes, so ci_time stays in signoff/pending until a CI run shows it (doc/notes/ci-time.md).
 <!-- end of runtime -->
 
 The configuration plants five faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs three of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md.

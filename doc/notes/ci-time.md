@@ -57,3 +57,9 @@ Fixes, each checked at tt against the run before it (run folders under /tmp/s13 
 - The pump bench reads the tank frequency from the first balance run of each extreme instead of a run with the pump held off. At tt the armed run read the tank within 0.1 MHz of the held-off one, and two mismatch samples gave the same figures (spur_dbc -98.33 and -101.84 dBc), with two of the eight spur decks of a sample gone (about 69 of 326 core-seconds). A shorter settle before arming was tried and not kept: at 15 and 20 ns the spur moved by 0.7 to 3.2 dB, and at 35 ns it read 1.1 to 2.3 dB lower than at 25 ns, so the 25 ns figure errs high.
 - The holdover bench measures its blocks beside its band search, and the holdover and gate benches take two jobs, so that their fault runs at every corner end sooner.
 - The loop bench's tuning runs on the loop netlist start the tank from its start state instead of a current kick and last 41 ns instead of 60, counted over the last 25 ns as before. At tt they read 1.1 to 1.4 MHz below the kicked runs, nearer the 140 ns prerun (preset_offset_mhz -1.11 against -1.34), and the bench gave the same rows (phase_error_ps 3.86 against 4.09, model_error_pct 9.25, ten_agreement_pct 0.89, correction_ps 54.62), its run folder taking 1529 run-seconds against 3467 for the run before under a similar load.
+
+7. A clean-clone rehearsal of those changes (revision 3828307, `make signoff` with `-j 48`, from 17:45 UTC) printed CI time: 3703 s (62 minutes). The spec check took 3267 s, every row met at every corner, and the three faults 367 s, all caught. Counted from its run folders the spec check used the eight cores fully throughout; the pump samples, at nice 10, finished their band searches only after the model and vco benches ended, and ran their balance runs in the last 15 minutes. A fault search of up to two ngspice runs ran beside it for its first 8 minutes.
+
+The gate bench then took a 2 ps step limit instead of 1 ps. At tt, ss_hot and ff_cold min_pulse_pct moved by at most 0.08 % of the period (48.99, 47.93 and 48.16 %) and duty_pct by 0.005 %, and its run at tt took 217 run-seconds against about 480 core-seconds before. The gate fault at 2 ps still gave 33.93 % at tt and 18.64 % at ss_hot. The gate bench runs in the spec check and again in the gate fault, so this should take about 3 minutes off CI, which has not been shown by a whole run.
+
+Candidates for the next cut, not tried: a single balance run for the pump's second extreme steered by the first extreme's line (about a quarter of each sample), the vco bench's 0.1 V grid (40 of its 136 runs, used for the slope table and the lock point only), and the ISF run's 200 points a cycle.
