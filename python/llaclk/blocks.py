@@ -1256,19 +1256,15 @@ def measure(corner, folder, jobs=4, bands=True, with_startup=True, with_port=Tru
         watchdog_futures = {run: pool.submit(watchdog_run, corner, folder, *run)
                             for run in WATCHDOG_RUNS}
 
-        if bands:
-            simulated, tuning = vco.band_sweep(corner, folder / "vco", pool)
-        else:
-            simulated, tuning = {}, {}
-
         # port where the search leaves the loop, or over the window without bands
         if bands:
+            simulated, tuning = vco.band_sweep(corner, folder / "vco", pool)
             points = port_points({"pump": futures["pump"].result()[0],
                                   "vmid": futures["preset"].result()[0]}, tuning)
-        elif with_port:
-            points = [(vco.POWER_POINT[0], vtune) for vtune in vco.VTUNE_WINDOW]
         else:
-            points = []
+            simulated, tuning = {}, {}
+            points = ([(vco.POWER_POINT[0], vtune) for vtune in vco.VTUNE_WINDOW]
+                      if with_port else [])
         port_rows = port(corner, folder / "port", points, pool) if points else []
         results = {name: future.result() for name, future in futures.items()}
         delays = {run: future.result() for run, future in watchdog_futures.items()}

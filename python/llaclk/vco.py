@@ -866,25 +866,18 @@ def band_sweep(corner, folder, pool):
     The model needs the whole band range only to carry its search to the
     lock band, so the bands away from it are fitted. The grid grows until it
     reaches GRID_CODES either side of the nearest band.
-    Returns ({(code, vtune): Oscillation} as run, {(code, vtune): f_hz} for
-    every code at the window points and every point run).
+    Returns ({(code, vtune): f_hz} as run, {(code, vtune): f_hz} for every
+    code at the window points and every point run).
     """
     folder = pathlib.Path(folder)
-    results = {}
-
-    def run(points):
-        points = [point for point in dict.fromkeys(points) if point not in results]
-        results.update(zip(points, pool.map(
-            lambda point: oscillation(corner, folder, *point), points)))
-
-    run([(code, vtune) for code in FIT_CODES for vtune in VTUNE_WINDOW])
+    runs = _Table(lambda code, vtune: oscillation(corner, folder, code, vtune).f_hz,
+                  pool, None)
+    runs.get([(code, vtune) for code in FIT_CODES for vtune in VTUNE_WINDOW])
     grid = set()
     while True:
-        measured = {point: result.f_hz for point, result in results.items()}
-        table = fitted_codes(measured)
+        table = fitted_codes(runs.known)
         wanted = set(grid_codes(nearest_band(table, CODES)))
         if wanted <= grid:
-            return results, {**table, **measured}
+            return dict(runs.known), {**table, **runs.known}
         grid |= wanted
-        run([(code, vtune) for code in sorted(wanted) for vtune in VTUNE_GRID])
-
+        runs.get([(code, vtune) for code in sorted(wanted) for vtune in VTUNE_GRID])
