@@ -184,9 +184,7 @@ Two commands do all the set-up on a fresh machine:
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt (LOCK_CORNER), `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last clean-clone rehearsal of CI (`bash .ci/run` in a fresh clone with an empty HOME, on this 8-core machine, from 17:45 UTC, revision 3828307) passed its pytest cases and printed CI time: 3703 s (62 minutes). Its spec check ended as OPEN after 3267 s with 25 of 28 items passed, every row met at every corner and the three flow rows pending, and its faults took 367 s, all three caught. For its first 8 minutes a fault search of up to two ngspice runs ran beside it. The landed CI of the revision before took 5828 s.
-
-After that rehearsal the gate bench's step limit went from 1 ps to 2 ps, which the gate bench at the three corners (`signoff sim signoff/llaclk.toml gate --corner tt,ss_hot,ff_cold --samples 0`) showed to move min_pulse_pct by at most 0.08 % of the period and duty_pct by 0.005 %, and which halves the gate bench's runs in the spec check and in its fault. That revision has not been rehearsed as a whole; the gate bench's time alone puts it about 3 minutes under the rehearsal, near 59 minutes, so ci_time stays in signoff/pending until a CI run shows it (doc/notes/ci-time.md).
+The last CI run (`.ci/run` on the CI machine, revision 46e093c) passed in 3292 s (55 minutes). It is the first landed run of the gate bench's 2 ps step and the CPU cuts of doc/notes/ci-time.md items 6 and 7; the landed CI of revision 9e9235d before them took 5828 s. The clean-clone rehearsal of revision 3828307 on this 8-core machine (`bash .ci/run` with an empty HOME, from 17:45 UTC) printed CI time: 3703 s, its spec check 3267 s with 25 of 28 items passed (every row met at every corner, the three flow rows pending) and its three faults 367 s, all caught; the tables of section 1 come from that rehearsal.
 <!-- end of runtime -->
 
 The configuration plants five faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs three of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md.

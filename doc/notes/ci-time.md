@@ -63,3 +63,5 @@ Fixes, each checked at tt against the run before it (run folders under /tmp/s13 
 The gate bench then took a 2 ps step limit instead of 1 ps. At tt, ss_hot and ff_cold min_pulse_pct moved by at most 0.08 % of the period (48.99, 47.93 and 48.16 %) and duty_pct by 0.005 %, and its run at tt took 217 run-seconds against about 480 core-seconds before. The gate fault at 2 ps still gave 33.93 % at tt and 18.64 % at ss_hot. The gate bench runs in the spec check and again in the gate fault, so this should take about 3 minutes off CI, which has not been shown by a whole run.
 
 Candidates for the next cut, not tried: a single balance run for the pump's second extreme steered by the first extreme's line (about a quarter of each sample), the vco bench's 0.1 V grid (40 of its 136 runs, used for the slope table and the lock point only), and the ISF run's 200 points a cycle.
+
+8. The CI run of revision 46e093c, the first with the gate bench's 2 ps step, passed in 3292 s (55 minutes), under the 60-minute limit; the cuts listed as candidates in item 7 were not needed for it and stay untried.
