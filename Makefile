@@ -7,11 +7,13 @@ PDK_ROOT ?= /opt/pdk
 VENV     ?= build/venv
 VPY      := $(VENV)/bin/python
 CONFIG   := signoff/llaclk.toml
+TANK     := signoff/vco_core.toml
+LAYOUT   := build/layout/vco_core.gds
 RUN      := build/signoff/llaclk
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test tables signoff sim logic logic-table plots results crossings lock-whole lock clean
+.PHONY: all venv test tables layout signoff sim logic logic-table plots results crossings lock-whole lock clean
 
 all: tables signoff
 
@@ -32,14 +34,21 @@ tables: venv
 	$(VPY) tools/gmid.py --pdk-root $(PDK_ROOT)
 	$(VPY) tools/delay.py --pdk-root $(PDK_ROOT)
 
-# Whole sign-off run
-signoff: venv
-	signoff run -j 48 $(CONFIG)
+# Drawn tank
+layout: venv
+	$(VPY) layout/vco_core.py $(LAYOUT)
+
+# Whole sign-off run: the drawn tank's own configuration beside the loop's
+signoff: venv layout
+	signoff run -j 8 $(TANK) > build/signoff-tank.log 2>&1 & tank=$$!; \
+	signoff run -j 48 $(CONFIG); loop=$$?; \
+	wait $$tank; status=$$?; cat build/signoff-tank.log; \
+	test $$loop -eq 0 -a $$status -eq 0
 
 # One bench at one corner while designing: make sim BENCH=vco CORNER=tt
 BENCH  ?= vco
 CORNER ?= tt
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Logic bench and reset test on their own
@@ -61,15 +70,16 @@ plots: venv
 		doc/plots/lock_$(LOCK_CORNER).png $(LOCK_CORNER)
 	$(VPY) tools/plot_noise.py $(RUN)/spec/model/$(NOISE_CORNER)/noise/phase_noise.csv \
 		$(NOISE_CORNER) doc/plots/phase_noise.png
+	$(VPY) tools/plot_layout.py $(LAYOUT) doc/plots/layout.png
 
 # Corner crossings, once outside CI: each block's shortest bench
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
-crossings: venv
+crossings: venv layout
 	signoff sim tests/crossings/crossings.toml vco gate pump model \
 		--corner $(CROSSINGS) --samples 2 --out build/crossings
 
 # Whole transistor lock from the preset at one corner, outside CI
-lock-whole: venv
+lock-whole: venv layout
 	signoff sim tests/whole/whole.toml whole --corner $(CORNER) --out $(WHOLE)/$(CORNER)
 
 # README results table from the last sign-off run

@@ -91,7 +91,7 @@ xcap_tail  ptail  vss    sky130_fd_pr__cap_mim_m3_1 w=35 l=35                   
 xdisable   ibias  en     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ holds the mirror gate within 0.1 V of vdd against the 100 uA sink
 
 * Fixed tank capacitance
-xcap_fixed tp     tn     sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3                                          $ 0.31 pF, centres code 16 on 2.40 GHz at vtune 0.9 V
+xcap_fixed tp     tn     sky130_fd_pr__cap_mim_m3_1 w=10.2  l=10.2                                         $ 0.21 pF, centres code 16 near 2.40 GHz at vtune 0.9 V on the extracted tank
 
 *------------------------------------------------------------------------------
 * Varactors

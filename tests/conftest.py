@@ -21,4 +21,4 @@ import pytest  # noqa: E402
 def fixed_start_state(monkeypatch):
     """Decks built here take a fixed tank start instead of simulating one."""
     from llaclk import vco
-    monkeypatch.setattr(vco, "start_state", lambda corner: vco.StartState(0.61, 0.70))
+    monkeypatch.setattr(vco, "start_state", lambda corner, level=None: vco.StartState(0.61, 0.70))

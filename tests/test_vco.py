@@ -337,7 +337,8 @@ def corner(tmp_path):
 def settling_runs(monkeypatch, tmp_path, settled_from):
     """oscillation() with spice.run replaced: a run settles at or after settled_from."""
     settles = []
-    monkeypatch.setattr(vco, "start_state", lambda corner: vco.StartState(0.61, 0.7))
+    monkeypatch.setattr(vco, "start_state",
+                        lambda corner, level=vco.VCO: vco.StartState(0.61, 0.7))
 
     def run(deck, folder, name):
         settle = float(deck.split("tran ")[1].split()[2])
@@ -551,9 +552,12 @@ def test_start_state_found_once_a_corner(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(vco, "_start_states", {})
     monkeypatch.setattr(vco, "find_start_state",
-                        lambda corner, folder: calls.append(corner) or vco.StartState(0.6, 0.7))
+                        lambda corner, folder, level: calls.append((corner, level.name))
+                        or vco.StartState(0.6, 0.7))
     here = corner(tmp_path)
     hot = bench.Corner(**{**here.__dict__, "temp": 125.0})
     assert START_STATE(here) == START_STATE(here) == vco.StartState(0.6, 0.7)
     START_STATE(hot)
-    assert calls == [here, hot]
+    START_STATE(here, vco.TANK)
+    START_STATE(here, vco.TANK)
+    assert calls == [(here, "vco"), (hot, "vco"), (here, "tank")]

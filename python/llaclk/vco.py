@@ -6,6 +6,7 @@ import itertools
 import math
 import pathlib
 import threading
+from collections.abc import Callable
 from typing import NamedTuple
 
 import numpy
@@ -69,32 +70,44 @@ CP_DIODE       = ("xcp_diode ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 "
 
 VARACTOR_GATES = ("gate_1p", "gate_1n", "gate_2p", "gate_2n")
 CORE           = "xvco.xcore"
+CELLS          = bench.ROOT / "cells"
 
 # ------------------------------------------------------------------------------
 # Devices on the tank nodes
 # ------------------------------------------------------------------------------
 
 # Drain, gate, source and body of every device that the tank swings, by the
-# vco bench's node names. MIM capacitors are left out.
+# node names of the oscillation decks with the core at path core. MIM
+# capacitors are left out.
 TERMINALS      = ("d", "g", "s", "b")
-TANK_DEVICES   = {
-    f"{CORE}.xpair_np": ("tp", "tn", "0", "0"),
-    f"{CORE}.xpair_nn": ("tn", "tp", "0", "0"),
-    f"{CORE}.xpair_pp": ("tp", "tn", f"{CORE}.ptail", f"{CORE}.ptail"),
-    f"{CORE}.xpair_pn": ("tn", "tp", f"{CORE}.ptail", f"{CORE}.ptail"),
-    f"{CORE}.xtail":    (f"{CORE}.ptail", f"{CORE}.tailgate", "vdd_core", "vdd_core"),
-    f"{CORE}.xvar_1p":  ("vvar1", f"{CORE}.gate_1p", "vvar1", "0"),
-    f"{CORE}.xvar_1n":  ("vvar1", f"{CORE}.gate_1n", "vvar1", "0"),
-    f"{CORE}.xvar_2p":  ("vvar2", f"{CORE}.gate_2p", "vvar2", "0"),
-    f"{CORE}.xvar_2n":  ("vvar2", f"{CORE}.gate_2n", "vvar2", "0"),
-    **{f"{CORE}.xbank{bit}_*.xswitch": (f"{CORE}.swp{bit}", f"{CORE}.bsw{bit}",
-                                        f"{CORE}.swn{bit}", "0")
-       for bit in range(5)},
+LOAD_DEVICES   = {
     "xdivbuf.xp1":      ("xdivbuf.mid", "xdivbuf.gate", "xdivbuf.hdr", "vdd"),
     "xdivbuf.xn1":      ("xdivbuf.mid", "xdivbuf.gate", "0", "0"),
     "xoutbuf.xp1":      ("xoutbuf.s1", "xoutbuf.gate", "vdd", "vdd"),
     "xoutbuf.xn1":      ("xoutbuf.s1", "xoutbuf.gate", "xoutbuf.foot", "0"),
 }
+
+
+def tank_devices(core, loads=LOAD_DEVICES):
+    """The core's tank devices at path core, then those of loads."""
+    return {
+        f"{core}.xpair_np": ("tp", "tn", "0", "0"),
+        f"{core}.xpair_nn": ("tn", "tp", "0", "0"),
+        f"{core}.xpair_pp": ("tp", "tn", f"{core}.ptail", f"{core}.ptail"),
+        f"{core}.xpair_pn": ("tn", "tp", f"{core}.ptail", f"{core}.ptail"),
+        f"{core}.xtail":    (f"{core}.ptail", f"{core}.tailgate", "vdd_core", "vdd_core"),
+        f"{core}.xvar_1p":  ("vvar1", f"{core}.gate_1p", "vvar1", "0"),
+        f"{core}.xvar_1n":  ("vvar1", f"{core}.gate_1n", "vvar1", "0"),
+        f"{core}.xvar_2p":  ("vvar2", f"{core}.gate_2p", "vvar2", "0"),
+        f"{core}.xvar_2n":  ("vvar2", f"{core}.gate_2n", "vvar2", "0"),
+        **{f"{core}.xbank{bit}_*.xswitch": (f"{core}.swp{bit}", f"{core}.bsw{bit}",
+                                            f"{core}.swn{bit}", "0")
+           for bit in range(5)},
+        **loads,
+    }
+
+
+TANK_DEVICES   = tank_devices(CORE)
 GROUND         = "0"
 
 # ------------------------------------------------------------------------------
@@ -222,12 +235,64 @@ xvco tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd_core 0 vco
 {loads()}"""
 
 
-def oscillation_saves():
+def tank_circuit(corner, code, vtune_source, enable=None):
+    """Bias and the core with the coil model alone, with neither tank loads
+    nor wire loads.
+
+    The netlist holds vco_core only, so the coil and the bias block come
+    from their own cell files.
+    """
+    vdd = corner.vdd
+    return f"""\
+{header(corner)}.include {CELLS / "coil.spice"}
+.include {CELLS / "bias.spice"}
+
+* supplies, the core on its own for its power
+vsupply       vdd       0  {vdd:.4f}
+vsupply_core  vdd_core  0  {vdd:.4f}
+
+* controls
+{controls(vdd, code, enable)}
+{vtune_source}
+
+* bias block
+xbias vdd 0 en ibias_cp ibias vmid vvar1 vvar2 bias
+{CP_DIODE}
+
+* core and coil
+xcore tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd_core 0 vco_core
+xcoil tp tn 0 coil
+"""
+
+
+# ------------------------------------------------------------------------------
+# Circuit levels
+# ------------------------------------------------------------------------------
+
+class Level(NamedTuple):
+    """The circuit that an oscillation deck builds around the core.
+
+    circuit(corner, code, vtune_source, enable=None) gives the deck's
+    circuit, core is the path of vco_core in it and devices its tank devices.
+    """
+    name: str
+    circuit: Callable
+    core: str
+    devices: dict
+
+
+VCO            = Level("vco", circuit, CORE, TANK_DEVICES)
+TANK           = Level("tank", tank_circuit, "xcore",
+                       tank_devices("xcore", loads={}))
+
+
+def oscillation_saves(level=VCO):
     """Tank, core supply current, varactor gates and every tank device node."""
-    nodes = {node for terminals in TANK_DEVICES.values() for node in terminals
+    core = level.core
+    nodes = {node for terminals in level.devices.values() for node in terminals
              if node != GROUND}
-    nodes.update(f"{CORE}.{gate}" for gate in VARACTOR_GATES)
-    nodes.update(("tp", "tn", "ibias", f"{CORE}.{TAIL_GATE}"))
+    nodes.update(f"{core}.{gate}" for gate in VARACTOR_GATES)
+    nodes.update(("tp", "tn", "ibias", f"{core}.{TAIL_GATE}"))
     return ["i(vsupply_core)"] + [f"v({node})" for node in sorted(nodes)]
 
 
@@ -260,25 +325,63 @@ wrdata {data} {saves}
 """
 
 
-def oscillation_deck(corner, code, vtune, settle=SETTLE, state=None):
+def oscillation_deck(corner, code, vtune, settle=SETTLE, state=None, level=VCO):
     """Settled oscillation over WINDOW from the start state."""
-    saves = " ".join(oscillation_saves())
+    saves = " ".join(oscillation_saves(level))
     return f"""\
-* vco oscillation, code {code}, vtune {vtune:.3f} V, corner {corner.name}
-{circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
+* {level.name} oscillation, code {code}, vtune {vtune:.3f} V, corner {corner.name}
+{level.circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
 * The kick unbalances the tank at the operating point so that it starts.
-{start_lines(corner, state)}
+{start_lines(corner, state, core=level.core)}
 {run_lines(saves, settle + WINDOW, f"{settle:.4e}", "oscillation.dat")}"""
 
 
-def start_deck(corner, state=None):
+def band_data(vtune):
+    return f"oscillation_vt{round(vtune * 1000):04d}.dat"
+
+
+def band_deck(corner, code, vtunes, settle=SETTLE, state=None, level=VCO):
+    """Settled oscillation of one band over WINDOW at each of vtunes in turn.
+
+    Each transient after an alter starts again from the operating point at
+    the new vtune with the .ic lines applied, so every point starts from the
+    start state exactly as a deck of its own would, and only the netlist is
+    read once.
+    """
+    saves = " ".join(oscillation_saves(level))
+    runs = []
+    for index, vtune in enumerate(vtunes):
+        if index:
+            runs.append(f"alter vtune dc = {vtune:.4f}")
+        runs.append(f"tran {STEP:.4e} {settle + WINDOW:.4e} {settle:.4e} {STEP:.4e}")
+        runs.append(f"wrdata {band_data(vtune)} {saves}")
+    runs = "\n".join(runs)
+    volts = ", ".join(f"{vtune:.3f}" for vtune in vtunes)
+    return f"""\
+* {level.name} oscillation, code {code}, vtune {volts} V, corner {corner.name}
+{level.circuit(corner, code, f"vtune vtune 0 {vtunes[0]:.4f}")}
+* The kick unbalances the tank at the operating point so that it starts.
+{start_lines(corner, state, core=level.core)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save {saves}
+{runs}
+.endc
+.end
+"""
+
+
+def start_deck(corner, state=None, level=VCO):
     """Oscillation at POWER_POINT saved from the start, for the start state."""
     code, vtune = POWER_POINT
-    saves = f"v(tp) v(tn) v(ibias) v({CORE}.{TAIL_GATE})"
+    saves = f"v(tp) v(tn) v(ibias) v({level.core}.{TAIL_GATE})"
     return f"""\
-* vco start state, code {code}, vtune {vtune:.3f} V, corner {corner.name}
-{circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
-{start_lines(corner, state)}
+* {level.name} start state, code {code}, vtune {vtune:.3f} V, corner {corner.name}
+{level.circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
+{start_lines(corner, state, core=level.core)}
 {run_lines(saves, START_SETTLE + WINDOW, "0", "start.dat")}"""
 
 
@@ -351,10 +454,10 @@ class NotSettled(bench.BenchError):
     """The two halves of the window disagree by more than SETTLED_HZ."""
 
 
-def read_oscillation(data, vdd, name="oscillation"):
+def read_oscillation(data, vdd, name="oscillation", level=VCO):
     """Frequency, swing, common mode, varactor and device stress, core power
     and the tail gate's mean offset from the mirror."""
-    columns = ["time"] + oscillation_saves()
+    columns = ["time"] + oscillation_saves(level)
     missing = [column for column in columns if column not in data]
     if missing:
         raise bench.BenchError(f"{name}: no column {', '.join(missing)}")
@@ -390,10 +493,10 @@ def read_oscillation(data, vdd, name="oscillation"):
     supply = -numpy.trapezoid(data["i(vsupply_core)"][cycles], time[cycles]) / span
     common_mode = numpy.trapezoid(0.5 * (tp + tn)[cycles], time[cycles]) / span
 
-    gates = [data[f"v({CORE}.{gate})"] for gate in VARACTOR_GATES]
+    gates = [data[f"v({level.core}.{gate})"] for gate in VARACTOR_GATES]
     vvar_peak = max(float(numpy.max(numpy.abs(v))) for v in gates)
-    stress = device_peak(data, TANK_DEVICES)
-    tail = data[f"v({CORE}.{TAIL_GATE})"] - data["v(ibias)"]
+    stress = device_peak(data, level.devices)
+    tail = data[f"v({level.core}.{TAIL_GATE})"] - data["v(ibias)"]
     tail_offset = numpy.trapezoid(tail[cycles], time[cycles]) / span
     return Oscillation(f_hz, amplitude, common_mode, vvar_peak, vdd * supply,
                        stress, float(tail_offset))
@@ -448,26 +551,48 @@ def worst_stress(stresses):
     return max(stresses.items(), key=lambda item: item[1].volts)
 
 
-def oscillation(corner, folder, code, vtune):
+def oscillation(corner, folder, code, vtune, level=VCO,
+                settles=(SETTLE,) + SETTLE_RETRIES):
     name = point_name(code, vtune)
-    state = start_state(corner)
-    settles = (SETTLE,) + SETTLE_RETRIES
+    state = start_state(corner, level)
     for attempt, settle in enumerate(settles):
-        run = name if attempt == 0 else f"{name}_settle{settle * 1e9:.0f}ns"
-        log = spice.run(oscillation_deck(corner, code, vtune, settle, state),
+        run = name if settle == SETTLE else f"{name}_settle{settle * 1e9:.0f}ns"
+        log = spice.run(oscillation_deck(corner, code, vtune, settle, state, level),
                         pathlib.Path(folder) / run, run)
         try:
             return read_oscillation(spice.read_wrdata(log.parent / "oscillation.dat"),
-                                    corner.vdd, run)
+                                    corner.vdd, run, level)
         except NotSettled:
             if attempt == len(settles) - 1:
                 raise
 
 
-def read_start(data, name="start"):
+def band_oscillations(corner, folder, code, vtunes=VTUNE_WINDOW, level=VCO):
+    """{vtune: Oscillation} of one band, from one run of band_deck.
+
+    A point that has not settled after SETTLE runs again on its own with
+    each of SETTLE_RETRIES in turn.
+    """
+    name = f"code{code:02d}"
+    state = start_state(corner, level)
+    log = spice.run(band_deck(corner, code, vtunes, SETTLE, state, level),
+                    pathlib.Path(folder) / name, name)
+    results = {}
+    for vtune in vtunes:
+        try:
+            results[vtune] = read_oscillation(
+                spice.read_wrdata(log.parent / band_data(vtune)), corner.vdd,
+                point_name(code, vtune), level)
+        except NotSettled:
+            results[vtune] = oscillation(corner, folder, code, vtune, level,
+                                         SETTLE_RETRIES)
+    return results
+
+
+def read_start(data, name="start", core=CORE):
     """Tail gate at the start, and the settled tank common mode and tail
     gate offset from the mirror, as (gate, common mode, offset)."""
-    columns = ["time", "v(tp)", "v(tn)", "v(ibias)", f"v({CORE}.{TAIL_GATE})"]
+    columns = ["time", "v(tp)", "v(tn)", "v(ibias)", f"v({core}.{TAIL_GATE})"]
     missing = [column for column in columns if column not in data]
     if missing:
         raise bench.BenchError(f"{name}: no column {', '.join(missing)}")
@@ -490,7 +615,7 @@ def read_start(data, name="start"):
     return float(gate[0]), float(common_mode), float(offset)
 
 
-def find_start_state(corner, folder):
+def find_start_state(corner, folder, level=VCO):
     """Tail gate start at which its settled mean meets the mirror's, and the
     tank's settled common mode, at POWER_POINT.
 
@@ -502,9 +627,9 @@ def find_start_state(corner, folder):
     state = None
     for attempt in range(START_RUNS):
         name = f"start{attempt}"
-        log = spice.run(start_deck(corner, state), folder / name, name)
+        log = spice.run(start_deck(corner, state, level), folder / name, name)
         gate, common_mode, offset = read_start(
-            spice.read_wrdata(log.parent / "start.dat"), name)
+            spice.read_wrdata(log.parent / "start.dat"), name, level.core)
         if (state is not None and abs(offset) <= TAIL_SETTLED
                 and abs(common_mode - state.common_mode_v) <= COMMON_SETTLED):
             return state
@@ -517,13 +642,14 @@ _start_states = {}
 _start_lock = threading.Lock()
 
 
-def start_state(corner):
-    """StartState for the corner, found once in each process."""
+def start_state(corner, level=VCO):
+    """StartState for the corner and level, found once in each process."""
+    key = corner, level.name
     with _start_lock:
-        if corner not in _start_states:
+        if key not in _start_states:
             folder = pathlib.Path(corner.folder) / f"start_state_{corner.temp:g}c"
-            _start_states[corner] = find_start_state(corner, folder)
-        return _start_states[corner]
+            _start_states[key] = find_start_state(corner, folder, level)
+        return _start_states[key]
 
 
 def tail_ic(corner, core=CORE):
