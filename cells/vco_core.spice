@@ -220,4 +220,12 @@ xbank4_13  tp tn swp4 swn4 bsw4 vss vco_core_bankunit
 xbank4_14  tp tn swp4 swn4 bsw4 vss vco_core_bankunit
 xbank4_15  tp tn swp4 swn4 bsw4 vss vco_core_bankunit
 
+* Bit 4 node trim
+* Bits 0 to 3 share their switch-node buses among fewer units than bit 4, so
+* each of their units carries about 1.5 fF more wire load in the drawn bank,
+* which makes bit 4 worth 0.9 LSB more than the fifteen units below it. A
+* trim on each bit 4 node evens the load.
+xtrim_p4   vss    swp4   sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7                                        $ 30 fF, about 1.9 fF for each of the 16 units
+xtrim_n4   vss    swn4   sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7                                        $ as xtrim_p4
+
 .ends vco_core

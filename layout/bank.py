@@ -11,7 +11,7 @@ from devices import cuts, mim, mos, rect, res_segment, tap, via
 # ------------------------------------------------------------------------------
 
 HALF_WIDTH = 41.0
-HEIGHT     = 248.5
+HEIGHT     = 253.5
 SPINE      = (2.0, 6.0)              # |x| of the tp and tn spines
 
 # Unit column
@@ -24,6 +24,8 @@ ODD_X      = 6.45                    # inner capm edge, other units
 NODE_X     = (1.35, 2.05)            # |x| of the via stack at the switch
 SWITCH_W   = 4.0
 TAP_X      = (0.7, 1.11)             # |x| of the column ptap strips
+TRIM       = 3.7                     # bit 4 node trim MIM side
+TRIM_X     = -2.45                   # its inner capm edge, 1.34 um clear of the vss stack
 GATE_BUS_X = (-1.0, -0.5, 0.0, 0.5, 1.0)   # bit 0 .. 4
 GATE_BAR_X = 2.05                    # |x| of the met1 gate bar ends
 
@@ -73,13 +75,23 @@ LADDER     = [(38.0, 3.6)] * 5 + [(36.8, 4.2)] * 5 + [(21.0, 4.2)]
 
 
 def bit_of_row(row):
-    """Binary-weighted common-centroid order: bit 0 in the middle row."""
-    n = row + 1
-    zeros = 0
-    while n % 2 == 0:
-        n //= 2
-        zeros += 1
-    return 4 - zeros
+    """Bit 4 in the even rows; bits 0 to 3 in the odd rows from the bottom.
+
+    Each small bit's switch-node bus carries a fixed wire load, which weighs
+    the more the fewer units share it. Bits 0 to 2 therefore sit in the
+    lowest odd rows, next to their bias resistors, to keep their buses
+    short, and bit 3 takes the odd rows above them.
+    """
+    if row % 2 == 0:
+        return 4
+    odd = row // 2
+    if odd == 0:
+        return 0
+    if odd < 3:
+        return 1
+    if odd < 7:
+        return 2
+    return 3
 
 
 def bias_x(bit, segment):
@@ -215,6 +227,20 @@ def column(half, full):
     for bit, xg in enumerate(GATE_BUS_X):
         rect(full, "m2", xg - 0.13, GATE_LEVEL[bit] - 0.13, xg + 0.13,
              top_row + SWITCH_W + 0.4)
+
+    # bit 4 node trim above the top row, its top plate on a local vss tap
+    yc = top_row + UNIT + 2.2
+    mim(half, TRIM_X - TRIM, yc, TRIM, TRIM)
+    rect(half, "m3", TRIM_X - TRIM - 0.14, yc - 0.64, TRIM_X + 0.14, yc)
+    ya, yb = yc - 0.55, yc - 0.35
+    cuts(half, "via2", BUS4_X - 0.2, ya, BUS4_X + 0.2, yb, 0.2, 0.2, 0.085)
+    rect(half, "m2", BUS4_X - 0.2, ya - 0.085, BUS4_X + 0.2, yb + 0.085)
+    low, high = bus_span[4]
+    bus_span[4] = (low, yb)
+    ys = yc + 1.0
+    tap(half, "p", -TAP_X[1], ys, -TAP_X[0], ys + 1.7)
+    via(half, "m1", "m4", -TAP_X[1], ys, -TAP_X[0], ys + 1.7)
+    rect(half, "m4", TRIM_X - 0.2, ys, -TAP_X[0], ys + 1.7)
 
     # bus 4, led out beside its lowest plate past the gate line staircases
     low, high = bus_span[4]
