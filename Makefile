@@ -10,6 +10,7 @@ CONFIG   := signoff/llaclk.toml
 TANK     := signoff/vco_core.toml
 LAYOUT   := build/layout/vco_core.gds
 RUN      := build/signoff/llaclk
+TANK_RUN := build/signoff/vco_core
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -84,7 +85,7 @@ lock-whole: venv layout
 
 # README results table from the last sign-off run
 results: venv
-	$(VPY) tools/results_table.py $(RUN) README.md
+	$(VPY) tools/results_table.py $(RUN) $(TANK_RUN) README.md
 
 lock:
 	signoff lock

@@ -308,7 +308,9 @@ R22), each amending one of them.
        the bias resistors between the two levels.
      - Project row tank_device_peak (vco.device_peak_v): the largest voltage
        between two terminals of any device on the tank nodes over every code
-       and vtune point of the vco bench, at every corner.
+       and vtune point of the vco bench, at every corner, on the extracted
+       tank (the vco bench of signoff/llaclk.toml simulates the drawn
+       vco_core's extraction).
      - Built (doc/notes/vco-bank-switch-stress.md).
    * - R13
      - vtune drives the varactors through about 3.1 kΩ of feeds in series
@@ -322,7 +324,8 @@ R22), each amending one of them.
        behavioural oscillator put R_in in series with R3 and follow the
        voltage on C.
      - The model bench's port_low and port_high figures, its phase_margin
-       and bandwidth at both extremes, row ten_cycle_agreement.
+       and bandwidth at both extremes, row ten_cycle_agreement, each on the
+       extracted tank in the sign-off run of signoff/llaclk.toml.
      - Built (doc/notes/loop-vtune-port.md).
    * - R14
      - The ten transistor cycles were judged on the sign of their correction
@@ -401,7 +404,8 @@ R22), each amending one of them.
      - The set level of R12 sits 0.1 V above ground, and each bit line
        reaches its switch gates through 11 kΩ with 0.5 pF, which holds the
        gate within 6 mV of vdd.
-     - Row tank_device_peak over set and clear switches.
+     - Row tank_device_peak over set and clear switches, on the extracted
+       tank.
      - Built.
    * - R22
      - Once the port's R_in counts, the pole R2 (C2 + C3) limits the margin,

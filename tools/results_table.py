@@ -7,6 +7,7 @@
 # run and signoff/pending (make results after make signoff).
 
 import csv
+import json
 import pathlib
 import sys
 import tomllib
@@ -17,10 +18,10 @@ SOURCES = {"schematic": "schematic", "extracted": "extracted layout",
 MODEL_BENCHES = ("model", "holdover", "logic")
 
 # What each bench's figures are made from, where a row's bench is not a
-# plain schematic run
+# plain schematic run; the model's blocks are named by drawn_source
 BENCH_SOURCES = {
-    "model":    "model, schematic blocks",
-    "holdover": "model, schematic blocks",
+    "model":    "model, {blocks}",
+    "holdover": "model, {blocks}",
     "logic":    "RTL around the model",
 }
 LOOP_SOURCES = {
@@ -32,6 +33,24 @@ LOOP_SOURCES = {
     "loop_correction":     "ten transistor cycles",
     "ten_cycle_agreement": "model against the ten transistor cycles",
 }
+
+
+def drawn_source():
+    """{bench: words} for the benches that simulate a drawn block.
+
+    A cell with a layout key is simulated from its extraction, the rest of
+    a bench's cells from their schematics.
+    """
+    config = tomllib.loads((ROOT / "signoff" / "llaclk.toml").read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    words = {}
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        if drawn & set(cells):
+            names = " and ".join(sorted(drawn & set(cells)))
+            words[bench["name"]] = f"extracted {names}, schematic blocks"
+    return words
 
 
 def rows():
@@ -81,6 +100,7 @@ def main(run):
     run = pathlib.Path(run)
     measured = values(run)
     open_rows = pending()
+    drawn = drawn_source()
     lines = ["| row | limit | figure | where | from | status |",
              "|---|---|---|---|---|---|"]
     for row in rows():
@@ -91,7 +111,7 @@ def main(run):
         if records:
             value, where, netlist = worst(row, records)
             figure = f"{value:g}"
-            source = SOURCES.get(netlist, netlist)
+            source = drawn.get(bench, SOURCES.get(netlist, netlist))
         else:
             figure, where = "none", "–"
             source = "model" if bench in MODEL_BENCHES else "–"
@@ -105,7 +125,7 @@ def main(run):
         else:
             status = verdict
         if bench in BENCH_SOURCES:
-            source = BENCH_SOURCES[bench]
+            source = BENCH_SOURCES[bench].format(blocks=drawn.get(bench, "schematic blocks"))
         elif records and bench == "loop":
             source = f"{source}, {LOOP_SOURCES.get(name, 'transistor loop')}"
         lines.append(f"| {name} | {limit_text(row)} | {figure} | {where} | "
@@ -195,6 +215,31 @@ def figures(run):
     return "\n".join(lines)
 
 
+#------------------------------------------------------------------------------
+# Drawn tank, from the run of its own configuration
+#------------------------------------------------------------------------------
+
+def tank(run):
+    """Checks, area, wiring and tank_span of a signoff/vco_core.toml run."""
+    run = pathlib.Path(run)
+    report = json.loads((run / "report.json").read_text())
+    checks = report["checks"]
+    figures = report["figures"]
+    where = f"`signoff run signoff/vco_core.toml`, {run}"
+    lines = ["| figure | value | run |", "|---|---|---|"]
+    for name in ("drc", "lvs", "pex"):
+        if name not in checks:
+            sys.exit(f"results_table: {run}/report.json has no {name} check")
+        lines.append(f"| {name} | {checks[name]['status']} | {where} |")
+    lines.append(f"| area (um²) | {figures['vco_core.area_um2']:.0f} | {where} |")
+    lines.append(f"| extracted wiring capacitance, all nets (fF) | "
+                 f"{figures['vco_core.wiring_fF']:.0f} | {where} |")
+    for record in values(run).get("tank_span", []):
+        lines.append(f"| tank_span at {record['where']} (steps, at least 3) | "
+                     f"{record['value']} | {where}, extracted tank |")
+    return "\n".join(lines)
+
+
 def update(readme, marker, table):
     """Put table between the named markers of readme."""
     text = readme.read_text()
@@ -207,14 +252,18 @@ def update(readme, marker, table):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3):
-        sys.exit("usage: results_table.py RUN_FOLDER [README]")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: results_table.py RUN_FOLDER TANK_RUN_FOLDER [README]")
     table = main(sys.argv[1])
     further = figures(sys.argv[1])
-    if len(sys.argv) == 3:
-        update(pathlib.Path(sys.argv[2]), "results", table)
-        update(pathlib.Path(sys.argv[2]), "figures", further)
+    drawn = tank(sys.argv[2])
+    if len(sys.argv) == 4:
+        update(pathlib.Path(sys.argv[3]), "results", table)
+        update(pathlib.Path(sys.argv[3]), "figures", further)
+        update(pathlib.Path(sys.argv[3]), "tank", drawn)
     else:
         print(table)
         print()
         print(further)
+        print()
+        print(drawn)

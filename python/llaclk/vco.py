@@ -210,11 +210,10 @@ coutwire    outclk   0  10f
 """
 
 
-def circuit(corner, code, vtune_source, enable=None):
-    """Bias, the vco level, both tank loads and their next stages."""
+def drive(corner, code, vtune_source, enable=None):
+    """Supplies, band bits, enable, vtune and the bias block around a core."""
     vdd = corner.vdd
     return f"""\
-{header(corner, levels=("vco",))}
 * supplies, the core on its own for its power
 vsupply       vdd       0  {vdd:.4f}
 vsupply_core  vdd_core  0  {vdd:.4f}
@@ -225,11 +224,18 @@ vsupply_core  vdd_core  0  {vdd:.4f}
 
 * bias block
 xbias vdd 0 en ibias_cp ibias vmid vvar1 vvar2 bias
-{CP_DIODE}
+{CP_DIODE}"""
+
+
+def circuit(corner, code, vtune_source, enable=None):
+    """Bias, the vco level, both tank loads and their next stages."""
+    return f"""\
+{header(corner, levels=("vco",))}
+{drive(corner, code, vtune_source, enable)}
 cw_vvar1 vvar1 0 20f
 cw_vvar2 vvar2 0 20f
 
-* core, coil and the vco group's wire loads
+* core and coil
 xvco tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd_core 0 vco
 
 {loads()}"""
@@ -242,22 +248,11 @@ def tank_circuit(corner, code, vtune_source, enable=None):
     The netlist holds vco_core only, so the coil and the bias block come
     from their own cell files.
     """
-    vdd = corner.vdd
     return f"""\
 {header(corner)}.include {CELLS / "coil.spice"}
 .include {CELLS / "bias.spice"}
 
-* supplies, the core on its own for its power
-vsupply       vdd       0  {vdd:.4f}
-vsupply_core  vdd_core  0  {vdd:.4f}
-
-* controls
-{controls(vdd, code, enable)}
-{vtune_source}
-
-* bias block
-xbias vdd 0 en ibias_cp ibias vmid vvar1 vvar2 bias
-{CP_DIODE}
+{drive(corner, code, vtune_source, enable)}
 
 * core and coil
 xcore tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd_core 0 vco_core

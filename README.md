@@ -26,6 +26,7 @@ Every figure in the two tables below comes from one whole sign-off run of this r
 | source | meaning |
 |---|---|
 | schematic | the hand-written transistor netlists with junction areas and the estimated wire loads of cells/levels |
+| extracted vco_core, schematic blocks | vco_core extracted from its drawn layout (capacitance only), the other blocks as schematic |
 | model, schematic blocks | the z-domain model of python/llaclk/model.py, every parameter measured on the schematic blocks at that corner in the same bench run |
 | settling run | the transistor PFD, pump, filter and bias around a behavioural oscillator and divider fitted to the loop netlist's own band at that corner |
 | ten transistor cycles | the whole transistor loop (every analog block as transistors) for ten reference cycles started in lock |
@@ -136,7 +137,19 @@ With the running vtune port in the model, the design margin against the 55° tar
 
 The transistors undershoot by 42 ps at ss_hot against the model's 60 ps and reach 5 ps in a third of the model's time, which the model's slow tail does not follow. At tt they undershoot by about 42 ps and settle to a static offset of 5.7 ps, inside 5 ps of their end after 1.67 µs against the model's 2.33 µs (doc/plots/lock_tt.png, the whole run at tt with the model beside it, `make plots`). The run times come from the load, about 13 to 15 ms a point against the 6.7 ms of a KLU run on a busy machine. The ff_cold run's sign-off process was paused from 05:02 UTC so that the then 120-minute bench time-out did not end it, and the bench and its ngspice run went on unchanged. The bench's time-out is now 240 minutes.
 
-### 1.3 Corner crossings
+### 1.3 Drawn tank
+
+vco_core is drawn by layout/vco_core.py in gdstk (`make layout` writes build/layout/vco_core.gds, which is not committed), without the coil, which stays a pi model outside the cell. The script draws every kit device from plain shapes (layout/devices.py) and stacks three parts on the tank's axis: the bank (layout/bank.py) at the bottom, the varactors with the fixed MIM (layout/varactors.py) above it, and the core (layout/core.py), drawn upside down so that its cross-coupled pairs face the varactors and its tail-gate filter array ends the cell. tp and tn run on two matched 4 µm met5 spines from the pairs down through the varactors and the bank units to their pins at the bank's end, where the coil connects; every other port leaves on a met4 rail beside the parts with its pin at the bottom edge. The nfet and pfet pairs are interdigitated in common-centroid groups (ABBA) with a dummy finger at each end, and the mirror finger sits among the tail fingers on the axis with dummies. Bit 4's sixteen units fill the even rows of the bank column under the spines and bits 0 to 3 the odd rows beside them, the small bits lowest (doc/notes/layout-bank-bus-load.md).
+
+signoff/vco_core.toml, of kind analog, judges the drawn block alone: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction of capacitance only, and the tank bench (benches/tank.py), which runs every band at vtune 0.4, 0.9 and 1.4 V on the extracted block with the coil model and the bias block and prints span_steps for row tank_span. Every bench of signoff/llaclk.toml that holds vco_core simulates the same extraction, and the tank's estimated wire loads have left cells/levels/vco.spice. The next table gives the figures of the drawn tank.
+
+<!-- tank -->
+| figure | value | run |
+|---|---|---|
+| tank figures | to be written from a sign-off run | – |
+<!-- end of tank -->
+
+### 1.4 Corner crossings
 
 Each block's shortest bench ran once outside CI at the crossings of the specification's ranges, on the schematic of the revision before the bank bias, the running vtune port and the re-centred filter and pump (design review R12 to R22), with `signoff sim tests/crossings/crossings.toml vco gate pump model --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --samples 2 -j 2`, the command of `make crossings` run two corners at a time. The crossings are ss at 1.71 V and −40 °C with passives high (ss_cold), ff at 1.71 V and 125 °C with passives low (ff_hot_low), ss at 1.71 V and 125 °C with passives low (ss_passives_low), and ff at 1.89 V and −40 °C with passives high (ff_passives_high).
 
@@ -179,7 +192,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make test` | makes the Python environment and runs the pytest cases of the measurement code and the model |
-| `make signoff` | makes the Python environment and runs `signoff run signoff/llaclk.toml` whole |
+| `make signoff` | makes the Python environment, draws the tank (`make layout`) and runs `signoff run signoff/vco_core.toml` beside `signoff run signoff/llaclk.toml`, both whole |
 
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt (LOCK_CORNER), `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
@@ -218,7 +231,8 @@ The review of the plan and the cases it found are in doc/design_review.rst, and 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each leaf block |
-| cells/levels/ | level netlists (vco, divider, llaclk_analog) with the estimated wire loads |
+| cells/levels/ | level netlists (vco, divider, llaclk_analog), with the estimated wire loads of the blocks not yet drawn |
+| layout/ | the gdstk script of the drawn tank and its parts |
 | benches/ | the benches that `signoff` runs |
 | rtl/ | the controller in SystemVerilog |
 | python/llaclk/ | bench environment, ngspice runner, measurements, block measurements, the model, the noise estimate and the cocotb plant |
