@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the two tables below comes from one whole sign-off run of this revision's schematic, `signoff run signoff/llaclk.toml`, in the clean-clone rehearsal of CI from 17:45 UTC that section 2 describes (build/signoff/llaclk/spec of that rehearsal, revision 3828307), and is written by `make results` (tools/results_table.py). The revision after it takes a 2 ps step in the gate bench instead of 1 ps; the gate bench rerun on it at the three corners gave min_pulse_pct 48.99, 47.93 and 48.16 % (tt, ss_hot, ff_cold) against 48.98, 47.85 and 48.16 %. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of this revision's circuits (`signoff sim signoff/llaclk.toml model --corner tt`), made before the sign-off run. No block is drawn yet, so no figure comes from an extracted layout. The sources are named in the table as follows.
+Every figure in the tables of this section comes from the clean-clone rehearsal of CI from 23:31 UTC that section 2 describes (revision 90ad8cb, build/signoff/llaclk and build/signoff/vco_core of that rehearsal), in which every bench that holds vco_core simulated its extraction from the drawn layout, and is written by `make results` (tools/results_table.py). The later revisions change the deck comments, the tables' generator and the documents only. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of the schematic revision before the tank was drawn, and has not been recorded again from the extracted tank. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
@@ -37,36 +37,36 @@ The table lists every row of the specification and the project's own rows, with 
 <!-- results -->
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| tune_low | ≤ 2.35 GHz | 2.2855 | ff_cold | schematic | met |
-| tune_high | ≥ 2.45 GHz | 2.6008 | ss_hot | schematic | met |
-| band_overlap | ≥ 3 steps | 4.139 | ss_hot | schematic | met |
-| tank_load | ≤ 50 fF | 26.82 | ff_cold | schematic | met |
-| lock_time | ≤ 30 us | 23.637 | ss_hot | model, schematic blocks | met |
-| bandwidth | ≥ 1.2 and ≤ 3 MHz | 2.368 | ss_hot | model, schematic blocks | met |
-| phase_margin | ≥ 50 deg | 56.88 | ss_hot | model, schematic blocks | met |
-| jitter | ≤ 1.5 ps rms | 0.7106 | ss_hot | model, schematic blocks | met |
-| jitter_stretch | ≤ 1.2 ps rms | 0.7106 | ss_hot | model, schematic blocks | stretch, met |
-| leeson_check | ≤ 6 dB | 4.725 | ff_cold | model, schematic blocks | met |
-| ref_spur | ≤ -42 dBc | -95.37 | ss_hot sample 1 | schematic | met |
-| ref_loss_flag | ≤ 4 edges | 3 | tt temp=125 | model, schematic blocks | met |
-| ref_loss_drift | ≤ 0.5 % | 0.1333 | ff_cold temp=125 | model, schematic blocks | met |
-| gate_pulse | ≥ 40 % of period | 47.85 | ss_hot | schematic | met |
-| duty_stretch | ≥ 48 and ≤ 52 % | 48.781 | tt sample 6 | schematic | stretch, met |
-| power | ≤ 30 mW | 9.221 | tt | schematic, ten transistor cycles | met |
-| lock_typical | ≤ 50 ps | 3.86 | tt | schematic, settling run, behavioural oscillator and divider | met |
-| lock_corners | ≤ 50 ps | 5.33 | ff_cold | schematic, settling run, behavioural oscillator and divider | met |
-| model_agreement | ≤ 20 % of step | 10.98 | ff_cold | schematic, model against the settling run, behavioural oscillator and divider | met |
+| tune_low | ≤ 2.35 GHz | 2.3031 | ff_cold | extracted vco_core, schematic blocks | met |
+| tune_high | ≥ 2.45 GHz | 2.6006 | ss_hot | extracted vco_core, schematic blocks | met |
+| band_overlap | ≥ 3 steps | 4.203 | ss_hot | extracted vco_core, schematic blocks | met |
+| tank_load | ≤ 50 fF | 26.82 | ff_cold | extracted vco_core, schematic blocks | met |
+| lock_time | ≤ 30 us | 23.637 | ss_hot | model, extracted vco_core, schematic blocks | met |
+| bandwidth | ≥ 1.2 and ≤ 3 MHz | 1.675 | ff_cold | model, extracted vco_core, schematic blocks | met |
+| phase_margin | ≥ 50 deg | 56.34 | ss_hot | model, extracted vco_core, schematic blocks | met |
+| jitter | ≤ 1.5 ps rms | 0.6991 | ss_hot | model, extracted vco_core, schematic blocks | met |
+| jitter_stretch | ≤ 1.2 ps rms | 0.6991 | ss_hot | model, extracted vco_core, schematic blocks | stretch, met |
+| leeson_check | ≤ 6 dB | 4.356 | ff_cold | model, extracted vco_core, schematic blocks | met |
+| ref_spur | ≤ -42 dBc | -95.18 | ff_cold sample 6 | extracted vco_core, schematic blocks | met |
+| ref_loss_flag | ≤ 4 edges | 3 | tt temp=125 | model, extracted vco_core, schematic blocks | met |
+| ref_loss_drift | ≤ 0.5 % | 0.1338 | ff_cold temp=125 | model, extracted vco_core, schematic blocks | met |
+| gate_pulse | ≥ 40 % of period | 47.93 | ss_hot | schematic | met |
+| duty_stretch | ≥ 48 and ≤ 52 % | 48.778 | tt sample 6 | schematic | stretch, met |
+| power | ≤ 30 mW | 9.221 | tt | extracted vco_core, schematic blocks, ten transistor cycles | met |
+| lock_typical | ≤ 50 ps | 4.2 | tt | extracted vco_core, schematic blocks, settling run, behavioural oscillator and divider | met |
+| lock_corners | ≤ 50 ps | 4.49 | ss_hot | extracted vco_core, schematic blocks, settling run, behavioural oscillator and divider | met |
+| model_agreement | ≤ 20 % of step | 10.97 | ff_cold | extracted vco_core, schematic blocks, model against the settling run, behavioural oscillator and divider | met |
 | logic_bench | ≤ 0 | 0 | tt | RTL around the model | met |
 | logic_reset | ≤ 0 | 0 | tt | RTL around the model | met |
 | flow_violations | ≤ 0 | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
 | flow_setup | ≥ 0 ns | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
 | flow_hold | ≥ 0 ns | none | – | – | pending: the stock OpenROAD flow script for the logic is not built yet |
-| vco_gate_peak | ≤ 1.95 V | 1.8388 | ff_cold | schematic | met |
-| tank_device_peak | ≤ 1.95 V | 1.9161 | ff_cold | schematic | met |
-| loop_count | ≥ 24 and ≤ 24 cycles | 24 | tt | schematic, ten transistor cycles | met |
-| loop_correction | ≥ 0 ps | 51.99 | ff_cold | schematic, ten transistor cycles | met |
-| ten_cycle_agreement | ≤ 20 % of correction | 7.38 | ss_hot | schematic, model against the ten transistor cycles | met |
-| relock_drift | ≤ 0.5 % | 0.2401 | ss_hot temp=125 | model, schematic blocks | met |
+| vco_gate_peak | ≤ 1.95 V | 1.8362 | ff_cold | extracted vco_core, schematic blocks | met |
+| tank_device_peak | ≤ 1.95 V | 1.9154 | ff_cold | extracted vco_core, schematic blocks | met |
+| loop_count | ≥ 24 and ≤ 24 cycles | 24 | tt | extracted vco_core, schematic blocks, ten transistor cycles | met |
+| loop_correction | ≥ 0 ps | 49.01 | ff_cold | extracted vco_core, schematic blocks, ten transistor cycles | met |
+| ten_cycle_agreement | ≤ 20 % of correction | 6.29 | ss_hot | extracted vco_core, schematic blocks, model against the ten transistor cycles | met |
+| relock_drift | ≤ 0.5 % | 0.2251 | ss_hot temp=125 | model, extracted vco_core, schematic blocks | met |
 <!-- end of results -->
 
 The benches print further figures that no row holds. The next table lists them from the same run, per corner. The holdover figures are at 125 °C at every corner.
@@ -74,42 +74,42 @@ The benches print further figures that no row holds. The next table lists them f
 <!-- figures -->
 | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| band code nearest 2.40 GHz at vtune 0.9 V | 16 | 10 | 21 | vco |
-| \|Kvco\| at the lock point (MHz/V) | 75.0 | 75.1 | 65.2 | vco |
-| vtune input capacitance at 0.4 V (pF) | 1.38 | 1.55 | 1.23 | vco |
-| vtune input capacitance at 1.4 V (pF) | 2.02 | 2.13 | 1.91 | vco |
+| band code nearest 2.40 GHz at vtune 0.9 V | 17 | 11 | 22 | vco |
+| \|Kvco\| at the lock point (MHz/V) | 70.2 | 68.8 | 66.4 | vco |
+| vtune input capacitance at 0.4 V (pF) | 1.54 | 1.70 | 1.39 | vco |
+| vtune input capacitance at 1.4 V (pF) | 2.17 | 2.28 | 2.06 | vco |
 | worst tank device stress: code / vtune (V) | 0 / 0.4 | 0 / 1.4 | 0 / 0.4 | vco |
-| vvar1/vtune at 1 MHz | 0.040 | 0.035 | 0.044 | vco |
-| vvar2/vtune at 1 MHz | 0.012 | 0.016 | 0.007 | vco |
-| VCO core power at code 16, 0.9 V (mW) | 3.82 | 2.98 | 4.90 | vco |
-| lowest vtune the search leaves (V) | 0.556 | 0.597 | 0.603 | model |
-| highest vtune the search leaves (V) | 0.868 | 0.769 | 0.891 | model |
-| \|Kvco\| there, low / high (MHz/V) | 67.3 / 75.5 | 77.6 / 85.1 | 63.8 / 65.2 | model |
-| vtune port with the tank running there, R_in low / high (kohm) | 3.13 / 3.16 | 3.69 / 3.68 | 2.86 / 2.75 | model |
-| vtune port with the tank running there, C low / high (pF) | 1.54 / 1.70 | 1.70 / 1.80 | 1.43 / 1.57 | model |
-| bandwidth, low / high (MHz) | 1.95 / 2.22 | 2.18 / 2.37 | 1.92 / 1.98 | model |
-| phase margin, low / high (deg) | 62.7 / 60.3 | 59.2 / 56.9 | 63.1 / 62.1 | model |
-| bias and core start-up (us) | 0.77 | 1.19 | 0.51 | model |
-| jitter from the VCO core (fs) | 147 | 138 | 178 | model |
-| jitter from the pump and bias (fs) | 329 | 430 | 244 | model |
-| jitter from the filter resistors (fs) | 96 | 128 | 73 | model |
-| jitter from the feed resistors (fs) | 40 | 53 | 31 | model |
-| jitter from vvar1 and vvar2 (fs) | 89 | 106 | 75 | model |
-| jitter from the divider and PFD (fs) | 372 | 515 | 272 | model |
-| jitter from the reference (fs) | 68 | 68 | 68 | model |
-| VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz) | -119.7 / -122.4 | -119.9 / -121.2 | -118.3 / -123.0 | model |
-| model settling time to 5 ps (us) | 2.40 | 2.94 | 2.04 | loop |
-| settling run length (us) | 3.32 | 4.02 | 2.85 | loop |
-| whole transistor run, estimated (min) | 44 | 54 | 38 | loop |
-| static phase offset, settling run (ps) | -3.67 | -3.92 | -5.02 | loop |
-| first error of the ten transistor cycles (ps) | 96.3 | 95.4 | 97.2 | loop |
-| correction over ten cycles, transistors / model (ps) | 54.6 / 54.8 | 58.2 / 54.2 | 52.0 / 51.8 | loop |
-| pump static phase offset at balance, low / high, sample 1 (ps) | 7.5 / 1.4 | -0.3 / -3.3 | 8.2 / -0.5 | pump |
+| vvar1/vtune at 1 MHz | 0.043 | 0.038 | 0.047 | vco |
+| vvar2/vtune at 1 MHz | 0.013 | 0.017 | 0.008 | vco |
+| VCO core power at code 16, 0.9 V (mW) | 3.81 | 2.97 | 4.90 | vco |
+| lowest vtune the search leaves (V) | 0.631 | 0.665 | 0.592 | model |
+| highest vtune the search leaves (V) | 0.907 | 0.814 | 0.998 | model |
+| \|Kvco\| there, low / high (MHz/V) | 72.1 / 70.0 | 81.0 / 80.7 | 60.4 / 55.1 | model |
+| vtune port with the tank running there, R_in low / high (kohm) | 2.96 / 2.96 | 3.44 / 3.55 | 2.54 / 2.68 | model |
+| vtune port with the tank running there, C low / high (pF) | 1.73 / 1.88 | 1.89 / 1.98 | 1.58 / 1.79 | model |
+| bandwidth, low / high (MHz) | 2.11 / 2.04 | 2.25 / 2.23 | 1.82 / 1.68 | model |
+| phase margin, low / high (deg) | 60.7 / 59.9 | 57.1 / 56.3 | 62.4 / 61.1 | model |
+| bias and core start-up (us) | 0.80 | 1.21 | 0.53 | model |
+| jitter from the VCO core (fs) | 145 | 142 | 182 | model |
+| jitter from the pump and bias (fs) | 327 | 419 | 235 | model |
+| jitter from the filter resistors (fs) | 95 | 125 | 70 | model |
+| jitter from the feed resistors (fs) | 40 | 52 | 30 | model |
+| jitter from vvar1 and vvar2 (fs) | 90 | 102 | 80 | model |
+| jitter from the divider and PFD (fs) | 371 | 510 | 268 | model |
+| jitter from the reference (fs) | 67 | 66 | 66 | model |
+| VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz) | -119.9 / -122.4 | -119.9 / -121.2 | -118.6 / -123.0 | model |
+| model settling time to 5 ps (us) | 2.44 | 3.01 | 2.07 | loop |
+| settling run length (us) | 3.37 | 4.11 | 2.89 | loop |
+| whole transistor run, estimated (min) | 45 | 55 | 39 | loop |
+| static phase offset, settling run (ps) | -4.04 | -4.31 | -3.77 | loop |
+| first error of the ten transistor cycles (ps) | 96.4 | 95.4 | 96.7 | loop |
+| correction over ten cycles, transistors / model (ps) | 52.1 / 52.1 | 53.5 / 50.3 | 49.0 / 49.4 | loop |
+| pump static phase offset at balance, low / high, sample 1 (ps) | 5.8 / 1.0 | -0.9 / -4.3 | 8.0 / 0.1 | pump |
 | pump leakage with hold, at the corner, sample 1 (nA) | -0.0018 | -0.1662 | -0.0017 | pump |
 | pump leakage with hold, at 125 C (nA) | -0.1662 | -0.1662 | -0.1660 | holdover |
-| vtune peak in the first 100 ns of a loss, 125 C (%) | 0.130 | 0.127 | 0.133 | holdover |
+| vtune peak in the first 100 ns of a loss, 125 C (%) | 0.114 | 0.112 | 0.134 | holdover |
 | relock after a 5 us loss, 125 C (us) | 5.54 | 5.54 | 5.54 | holdover |
-| output duty cycle, nominal (%) | 50.26 | 49.08 | 51.14 | gate |
+| output duty cycle, nominal (%) | 50.25 | 49.08 | 51.13 | gate |
 <!-- end of figures -->
 
 The jitter figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient. The core's impulse sensitivity comes from 48 small charge kicks into tp, tn and the tail node in one transient at 200 steps a cycle, its device noise from .noise with the tank held at 20 points of a settled cycle, and the other sources from .noise at their bias points, each shaped by the model's loop. The reference is taken as a 100 MHz crystal with −135 dBc/Hz at 1 kHz, −150 dBc/Hz at 10 kHz and a −155 dBc/Hz floor. The Leeson figure takes F from .noise and Q and swing from the tank. The estimate freezes each stage of the divider and detector paths at its own crossing, with every other node held stiff, and divides its noise by its slope. An earlier form, which left the other nodes free, counted the detector's reset loop at its DC gain and gave 1.02 ps at ss_hot (see doc/notes/noise-divider-ss-hot.md). For slow noise the estimate still reads 2 to 4 times high, on the safe side. The phase noise by source at ss_hot is plotted in doc/plots/phase_noise.png, the whole transistor lock at tt against the model, with its tail on a picosecond scale, in doc/plots/lock_tt.png, and the tuning curves of every band in doc/plots/tuning.png.
@@ -118,11 +118,11 @@ Row relock_drift is the project's own row for the case that returns the referenc
 
 ### 1.1 Phase margin against the design target
 
-With the running vtune port in the model, the design margin against the 55° target is 5.3° at tt, 1.9° at ss_hot and 7.1° at ff_cold, each at the upper vtune extreme (the model bench of the run above). With the pump's gain in lock, which pulse runs of the PFD, pump and filter measure 5 % above its DC current for UP at tt, 24 % above at ss_hot and 8 % below at ff_cold, the model gives 59.9°, 54.0° and 62.3° at the upper extremes: ss_hot comes 1° under the target, still inside both rows (2.75 MHz, 54.0°). The model bench still judges the rows with the DC currents, and this stands in signoff/pending as loop_pulse_gain (doc/notes/loop-ten-cycle-agreement.md, section 6).
+With the running vtune port in the model and the extracted tank, the design margin against the 55° target is 4.9° at tt, 1.3° at ss_hot and 6.1° at ff_cold, each at the upper vtune extreme (59.87°, 56.34° and 61.11°, the model bench of the run above). On the schematic revision before the tank was drawn, the pump's gain in lock, which pulse runs of the PFD, pump and filter measured 5 % above its DC current for UP at tt, 24 % above at ss_hot and 8 % below at ff_cold, gave 59.9°, 54.0° and 62.3° at the upper extremes, ss_hot 1° under the target and still inside both rows; that estimate has not been repeated on the extracted tank. The model bench still judges the rows with the DC currents, and this stands in signoff/pending as loop_pulse_gain (doc/notes/loop-ten-cycle-agreement.md, section 6).
 
 ### 1.2 Whole transistor lock
 
-`make lock-whole CORNER=...` runs the whole transistor loop, every analog block as transistors, from the preset codes and vtune with a 1 ns phase step, for the model's settling time to 5 ps times 1.3 plus 20 reference cycles, outside CI (tests/whole/whole.toml, doc/notes/loop-whole-lock.md). It ran at each corner on this revision's circuits, with the results in the next table. The ss_hot and ff_cold runs ran side by side beside a CI rehearsal; the tt run, the second at tt, ran from 07:50 UTC beside bench runs and then beside the CI rehearsal from 08:26 (its tuning runs used the 16 ns oscillation settle of the revision before section 2's change).
+`make lock-whole CORNER=...` runs the whole transistor loop, every analog block as transistors, from the preset codes and vtune with a 1 ns phase step, for the model's settling time to 5 ps times 1.3 plus 20 reference cycles, outside CI (tests/whole/whole.toml, doc/notes/loop-whole-lock.md). It ran at each corner on the schematic of the revision before the tank was drawn, with the estimated wire loads of cells/levels, and the results are in the next table. It has not yet run on the extracted tank: runs started at tt, ss_hot and ff_cold beside the last CI rehearsal were stopped after 20 to 31 minutes, before their lock transients began, so that the rehearsal could finish, and doc/plots/lock_tt.png still shows the schematic run. The ss_hot and ff_cold runs ran side by side beside a CI rehearsal; the tt run, the second at tt, ran from 07:50 UTC beside bench runs and then beside the CI rehearsal from 08:26 (its tuning runs used the 16 ns oscillation settle of the revision before section 2's change).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -141,12 +141,19 @@ The transistors undershoot by 42 ps at ss_hot against the model's 60 ps and reac
 
 vco_core is drawn by layout/vco_core.py in gdstk (`make layout` writes build/layout/vco_core.gds, which is not committed), without the coil, which stays a pi model outside the cell. The script draws every kit device from plain shapes (layout/devices.py) and stacks three parts on the tank's axis: the bank (layout/bank.py) at the bottom, the varactors with the fixed MIM (layout/varactors.py) above it, and the core (layout/core.py), drawn upside down so that its cross-coupled pairs face the varactors and its tail-gate filter array ends the cell. tp and tn run on two matched 4 µm met5 spines from the pairs down through the varactors and the bank units to their pins at the bank's end, where the coil connects; every other port leaves on a met4 rail beside the parts with its pin at the bottom edge. The nfet and pfet pairs are interdigitated in common-centroid groups (ABBA) with a dummy finger at each end, and the mirror finger sits among the tail fingers on the axis with dummies. Bit 4's sixteen units fill the even rows of the bank column under the spines and bits 0 to 3 the odd rows beside them, the small bits lowest (doc/notes/layout-bank-bus-load.md).
 
-signoff/vco_core.toml, of kind analog, judges the drawn block alone: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction of capacitance only, and the tank bench (benches/tank.py), which runs every band at vtune 0.4, 0.9 and 1.4 V on the extracted block with the coil model and the bias block and prints span_steps for row tank_span. Every bench of signoff/llaclk.toml that holds vco_core simulates the same extraction, and the tank's estimated wire loads have left cells/levels/vco.spice. The next table gives the figures of the drawn tank.
+signoff/vco_core.toml, of kind analog, judges the drawn block alone: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction of capacitance only, and the tank bench (benches/tank.py), which runs every band at vtune 0.4, 0.9 and 1.4 V on the extracted block with the coil model and the bias block and prints span_steps for row tank_span. Every bench of signoff/llaclk.toml that holds vco_core simulates the same extraction, and the tank's estimated wire loads have left cells/levels/vco.spice. doc/plots/layout.png shows the drawn cell, drawn from the GDS by tools/plot_layout.py (`make plots`). The next table gives the figures of the drawn tank from the rehearsal's run of signoff/vco_core.toml.
 
 <!-- tank -->
 | figure | value | run |
 |---|---|---|
-| tank figures | to be written from a sign-off run | – |
+| drc | pass | `signoff run signoff/vco_core.toml`, build/signoff/vco_core |
+| lvs | pass | `signoff run signoff/vco_core.toml`, build/signoff/vco_core |
+| pex | pass | `signoff run signoff/vco_core.toml`, build/signoff/vco_core |
+| area (um²) | 108987 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core |
+| extracted wiring capacitance, all nets (fF) | 4239 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core |
+| tank_span at tt (steps, at least 3) | 4.674 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core, extracted tank |
+| tank_span at ss_hot (steps, at least 3) | 4.199 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core, extracted tank |
+| tank_span at ff_cold (steps, at least 3) | 5.226 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core, extracted tank |
 <!-- end of tank -->
 
 ### 1.4 Corner crossings
@@ -197,10 +204,10 @@ Two commands do all the set-up on a fresh machine:
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt (LOCK_CORNER), `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last CI run (`.ci/run` on the CI machine, revision 46e093c) passed in 3292 s (55 minutes). It is the first landed run of the gate bench's 2 ps step and the CPU cuts of doc/notes/ci-time.md items 6 and 7; the landed CI of revision 9e9235d before them took 5828 s. The clean-clone rehearsal of revision 3828307 on this 8-core machine (`bash .ci/run` with an empty HOME, from 17:45 UTC) printed CI time: 3703 s, its spec check 3267 s with 25 of 28 items passed (every row met at every corner, the three flow rows pending) and its three faults 367 s, all caught; the tables of section 1 come from that rehearsal.
+The last CI run (`.ci/run` on the CI machine, revision 46e093c) passed in 3292 s (55 minutes), on the schematic tank. The clean-clone rehearsal of revision 90ad8cb on this 8-core machine (`bash .ci/run` with an empty HOME, from 23:31 UTC), the first with the drawn tank, printed CI time: 3655 s (61 minutes). Its loop configuration ended OPEN with 25 of 28 items passed (every row met at every corner, the three flow rows pending) after a spec check of 3285 s and faults of 328 s, all three caught, and signoff/vco_core.toml, run beside it, ended SIGNOFF PASS (drc, lvs, pex, tank_span at every corner and its layout fault caught). For its first 20 to 41 minutes three whole transistor lock runs of two ngspice runs each ran beside it, so the rehearsal does not show CI under 60 minutes, and the landing run will tell (doc/notes/ci-time.md, item 9).
 <!-- end of runtime -->
 
-The configuration plants five faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs three of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md.
+The loop configuration plants five faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs three of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md. signoff/vco_core.toml plants one layout fault, tests/faults/bank_unit_via_missing.patch, which leaves out the via2 between bit 0's only unit and its switch-node buses in layout/bank.py, so that LVS of the drawn tank must fail, and it does (20 s in the rehearsal).
 
 ## 3 Benches, model and logic
 

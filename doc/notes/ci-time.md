@@ -65,3 +65,5 @@ The gate bench then took a 2 ps step limit instead of 1 ps. At tt, ss_hot and ff
 Candidates for the next cut, not tried: a single balance run for the pump's second extreme steered by the first extreme's line (about a quarter of each sample), the vco bench's 0.1 V grid (40 of its 136 runs, used for the slope table and the lock point only), and the ISF run's 200 points a cycle.
 
 8. The CI run of revision 46e093c, the first with the gate bench's 2 ps step, passed in 3292 s (55 minutes), under the 60-minute limit; the cuts listed as candidates in item 7 were not needed for it and stay untried.
+
+9. The drawn tank adds its own configuration, run beside the loop's by `make signoff`: DRC, LVS and extraction take about a minute, and the tank bench runs 32 decks a corner, one a band with the three vtune points in turn (about 530 core-seconds over the three corners on an idle machine). Every loop bench now simulates the extracted vco_core. The clean-clone rehearsal of revision 90ad8cb printed CI time: 3655 s, with three whole transistor lock runs (two ngspice runs each) beside it for its first 20 to 41 minutes; the loop configuration's spec check took 3285 s and its faults 328 s.
