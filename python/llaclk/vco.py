@@ -305,19 +305,25 @@ def start_lines(corner, state=None, tank=("tp", "tn"), core=CORE, kick=KICK):
             f".ic v({core}.{TAIL_GATE})={state.tail_v:.5f}\n")
 
 
-def run_lines(saves, stop, start, data):
-    """Control block of a tank transient saved from start to stop."""
+def control_lines(saves, commands):
+    """Control block that saves the named vectors and runs the commands."""
+    commands = "\n".join(commands)
     return f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save {saves}
-tran {STEP:.4e} {stop:.4e} {start} {STEP:.4e}
-wrdata {data} {saves}
+{commands}
 .endc
 .end
 """
+
+
+def run_lines(saves, stop, start, data):
+    """Control block of a tank transient saved from start to stop."""
+    return control_lines(saves, [f"tran {STEP:.4e} {stop:.4e} {start} {STEP:.4e}",
+                                 f"wrdata {data} {saves}"])
 
 
 def oscillation_deck(corner, code, vtune, settle=SETTLE, state=None, level=VCO):
@@ -350,23 +356,13 @@ def band_deck(corner, code, vtunes, settle=SETTLE, state=None, level=VCO):
             runs.append(f"alter vtune dc = {vtune:.4f}")
         runs.append(f"tran {STEP:.4e} {settle + WINDOW:.4e} {settle:.4e} {STEP:.4e}")
         runs.append(f"wrdata {band_data(vtune)} {saves}")
-    runs = "\n".join(runs)
     volts = ", ".join(f"{vtune:.3f}" for vtune in vtunes)
     return f"""\
 * {level.name} oscillation, code {code}, vtune {volts} V, corner {corner.name}
 {level.circuit(corner, code, f"vtune vtune 0 {vtunes[0]:.4f}")}
 * The kick unbalances the tank at the operating point so that it starts.
 {start_lines(corner, state, core=level.core)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save {saves}
-{runs}
-.endc
-.end
-"""
+{control_lines(saves, runs)}"""
 
 
 def start_deck(corner, state=None, level=VCO):
