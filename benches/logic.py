@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# logic.py  Control logic reset test and cases around the model
+# logic.py  Control logic reset test, cases and bring-up replay
 # ------------------------------------------------------------------------------
 
 import ast
@@ -12,7 +12,7 @@ import xml.etree.ElementTree
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from llaclk import bench, cosim  # noqa: E402
+from llaclk import bench, bringup, cosim, registers  # noqa: E402
 
 # Block measurements that the cases close the loop with, recorded from
 # blocks.measure at tt; its "source" entry names the run.
@@ -53,8 +53,8 @@ def describe(values):
     return "  ".join(f"{key} {value}" for key, value in values.items())
 
 
-def run(runner, module, folder, environment):
-    results = cosim.test(runner, module, folder, environment)
+def run(runner, top, module, folder, environment):
+    results = cosim.test(runner, module, folder, environment, toplevel=top)
     return cosim.read_records(results), outcomes(folder / "results.xml")
 
 
@@ -64,7 +64,7 @@ def run(runner, module, folder, environment):
 
 def reset_test(runner, folder):
     """unknown_outputs, and the failures that stop the count meaning anything."""
-    records, passed = run(runner, "test_reset", folder, {})
+    records, passed = run(runner, cosim.LOGIC, "test_reset", folder, {})
     problems = []
     unknown = 0
     seen = {record["case"] for record in records}
@@ -76,7 +76,8 @@ def reset_test(runner, folder):
     for record in records:
         unknown += record["unknown"]
         print(f"reset {record['case']}: unknown {record['unknown']}"
-              f"  reached {record['reached']}  wrong {len(record['wrong'])}")
+              f"  reached {record['reached']}  wrong {len(record['wrong'])}"
+              f"  asserted_ns {record['asserted_ns']}")
     return unknown, problems
 
 
@@ -84,26 +85,67 @@ def reset_test(runner, folder):
 # Cases around the model
 # ------------------------------------------------------------------------------
 
-def logic_cases(runner, folder, table):
-    records, passed = run(runner, "test_logic", folder, {cosim.PARAMETERS_ENV: str(table)})
+def cases(runner, top, module, folder, table):
+    """Misses of one module's cases, each case printed."""
+    records, passed = run(runner, top, module, folder, {cosim.PARAMETERS_ENV: str(table)})
     failures = 0
     for record in records:
         values = {key: value for key, value in record.items()
                   if key not in ("case", "passed", "failed")}
         failures += not record["passed"]
         verdict = "pass" if record["passed"] else "MISS " + "; ".join(record["failed"])
-        print(f"case {record['case']}: {verdict}  {describe(values)}")
+        print(f"{module} {record['case']}: {verdict}  {describe(values)}")
 
     # A test that raised outside its checks counts as one more miss.
-    for name in test_names("test_logic"):
+    for name in test_names(module):
         own = [r for r in records if r["case"].split(" ")[0] == name]
         if not own:
             failures += 1
             state = "failed" if name in passed else "did not run"
-            print(f"case {name}: MISS {state} before its checks, see {folder / 'sim.log'}")
+            print(f"{module} {name}: MISS {state} before its checks, see {folder / 'sim.log'}")
         elif not passed.get(name, False) and all(r["passed"] for r in own):
             failures += 1
-            print(f"case {name}: MISS failed after its checks, see {folder / 'sim.log'}")
+            print(f"{module} {name}: MISS failed after its checks, see {folder / 'sim.log'}")
+    return failures
+
+
+# ------------------------------------------------------------------------------
+# Bring-up sequences, register model against the RTL
+# ------------------------------------------------------------------------------
+
+def bring_up(runner, library, folder, table):
+    """Misses of the C sequences' agreement between the register model and
+    the RTL, each sequence printed with both runs."""
+    failures = 0
+    model_run = {}
+    try:
+        bringup.bring_up(bringup.Library(library), registers.Logic(cosim.load_parameters(table)),
+                         model_run)
+    except Exception as error:
+        failures += 1
+        print(f"bring_up model: MISS stopped after {len(model_run)} sequences: {error}")
+
+    records, passed = run(runner, cosim.LOGIC, "test_replay", folder,
+                          {cosim.PARAMETERS_ENV: str(table), bringup.LIBRARY_ENV: str(library)})
+    rtl_run = {}
+    for record in records:
+        name = record.pop("case")
+        if name in rtl_run:
+            failures += 1
+            print(f"bring_up {name}: MISS reported twice by the RTL run")
+        rtl_run[name] = record
+
+    for name, differences in bringup.compare(model_run, rtl_run, ("model", "RTL")).items():
+        failures += bool(differences)
+        verdict = "MISS " + ", ".join(differences) if differences else "agree"
+        print(f"bring_up {name}: {verdict}  model {bringup.describe(model_run.get(name))}"
+              f"  rtl {bringup.describe(rtl_run.get(name))}")
+
+    for name in test_names("test_replay"):
+        if not passed.get(name, False):
+            failures += 1
+            state = "failed" if name in passed else "did not run"
+            print(f"bring_up {name}: MISS {state}, see {folder / 'sim.log'}")
     return failures
 
 
@@ -113,14 +155,24 @@ def main():
     cosim.load_parameters(table)
     print(f"table {table}")
 
+    runners = {}
+    for top in (cosim.TOP, cosim.LOGIC):
+        try:
+            runners[top] = cosim.build(corner.folder / "build" / top, toplevel=top)
+        except Exception as error:
+            print(f"logic: {top} does not build: {error}", file=sys.stderr)
+            return 1
     try:
-        runner = cosim.build(corner.folder / "build")
+        library = bringup.build(corner.folder / "sw")
     except Exception as error:
-        print(f"logic: the RTL does not build: {error}", file=sys.stderr)
+        print(f"logic: the bring-up library does not build: {error}", file=sys.stderr)
         return 1
 
-    unknown, problems = reset_test(runner, corner.folder / "reset")
-    failures = logic_cases(runner, corner.folder / "cases", table)
+    unknown, problems = reset_test(runners[cosim.LOGIC], corner.folder / "reset")
+    failures = cases(runners[cosim.TOP], cosim.TOP, "test_logic", corner.folder / "cases", table)
+    failures += cases(runners[cosim.LOGIC], cosim.LOGIC, "test_registers",
+                      corner.folder / "registers", table)
+    failures += bring_up(runners[cosim.LOGIC], library, corner.folder / "replay", table)
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")

@@ -112,7 +112,7 @@ rref ref_s ref_in {R_SOURCE}
 {tank_start(corner, started)}
 
 xana ref_in clk_out clk_div hold b0 b1 b2 b3 b4 en arm lock preset div_rst out_en
-+ vdd 0 llaclk_analog
++ up dn vdd 0 llaclk_analog
 cload clk_out 0 {C_LOAD}
 
 .ic {preset}

@@ -11,6 +11,9 @@ module llaclk_control (
     input  logic       hold,
     input  logic       up,
     input  logic       dn,
+    input  logic       override,
+    input  logic [4:0] code,
+    input  logic       relock,
     output logic [4:0] band,
     output logic       preset,
     output logic       arm,
@@ -20,7 +23,10 @@ module llaclk_control (
     output logic       cal_fail,
     output logic       ref_lost,
     output logic       clk_dead,
-    output logic [9:0] count
+    output logic [9:0] count,
+    output logic [3:0] searches,
+    output logic [9:0] compare_lower,
+    output logic [9:0] compare_upper
 );
 
     // -------------------------------------------------------------------------
@@ -97,6 +103,8 @@ module llaclk_control (
     // Controller
     // -------------------------------------------------------------------------
 
+    // override, code and relock arrive already synchronised to clk_div.
+
     logic [1:0] steps;
     logic       empty;
     logic       missing;
@@ -117,26 +125,32 @@ module llaclk_control (
     );
 
     llaclk_sequencer sequencer (
-        .clk_div    (clk_div),
-        .rst_n      (reset_div_n),
-        .enable     (enable_sync),
-        .hold       (hold_sync),
-        .phase_late (phase_late),
-        .up_late    (up_sync),
-        .steps      (steps),
-        .empty      (empty),
-        .missing    (missing),
-        .irregular  (irregular),
-        .realigned  (realigned_sync),
-        .band       (band),
-        .preset     (preset),
-        .arm        (arm),
-        .lock       (lock),
-        .realign    (realign),
-        .state      (state),
-        .cal_fail   (cal_fail),
-        .ref_lost   (ref_lost),
-        .count      (count)
+        .clk_div       (clk_div),
+        .rst_n         (reset_div_n),
+        .enable        (enable_sync),
+        .hold          (hold_sync),
+        .phase_late    (phase_late),
+        .up_late       (up_sync),
+        .steps         (steps),
+        .empty         (empty),
+        .missing       (missing),
+        .irregular     (irregular),
+        .realigned     (realigned_sync),
+        .override      (override),
+        .code          (code),
+        .relock        (relock),
+        .band          (band),
+        .preset        (preset),
+        .arm           (arm),
+        .lock          (lock),
+        .realign       (realign),
+        .state         (state),
+        .cal_fail      (cal_fail),
+        .ref_lost      (ref_lost),
+        .count         (count),
+        .searches      (searches),
+        .compare_lower (compare_lower),
+        .compare_upper (compare_upper)
     );
 
     // -------------------------------------------------------------------------

@@ -5,7 +5,8 @@
 module llaclk_reference_monitor #(
     parameter int PERIOD_SHORT = 3,
     parameter int PERIOD_LONG  = 5,
-    parameter int MARK_CYCLES  = 4
+    parameter int MARK_CYCLES  = 4,
+    parameter int START_CYCLES = 7
 ) (
     input  logic       clk_div,
     input  logic       rst_n,
@@ -62,6 +63,22 @@ module llaclk_reference_monitor #(
         else if (gap != 2'd3)
             gap <= gap + 2'd1;
 
+    // Start-up hold-off
+    // After reset the prescaler counts from its third reference edge, which
+    // reaches this side a few cycles after clk_div has left reset, so the
+    // empty cycles before that are not read as a missing edge. A reference
+    // absent from power-up is still flagged once the hold-off ends.
+    logic [2:0] start;
+    logic       started;
+
+    always_ff @(posedge clk_div or negedge rst_n)
+        if (!rst_n)
+            start <= 3'd0;
+        else if (!started)
+            start <= start + 3'd1;
+
+    assign started = start == 3'(START_CYCLES);
+
     // Missing edge
     // In lock every cycle carries exactly one edge. Elsewhere clk_div may run
     // up to 15 % faster than the reference, which leaves single empty cycles,
@@ -75,8 +92,8 @@ module llaclk_reference_monitor #(
         else
             suspect <= armed && empty && late;
 
-    assign missing = empty && (locked || gap != 2'd0)
-                  || suspect && !late;
+    assign missing = started && (empty && (locked || gap != 2'd0)
+                                 || suspect && !late);
 
     // Prescaled reference period
     // Every wrap of the count closes one period of four reference edges,

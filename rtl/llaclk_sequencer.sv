@@ -24,6 +24,9 @@ module llaclk_sequencer #(
     input  logic       missing,
     input  logic       irregular,
     input  logic       realigned,
+    input  logic       override,
+    input  logic [4:0] code,
+    input  logic       relock,
     output logic [4:0] band,
     output logic       preset,
     output logic       arm,
@@ -32,7 +35,10 @@ module llaclk_sequencer #(
     output logic [2:0] state,
     output logic       cal_fail,
     output logic       ref_lost,
-    output logic [9:0] count
+    output logic [9:0] count,
+    output logic [3:0] searches,
+    output logic [9:0] compare_lower,
+    output logic [9:0] compare_upper
 );
 
     // -------------------------------------------------------------------------
@@ -53,6 +59,7 @@ module llaclk_sequencer #(
     localparam logic [1:0] ATTEMPT_SEARCHED  = 2'd0;
     localparam logic [1:0] ATTEMPT_NEIGHBOUR = 2'd1;
     localparam logic [1:0] ATTEMPT_FAILED    = 2'd2;
+    localparam logic [1:0] ATTEMPT_OVERRIDE  = 2'd3;
 
     localparam logic [4:0] BAND_START   = 5'd16;
     localparam logic [2:0] BIT_FINAL    = 3'd7;
@@ -204,6 +211,7 @@ module llaclk_sequencer #(
             searched_code  <= BAND_START;
             neighbour_code <= BAND_START;
             lag            <= 9'd0;
+            searches       <= 4'd0;
         end else begin
 
             // Reference presence
@@ -269,6 +277,7 @@ module llaclk_sequencer #(
                     resume      <= 1'b0;
                     drift_armed <= 1'b0;
                     drift_left  <= 3'd0;
+                    searches    <= 4'd0;
                     if (enable) begin
                         state <= SETTLE;
                         timer <= 8'(SETTLE_CYCLES - 1);
@@ -286,8 +295,18 @@ module llaclk_sequencer #(
                         window    <= WINDOW_ARMED;
                         windows   <= 4'd0;
                         last_good <= 1'b0;
+                    end else if (override) begin
+                        state     <= ACQUIRE;
+                        band      <= code;
+                        attempt   <= ATTEMPT_OVERRIDE;
+                        preset    <= 1'b0;
+                        arm       <= 1'b1;
+                        window    <= WINDOW_ARMED;
+                        windows   <= 4'd0;
+                        last_good <= 1'b0;
                     end else begin
                         state         <= SEARCH;
+                        searches      <= searches + {3'd0, searches != 4'd15};
                         band          <= BAND_START;
                         trial_bit     <= 3'd4;
                         measure_upper <= 1'b0;
@@ -389,7 +408,7 @@ module llaclk_sequencer #(
                         // second searches again, and a search that returns a
                         // tried code, or a step past either end of the bank,
                         // ends in cal_fail. After that the loop keeps trying
-                        // on its band.
+                        // on its band, as it always does on an overridden one.
                         if (windows == 4'(ACQUIRE_WINDOWS - 1) && !lock_ready) begin
                             windows     <= 4'd0;
                             last_good   <= 1'b0;
@@ -411,7 +430,7 @@ module llaclk_sequencer #(
                                 resume         <= 1'b1;
                             end else if (attempt == ATTEMPT_NEIGHBOUR) begin
                                 retry  <= 1'b1;
-                            end else begin
+                            end else if (attempt != ATTEMPT_OVERRIDE) begin
                                 cal_fail <= 1'b1;
                                 attempt  <= ATTEMPT_FAILED;
                             end
@@ -452,7 +471,7 @@ module llaclk_sequencer #(
 
                     if (!realigning) begin
                         if (present >= RETURN_EDGES[5:0] && !missing && !realigned) begin
-                            if (clean_hold && drift_armed) begin
+                            if (clean_hold && drift_armed && attempt != ATTEMPT_OVERRIDE) begin
                                 // Hold again soon after a relock with every
                                 // edge present: the tank has drifted beyond
                                 // the varactor, so step and search again.
@@ -493,6 +512,24 @@ module llaclk_sequencer #(
 
             endcase
 
+            // Relock request restarts the calibration from SETTLE
+            if (relock && state != RESET) begin
+                state       <= SETTLE;
+                timer       <= 8'(SETTLE_CYCLES - 1);
+                band        <= BAND_START;
+                preset      <= 1'b1;
+                arm         <= 1'b0;
+                lock        <= 1'b0;
+                realign     <= 1'b0;
+                cal_fail    <= 1'b0;
+                window      <= WINDOW_IDLE;
+                attempt     <= ATTEMPT_SEARCHED;
+                retry       <= 1'b0;
+                resume      <= 1'b0;
+                drift_armed <= 1'b0;
+                drift_left  <= 3'd0;
+            end
+
             // Enable low returns to RESET from any state
             if (!enable && state != RESET) begin
                 state       <= RESET;
@@ -508,5 +545,18 @@ module llaclk_sequencer #(
             end
         end
     end
+
+    // -------------------------------------------------------------------------
+    // Final comparison counts
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge clk_div or negedge rst_n)
+        if (!rst_n) begin
+            compare_lower <= 10'd0;
+            compare_upper <= 10'd0;
+        end else if (state == SEARCH && measuring && window_done && trial_bit == BIT_FINAL) begin
+            compare_lower <= lower_result;
+            compare_upper <= upper_result;
+        end
 
 endmodule

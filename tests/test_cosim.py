@@ -210,3 +210,143 @@ def test_add_reference_keeps_extra_edges_in_order(plant):
 def test_add_reference_in_the_past_fails(plant):
     with pytest.raises(cosim.CosimError):
         plant.add_reference(100 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Register words
+# ------------------------------------------------------------------------------
+
+def test_status_fields_known_answer():
+    # LOCKED, lock, ref_lost, band 29, ten searches
+    assert cosim.status_fields(0x000A1D2C) == {
+        "state": 4, "lock": 1, "cal_fail": 0, "ref_lost": 1, "clk_dead": 0,
+        "band": 29, "searches": 10}
+
+
+@pytest.mark.parametrize("word, set_fields", [
+    (0x00001000, {"band": 16}), (0x00001040, {"band": 16, "clk_dead": 1}),
+    (0x00000010, {"cal_fail": 1}), (0x00000020, {"ref_lost": 1}),
+    (0x000F0000, {"searches": 15}), (0x00000005, {"state": 5}), (0x00000008, {"lock": 1}),
+    (0x0000E080, {}),
+])
+def test_status_fields_each_field(word, set_fields):
+    zero = {name: 0 for name in ("state", "lock", "cal_fail", "ref_lost", "clk_dead",
+                                 "band", "searches")}
+    assert cosim.status_fields(word) == {**zero, **set_fields}
+
+
+@pytest.mark.parametrize("word", [-1, 1 << 32, "0x1000", None, True, 4096.0])
+def test_status_fields_garbled_word_fails(word):
+    with pytest.raises(cosim.CosimError):
+        cosim.status_fields(word)
+
+
+def test_event_names_in_bit_order():
+    assert cosim.event_names(0x41) == ["LOCKED", "SEARCH"]
+    assert cosim.event_names(0x2A) == ["UNLOCKED", "REF_LOST", "CLK_DEAD"]
+    assert cosim.event_names(0) == []
+
+
+def test_event_word_round_trip():
+    assert cosim.event_word("SEARCH", "LOCKED") == 0x41
+    assert cosim.event_word("CLK_DEAD") == 0x20
+    assert cosim.event_names(cosim.event_word(*cosim.EVENT_BITS)) == list(cosim.EVENT_BITS)
+
+
+def test_event_word_unknown_name_fails():
+    with pytest.raises(cosim.CosimError):
+        cosim.event_word("LOCKED", "LOST")
+
+
+@pytest.mark.parametrize("word, pair", [(0x01000101, (257, 256)), (0x01010100, (256, 257)),
+                                        (0xFC00FC00, (0, 0)), (0x03FF03FF, (1023, 1023))])
+def test_compare_fields_known_answer(word, pair):
+    assert cosim.compare_fields(word) == pair
+
+
+def test_compare_fields_garbled_word_fails():
+    with pytest.raises(cosim.CosimError):
+        cosim.compare_fields(1 << 32)
+
+
+def test_control_word_known_answer():
+    assert cosim.control_word() == 0x00001000
+    assert cosim.control_word(enable=True, override=True, code=9) == 0x00000905
+    assert cosim.control_word(out_en=True, code=31) == 0x00001F02
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_control_word_code_outside_bank_fails(code):
+    with pytest.raises(cosim.CosimError):
+        cosim.control_word(code=code)
+
+
+@pytest.mark.parametrize("text, value", [("0101", 5), ("1", 1), ("0000", 0),
+                                         ("01x1", None), ("Z", None), ("-0", None)])
+def test_bus_value_known_answer(text, value):
+    assert cosim.bus_value(text) == value
+
+
+@pytest.mark.parametrize("text", ["", "  ", "012", "0b01"])
+def test_bus_value_garbled_fails(text):
+    with pytest.raises(cosim.CosimError):
+        cosim.bus_value(text)
+
+
+# ------------------------------------------------------------------------------
+# Signals the plant reads
+# ------------------------------------------------------------------------------
+
+class Top:
+    def __init__(self, scope, *names):
+        for name in names:
+            setattr(self, name, f"{scope}.{name}")
+
+
+def test_plant_reads_missing_status_from_inner(plant):
+    plant.dut = Top("top", "band", "preset", "arm", "lock", "div_rst", "out_en")
+    plant.inner = Top("control", "state", "count", "band")
+    plant._find()
+    assert plant._handles["band"] == "top.band"
+    assert plant._handles["state"] == "control.state"
+    assert "clk_dead" not in plant._handles
+    assert "out_en" not in plant._handles
+
+
+def test_plant_top_without_control_outputs_fails(plant):
+    plant.dut = Top("top", "band", "preset", "arm", "lock")
+    with pytest.raises(cosim.CosimError):
+        plant._find()
+
+
+# ------------------------------------------------------------------------------
+# Board for the C bring-up code
+# ------------------------------------------------------------------------------
+
+def finish(coroutine):
+    """Run a coroutine that awaits nothing to its end."""
+    with pytest.raises(StopIteration):
+        coroutine.send(None)
+
+
+def test_board_switches_reference_at_present_time(plant, monkeypatch):
+    board = cosim.Board(plant)
+    finish(board._reference(False))
+    assert plant.gaps == [[100 * NS, float("inf")]]
+    assert not plant.present(113 * NS)
+    monkeypatch.setattr(cosim, "sim_time", lambda: 150 * NS)
+    finish(board._reference(True))
+    assert plant.gaps == [[100 * NS, 150 * NS]]
+    assert plant.present(153 * NS) and not plant.present(143 * NS)
+
+
+# resume builds the coroutine before it checks the thread, so the coroutine is
+# left unawaited
+@pytest.mark.filterwarnings("ignore:coroutine .* was never awaited:RuntimeWarning")
+@pytest.mark.parametrize("call", [lambda board: board.read(cosim.ID),
+                                  lambda board: board.write(cosim.CTRL, 1),
+                                  lambda board: board.delay_us(1),
+                                  lambda board: board.reference(True)])
+def test_board_off_a_bridge_thread_fails(plant, call):
+    with pytest.raises(RuntimeError, match="unrecognized thread"):
+        call(cosim.Board(plant))

@@ -3,7 +3,7 @@
 *------------------------------------------------------------------------------
 
 .subckt llaclk_analog ref_in clk_out clk_div hold b0 b1 b2 b3 b4 en arm lock
-+ preset div_rst out_en vdd vss
++ preset div_rst out_en up dn vdd vss
 xbias vdd vss en ibias_cp ibias_vco vmid vvar1 vvar2 bias
 xvco  tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias_vco vdd vss vco
 xdiv  tp div_rst clk_div en vdd vss divider

@@ -14,6 +14,7 @@ ROOT    = pathlib.Path(__file__).resolve().parents[2]
 RTL     = ROOT / "rtl"
 TESTS   = ROOT / "tests" / "cocotb"
 TOP     = "llaclk_control"
+LOGIC   = "llaclk_logic"
 
 # ------------------------------------------------------------------------------
 # Plant settings
@@ -26,8 +27,14 @@ PCLK_NS        = 20
 # div3 holds its output high for one of its three input cycles.
 DIVIDER_HIGH   = 8
 OUTPUTS        = ("band", "preset", "arm", "lock", "div_rst")
-STATUS         = ("state", "cal_fail", "ref_lost", "clk_dead", "count")
+MONITORED      = ("state", "cal_fail", "ref_lost", "clk_dead", "count")
 F_TARGET       = 2.40e9
+# Nanosecond steps allowed for a netlist's reset to reach its outputs
+RESET_STEPS    = 50
+# APB response wait states and plant time allowed for one access
+WAIT_LIMIT     = 16
+ACCESS_TIME    = 1e-6
+POLL_TIME      = 100e-9
 
 PARAMETERS_ENV = "LLACLK_PARAMETERS"
 CASES_ENV      = "LLACLK_CASES"
@@ -83,6 +90,79 @@ def read_records(path):
             except json.JSONDecodeError as error:
                 raise CosimError(f"{path} line {number}: {error}") from error
     return records
+
+
+# ------------------------------------------------------------------------------
+# Register map of llaclk_logic
+# ------------------------------------------------------------------------------
+
+ID, CTRL, CMD, STATUS, EVENTS, COUNT, COMPARE = range(0x00, 0x1C, 4)
+UNMAPPED    = tuple(range(0x1C, 0x40, 4))
+RESET_WORDS = {ID: 0x11AC0100, CTRL: 0x00001000, CMD: 0, STATUS: 0x00001000,
+               EVENTS: 0, COUNT: 0, COMPARE: 0}
+NAMES       = {ID: "ID", CTRL: "CTRL", CMD: "CMD", STATUS: "STATUS",
+               EVENTS: "EVENTS", COUNT: "COUNT", COMPARE: "COMPARE"}
+
+ENABLE      = 1 << 0
+OUT_EN      = 1 << 1
+OVERRIDE    = 1 << 2
+RELOCK      = 1 << 0
+CTRL_MASK   = 0x00001F07
+STATUS_MASK = 0x000F1F7F
+EVENT_BITS  = {"LOCKED": 0, "UNLOCKED": 1, "HOLDOVER": 2, "REF_LOST": 3,
+               "CAL_FAIL": 4, "CLK_DEAD": 5, "SEARCH": 6}
+
+
+def _word(word):
+    if not isinstance(word, int) or isinstance(word, bool) or not 0 <= word < 1 << 32:
+        raise CosimError(f"{word!r} is no 32-bit register word")
+    return word
+
+
+def control_word(enable=False, out_en=False, override=False, code=16):
+    if not 0 <= code < 32:
+        raise CosimError(f"band code {code} is outside 0 to 31")
+    return (ENABLE * bool(enable) | OUT_EN * bool(out_en) | OVERRIDE * bool(override)
+            | code << 8)
+
+
+def status_fields(word):
+    """STATUS word as its fields."""
+    word = _word(word)
+    return {"state": word & 7, "lock": word >> 3 & 1, "cal_fail": word >> 4 & 1,
+            "ref_lost": word >> 5 & 1, "clk_dead": word >> 6 & 1,
+            "band": word >> 8 & 31, "searches": word >> 16 & 15}
+
+
+def event_names(word):
+    """Names of the EVENTS bits set in word, in bit order."""
+    word = _word(word)
+    return [name for name, bit in EVENT_BITS.items() if word >> bit & 1]
+
+
+def event_word(*names):
+    unknown = [name for name in names if name not in EVENT_BITS]
+    if unknown:
+        raise CosimError(f"no event {', '.join(unknown)}")
+    return sum(1 << EVENT_BITS[name] for name in set(names))
+
+
+def compare_fields(word):
+    """COMPARE word as (lower, upper) counts."""
+    word = _word(word)
+    return word & 0x3FF, word >> 16 & 0x3FF
+
+
+def bus_value(text):
+    """Integer of a signal's binary text, None when any bit is unknown."""
+    text = str(text).strip()
+    if not text:
+        raise CosimError("empty signal value")
+    if any(bit not in "01" for bit in text.lower()):
+        if any(bit not in "01xzuw-" for bit in text.lower()):
+            raise CosimError(f"{text!r} is no binary signal value")
+        return None
+    return int(text, 2)
 
 
 # ------------------------------------------------------------------------------
@@ -144,16 +224,90 @@ class Sample:
     vtune: float
 
 
+# ------------------------------------------------------------------------------
+# APB master
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Response:
+    data: int | None
+    error: int | None
+    text: str
+
+
+class Bus:
+    """APB master on pclk.
+
+    Signals are driven on the falling edge, and the response is read before
+    the rising edge that ends the access, which keeps every sample clear of
+    the edge on which the slave's flops move.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+
+    def idle(self):
+        dut = self.dut
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
+            getattr(dut, name).value = 0
+
+    async def access(self, offset, write=False, data=0):
+        from cocotb.triggers import FallingEdge, ReadOnly
+
+        dut = self.dut
+        await FallingEdge(dut.pclk)
+        dut.paddr.value = offset
+        dut.pwrite.value = int(write)
+        dut.pwdata.value = data if write else 0
+        dut.psel.value = 1
+        dut.penable.value = 0
+        await FallingEdge(dut.pclk)
+        dut.penable.value = 1
+        for _ in range(WAIT_LIMIT):
+            await ReadOnly()
+            ready = bus_value(dut.pready.value)
+            if ready is None:
+                raise CosimError(f"pready unknown at offset {offset:#04x}")
+            if ready:
+                text = str(dut.prdata.value)
+                response = Response(bus_value(text), bus_value(dut.pslverr.value), text)
+                break
+            await FallingEdge(dut.pclk)
+        else:
+            raise CosimError(f"no pready within {WAIT_LIMIT} cycles at offset {offset:#04x}")
+        await FallingEdge(dut.pclk)
+        self.idle()
+        return response
+
+    async def read(self, offset):
+        response = await self.access(offset)
+        if response.error != 0 or response.data is None:
+            raise CosimError(f"read at {offset:#04x}: pslverr {response.error}, "
+                             f"prdata {response.text}")
+        return response.data
+
+    async def write(self, offset, value):
+        response = await self.access(offset, True, value)
+        if response.error != 0:
+            raise CosimError(f"write at {offset:#04x}: pslverr {response.error}")
+
+
 class Plant:
     """Reference and clk_div edges into the RTL, its controls into the loop.
 
     loop is a model.Loop or anything with the same methods, started at the
     present simulation time or before. Reference edges fall at
     reference_phase + k / f_ref after that time unless removed.
+
+    dut is llaclk_control or llaclk_logic. On llaclk_logic, enable goes
+    through CTRL, and the controller's own outputs are read from inner (its
+    instance in the RTL) when given, and otherwise not at all.
     """
 
-    def __init__(self, dut, loop, f_ref=100e6, reference_phase=0.0):
+    def __init__(self, dut, loop, f_ref=100e6, reference_phase=0.0, inner=None):
         self.dut = dut
+        self.inner = inner
+        self.bus = None
         self.loop = loop
         self.period = 1.0 / f_ref
         self.phase = self.now() + reference_phase
@@ -171,6 +325,7 @@ class Plant:
         self._last_ps = -STEP_PS
         self._controls = {}
         self._clock = None
+        self._handles = {}
 
     # --------------------------------------------------------------------------
     # Reference
@@ -234,13 +389,30 @@ class Plant:
     def now(self):
         return sim_time()
 
-    def output(self, name):
-        return int(getattr(self.dut, name).value)
+    def _find(self):
+        """Signals of OUTPUTS and MONITORED on the top, or else on inner."""
+        self._handles = {}
+        for name in OUTPUTS + MONITORED:
+            for scope in (self.dut, self.inner):
+                if scope is not None and hasattr(scope, name):
+                    self._handles[name] = getattr(scope, name)
+                    break
+        missing = [name for name in OUTPUTS if name not in self._handles]
+        if missing:
+            raise CosimError(f"the top has no {', '.join(missing)}")
 
-    def _push_controls(self, time, names=OUTPUTS + STATUS):
+    def output(self, name):
+        handle = self._handles.get(name)
+        if handle is None:
+            handle = getattr(self.dut, name)
+        return int(handle.value)
+
+    def _push_controls(self, time, names=OUTPUTS + MONITORED):
         """Pass changed outputs to the loop and note every change."""
         changed = {}
         for name in names:
+            if name not in self._handles:
+                continue
             value = self.output(name)
             if self._controls.get(name) != value:
                 self._controls[name] = value
@@ -295,8 +467,16 @@ class Plant:
         from cocotb.triggers import Timer
 
         dut = self.dut
+        self._find()
         dut.rst_n.value = 0
-        dut.enable.value = 0
+        if hasattr(dut, "psel"):
+            self.bus = Bus(dut)
+            self.bus.idle()
+        else:
+            dut.enable.value = 0
+            dut.override.value = 0
+            dut.code.value = 16
+            dut.relock.value = 0
         dut.ref_in.value = 0
         dut.clk_div.value = 0
         dut.hold.value = 0
@@ -305,11 +485,24 @@ class Plant:
         self._clock = Clock(dut.pclk, PCLK_NS, unit="ns")
         self._clock.start()
         await Timer(STEP_PS, unit="ps")
+
+        # A netlist with cell delays takes some nanoseconds to pass rst_n on,
+        # while the RTL has its outputs known at once and never waits here.
+        for _ in range(RESET_STEPS):
+            if all(bus_value(handle.value) is not None for handle in self._handles.values()):
+                break
+            await Timer(1, unit="ns")
+        else:
+            raise CosimError(f"outputs unknown {RESET_STEPS} ns into reset")
         self._controls = {}
         await self.sync()
 
     def stop(self):
+        """pclk stopped, at the end of a case or to hold off the bus."""
         self._clock.stop()
+
+    def resume(self):
+        self._clock.start()
 
     async def sync(self):
         """Pass outputs that moved off a clock edge (rst_n, clk_dead) to the loop."""
@@ -401,19 +594,102 @@ class Plant:
     # --------------------------------------------------------------------------
 
     async def reset(self, enable=True):
-        """rst_n pulsed low, then enable set."""
+        """rst_n pulsed low, then enable set; returns the time enable rose."""
         dut = self.dut
-        dut.enable.value = 0
+        if self.bus is None:
+            dut.enable.value = 0
         dut.rst_n.value = 0
         await self.run(duration=50e-9)
         dut.rst_n.value = 1
         await self.run(duration=50e-9)
         if enable:
-            dut.enable.value = 1
+            await self.enable()
         return self.now()
+
+    async def enable(self, on=True):
+        """enable on llaclk_control, CTRL.ENABLE on llaclk_logic, the rest of
+        CTRL kept."""
+        if self.bus is None:
+            self.dut.enable.value = int(on)
+            return
+        word = await self.read(CTRL)
+        await self.write(CTRL, word & ~ENABLE | ENABLE * bool(on))
 
     def state(self):
         return self.output("state")
+
+    # --------------------------------------------------------------------------
+    # Register access, the plant running meanwhile
+    # --------------------------------------------------------------------------
+
+    async def call(self, access):
+        """Run the plant until access(bus) has ended, and return its result."""
+        import cocotb
+
+        if self.bus is None:
+            raise CosimError("the top has no APB port")
+        task = cocotb.start_soon(access(self.bus))
+        await self.run(duration=ACCESS_TIME, until=task.done)
+        if not task.done():
+            task.cancel()
+            raise CosimError(f"bus access still running after {1e9 * ACCESS_TIME:.0f} ns")
+        return task.result()
+
+    async def access(self, offset, write=False, data=0):
+        return await self.call(lambda bus: bus.access(offset, write, data))
+
+    async def read(self, offset):
+        return await self.call(lambda bus: bus.read(offset))
+
+    async def write(self, offset, value):
+        await self.call(lambda bus: bus.write(offset, value))
+
+    async def poll(self, offset, condition, duration):
+        """Read offset every POLL_TIME until condition(word) holds; the last
+        word read, or None when duration ran out first."""
+        stop = self.now() + duration
+        while True:
+            word = await self.read(offset)
+            if condition(word):
+                return word
+            if self.now() >= stop:
+                return None
+            await self.run(duration=POLL_TIME)
+
+
+# ------------------------------------------------------------------------------
+# Board for the C bring-up sequences
+# ------------------------------------------------------------------------------
+
+class Board:
+    """The plant as the bus of the C bring-up code.
+
+    The C code runs on a thread started with cocotb's bridge, and every
+    method hands its work to the scheduler through resume, so the simulator
+    never runs beside the C code and no handle is touched off its thread.
+    """
+
+    def __init__(self, plant):
+        from cocotb.task import resume
+
+        self.plant = plant
+        self.read = resume(plant.read)
+        self.write = resume(plant.write)
+        self._run = resume(plant.run)
+        self._switch = resume(self._reference)
+
+    def delay_us(self, microseconds):
+        self._run(duration=1e-6 * microseconds)
+
+    def reference(self, on):
+        self._switch(on)
+
+    async def _reference(self, on):
+        now = self.plant.now()
+        if on:
+            self.plant.restore_reference(now)
+        else:
+            self.plant.remove_reference(now)
 
 
 # ------------------------------------------------------------------------------
@@ -455,20 +731,28 @@ async def cold_case(dut, parameters, offset, phase, limit=COLD_LIMIT):
 # Simulator runs
 # ------------------------------------------------------------------------------
 
-def build(folder):
-    """Compile the RTL for Icarus once into folder."""
+def build(folder, toplevel=TOP, sources=None, defines=None, includes=None):
+    """Compile one top for Icarus once into folder.
+
+    sources defaults to the RTL. A gate-level netlist is built by giving it
+    with its cell models, and the defines and include folders they need.
+    """
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    sources = sorted(RTL.glob("*.sv"))
+    sources = sorted(RTL.glob("*.sv")) if sources is None else list(sources)
     if not sources:
-        raise CosimError(f"no RTL in {RTL}")
-    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder,
+        raise CosimError(f"no sources for {toplevel}")
+    absent = [str(path) for path in sources if not pathlib.Path(path).is_file()]
+    if absent:
+        raise CosimError(f"no source {', '.join(absent)}")
+    runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=folder,
+                 defines=defines or {}, includes=includes or [],
                  timescale=("1ns", "1ps"), always=True)
     return runner
 
 
-def test(runner, module, folder, environment, testcase=None):
+def test(runner, module, folder, environment, testcase=None, toplevel=TOP):
     """Run one cocotb test module; return the results file of the cases."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -481,7 +765,7 @@ def test(runner, module, folder, environment, testcase=None):
             sys.path.insert(0, path)
     env = {RESULTS_ENV: str(results), **environment}
     log = folder / "sim.log"
-    runner.test(test_module=module, hdl_toplevel=TOP, test_dir=folder,
+    runner.test(test_module=module, hdl_toplevel=toplevel, test_dir=folder,
                 build_dir=runner.build_dir, extra_env=env, testcase=testcase,
                 results_xml=str(folder / "results.xml"), log_file=log)
     return results
