@@ -14,7 +14,7 @@ TANK_RUN := build/signoff/vco_core
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test tables layout signoff sim logic logic-table plots results crossings lock-whole lock clean
+.PHONY: all venv test tables layout sw flow signoff sim logic logic-table plots results datasheet crossings lock-whole lock clean
 
 all: tables signoff
 
@@ -38,6 +38,18 @@ tables: venv
 # Drawn tank
 layout: venv
 	$(VPY) layout/vco_core.py $(LAYOUT)
+
+# C bring-up library
+SW_LIB := build/sw/libllaclk.so
+$(SW_LIB): sw/llaclk.c sw/llaclk.h
+	mkdir -p $(dir $@)
+	gcc -std=c11 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ sw/llaclk.c
+
+sw: $(SW_LIB)
+
+# Logic through the stock OpenROAD flow, outside the sign-off
+flow:
+	flow/flow.sh build/flow
 
 # Whole sign-off run: the drawn tank's own configuration beside the loop's
 signoff: venv layout
@@ -86,6 +98,10 @@ lock-whole: venv layout
 # README results table from the last sign-off run
 results: venv
 	$(VPY) tools/results_table.py $(RUN) $(TANK_RUN) README.md
+
+# Datasheet tables from the last sign-off run
+datasheet: venv
+	$(VPY) tools/datasheet.py $(RUN) $(TANK_RUN) doc/datasheet.rst
 
 lock:
 	signoff lock
