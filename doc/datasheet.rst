@@ -1,0 +1,643 @@
+..
+   -----------------------------------------------------------------------------
+   datasheet.rst  Datasheet of the llaclk clock synthesiser IP
+   -----------------------------------------------------------------------------
+
+=================================
+llaclk 2.40 GHz Clock Synthesiser
+=================================
+
+1 Description
+=============
+
+llaclk is an integer-N charge-pump PLL that makes the 2.40 GHz sampling clock
+of a high-speed ADC from a 100 MHz reference, on SKY130 at 1.8 V ±5 % from
+−40 to 125 °C. The VCO is divided by 24 and compared with the reference in a
+tri-state PFD with reset delay and a watchdog. A 188 µA current-steering
+charge pump with a unity-gain dummy-branch buffer drives a passive third-order
+filter.
+
+The VCO is a complementary NMOS/PMOS cross-coupled LC oscillator around a
+4 nH coil outside the cell, with a capacitor-filtered PMOS tail, a 5-bit
+binary MIM bank and nfet varactors biased through poly resistors. The tail
+gate sits behind an RC filter of 1 MΩ and 32 pF with a start-up bypass,
+because the core's frequency moves with its tail current. TSPC dividers
+(÷2 three times, then ÷3) close the loop, and an AC-coupled buffer with a
+latch-based glitch-free gate drives the ADC clock.
+
+The logic (llaclk_logic, on sky130_fd_sc_hd) holds an APB register block on
+pclk and the controller on the divided clock. The controller finds the band
+by counting, detects lock and loss of lock, and holds the loop when the
+reference is lost, then relocks without a new search. The block diagram shows
+the analog blocks and the controls that the logic drives.
+
+::
+
+    ref_in ──►┌─────┐ up/dn ┌────┐ icp ┌────────┐ vtune ┌──────────────┐ tp/tn ┌──────────┐
+              │ PFD ├──────►│ CP ├────►│ filter ├──────►│ vco_core     ├──────►│ outbuf → │─► clk_out
+      ┌──────►│     │ hold  └─▲──┘     └───▲────┘       │ + coil       │       │ outgate  │
+      │       └──┬──┘         │ibias       │vt_preset   └──▲───────┬───┘       └────▲─────┘
+      │          ▼            │            │      band[4:0]│       ▼ tp             │out_en
+      │     ┌─────────────────┴────────────┴───────────────┴──┐  ┌──────────┐       │
+      │     │ bias (mirror)                                    │  │ div_inbuf│       │
+      │     └──────────────────────────────────────────────────┘  └────┬─────┘       │
+      │  clk_div (100 MHz)   ┌────────┐  ┌────────┐  ┌────────┐  ┌─────▼──┐          │
+      └───────────┬──────────┤ div3   │◄─┤ div2   │◄─┤ div2   │◄─┤ div2   │          │
+                  ▼          └────────┘  └────────┘  └────────┘  └────────┘          │
+           ┌──────────────────────────────────────────────────────────────────────┐  │
+           │ logic: sequencer, band search, lock detect, reference monitor, regs  ├──┘
+           └──────────────────────────────────────────────────────────────────────┘
+
+2 Ports
+=======
+
+2.1 Analog Top
+--------------
+
+The analog top cell, llaclk_analog (cells/levels/llaclk_analog.spice), has the
+pins in the next table. Each control input is driven by the llaclk_logic
+output of the same name, and b4 to b0 by band[4:0].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - ref_in
+     - in
+     - reference
+     - 100 MHz reference clock
+   * - clk_out
+     - out
+     - output clock
+     - 2.40 GHz ADC sampling clock from the output gate, into 200 fF
+   * - clk_div
+     - out
+     - clk_div
+     - VCO divided by 24 (100 MHz), the feedback clock of the PFD and the controller's clock
+   * - hold
+     - out
+     - async
+     - PFD watchdog, high while the pump is tri-stated after an UP or DN pulse outlasts its limit
+   * - b0 to b4
+     - in
+     - clk_div
+     - band code of the binary MIM bank (b4 is the most significant bit), a set bit adds capacitance
+   * - en
+     - in
+     - pclk
+     - enable of the bias, VCO core, divider and output buffer
+   * - arm
+     - in
+     - clk_div
+     - enables the charge pump, and releases the PFD's flops when high
+   * - lock
+     - in
+     - clk_div
+     - selects the PFD's short watchdog (0.6 to 1.0 ns) in lock
+   * - preset
+     - in
+     - clk_div
+     - holds vtune at vmid through the filter's preset switch during the band search
+   * - div_rst
+     - in
+     - ref_in
+     - holds the dividers for the phase realignment after a reference loss
+   * - out_en
+     - in
+     - pclk
+     - output gate enable, retimed on the falling edge of the output clock
+   * - vdd
+     - supply
+     - –
+     - 1.8 V supply
+   * - vss
+     - supply
+     - –
+     - ground
+
+2.2 Logic Top
+-------------
+
+The logic top, llaclk_logic, has the ports in the next table. Every output to
+the analog top comes from a flop with asynchronous reset, so the analog blocks
+are in a safe state before any clock runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 8 10 54
+
+   * - port
+     - direction
+     - width
+     - domain
+     - function
+   * - rst_n
+     - in
+     - 1
+     - async
+     - power-on reset, active low, asserted asynchronously
+   * - pclk
+     - in
+     - 1
+     - pclk
+     - APB clock, 50 MHz
+   * - psel, penable, pwrite
+     - in
+     - 1
+     - pclk
+     - APB controls
+   * - paddr
+     - in
+     - 6
+     - pclk
+     - byte address, word aligned (paddr[1:0] ignored)
+   * - pwdata
+     - in
+     - 32
+     - pclk
+     - APB write data
+   * - prdata
+     - out
+     - 32
+     - pclk
+     - APB read data
+   * - pready
+     - out
+     - 1
+     - pclk
+     - always 1, no wait states
+   * - pslverr
+     - out
+     - 1
+     - pclk
+     - 1 on an access to an unmapped offset (0x1C to 0x3C)
+   * - clk_div
+     - in
+     - 1
+     - clock
+     - divided VCO clock, 100 MHz
+   * - ref_in
+     - in
+     - 1
+     - clock
+     - reference, 100 MHz
+   * - hold
+     - in
+     - 1
+     - async
+     - PFD watchdog
+   * - up, dn
+     - in
+     - 1
+     - async
+     - PFD pulses, for the phase condition of lock detection
+   * - band
+     - out
+     - 5
+     - clk_div
+     - band code to the bank
+   * - preset, arm, lock
+     - out
+     - 1
+     - clk_div
+     - vtune preset, pump enable and lock to the analog top
+   * - div_rst
+     - out
+     - 1
+     - ref_in
+     - divider hold for realignment, cleared by a reference edge
+   * - out_en
+     - out
+     - 1
+     - pclk
+     - output gate enable (CTRL.OUT_EN), reset 0
+   * - en
+     - out
+     - 1
+     - pclk
+     - analog enable (CTRL.ENABLE), reset 0
+
+3 Register Map
+==============
+
+The registers are 32 bits wide at the byte offsets of the next table. Bits
+that the table does not name read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 10 12 60
+
+   * - offset
+     - name
+     - access
+     - reset
+     - fields
+   * - 0x00
+     - ID
+     - RO
+     - 0x11AC0100
+     - 31:16 PART (0x11AC), 15:0 REVISION (0x0100)
+   * - 0x04
+     - CTRL
+     - RW
+     - 0x00001000
+     - 0 ENABLE, 1 OUT_EN, 2 OVERRIDE, 12:8 CODE (reset 16)
+   * - 0x08
+     - CMD
+     - WO, reads 0
+     - –
+     - 0 RELOCK
+   * - 0x0C
+     - STATUS
+     - RO
+     - 0x00001000
+     - 2:0 STATE, 3 LOCK, 4 CAL_FAIL, 5 REF_LOST, 6 CLK_DEAD, 12:8 BAND, 19:16 SEARCHES
+   * - 0x10
+     - EVENTS
+     - RW1C
+     - 0
+     - 0 LOCKED (lock rose), 1 UNLOCKED (lock fell), 2 HOLDOVER (HOLDOVER entered),
+       3 REF_LOST (ref_lost rose), 4 CAL_FAIL (cal_fail rose), 5 CLK_DEAD (clk_dead rose),
+       6 SEARCH (a band search started)
+   * - 0x14
+     - COUNT
+     - RO
+     - 0
+     - 9:0 COUNT
+   * - 0x18
+     - COMPARE
+     - RO
+     - 0
+     - 9:0 LOWER, 25:16 UPPER
+
+Setting CTRL.ENABLE raises en and starts the controller from RESET once
+clk_div runs. Clearing it returns the controller to RESET from any state,
+while EVENTS keeps its bits until they are cleared. OUT_EN drives out_en,
+which the output gate retimes on the output clock, so that no output pulse
+is shorter than 40 % of the period when the gate switches (row gate_pulse).
+
+OVERRIDE and CODE are read by the controller at the end of SETTLE. With
+OVERRIDE set, the band is set to CODE and the controller goes to ACQUIRE
+without a search. An ACQUIRE timeout then never steps the band or raises
+CAL_FAIL, and the loop keeps trying on CODE. The holdover drift rule never
+steps the band either. Writing CTRL while enabled restarts nothing, and a new
+OVERRIDE or CODE takes effect at the next RELOCK or rising ENABLE.
+
+Writing 1 to CMD.RELOCK in any state but RESET starts a fresh attempt from
+SETTLE, with vtune preset, the pump disarmed and lock and CAL_FAIL cleared, as
+after ENABLE rises but without passing through RESET. The request crosses into
+the clk_div domain as a toggle, so that no write is missed, and the controller
+uses the CODE written before it. RELOCK is ignored while ENABLE is 0.
+
+STATUS is one snapshot of the controller, carried from clk_div to pclk under a
+request and acknowledge handshake, so every field of one read comes from the
+same clk_div cycle. STATE reads 0 in RESET, 1 in SETTLE, 2 in SEARCH, 3 in
+ACQUIRE, 4 in LOCKED and 5 in HOLDOVER. SEARCHES counts the band searches
+started since the controller left RESET and saturates at 15. A relock after a
+reference loss runs no search and leaves it unchanged. If clk_div stops,
+STATUS freezes except CLK_DEAD, which the pclk domain sets after 20 µs.
+
+EVENTS bits are sticky and cleared by writing 1. They accumulate on the
+clk_div side between status transfers, so an event shorter than a transfer
+(lock falling and rising again, for example) is still reported. CLK_DEAD and
+its event are set on the pclk side.
+
+COUNT holds the clk_div cycles of the last count window of 256 reference
+cycles, which is 256 on frequency and moves by about 1.4 a band step. COMPARE
+holds the counts of the lower and the upper code of the search's final
+comparison, which keeps the code nearer 256.
+
+4 Operating Conditions
+======================
+
+The IP is specified over the conditions in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - parameter
+     - minimum
+     - typical
+     - maximum
+     - unit
+   * - supply, vdd
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - temperature
+     - −40
+     - –
+     - 125
+     - °C
+   * - reference frequency
+     - –
+     - 100
+     - –
+     - MHz
+   * - output frequency
+     - –
+     - 2400
+     - –
+     - MHz
+   * - output clock load
+     - –
+     - 200
+     - –
+     - fF
+   * - APB clock, pclk
+     - –
+     - 50
+     - –
+     - MHz
+
+The reference is taken as a crystal oscillator with the phase noise of the
+next table, which the output sees 27.6 dB higher inside the loop bandwidth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - offset from 100 MHz
+     - phase noise (dBc/Hz)
+   * - 1 kHz
+     - −135
+   * - 10 kHz
+     - −150
+   * - floor
+     - −155
+
+The sign-off runs its benches at the first three corners of the next table.
+Each block's shortest bench (vco, gate, pump and model) ran once outside CI at
+the four crossings of the specification's ranges, on the schematic revision
+before the bank bias, the running vtune port and the re-centred filter and
+pump (README, section 1.4). Every binding row was met at every crossing in
+that run, and the output duty cycle missed its stretch target in one mismatch
+sample at ff_hot_low and one at ss_passives_low (section 11).
+
+.. generated: corners
+.. end of generated: corners
+
+5 Electrical Characteristics
+============================
+
+The rows of this section are the specification's rows and the project's own
+rows (signoff/llaclk.limits.toml and signoff/llaclk.toml). The column "from"
+names what made each figure, with the meanings of the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - from
+     - meaning
+   * - schematic
+     - the hand-written transistor netlists with junction areas and the estimated wire loads of cells/levels
+   * - extracted vco_core, schematic blocks
+     - vco_core extracted from its drawn layout (capacitance only), the other blocks as schematic
+   * - model, extracted vco_core, schematic blocks
+     - the z-domain model of python/llaclk/model.py, every parameter measured on those blocks at that corner in the same bench run
+   * - settling run
+     - the transistor PFD, pump, filter and bias around a behavioural oscillator and divider fitted to the loop netlist's own band at that corner
+   * - ten transistor cycles
+     - the whole transistor loop (every analog block as transistors) for ten reference cycles started in lock
+   * - RTL around the model
+     - the controller's RTL in Icarus under cocotb, closed through the model
+
+The generated parts of this datasheet (the corner table of section 4 and the
+run sentences and tables of sections 5, 8, 9 and 11) sit between comment
+markers and are written by ``make datasheet`` (tools/datasheet.py, with the
+rows of tools/results_table.py, which also writes the README's tables).
+
+.. generated: run
+.. end of generated: run
+
+The next table gives every row at each corner. A row with mismatch samples or
+a temperature of its own shows its worst sample or condition in parentheses.
+A dash marks a corner at which the row does not run, and a row without a
+figure in the run reads "not measured". The flow rows come from the kit's
+stock OpenROAD flow on llaclk_logic, which times its own slow and fast corners
+with a 5 % derate and runs once.
+
+.. generated: results
+.. end of generated: results
+
+The benches print further figures that no row holds. The next table gives them
+per corner from the same run. The holdover figures are at 125 °C at every
+corner.
+
+.. generated: figures
+.. end of generated: figures
+
+6 Tuning Curves
+===============
+
+Figure 1 shows the frequency of every band against vtune at tt. Every band is
+run at vtune 0.4, 0.9 and 1.4 V, and the bands within two steps of 2.40 GHz at
+0.1 V steps, each from the tank's oscillating state. The grey band marks 2.35
+to 2.45 GHz, which must be reached within the 0.4 to 1.4 V window at every
+corner.
+
+.. figure:: plots/tuning.png
+   :alt: Frequency against vtune for band codes 0 to 31 at tt
+
+   Figure 1. Tuning curves at tt, extracted vco_core with the coil model and
+   schematic bias. Drawn by ``make plots`` (tools/plot_tuning.py) from the vco
+   bench of the clean-clone rehearsal of revision 90ad8cb
+   (build/signoff/llaclk).
+
+7 Lock Transient
+================
+
+Figure 2 shows the whole transistor loop, every analog block as transistors,
+locking at tt from the preset codes and vtune with a 1 ns phase step, beside
+the model from the same start. The run comes from ``make lock-whole
+CORNER=tt`` on the schematic of the revision before the tank was drawn, with
+the estimated wire loads of cells/levels. It settles to a static phase offset
+of 5.74 ps and stays within 5 ps of its end after 1.67 µs, against the
+model's 2.33 µs. The same lock on the extracted tank has not been run to its
+end, because the runs started beside the last CI rehearsal were stopped before
+their lock transients began (README, section 1.2).
+
+.. figure:: plots/lock_tt.png
+   :alt: Phase error and vtune of the whole transistor lock at tt
+
+   Figure 2. Whole transistor lock at tt, schematic of the revision before
+   the tank was drawn, with the model beside it and the tail on a picosecond
+   scale. Drawn by ``make plots`` (tools/plot_lock.py) from that run.
+
+8 Phase Noise and Jitter
+========================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the phase noise and jitter of this section are estimates from
+.noise and the VCO core's impulse sensitivity, not measurements of random
+jitter. The core's impulse sensitivity comes from 48 small charge kicks into
+tp, tn and the tail node in one transient, and its device noise from .noise
+with the tank held at 20 points of a settled cycle. Every other source comes
+from .noise at its bias point, and each is shaped by the model's loop. The
+reference follows the profile of section 4. The divider and PFD estimate
+freezes each stage at its own crossing and divides its noise by the edge
+slope, which reads 2 to 4 times high for slow noise. Jitter is integrated
+from 10 kHz to 40 MHz, and the Leeson estimate takes F from .noise and Q and
+swing from the tank.
+
+The next table gives the jitter from each source and the VCO core's phase
+noise at 1 MHz against its Leeson estimate, per corner, from the model bench
+of the run of section 5. The integrated total is row jitter of section 5.
+
+.. generated: noise
+.. end of generated: noise
+
+.. figure:: plots/phase_noise.png
+   :alt: Output phase noise by source at ss_hot
+
+   Figure 3. Output phase noise by source at ss_hot, estimate. Drawn by
+   ``make plots`` (tools/plot_noise.py) from the model bench of a sign-off run
+   on the schematic revision before the tank was drawn (0.71 ps rms in all
+   there). It has not been redrawn from the run of section 5.
+
+9 Layout
+========
+
+vco_core is drawn by layout/vco_core.py in gdstk, without the coil, which stays
+a pi model outside the cell. The bank sits at the bottom of the tank's axis
+and the varactors with the fixed MIM above it. The core is drawn upside down
+at the top, so that its cross-coupled pairs face the varactors and its
+tail-gate filter array ends the cell. tp and tn run on two matched met5
+spines from the pairs down to their pins at the bank's end, where the coil
+connects. signoff/vco_core.toml judges the drawn cell alone: DRC in the kit's
+KLayout deck and Magic's full rules, LVS in netgen, extraction of capacitance
+only, and the tank bench on the extracted cell, whose worst band must span at
+least 3 band steps (row tank_span).
+
+.. figure:: plots/layout.png
+   :alt: Drawn vco_core cell
+
+   Figure 4. Drawn vco_core. Drawn by ``make plots`` (tools/plot_layout.py)
+   from the GDS that ``make layout`` writes (build/layout/vco_core.gds, which
+   is not committed).
+
+.. generated: tank_run
+.. end of generated: tank_run
+
+The next table gives the checks and figures of the drawn tank.
+
+.. generated: tank
+.. end of generated: tank
+
+10 Bring-Up Sequence
+====================
+
+The C bring-up code (sw/llaclk.h and sw/llaclk.c) reaches the registers
+through an llaclk_bus, whose members the next table lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - member
+     - function
+   * - read(context, offset)
+     - returns the register at a byte offset
+   * - write(context, offset, value)
+     - writes the register at a byte offset
+   * - delay_us(context, microseconds)
+     - waits; the sequences count their time through these calls only
+   * - reference(context, on)
+     - board control of ref_in, used by the reference-loss drill only
+   * - context
+     - handed to every call
+
+Every sequence returns LLACLK_OK (0) or the status of the next table, and
+fills an llaclk_report with the last ID, CTRL, STATUS and EVENTS words read,
+the band and SEARCHES before and after, COUNT once locked, and the
+microseconds counted through its own delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - status
+     - meaning
+   * - LLACLK_ERR_ARGUMENT
+     - null pointer, or a code or time out of range
+   * - LLACLK_ERR_ID
+     - ID does not read 0x11AC0100
+   * - LLACLK_ERR_NOT_ENABLED
+     - CTRL.ENABLE is 0, so RELOCK would be ignored
+   * - LLACLK_ERR_TIMEOUT
+     - no lock within the time given
+   * - LLACLK_ERR_NO_REFERENCE
+     - no lock within the time given, with REF_LOST set
+   * - LLACLK_ERR_CALIBRATION
+     - CAL_FAIL set
+   * - LLACLK_ERR_CLOCK_DEAD
+     - CLK_DEAD set
+   * - LLACLK_ERR_NOT_LOCKED
+     - LOCK clear where the sequence needs lock
+   * - LLACLK_ERR_BAND_MOVED
+     - locked on another band than the one required
+   * - LLACLK_ERR_LOSS_NOT_FLAGGED
+     - REF_LOST and HOLDOVER not seen within the loss
+   * - LLACLK_ERR_SEARCHED
+     - a band search ran where none may
+   * - LLACLK_ERR_READBACK
+     - CTRL does not read back as written
+
+10.1 Power-Up
+-------------
+
+``llaclk_power_up(bus, timeout_us, report)`` checks ID, clears EVENTS and sets
+CTRL.ENABLE with OUT_EN at 0, leaving OVERRIDE and CODE as they are. A part
+that is already enabled is first disabled for 1 µs, so the controller starts
+from RESET. STATUS is then polled once a microsecond until LOCK, CAL_FAIL or
+CLK_DEAD is set or the timeout runs out.
+
+10.2 Output Enable
+------------------
+
+``llaclk_output_enable(bus, report)`` sets CTRL.OUT_EN only while STATUS shows
+LOCK, and reads CTRL back.
+
+10.3 Band Override
+------------------
+
+``llaclk_band_override(bus, code, timeout_us, report)`` checks that the code
+lies in 0 to 31 and that the part is enabled, clears OUT_EN, writes CTRL with
+OVERRIDE and CODE, and writes CMD.RELOCK. It then polls until the loop locks.
+The band must equal the code, and SEARCHES must not rise.
+
+10.4 Reference-Loss Drill
+-------------------------
+
+``llaclk_reference_loss_drill(bus, loss_us, timeout_us, report)`` starts from
+lock, notes the band and SEARCHES, clears EVENTS and removes the reference
+through bus.reference. EVENTS.REF_LOST and STATE HOLDOVER must both be seen
+within loss_us. The reference is restored after loss_us, and the loop must
+lock again within timeout_us on the same band without a new search. The
+reference is restored before the call returns, whatever the outcome.
+
+11 Unmet Items
+==============
+
+No release is cut while a line stands in signoff/pending. The next table
+lists every line, with its key and reason.
+
+.. generated: pending
+.. end of generated: pending
+
+The next table lists every row that the run of section 5 did not meet, with
+the figure that judged it, its corner and its status.
+
+.. generated: unmet
+.. end of generated: unmet
+
+Outside the pending list, the whole transistor lock has not been run to its
+end on the extracted tank (section 7), and the phase noise plot has not been
+redrawn from the run of section 5 (section 8).
