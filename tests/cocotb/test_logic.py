@@ -7,6 +7,7 @@ import math
 
 import cocotb
 
+from case import Case, entries, nearest_band, parameters, states
 from ideal_loop import DeadLoop
 from llaclk import cosim
 
@@ -48,40 +49,9 @@ DRIFT_TIME     = 8e-6
 DRIFT_TICK     = 100e-9
 
 
-class Case:
-    """Checks of one case, recorded for the bench and raised at the end."""
-
-    def __init__(self, name):
-        self.name = name
-        self.failed = []
-        self.notes = {}
-
-    def expect(self, condition, text):
-        if not condition:
-            self.failed.append(text)
-        return condition
-
-    def note(self, **values):
-        self.notes.update(values)
-
-    def finish(self):
-        cosim.record(self.name, passed=not self.failed, failed=self.failed, **self.notes)
-        assert not self.failed, f"{self.name}: " + "; ".join(self.failed)
-
-
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-def parameters():
-    return cosim.load_parameters()
-
-
-def nearest_band(p):
-    """Band nearest the target at the preset vtune, as a clean search ends."""
-    return min(range(32), key=lambda code: abs(p.tuning.frequency(code, p.vmid)
-                                               - cosim.F_TARGET))
-
 
 async def cold(dut, p, offset=0.0, phase=0.37):
     """Plant after reset with enable set, filter discharged."""
@@ -98,14 +68,6 @@ async def locked(dut, p, case, offset=0.0, phase=0.37):
     case.expect(ok, "no lock from cold start")
     await plant.run(duration=1e-6)
     return plant
-
-
-def states(plant, after=0.0):
-    return [value for time, value in plant.history("state") if time >= after]
-
-
-def entries(plant, state, after=0.0):
-    return sum(1 for value in states(plant, after) if value == state)
 
 
 def missing_edges(plant, removed, flagged):

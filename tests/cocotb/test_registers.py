@@ -4,6 +4,7 @@
 
 import cocotb
 
+from case import Case, entries, nearest_band, parameters
 from ideal_loop import DeadLoop
 from llaclk import cosim
 from llaclk.cosim import (CMD, COMPARE, COUNT, CTRL, ENABLE, EVENTS, ID, OUT_EN, RELOCK,
@@ -31,38 +32,9 @@ ALL_EVENTS     = 0x7F
 DEAD_STATUS    = 0x00001040     # reset snapshot with CLK_DEAD
 
 
-class Case:
-    """Checks of one case, recorded for the bench and raised at the end."""
-
-    def __init__(self, name):
-        self.name = name
-        self.failed = []
-        self.notes = {}
-
-    def expect(self, condition, text):
-        if not condition:
-            self.failed.append(text)
-        return condition
-
-    def note(self, **values):
-        self.notes.update(values)
-
-    def finish(self):
-        cosim.record(self.name, passed=not self.failed, failed=self.failed, **self.notes)
-        assert not self.failed, f"{self.name}: " + "; ".join(self.failed)
-
-
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-def parameters():
-    return cosim.load_parameters()
-
-
-def nearest_band(p):
-    return min(range(32), key=lambda code: abs(p.tuning.frequency(code, p.vmid) - cosim.F_TARGET))
-
 
 def reach(p, code):
     """Where 2.40 GHz falls in the pump range of code, 0 at one end and 1 at
@@ -105,10 +77,6 @@ def own(plant):
     inner = plant.dut.control
     return {name: int(getattr(inner, name).value)
             for name in ("state", "lock", "cal_fail", "ref_lost", "clk_dead", "band", "searches")}
-
-
-def entries(plant, state, after=0.0):
-    return sum(1 for time, value in plant.history("state") if value == state and time >= after)
 
 
 async def stays_locked(plant, case, span=SETTLED_SPAN):
