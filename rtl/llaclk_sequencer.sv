@@ -111,10 +111,12 @@ module llaclk_sequencer #(
         return counted > TARGET ? counted - TARGET : TARGET - counted;
     endfunction
 
+    // cycles counts the running window's cycles up to and including the
+    // present one, so that the result leaves a flop with no adder after it.
     assign edges_next  = {1'b0, edges} + {8'd0, steps};
     assign cycles_next = (cycles == 10'h3ff) ? cycles : cycles + 10'd1;
     assign window_done = window == WINDOW_RUN && !missing && edges_next >= TARGET;
-    assign result      = cycles_next;
+    assign result      = cycles;
     assign result_fast = result > TARGET;
     assign error       = distance(result);
     assign result_good = error <= LOCK_WINDOW[9:0];
@@ -244,14 +246,14 @@ module llaclk_sequencer #(
                 WINDOW_ARMED:
                     if (!empty && !missing && !ref_lost) begin
                         window <= WINDOW_RUN;
-                        cycles <= 10'd0;
+                        cycles <= 10'd1;
                         edges  <= 9'd0;
                     end
                 WINDOW_RUN:
                     if (missing) begin
                         window <= WINDOW_ARMED;
                     end else if (window_done) begin
-                        cycles <= 10'd0;
+                        cycles <= 10'd1;
                         edges  <= edges_next[8:0] - TARGET[8:0];
                         count  <= result;
                     end else begin

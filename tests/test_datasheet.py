@@ -109,7 +109,8 @@ def test_unmet_rows(runs):
     edit_values(runs[0], lambda lines: [line.replace("gate_pulse,ff_cold,48.16", "gate_pulse,ff_cold,39.5")
                                          for line in lines])
     table = tables.unmet_table(tables.judge(runs[0], PENDING))
-    assert [cells[0] for cells in table[1:]] == ["gate_pulse", "flow_violations", "flow_setup", "flow_hold"]
+    assert [cells[0] for cells in table[1:]] == ["gate_pulse", "flow_violations", "flow_setup", "flow_hold",
+                                                    "flow_reset"]
     assert line_of(table, "gate_pulse") == ["gate_pulse", "≥ 40 % of period", "39.5", "ff_cold", "not met"]
 
 

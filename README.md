@@ -201,13 +201,13 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | makes the Python environment and runs the pytest cases of the measurement code and the model |
 | `make signoff` | makes the Python environment, draws the tank (`make layout`) and runs `signoff run signoff/vco_core.toml` beside `signoff run signoff/llaclk.toml`, both whole |
 
-`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt (LOCK_CORNER), `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
+`make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make sw` builds the C bring-up library into build/sw, `make flow` runs the stock OpenROAD flow on the logic into build/flow, `make datasheet` writes the generated tables of doc/datasheet.rst from the last sign-off run, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt (LOCK_CORNER), `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
 The last CI run (`.ci/run` on the CI machine, revision 46e093c) passed in 3292 s (55 minutes), on the schematic tank. The clean-clone rehearsal of revision 90ad8cb on this 8-core machine (`bash .ci/run` with an empty HOME, from 23:31 UTC), the first with the drawn tank, printed CI time: 3655 s (61 minutes). Its loop configuration ended OPEN with 25 of 28 items passed (every row met at every corner, the three flow rows pending) after a spec check of 3285 s and faults of 328 s, all three caught, and signoff/vco_core.toml, run beside it, ended SIGNOFF PASS (drc, lvs, pex, tank_span at every corner and its layout fault caught). For its first 20 to 41 minutes three whole transistor lock runs of two ngspice runs each ran beside it, so the rehearsal does not show CI under 60 minutes, and the landing run will tell (doc/notes/ci-time.md, item 9).
 <!-- end of runtime -->
 
-The loop configuration plants five faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs three of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md. signoff/vco_core.toml plants one layout fault, tests/faults/bank_unit_via_missing.patch, which leaves out the via2 between bit 0's only unit and its switch-node buses in layout/bank.py, so that LVS of the drawn tank must fail, and it does (20 s in the rehearsal).
+The loop configuration plants six faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs four of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. tests/faults/logic_relock_strobe.patch sends RELOCK from the register block to clk_div as a strobe one pclk cycle long instead of a toggle, so a RELOCK written while the divider is held and clk_div is stopped is lost, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md. signoff/vco_core.toml plants one layout fault, tests/faults/bank_unit_via_missing.patch, which leaves out the via2 between bit 0's only unit and its switch-node buses in layout/bank.py, so that LVS of the drawn tank must fail, and it does (20 s in the rehearsal).
 
 ## 3 Benches, model and logic
 
@@ -221,7 +221,8 @@ The next table lists the benches of signoff/llaclk.toml.
 | pump | the transistor PFD, pump, bias and filter with the oscillating VCO on vtune, balanced at zero net charge at the two neighbouring bands' lock points, 8 mismatch samples at every corner; the ripple of vtune less vvar1 or vvar2 sets the sideband | ref_spur |
 | holdover | leakage, watchdog and tuning at 125 °C, then the RTL around the model with the filter in continuous time, the reference removed in lock for 20 µs, and a return after 5 µs | ref_loss_flag, ref_loss_drift, relock_drift |
 | gate | enable and disable swept over one period in 5 ps steps, then bisected around the worst phase, and the duty cycle | gate_pulse, duty_stretch |
-| logic | the cocotb self-checking cases around the model with the recorded tt tuning table of tests/cases, and the Icarus reset test | logic_bench, logic_reset |
+| logic | around the model with the recorded tt tuning table of tests/cases: the controller's cocotb self-checking cases, the register block's cases on llaclk_logic, the four C bring-up sequences on the register model and on the RTL with their reports compared, and the Icarus reset test on llaclk_logic | logic_bench, logic_reset |
+| flow | the stock OpenROAD flow on llaclk_logic (flow/), then the worst setup and hold slack at the slow and fast corners with a 5 % derate, the routing and antenna violations, and the Icarus reset test on the routed netlist | flow_violations, flow_setup, flow_hold, flow_reset |
 
 The loop bench takes its run length from the model's settling time to 5 ps at the corner, times 1.3, plus the 20 cycles of the lock measurement. At about 6.7 ms a time point for the whole transistor loop with KLU and the machine busy (doc/notes/loop-whole-lock.md), every corner then needs about 38 to 43 minutes, more than the 30 minutes after which the specification's two-run form serves, so the loop bench takes that form at every corner. The settling run, the transistor PFD, pump, filter and bias around a behavioural oscillator and divider, gives phase_error_ps and model_error_pct. The ten transistor cycles start in lock with the reference 100 ps ahead at its mid-supply crossing, at the vtune moved onto the lock point and with their first feedback edge timed by a prerun at that vtune (doc/notes/loop-correction-ss-hot.md). They give power_mw, the VCO cycles counted in every divider period (24) and the part of the step removed. The model then runs the same ten cycles from the run's own filter state, first error, frequency offset, divider first-edge delay and static phase offset, and ten_cycle_agreement holds the largest difference of the two error sequences to 20 % of the model's own ten-cycle correction, so that a loop gain off by half fails (doc/notes/loop-ten-cycle-agreement.md). `make lock-whole CORNER=...` runs the whole transistor lock from the preset outside CI (section 1.2).
 
@@ -229,7 +230,11 @@ The pump bench's spur covers the pump path alone, with an ideal supply and clk_d
 
 The model (python/llaclk/model.py) is event-driven. The filter is a linear state space solved exactly between events, the tri-state PFD has the measured reset pulse and watchdog, the pump has its measured up and down currents, leakage and compliance, and the VCO follows the measured tuning table. The VCO's vtune port is R_in in series with C, fitted to two 5 mV tones on vtune with the tank running at both vtune extremes, and the tuning follows the voltage on C. python-control gives the open loop with the vvar rails' measured gain and a half-period sampling delay, and the transfer function that shapes each noise source.
 
-The controller (rtl/llaclk_control.sv) holds a sequencer (RESET, SETTLE, SEARCH, ACQUIRE, LOCKED, HOLDOVER), the band search over 256 reference cycles a window with a final nearest-of-two comparison, lock detection with counts and a phase condition, and the reference monitor, which times every prescaled reference period in clk_div cycles against a short and a long limit, so that a missing or an extra reference edge marks the hold as a reference fault, which never steps the band. The period that holds the divider's realignment pause is discarded. An ACQUIRE timeout steps to the neighbour band toward the count's error, or toward the detector's sign within ±1 count, and acquires there without a new search. A second timeout starts one search, and cal_fail follows if that search returns a code already tried. A two-bit prescaler on ref_in releases the divider realignment, and a monitor on pclk flags a dead clk_div after 20 µs. Each clock domain releases its reset through its own synchroniser, and every signal crossing into clk_div passes two flops. Every output to the analog side comes from a flop with asynchronous reset. The register block comes later, so the controller has a plain port list.
+The controller (rtl/llaclk_control.sv) holds a sequencer (RESET, SETTLE, SEARCH, ACQUIRE, LOCKED, HOLDOVER), the band search over 256 reference cycles a window with a final nearest-of-two comparison, lock detection with counts and a phase condition, and the reference monitor, which times every prescaled reference period in clk_div cycles against a short and a long limit, so that a missing or an extra reference edge marks the hold as a reference fault, which never steps the band. The period that holds the divider's realignment pause is discarded. An ACQUIRE timeout steps to the neighbour band toward the count's error, or toward the detector's sign within ±1 count, and acquires there without a new search. A second timeout starts one search, and cal_fail follows if that search returns a code already tried. A two-bit prescaler on ref_in releases the divider realignment, and a monitor on pclk flags a dead clk_div after 20 µs. Each clock domain releases its reset through its own synchroniser, and every signal crossing into clk_div passes two flops. Every output to the analog side comes from a flop with asynchronous reset. The register block (rtl/llaclk_regs.sv) sits in front of the controller on pclk, and llaclk_logic holds both. Its registers are listed in section 3 of the datasheet (doc/datasheet.rst). ENABLE, OUT_EN and the analog enable come from pclk flops. The override code crosses into clk_div through two flops a bit and is read at the end of SETTLE, and a RELOCK command crosses as a toggle, so a request made while clk_div is held takes effect when the clock runs again. STATUS, COUNT and COMPARE cross the other way as one snapshot under a request and acknowledge handshake, which takes about three pclk and three clk_div cycles, and the events seen on clk_div between two snapshots are gathered with it, so EVENTS misses none however short. The reference monitor holds its missing-edge output for seven clk_div cycles after reset, because the first Gray step of the prescaler arrives only then (doc/notes/logic-register-crossings.md).
+
+The logic goes through the kit's stock OpenROAD flow on sky130hd by one script (flow/flow.sh with flow/config.mk and flow/constraints.sdc), with clk_div and ref_in at 10 ns, pclk at 20 ns, asynchronous groups between them, port delays of a fifth of each period and a 5 % derate. The flow bench (benches/flow.py) then times the final database one corner at a time with the extracted parasitics and runs the reset test on the routed netlist with the kit's cell models. The hd Liberty files stop at 100 °C, so sky130_fd_sc_hd__ss_100C_1v60 stands for the slow corner (125 °C at 1.71 V): its supply is 110 mV lower, which slows the cells more than the missing 25 °C, and on the arcs of inv_2, nand2_1, xor2_1 and a21oi_1 it is slower than every hd file at 1.76 V. No file at −40 °C and 1.71 V was compared, so ss at −40 °C is covered by that reasoning only. sky130_fd_sc_hd__ff_n40C_1v95 stands for the fast corner. The first flow run missed setup at the slow corner by 1.68 ns on the band search arithmetic, mended by taking the window's count straight from its flop (doc/notes/logic-flow-setup-path.md).
+
+The C bring-up code (sw/llaclk.c) runs four sequences over the host's register read and write functions and a delay: power-up, band override, a reference-loss drill and output enable, each returning a status the caller can act on. python/llaclk/bringup.py calls it through ctypes. Against python/llaclk/registers.py, a register model of llaclk_logic around the z-domain model in which every register write moves the modelled loop, it runs in the pytest cases. The logic bench runs the same compiled code against the RTL around the model through cocotb's bridge, so every access is an APB transaction on the RTL, and holds the two runs' reports to each other.
 
 The review of the plan and the cases it found are in doc/design_review.rst, and each design failure met on the way has a short note in doc/notes.
 
@@ -241,9 +246,11 @@ The review of the plan and the cases it found are in doc/design_review.rst, and 
 | cells/levels/ | level netlists (vco, divider, llaclk_analog), with the estimated wire loads of the blocks not yet drawn |
 | layout/ | the gdstk script of the drawn tank and its parts |
 | benches/ | the benches that `signoff` runs |
-| rtl/ | the controller in SystemVerilog |
-| python/llaclk/ | bench environment, ngspice runner, measurements, block measurements, the model, the noise estimate and the cocotb plant |
+| rtl/ | the logic in SystemVerilog: the APB register block, the controller and the logic top llaclk_logic |
+| flow/ | the stock OpenROAD flow's settings, constraints and the script that runs it on the logic |
+| sw/ | the C bring-up sequences over a register read and write function |
+| python/llaclk/ | bench environment, ngspice runner, measurements, block measurements, the model, the noise estimate, the cocotb plant, the register model and the ctypes binding of the bring-up code |
 | tests/ | pytest cases, cocotb cases in tests/cocotb, inputs in tests/cases, planted faults in tests/faults, the crossing configuration in tests/crossings, the whole-lock configuration in tests/whole |
 | tools/ | gm/ID and delay sweeps, plot and table generators |
-| doc/ | design review table, design notes, sizing tables and plots |
+| doc/ | datasheet, design review table, design notes, sizing tables and plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
