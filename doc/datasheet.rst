@@ -110,6 +110,10 @@ output of the same name, and b4 to b0 by band[4:0].
      - in
      - pclk
      - output gate enable, retimed on the falling edge of the output clock
+   * - up, dn
+     - out
+     - async
+     - PFD pulses, for the phase condition of the lock detection
    * - vdd
      - supply
      - –
@@ -622,6 +626,23 @@ through bus.reference. EVENTS.REF_LOST and STATE HOLDOVER must both be seen
 within loss_us. The reference is restored after loss_us, and the loop must
 lock again within timeout_us on the same band without a new search. The
 reference is restored before the call returns, whatever the outcome.
+
+10.5 Sequences on the Model and on the RTL
+-----------------------------------------
+
+The logic bench of the run of section 5 runs the four sequences, in the order
+above, twice with the same compiled library: against the register model of
+python/llaclk/registers.py, in which every write moves the z-domain model, and
+against the RTL of llaclk_logic around the same model in Icarus, where every
+access is an APB transaction. The power-up, the override to one code below the
+band found and the drill with a loss of 5 µs use the tt tuning table of
+tests/cases. Two reports agree when their status, state, band, SEARCHES, the
+flags of STATUS, EVENTS and CTRL are equal and their times are within 2 µs.
+The next table gives each sequence's status on the model and on the RTL, and
+its band, SEARCHES and lock time as model / RTL.
+
+.. generated: bringup
+.. end of generated: bringup
 
 11 Unmet Items
 ==============

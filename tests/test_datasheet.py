@@ -273,3 +273,32 @@ def test_document_with_an_unknown_marker(runs, tmp_path):
     document.write_text(DATASHEET.read_text() + "\n.. generated: spare\n.. end of generated: spare\n")
     with pytest.raises(SystemExit, match="spare"):
         datasheet.write(document, datasheet.parts(*runs, PENDING))
+
+
+# ------------------------------------------------------------------------------
+# Bring-up lines of the logic bench
+# ------------------------------------------------------------------------------
+
+def test_bring_up_rows(runs):
+    table = datasheet.bring_up_table(runs[0])
+    assert table[1] == ["power up", "LLACLK_OK", "LLACLK_OK", "17 / 17", "1 / 1", "21 / 20", "agree"]
+    assert table[2] == ["band override", "LLACLK_OK", "LLACLK_ERR_BAND_MOVED", "16 / 15", "1 / 1",
+                        "6 / 5", "disagree"]
+
+
+def test_bring_up_garbled_line(runs):
+    log = runs[0] / "spec" / "logic" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("searches 1 lock 1 cal_fail 0 ref_lost 0 clk_dead 0 events 0x41",
+                                           "searches one", 1))
+    with pytest.raises(SystemExit, match="unreadable bring-up line"):
+        datasheet.bring_up_table(runs[0])
+
+
+def test_bring_up_missing(runs):
+    log = runs[0] / "spec" / "logic" / "tt" / "command.log"
+    log.write_text("failures = 0\n")
+    with pytest.raises(SystemExit, match="no bring-up line"):
+        datasheet.bring_up_table(runs[0])
+    log.unlink()
+    with pytest.raises(SystemExit, match="is missing"):
+        datasheet.bring_up_table(runs[0])

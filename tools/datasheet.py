@@ -90,6 +90,34 @@ def unmet_part(results):
     return tables.restructured(table, widths=(16, 14, 10, 14, 46))
 
 
+BRING_UP = re.compile(r"^bring_up (\w+): (agree|MISS[^ ]*(?: [^ ]+)*?)  model (\S+) state (\d+) "
+                      r"band (\d+) searches (\d+) .*? lock_us (\d+)  rtl (\S+) state (\d+) "
+                      r"band (\d+) searches (\d+) .*? lock_us (\d+)$")
+
+
+def bring_up_table(run):
+    """The logic bench's bring-up lines: the C code on the register model
+    and on the RTL, one row a sequence."""
+    log = pathlib.Path(run) / "spec" / "logic" / "tt" / "command.log"
+    if not log.is_file():
+        fail(f"{log} is missing")
+    table = [["sequence", "register model", "RTL", "band", "SEARCHES", "lock (µs)", "reports"]]
+    for line in log.read_text(errors="replace").splitlines():
+        if not line.startswith("bring_up "):
+            continue
+        match = BRING_UP.match(line)
+        if not match:
+            fail(f"{log}: unreadable bring-up line: {line}")
+        (name, verdict, model, _, band, searches, lock,
+         rtl, _, rtl_band, rtl_searches, rtl_lock) = match.groups()
+        table.append([name.replace("_", " "), model, rtl, f"{band} / {rtl_band}",
+                      f"{searches} / {rtl_searches}", f"{lock} / {rtl_lock}",
+                      "agree" if verdict == "agree" else "disagree"])
+    if len(table) == 1:
+        fail(f"{log} has no bring-up line")
+    return table
+
+
 def parts(run, tank_run, pending_path=tables.PENDING):
     """{marker: reStructuredText} of every generated part."""
     results = tables.judge(run, pending_path)
@@ -99,6 +127,7 @@ def parts(run, tank_run, pending_path=tables.PENDING):
         "results": tables.restructured(tables.corner_table(results), widths=(16, 13, 10, 10, 10, 21, 20)),
         "figures": tables.restructured(tables.figure_table(run, other_figures()), widths=(46, 12, 12, 12, 8)),
         "noise":   tables.restructured(tables.figure_table(run, noise_figures()), widths=(46, 12, 12, 12, 8)),
+        "bringup": tables.restructured(bring_up_table(run), widths=(22, 18, 18, 10, 10, 10, 12)),
         "tank_run": run_sentence(tank_run, "vco_core", "signoff run signoff/vco_core.toml"),
         "tank":    tables.restructured(tables.tank_table(tank_run), widths=(40, 12, 48)),
         "pending": pending_part(pending_path),
