@@ -1,6 +1,6 @@
 # llaclk
 
-llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a high-speed ADC, on SKY130 at 1.8 V ±5 % from −40 to 125 °C. A 100 MHz reference is compared with the VCO divided by 24. The VCO is a complementary NMOS/PMOS cross-coupled LC oscillator with a capacitor-filtered PMOS tail, a 5-bit binary MIM bank and nfet varactors biased through poly resistors. The tail gate sits behind an RC filter of 1 MΩ and 32 pF (about 5 kHz) with a start-up bypass, because the core turns tail current into frequency. A tri-state PFD with a watchdog drives a 188 µA current-steering charge pump with a unity-gain dummy-branch buffer into a passive third-order filter. TSPC dividers close the loop, and an AC-coupled buffer with a latch-based glitch-free gate drives the ADC clock. Control logic in SystemVerilog, clocked from the divided clock, finds the band, declares lock and holds the loop when the reference is lost.
+llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a high-speed ADC, on SKY130 at 1.8 V ±5 % from −40 to 125 °C. A 100 MHz reference is compared with the VCO divided by 24. The VCO is a complementary NMOS/PMOS cross-coupled LC oscillator with a capacitor-filtered PMOS tail, a 5-bit binary MIM bank and nfet varactors biased through poly resistors. The tail gate sits behind an RC filter of 1 MΩ and 32 pF (about 5 kHz) with a start-up bypass, because the core turns tail current into frequency. A tri-state PFD with a watchdog drives a 188 µA current-steering charge pump with a unity-gain dummy-branch buffer into a passive third-order filter. TSPC dividers close the loop, and an AC-coupled buffer with a latch-based glitch-free gate drives the ADC clock. Control logic in SystemVerilog, clocked from the divided clock, finds the band, declares lock and holds the loop when the reference is lost. An APB register block on the host's clock holds the controls and the status, and C bring-up code runs the power-up, a band override, a reference-loss drill and the output enable through it. The datasheet is doc/datasheet.rst.
 
 ```
  ref_in ──►┌─────┐ up/dn ┌────┐ icp ┌────────┐ vtune ┌──────────────┐ tp/tn ┌──────────┐
