@@ -385,6 +385,60 @@ that run, and the output duty cycle missed its stretch target in one mismatch
 sample at ff_hot_low and one at ss_passives_low (section 11).
 
 .. generated: corners
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 14 18 30
+
+   * - corner
+     - process
+     - supply (V)
+     - temperature (°C)
+     - resistors and capacitors
+     - run
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+     - ``signoff run signoff/llaclk.toml``
+   * - ss_hot
+     - ss
+     - 1.71
+     - 125
+     - high
+     - ``signoff run signoff/llaclk.toml``
+   * - ff_cold
+     - ff
+     - 1.89
+     - -40
+     - low
+     - ``signoff run signoff/llaclk.toml``
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+     - ``make crossings``, outside CI
+   * - ff_hot_low
+     - ff
+     - 1.71
+     - 125
+     - low
+     - ``make crossings``, outside CI
+   * - ss_passives_low
+     - ss
+     - 1.71
+     - 125
+     - low
+     - ``make crossings``, outside CI
+   * - ff_passives_high
+     - ff
+     - 1.89
+     - -40
+     - high
+     - ``make crossings``, outside CI
+
 .. end of generated: corners
 
 5 Electrical Characteristics
@@ -412,13 +466,22 @@ names what made each figure, with the meanings of the next table.
      - the whole transistor loop (every analog block as transistors) for ten reference cycles started in lock
    * - RTL around the model
      - the controller's RTL in Icarus under cocotb, closed through the model
+   * - routed logic of the stock flow
+     - llaclk_logic after the stock OpenROAD flow, timed from its final database with the extracted parasitics, and its routed netlist in Icarus with the kit's cell models
+
+The run behind the generated tables of this revision is the clean-clone
+rehearsal of CI of revision 7ee2de4 from 05:40 UTC, whose sign-off folders
+were copied to build/signoff before ``make datasheet``.
 
 The generated parts of this datasheet (the corner table of section 4 and the
-run sentences and tables of sections 5, 8, 9 and 11) sit between comment
+run sentences and tables of sections 5, 8, 9, 10 and 11) sit between comment
 markers and are written by ``make datasheet`` (tools/datasheet.py, with the
 rows of tools/results_table.py, which also writes the README's tables).
 
 .. generated: run
+
+The figures come from the run of ``signoff run signoff/llaclk.toml`` in ``build/signoff/llaclk``, which ended SIGNOFF PASS.
+
 .. end of generated: run
 
 The next table gives every row at each corner. A row with mismatch samples or
@@ -429,6 +492,236 @@ stock OpenROAD flow on llaclk_logic, which times its own slow and fast corners
 with a 5 % derate and runs once.
 
 .. generated: results
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 13 10 10 10 21 20
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - from
+     - status
+   * - tune_low
+     - ≤ 2.35 GHz
+     - 2.2443
+     - 2.1675
+     - 2.3031
+     - extracted vco_core, schematic blocks
+     - met
+   * - tune_high
+     - ≥ 2.45 GHz
+     - 2.6405
+     - 2.6006
+     - 2.651
+     - extracted vco_core, schematic blocks
+     - met
+   * - band_overlap
+     - ≥ 3 steps
+     - 4.679
+     - 4.203
+     - 5.232
+     - extracted vco_core, schematic blocks
+     - met
+   * - tank_load
+     - ≤ 50 fF
+     - 26.22
+     - 24.35
+     - 26.82
+     - extracted vco_core, schematic blocks
+     - met
+   * - lock_time
+     - ≤ 30 us
+     - 23.179
+     - 23.637
+     - 22.903
+     - model, extracted vco_core, schematic blocks
+     - met
+   * - bandwidth
+     - ≥ 1.2 and ≤ 3 MHz
+     - 2.045
+     - 2.248
+     - 1.675
+     - model, extracted vco_core, schematic blocks
+     - met
+   * - phase_margin
+     - ≥ 50 deg
+     - 59.87
+     - 56.34
+     - 61.11
+     - model, extracted vco_core, schematic blocks
+     - met
+   * - jitter
+     - ≤ 1.5 ps rms
+     - 0.5375
+     - 0.6991
+     - 0.4198
+     - model, extracted vco_core, schematic blocks
+     - met
+   * - jitter_stretch
+     - ≤ 1.2 ps rms
+     - 0.5375
+     - 0.6991
+     - 0.4198
+     - model, extracted vco_core, schematic blocks
+     - stretch, met
+   * - leeson_check
+     - ≤ 6 dB
+     - 2.481
+     - 1.334
+     - 4.356
+     - model, extracted vco_core, schematic blocks
+     - met
+   * - ref_spur
+     - ≤ -42 dBc
+     - -97.72 (sample 6)
+     - -97.11 (sample 8)
+     - -95.18 (sample 6)
+     - extracted vco_core, schematic blocks
+     - met
+   * - ref_loss_flag
+     - ≤ 4 edges
+     - 3 (temp=125)
+     - 3 (temp=125)
+     - 3 (temp=125)
+     - model, extracted vco_core, schematic blocks
+     - met
+   * - ref_loss_drift
+     - ≤ 0.5 %
+     - 0.1136 (temp=125)
+     - 0.1118 (temp=125)
+     - 0.1338 (temp=125)
+     - model, extracted vco_core, schematic blocks
+     - met
+   * - gate_pulse
+     - ≥ 40 % of period
+     - 48.99
+     - 47.93
+     - 48.16
+     - schematic
+     - met
+   * - duty_stretch
+     - ≥ 48 and ≤ 52 %
+     - 48.778 (sample 6)
+     - not run
+     - not run
+     - schematic
+     - stretch, met
+   * - power
+     - ≤ 30 mW
+     - 9.221
+     - –
+     - –
+     - extracted vco_core, schematic blocks, ten transistor cycles
+     - met
+   * - lock_typical
+     - ≤ 50 ps
+     - 4.2
+     - –
+     - –
+     - extracted vco_core, schematic blocks, settling run, behavioural oscillator and divider
+     - met
+   * - lock_corners
+     - ≤ 50 ps
+     - 4.2
+     - 4.49
+     - 4.13
+     - extracted vco_core, schematic blocks, settling run, behavioural oscillator and divider
+     - met
+   * - model_agreement
+     - ≤ 20 % of step
+     - 8.27
+     - 2.8
+     - 10.97
+     - extracted vco_core, schematic blocks, model against the settling run, behavioural oscillator and divider
+     - met
+   * - logic_bench
+     - ≤ 0
+     - 0
+     - –
+     - –
+     - RTL around the model
+     - met
+   * - logic_reset
+     - ≤ 0
+     - 0
+     - –
+     - –
+     - RTL around the model
+     - met
+   * - flow_violations
+     - ≤ 0
+     - 0
+     - –
+     - –
+     - routed logic of the stock flow
+     - met
+   * - flow_setup
+     - ≥ 0 ns
+     - 0.5155
+     - –
+     - –
+     - routed logic of the stock flow
+     - met
+   * - flow_hold
+     - ≥ 0 ns
+     - 0.0949
+     - –
+     - –
+     - routed logic of the stock flow
+     - met
+   * - vco_gate_peak
+     - ≤ 1.95 V
+     - 1.8232
+     - 1.7976
+     - 1.8362
+     - extracted vco_core, schematic blocks
+     - met
+   * - tank_device_peak
+     - ≤ 1.95 V
+     - 1.8299
+     - 1.7976
+     - 1.9154
+     - extracted vco_core, schematic blocks
+     - met
+   * - loop_count
+     - ≥ 24 and ≤ 24 cycles
+     - 24
+     - 24
+     - 24
+     - extracted vco_core, schematic blocks, ten transistor cycles
+     - met
+   * - loop_correction
+     - ≥ 0 ps
+     - 52.09
+     - 53.45
+     - 49.01
+     - extracted vco_core, schematic blocks, ten transistor cycles
+     - met
+   * - ten_cycle_agreement
+     - ≤ 20 % of correction
+     - 1.08
+     - 6.29
+     - 0.83
+     - extracted vco_core, schematic blocks, model against the ten transistor cycles
+     - met
+   * - flow_reset
+     - ≤ 0
+     - 0
+     - –
+     - –
+     - routed logic of the stock flow
+     - met
+   * - relock_drift
+     - ≤ 0.5 %
+     - 0.2142 (temp=125)
+     - 0.2251 (temp=125)
+     - 0.207 (temp=125)
+     - model, extracted vco_core, schematic blocks
+     - met
+
 .. end of generated: results
 
 The benches print further figures that no row holds. The next table gives them
@@ -436,6 +729,157 @@ per corner from the same run. The holdover figures are at 125 °C at every
 corner.
 
 .. generated: figures
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 8
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - bench
+   * - band code nearest 2.40 GHz at vtune 0.9 V
+     - 17
+     - 11
+     - 22
+     - vco
+   * - \|Kvco\| at the lock point (MHz/V)
+     - 70.2
+     - 68.8
+     - 66.4
+     - vco
+   * - vtune input capacitance at 0.4 V (pF)
+     - 1.54
+     - 1.70
+     - 1.39
+     - vco
+   * - vtune input capacitance at 1.4 V (pF)
+     - 2.17
+     - 2.28
+     - 2.06
+     - vco
+   * - worst tank device stress: code / vtune (V)
+     - 0 / 0.4
+     - 0 / 1.4
+     - 0 / 0.4
+     - vco
+   * - vvar1/vtune at 1 MHz
+     - 0.043
+     - 0.038
+     - 0.047
+     - vco
+   * - vvar2/vtune at 1 MHz
+     - 0.013
+     - 0.017
+     - 0.008
+     - vco
+   * - VCO core power at code 16, 0.9 V (mW)
+     - 3.81
+     - 2.97
+     - 4.90
+     - vco
+   * - lowest vtune the search leaves (V)
+     - 0.631
+     - 0.665
+     - 0.592
+     - model
+   * - highest vtune the search leaves (V)
+     - 0.907
+     - 0.814
+     - 0.998
+     - model
+   * - \|Kvco\| there, low / high (MHz/V)
+     - 72.1 / 70.0
+     - 81.0 / 80.7
+     - 60.4 / 55.1
+     - model
+   * - vtune port with the tank running there, R_in low / high (kohm)
+     - 2.96 / 2.96
+     - 3.44 / 3.55
+     - 2.54 / 2.68
+     - model
+   * - vtune port with the tank running there, C low / high (pF)
+     - 1.73 / 1.88
+     - 1.89 / 1.98
+     - 1.58 / 1.79
+     - model
+   * - bandwidth, low / high (MHz)
+     - 2.11 / 2.04
+     - 2.25 / 2.23
+     - 1.82 / 1.68
+     - model
+   * - phase margin, low / high (deg)
+     - 60.7 / 59.9
+     - 57.1 / 56.3
+     - 62.4 / 61.1
+     - model
+   * - bias and core start-up (us)
+     - 0.80
+     - 1.21
+     - 0.53
+     - model
+   * - model settling time to 5 ps (us)
+     - 2.44
+     - 3.01
+     - 2.07
+     - loop
+   * - settling run length (us)
+     - 3.37
+     - 4.11
+     - 2.89
+     - loop
+   * - whole transistor run, estimated (min)
+     - 45
+     - 55
+     - 39
+     - loop
+   * - static phase offset, settling run (ps)
+     - -4.04
+     - -4.31
+     - -3.77
+     - loop
+   * - first error of the ten transistor cycles (ps)
+     - 96.4
+     - 95.4
+     - 96.7
+     - loop
+   * - correction over ten cycles, transistors / model (ps)
+     - 52.1 / 52.1
+     - 53.5 / 50.3
+     - 49.0 / 49.4
+     - loop
+   * - pump static phase offset at balance, low / high, sample 1 (ps)
+     - 5.8 / 1.0
+     - -0.9 / -4.3
+     - 8.0 / 0.1
+     - pump
+   * - pump leakage with hold, at the corner, sample 1 (nA)
+     - -0.0018
+     - -0.1662
+     - -0.0017
+     - pump
+   * - pump leakage with hold, at 125 C (nA)
+     - -0.1662
+     - -0.1662
+     - -0.1660
+     - holdover
+   * - vtune peak in the first 100 ns of a loss, 125 C (%)
+     - 0.114
+     - 0.112
+     - 0.134
+     - holdover
+   * - relock after a 5 us loss, 125 C (us)
+     - 5.54
+     - 5.54
+     - 5.54
+     - holdover
+   * - output duty cycle, nominal (%)
+     - 50.25
+     - 49.08
+     - 51.13
+     - gate
+
 .. end of generated: figures
 
 6 Tuning Curves
@@ -496,6 +940,57 @@ noise at 1 MHz against its Leeson estimate, per corner, from the model bench
 of the run of section 5. The integrated total is row jitter of section 5.
 
 .. generated: noise
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 8
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - bench
+   * - jitter from the VCO core (fs)
+     - 145
+     - 142
+     - 182
+     - model
+   * - jitter from the pump and bias (fs)
+     - 327
+     - 419
+     - 235
+     - model
+   * - jitter from the filter resistors (fs)
+     - 95
+     - 125
+     - 70
+     - model
+   * - jitter from the feed resistors (fs)
+     - 40
+     - 52
+     - 30
+     - model
+   * - jitter from vvar1 and vvar2 (fs)
+     - 90
+     - 102
+     - 80
+     - model
+   * - jitter from the divider and PFD (fs)
+     - 371
+     - 510
+     - 268
+     - model
+   * - jitter from the reference (fs)
+     - 67
+     - 66
+     - 66
+     - model
+   * - VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz)
+     - -119.9 / -122.4
+     - -119.9 / -121.2
+     - -118.6 / -123.0
+     - model
+
 .. end of generated: noise
 
 .. figure:: plots/phase_noise.png
@@ -528,11 +1023,47 @@ least 3 band steps (row tank_span).
    is not committed).
 
 .. generated: tank_run
+
+The figures come from the run of ``signoff run signoff/vco_core.toml`` in ``build/signoff/vco_core``, which ended SIGNOFF PASS.
+
 .. end of generated: tank_run
 
 The next table gives the checks and figures of the drawn tank.
 
 .. generated: tank
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - figure
+     - value
+     - run
+   * - drc
+     - pass
+     - ``signoff run signoff/vco_core.toml``, build/signoff/vco_core
+   * - lvs
+     - pass
+     - ``signoff run signoff/vco_core.toml``, build/signoff/vco_core
+   * - pex
+     - pass
+     - ``signoff run signoff/vco_core.toml``, build/signoff/vco_core
+   * - area (um²)
+     - 108987
+     - ``signoff run signoff/vco_core.toml``, build/signoff/vco_core
+   * - extracted wiring capacitance, all nets (fF)
+     - 4239
+     - ``signoff run signoff/vco_core.toml``, build/signoff/vco_core
+   * - tank_span at tt (steps, at least 3)
+     - 4.674
+     - ``signoff run signoff/vco_core.toml``, build/signoff/vco_core, extracted tank
+   * - tank_span at ss_hot (steps, at least 3)
+     - 4.199
+     - ``signoff run signoff/vco_core.toml``, build/signoff/vco_core, extracted tank
+   * - tank_span at ff_cold (steps, at least 3)
+     - 5.226
+     - ``signoff run signoff/vco_core.toml``, build/signoff/vco_core, extracted tank
+
 .. end of generated: tank
 
 10 Bring-Up Sequence
@@ -642,6 +1173,47 @@ The next table gives each sequence's status on the model and on the RTL, and
 its band, SEARCHES and lock time as model / RTL.
 
 .. generated: bringup
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 10 10 10 12
+
+   * - sequence
+     - register model
+     - RTL
+     - band
+     - SEARCHES
+     - lock (µs)
+     - reports
+   * - power up
+     - LLACLK_OK
+     - LLACLK_OK
+     - 17 / 17
+     - 1 / 1
+     - 21 / 20
+     - agree
+   * - band override
+     - LLACLK_OK
+     - LLACLK_OK
+     - 16 / 16
+     - 1 / 1
+     - 6 / 5
+     - agree
+   * - reference loss drill
+     - LLACLK_OK
+     - LLACLK_OK
+     - 16 / 16
+     - 1 / 1
+     - 6 / 5
+     - agree
+   * - output enable
+     - LLACLK_OK
+     - LLACLK_OK
+     - 16 / 16
+     - 1 / 1
+     - 0 / 0
+     - agree
+
 .. end of generated: bringup
 
 11 Unmet Items
@@ -651,12 +1223,27 @@ No release is cut while a line stands in signoff/pending. The next table
 lists every line, with its key and reason.
 
 .. generated: pending
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - key
+     - reason
+   * - crossing_duty_stretch
+     - stretch target only: at the crossings the gate bench's output duty cycle was 46.55 % at ss_passives_low mismatch sample 1 and 47.34 % at ff_hot_low sample 1, against 48 to 52 %; gate_pulse was met there (45.68 % worst against 40 %), and the duty miss is not mended
+   * - loop_pulse_gain
+     - the model bench's bandwidth and phase_margin use the pump's DC currents; on the schematic revision before the drawn tank, with the charge per cycle that pulse runs measure (24 % above DC for UP at ss_hot), ss_hot's upper vtune extreme gives 54.0 deg and 2.75 MHz, 1 deg under the 55 deg design target with both rows met; the pump's tail after each pulse is not traced; tt keeps 59.9 deg and ff_cold 62.3 deg with it (doc/notes/loop-ten-cycle-agreement.md, section 6)
+
 .. end of generated: pending
 
 The next table lists every row that the run of section 5 did not meet, with
 the figure that judged it, its corner and its status.
 
 .. generated: unmet
+
+Every row was met in that run.
+
 .. end of generated: unmet
 
 Outside the pending list, the whole transistor lock has not been run to its

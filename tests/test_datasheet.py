@@ -302,3 +302,14 @@ def test_bring_up_missing(runs):
     log.unlink()
     with pytest.raises(SystemExit, match="is missing"):
         datasheet.bring_up_table(runs[0])
+
+
+def test_stretch_samples_at_tt_alone(runs):
+    edit_values(runs[0], lambda lines: [line for line in lines
+                                        if not (line.startswith("duty_stretch,")
+                                                and not line.startswith("duty_stretch,tt "))])
+    table = tables.corner_table(tables.judge(runs[0], PENDING), CORNERS)
+    assert line_of(table, "duty_stretch")[3:5] == ["not run", "not run"]
+    edit_values(runs[0], lambda lines: [line for line in lines if not line.startswith("gate_pulse,ss_hot")])
+    with pytest.raises(SystemExit, match="gate_pulse has no figure at ss_hot"):
+        tables.corner_table(tables.judge(runs[0], PENDING), CORNERS)

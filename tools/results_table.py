@@ -31,6 +31,7 @@ BENCH_SOURCES = {
     "model":    "model, {blocks}",
     "holdover": "model, {blocks}",
     "logic":    "RTL around the model",
+    "flow":     "routed logic of the stock flow",
 }
 LOOP_SOURCES = {
     "lock_typical":        "settling run, behavioural oscillator and divider",
@@ -233,6 +234,9 @@ def corner_cell(result, corner, names):
     if not result.records:
         return "not measured"
     found = [record for record in result.records if record["where"].split()[0] == corner]
+    # The sign-off runs a stretch row's mismatch samples at tt alone.
+    if not found and result.row.get("stretch"):
+        return "not run"
     if not found:
         fail(f"row {result.name} has no figure at {corner}")
     value, where, _ = worst(result.row, found)

@@ -67,3 +67,7 @@ Candidates for the next cut, not tried: a single balance run for the pump's seco
 8. The CI run of revision 46e093c, the first with the gate bench's 2 ps step, passed in 3292 s (55 minutes), under the 60-minute limit; the cuts listed as candidates in item 7 were not needed for it and stay untried.
 
 9. The drawn tank adds its own configuration, run beside the loop's by `make signoff`: DRC, LVS and extraction take about a minute, and the tank bench runs 32 decks a corner, one a band with the three vtune points in turn (about 530 core-seconds over the three corners on an idle machine). Every loop bench now simulates the extracted vco_core. The clean-clone rehearsal of revision 90ad8cb printed CI time: 3655 s, with three whole transistor lock runs (two ngspice runs each) beside it for its first 20 to 41 minutes; the loop configuration's spec check took 3285 s and its faults 328 s.
+
+10. The CI run of revision f7c1caf with the drawn tank passed in 3944 s (66 minutes). The logic's flow bench, the register cases and the bring-up replay then came in. The flow bench took about 6 minutes on an idle machine with 2 cores, but in the clean-clone rehearsal of revision 3a5614f, started with every other bench, its detailed routing had not finished after 30 minutes and the bench's time-out ended it, so its rows would have failed. The bench now has the 110 minutes of the other chains, and the rehearsal was started again from the next revision.
+
+11. The rehearsal of revision 7ee2de4 (from 05:40 UTC, with a release run of signoff/vco_core.toml at nice 10 beside it for its first 36 minutes) printed CI time: 4440 s (74 minutes). The spec check took 4020 s, every row met at every corner, and the four CI faults 377 s, all caught. The pump's mismatch samples and the holdover bench, at nice 10, ended last, 67 minutes after the start, and the flow bench's flow took 32.6 minutes beside the other benches against about 6 on an idle machine. CI is over its 60 minutes, and the cuts of the sign-off's CPU time are the next change.
