@@ -71,7 +71,7 @@ def test_rows_at_each_corner(runs):
     assert line_of(table, "lock_corners")[5] == (
         "extracted vco_core, schematic blocks, settling run, behavioural oscillator and divider")
     assert line_of(table, "flow_setup")[2:] == [
-        "not measured", "–", "–", "–",
+        "not measured", "–", "–", "routed logic of the stock flow",
         "pending: the stock OpenROAD flow script for the logic is not built yet"]
 
 
