@@ -75,6 +75,18 @@ static int id_matches(const llaclk_bus *bus, llaclk_report *report)
     return report->id_word == LLACLK_ID_VALUE;
 }
 
+static llaclk_status begin(const llaclk_bus *bus, int arguments_valid, llaclk_report *report)
+{
+    if (report == NULL)
+        return LLACLK_ERR_ARGUMENT;
+    *report = (llaclk_report){0};
+    if (!bus_ready(bus) || !arguments_valid)
+        return LLACLK_ERR_ARGUMENT;
+    if (!id_matches(bus, report))
+        return LLACLK_ERR_ID;
+    return LLACLK_OK;
+}
+
 static void note_start(const llaclk_bus *bus, llaclk_report *report)
 {
     read_status(bus, report);
@@ -128,15 +140,11 @@ static llaclk_status wait_lock(const llaclk_bus *bus, uint32_t timeout_us,
 llaclk_status llaclk_power_up(const llaclk_bus *bus, uint32_t timeout_us,
                               llaclk_report *report)
 {
+    llaclk_status result = begin(bus, 1, report);
     uint32_t ctrl;
 
-    if (report == NULL)
-        return LLACLK_ERR_ARGUMENT;
-    *report = (llaclk_report){0};
-    if (!bus_ready(bus))
-        return LLACLK_ERR_ARGUMENT;
-    if (!id_matches(bus, report))
-        return LLACLK_ERR_ID;
+    if (result != LLACLK_OK)
+        return result;
 
     ctrl = read_ctrl(bus, report) & ~LLACLK_CTRL_OUT_EN;
     if (ctrl & LLACLK_CTRL_ENABLE) {
@@ -158,15 +166,10 @@ llaclk_status llaclk_power_up(const llaclk_bus *bus, uint32_t timeout_us,
 llaclk_status llaclk_band_override(const llaclk_bus *bus, uint32_t code,
                                    uint32_t timeout_us, llaclk_report *report)
 {
-    llaclk_status result;
+    llaclk_status result = begin(bus, code < LLACLK_BANDS, report);
 
-    if (report == NULL)
-        return LLACLK_ERR_ARGUMENT;
-    *report = (llaclk_report){0};
-    if (!bus_ready(bus) || code >= LLACLK_BANDS)
-        return LLACLK_ERR_ARGUMENT;
-    if (!id_matches(bus, report))
-        return LLACLK_ERR_ID;
+    if (result != LLACLK_OK)
+        return result;
     if (!(read_ctrl(bus, report) & LLACLK_CTRL_ENABLE))
         return LLACLK_ERR_NOT_ENABLED;
     note_start(bus, report);
@@ -199,15 +202,11 @@ llaclk_status llaclk_reference_loss_drill(const llaclk_bus *bus, uint32_t loss_u
     uint32_t removed = 0u;
     int lost = 0;
     int held = 0;
-    llaclk_status result;
+    llaclk_status result = begin(bus, bus != NULL && bus->reference != NULL && loss_us != 0u,
+                                 report);
 
-    if (report == NULL)
-        return LLACLK_ERR_ARGUMENT;
-    *report = (llaclk_report){0};
-    if (!bus_ready(bus) || bus->reference == NULL || loss_us == 0u)
-        return LLACLK_ERR_ARGUMENT;
-    if (!id_matches(bus, report))
-        return LLACLK_ERR_ID;
+    if (result != LLACLK_OK)
+        return result;
     note_start(bus, report);
     if (report->status_word & LLACLK_STATUS_CLK_DEAD)
         return LLACLK_ERR_CLOCK_DEAD;
@@ -253,15 +252,11 @@ llaclk_status llaclk_reference_loss_drill(const llaclk_bus *bus, uint32_t loss_u
 
 llaclk_status llaclk_output_enable(const llaclk_bus *bus, llaclk_report *report)
 {
+    llaclk_status result = begin(bus, 1, report);
     uint32_t ctrl;
 
-    if (report == NULL)
-        return LLACLK_ERR_ARGUMENT;
-    *report = (llaclk_report){0};
-    if (!bus_ready(bus))
-        return LLACLK_ERR_ARGUMENT;
-    if (!id_matches(bus, report))
-        return LLACLK_ERR_ID;
+    if (result != LLACLK_OK)
+        return result;
     note_start(bus, report);
     read_events(bus, report);
     if (report->status_word & LLACLK_STATUS_CLK_DEAD)
