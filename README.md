@@ -211,6 +211,8 @@ The last CI run (`.ci/run` on the CI machine, revision f7c1caf, the first with t
 
 The loop configuration plants six faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs four of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. tests/faults/logic_relock_strobe.patch sends RELOCK from the register block to clk_div as a strobe one pclk cycle long instead of a toggle, so a RELOCK written while the divider is held and clk_div is stopped is lost, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md. signoff/vco_core.toml plants one layout fault, tests/faults/bank_unit_via_missing.patch, which leaves out the via2 between bit 0's only unit and its switch-node buses in layout/bank.py, so that LVS of the drawn tank must fail, and it does (20 s in the rehearsal).
 
+`signoff run signoff/vco_core.toml --release` was run from revision 7ee2de4 in a clean clone on this machine, alone from 06:58 UTC, and printed SIGNOFF PASS vco_core (lock, drc, lvs, pex, spec with tank_span at every corner, and the layout fault caught; lef, rebuilt and goals not applicable). A first release run of the tank, started at nice 10 beside the CI rehearsal, printed SIGNOFF FAIL because its tank bench had not finished within its 30-minute time-out under that load, and is not counted. `signoff run signoff/llaclk.toml --release` has not been run from this revision. It runs the whole spec check, which took 67 minutes in the CI rehearsal, and all six faults, two of which rerun the vco and model benches at every corner, and that much machine time was not left after the rehearsal. Note that signoff/pending still holds crossing_duty_stretch and loop_pulse_gain, so no release is cut from this revision either way.
+
 ## 3 Benches, model and logic
 
 The next table lists the benches of signoff/llaclk.toml.
