@@ -10,6 +10,8 @@ import pathlib
 import pickle
 import sys
 
+from llaclk import registers
+
 ROOT    = pathlib.Path(__file__).resolve().parents[2]
 RTL     = ROOT / "rtl"
 TESTS   = ROOT / "tests" / "cocotb"
@@ -96,21 +98,25 @@ def read_records(path):
 # Register map of llaclk_logic
 # ------------------------------------------------------------------------------
 
-ID, CTRL, CMD, STATUS, EVENTS, COUNT, COMPARE = range(0x00, 0x1C, 4)
-UNMAPPED    = tuple(range(0x1C, 0x40, 4))
-RESET_WORDS = {ID: 0x11AC0100, CTRL: 0x00001000, CMD: 0, STATUS: 0x00001000,
-               EVENTS: 0, COUNT: 0, COMPARE: 0}
+# The offsets and fields are those of the register model.
+ID, CTRL, CMD, STATUS, EVENTS, COUNT, COMPARE = registers.MAPPED
+UNMAPPED    = tuple(range(COMPARE + 4, registers.ADDRESS_SPAN, 4))
+RESET_WORDS = {ID: registers.ID_VALUE, CTRL: registers.CTRL_RESET, CMD: 0,
+               STATUS: registers.STATUS_RESET, EVENTS: 0, COUNT: 0, COMPARE: 0}
 NAMES       = {ID: "ID", CTRL: "CTRL", CMD: "CMD", STATUS: "STATUS",
                EVENTS: "EVENTS", COUNT: "COUNT", COMPARE: "COMPARE"}
 
-ENABLE      = 1 << 0
-OUT_EN      = 1 << 1
-OVERRIDE    = 1 << 2
-RELOCK      = 1 << 0
-CTRL_MASK   = 0x00001F07
-STATUS_MASK = 0x000F1F7F
-EVENT_BITS  = {"LOCKED": 0, "UNLOCKED": 1, "HOLDOVER": 2, "REF_LOST": 3,
-               "CAL_FAIL": 4, "CLK_DEAD": 5, "SEARCH": 6}
+ENABLE      = registers.CTRL_ENABLE
+OUT_EN      = registers.CTRL_OUT_EN
+OVERRIDE    = registers.CTRL_OVERRIDE
+RELOCK      = registers.CMD_RELOCK
+CTRL_MASK   = registers.CTRL_MASK
+STATUS_MASK = (registers.STATE_MASK | registers.STATUS_LOCK | registers.STATUS_CAL_FAIL
+               | registers.STATUS_REF_LOST | registers.STATUS_CLK_DEAD
+               | registers.BAND_MASK | registers.SEARCHES_MASK)
+EVENT_BITS  = {name: getattr(registers, f"EVENT_{name}").bit_length() - 1
+               for name in ("LOCKED", "UNLOCKED", "HOLDOVER", "REF_LOST", "CAL_FAIL",
+                            "CLK_DEAD", "SEARCH")}
 
 
 def _word(word):
