@@ -909,8 +909,8 @@ CORNER=tt`` on the schematic of the revision before the tank was drawn, with
 the estimated wire loads of cells/levels. It settles to a static phase offset
 of 5.74 ps and stays within 5 ps of its end after 1.67 µs, against the
 model's 2.33 µs. The same lock on the extracted tank has not been run to its
-end, because the runs started beside the last CI rehearsal were stopped before
-their lock transients began (README, section 1.2).
+end, because the runs started beside the clean-clone rehearsal of revision
+90ad8cb were stopped before their lock transients began (README, section 1.2).
 
 .. figure:: plots/lock_tt.png
    :alt: Phase error and vtune of the whole transistor lock at tt
