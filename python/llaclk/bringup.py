@@ -7,6 +7,8 @@ import pathlib
 import shutil
 import subprocess
 
+from llaclk import registers
+
 ROOT    = pathlib.Path(__file__).resolve().parents[2]
 SOURCE  = ROOT / "sw" / "llaclk.c"
 LIBRARY = "libllaclk.so"
@@ -232,7 +234,9 @@ def bring_up(library, target, reports=None):
 # Agreement of two runs
 # ------------------------------------------------------------------------------
 
-STATUS_BITS  = {"lock": 3, "cal_fail": 4, "ref_lost": 5, "clk_dead": 6}
+STATUS_BITS  = {name: mask.bit_length() - 1 for name, mask in (
+    ("lock", registers.STATUS_LOCK), ("cal_fail", registers.STATUS_CAL_FAIL),
+    ("ref_lost", registers.STATUS_REF_LOST), ("clk_dead", registers.STATUS_CLK_DEAD))}
 EQUAL_FIELDS = ("status", "state", "band", "searches", *STATUS_BITS, "events_word",
                 "ctrl_word")
 TIME_FIELDS  = ("elapsed_us", "flagged_us", "lock_us")

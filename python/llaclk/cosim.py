@@ -135,9 +135,16 @@ def control_word(enable=False, out_en=False, override=False, code=16):
 def status_fields(word):
     """STATUS word as its fields."""
     word = _word(word)
-    return {"state": word & 7, "lock": word >> 3 & 1, "cal_fail": word >> 4 & 1,
-            "ref_lost": word >> 5 & 1, "clk_dead": word >> 6 & 1,
-            "band": word >> 8 & 31, "searches": word >> 16 & 15}
+
+    def flag(mask):
+        return int(bool(word & mask))
+
+    return {"state": word & registers.STATE_MASK, "lock": flag(registers.STATUS_LOCK),
+            "cal_fail": flag(registers.STATUS_CAL_FAIL),
+            "ref_lost": flag(registers.STATUS_REF_LOST),
+            "clk_dead": flag(registers.STATUS_CLK_DEAD),
+            "band": (word & registers.BAND_MASK) >> registers.BAND_SHIFT,
+            "searches": (word & registers.SEARCHES_MASK) >> registers.SEARCHES_SHIFT}
 
 
 def event_names(word):
