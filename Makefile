@@ -14,7 +14,7 @@ TANK_RUN := build/signoff/vco_core
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test tables layout sw flow signoff sim logic logic-table plots results datasheet crossings lock-whole lock clean
+.PHONY: all venv test tables layout sw flow signoff sim logic logic-table plots results cpu datasheet crossings lock-whole lock clean
 
 all: tables signoff
 
@@ -98,6 +98,10 @@ lock-whole: venv layout
 # README results table from the last sign-off run
 results: venv
 	$(VPY) tools/results_table.py $(RUN) $(TANK_RUN) README.md
+
+# Core-seconds of the last sign-off run by bench, corner and fault
+cpu: venv
+	$(VPY) tools/cpu_table.py $(RUN) $(TANK_RUN)
 
 # Datasheet tables from the last sign-off run
 datasheet: venv

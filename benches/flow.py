@@ -279,6 +279,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench.count_cpu("flow", tool="yosys, openroad and iverilog")
     try:
         sys.exit(main())
     except (bench.BenchError, cosim.CosimError) as error:

@@ -365,4 +365,5 @@ def main():
 
 
 if __name__ == "__main__":
+    bench.count_cpu("gate")
     main()

@@ -196,6 +196,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench.count_cpu("holdover")
     try:
         sys.exit(main())
     except (bench.BenchError, cosim.CosimError) as error:

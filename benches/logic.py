@@ -182,4 +182,5 @@ def main():
 
 
 if __name__ == "__main__":
+    bench.count_cpu("logic", tool="iverilog, vvp and gcc")
     sys.exit(main())

@@ -786,4 +786,5 @@ def main():
 
 
 if __name__ == "__main__":
+    bench.count_cpu(sys.argv[1] if len(sys.argv) > 1 else "loop")
     sys.exit(main())

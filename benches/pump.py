@@ -473,4 +473,5 @@ def main():
 
 
 if __name__ == "__main__":
+    bench.count_cpu("pump")
     sys.exit(main())

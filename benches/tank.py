@@ -5,7 +5,6 @@
 
 import concurrent.futures
 import pathlib
-import resource
 import sys
 import time
 
@@ -63,13 +62,13 @@ def main():
         print(f"tank: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"tank: {len(frequency)} points, ngspice {usage.ru_utime + usage.ru_stime:.0f} "
-          f"core-seconds, {time.monotonic() - started:.0f} s", file=sys.stderr)
+    print(f"tank: {len(frequency)} points in {time.monotonic() - started:.0f} s",
+          file=sys.stderr)
     for name, form in FIGURES:
         print(f"{name} = {form.format(values[name])}")
     return 0
 
 
 if __name__ == "__main__":
+    bench.count_cpu("tank")
     sys.exit(main())

@@ -170,4 +170,5 @@ def main():
 
 
 if __name__ == "__main__":
+    bench.count_cpu("vco")
     sys.exit(main())

@@ -2,8 +2,12 @@
 # bench.py  Sign-off environment and deck preamble for every bench
 # ------------------------------------------------------------------------------
 
+import atexit
 import os
 import pathlib
+import resource
+import sys
+import time
 from dataclasses import dataclass
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -97,3 +101,22 @@ def preamble(corner, levels=(), klu=True):
         lines.append(".option klu")
     return "\n".join(lines) + "\n"
 
+
+
+def count_cpu(name, tool="ngspice"):
+    """Print the core-seconds of the bench's finished child runs at exit.
+
+    The line is the last one the bench writes to stderr, after its figures
+    and on a failure too, so that the sign-off's CPU can be tabled by bench,
+    corner and fault from the command logs. A run ended by a signal prints
+    nothing, and the table then names its log as uncounted.
+    """
+    started = time.monotonic()
+
+    def report():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        sys.stdout.flush()
+        print(f"{name}: {tool} {usage.ru_utime + usage.ru_stime:.0f} core-seconds, "
+              f"{time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+
+    atexit.register(report)
