@@ -48,7 +48,8 @@ def tuning(corner, folder, pool):
     known = {}
 
     def frequency(code, vtune):
-        f_hz = float(vco.oscillation(corner, folder / "vco", code, vtune).f_hz)
+        f_hz = float(vco.oscillation(corner, folder / "vco", code, vtune,
+                                     timing=vco.SWEEP).f_hz)
         known[(code, vtune)] = f_hz
         return f_hz
 
@@ -56,7 +57,9 @@ def tuning(corner, folder, pool):
     codes = [c for c in range(point.code - NEAR_CODES, point.code + NEAR_CODES + 1)
              if c in vco.CODES]
     needed = [(c, v) for c in codes for v in vco.VTUNE_WINDOW if (c, v) not in known]
-    list(pool.map(lambda p: frequency(*p), needed))
+    found = vco.oscillations(corner, folder / "vco", needed, pool,
+                             size=len(vco.VTUNE_WINDOW))
+    known.update({key: float(result.f_hz) for key, result in found.items()})
 
     rows = [[c, v, f] for (c, v), f in sorted(known.items()) if c in codes]
     for vtune in vco.VTUNE_WINDOW:

@@ -29,13 +29,9 @@ FAILURES = (bench.BenchError, spice.SpiceError, ValueError)
 # ------------------------------------------------------------------------------
 
 def sweep(corner, pool):
-    """Every band at the window points, one run a band, {(code, vtune): f_hz}."""
-    def run(code):
-        return vco.band_oscillations(corner, corner.folder, code, level=vco.TANK)
-
-    return {(code, vtune): result.f_hz
-            for code, results in zip(vco.CODES, pool.map(run, vco.CODES))
-            for vtune, result in results.items()}
+    """Every band at the window points, {(code, vtune): f_hz}."""
+    results = vco.sweep(corner, corner.folder, pool, level=vco.TANK, grid=False)
+    return {point: result.f_hz for point, result in results.items()}
 
 
 def figures(frequency):

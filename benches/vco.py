@@ -109,7 +109,8 @@ def run(corner, folder, pool):
     searched = {}
 
     def search(code, vtune):
-        searched[code, vtune] = vco.oscillation(corner, folder, code, vtune)
+        searched[code, vtune] = vco.oscillation(corner, folder, code, vtune,
+                                                timing=vco.SWEEP)
         return searched[code, vtune].f_hz
 
     try:

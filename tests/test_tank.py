@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
-# test_tank.py  Tests of the tank level and the one-run band decks
+# test_tank.py  Tests of the tank level and the point decks
 # ------------------------------------------------------------------------------
 
 import pytest
 
 from llaclk import bench, vco
-from test_vco import corner, waveform
+from test_vco import Pool, corner, waveform
 
 STATE = vco.StartState(0.61234, 0.7)
 
@@ -57,27 +57,60 @@ def test_tank_start_deck_starts_the_core_at_its_path(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Band decks
+# Point decks
 # ------------------------------------------------------------------------------
 
-def test_band_deck_restarts_each_point_from_the_start_state(tmp_path):
-    deck = vco.band_deck(corner(tmp_path), 7, vco.VTUNE_WINDOW, state=STATE, level=vco.TANK)
+POINTS = [(7, 0.4), (7, 0.9), (7, 1.4), (8, 0.4), (24, 0.4)]
+
+
+def test_points_deck_restarts_each_point_from_the_start_state(tmp_path):
+    deck = vco.points_deck(corner(tmp_path), POINTS, vco.SWEEP, state=STATE, level=vco.TANK)
     control = deck.split(".control\n")[1]
-    stop, start = vco.SETTLE + vco.WINDOW, vco.SETTLE
+    stop, start = vco.SWEEP_SETTLE + vco.SWEEP_WINDOW, vco.SWEEP_SETTLE
     tran = f"tran {vco.STEP:.4e} {stop:.4e} {start:.4e} {vco.STEP:.4e}"
-    assert control.count(tran) == 3
+    assert control.count(tran) == len(POINTS)
     assert "vtune vtune 0 0.4000\n" in deck
-    assert control.index("alter vtune dc = 0.9000") < control.index("alter vtune dc = 1.4000")
-    assert control.count("alter ") == 2
-    for vtune in vco.VTUNE_WINDOW:
-        assert f"wrdata {vco.band_data(vtune)} " in control
+    assert "vb0   b0_drive   0  1.8000" in deck and "vb3   b3_drive   0  0.0000" in deck
+    for code, vtune in POINTS:
+        assert f"wrdata {vco.point_data(code, vtune)} " in control
     assert ".ic v(xcore.tailgate)=0.61234" in deck
     assert vco.spice.SINGLE_THREAD.search(deck)
 
 
-def band_runs(monkeypatch, tmp_path, unsettled):
-    """band_oscillations() with spice replaced: the band run leaves the
-    vtunes in unsettled drifting, and every single-point run settles."""
+def test_points_deck_alters_only_what_changes(tmp_path):
+    deck = vco.points_deck(corner(tmp_path), POINTS, state=STATE, level=vco.TANK)
+    control = deck.split(".control\n")[1]
+    alters = [line for line in control.splitlines() if line.startswith("alter")]
+    # 7 to 8 sets bit 3 and clears bits 0 to 2, 8 to 24 sets bit 4
+    assert alters == ["alter vtune dc = 0.9000", "alter vtune dc = 1.4000",
+                      "alter vb0 dc = 0.0000", "alter vb1 dc = 0.0000",
+                      "alter vb2 dc = 0.0000", "alter vb3 dc = 1.8000",
+                      "alter vtune dc = 0.4000", "alter vb4 dc = 1.8000"]
+    for code, vtune in POINTS[1:]:
+        wrdata = control.index(f"wrdata {vco.point_data(code, vtune)} ")
+        assert control.rindex("tran ", 0, wrdata) > control.rindex("alter ", 0, wrdata)
+
+
+def test_sweep_timing_keeps_the_drift_limit():
+    assert vco.SWEEP.settled_hz / vco.SWEEP.window == pytest.approx(
+        vco.FULL.settled_hz / vco.FULL.window)
+    assert vco.FULL.settled_hz == vco.SETTLED_HZ
+
+
+def test_short_window_fails_the_drift_that_fails_the_full_one():
+    # 400 MHz/us parts the halves of 8 ns by 1.6 MHz and those of 4 ns by 0.8 MHz
+    full = waveform(chirp=4e14)
+    short = waveform(chirp=4e14, duration=vco.SWEEP_WINDOW)
+    with pytest.raises(vco.NotSettled):
+        vco.read_oscillation(full, 1.8)
+    with pytest.raises(vco.NotSettled):
+        vco.read_oscillation(short, 1.8, settled_hz=vco.SWEEP.settled_hz)
+    vco.read_oscillation(short, 1.8)
+
+
+def point_runs(monkeypatch, tmp_path, unsettled):
+    """oscillations() with spice replaced: the deck leaves the points in
+    unsettled drifting, and every single-point run settles."""
     runs = []
     monkeypatch.setattr(vco, "start_state", lambda corner, level=vco.VCO: STATE)
 
@@ -86,43 +119,47 @@ def band_runs(monkeypatch, tmp_path, unsettled):
         return tmp_path / name / f"{name}.log"
 
     def read(path):
-        drifting = path.name in {vco.band_data(vtune) for vtune in unsettled}
-        return tank_waveform(chirp=5e16 if drifting else 0.0)
+        drifting = path.name in {vco.point_data(*point) for point in unsettled}
+        return tank_waveform(chirp=5e16 if drifting else 0.0,
+                             duration=vco.SWEEP_WINDOW)
 
     monkeypatch.setattr(vco.spice, "run", run)
     monkeypatch.setattr(vco.spice, "read_wrdata", read)
     return runs
 
 
-def test_band_oscillations_settled_band_runs_once(monkeypatch, tmp_path):
-    runs = band_runs(monkeypatch, tmp_path, ())
-    results = vco.band_oscillations(corner(tmp_path), tmp_path, 3, level=vco.TANK)
-    assert sorted(results) == list(vco.VTUNE_WINDOW)
-    assert runs == [("code03", pytest.approx(vco.SETTLE))]
+def test_oscillations_run_size_points_to_a_deck(monkeypatch, tmp_path):
+    runs = point_runs(monkeypatch, tmp_path, ())
+    results = vco.oscillations(corner(tmp_path), tmp_path, POINTS, Pool(),
+                               level=vco.TANK, size=3)
+    assert list(results) == POINTS
+    assert runs == [("code07_vt0400_to_code07_vt1400", pytest.approx(vco.SWEEP_SETTLE)),
+                    ("code08_vt0400_to_code24_vt0400", pytest.approx(vco.SWEEP_SETTLE))]
 
 
-def test_band_oscillations_slow_point_runs_alone_with_longer_settle(monkeypatch, tmp_path):
-    runs = band_runs(monkeypatch, tmp_path, (0.9,))
-    results = vco.band_oscillations(corner(tmp_path), tmp_path, 3, level=vco.TANK)
-    assert results[0.9].f_hz == pytest.approx(2.4e9, rel=1e-4)
-    assert [name for name, _ in runs] == ["code03", "code03_vt0900_settle48ns"]
+def test_oscillations_slow_point_runs_alone_with_longer_settle(monkeypatch, tmp_path):
+    runs = point_runs(monkeypatch, tmp_path, [(7, 0.9)])
+    results = vco.oscillations(corner(tmp_path), tmp_path, POINTS, Pool(), level=vco.TANK)
+    assert results[7, 0.9].f_hz == pytest.approx(2.4e9, rel=1e-4)
+    assert [name for name, _ in runs] == ["code07_vt0400_to_code24_vt0400",
+                                          "code07_vt0900_settle48ns"]
     assert runs[1][1] == pytest.approx(vco.SETTLE_RETRIES[0])
 
 
-def test_band_oscillations_failing_run_is_raised(monkeypatch, tmp_path):
-    band_runs(monkeypatch, tmp_path, ())
+def test_oscillations_failing_run_is_raised(monkeypatch, tmp_path):
+    point_runs(monkeypatch, tmp_path, ())
 
     def failed(deck, folder, name):
         raise vco.spice.SpiceError("timestep too small")
 
     monkeypatch.setattr(vco.spice, "run", failed)
     with pytest.raises(vco.spice.SpiceError):
-        vco.band_oscillations(corner(tmp_path), tmp_path, 3, level=vco.TANK)
+        vco.oscillations(corner(tmp_path), tmp_path, POINTS, Pool(), level=vco.TANK)
 
 
-def test_band_oscillations_read_garbled_run_fails(monkeypatch, tmp_path):
-    band_runs(monkeypatch, tmp_path, ())
+def test_oscillations_read_garbled_run_fails(monkeypatch, tmp_path):
+    point_runs(monkeypatch, tmp_path, ())
     monkeypatch.setattr(vco.spice, "read_wrdata",
                         lambda path: tank_waveform(amplitude=0.1))
     with pytest.raises(bench.BenchError):
-        vco.band_oscillations(corner(tmp_path), tmp_path, 3, level=vco.TANK)
+        vco.oscillations(corner(tmp_path), tmp_path, POINTS, Pool(), level=vco.TANK)

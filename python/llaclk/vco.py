@@ -51,8 +51,23 @@ KICK           = 0.1
 MIN_AMPLITUDE  = 0.3
 
 # The varactor feeds keep drifting by up to half a megahertz over the next
-# 80 ns, so the two halves of the window need only agree to this.
+# 80 ns, so the two halves of WINDOW need only agree to this. A shorter
+# window takes a part in proportion, so that the same drift fails it.
 SETTLED_HZ     = 1e6
+
+# The tuning sweeps of the vco, tank and holdover benches settle for 6 ns
+# and count over 4 ns. In 100 ns runs of the vco bench's decks from the
+# rehearsal of revision 7ee2de4 (codes 0 at 0.4 and 1.4 V, 16 at 0.9 V and
+# 31 at 1.4 V, at tt, ss_hot and ff_cold) they read within 0.22 MHz of
+# SETTLE and WINDOW, and the window halves within 0.21 MHz of each other.
+# The varactor gates' mean still falls after the start, so their peak reads
+# up to 7.3 mV higher (code 0 at 1.4 V, ss_hot; 4.5 mV at tt). The other
+# users keep SETTLE and WINDOW.
+SWEEP_SETTLE   = 6e-9
+SWEEP_WINDOW   = 4e-9
+# Points run one after another in one deck, so that the netlist and models
+# are read once for them (about 1.4 s a deck).
+DECK_POINTS    = 12
 
 # ------------------------------------------------------------------------------
 # Circuit around the core
@@ -152,6 +167,22 @@ class LockPoint(NamedTuple):
     code: int
     vtune: float
     kvco: float
+
+
+class Timing(NamedTuple):
+    """Settle and window of an oscillation run, and the longer settles of
+    a point whose window halves disagree."""
+    settle: float
+    window: float
+    retries: tuple = SETTLE_RETRIES
+
+    @property
+    def settled_hz(self):
+        return SETTLED_HZ * self.window / WINDOW
+
+
+FULL           = Timing(SETTLE, WINDOW)
+SWEEP          = Timing(SWEEP_SETTLE, SWEEP_WINDOW)
 
 
 class LockError(bench.BenchError):
@@ -326,40 +357,50 @@ def run_lines(saves, stop, start, data):
                                  f"wrdata {data} {saves}"])
 
 
-def oscillation_deck(corner, code, vtune, settle=SETTLE, state=None, level=VCO):
-    """Settled oscillation over WINDOW from the start state."""
+def oscillation_deck(corner, code, vtune, settle=SETTLE, state=None, level=VCO,
+                     window=WINDOW):
+    """Settled oscillation over window from the start state."""
     saves = " ".join(oscillation_saves(level))
     return f"""\
 * {level.name} oscillation, code {code}, vtune {vtune:.3f} V, corner {corner.name}
 {level.circuit(corner, code, f"vtune vtune 0 {vtune:.4f}")}
 * The kick unbalances the tank at the operating point so that it starts.
 {start_lines(corner, state, core=level.core)}
-{run_lines(saves, settle + WINDOW, f"{settle:.4e}", "oscillation.dat")}"""
+{run_lines(saves, settle + window, f"{settle:.4e}", "oscillation.dat")}"""
 
 
-def band_data(vtune):
-    return f"oscillation_vt{round(vtune * 1000):04d}.dat"
+def point_data(code, vtune):
+    return f"oscillation_{point_name(code, vtune)}.dat"
 
 
-def band_deck(corner, code, vtunes, settle=SETTLE, state=None, level=VCO):
-    """Settled oscillation of one band over WINDOW at each of vtunes in turn.
+def points_deck(corner, points, timing=FULL, state=None, level=VCO):
+    """Settled oscillation at each (code, vtune) of points in turn.
 
-    Each transient after an alter starts again from the operating point at
-    the new vtune with the .ic lines applied, so every point starts from the
-    start state exactly as a deck of its own would, and only the netlist is
-    read once.
+    The band bits and vtune change by alter, and each transient starts again
+    from the operating point with the .ic lines applied, so every point
+    starts from the start state exactly as a deck of its own would, and only
+    the netlist is read once.
     """
     saves = " ".join(oscillation_saves(level))
+    first_code, first_vtune = points[0]
+    stop, settle = timing.settle + timing.window, timing.settle
     runs = []
-    for index, vtune in enumerate(vtunes):
-        if index:
+    previous = points[0]
+    for code, vtune in points:
+        for bit in range(5):
+            if (code >> bit) & 1 != (previous[0] >> bit) & 1:
+                volts = corner.vdd if (code >> bit) & 1 else 0.0
+                runs.append(f"alter vb{bit} dc = {volts:.4f}")
+        if vtune != previous[1]:
             runs.append(f"alter vtune dc = {vtune:.4f}")
-        runs.append(f"tran {STEP:.4e} {settle + WINDOW:.4e} {settle:.4e} {STEP:.4e}")
-        runs.append(f"wrdata {band_data(vtune)} {saves}")
-    volts = ", ".join(f"{vtune:.3f}" for vtune in vtunes)
+        runs.append(f"tran {STEP:.4e} {stop:.4e} {settle:.4e} {STEP:.4e}")
+        runs.append(f"wrdata {point_data(code, vtune)} {saves}")
+        previous = code, vtune
+    last_code, last_vtune = points[-1]
     return f"""\
-* {level.name} oscillation, code {code}, vtune {volts} V, corner {corner.name}
-{level.circuit(corner, code, f"vtune vtune 0 {vtunes[0]:.4f}")}
+* {level.name} oscillation, {len(points)} points from code {first_code} at \
+{first_vtune:.3f} V to code {last_code} at {last_vtune:.3f} V, corner {corner.name}
+{level.circuit(corner, first_code, f"vtune vtune 0 {first_vtune:.4f}")}
 * The kick unbalances the tank at the operating point so that it starts.
 {start_lines(corner, state, core=level.core)}
 {control_lines(saves, runs)}"""
@@ -442,10 +483,11 @@ print load_out
 # ------------------------------------------------------------------------------
 
 class NotSettled(bench.BenchError):
-    """The two halves of the window disagree by more than SETTLED_HZ."""
+    """The two halves of the window disagree by more than the timing allows."""
 
 
-def read_oscillation(data, vdd, name="oscillation", level=VCO):
+def read_oscillation(data, vdd, name="oscillation", level=VCO,
+                     settled_hz=SETTLED_HZ):
     """Frequency, swing, common mode, varactor and device stress, core power
     and the tail gate's mean offset from the mirror."""
     columns = ["time"] + oscillation_saves(level)
@@ -475,7 +517,7 @@ def read_oscillation(data, vdd, name="oscillation", level=VCO):
     half = edges.size // 2
     f_early = half / (edges[half] - edges[0])
     f_late = (edges.size - 1 - half) / (edges[-1] - edges[half])
-    if abs(f_late - f_early) > SETTLED_HZ:
+    if abs(f_late - f_early) > settled_hz:
         raise NotSettled(f"{name}: not settled, {f_early / 1e9:.5f} GHz "
                                f"then {f_late / 1e9:.5f} GHz")
 
@@ -542,42 +584,63 @@ def worst_stress(stresses):
     return max(stresses.items(), key=lambda item: item[1].volts)
 
 
-def oscillation(corner, folder, code, vtune, level=VCO,
-                settles=(SETTLE,) + SETTLE_RETRIES):
+def oscillation(corner, folder, code, vtune, level=VCO, timing=FULL,
+                settles=None):
+    """Oscillation at one point, run again with each of timing.retries in
+    turn while its window halves disagree. settles replaces the settles
+    tried."""
     name = point_name(code, vtune)
     state = start_state(corner, level)
+    if settles is None:
+        settles = (timing.settle,) + tuple(timing.retries)
     for attempt, settle in enumerate(settles):
-        run = name if settle == SETTLE else f"{name}_settle{settle * 1e9:.0f}ns"
-        log = spice.run(oscillation_deck(corner, code, vtune, settle, state, level),
-                        pathlib.Path(folder) / run, run)
+        run = name if settle == timing.settle else f"{name}_settle{settle * 1e9:.0f}ns"
+        deck = oscillation_deck(corner, code, vtune, settle, state, level, timing.window)
+        log = spice.run(deck, pathlib.Path(folder) / run, run)
         try:
             return read_oscillation(spice.read_wrdata(log.parent / "oscillation.dat"),
-                                    corner.vdd, run, level)
+                                    corner.vdd, run, level, timing.settled_hz)
         except NotSettled:
             if attempt == len(settles) - 1:
                 raise
 
 
-def band_oscillations(corner, folder, code, vtunes=VTUNE_WINDOW, level=VCO):
-    """{vtune: Oscillation} of one band, from one run of band_deck.
+def deck_name(points):
+    first, last = point_name(*points[0]), point_name(*points[-1])
+    return first if len(points) == 1 else f"{first}_to_{last}"
 
-    A point that has not settled after SETTLE runs again on its own with
-    each of SETTLE_RETRIES in turn.
+
+def oscillations(corner, folder, points, pool, timing=SWEEP, level=VCO,
+                 size=DECK_POINTS):
+    """{(code, vtune): Oscillation} of points, run size to a deck through pool.
+
+    A point that has not settled runs again on its own with each of
+    timing.retries in turn.
     """
-    name = f"code{code:02d}"
+    folder = pathlib.Path(folder)
+    points = list(dict.fromkeys((int(code), float(vtune)) for code, vtune in points))
+    groups = [points[index:index + size] for index in range(0, len(points), size)]
     state = start_state(corner, level)
-    log = spice.run(band_deck(corner, code, vtunes, SETTLE, state, level),
-                    pathlib.Path(folder) / name, name)
-    results = {}
-    for vtune in vtunes:
-        try:
-            results[vtune] = read_oscillation(
-                spice.read_wrdata(log.parent / band_data(vtune)), corner.vdd,
-                point_name(code, vtune), level)
-        except NotSettled:
-            results[vtune] = oscillation(corner, folder, code, vtune, level,
-                                         SETTLE_RETRIES)
-    return results
+
+    def run(group):
+        name = deck_name(group)
+        log = spice.run(points_deck(corner, group, timing, state, level),
+                        folder / name, name)
+        results = {}
+        for code, vtune in group:
+            try:
+                results[code, vtune] = read_oscillation(
+                    spice.read_wrdata(log.parent / point_data(code, vtune)),
+                    corner.vdd, point_name(code, vtune), level, timing.settled_hz)
+            except NotSettled:
+                results[code, vtune] = oscillation(corner, folder, code, vtune, level,
+                                                   timing, timing.retries)
+        return results
+
+    found = {}
+    for results in pool.map(run, groups):
+        found.update(results)
+    return found
 
 
 def read_start(data, name="start", core=CORE):
@@ -925,23 +988,20 @@ def lock(corner, folder, pool, known=None):
 # Whole sweep
 # ------------------------------------------------------------------------------
 
-def sweep(corner, folder, pool):
+def sweep(corner, folder, pool, level=VCO, grid=True):
     """Every band at the window points, then the grid around the nearest band.
 
     Returns {(code, vtune): Oscillation}. Every point must succeed.
     """
-    folder = pathlib.Path(folder)
-
-    def run(point):
-        return oscillation(corner, folder, *point)
-
     points = [(code, vtune) for code in CODES for vtune in VTUNE_WINDOW]
-    results = dict(zip(points, pool.map(run, points)))
+    results = oscillations(corner, folder, points, pool, SWEEP, level)
+    if not grid:
+        return results
 
     band = nearest_band({p: r.f_hz for p, r in results.items()}, CODES)
-    grid = [(code, vtune) for code in grid_codes(band) for vtune in VTUNE_GRID
-            if (code, vtune) not in results]
-    results.update(zip(grid, pool.map(run, grid)))
+    points = [(code, vtune) for code in grid_codes(band) for vtune in VTUNE_GRID
+              if (code, vtune) not in results]
+    results.update(oscillations(corner, folder, points, pool, SWEEP, level))
     return results
 
 
