@@ -30,7 +30,7 @@ FAILURES = (bench.BenchError, spice.SpiceError, ValueError)
 
 def sweep(corner, pool):
     """Every band at the window points, {(code, vtune): f_hz}."""
-    results = vco.sweep(corner, corner.folder, pool, level=vco.TANK, grid=False)
+    results = vco.sweep(corner, corner.folder, pool, level=vco.TANK)
     return {point: result.f_hz for point, result in results.items()}
 
 

@@ -65,8 +65,6 @@ def run(corner, folder, pool):
     small_signal = pool.submit(vco.small_signal, corner, folder)
     results = vco.sweep(corner, folder, pool)
     frequency = {point: result.f_hz for point, result in results.items()}
-    window = {point: f for point, f in frequency.items()
-              if point[1] in vco.VTUNE_WINDOW}
 
     values = numpy.array(list(frequency.values()))
     power_point = results[vco.POWER_POINT]
@@ -81,7 +79,7 @@ def run(corner, folder, pool):
                                     key=abs) * 1e3
 
     try:
-        figures["span_steps"] = vco.span_steps(window)
+        figures["span_steps"] = vco.span_steps(frequency)
     except FAILURES as error:
         errors.append(f"span_steps: {error}")
 
@@ -103,9 +101,6 @@ def run(corner, folder, pool):
 
     band = vco.nearest_band(frequency, vco.CODES)
     figures["band_code"] = band
-    grid = {point: f for point, f in frequency.items()
-            if point[0] in vco.grid_codes(band)}
-    slopes = vco.local_slopes(grid, vco.grid_codes(band))
     searched = {}
 
     def search(code, vtune):
@@ -132,6 +127,11 @@ def run(corner, folder, pool):
     except FAILURES as error:
         errors.append(f"device_peak_v: {error}")
 
+    # slopes of the bands around the nearest one, over every point run there
+    frequency.update({point: result.f_hz for point, result in searched.items()})
+    codes = vco.grid_codes(band)
+    slopes = vco.local_slopes({point: f for point, f in frequency.items()
+                               if point[0] in codes}, codes)
     return figures, gains, frequency, slopes, errors
 
 

@@ -988,21 +988,13 @@ def lock(corner, folder, pool, known=None):
 # Whole sweep
 # ------------------------------------------------------------------------------
 
-def sweep(corner, folder, pool, level=VCO, grid=True):
-    """Every band at the window points, then the grid around the nearest band.
+def sweep(corner, folder, pool, level=VCO):
+    """Every band at the window points, {(code, vtune): Oscillation}.
 
-    Returns {(code, vtune): Oscillation}. Every point must succeed.
+    Every point must succeed.
     """
     points = [(code, vtune) for code in CODES for vtune in VTUNE_WINDOW]
-    results = oscillations(corner, folder, points, pool, SWEEP, level)
-    if not grid:
-        return results
-
-    band = nearest_band({p: r.f_hz for p, r in results.items()}, CODES)
-    points = [(code, vtune) for code in grid_codes(band) for vtune in VTUNE_GRID
-              if (code, vtune) not in results]
-    results.update(oscillations(corner, folder, points, pool, SWEEP, level))
-    return results
+    return oscillations(corner, folder, points, pool, SWEEP, level)
 
 
 # ------------------------------------------------------------------------------
