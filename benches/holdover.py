@@ -48,8 +48,7 @@ def tuning(corner, folder, pool):
     known = {}
 
     def frequency(code, vtune):
-        f_hz = float(vco.oscillation(corner, folder / "vco", code, vtune,
-                                     timing=vco.SWEEP).f_hz)
+        f_hz = float(vco.oscillation(corner, folder / "vco", code, vtune).f_hz)
         known[(code, vtune)] = f_hz
         return f_hz
 
@@ -57,7 +56,10 @@ def tuning(corner, folder, pool):
     codes = [c for c in range(point.code - NEAR_CODES, point.code + NEAR_CODES + 1)
              if c in vco.CODES]
     needed = [(c, v) for c in codes for v in vco.VTUNE_WINDOW if (c, v) not in known]
-    found = vco.oscillations(corner, folder / "vco", needed, pool,
+    # Full timing: with the sweeps' shorter one, a run of this bench at tt
+    # read the bands 0.17 MHz higher at 0.9 V and the RTL locked on band 18
+    # instead of 17.
+    found = vco.oscillations(corner, folder / "vco", needed, pool, vco.FULL,
                              size=len(vco.VTUNE_WINDOW))
     known.update({key: float(result.f_hz) for key, result in found.items()})
 

@@ -55,14 +55,14 @@ MIN_AMPLITUDE  = 0.3
 # window takes a part in proportion, so that the same drift fails it.
 SETTLED_HZ     = 1e6
 
-# The tuning sweeps of the vco, tank and holdover benches settle for 6 ns
-# and count over 4 ns. In 100 ns runs of the vco bench's decks from the
-# rehearsal of revision 7ee2de4 (codes 0 at 0.4 and 1.4 V, 16 at 0.9 V and
-# 31 at 1.4 V, at tt, ss_hot and ff_cold) they read within 0.22 MHz of
-# SETTLE and WINDOW, and the window halves within 0.21 MHz of each other.
-# The varactor gates' mean still falls after the start, so their peak reads
-# up to 7.3 mV higher (code 0 at 1.4 V, ss_hot; 4.5 mV at tt). The other
-# users keep SETTLE and WINDOW.
+# The tuning sweeps of the vco and tank benches settle for 6 ns and count
+# over 4 ns. In 100 ns runs of the vco bench's decks from the rehearsal of
+# revision 7ee2de4 (codes 0 at 0.4 and 1.4 V, 16 at 0.9 V and 31 at 1.4 V,
+# at tt, ss_hot and ff_cold) they read within 0.22 MHz of SETTLE and
+# WINDOW, and the window halves within 0.21 MHz of each other. The varactor
+# gates' mean still falls after the start, so their peak reads up to 7.3 mV
+# higher (code 0 at 1.4 V, ss_hot; 4.5 mV at tt). The other users keep
+# SETTLE and WINDOW.
 SWEEP_SETTLE   = 6e-9
 SWEEP_WINDOW   = 4e-9
 # Points run one after another in one deck, so that the netlist and models
