@@ -27,12 +27,17 @@ F_TARGET       = vco.F_TARGET
 STEPS_CYCLE    = 50
 STEP           = 1.0 / (F_TARGET * STEPS_CYCLE)
 
-# The tank, its tail filter and the varactor feeds settle for T_ARM with the
-# pump off, because the ripple depends on the vtune load in oscillation. The
-# spur is not fully settled there: at tt it reads 1 to 3 dB higher after 15 ns
-# and up to 2.3 dB lower after 35 ns, so 25 ns errs on the high side.
-T_ARM          = 25e-9
-T_FIRST        = 28e-9         # first reference edge at its source
+# A source holds vtune at the lock point until T_RELEASE while the tank
+# starts, so that the varactors draw their charge from it and not from the
+# filter, and the pump is armed once the tank has settled. Left free, that
+# draw pulls vtune 10 to 17 mV down, and the filter's slow pole, R2 with C2
+# and the vtune port (about 40 ns), is still bringing it back in the window,
+# so the spur read 1 to 3 dB higher after a 15 ns settle than after 25 ns and
+# 1 to 2.3 dB lower after 35 ns.
+T_RELEASE      = 6e-9
+T_ARM          = 8e-9
+T_FIRST        = 11e-9         # first reference edge at its source
+R_CLAMP        = 10.0
 SETTLE_PERIODS = 1
 # The ripple is periodic in the reference once armed, and the transform
 # takes a one-period running mean off first, so one whole period gives
@@ -131,6 +136,12 @@ vsupply vdd 0 {vdd:.4f}
 * band and enable
 {vco.controls(vdd, extreme.code)}
 
+* vtune held at the lock point while the tank starts
+vclamp clamp_s 0 {extreme.vtune:.5f}
+sclamp clamp_s vtune clamp_on 0 clamp_switch
+vclamp_on clamp_on 0 pwl(0 1 {T_RELEASE:.6e} 1 {T_RELEASE + EDGE:.6e} 0)
+.model clamp_switch sw vt=0.5 vh=0.1 ron={R_CLAMP} roff=1e14
+
 * loop controls, pump armed after the tank has started
 {blocks.step("arm", "arm", vdd, T_ARM)}
 {blocks.control("lock", "lock", vdd)}
@@ -158,8 +169,9 @@ vprobe cpprobe cpout 0
 {vco.loads()}
 * Filter preset at the lock point. The tank starts at its common mode in
 * oscillation, because a start from the DC balance point couples about
-* 100 fC through the varactor MIMs onto vtune. The varactors still draw some
-* charge as the swing builds, which leaves vtune about 10 mV low in the window.
+* 100 fC through the varactor MIMs onto vtune. Released from its source,
+* vtune still steps 4 to 6 mV down as the tank's feedthrough on the free node
+* shifts the varactors' mean charge, and it sits that much low in the window.
 .ic {preset}
 .ic {tank}
 {vco.tail_ic(corner)}
