@@ -67,6 +67,11 @@ REACH          = 20e-12
 BALANCE_RUNS   = 3
 F_TOLERANCE    = 3e6           # pump bench's tank against the lock point
 
+# Secant slope from mid-window to a neighbour's lock point, -57 to -91 MHz/V
+# over the 24 mismatch samples of the clean-clone rehearsal of 7ee2de4. It
+# places a neighbour's first pair within about 50 mV of the answer.
+KVCO_GUESS     = -70e6
+
 # ------------------------------------------------------------------------------
 # Circuit around the blocks
 # ------------------------------------------------------------------------------
@@ -316,38 +321,22 @@ class Tank:
         list(pool.map(lambda point: self.frequency(*point), missing))
         return [self.results[point].f_hz for point in points]
 
-    def curve(self, code):
-        return sorted((v, result.f_hz) for (c, v), result in self.results.items()
-                      if c == code)
-
     def common_mode(self, code, vtune):
         nearest = min((abs(v - vtune), v) for c, v in self.results if c == code)
         return self.results[code, nearest[1]].common_mode_v
 
 
-def neighbour(tank, pool, lock, code):
+def neighbour(tank, pool, code):
     """Lock point in a neighbouring band, refined as the vco module's is.
 
-    Each bank step adds the same capacitance, so 1/f^2 moves by one step from
-    band to band. The neighbour's curve is taken as the lock band's moved by
-    that step at mid-window, which puts the first pair of points within a few
-    tens of millivolts of the answer. A neighbour not yet run at mid-window
-    is placed one step beyond the lock band from the other side.
+    The first pair of points is placed along KVCO_GUESS from the band's own
+    point at mid-window, and a pair that misses the answer is followed by
+    the next, keeping its nearer point.
     """
     low, high = vco.VTUNE_WINDOW[0], vco.VTUNE_WINDOW[-1]
     middle, offset = vco.VTUNE_MIDDLE, vco.KVCO_OFFSET
-    other = 2 * lock.code - code
-    if (code, middle) in tank.results or (other, middle) not in tank.results:
-        f_code = tank.run(pool, [(code, middle)])[0]
-        step = f_code ** -2.0 - tank.run(pool, [(lock.code, middle)])[0] ** -2.0
-    else:
-        f_other, f_lock = tank.run(pool, [(other, middle), (lock.code, middle)])
-        step = f_lock ** -2.0 - f_other ** -2.0
-
-    curve = tank.curve(lock.code)
-    target = (F_TARGET ** -2.0 - step) ** -0.5
-    guess = float(numpy.interp(-target, [-f for _, f in curve],
-                               [v for v, _ in curve]))
+    f_middle = tank.run(pool, [(code, middle)])[0]
+    guess = middle + (F_TARGET - f_middle) / KVCO_GUESS
 
     for _ in range(vco.LOCK_ROUNDS):
         first = round(min(max(guess - offset, low), high - 2.0 * offset), 3)
@@ -379,28 +368,41 @@ def neighbour(tank, pool, lock, code):
 
 
 def lock_points(tank, pool):
-    """Lock point of the nearest band, then the extremes of the lock vtune.
+    """Nearest band at mid-window, then the extremes of the lock vtune.
 
     The band search ends in the nearest band or one step off, so the lock
     points of the two neighbouring bands bound the vtune that the loop can
-    be left at. A side that its neighbour can't reach inside the window is
-    taken at the lock point instead, and its figures are named lock.
+    be left at. The nearest band's own lock point is found only for a side
+    that its neighbour can't reach inside the window, which it then stands
+    in for, and its figures are named lock.
     """
-    lock = vco.lock_point(tank.frequency, vco.CODES, pool)
-    points = []
-    for code in (lock.code + 1, lock.code - 1):
+    table = vco._Table(tank.frequency, pool, None)
+    code = vco._band(table, list(vco.CODES), F_TARGET, vco.VTUNE_MIDDLE, 2)
+    found, lock = [], None
+    for other in (code + 1, code - 1):
         try:
-            if code not in vco.CODES:
-                raise vco.LockError(f"band {lock.code} has no neighbour {code}")
-            point = neighbour(tank, pool, lock, code)
-            name = "low" if point.vtune < lock.vtune else "high"
+            if other not in vco.CODES:
+                raise vco.LockError(f"band {code} has no neighbour {other}")
+            found.append(neighbour(tank, pool, other))
         except vco.LockError as error:
             print(f"pump: {error}, so the lock point stands in", file=sys.stderr)
-            point, name = lock, "lock"
+            if lock is None:
+                known = {point: result.f_hz for point, result in tank.results.items()}
+                lock = vco.lock_point(tank.frequency, [code], pool, known)
+
+    named = []
+    if lock is None:
+        found.sort(key=lambda point: point.vtune)
+        named = list(zip(("low", "high"), found))
+    else:
+        named = [("low" if point.vtune < lock.vtune else "high", point)
+                 for point in found] + [("lock", lock)]
+    points = []
+    for name, point in named:
         if name not in (extreme.name for extreme in points):
             points.append(Extreme(name, point.code, point.vtune, point.kvco,
                                   tank.common_mode(point.code, point.vtune)))
-    return lock, sorted(points, key=lambda extreme: extreme.vtune)
+    return code, sorted(points, key=lambda extreme: extreme.vtune)
 
 
 # The vco module's runs start the tank from another state than the spur deck,
@@ -441,7 +443,7 @@ def main():
         folder = corner.folder
         with concurrent.futures.ThreadPoolExecutor(bench.jobs(1)) as pool:
             tank = Tank(corner, folder / "tune")
-            lock, points = lock_points(tank, pool)
+            band, points = lock_points(tank, pool)
         leak = blocks.leakage(corner, folder / "leakage")
         delay = blocks.reference_delay(corner, folder / "reference_delay")
 
@@ -456,9 +458,7 @@ def main():
         print(f"pump: {error}", file=sys.stderr)
         return 1
 
-    print(f"band_code = {lock.code}")
-    print(f"vtune_lock_v = {lock.vtune:.4f}")
-    print(f"kvco_mhz_v = {abs(lock.kvco) / 1e6:.2f}")
+    print(f"band_code = {band}")
     print(f"leakage_na = {leak * 1e9:.4e}")
     print(f"reference_delay_ns = {delay * 1e9:.4f}")
     for result in spurs:

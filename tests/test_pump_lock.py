@@ -197,3 +197,66 @@ def test_tank_that_does_not_follow_the_move_fails(pump, corner, tmp_path, monkey
     with pytest.raises(bench.BenchError):
         pump.balance(corner, tmp_path, extreme(pump), ZERO, -pump.ICP_NOMINAL)
     assert [call[0] for call in runs.calls] == ["low_1", "low_2"]
+
+
+# ------------------------------------------------------------------------------
+# Extremes of the lock vtune
+# ------------------------------------------------------------------------------
+
+class Bands:
+    """Tank whose 1/f^2 rises by one step a code and bends along vtune."""
+
+    STEP  = 1.447e-21
+    SLOPE = 1.013e-20
+    BEND  = 2.0e-21
+
+    def __init__(self, pump, lock_code):
+        self.pump = pump
+        self.offset = (pump.F_TARGET ** -2.0 - self.STEP * lock_code
+                       - self.SLOPE * 0.9 - self.BEND * 0.81)
+        self.calls = []
+
+    def f_hz(self, code, vtune):
+        return (self.offset + self.STEP * code + self.SLOPE * vtune
+                + self.BEND * vtune ** 2) ** -0.5
+
+    def root(self, code):
+        a, b = self.BEND, self.SLOPE
+        c = self.offset + self.STEP * code - self.pump.F_TARGET ** -2.0
+        return (-b + math.sqrt(b * b - 4.0 * a * c)) / (2.0 * a)
+
+    def __call__(self, corner, folder, code, vtune):
+        self.calls.append((code, vtune))
+        return vco.Oscillation(self.f_hz(code, vtune), 0.8, 0.7, 1.0, 3e-3,
+                               {}, 0.0)
+
+
+class Serial:
+    def map(self, function, items):
+        return [function(item) for item in items]
+
+
+def test_extremes_from_the_neighbours(pump, corner, tmp_path, monkeypatch):
+    bands = Bands(pump, 17)
+    monkeypatch.setattr(pump.vco, "oscillation", bands)
+    code, points = pump.lock_points(pump.Tank(corner, tmp_path), Serial())
+    assert code == 17
+    assert [(point.name, point.code) for point in points] == [("low", 18), ("high", 16)]
+    for point in points:
+        assert point.vtune == pytest.approx(bands.root(point.code), abs=1e-3)
+        exact = -0.5 * bands.f_hz(point.code, point.vtune) ** 3 * (
+            bands.SLOPE + 2.0 * bands.BEND * point.vtune)
+        assert point.kvco == pytest.approx(exact, rel=0.02)
+    assert not [call for call in bands.calls if call[0] == 17 and call[1] != 0.9]
+    assert len(bands.calls) <= 10
+
+
+def test_band_without_a_neighbour_takes_its_lock_point(pump, corner, tmp_path,
+                                                       monkeypatch, capsys):
+    bands = Bands(pump, 31)
+    monkeypatch.setattr(pump.vco, "oscillation", bands)
+    code, points = pump.lock_points(pump.Tank(corner, tmp_path), Serial())
+    assert code == 31
+    assert [(point.name, point.code) for point in points] == [("lock", 31), ("high", 30)]
+    assert points[0].vtune == pytest.approx(bands.root(31), abs=1e-3)
+    assert "no neighbour 32" in capsys.readouterr().err
