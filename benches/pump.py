@@ -29,11 +29,12 @@ STEP           = 1.0 / (F_TARGET * STEPS_CYCLE)
 
 # A source holds vtune at the lock point until T_RELEASE while the tank
 # starts, so that the varactors draw their charge from it and not from the
-# filter, and the pump is armed once the tank has settled. Left free, that
-# draw pulls vtune 10 to 17 mV down, and the filter's slow pole, R2 with C2
-# and the vtune port (about 40 ns), is still bringing it back in the window,
-# so the spur read 1 to 3 dB higher after a 15 ns settle than after 25 ns and
-# 1 to 2.3 dB lower after 35 ns.
+# filter, and the pump is armed once the tank has settled. Left free from the
+# start, vtune fell 17 mV in 5 ns and was still coming back through R2 (about
+# 40 ns with C2 and the vtune port) in the window of the former 25 ns settle
+# (tt sample 1, low extreme). The spur is not settled in either form: at
+# ff_cold sample 6, high extreme, it read -95.2 dBc after 25 ns, -97.5 dBc
+# after 45 ns and -99.7 dBc held.
 T_RELEASE      = 6e-9
 T_ARM          = 8e-9
 T_FIRST        = 11e-9         # first reference edge at its source
@@ -175,8 +176,9 @@ vprobe cpprobe cpout 0
 * Filter preset at the lock point. The tank starts at its common mode in
 * oscillation, because a start from the DC balance point couples about
 * 100 fC through the varactor MIMs onto vtune. Released from its source,
-* vtune still steps 4 to 6 mV down as the tank's feedthrough on the free node
-* shifts the varactors' mean charge, and it sits that much low in the window.
+* vtune still steps down as the tank's feedthrough on the free node shifts
+* the varactors' mean charge, and it sits 4 to 5 mV low in the window (tt
+* sample 1, low extreme, and ff_cold sample 6, high extreme).
 .ic {preset}
 .ic {tank}
 {vco.tail_ic(corner)}
