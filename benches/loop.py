@@ -241,23 +241,48 @@ def model_figures(corner, jobs):
     from llaclk import cosim, noise
 
     folder = corner.folder
-    # The start-up run is the longest single run, and only the cold starts
-    # need it, so it runs beside the other measurements and the noise runs.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as side:
-        startup = side.submit(blocks.startup, corner, folder / "blocks")
-        measured = blocks.measure(corner, folder / "blocks", max(1, jobs - 1),
-                                  with_startup=False)
-        # every figure but the cold starts' lock time holds without it
-        parameters = model.Parameters.from_measurements(measured, every_code=False)
-        lock_code, lock_vtune = model.lock_point(parameters)
-        estimate = side.submit(noise.estimate, corner, folder / "noise",
-                               parameters, lock_code, lock_vtune, max(1, jobs - 1))
+    measured_in = folder / "blocks"
+
+    # The start-up run, the longest single run, keeps a slot of its own, and
+    # only the cold starts wait for it. Every other run goes through one
+    # pool: the start state, the blocks and the band sweep, then the vtune
+    # port and the noise runs side by side, because the band search's lock
+    # point is all the noise runs need.
+    side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs - 1))
+    tasks = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    with side, pool, tasks:
+        startup = side.submit(blocks.startup, corner, measured_in)
+        state = pool.submit(vco.start_state, corner)
+        measuring = tasks.submit(blocks.measure, corner, measured_in, bands=False,
+                                 with_port=False, pool=pool)
+        state.result()
+        simulated, tuning = blocks.band_sweep(corner, measured_in / "vco", pool)
+        measured = measuring.result()
+        rows = [[code, vtune, float(f_hz)] for (code, vtune), f_hz in sorted(tuning.items())]
+        measured["tuning"] = rows
+        measured["fitted_codes"] = sorted({code for code, _ in tuning}
+                                          - {code for code, _ in simulated})
+
+        # port where the search leaves the loop, noise where it locks
+        points = blocks.port_points(measured, tuning)
+        porting = tasks.submit(blocks.port, corner, measured_in / "port", points, pool)
+        search = model.search_extremes(rows, measured["pump"], measured["vmid"])
+        lock_code, lock_vtune = min(search.bands,
+                                    key=lambda band: abs(band.offset_steps))[:2]
+        running = tasks.submit(noise.runs, corner, folder / "noise", lock_code, lock_vtune,
+                               model.Tuning(rows).frequency(lock_code, lock_vtune), pool)
+
+        measured["port"] = porting.result()
         measured["startup"] = startup.result()
-        blocks.save(folder / "blocks", measured)
+        blocks.save(measured_in, measured)
         parameters = model.Parameters.from_measurements(measured)
+        if model.lock_point(parameters) != (lock_code, lock_vtune):
+            raise bench.BenchError("the model's lock point is not the search's")
         starts = cosim.cold_start(parameters, TANK_OFFSETS, WINDOW_PHASES,
                                   folder / "cold_start")
-        estimate = estimate.result()
+        estimate = noise.figures(corner, folder / "noise", parameters, lock_code,
+                                 lock_vtune, running.result())
 
     figures = []
     extremes = model.extremes(parameters)
@@ -274,10 +299,6 @@ def model_figures(corner, jobs):
                     (f"phase_margin_{label}_deg", margin, "{:.2f}"),
                     ("bandwidth_mhz", bandwidth, "{:.3f}"),
                     ("phase_margin_deg", margin, "{:.2f}")]
-
-    code, vtune = lock_code, lock_vtune
-    if model.lock_point(parameters) != (code, vtune):
-        raise bench.BenchError("the lock point moved with the start-up time")
 
     with open(folder / "cold_start.csv", "w") as table:
         table.write("offset_steps,phase,lock_s,band,cal_fail\n")
@@ -296,8 +317,8 @@ def model_figures(corner, jobs):
     figures += [("lock_us", 1e6 * max(lock), "{:.3f}"),
                 ("unlocked_starts", len(unlocked), "{:d}"),
                 ("startup_us", 1e6 * parameters.startup, "{:.3f}"),
-                ("noise_code", code, "{:d}"),
-                ("noise_vtune_v", vtune, "{:.4f}")]
+                ("noise_code", lock_code, "{:d}"),
+                ("noise_vtune_v", lock_vtune, "{:.4f}")]
 
     for name, value in estimate.items():
         if isinstance(value, (int, float)):

@@ -10,7 +10,7 @@ import pathlib
 import numpy
 import pytest
 
-from llaclk import bench, blocks, measure
+from llaclk import bench, blocks, measure, vco
 
 
 # ------------------------------------------------------------------------------
@@ -484,6 +484,50 @@ def test_tank_noise_is_seeded_and_sized():
     sigma = math.sqrt(4 * 1.380649e-23 * 300.15 / 724.0 / (2 * 15e-12))
     assert numpy.std(currents) == pytest.approx(sigma, rel=0.05)
     assert currents[-1] == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Band sweep
+# ------------------------------------------------------------------------------
+
+class Pool:
+    def map(self, function, items):
+        return [function(item) for item in list(items)]
+
+
+def sloped_band(code, vtune):
+    """A bank whose 1/f^2 bends with the code, and a varactor slope."""
+    inverse = (2.43e9 ** -2.0) * (1.0 + 0.01 * (code - 16) + 2e-5 * (code - 16) ** 2)
+    return inverse ** -0.5 - 70e6 * (vtune - 0.9)
+
+
+def test_band_sweep_runs_one_deck_a_band_and_follows_the_nearest(monkeypatch, tmp_path):
+    decks = []
+
+    def band_oscillations(corner, folder, code, vtunes):
+        decks.append((folder.name, code, tuple(vtunes)))
+        return {vtune: vco.Oscillation(sloped_band(code, vtune), 0.7, 0.9, 1.0, 4e-3)
+                for vtune in vtunes}
+
+    monkeypatch.setattr(vco, "band_oscillations", band_oscillations)
+    run, table = blocks.band_sweep(None, tmp_path, Pool())
+    band = min(range(32), key=lambda code: abs(sloped_band(code, 0.9) - vco.F_TARGET))
+    points = [(code, vtune) for _, code, vtunes in decks for vtune in vtunes]
+    assert len(points) == len(set(points)) == len(run)
+    assert [code for stage, code, _ in decks if stage == "window"] == list(vco.FIT_CODES)
+    grid = sorted(code for stage, code, _ in decks if stage == "grid")
+    assert grid == list(range(band - vco.GRID_CODES, band + vco.GRID_CODES + 1))
+    assert all((code, vtune) in run for code in grid for vtune in vco.VTUNE_GRID)
+    assert all((code, vtune) in table for code in range(32) for vtune in vco.VTUNE_WINDOW)
+
+
+def test_band_sweep_failing_deck_is_raised(monkeypatch, tmp_path):
+    def band_oscillations(corner, folder, code, vtunes):
+        raise bench.BenchError("no oscillation")
+
+    monkeypatch.setattr(vco, "band_oscillations", band_oscillations)
+    with pytest.raises(bench.BenchError):
+        blocks.band_sweep(None, tmp_path, Pool())
 
 
 # ------------------------------------------------------------------------------

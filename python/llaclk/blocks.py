@@ -73,16 +73,20 @@ RELEASE_KEYS   = ("release_flop", "release_delay", "reference_delay")
 
 # The tail current arrives 0.4 to 0.7 us after en (bias reference and the
 # tail gate filter's start-up bypass), so the run is long and its step is
-# sized for the amplitude (28 steps a cycle) rather than the frequency. A
-# 7.5 ps step gave the same start and amplitude within 0.3 % at tt.
+# sized for the amplitude (17 steps a cycle) rather than the frequency. Each
+# corner of the noise source is a breakpoint, after which ngspice cuts the
+# step tenfold, so the noise interval sets most of the run's points. At tt
+# (deck of the clean-clone rehearsal of revision 9ca9c63, run alone) a 25 ps
+# step with 100 ps noise gave the start-up 0.800 us against 0.798 us with
+# 15 ps and 50 ps, in 227 core-seconds against 307.
 STARTUP_EN     = 1e-9
 STARTUP_STOP   = 1.5e-6
-STARTUP_STEP   = 15e-12
+STARTUP_STEP   = 25e-12
 STARTUP_LAST   = 100e-9
 STARTUP_LEVEL  = 0.9
 SETTLED_SPREAD = 0.03
 R_PARALLEL     = 724.0       # the coil's parallel loss resistance at 2.4 GHz
-NOISE_INTERVAL = 50e-12      # white to 10 GHz, 5 % down at 2.4 GHz
+NOISE_INTERVAL = 100e-12     # white to 5 GHz, 18 % down at 2.4 GHz
 BOLTZMANN      = 1.380649e-23
 
 # vtune port: two tones of a few mV keep the varactors linear in them, and
@@ -1217,6 +1221,42 @@ def port_points(values, tuning):
 
 
 # ------------------------------------------------------------------------------
+# Band sweep
+# ------------------------------------------------------------------------------
+
+def band_sweep(corner, folder, pool):
+    """The fit codes at the window points and the grid around the nearest
+    band, the other bands fitted, with one deck a band.
+
+    A band's points run in turn in one deck, each from the start state as
+    a deck of its own would, so that the netlist and models are read once a
+    band. The grid grows until it reaches vco.GRID_CODES either side of the
+    nearest band. Returns ({(code, vtune): f_hz} as run, {(code, vtune):
+    f_hz} for every code at the window points and every point run).
+    """
+    folder = pathlib.Path(folder)
+    found = {}
+
+    def run(stage, bands):
+        results = pool.map(lambda band: vco.band_oscillations(corner, folder / stage, *band),
+                           bands)
+        for (code, _), points in zip(bands, results):
+            found.update({(code, vtune): float(point.f_hz) for vtune, point in points.items()})
+
+    run("window", [(code, vco.VTUNE_WINDOW) for code in vco.FIT_CODES])
+    grid = set()
+    while True:
+        table = vco.fitted_codes(found)
+        wanted = set(vco.grid_codes(vco.nearest_band(table, vco.CODES)))
+        if wanted <= grid:
+            return dict(found), {**table, **found}
+        run("grid", [(code, tuple(vtune for vtune in vco.VTUNE_GRID
+                                  if (code, vtune) not in found))
+                     for code in sorted(wanted - grid)])
+        grid |= wanted
+
+
+# ------------------------------------------------------------------------------
 # Everything
 # ------------------------------------------------------------------------------
 
@@ -1225,7 +1265,8 @@ def kvco(corner, folder, pool):
     return vco.lock(corner, pathlib.Path(folder) / "kvco", pool)
 
 
-def measure(corner, folder, jobs=4, bands=True, with_startup=True, with_port=True):
+def measure(corner, folder, jobs=4, bands=True, with_startup=True, with_port=True,
+            pool=None):
     """Every block figure of the loop model at the corner.
 
     bands=False leaves out the band sweep and the start-up run, for a bench
@@ -1233,12 +1274,15 @@ def measure(corner, folder, jobs=4, bands=True, with_startup=True, with_port=Tru
     tank. with_startup=False leaves out the start-up run alone, for a bench
     that runs it beside the rest with startup() and adds it itself.
     with_port=False without bands leaves out the vtune port, for a bench
-    that measures it at its own lock point with port(). Writes
-    measurements.json into folder and returns the same dictionary.
+    that measures it at its own lock point with port(). pool, where given,
+    takes the runs in place of a pool of jobs workers, and is left running.
+    Writes measurements.json into folder and returns the same dictionary.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+    owned = pool is None
+    if owned:
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
     try:
         # Longest single runs go first so that the sweep fills in behind them.
         futures = {}
@@ -1258,7 +1302,7 @@ def measure(corner, folder, jobs=4, bands=True, with_startup=True, with_port=Tru
 
         # port where the search leaves the loop, or over the window without bands
         if bands:
-            simulated, tuning = vco.band_sweep(corner, folder / "vco", pool)
+            simulated, tuning = band_sweep(corner, folder / "vco", pool)
             points = port_points({"pump": futures["pump"].result()[0],
                                   "vmid": futures["preset"].result()[0]}, tuning)
         else:
@@ -1269,9 +1313,11 @@ def measure(corner, folder, jobs=4, bands=True, with_startup=True, with_port=Tru
         results = {name: future.result() for name, future in futures.items()}
         delays = {run: future.result() for run, future in watchdog_futures.items()}
     except BaseException:
-        pool.shutdown(wait=True, cancel_futures=True)
+        if owned:
+            pool.shutdown(wait=True, cancel_futures=True)
         raise
-    pool.shutdown()
+    if owned:
+        pool.shutdown()
 
     cvt, gain = results["small_signal"]
     rows, icp_up, icp_dn = results["pump"]

@@ -6,6 +6,7 @@ import concurrent.futures
 import math
 import pathlib
 import sys
+from typing import NamedTuple
 
 import numpy
 
@@ -19,7 +20,8 @@ KELVIN    = 273.15
 # ------------------------------------------------------------------------------
 
 STEPS_CYCLE   = 200
-SETTLE        = 30e-9
+ISF_STEPS     = 100
+SETTLE        = 16e-9
 WINDOW        = 4e-9
 START_OFFSET  = 0.1
 
@@ -243,7 +245,7 @@ def _start(corner):
 
 def isf_deck(corner, code, vtune, f_carrier):
     times, spacing = kick_times(f_carrier)
-    step = 1.0 / (f_carrier * STEPS_CYCLE)
+    step = 1.0 / (f_carrier * ISF_STEPS)
     kicks = "\n".join(f"ikick{index} 0 {node} pwl({_pwl(times[index::len(TANK)])})"
                       for index, node in enumerate(TANK))
     return f"""\
@@ -982,8 +984,92 @@ def _frequency(log):
     return oscillation(read_columns(path, "time"), path)[0]
 
 
-def estimate(corner, folder, parameters, code, vtune, jobs):
-    """Phase noise by source at the output and the integrated jitter.
+class Runs(NamedTuple):
+    """Finished noise runs of one lock point, and what their readers need."""
+    f_vco:       float
+    swing:       float
+    common_mode: float
+    edges:       list
+    isf:         pathlib.Path
+    core:        pathlib.Path
+    static:      pathlib.Path
+    pump:        pathlib.Path
+    edge_noise:  pathlib.Path
+    push_hz:     list
+    rail_hz:     list
+
+
+def runs(corner, folder, code, vtune, f_lock, pool):
+    """Every simulation of the estimate at the lock point (code, vtune).
+
+    f_lock is the tuning table's frequency there, which sets the step of the
+    settled runs. Each run goes through pool, so that the runs share its
+    slots with the bench's other runs, and the longest chain (the settled
+    oscillation, then the kicks) goes in first.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    futures = []
+
+    def submit(deck, name):
+        future = pool.submit(_run, deck, folder, name)
+        futures.append(future)
+        return future
+
+    try:
+        # node lists
+        names = submit(names_deck(corner, code, vtune), "names")
+        divider_names = submit(names_deck(corner, code, vtune, divider=True),
+                               "names_divider")
+        held = held_nodes(_names(names.result()), CORE_HOLD, exclude=TANK)
+
+        # settled oscillation first, since the kicks and bias points need its period
+        base = submit(oscillation_deck(corner, code, vtune, f_lock, list(TANK) + held),
+                      "base")
+        edge_saves = sorted(set(held_nodes(_names(divider_names.result()), DIVIDER_HOLD))
+                            | {"tp", "tn", "ref_s", "ref_in"})
+        edge_held = held_nodes(edge_saves, DIVIDER_HOLD)
+        edge_run = submit(divider_deck(corner, code, vtune, f_lock, edge_saves), "edges")
+        pump = submit(pump_deck(corner, vtune), "pump")
+
+        base_log = base.result()
+        columns = read_columns(base_log.parent / "oscillation.dat", "time")
+        f_vco, swing, common_mode, rising = oscillation(columns, base_log)
+        isf = submit(isf_deck(corner, code, vtune, f_vco), "isf")
+        moments = rising[-2] + numpy.arange(BIAS_POINTS) / (BIAS_POINTS * f_vco)
+        core = submit(core_noise_deck(corner, code, vtune, f_vco, snapshot(columns, moments),
+                                      held), "core")
+        static = submit(static_deck(corner, code, vtune, f_vco, common_mode), "static")
+        pushes = [submit(oscillation_deck(corner, code, vtune, f_lock, TANK[:2], push=node),
+                         f"push{index}")
+                  for index, node in enumerate(TANK)]
+        shifts = [submit(oscillation_deck(corner, code, vtune, f_lock, TANK[:2],
+                                          shift=step), f"rail{index}")
+                  for index, step in enumerate(((RAIL_STEP, 0.0), (0.0, RAIL_STEP)))]
+
+        # divider and detector held at their edges
+        edge_log = edge_run.result()
+        edge_columns = read_columns(edge_log.parent / "edges.dat", "time")
+        edges = detector_edges(edge_columns, corner.vdd)
+        edge_points = snapshot(edge_columns, [moment for _, moment, _ in edges])
+        edge_noise = submit(divider_noise_deck(
+            corner, code, vtune, edge_points, edge_held, [name for name, _, _ in edges]),
+            "edge_noise")
+
+        return Runs(f_vco, swing, common_mode, edges,
+                    isf.result(), core.result(), static.result(), pump.result(),
+                    edge_noise.result(),
+                    [_frequency(run.result()) for run in pushes],
+                    [_frequency(run.result()) for run in shifts])
+    except BaseException:
+        for future in futures:
+            future.cancel()
+        raise
+
+
+def figures(corner, folder, parameters, code, vtune, done):
+    """Phase noise by source at the output and the integrated jitter, from
+    the finished runs of one lock point.
 
     Every figure is an estimate from simulated sensitivities and device
     noise, because ngspice has neither periodic noise analysis nor device
@@ -998,72 +1084,12 @@ def estimate(corner, folder, parameters, code, vtune, jobs):
     and writes phase_noise.csv, each source at the output and the total,
     into folder.
     """
-    if jobs < 1:
-        raise NoiseError(f"jobs must be at least 1, not {jobs}")
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     f_carrier = parameters.f_ref * parameters.divide
-    f_lock = parameters.tuning.frequency(code, vtune)
-
-    # Every run goes through the pool, so no more than jobs run at once.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        try:
-            # node lists
-            names = pool.submit(_run, names_deck(corner, code, vtune), folder, "names")
-            divider_names = pool.submit(_run, names_deck(corner, code, vtune, divider=True),
-                                        folder, "names_divider")
-            held = held_nodes(_names(names.result()), CORE_HOLD, exclude=TANK)
-            edge_saves = sorted(set(held_nodes(_names(divider_names.result()), DIVIDER_HOLD))
-                                | {"tp", "tn", "ref_s", "ref_in"})
-            edge_held = held_nodes(edge_saves, DIVIDER_HOLD)
-
-            # settled oscillation first, since the kicks and bias points need its period
-            base = pool.submit(_run, oscillation_deck(corner, code, vtune, f_lock,
-                                                      list(TANK) + held), folder, "base")
-            pump = pool.submit(_run, pump_deck(corner, vtune), folder, "pump")
-            edge_run = pool.submit(_run, divider_deck(corner, code, vtune, f_lock, edge_saves),
-                                   folder, "edges")
-
-            base_log = base.result()
-            columns = read_columns(base_log.parent / "oscillation.dat", "time")
-            f_vco, swing, common_mode, rising = oscillation(columns, base_log)
-            isf = pool.submit(_run, isf_deck(corner, code, vtune, f_vco), folder, "isf")
-
-            period = 1.0 / f_vco
-            moments = rising[-2] + period * numpy.arange(BIAS_POINTS) / BIAS_POINTS
-            points = snapshot(columns, moments)
-            core = pool.submit(_run, core_noise_deck(corner, code, vtune, f_vco, points, held),
-                               folder, "core")
-            static = pool.submit(_run, static_deck(corner, code, vtune, f_vco, common_mode),
-                                 folder, "static")
-            pushes = [pool.submit(_run, oscillation_deck(corner, code, vtune, f_lock, TANK[:2],
-                                                         push=node),
-                                  folder, f"push{index}")
-                      for index, node in enumerate(TANK)]
-            shifts = [pool.submit(_run, oscillation_deck(corner, code, vtune, f_lock, TANK[:2],
-                                                         shift=step),
-                                  folder, f"rail{index}")
-                      for index, step in enumerate(((RAIL_STEP, 0.0), (0.0, RAIL_STEP)))]
-
-            # divider and detector held at their edges
-            edge_log = edge_run.result()
-            edge_columns = read_columns(edge_log.parent / "edges.dat", "time")
-            edges = detector_edges(edge_columns, corner.vdd)
-            edge_points = snapshot(edge_columns, [moment for _, moment, _ in edges])
-            edge_noise = pool.submit(_run, divider_noise_deck(
-                corner, code, vtune, edge_points, edge_held, [name for name, _, _ in edges]),
-                folder, "edge_noise")
-
-            isf_log = isf.result()
-            core_log = core.result()
-            static_log = static.result()
-            pump_log = pump.result()
-            push_f = [_frequency(run.result()) for run in pushes]
-            rail_f = [_frequency(run.result()) for run in shifts]
-            edge_log = edge_noise.result()
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
+    f_vco, swing, common_mode, edges = done.f_vco, done.swing, done.common_mode, done.edges
+    isf_log, core_log, static_log = done.isf, done.core, done.static
+    pump_log, edge_log = done.pump, done.edge_noise
+    push_f, rail_f = done.push_hz, done.rail_hz
 
     # impulse sensitivity at the bias points
     data = read_columns(isf_log.parent / "isf.dat", "time")
