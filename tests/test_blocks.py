@@ -517,7 +517,7 @@ def test_band_sweep_runs_one_deck_a_band_and_follows_the_nearest(monkeypatch, tm
     assert [code for stage, code, _ in decks if stage == "window"] == list(vco.FIT_CODES)
     grid = sorted(code for stage, code, _ in decks if stage == "grid")
     assert grid == list(range(band - vco.GRID_CODES, band + vco.GRID_CODES + 1))
-    assert all((code, vtune) in run for code in grid for vtune in vco.VTUNE_GRID)
+    assert all((code, vtune) in run for code in grid for vtune in blocks.GRID_VTUNES)
     assert all((code, vtune) in table for code in range(32) for vtune in vco.VTUNE_WINDOW)
 
 

@@ -1224,14 +1224,23 @@ def port_points(values, tuning):
 # Band sweep
 # ------------------------------------------------------------------------------
 
+# The grid bands are swept at 0.1 V up to 1.1 V, and at 1.4 V for the fit.
+# The search leaves vtune between 0.59 and 1.00 V at every corner, and at
+# tt, ss_hot and ff_cold the rehearsal of revision 9ca9c63 gave the same
+# lock points, Kvco, bandwidth and phase margin to four digits without its
+# 1.2 and 1.3 V points.
+GRID_VTUNES    = tuple(vtune for vtune in vco.VTUNE_GRID
+                       if vtune <= 1.1 or vtune in vco.VTUNE_WINDOW)
+
+
 def band_sweep(corner, folder, pool):
     """The fit codes at the window points and the grid around the nearest
     band, the other bands fitted, with one deck a band.
 
     A band's points run in turn in one deck, each from the start state as
     a deck of its own would, so that the netlist and models are read once a
-    band. The grid grows until it reaches vco.GRID_CODES either side of the
-    nearest band. Returns ({(code, vtune): f_hz} as run, {(code, vtune):
+    band. The grid, at GRID_VTUNES, grows until it reaches vco.GRID_CODES
+    either side of the nearest band. Returns ({(code, vtune): f_hz} as run, {(code, vtune):
     f_hz} for every code at the window points and every point run).
     """
     folder = pathlib.Path(folder)
@@ -1250,7 +1259,7 @@ def band_sweep(corner, folder, pool):
         wanted = set(vco.grid_codes(vco.nearest_band(table, vco.CODES)))
         if wanted <= grid:
             return dict(found), {**table, **found}
-        run("grid", [(code, tuple(vtune for vtune in vco.VTUNE_GRID
+        run("grid", [(code, tuple(vtune for vtune in GRID_VTUNES
                                   if (code, vtune) not in found))
                      for code in sorted(wanted - grid)])
         grid |= wanted

@@ -27,9 +27,10 @@ START_OFFSET  = 0.1
 
 # Kicks go round tp, tn and the tail node in turn. Each lands 1/KICKS of a
 # cycle later in the cycle than the one before, so every node is kicked at
-# KICKS/3 evenly spread phases.
+# KICKS/3 evenly spread phases. Ten cycles leave 8 crossings either side of
+# a kick's recovery for its fit.
 KICKS         = 48
-KICK_CYCLES   = 12
+KICK_CYCLES   = 10
 KICK_CHARGE   = 10e-15
 KICK_WIDTH    = 10e-12
 KICK_GUARD    = 20e-12
