@@ -75,10 +75,11 @@ RELEASE_KEYS   = ("release_flop", "release_delay", "reference_delay")
 # tail gate filter's start-up bypass), so the run is long and its step is
 # sized for the amplitude (17 steps a cycle) rather than the frequency. Each
 # corner of the noise source is a breakpoint, after which ngspice cuts the
-# step tenfold, so the noise interval sets most of the run's points. At tt
-# (deck of the clean-clone rehearsal of revision 9ca9c63, run alone) a 25 ps
-# step with 100 ps noise gave the start-up 0.800 us against 0.798 us with
-# 15 ps and 50 ps, in 227 core-seconds against 307.
+# step tenfold, so the noise interval sets most of the run's points. At tt,
+# with the corner files of the clean-clone rehearsal of revision 9ca9c63 and
+# the deck run alone, a 25 ps step with 100 ps noise gave the start-up
+# 0.800 us against 0.798 us with 15 ps and 50 ps, in 227 core-seconds
+# against 307.
 STARTUP_EN     = 1e-9
 STARTUP_STOP   = 1.5e-6
 STARTUP_STEP   = 25e-12
@@ -1225,10 +1226,10 @@ def port_points(values, tuning):
 # ------------------------------------------------------------------------------
 
 # The grid bands are swept at 0.1 V up to 1.1 V, and at 1.4 V for the fit.
-# The search leaves vtune between 0.59 and 1.00 V at every corner, and at
-# tt, ss_hot and ff_cold the rehearsal of revision 9ca9c63 gave the same
-# lock points, Kvco, bandwidth and phase margin to four digits without its
-# 1.2 and 1.3 V points.
+# The search leaves vtune between 0.59 and 1.00 V at every corner. Refitted
+# without their 1.2 and 1.3 V points, the tables of the model bench in the
+# rehearsal of revision 7ee2de4 gave the same lock points, Kvco, bandwidth
+# and phase margin to four digits at tt, ss_hot and ff_cold.
 GRID_VTUNES    = tuple(vtune for vtune in vco.VTUNE_GRID
                        if vtune <= 1.1 or vtune in vco.VTUNE_WINDOW)
 
