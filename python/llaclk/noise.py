@@ -21,7 +21,7 @@ KELVIN    = 273.15
 
 # The kick run takes 100 steps a cycle and the settled runs 16 ns from the
 # start state. Against 200 steps and 30 ns, the model bench gave leeson_gap
-# 2.484, 1.357 and 4.370 dB against 2.481, 1.334 and 4.356 dB at tt, ss_hot
+# 2.482, 1.357 and 4.370 dB against 2.481, 1.334 and 4.356 dB at tt, ss_hot
 # and ff_cold, and the same jitter within 0.1 fs (clean-clone rehearsal of
 # revision 9ca9c63 for the latter). At 67 steps a cycle leeson_gap fell to
 # 2.374 dB at tt.
