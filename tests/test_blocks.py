@@ -504,12 +504,16 @@ def sloped_band(code, vtune):
 def test_band_sweep_runs_one_deck_a_band_and_follows_the_nearest(monkeypatch, tmp_path):
     decks = []
 
-    def band_oscillations(corner, folder, code, vtunes):
-        decks.append((folder.name, code, tuple(vtunes)))
-        return {vtune: vco.Oscillation(sloped_band(code, vtune), 0.7, 0.9, 1.0, 4e-3)
-                for vtune in vtunes}
+    def oscillations(corner, folder, points, pool, timing, size):
+        assert timing == vco.FULL
+        for index in range(0, len(points), size):
+            group = points[index:index + size]
+            assert len({code for code, _ in group}) == 1
+            decks.append((folder.name, group[0][0], tuple(v for _, v in group)))
+        return {(code, vtune): vco.Oscillation(sloped_band(code, vtune), 0.7, 0.9, 1.0, 4e-3)
+                for code, vtune in points}
 
-    monkeypatch.setattr(vco, "band_oscillations", band_oscillations)
+    monkeypatch.setattr(vco, "oscillations", oscillations)
     run, table = blocks.band_sweep(None, tmp_path, Pool())
     band = min(range(32), key=lambda code: abs(sloped_band(code, 0.9) - vco.F_TARGET))
     points = [(code, vtune) for _, code, vtunes in decks for vtune in vtunes]
@@ -522,10 +526,10 @@ def test_band_sweep_runs_one_deck_a_band_and_follows_the_nearest(monkeypatch, tm
 
 
 def test_band_sweep_failing_deck_is_raised(monkeypatch, tmp_path):
-    def band_oscillations(corner, folder, code, vtunes):
+    def oscillations(corner, folder, points, pool, timing, size):
         raise bench.BenchError("no oscillation")
 
-    monkeypatch.setattr(vco, "band_oscillations", band_oscillations)
+    monkeypatch.setattr(vco, "oscillations", oscillations)
     with pytest.raises(bench.BenchError):
         blocks.band_sweep(None, tmp_path, Pool())
 

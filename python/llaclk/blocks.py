@@ -979,6 +979,11 @@ def reference_delay(corner, folder):
 # Start-up
 # ------------------------------------------------------------------------------
 
+# Draw of the tank noise in a run without mismatch, so that the start-up
+# time repeats from run to run
+NOISE_SEED     = 1
+
+
 def tank_noise(corner, stop, interval):
     """The coil's thermal noise as a seeded PWL current across the tank.
 
@@ -991,7 +996,8 @@ def tank_noise(corner, stop, interval):
     kelvin = corner.temp + 273.15
     sigma = math.sqrt(4.0 * BOLTZMANN * kelvin / R_PARALLEL / (2.0 * interval))
     count = int(math.ceil(stop / interval)) + 1
-    samples = numpy.random.default_rng(corner.seed).normal(0.0, sigma, count)
+    samples = numpy.random.default_rng(
+        NOISE_SEED if corner.seed is None else corner.seed).normal(0.0, sigma, count)
     samples[-1] = 0.0
     points = [f"{k * interval:.6e} {value:.4e}" for k, value in enumerate(samples)]
     lines = [" ".join(points[k:k + 8]) for k in range(0, count, 8)]
@@ -1248,10 +1254,11 @@ def band_sweep(corner, folder, pool):
     found = {}
 
     def run(stage, bands):
-        results = pool.map(lambda band: vco.band_oscillations(corner, folder / stage, *band),
-                           bands)
-        for (code, _), points in zip(bands, results):
-            found.update({(code, vtune): float(point.f_hz) for vtune, point in points.items()})
+        points = [(code, vtune) for code, vtunes in bands for vtune in vtunes]
+        size = max(len(vtunes) for _, vtunes in bands)
+        results = vco.oscillations(corner, folder / stage, points, pool,
+                                   timing=vco.FULL, size=size)
+        found.update({key: float(point.f_hz) for key, point in results.items()})
 
     run("window", [(code, vco.VTUNE_WINDOW) for code in vco.FIT_CODES])
     grid = set()
