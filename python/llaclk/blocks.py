@@ -56,9 +56,13 @@ PFD_CYCLES     = 6
 PFD_STEP       = 5e-12
 WATCHDOG_RUN   = {"short": 6e-9, "long": 30e-9}
 
-# Pump charge per cycle at detector errors like those of the ten cycles
+# Pump charge per cycle at detector errors like those of the ten cycles.
+# After the three skipped cycles the charge still creeps by up to 0.1 % a
+# cycle, and two counted cycles give the gains of four within 0.2 % (the
+# loop bench's pulse runs at tt, ss_hot and ff_cold in the clean-clone
+# rehearsal of revision 7ee2de4, cut to six cycles).
 PULSE_ERRORS   = (50e-12, 100e-12)
-PULSE_CYCLES   = 8
+PULSE_CYCLES   = 6
 PULSE_SKIP     = 3
 PULSE_MARK     = 5e-9
 
