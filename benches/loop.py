@@ -337,6 +337,12 @@ MODEL_LEAD     = 2.5e-9       # model starts this long before the first referenc
 STATE_SPAN     = 1e-9         # filter state averaged this long either side
 VTUNE_GRID     = numpy.linspace(0.3, 1.5, 121)
 
+# The loop's own port is fitted over one period of 2 MHz, half the run of
+# the model bench's 1 and 3 MHz. At tt on the lock point of the clean-clone
+# rehearsal of revision 7ee2de4 (code 17, 0.9015 V) it gave R_in 2948 ohm
+# and C 1.871 pF against 3007 ohm and 1.875 pF.
+PORT_TONES     = (2e6, 6e6)
+
 
 def oscillator(corner, parameters, code, vtune, phase0):
     """Behavioural oscillator and divider fitted to the loop netlist's band.
@@ -557,6 +563,15 @@ def whole_length(t_lock):
     return short
 
 
+def start(pool, function, *args):
+    """function's future on pool, or its result at once without a pool."""
+    if pool is not None:
+        return pool.submit(function, *args)
+    future = concurrent.futures.Future()
+    future.set_result(function(*args))
+    return future
+
+
 def loop_figures(corner, jobs, whole=False):
     """The two-run form, or with whole the whole transistor lock from the
     preset, into figures."""
@@ -583,68 +598,75 @@ def loop_figures(corner, jobs, whole=False):
     figures += [("band_code", code, "{:d}"), ("vtune_preset_v", vtune, "{:.4f}"),
                 ("kvco_mhz_v", abs(slope) / 1e6, "{:.2f}")]
 
-    # feedback timing and free-running frequency with the pump disarmed,
-    # beside the vtune port at the lock point
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, jobs)) as pool:
-        porting = pool.submit(blocks.port_run, corner, folder / "blocks" / "port",
-                              code, vtune)
+    # From here three chains share the jobs: the prerun, the second prerun
+    # and the ten cycles; the vtune port at the lock point and then the
+    # settling run; and the pulse runs, which need only the block
+    # measurements. With four jobs the pulse runs go two at a time, with two
+    # or three one at a time, and with one every run waits for the last.
+    side = (concurrent.futures.ThreadPoolExecutor(max_workers=min(3, jobs - 1))
+            if jobs >= 2 else None)
+    pulses = concurrent.futures.ThreadPoolExecutor(max_workers=2) if jobs >= 4 else None
+    try:
+        porting = start(side, blocks.port_run, corner, folder / "blocks" / "port",
+                        code, vtune, PORT_TONES)
+        if not whole:
+            gains = start(side, blocks.pump_pulse, corner, folder / "blocks" / "pulse",
+                          measured["reference_delay"], pulses)
+
+        # feedback timing and free-running frequency with the pump disarmed
         first, f_preset, _ = prerun(corner, folder / "prerun", code, vtune)
+        figures += [("first_feedback_ns", first * 1e9, "{:.3f}"),
+                    ("preset_offset_mhz", (f_preset - F_TARGET) / 1e6, "{:.3f}")]
+
+        # ten cycles on transistors, vtune moved onto the prerun's frequency;
+        # a second prerun at that vtune times their first feedback edge,
+        # which moves with the tank's frequency from the divider's release
+        locked = vtune - (f_preset - F_TARGET) / slope
+
+        def ten_cycles():
+            first_ten, f_ten, settled = prerun(corner, folder / "prerun_ten", code, locked)
+            ten = ten_cycle_run(corner, folder, code, locked, first_ten,
+                                measured["reference_delay"])
+            return f_ten, settled, ten
+
+        if not whole:
+            cycles = start(side, ten_cycles)
+
         r_in, farad = porting.result()
-    measured["port"] = [[round(vtune, 4), r_in, farad]]
-    blocks.save(folder / "blocks", measured,
-                tuple(key for key in blocks.KEYS if key not in blocks.BAND_KEYS))
-    figures += [("first_feedback_ns", first * 1e9, "{:.3f}"),
-                ("preset_offset_mhz", (f_preset - F_TARGET) / 1e6, "{:.3f}")]
+        measured["port"] = [[round(vtune, 4), r_in, farad]]
+        blocks.save(folder / "blocks", measured,
+                    tuple(key for key in blocks.KEYS if key not in blocks.BAND_KEYS))
 
-    # model of the step, which sets the run length
-    parameters = loop_parameters(measured, points)
-    span = T_LOCK_MAX + LAST_CYCLES / F_REFERENCE
-    offset = f_preset - parameters.tuning.frequency(code, vtune)
-    predicted = model.phase_step(parameters, code, vtune, PHASE_STEP, offset, span)
-    settle = model.settling_time(predicted, SETTLED)
-    t_lock = min(max(MARGIN * settle, T_LOCK_MIN), T_LOCK_MAX) + LAST_CYCLES / F_REFERENCE
-    estimate = t_lock * F_TARGET * STEPS_CYCLE * POINT_SECONDS / 60.0
-    figures += [("reference_delay_ns", parameters.reference_delay * 1e9, "{:.4f}"),
-                ("model_settle_us", settle * 1e6, "{:.3f}"),
-                ("run_us", t_lock * 1e6, "{:.3f}"),
-                ("whole_run_estimate_minutes", estimate, "{:.1f}")]
+        # model of the step, which sets the run length
+        parameters = loop_parameters(measured, points)
+        span = T_LOCK_MAX + LAST_CYCLES / F_REFERENCE
+        offset = f_preset - parameters.tuning.frequency(code, vtune)
+        predicted = model.phase_step(parameters, code, vtune, PHASE_STEP, offset, span)
+        settle = model.settling_time(predicted, SETTLED)
+        t_lock = (min(max(MARGIN * settle, T_LOCK_MIN), T_LOCK_MAX)
+                  + LAST_CYCLES / F_REFERENCE)
+        estimate = t_lock * F_TARGET * STEPS_CYCLE * POINT_SECONDS / 60.0
+        figures += [("reference_delay_ns", parameters.reference_delay * 1e9, "{:.4f}"),
+                    ("model_settle_us", settle * 1e6, "{:.3f}"),
+                    ("run_us", t_lock * 1e6, "{:.3f}"),
+                    ("whole_run_estimate_minutes", estimate, "{:.1f}")]
 
-    if whole:
-        try:
-            return figures + whole_figures(corner, parameters, code, vtune, first,
-                                           whole_length(t_lock), predicted)
-        except Unsettled as error:
-            error.figures = figures + error.figures
-            raise
+        if whole:
+            try:
+                return figures + whole_figures(corner, parameters, code, vtune, first,
+                                               whole_length(t_lock), predicted)
+            except Unsettled as error:
+                error.figures = figures + error.figures
+                raise
 
-    # ten cycles on transistors, vtune moved onto the prerun's frequency;
-    # a second prerun at that vtune times their first feedback edge,
-    # which moves with the tank's frequency from the divider's release
-    locked = vtune - (f_preset - F_TARGET) / slope
-
-    def ten_cycles():
-        first_ten, f_ten, settled = prerun(corner, folder / "prerun_ten", code, locked)
-        ten = ten_cycle_run(corner, folder, code, locked, first_ten,
-                            parameters.reference_delay)
-        return f_ten, settled, ten
-
-    # The settling run, the ten cycles and the pump's charge per cycle in
-    # lock are independent: with three jobs or more they run side by side,
-    # the pulse runs two at a time from the fourth job; with two, the pulse
-    # runs and then the ten cycles run beside the settling run; with one,
-    # one run at a time.
-    pulses = concurrent.futures.ThreadPoolExecutor(max_workers=2 if jobs >= 4 else 1)
-    with pulses, concurrent.futures.ThreadPoolExecutor(
-            max_workers=2 if jobs >= 3 else 1) as side:
-        gains = side.submit(blocks.pump_pulse, corner, folder / "blocks" / "pulse",
-                            parameters.reference_delay, pulses)
-        cycles = side.submit(ten_cycles)
-        if jobs < 2:
-            cycles.result()
         time, errors = settling_run(corner, folder, parameters, code, vtune, t_lock)
         compared = model.phase_step(parameters, code, vtune, PHASE_STEP, 0.0, t_lock)
         f_ten, settled, ten = cycles.result()
         icp_up, icp_dn = gains.result()
+    finally:
+        for pool in (side, pulses):
+            if pool is not None:
+                pool.shutdown(wait=True, cancel_futures=True)
     correction = numpy.sign(ten.errors[0]) * (ten.errors[0] - ten.errors[-1])
     figures += [("two_runs", 1, "{:d}"),
                 ("ten_vtune_v", locked, "{:.4f}"),

@@ -494,7 +494,7 @@ def port_signals(r_in, farad, sign=1.0, tones=blocks.PORT_FREQUENCY):
     """vtune with two sine tones and the current of R_in in series with C,
     with a slow settling current and a ripple a hundred times the tones'
     current on top."""
-    time = numpy.arange(0.0, blocks.port_stop() + 0.05e-9, 0.1e-9)
+    time = numpy.arange(0.0, blocks.port_stop(tones) + 0.05e-9, 0.1e-9)
     voltage = numpy.full(time.size, 0.9)
     current = 2e-9 * numpy.exp(-time / 20e-9) + 6e-6 * numpy.sin(2 * math.pi * 1.23e9 * time)
     for frequency in tones:
@@ -506,17 +506,31 @@ def port_signals(r_in, farad, sign=1.0, tones=blocks.PORT_FREQUENCY):
     return time, voltage, current
 
 
-def port_fit(time, voltage, current):
-    points = blocks.port_impedance(time, voltage, current, blocks.PORT_FREQUENCY,
+def port_fit(time, voltage, current, tones=blocks.PORT_FREQUENCY):
+    points = blocks.port_impedance(time, voltage, current, tones,
                                    blocks.PORT_SETTLE, blocks.PORT_AMPLITUDE)
     return blocks.fit_port(points)
 
 
+@pytest.mark.parametrize("tones", [blocks.PORT_FREQUENCY, (2e6, 6e6)])
 @pytest.mark.parametrize("r_in, farad", [(3.1e3, 1.5e-12), (3.7e3, 2.2e-12), (1.2e3, 0.8e-12)])
-def test_port_known_series_rc(r_in, farad):
-    fitted_r, fitted_c = port_fit(*port_signals(r_in, farad))
+def test_port_known_series_rc(r_in, farad, tones):
+    fitted_r, fitted_c = port_fit(*port_signals(r_in, farad, tones=tones), tones=tones)
     assert fitted_r == pytest.approx(r_in, rel=0.01)
     assert fitted_c == pytest.approx(farad, rel=0.002)
+
+
+def test_port_deck_runs_one_period_of_its_lower_tone(monkeypatch):
+    monkeypatch.setattr(blocks.vco, "circuit", lambda corner, code, source: source)
+    monkeypatch.setattr(blocks.vco, "start_state", lambda corner: None)
+    monkeypatch.setattr(blocks.vco, "start_lines", lambda corner, state: "")
+    corner = bench.Corner(header=pathlib.Path("/kit/header.spice"),
+                          netlist=pathlib.Path("/kit/cells.spice"), folder=None,
+                          name="tt", process="tt", vdd=1.8, temp=27.0, seed=None)
+    deck = blocks.port_deck(corner, 17, 0.9, (2e6, 6e6))
+    assert "sin(0 5.0000e-03 6.000000e+06 0 0 0)" in deck
+    assert "sin(0.9000 5.0000e-03 2.000000e+06 0 0 0)" in deck
+    assert f"{blocks.PORT_SETTLE + 0.5e-6 + blocks.PORT_MARGIN:.4e}" in deck
 
 
 def test_port_current_of_swapped_sign_fails():

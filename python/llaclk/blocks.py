@@ -1057,10 +1057,10 @@ def startup(corner, folder):
 # vtune port with the tank running
 # ------------------------------------------------------------------------------
 
-def port_deck(corner, code, vtune):
+def port_deck(corner, code, vtune, frequencies=PORT_FREQUENCY):
     """Two small tones on vtune around its level, the tank at the code."""
-    low, high = PORT_FREQUENCY
-    stop = port_stop()
+    low, high = frequencies
+    stop = port_stop(frequencies)
     source = (f"vtune vtune_tone vtune_base sin(0 {PORT_AMPLITUDE:.4e} {high:.6e} 0 0 0)\n"
               f"vtune_base vtune_base 0 dc {vtune:.4f} "
               f"sin({vtune:.4f} {PORT_AMPLITUDE:.4e} {low:.6e} 0 0 0)\n"
@@ -1074,8 +1074,8 @@ def port_deck(corner, code, vtune):
 {transient(saves, stop, PORT_STEP)}"""
 
 
-def port_stop():
-    return PORT_SETTLE + 1.0 / min(PORT_FREQUENCY) + PORT_MARGIN
+def port_stop(frequencies=PORT_FREQUENCY):
+    return PORT_SETTLE + 1.0 / min(frequencies) + PORT_MARGIN
 
 
 def tone_phasors(time, value, frequencies, start, stop):
@@ -1188,12 +1188,12 @@ def fit_port(points, tolerance=PORT_TOLERANCE):
     return float(resistance), float(capacitance)
 
 
-def port_run(corner, folder, code, vtune):
+def port_run(corner, folder, code, vtune, frequencies=PORT_FREQUENCY):
     name = f"port_{vco.point_name(code, vtune)}"
-    data = simulate(port_deck(corner, code, vtune), folder, name)
+    data = simulate(port_deck(corner, code, vtune, frequencies), folder, name)
     # ngspice gives vport's current from vtune_tone into vtune, into the port
     points = port_impedance(data["time"], data["v(vtune)"], data["i(vport)"],
-                            PORT_FREQUENCY, PORT_SETTLE, PORT_AMPLITUDE)
+                            frequencies, PORT_SETTLE, PORT_AMPLITUDE)
     return fit_port(points)
 
 
