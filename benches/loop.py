@@ -27,15 +27,8 @@ F_REFERENCE    = 100e6
 PHASE_STEP     = 1e-9         # reference leads the first feedback edge by this
 T_RELEASE      = 60e-9        # divider reset released once the tank has settled
 T_PRERUN       = 140e-9
-T_SETTLED      = 50e-9        # prerun's frequency and filter state, at its end
-# A tuning run starts from the tank's start state and counts from 8 ns on, as
-# the vco module does. At 0.9 V the count over 8 to 16 ns reads 0.15 to
-# 0.50 MHz above that over 16 to 41 ns, and neighbouring bands agree in this
-# within 0.02 MHz (the loop bench's tuning runs at tt, ss_hot and ff_cold in
-# the clean-clone rehearsal of revision 7ee2de4), so the band stands and the
-# prerun's own count sets the vtune of the ten cycles.
-T_TUNE         = 16e-9
-T_COUNT        = 8e-9         # counted at the end of that run
+T_TUNE         = 41e-9        # open-loop run for one VCO frequency, from the start state
+T_COUNT        = 25e-9        # counted at the end of that run
 STEPS_CYCLE    = 50
 LAST_CYCLES    = 20
 EDGE           = 100e-12
@@ -199,7 +192,7 @@ def reference_start(first, lead):
 
 class Prerun(NamedTuple):
     first:     float          # s, first feedback edge after the release
-    frequency: float          # Hz, over the last T_SETTLED
+    frequency: float          # Hz, over the last 2 T_COUNT
     nodes:     tuple          # V, filter state over the same cycles
 
 
@@ -213,10 +206,10 @@ def prerun(corner, folder, code, vtune):
     feedback = feedback[feedback > T_RELEASE]
     if feedback.size == 0:
         raise bench.BenchError("no feedback edge after the divider release")
-    window = data["time"] >= T_PRERUN - T_SETTLED
+    window = data["time"] >= T_PRERUN - 2 * T_COUNT
     frequency = measure.frequency(data["time"][window],
                                   (data["v(xana.tp)"] - data["v(xana.tn)"])[window], 0.0)
-    nodes = filter_state(data, T_PRERUN - T_SETTLED, T_PRERUN)
+    nodes = filter_state(data, T_PRERUN - 2 * T_COUNT, T_PRERUN)
     return Prerun(feedback[0], frequency, nodes)
 
 
