@@ -512,7 +512,7 @@ def port_fit(time, voltage, current, tones=blocks.PORT_FREQUENCY):
     return blocks.fit_port(points)
 
 
-@pytest.mark.parametrize("tones", [blocks.PORT_FREQUENCY, (2e6, 6e6)])
+@pytest.mark.parametrize("tones", [blocks.PORT_FREQUENCY, (4e6, 12e6)])
 @pytest.mark.parametrize("r_in, farad", [(3.1e3, 1.5e-12), (3.7e3, 2.2e-12), (1.2e3, 0.8e-12)])
 def test_port_known_series_rc(r_in, farad, tones):
     fitted_r, fitted_c = port_fit(*port_signals(r_in, farad, tones=tones), tones=tones)
@@ -527,10 +527,10 @@ def test_port_deck_runs_one_period_of_its_lower_tone(monkeypatch):
     corner = bench.Corner(header=pathlib.Path("/kit/header.spice"),
                           netlist=pathlib.Path("/kit/cells.spice"), folder=None,
                           name="tt", process="tt", vdd=1.8, temp=27.0, seed=None)
-    deck = blocks.port_deck(corner, 17, 0.9, (2e6, 6e6))
-    assert "sin(0 5.0000e-03 6.000000e+06 0 0 0)" in deck
-    assert "sin(0.9000 5.0000e-03 2.000000e+06 0 0 0)" in deck
-    assert f"{blocks.PORT_SETTLE + 0.5e-6 + blocks.PORT_MARGIN:.4e}" in deck
+    deck = blocks.port_deck(corner, 17, 0.9, (4e6, 12e6))
+    assert "sin(0 5.0000e-03 1.200000e+07 0 0 0)" in deck
+    assert "sin(0.9000 5.0000e-03 4.000000e+06 0 0 0)" in deck
+    assert f"{blocks.PORT_SETTLE + 0.25e-6 + blocks.PORT_MARGIN:.4e}" in deck
 
 
 def test_port_current_of_swapped_sign_fails():
