@@ -319,11 +319,12 @@ def model_figures(corner, jobs):
 # whole), and the estimate is a record only.
 POINT_SECONDS  = 6.7e-3
 WHOLE_US       = "LLACLK_WHOLE_US"   # shortens the whole run, for a check only
-# The pump's charge per cycle follows the step, so the settling run keeps a
-# fine one. On the tt settling deck of the clean-clone rehearsal of revision
-# 7ee2de4, 25 ps moved no cycle's error by more than 2.9 ps from 20 ps and
-# the static offset by 0.2 ps, and 50 ps moved the undershoot by 23 ps.
-SETTLE_STEP    = 25e-12
+# The pump's charge per cycle follows the step, and the ten cycles' model
+# takes the static offset of this run: 25 ps moved that offset by 1.2 ps at
+# ss_hot and 3.2 ps at ff_cold, and ten_agreement_pct by 1.3 and 3.1 % of
+# the correction (loop bench runs at those corners against the clean-clone
+# CI run of revision 9ca9c63).
+SETTLE_STEP    = 20e-12
 TEN_CYCLES     = 10
 TEN_STEP       = 100e-12      # reference leads the first edge of the ten cycles
 MODEL_LEAD     = 2.5e-9       # model starts this long before the first reference
