@@ -886,8 +886,9 @@ corner.
 ===============
 
 Figure 1 shows the frequency of every band against vtune at tt. Every band is
-run at vtune 0.4, 0.9 and 1.4 V, and the bands within two steps of 2.40 GHz at
-0.1 V steps, each from the tank's oscillating state. The grey band marks 2.35
+run at vtune 0.4, 0.9 and 1.4 V from the tank's oscillating state. The figure
+was drawn from a vco bench run that also swept the bands within two steps of
+2.40 GHz at 0.1 V steps, a grid the bench no longer runs. The grey band marks 2.35
 to 2.45 GHz, which must be reached within the 0.4 to 1.4 V window at every
 corner.
 

@@ -71,3 +71,33 @@ Candidates for the next cut, not tried: a single balance run for the pump's seco
 10. The CI run of revision f7c1caf with the drawn tank passed in 3944 s (66 minutes). The logic's flow bench, the register cases and the bring-up replay then came in. The flow bench took about 6 minutes on an idle machine with 2 cores, but in the clean-clone rehearsal of revision 3a5614f, started with every other bench, its detailed routing had not finished after 30 minutes and the bench's time-out ended it, so its rows would have failed. The bench now has the 110 minutes of the other chains, and the rehearsal was started again from the next revision.
 
 11. The rehearsal of revision 7ee2de4 (from 05:40 UTC, with a release run of signoff/vco_core.toml at nice 10 beside it for its first 36 minutes) printed CI time: 4440 s (74 minutes). The spec check took 4020 s, every row met at every corner, and the four CI faults 377 s, all caught. The pump's mismatch samples and the holdover bench, at nice 10, ended last, 67 minutes after the start, and the flow bench's flow took 32.6 minutes beside the other benches against about 6 on an idle machine. CI is over its 60 minutes, and the cuts of the sign-off's CPU time are the next change.
+
+## Counting the sign-off's CPU
+
+12. Every bench now prints the core-seconds of its finished child runs as its last stderr line (python/llaclk/bench.py, count_cpu), and `make cpu` (tools/cpu_table.py) tables them by bench, corner and fault from the command logs; .ci/run prints that table after the sign-off. A clean-clone run of revision 9ca9c63 (`bash .ci/run` with an empty HOME, from 08:31 UTC, with single ngspice decks at nice 19 beside it) printed CI time: 4788 s and 30 860 core-seconds, every row met (SIGNOFF PASS for both configurations):
+
+| part | bench | core-s before (9ca9c63) | core-s after (81fcfeb) |
+|---|---|---:|---:|
+| spec | pump (24 samples) | 8589 | 4762 |
+| spec | model | 7680 | 5899 (ss_hot failed) |
+| spec | loop | 5192 | 3762 |
+| spec | vco | 3351 | 1498 |
+| spec | holdover | 1563 | 1201 |
+| spec | tank | 1546 | 1044 |
+| faults | holdover | 1198 | 1058 |
+| spec | flow | 595 | 625 |
+| faults | gate | 357 | 328 |
+| spec | gate | 353 | 358 |
+| faults | logic | 293 | 287 |
+| spec | logic | 143 | 149 |
+| | total | 30 860 | 20 971 |
+
+The cuts, each checked against the 9ca9c63 run at tt and at the row's worst corner with every row figure within a tenth of its margin:
+- pump: vtune is held at the extreme's value through 10 ohm until 6 ns while the spur deck's tank starts, the pump is armed at 8 ns and each spur run lasts 36 ns instead of 53; the extremes are searched from each neighbour band's own mid-window point. ref_spur: tt -97.72 to -96.19 dBc, ff_cold -95.18 to -97.44 dBc (tolerance 5.3 dB). Single ff_cold samples moved up to 5.5 dB lower, because the old 25 ns start had not settled vtune (ff_cold sample 6 read -95.18 after 25 ns free, -97.46 after 45 ns free and -99.67 held).
+- vco and tank: the sweeps settle 6 ns and count over 4 ns, twelve points to a deck through alter; the vco bench's 0.1 V grid is gone. tank_device_peak at ff_cold 1.9154 to 1.9153 V (tolerance 3.5 mV), band_overlap at ss_hot 4.203 to 4.215.
+- model: the noise runs start beside the port runs once the band search gives the lock point, one deck a band, the grid bands up to 1.1 V and at 1.4 V, noise runs settle 16 ns, the ISF run at 100 steps a cycle with kicks ten cycles apart, the start-up at a 25 ps step with noise every 100 ps. At tt, ss_hot and ff_cold every row figure printed the same within 0.02 (leeson_check ff_cold 4.356 to 4.370 dB, tolerance 0.164).
+- loop: two pump pulse cycles counted after the three skipped ones, the loop's own vtune port fitted over one period of 4 MHz (0.29 us run), and the ten-cycle, pulse and settling chains started as soon as their inputs exist.
+
+Tried and dropped: the gate sweep at 10 ps with five bisections (a bisection run's wrdata held three equal time stamps at a PWL breakpoint, which the reader refuses); 16 ns tuning runs in the loop bench (ten_cycle_agreement at ss_hot moved 1.56 against a tolerance of 1.37); a 25 ps settling step in the loop bench (ten_cycle_agreement at ff_cold moved 3.05 against 1.92); the holdover bench's tuning runs at the short timing (the RTL locked on band 18 instead of 17 at tt); coarser pump spur steps (the tank moved 3.5 to 8.4 MHz off 24 times the reference).
+
+13. The clean-clone run of the merged revision 81fcfeb (from 12:43 UTC, nothing beside it) used 20 971 core-seconds and finished its sign-off after 47 minutes, and FAILED: the model bench at ss_hot stopped with "the amplitude has not settled by the end of the run". The start-up noise had been drawn without a seed outside mismatch samples, so its start-up time changed from run to run; the merge gave it a fixed seed (blocks.NOISE_SEED = 1) together with the coarser 100 ps noise, and that draw was not run at ss_hot before the rehearsal. At ss_hot the start-up took 1.21 us of the 1.5 us run in the run before. Every other row was met at every corner. Open: rerun the start-up at ss_hot with the fixed draw and lengthen the run or keep the 50 ps noise where it does not settle, then the next cuts (the model's and holdover's port runs at 4 MHz, the pump's tuning runs through the point decks, the start state) to bring the sign-off from about 21 000 to 14 000 core-seconds.
