@@ -378,8 +378,7 @@ def lock_points(tank, pool):
     that its neighbour can't reach inside the window, which it then stands
     in for, and its figures are named lock.
     """
-    table = vco._Table(tank.frequency, pool, None)
-    code = vco._band(table, list(vco.CODES), F_TARGET, vco.VTUNE_MIDDLE, 2)
+    code = vco.band_search(tank.frequency, pool=pool)
     found, lock = [], None
     for other in (code + 1, code - 1):
         try:
@@ -392,7 +391,6 @@ def lock_points(tank, pool):
                 known = {point: result.f_hz for point, result in tank.results.items()}
                 lock = vco.lock_point(tank.frequency, [code], pool, known)
 
-    named = []
     if lock is None:
         found.sort(key=lambda point: point.vtune)
         named = list(zip(("low", "high"), found))

@@ -902,6 +902,16 @@ def _first_guess(curve, target):
     return roots[0] if roots else linear
 
 
+def band_search(frequency, codes=CODES, pool=None, known=None, target=F_TARGET,
+                middle=VTUNE_MIDDLE, probes=2):
+    """Band nearest target at middle, as lock_point's search finds it."""
+    codes = sorted(set(int(code) for code in codes))
+    if not codes:
+        raise LockError("no band codes to search")
+    table = _Table(frequency, _Serial() if pool is None else pool, known)
+    return _band(table, codes, target, middle, probes)
+
+
 def lock_point(frequency, codes=CODES, pool=None, known=None, target=F_TARGET,
                middle=VTUNE_MIDDLE, window=(VTUNE_WINDOW[0], VTUNE_WINDOW[-1]),
                offset=KVCO_OFFSET, probes=2, rounds=LOCK_ROUNDS):
