@@ -1246,11 +1246,12 @@ GRID_VTUNES    = tuple(vtune for vtune in vco.VTUNE_GRID
 
 def band_sweep(corner, folder, pool):
     """The fit codes at the window points and the grid around the nearest
-    band, the other bands fitted, with one deck a band.
+    band, the other bands fitted.
 
-    A band's points run in turn in one deck, each from the start state as
-    a deck of its own would, so that the netlist and models are read once a
-    band. The grid, at GRID_VTUNES, grows until it reaches vco.GRID_CODES
+    A stage's points run in turn in decks as long as its longest band, each
+    from the start state as a deck of its own would, so that the netlist and
+    models are read once a deck. A deck can hold the end of one band and the
+    start of the next. The grid, at GRID_VTUNES, grows until it reaches vco.GRID_CODES
     either side of the nearest band. Returns ({(code, vtune): f_hz} as run, {(code, vtune):
     f_hz} for every code at the window points and every point run).
     """
