@@ -83,9 +83,14 @@ RELEASE_KEYS   = ("release_flop", "release_delay", "reference_delay")
 # with the corner files of the clean-clone rehearsal of revision 9ca9c63 and
 # the deck run alone, a 25 ps step with 100 ps noise gave the start-up
 # 0.800 us against 0.798 us with 15 ps and 50 ps, in 227 core-seconds
-# against 307.
+# against 307. At ss_hot the tank grows from about 0.9 us and its swing
+# still rose 3 % over 1.4 to 1.5 us with the seeded draw, which the settled
+# check refuses, so the run lasts 2 us: run alone with the corner files of
+# the clean-clone rehearsal of revision 81fcfeb, it gave 0.800, 1.245 and
+# 0.531 us at tt, ss_hot and ff_cold (0.798, 1.210 and 0.529 us before, with
+# 50 ps noise, an unseeded draw and a 1.5 us run).
 STARTUP_EN     = 1e-9
-STARTUP_STOP   = 1.5e-6
+STARTUP_STOP   = 2.0e-6
 STARTUP_STEP   = 25e-12
 STARTUP_LAST   = 100e-9
 STARTUP_LEVEL  = 0.9
