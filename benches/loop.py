@@ -352,15 +352,6 @@ MODEL_LEAD     = 2.5e-9       # model starts this long before the first referenc
 STATE_SPAN     = 1e-9         # filter state averaged this long either side
 VTUNE_GRID     = numpy.linspace(0.3, 1.5, 121)
 
-# The loop's own port is fitted over one period of 4 MHz, a quarter of the
-# model bench's run at 1 and 3 MHz. At tt on code 17 and 0.9065 V, 4 and
-# 12 MHz gave R_in 2941 ohm and C 1.864 pF against 2964 ohm and 1.874 pF at
-# 2 and 6 MHz, and at 0.9015 V 1 and 3 MHz gave 3007 ohm and 1.875 pF (the
-# port decks of a loop bench run at tt and of the clean-clone rehearsal of
-# revision 7ee2de4). The port moves neither the model's settling time nor,
-# by more than 0.03 % of the correction, ten_agreement_pct at ss_hot.
-PORT_TONES     = (4e6, 12e6)
-
 
 def oscillator(corner, parameters, code, vtune, phase0):
     """Behavioural oscillator and divider fitted to the loop netlist's band.
@@ -626,7 +617,7 @@ def loop_figures(corner, jobs, whole=False):
     pulses = concurrent.futures.ThreadPoolExecutor(max_workers=2) if jobs >= 4 else None
     try:
         porting = start(side, blocks.port_run, corner, folder / "blocks" / "port",
-                        code, vtune, PORT_TONES)
+                        code, vtune)
         if not whole:
             gains = start(side, blocks.pump_pulse, corner, folder / "blocks" / "pulse",
                           measured["reference_delay"], pulses)

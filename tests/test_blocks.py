@@ -560,7 +560,7 @@ def port_fit(time, voltage, current, tones=blocks.PORT_FREQUENCY):
     return blocks.fit_port(points)
 
 
-@pytest.mark.parametrize("tones", [blocks.PORT_FREQUENCY, (4e6, 12e6)])
+@pytest.mark.parametrize("tones", [(1e6, 3e6), blocks.PORT_FREQUENCY])
 @pytest.mark.parametrize("r_in, farad", [(3.1e3, 1.5e-12), (3.7e3, 2.2e-12), (1.2e3, 0.8e-12)])
 def test_port_known_series_rc(r_in, farad, tones):
     fitted_r, fitted_c = port_fit(*port_signals(r_in, farad, tones=tones), tones=tones)
@@ -610,7 +610,8 @@ def test_port_garbled_waveform_fails(garble):
     if garble == "nan":
         current[100] = float("nan")
     elif garble == "short":
-        time, voltage, current = time[:10000], voltage[:10000], current[:10000]
+        half = time.size // 2
+        time, voltage, current = time[:half], voltage[:half], current[:half]
     else:
         current = numpy.zeros(time.size)
     with pytest.raises(blocks.BlockError):

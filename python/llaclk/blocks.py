@@ -105,14 +105,19 @@ BOLTZMANN      = 1.380649e-23
 # The step is the start-up run's. At tt, code 16 and 0.9 V, 7 ps gave the
 # same C within 0.2 % and R_in 9 % lower, so 15 ps errs on the side of less
 # phase margin.
-PORT_FREQUENCY = (1e6, 3e6)
+# The tones are 4 and 12 MHz, so the fit spans a quarter of the run at 1 and
+# 3 MHz. At tt on code 17 and 0.9065 V, 4 and 12 MHz gave R_in 2941 ohm and
+# C 1.864 pF against 2964 ohm and 1.874 pF at 2 and 6 MHz, and at 0.9015 V
+# 1 and 3 MHz gave 3007 ohm and 1.875 pF (the port decks of a loop bench run
+# at tt and of the clean-clone rehearsal of revision 7ee2de4).
+PORT_FREQUENCY = (4e6, 12e6)
 PORT_AMPLITUDE = 5e-3
 PORT_SETTLE    = 40e-9
 PORT_STEP      = 15e-12
 PORT_MARGIN    = 1e-9        # run past the window's end
 # The port is not exactly a series R and C, because the varactor channels see
 # the vvar rails' own impedance, and its capacitance falls by about 2 % from
-# 1 to 3 MHz at ff_cold. The fit weighs the 3 MHz point, nearer the loop's
+# 1 to 3 MHz at ff_cold. The fit weighs the upper tone, nearer the loop's
 # limiting pole, and each point must come within PORT_TOLERANCE of it.
 PORT_TOLERANCE = 0.05
 
