@@ -57,15 +57,21 @@ MIN_AMPLITUDE  = 0.3
 SETTLED_HZ     = 1e6
 
 # The tuning sweeps of the vco and tank benches settle for 6 ns and count
-# over 4 ns. In 100 ns runs of the vco bench's decks from the rehearsal of
-# revision 7ee2de4 (codes 0 at 0.4 and 1.4 V, 16 at 0.9 V and 31 at 1.4 V,
-# at tt, ss_hot and ff_cold) they read within 0.22 MHz of SETTLE and
-# WINDOW, and the window halves within 0.21 MHz of each other. The varactor
-# gates' mean still falls after the start, so their peak reads up to 7.3 mV
-# higher (code 0 at 1.4 V, ss_hot; 4.5 mV at tt). The other users keep
-# SETTLE and WINDOW.
+# over 3 ns. With a 4 ns count, in 100 ns runs of the vco bench's decks from
+# the rehearsal of revision 7ee2de4 (codes 0 at 0.4 and 1.4 V, 16 at 0.9 V
+# and 31 at 1.4 V, at tt, ss_hot and ff_cold) they read within 0.22 MHz of
+# SETTLE and WINDOW, and the window halves within 0.21 MHz of each other.
+# The varactor gates' mean still falls after the start, so their peak reads
+# up to 7.3 mV higher (code 0 at 1.4 V, ss_hot; 4.5 mV at tt). In decks
+# of codes 2, 5, 8, 16 and 31 at ss_hot, at both levels, and of codes 0, 16
+# and 31 at ff_cold (revision 55fe5af), the 3 ns count read within 0.07 MHz
+# of the 4 ns one, the same varactor and device peaks, and window halves at
+# most 0.27 MHz apart. A 5 ns settle left them up to 0.49 MHz apart at
+# ss_hot, past the check. With the 3 ns count the vco bench read span_steps
+# 4.216 at ss_hot and device_peak_v 1.9153 V at ff_cold, against 4.203 and
+# 1.9154 V at revision 9ca9c63. The other users keep SETTLE and WINDOW.
 SWEEP_SETTLE   = 6e-9
-SWEEP_WINDOW   = 4e-9
+SWEEP_WINDOW   = 3e-9
 # Points run one after another in one deck, so that the netlist and models
 # are read once for them (about 1.4 s a deck).
 DECK_POINTS    = 12
