@@ -219,7 +219,7 @@ The next table lists the benches of signoff/llaclk.toml.
 
 | bench | what it runs | rows |
 |---|---|---|
-| vco | every band at vtune 0.4, 0.9 and 1.4 V, twelve points to a deck, each from the tank's oscillating state with a 6 ns settle and a 4 ns count, and the lock search's own pair of points, with the largest voltage across any tank device; the tank load, the vtune input by AC, and vvar/vtune at 1 and 3 MHz | tune_low, tune_high, band_overlap, tank_load, vco_gate_peak, tank_device_peak |
+| vco | every band at vtune 0.4, 0.9 and 1.4 V, twelve points to a deck, each from the tank's oscillating state with a 6 ns settle and a 3 ns count, and the lock search's own pair of points, with the largest voltage across any tank device; the tank load, the vtune input by AC, and vvar/vtune at 1 and 3 MHz | tune_low, tune_high, band_overlap, tank_load, vco_gate_peak, tank_device_peak |
 | model | the block measurements at the corner (python/llaclk/blocks.py), with the bands within two steps of 2.40 GHz at 0.1 V steps up to 1.1 V and at 1.4 V, several points to a deck, bands 0, 8, 16, 24 and 31 at 0.4, 0.9 and 1.4 V and the rest fitted in 1/f² against the code, then the model: bandwidth and phase margin at both vtune extremes the search can leave, the RTL's cold start under cocotb at 11 tank offsets and 3 window phases, and the noise estimate | lock_time, bandwidth, phase_margin, jitter, leeson_check |
 | loop | the lock point on the loop netlist, the vtune port there, the model's phase step, which sets the run length, the settling run, and ten cycles of the whole transistor loop with the model run from their state | lock_typical, lock_corners, model_agreement, power, loop_count, loop_correction, ten_cycle_agreement |
 | pump | the transistor PFD, pump, bias and filter with the oscillating VCO on vtune, balanced at zero net charge at the two neighbouring bands' lock points, 8 mismatch samples at every corner; the ripple of vtune less vvar1 or vvar2 sets the sideband | ref_spur |
