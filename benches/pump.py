@@ -73,6 +73,23 @@ F_TOLERANCE    = 3e6           # pump bench's tank against the lock point
 # places a neighbour's first pair within about 50 mV of the answer.
 KVCO_GUESS     = -70e6
 
+# Band search and neighbours at the vco module's sweep timing. Against the
+# full timing it moved the extremes by about 3 mV and spur_dbc by 0.2 to
+# 0.3 dB (pump bench, tt samples 1 and 2, revision 55fe5af).
+TUNING         = vco.SWEEP
+
+# The spur deck's tank runs below the vco module's at the same vtune, so the
+# neighbours' lock points are searched for this much above the target. At
+# the sweep timing without it, the first balance runs read the tank 0.44 to
+# 0.74 MHz low (tt samples 1 and 2), and 11 of the 48 extremes of the
+# clean-clone run of revision 81fcfeb were more than 1 MHz low and took a run
+# more. With it every first run lay within 0.67 MHz of the target at tt and
+# ff_cold, and the worst sample's spur_dbc read -96.78 dBc at tt and -97.75
+# dBc at ff_cold, against -97.72 and -95.18 dBc in the clean-clone run of
+# revision 9ca9c63.
+TANK_LAG       = 0.8e6
+F_AIM          = F_TARGET + TANK_LAG
+
 # ------------------------------------------------------------------------------
 # Circuit around the blocks
 # ------------------------------------------------------------------------------
@@ -306,52 +323,72 @@ def balance(corner, folder, extreme, offset, slope):
 # ------------------------------------------------------------------------------
 
 class Tank:
-    """VCO runs of the vco module, each kept with its common mode."""
+    """VCO runs of the vco module, each kept with its common mode.
 
-    def __init__(self, corner, folder):
+    The points that one step of a search asks for run in turn in one deck,
+    split over the pool's jobs, so that the netlist and models are read
+    once a deck.
+    """
+
+    def __init__(self, corner, folder, pool, jobs=1):
         self.corner = corner
         self.folder = folder
+        self.pool = pool
+        self.jobs = jobs
         self.results = {}
 
-    def frequency(self, code, vtune):
-        result = vco.oscillation(self.corner, self.folder, code, vtune)
-        self.results[code, vtune] = result
-        return result.f_hz
-
-    def run(self, pool, points):
-        missing = [point for point in points if point not in self.results]
-        list(pool.map(lambda point: self.frequency(*point), missing))
+    def run(self, points):
+        points = [(int(code), float(vtune)) for code, vtune in points]
+        missing = [point for point in dict.fromkeys(points)
+                   if point not in self.results]
+        if missing:
+            size = math.ceil(len(missing) / self.jobs)
+            self.results.update(vco.oscillations(self.corner, self.folder, missing,
+                                                 self.pool, TUNING, size=size))
         return [self.results[point].f_hz for point in points]
+
+    def frequency(self, code, vtune):
+        return self.run([(code, vtune)])[0]
+
+    def map(self, function, points):
+        """Pool for the vco module's searches, one deck a call."""
+        points = list(points)
+        self.run(points)
+        return [function(point) for point in points]
+
+    def known(self):
+        return {point: result.f_hz for point, result in self.results.items()}
 
     def common_mode(self, code, vtune):
         nearest = min((abs(v - vtune), v) for c, v in self.results if c == code)
         return self.results[code, nearest[1]].common_mode_v
 
 
-def neighbour(tank, pool, code):
+def neighbour(tank, code):
     """Lock point in a neighbouring band, refined as the vco module's is.
 
-    The first pair of points is placed along KVCO_GUESS from the band's own
-    point at mid-window, and a pair that misses the answer is followed by
-    the next, keeping its nearer point.
+    The search is a generator that yields the points it needs next, is sent
+    their frequencies and returns the lock point. The first pair of points
+    is placed along KVCO_GUESS from the band's own point at mid-window, and
+    a pair that misses the answer is followed by the next, keeping its
+    nearer point.
     """
     low, high = vco.VTUNE_WINDOW[0], vco.VTUNE_WINDOW[-1]
     middle, offset = vco.VTUNE_MIDDLE, vco.KVCO_OFFSET
-    f_middle = tank.run(pool, [(code, middle)])[0]
-    guess = middle + (F_TARGET - f_middle) / KVCO_GUESS
+    f_middle, = yield [(code, middle)]
+    guess = middle + (F_AIM - f_middle) / KVCO_GUESS
 
     for _ in range(vco.LOCK_ROUNDS):
         first = round(min(max(guess - offset, low), high - 2.0 * offset), 3)
         second = round(first + 2.0 * offset, 3)
-        f_first, f_second = tank.run(pool, [(code, first), (code, second)])
+        f_first, f_second = yield [(code, first), (code, second)]
         slope = (f_second - f_first) / (second - first)
         if slope == 0.0:
             raise vco.LockError(f"band {code} is flat between {first:.3f} and "
                                 f"{second:.3f} V")
-        vtune = first + (F_TARGET - f_first) / slope
+        vtune = first + (F_AIM - f_first) / slope
         if first <= vtune <= second:
-            known = {point: result.f_hz for point, result in tank.results.items()}
-            return vco._refined(known, code, first, second, F_TARGET,
+            return vco._refined(tank.known(), code, first, second, F_AIM,
                                 vco.LockPoint(code, float(vtune), float(slope)))
         if not low <= vtune <= high:
             raise vco.LockError(f"band {code} reaches {F_TARGET / 1e9:.3f} GHz "
@@ -369,7 +406,30 @@ def neighbour(tank, pool, code):
                         f"bracketed after {vco.LOCK_ROUNDS} rounds")
 
 
-def lock_points(tank, pool):
+def side_by_side(tank, searches):
+    """{key: LockPoint or LockError} of the searches, run together so that
+    the points they ask for at each step share a deck."""
+    asked, outcome = {}, {}
+
+    def advance(key, frequencies):
+        try:
+            asked[key] = searches[key].send(frequencies)
+        except StopIteration as stop:
+            outcome[key] = stop.value
+        except vco.LockError as error:
+            outcome[key] = error
+
+    for key in searches:
+        advance(key, None)
+    while asked:
+        tank.run([point for points in asked.values() for point in points])
+        for key, points in list(asked.items()):
+            del asked[key]
+            advance(key, tank.run(points))
+    return outcome
+
+
+def lock_points(tank):
     """Nearest band at mid-window, then the extremes of the lock vtune.
 
     The band search ends in the nearest band or one step off, so the lock
@@ -378,18 +438,21 @@ def lock_points(tank, pool):
     that its neighbour can't reach inside the window, which it then stands
     in for, and its figures are named lock.
     """
-    code = vco.band_search(tank.frequency, pool=pool)
+    code = vco.band_search(tank.frequency, pool=tank)
+    others = (code + 1, code - 1)
+    outcome = side_by_side(tank, {other: neighbour(tank, other)
+                                  for other in others if other in vco.CODES})
     found, lock = [], None
-    for other in (code + 1, code - 1):
-        try:
-            if other not in vco.CODES:
-                raise vco.LockError(f"band {code} has no neighbour {other}")
-            found.append(neighbour(tank, pool, other))
-        except vco.LockError as error:
-            print(f"pump: {error}, so the lock point stands in", file=sys.stderr)
-            if lock is None:
-                known = {point: result.f_hz for point, result in tank.results.items()}
-                lock = vco.lock_point(tank.frequency, [code], pool, known)
+    for other in others:
+        result = outcome.get(other, vco.LockError(f"band {code} has no "
+                                                  f"neighbour {other}"))
+        if not isinstance(result, vco.LockError):
+            found.append(result)
+            continue
+        print(f"pump: {result}, so the lock point stands in", file=sys.stderr)
+        if lock is None:
+            lock = vco.lock_point(tank.frequency, [code], tank, tank.known(),
+                                  target=F_AIM)
 
     if lock is None:
         found.sort(key=lambda point: point.vtune)
@@ -441,9 +504,9 @@ def main():
     try:
         corner = bench.environment()
         folder = corner.folder
-        with concurrent.futures.ThreadPoolExecutor(bench.jobs(1)) as pool:
-            tank = Tank(corner, folder / "tune")
-            band, points = lock_points(tank, pool)
+        jobs = bench.jobs(1)
+        with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+            band, points = lock_points(Tank(corner, folder / "tune", pool, jobs))
         leak = blocks.leakage(corner, folder / "leakage")
         delay = blocks.reference_delay(corner, folder / "reference_delay")
 

@@ -215,6 +215,7 @@ class Bands:
         self.offset = (pump.F_TARGET ** -2.0 - self.STEP * lock_code
                        - self.SLOPE * 0.9 - self.BEND * 0.81)
         self.calls = []
+        self.decks = []
 
     def f_hz(self, code, vtune):
         return (self.offset + self.STEP * code + self.SLOPE * vtune
@@ -222,13 +223,18 @@ class Bands:
 
     def root(self, code):
         a, b = self.BEND, self.SLOPE
-        c = self.offset + self.STEP * code - self.pump.F_TARGET ** -2.0
+        c = self.offset + self.STEP * code - self.pump.F_AIM ** -2.0
         return (-b + math.sqrt(b * b - 4.0 * a * c)) / (2.0 * a)
 
-    def __call__(self, corner, folder, code, vtune):
-        self.calls.append((code, vtune))
-        return vco.Oscillation(self.f_hz(code, vtune), 0.8, 0.7, 1.0, 3e-3,
-                               {}, 0.0)
+    def __call__(self, corner, folder, points, pool, timing, size):
+        self.decks += [points[index:index + size] for index in range(0, len(points), size)]
+        assert timing is self.pump.TUNING
+        results = {}
+        for code, vtune in points:
+            self.calls.append((code, vtune))
+            results[code, vtune] = vco.Oscillation(self.f_hz(code, vtune), 0.8, 0.7,
+                                                   1.0, 3e-3, {}, 0.0)
+        return results
 
 
 class Serial:
@@ -238,8 +244,8 @@ class Serial:
 
 def test_extremes_from_the_neighbours(pump, corner, tmp_path, monkeypatch):
     bands = Bands(pump, 17)
-    monkeypatch.setattr(pump.vco, "oscillation", bands)
-    code, points = pump.lock_points(pump.Tank(corner, tmp_path), Serial())
+    monkeypatch.setattr(pump.vco, "oscillations", bands)
+    code, points = pump.lock_points(pump.Tank(corner, tmp_path, Serial()))
     assert code == 17
     assert [(point.name, point.code) for point in points] == [("low", 18), ("high", 16)]
     for point in points:
@@ -248,14 +254,31 @@ def test_extremes_from_the_neighbours(pump, corner, tmp_path, monkeypatch):
             bands.SLOPE + 2.0 * bands.BEND * point.vtune)
         assert point.kvco == pytest.approx(exact, rel=0.02)
     assert not [call for call in bands.calls if call[0] == 17 and call[1] != 0.9]
-    assert len(bands.calls) <= 10
+    assert len(bands.calls) == len(set(bands.calls)) <= 10
+
+
+def test_neighbours_share_their_decks(pump, corner, tmp_path, monkeypatch):
+    bands = Bands(pump, 17)
+    monkeypatch.setattr(pump.vco, "oscillations", bands)
+    pump.lock_points(pump.Tank(corner, tmp_path, Serial()))
+    last = bands.decks[-1]
+    assert {code for code, _ in last} == {16, 18}
+    assert len(last) == 4
+    assert len(bands.decks) <= 5
+
+
+def test_jobs_split_a_step(pump, corner, tmp_path, monkeypatch):
+    bands = Bands(pump, 17)
+    monkeypatch.setattr(pump.vco, "oscillations", bands)
+    pump.lock_points(pump.Tank(corner, tmp_path, Serial(), jobs=2))
+    assert max(len(deck) for deck in bands.decks) == 2
 
 
 def test_band_without_a_neighbour_takes_its_lock_point(pump, corner, tmp_path,
                                                        monkeypatch, capsys):
     bands = Bands(pump, 31)
-    monkeypatch.setattr(pump.vco, "oscillation", bands)
-    code, points = pump.lock_points(pump.Tank(corner, tmp_path), Serial())
+    monkeypatch.setattr(pump.vco, "oscillations", bands)
+    code, points = pump.lock_points(pump.Tank(corner, tmp_path, Serial()))
     assert code == 31
     assert [(point.name, point.code) for point in points] == [("lock", 31), ("high", 30)]
     assert points[0].vtune == pytest.approx(bands.root(31), abs=1e-3)
