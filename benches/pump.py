@@ -54,17 +54,29 @@ T_STOP         = T_START + (WINDOW_PERIODS + 1) * PERIOD
 # The detector sees the reference behind its delay line, so at balance the
 # feedback source edge follows the reference source edge by that delay,
 # measured at the corner first, less a few tens of picoseconds
-# (OFFSET_GUESS). The high extreme needs up to 25 ps more lead than the low
+# (OFFSET_GUESS). The high extreme needs 3 to 10 ps more lead than the low
 # one, because the pump's source current falls as vtune rises. The second
 # run of an extreme is steered by the nominal pump current (the first
 # extreme) or the slope measured there (the second), and never lies closer
 # than MIN_STEP to the first. Charge and ripple are linear in the offset
 # within REACH.
+#
+# A second extreme whose first run lies within ONE_RUN_REACH of balance on
+# the first extreme's line takes no second run, and its figures are carried
+# to balance along that line. The ripple's slope differs by up to a quarter
+# between the extremes, so the figure is only as good as the run is close.
+# Against two runs, the high extreme's spur moved by -0.45 to +0.85 dB at
+# tt (every step within 2.0 ps) and by -3.7 to +2.6 dB at ff_cold (steps
+# up to 3.4 ps). The worst sample's spur_dbc read -96.78 dBc at tt (-96.78
+# with two runs), -98.81 dBc at ff_cold (-97.75) and -95.69 dBc at ss_hot,
+# against -97.72, -95.18 and -97.11 dBc in the clean-clone run of revision
+# 9ca9c63 (pump bench on revision 55fe5af with these settings).
 OFFSET_GUESS   = -30e-12
-OFFSET_SHIFT   = -18e-12       # from the low extreme's balance to the high's
+OFFSET_SHIFT   = -6.5e-12      # from the low extreme's balance to the high's
 ICP_NOMINAL    = 125e-6
 MIN_STEP       = 5e-12
 REACH          = 20e-12
+ONE_RUN_REACH  = 4e-12
 BALANCE_RUNS   = 3
 F_TOLERANCE    = 3e6           # pump bench's tank against the lock point
 
@@ -256,19 +268,46 @@ def pump_run(corner, folder, extreme, offset):
                    float(level), float(f_tank))
 
 
-def balance(corner, folder, extreme, offset, slope):
+def along(run, slopes, offset):
+    """The figures of run carried along slopes (a PumpRun of derivatives
+    against the offset) to offset."""
+    step = offset - run.offset
+    return PumpRun(offset,
+                   run.charge + step * slopes.charge,
+                   run.ripple + step * slopes.ripple,
+                   tuple(rail + step * slope for rail, slope in zip(run.rails, slopes.rails)),
+                   run.static_phase + step * slopes.static_phase,
+                   run.vtune + step * slopes.vtune,
+                   run.f_tank + step * slopes.f_tank)
+
+
+def line(first, last):
+    """Derivatives of every figure against the offset between two runs."""
+    width = last.offset - first.offset
+    return PumpRun(1.0,
+                   (last.charge - first.charge) / width,
+                   (last.ripple - first.ripple) / width,
+                   tuple((b - a) / width for a, b in zip(first.rails, last.rails)),
+                   (last.static_phase - first.static_phase) / width,
+                   (last.vtune - first.vtune) / width,
+                   (last.f_tank - first.f_tank) / width)
+
+
+def balance(corner, folder, extreme, offset, slopes=None):
     """Figures at the offset where the net charge per period is zero.
 
     The first run also reads the tank. An extreme whose tank is off the
     target is moved onto it (on_spur_tank), and that run is set aside after
-    its charge has steered the first run at the new vtune. slope, the net
-    charge a period against the offset in C/s (negative), places both that
-    run and the second, and the line through the last two runs places any
-    later one. The figures are interpolated on that line once both runs
-    lie within REACH of its zero. Returns the figures and the line's offset
-    and slope.
+    its charge has steered the first run at the new vtune. slopes, the line
+    of the extreme balanced before (None for the first), or else the
+    nominal pump current, places both that run and the second, and the line
+    through the last two runs places any later one. The figures are
+    interpolated on that line once both runs lie within REACH of its zero.
+    A first run within ONE_RUN_REACH of the zero that slopes gives is
+    carried along slopes alone. Returns the figures, the zero and the line.
     """
     names = (f"{extreme.name}_{number}" for number in itertools.count(1))
+    slope = -ICP_NOMINAL if slopes is None else slopes.charge
     first = pump_run(corner, folder / next(names), extreme, offset)
     moved = on_spur_tank(extreme, first.f_tank)
     if moved is not extreme:
@@ -283,15 +322,18 @@ def balance(corner, folder, extreme, offset, slope):
                                    f"{runs[-1].f_tank / 1e9:.5f} GHz, not at "
                                    f"the lock point")
         if len(runs) == 1:
-            step = -runs[0].charge / slope
+            step = -first.charge / slope
+            if slopes is not None and abs(step) <= ONE_RUN_REACH:
+                zero = first.offset + step
+                break
             offset += math.copysign(max(abs(step), MIN_STEP), step)
         else:
             first, last = runs[-2:]
-            slope = (last.charge - first.charge) / (last.offset - first.offset)
-            if not slope < 0.0:
+            slopes = line(first, last)
+            if not slopes.charge < 0.0:
                 raise bench.BenchError(f"{extreme.name}: net charge does not fall "
                                        f"as the feedback edge comes later")
-            zero = last.offset - last.charge / slope
+            zero = last.offset - last.charge / slopes.charge
             if max(abs(first.offset - zero), abs(last.offset - zero)) <= REACH:
                 break
             if len(runs) == BALANCE_RUNS:
@@ -301,21 +343,18 @@ def balance(corner, folder, extreme, offset, slope):
             offset = zero
         runs.append(pump_run(corner, folder / next(names), extreme, offset))
 
-    share = (zero - first.offset) / (last.offset - first.offset)
-    ripple = first.ripple + share * (last.ripple - first.ripple)
-    rails = [a + share * (b - a) for a, b in zip(first.rails, last.rails)]
-    gate = spur.gate_ripple(ripple, rails)
+    at_zero = along(first, slopes, zero)
+    gate = spur.gate_ripple(at_zero.ripple, at_zero.rails)
     result = Spur(
         extreme=extreme,
-        vtune=first.vtune + share * (last.vtune - first.vtune),
-        static_phase=(first.static_phase
-                      + share * (last.static_phase - first.static_phase)),
-        ripple=abs(ripple),
-        rail_ripple=max(abs(rail) for rail in rails),
+        vtune=at_zero.vtune,
+        static_phase=at_zero.static_phase,
+        ripple=abs(at_zero.ripple),
+        rail_ripple=max(abs(rail) for rail in at_zero.rails),
         gate_ripple=gate,
         dbc=spur.sideband_dbc(extreme.kvco, gate, F_REFERENCE),
     )
-    return result, zero, slope
+    return result, zero, slopes
 
 
 # ------------------------------------------------------------------------------
@@ -511,10 +550,10 @@ def main():
         delay = blocks.reference_delay(corner, folder / "reference_delay")
 
         spurs = []
-        offset, slope = delay + OFFSET_GUESS, -ICP_NOMINAL
+        offset, slopes = delay + OFFSET_GUESS, None
         for extreme in points:
-            result, offset, slope = balance(corner, folder, extreme, offset,
-                                            slope)
+            result, offset, slopes = balance(corner, folder, extreme, offset,
+                                             slopes)
             spurs.append(result)
             offset += OFFSET_SHIFT
     except (bench.BenchError, spice.SpiceError, ValueError) as error:

@@ -161,13 +161,13 @@ def test_close_first_run_is_kept(pump, corner, tmp_path, monkeypatch, tank_error
     runs = Runs(pump, tank_error)
     monkeypatch.setattr(pump, "pump_run", runs)
     point = extreme(pump)
-    result, zero, slope = pump.balance(corner, tmp_path, point, ZERO - 12e-12,
-                                       -pump.ICP_NOMINAL)
+    result, zero, slopes = pump.balance(corner, tmp_path, point, ZERO - 12e-12)
     assert [call[0] for call in runs.calls] == ["low_1", "low_2"]
     assert runs.calls[1][2] == pytest.approx(ZERO, abs=1e-15)
     assert result.extreme is point
     assert zero == pytest.approx(ZERO, abs=1e-15)
-    assert slope == pytest.approx(-pump.ICP_NOMINAL, rel=1e-9)
+    assert slopes.charge == pytest.approx(-pump.ICP_NOMINAL, rel=1e-9)
+    assert slopes.static_phase == pytest.approx(1.0, rel=1e-9)
     assert result.ripple == pytest.approx(100e-6, rel=1e-9)
     assert result.vtune == pytest.approx(0.78, abs=1e-9)
 
@@ -175,8 +175,7 @@ def test_close_first_run_is_kept(pump, corner, tmp_path, monkeypatch, tank_error
 def test_off_first_run_moves_and_is_discarded(pump, corner, tmp_path, monkeypatch, capsys):
     runs = Runs(pump, 2.4e6)
     monkeypatch.setattr(pump, "pump_run", runs)
-    result, zero, _ = pump.balance(corner, tmp_path, extreme(pump), ZERO - 12e-12,
-                                   -pump.ICP_NOMINAL)
+    result, zero, _ = pump.balance(corner, tmp_path, extreme(pump), ZERO - 12e-12)
     names, vtunes, offsets = zip(*runs.calls)
     assert names == ("low_1", "low_2", "low_3")
     assert vtunes == pytest.approx((0.79, 0.82, 0.82), abs=1e-9)
@@ -195,8 +194,40 @@ def test_tank_that_does_not_follow_the_move_fails(pump, corner, tmp_path, monkey
     runs = Runs(pump, 3.5e6, follows=False)
     monkeypatch.setattr(pump, "pump_run", runs)
     with pytest.raises(bench.BenchError):
-        pump.balance(corner, tmp_path, extreme(pump), ZERO, -pump.ICP_NOMINAL)
+        pump.balance(corner, tmp_path, extreme(pump), ZERO)
     assert [call[0] for call in runs.calls] == ["low_1", "low_2"]
+
+
+def first_line(pump):
+    """Line of an extreme balanced before, as the linear pump gives it."""
+    return pump.PumpRun(1.0, -pump.ICP_NOMINAL, complex(2e6), (0j, 1e6 + 0j), 1.0,
+                        0.0, 0.0)
+
+
+def test_second_extreme_near_balance_takes_one_run(pump, corner, tmp_path, monkeypatch):
+    runs = Runs(pump, 0.2e6)
+    monkeypatch.setattr(pump, "pump_run", runs)
+    point = pump.Extreme("high", 16, 0.79, SLOPE, 0.71)
+    result, zero, slopes = pump.balance(corner, tmp_path, point, ZERO + 3e-12,
+                                        first_line(pump))
+    assert [call[0] for call in runs.calls] == ["high_1"]
+    assert zero == pytest.approx(ZERO, abs=1e-15)
+    assert slopes == first_line(pump)
+    assert result.static_phase == pytest.approx(0.0, abs=1e-15)
+    assert result.ripple == pytest.approx(100e-6 - 3e-12 * 2e6, rel=1e-9)
+    assert result.rail_ripple == pytest.approx(3e-6, rel=1e-9)
+
+
+def test_second_extreme_off_balance_takes_two_runs(pump, corner, tmp_path, monkeypatch):
+    runs = Runs(pump, 0.2e6)
+    monkeypatch.setattr(pump, "pump_run", runs)
+    point = pump.Extreme("high", 16, 0.79, SLOPE, 0.71)
+    result, zero, slopes = pump.balance(corner, tmp_path, point, ZERO + 6e-12,
+                                        first_line(pump))
+    assert [call[0] for call in runs.calls] == ["high_1", "high_2"]
+    assert zero == pytest.approx(ZERO, abs=1e-15)
+    assert slopes.charge == pytest.approx(-pump.ICP_NOMINAL, rel=1e-9)
+    assert result.ripple == pytest.approx(100e-6, rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
