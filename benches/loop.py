@@ -29,6 +29,19 @@ T_RELEASE      = 60e-9        # divider reset released once the tank has settled
 T_PRERUN       = 140e-9
 T_TUNE         = 41e-9        # open-loop run for one VCO frequency, from the start state
 T_COUNT        = 25e-9        # counted at the end of that run
+
+# The band search starts from the band nearest 2.40 GHz at 0.9 V at tt and
+# guesses the others from its frequency with BAND_STEP, because 1/f^2 is
+# nearly linear in the code. Between codes 10 and 21 it rose by 1.24e-21
+# (ff_cold), 1.49e-21 (tt) and 1.78e-21 (ss_hot) per code in the tuning runs
+# of the clean-clone CI run of revision 9ca9c63, so a band more than one
+# code away is probed once more and the line through both probes places the
+# pair. From revision 55fe5af the loop bench found the same bands and lock
+# points with 2, 3 and 3 runs at 0.9 V (tt, ss_hot, ff_cold) against 5, 4
+# and 3 from codes 10 and 21, and printed the same figures.
+PROBE_CODE     = 17
+BAND_STEP      = 1.5e-21      # 1/Hz^2 per code
+
 STEPS_CYCLE    = 50
 LAST_CYCLES    = 20
 EDGE           = 100e-12
@@ -176,6 +189,54 @@ def tank_frequency(corner, folder, code, vtune):
     window = time >= T_TUNE - T_COUNT
     swing = data["v(xana.tp)"] - data["v(xana.tn)"]
     return measure.frequency(time[window], swing[window], 0.0)
+
+
+def lock_band(frequency, pool, codes=vco.CODES, middle=vco.VTUNE_MIDDLE,
+              target=F_TARGET):
+    """Band nearest target at middle, searched from PROBE_CODE.
+
+    frequency(code, vtune) is called through pool.map. The walk ends once
+    two neighbouring codes bracket target, or at the end of the codes.
+    """
+    codes = sorted(set(int(code) for code in codes))
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise vco.LockError(f"band codes {codes} are no run of two or more")
+    known = {}
+
+    def get(wanted):
+        missing = [code for code in dict.fromkeys(wanted) if code not in known]
+        for code, f_hz in zip(missing, pool.map(lambda c: frequency(c, middle), missing)):
+            known[code] = float(f_hz)
+
+    def along(first, second):
+        step = (known[second] ** -2.0 - known[first] ** -2.0) / (second - first)
+        if step == 0.0:
+            raise vco.LockError(f"codes {first} and {second} give one frequency "
+                                f"at {middle} V")
+        return first + (target ** -2.0 - known[first] ** -2.0) / step
+
+    probe = min(max(PROBE_CODE, codes[0]), codes[-1])
+    get([probe])
+    guess = probe + (target ** -2.0 - known[probe] ** -2.0) / BAND_STEP
+    second = min(max(round(guess), codes[0]), codes[-1])
+    if abs(guess - probe) > 1.0 and second != probe:
+        get([second])
+        guess = along(probe, second)
+
+    lower = min(max(int(numpy.floor(guess)), codes[0]), codes[-2])
+    get([lower, lower + 1])
+    for _ in codes:
+        if (known[lower] - target) * (known[lower + 1] - target) <= 0.0:
+            break
+        falling = known[lower + 1] < known[lower]
+        outside = (known[lower] < target) if falling else (known[lower] > target)
+        lower += -1 if outside else 1
+        if not codes[0] <= lower <= codes[-2]:
+            break
+        get([lower, lower + 1])
+
+    return vco.nearest_band({(code, middle): f_hz for code, f_hz in known.items()},
+                            sorted(known), middle, target)
 
 
 def reference_start(first, lead):
@@ -602,7 +663,8 @@ def loop_figures(corner, jobs, whole=False):
         measuring = side.submit(blocks.measure, corner, folder / "blocks", jobs,
                                 bands=False, with_port=False)
         with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-            code, vtune, slope = vco.lock_point(frequency, pool=pool)
+            band = lock_band(frequency, pool)
+            code, vtune, slope = vco.lock_point(frequency, codes=[band], pool=pool)
         measured = measuring.result()
     figures += [("band_code", code, "{:d}"), ("vtune_preset_v", vtune, "{:.4f}"),
                 ("kvco_mhz_v", abs(slope) / 1e6, "{:.2f}")]

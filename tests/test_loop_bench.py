@@ -113,3 +113,50 @@ def test_whole_length_rejects_garbled_or_out_of_range(loop, monkeypatch, value):
     monkeypatch.setenv(loop.WHOLE_US, value)
     with pytest.raises(bench.BenchError):
         loop.whole_length(3.2e-6)
+
+
+# ------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------
+
+class Serial:
+    def map(self, function, items):
+        return [function(item) for item in items]
+
+
+def bank(band, f_band, step, bend=0.0):
+    """Tank frequency at 0.9 V with 1/f^2 nearly linear in the code, and a
+    record of the codes asked for."""
+    asked = []
+
+    def frequency(code, vtune):
+        assert vtune == pytest.approx(0.9)
+        asked.append(code)
+        offset = code - band
+        return (f_band ** -2.0 + step * offset + bend * offset ** 2) ** -0.5
+
+    return frequency, asked
+
+
+@pytest.mark.parametrize("band, f_band, step, runs", [
+    (17, 2400.11e6, 1.48e-21, 2),     # typical band, probe and its neighbour
+    (11, 2405.76e6, 1.78e-21, 4),     # a second probe, then the pair
+    (22, 2397.08e6, 1.24e-21, 3),     # the second probe is one of the pair
+])
+def test_band_search_finds_the_nearest_band(loop, band, f_band, step, runs):
+    frequency, asked = bank(band, f_band, step)
+    assert loop.lock_band(frequency, Serial()) == band
+    assert asked[0] == loop.PROBE_CODE
+    assert len(asked) == len(set(asked)) == runs
+
+
+def test_band_search_walks_past_a_poor_guess(loop):
+    # a bent bank puts the line's guess two codes short of the bracket
+    frequency, asked = bank(6, 2401e6, 1.5e-21, bend=-4e-23)
+    assert loop.lock_band(frequency, Serial()) == 6
+    assert len(asked) == len(set(asked))
+
+
+def test_band_search_beyond_the_bank_ends_at_its_edge(loop):
+    frequency, _ = bank(40, 2400e6, 1.5e-21)
+    assert loop.lock_band(frequency, Serial()) == 31
