@@ -61,8 +61,14 @@ WATCHDOG_RUN   = {"short": 6e-9, "long": 30e-9}
 # cycle, and two counted cycles give the gains of four within 0.2 % (the
 # loop bench's pulse runs at tt, ss_hot and ff_cold in the clean-clone
 # rehearsal of revision 7ee2de4, cut to six cycles).
+# The run ends 3 ns after the sixth reference edge, once its detector and
+# clk_div edges have passed, because the last counted cycle ends 5 ns
+# before that edge and nothing later is read. From revision 55fe5af the
+# loop bench gave the same UP and DN gains with the 61 ns run as with 68 ns
+# (196.3 and 190.0 uA at tt, 185.7 and 168.2 at ss_hot, 216.5 and 221.5 at
+# ff_cold).
 PULSE_ERRORS   = (50e-12, 100e-12)
-PULSE_CYCLES   = 6
+PULSE_CYCLES   = 5.3          # reference periods from the first edge to the end
 PULSE_SKIP     = 3
 PULSE_MARK     = 5e-9
 
