@@ -486,6 +486,28 @@ def test_tank_noise_is_seeded_and_sized():
     assert currents[-1] == 0.0
 
 
+def test_tank_noise_window_keeps_the_draw_inside_it():
+    corner = bench.Corner(header=None, netlist=None, folder=None, name="tt",
+                          process="tt", vdd=1.8, temp=27.0, seed=3)
+
+    def points(text):
+        lines = text.split("pwl(")[1].rstrip(")").splitlines()
+        numbers = [float(x) for x in " ".join(line.lstrip("+") for line in lines).split()]
+        return dict(zip(numbers[0::2], numbers[1::2]))
+
+    whole = points(blocks.tank_noise(corner, 200e-9, 100e-12))
+    inside = points(blocks.tank_noise(corner, 200e-9, 100e-12, (50e-9, 120e-9)))
+    times = sorted(inside)
+    assert times[0] == 0.0 and inside[0.0] == 0.0
+    assert times[1] == pytest.approx(50e-9) and times[-1] == pytest.approx(120e-9)
+    assert inside[times[1]] == 0.0 and inside[times[-1]] == 0.0
+    assert len(times) == 1 + 701
+    for moment in times[2:-1]:
+        assert inside[moment] == whole[moment]
+    with pytest.raises(blocks.BlockError):
+        blocks.tank_noise(corner, 200e-9, 100e-12, (50e-9, 250e-9))
+
+
 # ------------------------------------------------------------------------------
 # Band sweep
 # ------------------------------------------------------------------------------

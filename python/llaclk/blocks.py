@@ -91,18 +91,34 @@ RELEASE_KEYS   = ("release_flop", "release_delay", "reference_delay")
 # 0.800 us against 0.798 us with 15 ps and 50 ps, in 227 core-seconds
 # against 307. At ss_hot the tank grows from about 0.9 us and its swing
 # still rose 3 % over 1.4 to 1.5 us with the seeded draw, which the settled
-# check refuses, so the run lasts 2 us: run alone with the corner files of
-# the clean-clone rehearsal of revision 81fcfeb, it gave 0.800, 1.245 and
-# 0.531 us at tt, ss_hot and ff_cold (0.798, 1.210 and 0.529 us before, with
-# 50 ps noise, an unseeded draw and a 1.5 us run).
+# check refuses, so the run lasts longer: run alone with the corner files
+# of the clean-clone rehearsal of revision 81fcfeb for 2 us, it gave 0.800,
+# 1.245 and 0.531 us at tt, ss_hot and ff_cold (0.798, 1.210 and 0.529 us
+# before, with 50 ps noise, an unseeded draw and a 1.5 us run). Cut short
+# from the 2 us run of the model bench at ss_hot on revision 55fe5af, the
+# peaks of the last 100 ns spread by 3.0 % at 1.5 us, 2.1 % at 1.6 us and
+# 1.7 % at 1.8 us, and the start-up read 1.235, 1.247 and 1.248 us at 1.6,
+# 1.8 and 2 us, so the run ends at 1.8 us.
 STARTUP_EN     = 1e-9
-STARTUP_STOP   = 2.0e-6
+STARTUP_STOP   = 1.8e-6
 STARTUP_STEP   = 25e-12
 STARTUP_LAST   = 100e-9
 STARTUP_LEVEL  = 0.9
 SETTLED_SPREAD = 0.03
 R_PARALLEL     = 724.0       # the coil's parallel loss resistance at 2.4 GHz
 NOISE_INTERVAL = 100e-12     # white to 5 GHz, 18 % down at 2.4 GHz
+# The noise is written from 0.3 to 1.0 us only, because every corner of the
+# PWL is a breakpoint. The tank forgets its noise within a few ns while the
+# core has no gain, and grows from the noise floor to 1 V within about 50 ns
+# once it has. In the 1.5 us runs of the clean-clone rehearsal of revision
+# 81fcfeb that growth began at 0.40, 0.60 and 0.85 us at ff_cold, tt and
+# ss_hot, and by 1.0 us the swing at ss_hot was 0.69 V. The samples inside
+# the window are those of the whole draw. With the window and the 1.8 us
+# run, the model bench gave startup_us 0.802, 1.242 and 0.530 us at tt,
+# ss_hot and ff_cold against 0.802, 1.248 and 0.530 us on revision 55fe5af,
+# in 100 325, 93 663 and 116 028 time points against 153 116, 142 663 and
+# 168 353.
+NOISE_WINDOW   = (0.3e-6, 1.0e-6)
 BOLTZMANN      = 1.380649e-23
 
 # vtune port: two tones of a few mV keep the varactors linear in them, and
@@ -1004,23 +1020,36 @@ def reference_delay(corner, folder):
 NOISE_SEED     = 1
 
 
-def tank_noise(corner, stop, interval):
+def tank_noise(corner, stop, interval, window=None):
     """The coil's thermal noise as a seeded PWL current across the tank.
 
     A noiseless transient starts the tank from numerical error alone, which
     sets no defined start-up time. The noise of R_PARALLEL alone is injected
-    (4kT/R one-sided, white up to 1/(2 interval)) over the whole run, and
-    the devices' own noise is left out, so the tank grows later than it
-    would with every source.
+    (4kT/R one-sided, white up to 1/(2 interval)), and the devices' own noise
+    is left out, so the tank grows later than it would with every source.
+    The draw always spans 0 to stop. With window (start, end) only its
+    samples inside the window are written, the current is zero outside, and
+    the PWL has no breakpoint there.
     """
     kelvin = corner.temp + 273.15
     sigma = math.sqrt(4.0 * BOLTZMANN * kelvin / R_PARALLEL / (2.0 * interval))
     count = int(math.ceil(stop / interval)) + 1
     samples = numpy.random.default_rng(
         NOISE_SEED if corner.seed is None else corner.seed).normal(0.0, sigma, count)
-    samples[-1] = 0.0
-    points = [f"{k * interval:.6e} {value:.4e}" for k, value in enumerate(samples)]
-    lines = [" ".join(points[k:k + 8]) for k in range(0, count, 8)]
+    first, last = 0, count - 1
+    if window is not None:
+        start, end = window
+        if not 0.0 < start < end < stop:
+            raise BlockError(f"noise window {start:.4g} to {end:.4g} s is not "
+                             f"inside the run of {stop:.4g} s")
+        first = int(math.ceil(start / interval - 1e-6))
+        last = int(math.floor(end / interval + 1e-6))
+        samples[first] = 0.0
+    samples[last] = 0.0
+    points = [f"{k * interval:.6e} {samples[k]:.4e}" for k in range(first, last + 1)]
+    if first > 0:
+        points.insert(0, "0 0")
+    lines = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
     return "inoise tn tp pwl(\n+ " + "\n+ ".join(lines) + ")"
 
 
@@ -1032,7 +1061,7 @@ def startup_deck(corner):
 * bias and vco start-up from en, corner {corner.name}
 {vco.circuit(corner, code, f"vtune vtune 0 {vtune:.4f}", enable)}
 * tank noise
-{tank_noise(corner, STARTUP_STOP, NOISE_INTERVAL)}
+{tank_noise(corner, STARTUP_STOP, NOISE_INTERVAL, NOISE_WINDOW)}
 
 {transient(["v(tp)", "v(tn)", "v(en)"], STARTUP_STOP, STARTUP_STEP)}"""
 
