@@ -527,7 +527,7 @@ def test_band_sweep_runs_one_deck_a_band_and_follows_the_nearest(monkeypatch, tm
     decks = []
 
     def oscillations(corner, folder, points, pool, timing, size):
-        assert timing == vco.FULL
+        assert timing == blocks.BAND_TIMING
         for index in range(0, len(points), size):
             group = points[index:index + size]
             assert len({code for code, _ in group}) == 1

@@ -1280,13 +1280,25 @@ def port_points(values, tuning):
 # Band sweep
 # ------------------------------------------------------------------------------
 
-# The grid bands are swept at 0.1 V up to 1.1 V, and at 1.4 V for the fit.
-# The search leaves vtune between 0.59 and 1.00 V at every corner. Refitted
-# without their 1.2 and 1.3 V points, the tables of the model bench in the
-# rehearsal of revision 7ee2de4 gave the same lock points, Kvco, bandwidth
-# and phase margin to four digits at tt, ss_hot and ff_cold.
+# The grid bands are swept at 0.1 V from 0.5 to 1.1 V, and at 1.4 V for the
+# fit. The search leaves vtune between 0.59 and 1.00 V at every corner.
+# Refitted without their 1.2 and 1.3 V points, the tables of the model bench
+# in the rehearsal of revision 7ee2de4 gave the same lock points, Kvco,
+# bandwidth and phase margin to four digits at tt, ss_hot and ff_cold, and
+# so did the tables of the model bench on revision 55fe5af without their
+# 0.4 V points.
 GRID_VTUNES    = tuple(vtune for vtune in vco.VTUNE_GRID
-                       if vtune <= 1.1 or vtune in vco.VTUNE_WINDOW)
+                       if 0.5 <= vtune <= 1.1 or vtune == vco.VTUNE_WINDOW[-1])
+# The band points settle as long as the vco module's and count over 6 ns.
+# Refitted from the first 6 ns of the 8 ns windows of the clean-clone
+# rehearsal of revision 81fcfeb, every point read within 0.07 MHz. A 4 or
+# 5 ns window moved the noise runs' lock point at ff_cold from code 22 to
+# code 23, whose offsets lie within 0.1 MHz of each other. With both
+# changes the model bench gave bandwidth 2.104 and 2.043, 2.246 and 2.230,
+# and 1.823 and 1.672 MHz at tt, ss_hot and ff_cold, against 2.108 and
+# 2.045, 2.250 and 2.233, and 1.822 and 1.672 MHz on revision 55fe5af, and
+# the same lock_us within 3 ns.
+BAND_TIMING    = vco.Timing(vco.SETTLE, 6e-9)
 
 
 def band_sweep(corner, folder, pool):
@@ -1307,7 +1319,7 @@ def band_sweep(corner, folder, pool):
         points = [(code, vtune) for code, vtunes in bands for vtune in vtunes]
         size = max(len(vtunes) for _, vtunes in bands)
         results = vco.oscillations(corner, folder / stage, points, pool,
-                                   timing=vco.FULL, size=size)
+                                   timing=BAND_TIMING, size=size)
         found.update({key: float(point.f_hz) for key, point in results.items()})
 
     run("window", [(code, vco.VTUNE_WINDOW) for code in vco.FIT_CODES])
