@@ -25,9 +25,16 @@ KELVIN    = 273.15
 # and ff_cold, and the same jitter within 0.1 fs (clean-clone rehearsal of
 # revision 9ca9c63 for the latter). At 67 steps a cycle leeson_gap fell to
 # 2.374 dB at tt.
+# The settled runs then took 12 ns and the kick run kept its 16 ns. With
+# the kick run at 12 ns too, isf_rms_tp at tt rose from 0.4438 to 0.4522
+# and leeson_gap from 2.482 to 2.592 dB. With the kick run at 16 ns the
+# model bench gave leeson_gap 2.486, 1.386 and 4.361 dB and jitter 0.5371,
+# 0.6987 and 0.4196 ps at tt, ss_hot and ff_cold, against 2.482, 1.357 and
+# 4.370 dB and 0.5373, 0.699 and 0.4197 ps on revision 55fe5af.
 STEPS_CYCLE   = 200
 ISF_STEPS     = 100
-SETTLE        = 16e-9
+SETTLE        = 12e-9
+ISF_SETTLE    = 16e-9
 WINDOW        = 4e-9
 START_OFFSET  = 0.1
 
@@ -54,9 +61,15 @@ GRID          = numpy.logspace(3.0, 8.0, 51)
 CHECK_OFFSET  = 1e6
 
 # The divider run lasts until a whole chain of edges has passed after the
-# tank has settled, with reference edges inside the saved window.
-DIVIDER_STOP  = 34e-9
-DIVIDER_SAVE  = 20e-9
+# tank has settled, with reference edges inside the saved window. The edges
+# read lie between the ref_in edge at 21.05 ns and the dn edge, which came
+# at 23.0 ns at ss_hot, the slowest corner, and each repeats the one of the
+# reference period before. Against a run of 34 ns saved from 20 ns, whose
+# edges fell a period later, the model bench gave edge_jitter_fs 871.5,
+# 1211 and 691.9 fs at tt, ss_hot and ff_cold against 871.8, 1211 and
+# 692.5 fs on revision 55fe5af.
+DIVIDER_STOP  = 25e-9
+DIVIDER_SAVE  = 18e-9
 REFERENCE_LAG = 1e-9
 EDGE          = 100e-12
 EDGE_NOISE    = (1e3, 1e11)
@@ -233,7 +246,7 @@ set numdgt=12
 
 def kick_times(f_carrier):
     spacing = (KICK_CYCLES + 1.0 / KICKS) / f_carrier
-    return SETTLE + spacing * (numpy.arange(KICKS) + 0.5), spacing
+    return ISF_SETTLE + spacing * (numpy.arange(KICKS) + 0.5), spacing
 
 
 def _pwl(times):
@@ -262,7 +275,7 @@ def isf_deck(corner, code, vtune, f_carrier):
 {kicks}
 
 {_start(corner)}{_control(f'''save v(tp) v(tn)
-tran {step:.4e} {times[-1] + spacing:.4e} {SETTLE - spacing:.4e} {step:.4e}
+tran {step:.4e} {times[-1] + spacing:.4e} {ISF_SETTLE - spacing:.4e} {step:.4e}
 wrdata isf.dat v(tp) v(tn)''')}"""
 
 
