@@ -1280,15 +1280,16 @@ def port_points(values, tuning):
 # Band sweep
 # ------------------------------------------------------------------------------
 
-# The grid bands are swept at 0.1 V from 0.5 to 1.1 V, and at 1.4 V for the
-# fit. The search leaves vtune between 0.59 and 1.00 V at every corner.
-# Refitted without their 1.2 and 1.3 V points, the tables of the model bench
-# in the rehearsal of revision 7ee2de4 gave the same lock points, Kvco,
-# bandwidth and phase margin to four digits at tt, ss_hot and ff_cold, and
-# so did the tables of the model bench on revision 55fe5af without their
-# 0.4 V points.
-GRID_VTUNES    = tuple(vtune for vtune in vco.VTUNE_GRID
-                       if 0.5 <= vtune <= 1.1 or vtune == vco.VTUNE_WINDOW[-1])
+# The grid bands are swept at 0.1 V from 0.5 to 1.1 V, and the fit at 0.4
+# and 1.4 V takes the window points alone. The search leaves vtune between
+# 0.59 and 1.00 V at every corner. Refitted without their 1.2 and 1.3 V
+# points, the tables of the model bench in the rehearsal of revision 7ee2de4
+# gave the same lock points, Kvco, bandwidth and phase margin to four digits
+# at tt, ss_hot and ff_cold, and so did the tables of the model bench on
+# revision 55fe5af without their 0.4 and 1.4 V points. Without the 1.4 V
+# points the model bench printed every figure as with them at tt, ss_hot and
+# ff_cold.
+GRID_VTUNES    = tuple(vtune for vtune in vco.VTUNE_GRID if 0.5 <= vtune <= 1.1)
 # The band points settle as long as the vco module's and count over 6 ns.
 # Refitted from the first 6 ns of the 8 ns windows of the clean-clone
 # rehearsal of revision 81fcfeb, every point read within 0.07 MHz. A 4 or
