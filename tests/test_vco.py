@@ -537,20 +537,9 @@ def test_find_start_state_meets_the_mirror(monkeypatch, tmp_path):
     state = vco.find_start_state(corner(tmp_path), tmp_path)
     assert state.tail_v == pytest.approx(REST - 1.8e-3, abs=1e-4)
     assert state.common_mode_v == pytest.approx(0.70, abs=1e-3)
-    assert len(decks) == 3
-    marker = f".ic v({vco.CORE}.tailgate)="
-    assert marker not in decks[0]
-    assert f"{marker}{REST:.5f}" in decks[1]
-    assert f"{marker}{REST - 1.8e-3:.5f}" in decks[2]
-
-
-def test_find_start_state_starts_from_the_rest_gate(monkeypatch, tmp_path):
-    decks = fake_start_runs(monkeypatch, tmp_path, [2e-3, 0.2e-3])
-    state = vco.find_start_state(corner(tmp_path), tmp_path)
     assert len(decks) == 2
-    assert f".ic v(tp)={0.70 - vco.REST_COMMON + vco.KICK:.4f}" in decks[1]
-    assert state.tail_v == pytest.approx(REST - 0.2e-3, abs=2e-5)
-    assert state.common_mode_v == pytest.approx(0.70, abs=1e-3)
+    marker = f".ic v({vco.CORE}.tailgate)="
+    assert marker not in decks[0] and f"{marker}0.61" in decks[1]
 
 
 def test_find_start_state_unsettled_fails(monkeypatch, tmp_path):

@@ -37,12 +37,11 @@ POWER_POINT    = (16, 0.9)
 # 8 ns on the frequency over WINDOW stays within 0.40 MHz of its value at
 # 92 to 100 ns (codes 16 at 0.9 V, 0 at 0.4 V and 31 at 1.4 V at tt, ss_hot
 # and ff_cold; 0.18 MHz from 16 ns), which is 6 mV of vtune at 70 MHz/V.
-# The start-state runs settle as long. Their tail gate offset still falls
-# by 0.1 to 0.3 mV from there to 16 ns, well inside TAIL_SETTLED.
+# The start-state runs begin away from that state and keep 16 ns.
 STEP           = 7e-12
 STEPS_CYCLE    = 50
 SETTLE         = 8e-9
-START_SETTLE   = 8e-9
+START_SETTLE   = 16e-9
 # A point whose window halves still disagree after SETTLE runs again with
 # each of these longer settles in turn (a slow bank node or varactor feed),
 # and fails if the last one has not settled either.
@@ -147,18 +146,6 @@ TAIL_GATE      = "tailgate"
 TAIL_SETTLED   = 0.5e-3
 COMMON_SETTLED = 5e-3
 START_RUNS     = 4
-# The run from rest starts the tank at mid-supply, and nearly all of its
-# tail gate offset is coupled by that start, which the later runs avoid. Its
-# common mode still lies 2 to 6 mV above the settled one while the switch
-# nodes recover. The second run therefore starts the tail gate at its
-# resting level and the tank 4 mV below the rest run's common mode. Started
-# so at tt, ss_hot and ff_cold (vco and tank levels at 27 and -40 C, vco
-# level at 125 C, revision 55fe5af), every second run settled, and a 24 ns
-# run from each state found read the tail gate within 0.31 mV and the
-# common mode within 0.65 mV of the state over 16 to 24 ns. In the holdover
-# bench at tt the three runs of 24 ns took 26 core-s, and the two of 16 ns
-# took 15 under a load that slowed the bench's unchanged runs by 29 %.
-REST_COMMON    = 4e-3
 
 
 class StartState(NamedTuple):
@@ -692,9 +679,9 @@ def find_start_state(corner, folder, level=VCO):
     """Tail gate start at which its settled mean meets the mirror's, and the
     tank's settled common mode, at POWER_POINT.
 
-    The first run starts at rest and gives the first start. Later runs start
-    from the state and correct it by their own offset and common mode, and
-    the correction of the first run in which both have settled is the state.
+    The first run starts at rest, and the shift that the starting swing
+    couples onto the gate is taken off its start. Later runs correct the
+    start by their own offset until both are settled.
     """
     folder = pathlib.Path(folder)
     state = None
@@ -703,14 +690,10 @@ def find_start_state(corner, folder, level=VCO):
         log = spice.run(start_deck(corner, state, level), folder / name, name)
         gate, common_mode, offset = read_start(
             spice.read_wrdata(log.parent / "start.dat"), name, level.core)
-        if state is None:
-            state = StartState(gate, common_mode - REST_COMMON)
-            continue
-        corrected = StartState(gate - offset, common_mode)
-        if (abs(offset) <= TAIL_SETTLED
+        if (state is not None and abs(offset) <= TAIL_SETTLED
                 and abs(common_mode - state.common_mode_v) <= COMMON_SETTLED):
-            return corrected
-        state = corrected
+            return state
+        state = StartState(gate - offset, common_mode)
     raise bench.BenchError(f"no start state after {START_RUNS} runs, the tail "
                            f"gate {offset * 1e3:.2f} mV off")
 
