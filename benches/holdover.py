@@ -29,12 +29,13 @@ STARTUP       = 2e-6
 # earliest and latest of the tank phases that the release run spreads.
 RESTART_MATCH = 1e-12
 # The vtune port is fitted at 8 and 24 MHz, over 125 ns instead of the
-# 250 ns of the other benches' tones. At tt, 125 C (revision 55fe5af, runs
-# that also held the two-run start state) the port run fell from 56 to
-# 28 core-s at equal load, C read 1.6 % lower (1.842 against 1.873 pF) and
-# R_in 0.4 % lower. relock_drift_pct moved from 0.2144 to 0.2148 % at tt
-# and from 0.2254 to 0.2260 % at ss_hot. At ff_cold the tones alone moved
-# drift_pct from 0.1211 to 0.1225 % and left relock_drift_pct at 0.1896 %.
+# 250 ns of the other benches' tones. At tt, 125 C (revision 55fe5af, in
+# runs that also held a two-run start state, since dropped) the port run
+# fell from 56 to 28 core-s at equal load, C read 1.6 % lower (1.842
+# against 1.873 pF) and R_in 0.4 % lower. relock_drift_pct moved from
+# 0.2144 to 0.2148 % at tt and from 0.2254 to 0.2260 % at ss_hot. At
+# ff_cold the tones alone moved drift_pct from 0.1211 to 0.1225 % and left
+# relock_drift_pct at 0.1896 %.
 PORT_TONES    = (8e6, 24e6)
 
 
