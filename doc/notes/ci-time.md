@@ -101,3 +101,38 @@ The cuts, each checked against the 9ca9c63 run at tt and at the row's worst corn
 Tried and dropped: the gate sweep at 10 ps with five bisections (a bisection run's wrdata held three equal time stamps at a PWL breakpoint, which the reader refuses); 16 ns tuning runs in the loop bench (ten_cycle_agreement at ss_hot moved 1.56 against a tolerance of 1.37); a 25 ps settling step in the loop bench (ten_cycle_agreement at ff_cold moved 3.05 against 1.92); the holdover bench's tuning runs at the short timing (the RTL locked on band 18 instead of 17 at tt); coarser pump spur steps (the tank moved 3.5 to 8.4 MHz off 24 times the reference).
 
 13. The clean-clone run of the merged revision 81fcfeb (from 12:43 UTC, nothing beside it) used 20 971 core-seconds and finished its sign-off after 47 minutes, and FAILED: the model bench at ss_hot stopped with "the amplitude has not settled by the end of the run". The start-up noise had been drawn without a seed outside mismatch samples, so its start-up time changed from run to run; the merge gave it a fixed seed (blocks.NOISE_SEED = 1) together with the coarser 100 ps noise, and that draw was not run at ss_hot before the rehearsal. At ss_hot the start-up took 1.21 us of the 1.5 us run in the run before. Every other row was met at every corner. Open: rerun the start-up at ss_hot with the fixed draw and lengthen the run or keep the 50 ps noise where it does not settle, then the next cuts (the model's and holdover's port runs at 4 MHz, the pump's tuning runs through the point decks, the start state) to bring the sign-off from about 21 000 to 14 000 core-seconds.
+
+## Second round of cuts
+
+14. The start-up deck at ss_hot ran again with the corner files of the 81fcfeb rehearsal. With the seeded draw the tank grows from about 0.85 us and its swing still rose by 3 % over 1.4 to 1.5 us, so the run now lasts 1.8 us, and its noise current is written from 0.3 to 1.0 us only, where the tank starts at every corner (0.40 us at ff_cold, 0.60 at tt, 0.85 at ss_hot), because every corner of the noise source is a breakpoint. startup_us read 0.802, 1.242 and 0.530 us at tt, ss_hot and ff_cold, against 0.798, 1.210 and 0.529 us in the 9ca9c63 run, whose unseeded draw and 50 ps noise started the ss_hot tank earlier.
+
+The second round of cuts, each checked with `signoff sim` of its bench at tt and at the row's worst corner against the 9ca9c63 run, every row within a tenth of its margin:
+- vtune port: every bench fits it at 4 and 12 MHz over 0.29 us instead of 1 and 3 MHz over 1.04 us, as the loop bench already did, and the holdover bench at 8 and 24 MHz over 0.17 us. phase_margin at ss_hot read 56.57° against 56.34° (tolerance 0.63°), bandwidth at ff_cold 1.672 against 1.675 MHz (0.0475), relock_drift at ss_hot 0.2260 against 0.2251 % (0.0275).
+- model: band points counted over 6 ns, the grid bands swept from 0.5 to 1.1 V, noise oscillations settled for 12 ns with the kick run kept at 16 ns, and the divider edge run saved from 18 to 25 ns. leeson_check at ff_cold 4.361 against 4.356 dB (tolerance 0.164), lock_time at ss_hot 23.670 against 23.635 us.
+- pump: the band search and the neighbour lock points run through the vco module's point decks at the sweep timing, aimed 0.8 MHz above the target because the spur deck's tank runs 0.2 to 1.25 MHz below the vco module's at the same vtune, and the second extreme is balanced in one run when that run lies within 4 ps of balance on the first extreme's line, its figures carried along that line. The carried figure is only as good as the run is close: against two runs the high extreme's spur moved by -0.45 to +0.85 dB at tt and -3.7 to +2.6 dB at ff_cold. The worst sample read -96.78, -98.81 and -95.69 dBc at tt, ff_cold and ss_hot (tolerance 5.3 to 5.6 dB).
+- loop: the band search starts from band 17 and a second probe where the first is far (6, 7 and 7 tuning runs at tt, ss_hot and ff_cold instead of 9, 8 and 7), and each pump pulse run ends 3 ns after its sixth reference edge. Every row figure printed the same as before.
+- vco and tank: the sweeps count over 3 ns instead of 4, within 0.07 MHz of the 4 ns count at ss_hot and ff_cold.
+
+Tried and dropped: the start state found in two runs of 16 ns from the resting tail gate (in the rehearsal of item 15 the model bench at ff_cold left the band search's low extreme on code 23 at 0.729 V instead of code 24 at 0.592 V, and bandwidth_low read 2.138 against 1.823 MHz); a 5 ns sweep settle (window halves 0.49 MHz apart at ss_hot); the model's band window at 4 or 5 ns (the ff_cold noise lock point moved a band); the ISF kick run at 12 ns (leeson_check at tt 2.482 to 2.592 dB); the pump pulse runs at a 10 ps step (icp_up and icp_dn -0.7 and -1.1 %); one balance run for the second pump extreme at the former 18 ps shift (the high figure moved by up to 16.5 dB in a replay of the 81fcfeb runs).
+
+15. The clean-clone rehearsal of revision b2c868d (from 17:35 UTC, nothing beside it) printed CI time: 2680 s and 20 328 core-seconds, SIGNOFF PASS for both configurations (spec check 2417 s, faults 210 s). The benches that no cut touched took more core-seconds than in the 81fcfeb run (flow 711 against 625, gate 135 to 139 against 110 to 113 a corner, logic 186 against 149), and in single bench runs beside others the same unchanged deck took up to 45 % more from one run to the next, so core-seconds on this machine compare only within one run. Copies of one 6-second ngspice deck run 1, 8, 32 and 64 at a time took 6.6, 6.3, 5.9 and 6.8 core-seconds each, so the sign-off's many runs at once do not cost CPU by themselves. The pump samples at nice 10 ended last, 2310 s after the start, with the holdover bench. In that rehearsal the two-run start state moved the model's low extreme at ff_cold (item 14), and it was taken out again.
+
+16. The clean-clone rehearsal of revision ef88e79, the cuts of item 14 with the three-run start state (from 18:32 UTC, nothing beside it), printed CI time: 2459 s (41 minutes) and 18 627 core-seconds, SIGNOFF PASS for both configurations (spec check 2179 s, every row met at every corner, faults 233 s, all caught). Against the 9ca9c63 run, every row's figure at every corner lies within a tenth of its margin; the nearest are vco_gate_peak and tank_device_peak at ss_hot (1.8051 against 1.7976 V, 0.49 of the tolerance), ref_spur at ff_cold (-97.49 against -95.18 dBc, 0.43) and phase_margin at ss_hot (56.57 against 56.34°, 0.36). The table gives the core-seconds of the three clean-clone runs by bench.
+
+| part | bench | 9ca9c63 | 81fcfeb | ef88e79 |
+|---|---|---:|---:|---:|
+| spec | model | 7680 | 5899 (ss_hot failed) | 4752 |
+| spec | pump (24 samples) | 8589 | 4762 | 4034 |
+| spec | loop | 5192 | 3762 | 3724 |
+| spec | vco | 3351 | 1498 | 1496 |
+| spec | tank | 1546 | 1044 | 1030 |
+| spec | holdover | 1563 | 1201 | 861 |
+| faults | holdover | 1198 | 1058 | 779 |
+| spec | flow | 595 | 625 | 653 |
+| spec | gate | 353 | 358 | 404 |
+| faults | gate | 357 | 328 | 399 |
+| faults | logic | 293 | 287 | 331 |
+| spec | logic | 143 | 149 | 164 |
+| | total | 30 860 | 20 971 | 18 627 |
+
+The flow, gate and logic benches did not change between the three runs and took up to 15 % more core-seconds in the last, so part of each cut is hidden by the machine's own spread. The spec check kept the eight cores busy to its end: the vco bench ended 1114 s after the start, the model and loop benches 1395 to 1872 s, the gate bench 1838 s, and the pump samples and the holdover bench, at nice 10, 2030 to 2100 s. CI is under its 60 minutes but not yet under the 30 aimed at, which needs about 12 000 core-seconds in the spec check at this machine's speed. The largest shares left, from the bench runs of item 14 at tt: the model's start-up (about 265 core-seconds a corner), band grid (150), ISF run (115) and port (110); the loop bench's tuning runs (160), settling run (190), pulse runs (143, two thirds of it the disabled vco level that each pulse deck carries) and ten-cycle runs (116 and a prerun of 82); the pump's balance runs (54 a sample) and the start state, found again by every bench at every corner and by each pump sample in three runs (27 to 38 core-seconds each time); and the vco and tank benches' sweeps, which each run every band at three vtune points of the same extracted tank, one in each configuration.
