@@ -104,7 +104,7 @@ Tried and dropped: the gate sweep at 10 ps with five bisections (a bisection run
 
 ## Second round of cuts
 
-14. The start-up deck at ss_hot ran again with the corner files of the 81fcfeb rehearsal. With the seeded draw the tank grows from about 0.85 us and its swing still rose by 3 % over 1.4 to 1.5 us, so the run now lasts 1.8 us, and its noise current is written from 0.3 to 1.0 us only, where the tank starts at every corner (0.40 us at ff_cold, 0.60 at tt, 0.85 at ss_hot), because every corner of the noise source is a breakpoint. startup_us read 0.802, 1.242 and 0.530 us at tt, ss_hot and ff_cold, against 0.798, 1.210 and 0.529 us in the 9ca9c63 run, whose unseeded draw and 50 ps noise started the ss_hot tank earlier.
+14. The start-up deck at ss_hot ran again with the corner files of the 81fcfeb rehearsal. With the seeded draw the tank grows from about 0.85 us and its swing still rose by 3 % over 1.4 to 1.5 us, so the run now lasts 1.8 us, and its noise current is written from 0.3 to 1.0 us only, where the tank starts at every corner (0.40 us at ff_cold, 0.60 at tt, 0.85 at ss_hot), because every corner of the noise source is a breakpoint. startup_us read 0.802, 1.242 and 0.530 us at tt, ss_hot and ff_cold, against 0.798, 1.210 and 0.529 us in the 9ca9c63 run, whose unseeded draw and 50 ps noise started the ss_hot tank earlier. The window was set from the three sign-off corners only. At the ss_cold crossing the start-up took 1.139 us on the extracted tank, so its growth may begin after 1.0 us, where no noise is written, and `make crossings` must show whether the window still holds there.
 
 The second round of cuts, each checked with `signoff sim` of its bench at tt and at the row's worst corner against the 9ca9c63 run, every row within a tenth of its margin:
 - vtune port: every bench fits it at 4 and 12 MHz over 0.29 us instead of 1 and 3 MHz over 1.04 us, as the loop bench already did, and the holdover bench at 8 and 24 MHz over 0.17 us. phase_margin at ss_hot read 56.57° against 56.34° (tolerance 0.63°), bandwidth at ff_cold 1.672 against 1.675 MHz (0.0475), relock_drift at ss_hot 0.2260 against 0.2251 % (0.0275).
