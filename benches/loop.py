@@ -191,52 +191,9 @@ def tank_frequency(corner, folder, code, vtune):
     return measure.frequency(time[window], swing[window], 0.0)
 
 
-def lock_band(frequency, pool, codes=vco.CODES, middle=vco.VTUNE_MIDDLE,
-              target=F_TARGET):
-    """Band nearest target at middle, searched from PROBE_CODE.
-
-    frequency(code, vtune) is called through pool.map. The walk ends once
-    two neighbouring codes bracket target, or at the end of the codes.
-    """
-    codes = sorted(set(int(code) for code in codes))
-    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
-        raise vco.LockError(f"band codes {codes} are no run of two or more")
-    known = {}
-
-    def get(wanted):
-        missing = [code for code in dict.fromkeys(wanted) if code not in known]
-        for code, f_hz in zip(missing, pool.map(lambda c: frequency(c, middle), missing)):
-            known[code] = float(f_hz)
-
-    def along(first, second):
-        step = (known[second] ** -2.0 - known[first] ** -2.0) / (second - first)
-        if step == 0.0:
-            raise vco.LockError(f"codes {first} and {second} give one frequency "
-                                f"at {middle} V")
-        return first + (target ** -2.0 - known[first] ** -2.0) / step
-
-    probe = min(max(PROBE_CODE, codes[0]), codes[-1])
-    get([probe])
-    guess = probe + (target ** -2.0 - known[probe] ** -2.0) / BAND_STEP
-    second = min(max(round(guess), codes[0]), codes[-1])
-    if abs(guess - probe) > 1.0 and second != probe:
-        get([second])
-        guess = along(probe, second)
-
-    lower = min(max(int(numpy.floor(guess)), codes[0]), codes[-2])
-    get([lower, lower + 1])
-    for _ in codes:
-        if (known[lower] - target) * (known[lower + 1] - target) <= 0.0:
-            break
-        falling = known[lower + 1] < known[lower]
-        outside = (known[lower] < target) if falling else (known[lower] > target)
-        lower += -1 if outside else 1
-        if not codes[0] <= lower <= codes[-2]:
-            break
-        get([lower, lower + 1])
-
-    return vco.nearest_band({(code, middle): f_hz for code, f_hz in known.items()},
-                            sorted(known), middle, target)
+def lock_band(frequency, pool):
+    """Band nearest the target at mid-window, searched from PROBE_CODE."""
+    return vco.band_search(frequency, pool=pool, start=(PROBE_CODE, BAND_STEP))
 
 
 def reference_start(first, lead):

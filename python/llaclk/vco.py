@@ -839,12 +839,36 @@ class _Table:
         return [self.known[p] for p in points]
 
 
-def _band(table, codes, target, middle, probes):
+def _start_guess(table, codes, target, middle, start):
+    """Code at target from start = (probe code, 1/f^2 step a code).
+
+    A guess more than a code from the probe is probed as well, and the line
+    through both probes gives the guess.
+    """
+    code, step = start
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise LockError(f"band codes {codes} are no run of two or more")
+    probe = min(max(code, codes[0]), codes[-1])
+    inverse = table.get([(probe, middle)])[0] ** -2.0
+    guess = probe + (target ** -2.0 - inverse) / step
+    second = min(max(round(guess), codes[0]), codes[-1])
+    if abs(guess - probe) > 1.0 and second != probe:
+        slope = (table.get([(second, middle)])[0] ** -2.0 - inverse) / (second - probe)
+        if slope == 0.0:
+            raise LockError(f"codes {probe} and {second} give one frequency "
+                            f"at {middle} V")
+        guess = probe + (target ** -2.0 - inverse) / slope
+    return guess
+
+
+def _band(table, codes, target, middle, probes, start=None):
     """Nearest band at middle, from a 1/f^2 line through probe codes.
 
     The bank adds capacitance linearly with the code, so 1/f^2 is nearly a
     line in the code, and two probes and a bracketing pair usually suffice.
-    The walk stops once the target lies between two neighbouring codes.
+    start (probe code, step a code) replaces the evenly spread probes by one
+    probe and a known step. The walk stops once the target lies between two
+    neighbouring codes.
     """
     if all((code, middle) in table.known for code in codes):
         return nearest_band(table.known, codes, middle, target)
@@ -854,13 +878,16 @@ def _band(table, codes, target, middle, probes):
         table.get([(code, middle) for code in codes])
         return nearest_band(table.known, codes, middle, target)
 
-    chosen = sorted({codes[round((k + 1) * (count - 1) / (probes + 1))]
-                     for k in range(probes)})
-    f_probe = table.get([(code, middle) for code in chosen])
-    slope, offset = numpy.polyfit(chosen, numpy.asarray(f_probe) ** -2.0, 1)
-    if slope == 0.0:
-        raise LockError(f"codes {chosen} give one frequency at {middle} V")
-    guess = (target ** -2.0 - offset) / slope
+    if start is None:
+        chosen = sorted({codes[round((k + 1) * (count - 1) / (probes + 1))]
+                         for k in range(probes)})
+        f_probe = table.get([(code, middle) for code in chosen])
+        slope, offset = numpy.polyfit(chosen, numpy.asarray(f_probe) ** -2.0, 1)
+        if slope == 0.0:
+            raise LockError(f"codes {chosen} give one frequency at {middle} V")
+        guess = (target ** -2.0 - offset) / slope
+    else:
+        guess = _start_guess(table, codes, target, middle, start)
     guess = min(max(guess, codes[0]), codes[-1])
     index = max(i for i in range(count - 1) if codes[i] <= guess)
     table.get([(codes[index], middle), (codes[index + 1], middle)])
@@ -909,13 +936,14 @@ def _first_guess(curve, target):
 
 
 def band_search(frequency, codes=CODES, pool=None, known=None, target=F_TARGET,
-                middle=VTUNE_MIDDLE, probes=2):
-    """Band nearest target at middle, as lock_point's search finds it."""
+                middle=VTUNE_MIDDLE, probes=2, start=None):
+    """Band nearest target at middle, as lock_point's search finds it, or
+    from start (probe code, 1/f^2 step a code) where that is given."""
     codes = sorted(set(int(code) for code in codes))
     if not codes:
         raise LockError("no band codes to search")
     table = _Table(frequency, _Serial() if pool is None else pool, known)
-    return _band(table, codes, target, middle, probes)
+    return _band(table, codes, target, middle, probes, start)
 
 
 def lock_point(frequency, codes=CODES, pool=None, known=None, target=F_TARGET,
