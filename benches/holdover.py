@@ -97,9 +97,8 @@ def measurements(corner, folder, jobs):
                 "filter":       side.submit(blocks.filter_values, corner, folder),
                 "reset_pulse":  side.submit(blocks.reset_pulse, corner, folder)}
         point, rows = tuning(corner, folder, pool)
-        vtune = round(point.vtune, 4)
-        port = [[vtune, *blocks.port_run(corner, folder / "port", point.code, vtune,
-                                         PORT_TONES)]]
+        port = blocks.port(corner, folder / "port", [(point.code, point.vtune)], pool,
+                           PORT_TONES)
         done = {name: run.result() for name, run in runs.items()}
         cvt, gain = done["small_signal"]
         pump, icp_up, icp_dn = done["pump"]

@@ -1253,13 +1253,13 @@ def port_run(corner, folder, code, vtune, frequencies=PORT_FREQUENCY):
     return fit_port(points)
 
 
-def port(corner, folder, points, pool):
+def port(corner, folder, points, pool, frequencies=PORT_FREQUENCY):
     """[[vtune, r_in, c], ...] of the vtune port at each (code, vtune)."""
     points = sorted(set((int(code), round(float(vtune), 4)) for code, vtune in points),
                     key=lambda point: point[1])
     if len({vtune for _, vtune in points}) != len(points):
         raise BlockError(f"port points share a vtune: {points}")
-    fits = pool.map(lambda point: port_run(corner, folder, *point), points)
+    fits = pool.map(lambda point: port_run(corner, folder, *point, frequencies), points)
     return [[vtune, r_in, farad] for (_, vtune), (r_in, farad) in zip(points, fits)]
 
 
