@@ -29,6 +29,12 @@ C_CLK_WIRE     = 5e-15       # buffer to gate, output wire group
 C_OUT_WIRE     = 10e-15
 C_LOAD         = 200e-15     # ADC clock input
 STEP           = 2e-12       # edges set their own steps; 1 ps gave the same pulses within 0.08 %
+# The sweep and bisection runs step at 3 ps. At tt and ss_hot (revision
+# df9fc30) min_pulse_pct read 48.99 and 47.96 % against 48.99 and 47.93 %,
+# and the corner run at tt took 93 instead of 137 core-s. At 4 ps a sweep
+# deck's wrdata held three equal time stamps at a breakpoint of the enable
+# source.
+EVENT_STEP     = 3e-12
 
 SWEEP_STEP     = 5e-12
 SWEEP_PHASES   = int(PERIOD / SWEEP_STEP) + 1
@@ -61,7 +67,7 @@ def enable_source(vdd, events):
     return f"ven en_drive 0 pwl({text})"
 
 
-def deck(corner, events, t_stop, saves):
+def deck(corner, events, t_stop, saves, step=STEP):
     vdd = corner.vdd
     return f"""* gate bench, corner {corner.name}
 {bench.preamble(corner)}.temp {corner.temp:g}
@@ -97,7 +103,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save {' '.join(saves)}
-tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}
+tran {step:.4e} {t_stop:.6e} 0 {step:.4e}
 wrdata gate.dat {' '.join(saves)}
 .endc
 .end
@@ -196,7 +202,7 @@ def sweep_events(phases):
 def run_events(corner, folder, name, phases):
     vdd = corner.vdd
     events, t_stop = sweep_events(phases)
-    log = spice.run(deck(corner, events, t_stop, ["v(out)"]), folder / name, name)
+    log = spice.run(deck(corner, events, t_stop, ["v(out)"], EVENT_STEP), folder / name, name)
     data = spice.read_wrdata(log.parent / "gate.dat")
     return event_figures(data["time"], data["v(out)"], vdd, events)
 
