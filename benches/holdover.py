@@ -22,6 +22,13 @@ from llaclk import bench, blocks, cosim, vco  # noqa: E402
 
 F_TARGET      = 2.40e9
 NEAR_CODES    = 1           # bands measured either side of the lock band
+# The band search starts from the lock band of the process corner at 125 C
+# (the tt band elsewhere) instead of probing codes 10 and 21. At tt, ss_hot
+# and ff_cold (schematic, against revision df9fc30) every tuning row came
+# out within 0.004 Hz of the earlier one, from 11 runs in 6 decks instead
+# of 12 to 13 runs in 9 to 10 decks.
+PROBE_CODES   = {"tt": 16, "ss": 11, "ff": 22}
+BAND_STEP     = 1.5e-21     # 1/Hz^2 per code
 # No figure here depends on the start-up time, and its run takes minutes at
 # 125 C, so the design value stands in for it.
 STARTUP       = 2e-6
@@ -47,30 +54,57 @@ class HoldoverError(bench.BenchError):
 # Blocks at the corner
 # ------------------------------------------------------------------------------
 
-def tuning(corner, folder, pool):
+class Tank:
+    """Oscillation runs at the full timing, each point simulated once.
+
+    The points that one step of a search asks for run in turn in one deck
+    for each job, so that the netlist and models are read once a deck.
+    """
+
+    def __init__(self, corner, folder, pool, jobs):
+        self.corner = corner
+        self.folder = folder
+        self.pool = pool
+        self.jobs = jobs
+        self.known = {}
+
+    def run(self, points):
+        points = [(int(code), float(vtune)) for code, vtune in points]
+        missing = [point for point in dict.fromkeys(points) if point not in self.known]
+        if missing:
+            # Full timing: with the sweeps' shorter one, a run of this bench
+            # at tt read the bands 0.17 MHz higher at 0.9 V and the RTL
+            # locked on band 18 instead of 17.
+            found = vco.oscillations(self.corner, self.folder, missing, self.pool,
+                                     vco.FULL, size=math.ceil(len(missing) / self.jobs))
+            self.known.update({key: float(result.f_hz) for key, result in found.items()})
+        return [self.known[point] for point in points]
+
+    def frequency(self, code, vtune):
+        return self.run([(code, vtune)])[0]
+
+    def map(self, function, points):
+        points = list(points)
+        self.run(points)
+        return [function(point) for point in points]
+
+
+def tuning(corner, folder, pool, jobs):
     """Lock point and tuning rows of the lock band and its neighbours.
 
     The other codes follow from a line in 1/f^2 against the code through the
     measured ones at each window vtune, since the bank adds capacitance in
     equal steps. They only carry the band search to the lock band.
     """
-    known = {}
+    tank = Tank(corner, folder / "vco", pool, jobs)
 
-    def frequency(code, vtune):
-        f_hz = float(vco.oscillation(corner, folder / "vco", code, vtune).f_hz)
-        known[(code, vtune)] = f_hz
-        return f_hz
-
-    point = vco.lock_point(frequency, vco.CODES, pool)
-    codes = [c for c in range(point.code - NEAR_CODES, point.code + NEAR_CODES + 1)
-             if c in vco.CODES]
-    needed = [(c, v) for c in codes for v in vco.VTUNE_WINDOW if (c, v) not in known]
-    # Full timing: with the sweeps' shorter one, a run of this bench at tt
-    # read the bands 0.17 MHz higher at 0.9 V and the RTL locked on band 18
-    # instead of 17.
-    found = vco.oscillations(corner, folder / "vco", needed, pool, vco.FULL,
-                             size=len(vco.VTUNE_WINDOW))
-    known.update({key: float(result.f_hz) for key, result in found.items()})
+    # band, then the window points of it and its neighbours
+    probe = PROBE_CODES.get(corner.process, PROBE_CODES["tt"])
+    band = vco.band_search(tank.frequency, pool=tank, start=(probe, BAND_STEP))
+    codes = [c for c in range(band - NEAR_CODES, band + NEAR_CODES + 1) if c in vco.CODES]
+    tank.run([(c, v) for c in codes for v in vco.VTUNE_WINDOW])
+    point = vco.lock_point(tank.frequency, [band], tank, tank.known)
+    known = tank.known
 
     rows = [[c, v, f] for (c, v), f in sorted(known.items()) if c in codes]
     for vtune in vco.VTUNE_WINDOW:
@@ -96,7 +130,7 @@ def measurements(corner, folder, jobs):
                 "leakage":      side.submit(blocks.leakage, corner, folder),
                 "filter":       side.submit(blocks.filter_values, corner, folder),
                 "reset_pulse":  side.submit(blocks.reset_pulse, corner, folder)}
-        point, rows = tuning(corner, folder, pool)
+        point, rows = tuning(corner, folder, pool, jobs)
         port = blocks.port(corner, folder / "port", [(point.code, point.vtune)], pool,
                            PORT_TONES)
         done = {name: run.result() for name, run in runs.items()}
