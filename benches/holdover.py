@@ -35,15 +35,13 @@ STARTUP       = 2e-6
 # The return case restarts the divider at the mean restart error and at the
 # earliest and latest of the tank phases that the release run spreads.
 RESTART_MATCH = 1e-12
-# The vtune port is fitted at 8 and 24 MHz, over 125 ns instead of the
-# 250 ns of the other benches' tones. At tt, 125 C (revision 55fe5af, in
-# runs that also held a two-run start state, since dropped) the port run
-# fell from 56 to 28 core-s at equal load, C read 1.6 % lower (1.842
-# against 1.873 pF) and R_in 0.4 % lower. relock_drift_pct moved from
-# 0.2144 to 0.2148 % at tt and from 0.2254 to 0.2260 % at ss_hot. At
-# ff_cold the tones alone moved drift_pct from 0.1211 to 0.1225 % and left
-# relock_drift_pct at 0.1896 %.
-PORT_TONES    = (8e6, 24e6)
+# The vtune port is fitted at 16 and 48 MHz over 62.5 ns. Against 8 and
+# 24 MHz (holdover bench, schematic, revision df9fc30) C read 3.2 to 4.1 %
+# lower and R_in 0.5 % lower at tt, ss_hot and ff_cold, drift_pct rose from
+# 0.1163, 0.1147 and 0.1366 % to 0.1201, 0.1187 and 0.1401 %, and
+# relock_drift_pct from 0.2147, 0.2259 and 0.2075 % to 0.2155, 0.2271 and
+# 0.2081 %. The port run took 20 to 25 core-s instead of 32 to 40.
+PORT_TONES    = (16e6, 48e6)
 
 
 class HoldoverError(bench.BenchError):
