@@ -85,6 +85,20 @@ F_TOLERANCE    = 3e6           # pump bench's tank against the lock point
 # places a neighbour's first pair within about 50 mV of the answer.
 KVCO_GUESS     = -70e6
 
+# The band search starts from the corner's usual band, with both of its
+# neighbours in the first deck, because the band nearest the target at
+# mid-window was that code or one off in all 24 mismatch samples of the
+# clean-clone run of revision ef88e79 (tt 17, ss_hot 12 or 11, ff_cold 22),
+# and the neighbours need their mid-window points anyway. Another corner
+# starts from PROBE_CODE and walks along BAND_STEP as the loop bench does.
+# Samples 1 and 2 at tt and ff_cold then tuned in two decks of 3 and 4
+# points instead of four decks of 8 or 9 points from codes 10 and 21, with
+# the same lock points. Run side by side, the tuning decks of tt sample 1
+# took 33 core-seconds against 42 (revision df9fc30).
+PROBE_CODES    = {"tt": 17, "ss_hot": 12, "ff_cold": 22}
+PROBE_CODE     = 17
+BAND_STEP      = 1.5e-21       # 1/Hz^2 per code
+
 # Band search and neighbours at the vco module's sweep timing. Against the
 # full timing it moved the extremes by about 3 mV and spur_dbc by 0.2 to
 # 0.3 dB (pump bench, tt samples 1 and 2, revision 55fe5af).
@@ -477,7 +491,11 @@ def lock_points(tank):
     that its neighbour can't reach inside the window, which it then stands
     in for, and its figures are named lock.
     """
-    code = vco.band_search(tank.frequency, pool=tank)
+    probe = PROBE_CODES.get(tank.corner.name, PROBE_CODE)
+    tank.run([(code, vco.VTUNE_MIDDLE) for code in (probe - 1, probe, probe + 1)
+              if code in vco.CODES])
+    code = vco.band_search(tank.frequency, pool=tank, known=tank.known(),
+                           start=(probe, BAND_STEP))
     others = (code + 1, code - 1)
     outcome = side_by_side(tank, {other: neighbour(tank, other)
                                   for other in others if other in vco.CODES})

@@ -2,6 +2,7 @@
 # test_pump_lock.py  Tests of the pump bench's spur-deck lock points
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import importlib.util
 import math
 import pathlib
@@ -296,6 +297,21 @@ def test_neighbours_share_their_decks(pump, corner, tmp_path, monkeypatch):
     assert {code for code, _ in last} == {16, 18}
     assert len(last) == 4
     assert len(bands.decks) <= 5
+
+
+@pytest.mark.parametrize("name, lock_code", [("tt", 17), ("ff_cold", 22)])
+def test_band_at_the_probe_takes_two_decks(pump, corner, tmp_path, monkeypatch,
+                                           name, lock_code):
+    bands = Bands(pump, lock_code)
+    monkeypatch.setattr(pump.vco, "oscillations", bands)
+    corner = dataclasses.replace(corner, name=name)
+    code, points = pump.lock_points(pump.Tank(corner, tmp_path, Serial()))
+    assert code == lock_code
+    assert [(point.name, point.code) for point in points] == [
+        ("low", lock_code + 1), ("high", lock_code - 1)]
+    assert len(bands.decks) == 2
+    assert bands.decks[0] == [(lock_code + offset, 0.9) for offset in (-1, 0, 1)]
+    assert len(bands.decks[1]) == 4
 
 
 def test_jobs_split_a_step(pump, corner, tmp_path, monkeypatch):
