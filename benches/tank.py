@@ -15,6 +15,20 @@ from llaclk import bench, spice, vco  # noqa: E402
 
 DEFAULT_JOBS = 2
 
+# The tank bench reads frequencies only, so it counts over 2.5 ns instead of
+# the sweep's 3 ns and keeps its 6 ns settle. The count still holds five
+# rising edges at 2.17 GHz, the lowest point at ss_hot. In 10 ns runs of
+# every sweep point at ss_hot (revision df9fc30), a 5.5 ns settle with this
+# count parted the window halves by up to 1.12 times the check, and 5 ns by
+# 1.6 times. With 6 and 2.5 ns the bench read span_steps 4.688, 4.218 and
+# 5.225 at tt, ss_hot and ff_cold, against 4.686, 4.215 and 5.243 with 6
+# and 3 ns, and its window halves used 0.38, 0.88 and 0.52 of the check.
+TIMING       = vco.Timing(6e-9, 2.5e-9)
+
+# One deck for each job, so that the netlist and models are read twice a
+# corner instead of eight times
+DECK_POINTS  = 48
+
 FIGURES = (
     ("f_low_ghz",  "{:.4f}"),
     ("f_high_ghz", "{:.4f}"),
@@ -30,7 +44,9 @@ FAILURES = (bench.BenchError, spice.SpiceError, ValueError)
 
 def sweep(corner, pool):
     """Every band at the window points, {(code, vtune): f_hz}."""
-    results = vco.sweep(corner, corner.folder, pool, level=vco.TANK)
+    points = [(code, vtune) for code in vco.CODES for vtune in vco.VTUNE_WINDOW]
+    results = vco.oscillations(corner, corner.folder, points, pool, TIMING,
+                               vco.TANK, DECK_POINTS)
     return {point: result.f_hz for point, result in results.items()}
 
 

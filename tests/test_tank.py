@@ -2,10 +2,15 @@
 # test_tank.py  Tests of the tank level and the point decks
 # ------------------------------------------------------------------------------
 
+import importlib.util
+import pathlib
+
 import pytest
 
 from llaclk import bench, vco
 from test_vco import Pool, corner, waveform
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 STATE = vco.StartState(0.61234, 0.7)
 
@@ -163,3 +168,54 @@ def test_oscillations_read_garbled_run_fails(monkeypatch, tmp_path):
                         lambda path: tank_waveform(amplitude=0.1))
     with pytest.raises(bench.BenchError):
         vco.oscillations(corner(tmp_path), tmp_path, POINTS, Pool(), level=vco.TANK)
+
+
+# ------------------------------------------------------------------------------
+# Tank bench
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tank():
+    spec = importlib.util.spec_from_file_location("tank_bench", ROOT / "benches" / "tank.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_tank_bench_runs_every_point_in_one_deck_a_job(tank, monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append((name, deck))
+        return tmp_path / name / f"{name}.log"
+
+    monkeypatch.setattr(vco.spice, "run", run)
+    monkeypatch.setattr(vco.spice, "read_wrdata", lambda path: tank_waveform(
+        duration=tank.TIMING.window))
+    frequency = tank.sweep(corner(tmp_path), Pool())
+
+    assert sorted(frequency) == [(code, vtune) for code in vco.CODES
+                                 for vtune in vco.VTUNE_WINDOW]
+    assert [name for name, _ in decks] == ["code00_vt0400_to_code15_vt1400",
+                                           "code16_vt0400_to_code31_vt1400"]
+    stop = tank.TIMING.settle + tank.TIMING.window
+    tran = f"tran {vco.STEP:.4e} {stop:.4e} {tank.TIMING.settle:.4e} {vco.STEP:.4e}"
+    for _, deck in decks:
+        assert deck.count(tran) == tank.DECK_POINTS
+        assert "xcoil tp tn 0 coil" in deck
+
+
+def test_tank_bench_window_counts_the_lowest_band(tank):
+    # 2.17 GHz is the lowest point of the ss_hot sweep
+    data = tank_waveform(f_hz=2.17e9, duration=tank.TIMING.window)
+    result = vco.read_oscillation(data, 1.8, level=vco.TANK,
+                                  settled_hz=tank.TIMING.settled_hz)
+    assert result.f_hz == pytest.approx(2.17e9, rel=1e-4)
+
+
+def test_tank_bench_window_fails_the_drift_that_fails_the_full_one(tank):
+    # 400 MHz/us parts the halves of 2.5 ns by 0.5 MHz
+    data = tank_waveform(chirp=4e14, duration=tank.TIMING.window)
+    with pytest.raises(vco.NotSettled):
+        vco.read_oscillation(data, 1.8, level=vco.TANK,
+                             settled_hz=tank.TIMING.settled_hz)
