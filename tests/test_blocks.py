@@ -202,15 +202,55 @@ def test_cycle_charge_garbled_current_fails():
         blocks.cycle_charge(time, reference, divider, flow[:-5], 0.9)
 
 
-def test_pulse_deck_probes_the_pump_and_places_clk_div():
-    corner = bench.Corner(header=pathlib.Path("/kit/header.spice"),
-                          netlist=pathlib.Path("/kit/cells.spice"), folder=None,
-                          name="ss_hot", process="ss", vdd=1.71, temp=125.0, seed=None)
-    deck = blocks.pulse_deck(corner, -50e-12, 1.14e-9)
+CORE = """\
+.subckt vco_core tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 en ibias vdd vss
+xpair tp tn vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.3
+xfeed vtune gate_1p vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12.4 kohm
+xvar vvar1 gate_1p vvar1 vss sky130_fd_pr__nfet_01v8
++ w=32 l=1 nf=8
+xcouple tp gate_1p sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+Cw0 gate_1p tn 1.2e-14
+Cw1 tp tn 3e-15
+.ends vco_core
+.subckt coil tp tn vss
+xother vtune gate_1p vss res
+.ends coil
+"""
+
+
+def pulse_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    return bench.Corner(header=pathlib.Path("/kit/header.spice"), netlist=netlist,
+                        folder=None, name="ss_hot", process="ss", vdd=1.71, temp=125.0,
+                        seed=None)
+
+
+def test_pulse_deck_probes_the_pump_and_places_clk_div(tmp_path):
+    deck = blocks.pulse_deck(pulse_corner(tmp_path), -50e-12, 1.14e-9)
     assert "xcp  up upb dn dnb arm hold ibias_cp pump vdd 0 cp" in deck
     assert "vprobe pump cpout 0" in deck
-    assert "xlf  cpout vtune" in deck and "xvco tp tn vtune" in deck
+    assert "xlf  cpout vtune" in deck and "xvco tp tn vtune" not in deck
     assert f"{blocks.FIRST_EDGE + 1.14e-9 - 50e-12:.4e}" in deck
+
+
+def test_vco_stand_in_keeps_the_varactor_side_and_grounds_the_tank(tmp_path):
+    lines = blocks.vco_stand_in(pulse_corner(tmp_path)).splitlines()
+    assert lines[:4] == [
+        "xvco_xfeed vtune vco_gate_1p 0 sky130_fd_pr__res_high_po w=0.35 l=11.5",
+        "xvco_xvar vvar1 vco_gate_1p vvar1 0 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8",
+        "xvco_xcouple 0 vco_gate_1p sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25",
+        "Cvco_Cw0 vco_gate_1p 0 1.2e-14"]
+    assert not any("xpair" in line or "Cw1" in line or "xother" in line for line in lines)
+    assert blocks.VCO_DIODE in lines
+
+
+def test_vco_stand_in_without_the_core_fails(tmp_path):
+    netlist = tmp_path / "coil.spice"
+    netlist.write_text(".subckt coil tp tn vss\n.ends coil\n")
+    corner = dataclasses.replace(pulse_corner(tmp_path), netlist=netlist)
+    with pytest.raises(blocks.BlockError):
+        blocks.vco_stand_in(corner)
 
 
 @pytest.mark.parametrize("values, worst", [([2e-9, -5e-9], -5e-9),
@@ -700,3 +740,4 @@ def test_check_accepts_the_recorded_tables(corner):
     values = json.loads(path.read_text())
     assert blocks.check(values)["corner"] == corner
     assert len(values["pump"]) == len(blocks.pump_grid(values["vdd"]))
+

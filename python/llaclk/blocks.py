@@ -67,6 +67,13 @@ WATCHDOG_RUN   = {"short": 6e-9, "long": 30e-9}
 # loop bench gave the same UP and DN gains with the 61 ns run as with 68 ns
 # (196.3 and 190.0 uA at tt, 185.7 and 168.2 at ss_hot, 216.5 and 221.5 at
 # ff_cold).
+# The pulse decks carry the varactor side of the disabled vco_core from the
+# netlist under test, with the core's other nets grounded, in place of the
+# whole vco level, which took two thirds of each run. The UP and DN gains
+# read 196.5 and 190.1 uA at tt, 185.9 and 168.3 uA at ss_hot and 216.7 and
+# 221.4 uA at ff_cold, against 196.3 and 190.0, 185.7 and 168.2, and 216.5
+# and 221.5 uA with the vco level (loop bench runs at each corner, with and
+# without the stand-in, on revision df9fc30).
 PULSE_ERRORS   = (50e-12, 100e-12)
 PULSE_CYCLES   = 5.3          # reference periods from the first edge to the end
 PULSE_SKIP     = 3
@@ -211,6 +218,65 @@ xvco tp tn vtune vvar1 vvar2 b0 b1 b2 b3 b4 vco_en ibias_vco vdd 0 vco
 """
 
 
+def subcircuit(netlist, name):
+    """Element lines of subcircuit name in netlist, continuations joined."""
+    lines, inside = [], False
+    for raw in pathlib.Path(netlist).read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise BlockError(f"{netlist} holds no subcircuit {name}")
+
+
+def element_nodes(words):
+    """Node positions of an element line's words, by its letter."""
+    letter = words[0][0].lower()
+    if letter in "crl":
+        return range(1, 3)
+    if letter == "x":
+        names = [k for k, word in enumerate(words) if "=" not in word]
+        return range(1, names[-1])
+    raise BlockError(f"no stand-in for element {words[0]}")
+
+
+def vco_stand_in(corner):
+    """The disabled vco_core's devices and wire capacitance on vtune, the
+    varactor gates and their rails, from the netlist under test.
+
+    Every other net of the core is tied to ground, because the tank, the
+    bank and the tail sit at fixed levels while the core is off.
+    """
+    kept = {"vtune", "vvar1", "vvar2", *vco.VARACTOR_GATES}
+    rename = {"vtune": "vtune", "vvar1": "vvar1", "vvar2": "vvar2", "vdd": "vdd",
+              **{gate: f"vco_{gate}" for gate in vco.VARACTOR_GATES}}
+    stand_in = []
+    for line in subcircuit(corner.netlist, "vco_core"):
+        words = line.split()
+        nodes = element_nodes(words)
+        if not any(words[k] in kept for k in nodes):
+            continue
+        for k in nodes:
+            words[k] = rename.get(words[k], "0")
+        words[0] = f"{words[0][0]}vco_{words[0]}"
+        stand_in.append(" ".join(words))
+    return "\n".join(stand_in) + f"""
+{VCO_DIODE}
+xvco_disable ibias_vco 0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+
 def pfd_and_pump(corner):
     """pfd into cp into lf, biased, with the pfd and pump group's wires."""
     return f"""\
@@ -331,19 +397,20 @@ def pump(corner, folder):
 # ------------------------------------------------------------------------------
 
 def pulse_deck(corner, offset, reference_delay):
-    """PFD, pump and filter with the disabled vco on vtune, clk_div offset
-    after the reference at the detector, the pump's output through a probe."""
+    """PFD, pump and filter with the disabled vco's loads on vtune, clk_div
+    offset after the reference at the detector, the pump's output through a
+    probe."""
     vdd = corner.vdd
     stop = FIRST_EDGE + PULSE_CYCLES / F_REFERENCE
     return f"""\
 * pump charge per cycle, clk_div {1e12 * offset:.0f} ps after the reference, corner {corner.name}
-{vco.header(corner, levels=("vco",))}
+{vco.header(corner)}
 {supply_and_bias(corner)}
 xpfd ref div arm lock up upb dn dnb hold vdd 0 pfd
 xcp  up upb dn dnb arm hold ibias_cp pump vdd 0 cp
 vprobe pump cpout 0
 xlf  cpout vtune preset vmid 0 lf
-{vco_load(corner)}
+{vco_stand_in(corner)}
 {wires(("ref",) + PUMP_NODES)}
 {control("en", "en", vdd)}
 {step("arm", "arm", vdd, ARM_AT)}
