@@ -42,6 +42,14 @@ T_COUNT        = 25e-9        # counted at the end of that run
 PROBE_CODE     = 17
 BAND_STEP      = 1.5e-21      # 1/Hz^2 per code
 
+# The vtune port at the lock point is fitted at 8 and 24 MHz, as in the
+# holdover bench. At tt, ss_hot and ff_cold it read C 1.836, 2.011 and 1.671
+# pF against 1.859, 2.056 and 1.689 pF at 4 and 12 MHz, and R_in within
+# 0.5 %. With the pulse decks' stand-in as well, ten_agreement_pct read
+# 1.24, 6.46 and 1.31 % against 1.15, 6.36 and 1.11 % (loop bench runs at
+# each corner on revision df9fc30 and with both changes).
+PORT_TONES     = (8e6, 24e6)
+
 STEPS_CYCLE    = 50
 LAST_CYCLES    = 20
 EDGE           = 100e-12
@@ -636,7 +644,7 @@ def loop_figures(corner, jobs, whole=False):
     pulses = concurrent.futures.ThreadPoolExecutor(max_workers=2) if jobs >= 4 else None
     try:
         porting = start(side, blocks.port_run, corner, folder / "blocks" / "port",
-                        code, vtune)
+                        code, vtune, PORT_TONES)
         if not whole:
             gains = start(side, blocks.pump_pulse, corner, folder / "blocks" / "pulse",
                           measured["reference_delay"], pulses)
