@@ -512,9 +512,10 @@ def test_read_start_garbled_input_fails():
         vco.read_start(data)
 
 
-def fake_start_runs(monkeypatch, tmp_path, shifts):
+def fake_start_runs(monkeypatch, tmp_path, shifts, commons=(0.70,)):
     """find_start_state() with spice replaced by start_run, the gate started
-    from the deck's .ic or at rest, and the swing's shift taken in turn."""
+    from the deck's .ic or at rest, and the swing's shift and the common
+    mode taken in turn."""
     decks = []
 
     def run(deck, folder, name):
@@ -525,21 +526,40 @@ def fake_start_runs(monkeypatch, tmp_path, shifts):
         deck = decks[-1]
         marker = f".ic v({vco.CORE}.tailgate)="
         start = float(deck.split(marker)[1].split()[0]) if marker in deck else REST
-        return start_run(start, shift=shifts[min(len(decks), len(shifts)) - 1])
+        turn = len(decks) - 1
+        return start_run(start, shift=shifts[min(turn, len(shifts) - 1)],
+                         common=commons[min(turn, len(commons) - 1)])
 
     monkeypatch.setattr(vco.spice, "run", run)
     monkeypatch.setattr(vco.spice, "read_wrdata", read)
     return decks
 
 
-def test_find_start_state_meets_the_mirror(monkeypatch, tmp_path):
+def gate_start(deck):
+    marker = f".ic v({vco.CORE}.tailgate)="
+    return float(deck.split(marker)[1].split()[0]) if marker in deck else None
+
+
+def test_find_start_state_confirms_the_corrected_rest_run(monkeypatch, tmp_path):
+    # The gate meets the mirror 0.4 mV above rest, and the rest run reads
+    # 1.9 mV low and 5 mV high in common mode, as at tt.
+    decks = fake_start_runs(monkeypatch, tmp_path, [-1.9e-3, -0.4e-3], [0.7096, 0.7044])
+    state = vco.find_start_state(corner(tmp_path), tmp_path)
+    assert len(decks) == 2
+    assert gate_start(decks[0]) is None
+    assert state.tail_v == pytest.approx(REST + 0.44e-3, abs=2e-5)
+    assert gate_start(decks[1]) == pytest.approx(state.tail_v, abs=1e-5)
+    assert state.common_mode_v == pytest.approx(0.7096 - 7.7e-3, abs=5e-4)
+
+
+def test_find_start_state_corrects_by_the_offset_after_the_rest_run(monkeypatch, tmp_path):
     decks = fake_start_runs(monkeypatch, tmp_path, [1.8e-3])
     state = vco.find_start_state(corner(tmp_path), tmp_path)
-    assert state.tail_v == pytest.approx(REST - 1.8e-3, abs=1e-4)
+    assert len(decks) == 3
+    assert gate_start(decks[1]) == pytest.approx(REST - 0.67e-3, abs=2e-5)
+    assert state.tail_v == pytest.approx(REST - 1.8e-3, abs=2e-5)
+    assert gate_start(decks[2]) == pytest.approx(state.tail_v, abs=1e-5)
     assert state.common_mode_v == pytest.approx(0.70, abs=1e-3)
-    assert len(decks) == 2
-    marker = f".ic v({vco.CORE}.tailgate)="
-    assert marker not in decks[0] and f"{marker}0.61" in decks[1]
 
 
 def test_find_start_state_unsettled_fails(monkeypatch, tmp_path):

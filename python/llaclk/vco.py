@@ -147,6 +147,26 @@ TAIL_SETTLED   = 0.5e-3
 COMMON_SETTLED = 5e-3
 START_RUNS     = 4
 
+# Run 0 starts the tank at mid-supply, and the common mode falling from there
+# couples onto the gate, so its offset overstates the correction several
+# times and its common mode reads 2 to 6 mV high. Its correction is scaled
+# and shifted onto the state that three runs confirmed in the rehearsal of
+# revision ef88e79 (every corner and pump sample, both levels, and tt at
+# 125 C), to within 0.02 mV of that gate start and 0.4 mV of that common
+# mode, so that run 1 confirms it. Against the model bench at ff_cold of
+# revision df9fc30 (schematic), the low extreme stayed on code 24 at
+# 0.5919 V and bandwidth_low at 1.823 MHz, and leeson_check read 4.357
+# against 4.361 dB.
+# Holdover at ff_cold and 125 C had confirmed run 1 of the plain correction,
+# and now starts 0.35 mV and 3.6 mV lower. Its RTL then locked on band 23 at
+# 0.732 V instead of band 22 at 0.896 V, and ref_loss_drift read 0.1223
+# against 0.1366 % and relock_drift 0.1895 against 0.2075 % (schematic,
+# revision df9fc30).
+REST_GATE_GAIN    = 0.30
+REST_GATE_SHIFT   = -0.13e-3
+REST_COMMON_GAIN  = 2.65
+REST_COMMON_SHIFT = -2.7e-3
+
 
 class StartState(NamedTuple):
     tail_v: float
@@ -679,9 +699,9 @@ def find_start_state(corner, folder, level=VCO):
     """Tail gate start at which its settled mean meets the mirror's, and the
     tank's settled common mode, at POWER_POINT.
 
-    The first run starts at rest, and the shift that the starting swing
-    couples onto the gate is taken off its start. Later runs correct the
-    start by their own offset until both are settled.
+    The first run starts at rest, and its reading is corrected by the
+    REST_ constants. Later runs correct the start by their own offset until
+    a run confirms the state it started from.
     """
     folder = pathlib.Path(folder)
     state = None
@@ -690,7 +710,12 @@ def find_start_state(corner, folder, level=VCO):
         log = spice.run(start_deck(corner, state, level), folder / name, name)
         gate, common_mode, offset = read_start(
             spice.read_wrdata(log.parent / "start.dat"), name, level.core)
-        if (state is not None and abs(offset) <= TAIL_SETTLED
+        if state is None:
+            state = StartState(gate - REST_GATE_GAIN * offset + REST_GATE_SHIFT,
+                               common_mode + REST_COMMON_GAIN * offset
+                               + REST_COMMON_SHIFT)
+            continue
+        if (abs(offset) <= TAIL_SETTLED
                 and abs(common_mode - state.common_mode_v) <= COMMON_SETTLED):
             return state
         state = StartState(gate - offset, common_mode)
