@@ -509,6 +509,38 @@ def test_envelope_time_unsettled_fails():
         blocks.envelope_time(time, swing, 0.0, 100e-9)
 
 
+@pytest.mark.parametrize("grown", [0.5e-6, 1.5e-6, None])
+def test_startup_run_ends_after_the_tank_grows(tmp_path, grown):
+    tank = "vtp tp 0 0" if grown is None else \
+        f"vtp tp 0 pwl(0 0 {grown:.4e} 0.9 {grown + 1e-9:.4e} 1.2)"
+    deck = f"""\
+* start-up stop
+ven en 0 pwl(0 0 1e-9 0 1.1e-9 1.8)
+{tank}
+vtn tn 0 0
+{blocks.startup_control(["v(tp)", "v(tn)", "v(en)"])}"""
+    data = blocks.simulate(deck, tmp_path, "startup")
+    end = data["time"][-1]
+    if grown is not None and grown + blocks.STARTUP_RUN < blocks.STARTUP_STOP:
+        assert end == pytest.approx(grown + blocks.STARTUP_RUN, abs=1e-9)
+    else:
+        assert end == pytest.approx(blocks.STARTUP_STOP, abs=1e-15)
+    blocks.startup_end(data["time"], data["v(tp)"])
+
+
+def test_startup_end_refuses_a_run_of_the_wrong_length():
+    time = numpy.arange(0.0, blocks.STARTUP_STOP + 1e-15, blocks.STARTUP_STEP)
+    tank = numpy.where(time > 0.5e-6, 1.2, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.startup_end(time, tank)
+    early = time <= 1.0e-6
+    with pytest.raises(blocks.BlockError):
+        blocks.startup_end(time[early], numpy.zeros(early.sum()))
+    grown = time[numpy.argmax(tank > blocks.STARTUP_GROWN)]
+    kept = time <= grown + blocks.STARTUP_RUN + 0.5 * blocks.STARTUP_STEP
+    blocks.startup_end(time[kept], tank[kept])
+
+
 def test_tank_noise_is_seeded_and_sized():
     corner = bench.Corner(header=None, netlist=None, folder=None, name="tt",
                           process="tt", vdd=1.8, temp=27.0, seed=3)

@@ -105,9 +105,22 @@ RELEASE_KEYS   = ("release_flop", "release_delay", "reference_delay")
 # from the 2 us run of the model bench at ss_hot on revision 55fe5af, the
 # peaks of the last 100 ns spread by 3.0 % at 1.5 us, 2.1 % at 1.6 us and
 # 1.7 % at 1.8 us, and the start-up read 1.235, 1.247 and 1.248 us at 1.6,
-# 1.8 and 2 us, so the run ends at 1.8 us.
+# 1.8 and 2 us, so the run ends at 1.8 us at the latest.
+# The run pauses where tp first passes STARTUP_GROWN and ends STARTUP_RUN
+# after that point, because the tanks that grow early have long settled by
+# then. In the model bench on revision df9fc30, tp passed 1.0 V at 0.705,
+# 1.092 and 0.453 us at tt, ss_hot and ff_cold, and the last 100 ns of the
+# full runs cut 0.7 us later spread by 1.05, 1.72 and 0.98 %. With the
+# pause the deck took 82 371, 93 322 and 62 943 time points against
+# 100 324, 93 662 and 116 028, and startup_us read 0.802, 1.238 and
+# 0.530 us against 0.802, 1.242 and 0.530 us. The tt and ss_hot runs match
+# the full runs point for point up to their end. The ff_cold run resumed
+# with fewer points in the noise window and parts from the full run 17 ns
+# after its pause, with its start-up 0.2 ns earlier.
 STARTUP_EN     = 1e-9
 STARTUP_STOP   = 1.8e-6
+STARTUP_GROWN  = 1.0         # V on tp, above the common mode at every corner
+STARTUP_RUN    = 0.7e-6
 STARTUP_STEP   = 25e-12
 STARTUP_LAST   = 100e-9
 STARTUP_LEVEL  = 0.9
@@ -1130,7 +1143,55 @@ def startup_deck(corner):
 * tank noise
 {tank_noise(corner, STARTUP_STOP, NOISE_INTERVAL, NOISE_WINDOW)}
 
-{transient(["v(tp)", "v(tn)", "v(en)"], STARTUP_STOP, STARTUP_STEP)}"""
+{startup_control(["v(tp)", "v(tn)", "v(en)"])}"""
+
+
+def startup_control(saves):
+    """The start-up transient, paused once tp first passes STARTUP_GROWN and
+    ended STARTUP_RUN later, or at STARTUP_STOP where that comes first.
+
+    The first stop condition is deleted before the run resumes, because it
+    would otherwise stop the run again at the next point.
+    """
+    saves = " ".join(saves)
+    return f"""\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save {saves}
+stop when v(tp) > {STARTUP_GROWN:.4f}
+tran {STARTUP_STEP:.4e} {STARTUP_STOP:.4e} 0 {STARTUP_STEP:.4e}
+let grown = time[length(time) - 1]
+if grown < {STARTUP_STOP - 0.5 * STARTUP_STEP:.6e}
+  let finish = grown + {STARTUP_RUN:.4e}
+  delete all
+  stop when time > $&finish
+  resume
+end
+wrdata result.dat {saves}
+.endc
+.end
+"""
+
+
+def startup_end(time, tank):
+    """Check that the run ended where startup_control ends it.
+
+    ngspice writes the stop time into its condition with six digits, so the
+    end may come up to a step early.
+    """
+    grown = numpy.flatnonzero(tank > STARTUP_GROWN)
+    end = time[-1]
+    if grown.size and time[grown[0]] + STARTUP_RUN < STARTUP_STOP:
+        finish = time[grown[0]] + STARTUP_RUN
+        if not finish - STARTUP_STEP < end <= finish + 2.0 * STARTUP_STEP:
+            raise BlockError(f"the start-up run ended at {end:.6e} s, not just "
+                             f"after {finish:.6e} s")
+    elif abs(end - STARTUP_STOP) > 1e-3 * STARTUP_STEP:
+        raise BlockError(f"the start-up run ended at {end:.6e} s, not at "
+                         f"{STARTUP_STOP:.6e} s")
 
 
 def envelope_time(time, swing, start, last, level=STARTUP_LEVEL,
@@ -1166,6 +1227,7 @@ def envelope_time(time, swing, start, last, level=STARTUP_LEVEL,
 def startup(corner, folder):
     data = simulate(startup_deck(corner), folder, "startup")
     time = data["time"]
+    startup_end(time, data["v(tp)"])
     start = waves.crossings(time, data["v(en)"], 0.5 * corner.vdd, "rise")
     if start.size != 1:
         raise BlockError(f"en rises {start.size} times")
