@@ -292,7 +292,8 @@ def model_figures(corner, jobs):
 
         # port where the search leaves the loop, noise where it locks
         points = blocks.port_points(measured, tuning)
-        porting = tasks.submit(blocks.port, corner, measured_in / "port", points, pool)
+        porting = tasks.submit(blocks.port, corner, measured_in / "port", points, pool,
+                               blocks.PORT_MODEL_FREQUENCY)
         search = model.search_extremes(rows, measured["pump"], measured["vmid"])
         lock_code, lock_vtune = min(search.bands,
                                     key=lambda band: abs(band.offset_steps))[:2]

@@ -654,7 +654,8 @@ def port_fit(time, voltage, current, tones=blocks.PORT_FREQUENCY):
     return blocks.fit_port(points)
 
 
-@pytest.mark.parametrize("tones", [(1e6, 3e6), blocks.PORT_FREQUENCY])
+@pytest.mark.parametrize("tones", [(1e6, 3e6), blocks.PORT_FREQUENCY,
+                                   blocks.PORT_MODEL_FREQUENCY])
 @pytest.mark.parametrize("r_in, farad", [(3.1e3, 1.5e-12), (3.7e3, 2.2e-12), (1.2e3, 0.8e-12)])
 def test_port_known_series_rc(r_in, farad, tones):
     fitted_r, fitted_c = port_fit(*port_signals(r_in, farad, tones=tones), tones=tones)

@@ -152,7 +152,13 @@ BOLTZMANN      = 1.380649e-23
 # C 1.864 pF against 2964 ohm and 1.874 pF at 2 and 6 MHz, and at 0.9015 V
 # 1 and 3 MHz gave 3007 ohm and 1.875 pF (the port decks of a loop bench run
 # at tt and of the clean-clone rehearsal of revision 7ee2de4).
+# The model bench fits its port at 6 and 18 MHz in a run of 0.21 us. On
+# revision df9fc30 it gave phase_margin 56.75, 60.10 and 61.35 deg at ss_hot,
+# tt and ff_cold against 56.57, 60.00 and 61.30 deg at 4 and 12 MHz, and
+# bandwidth within 0.003 MHz. At 8 and 24 MHz the ss_hot margin read
+# 56.93 deg, 0.93 of the row's tolerance about the 9ca9c63 figure.
 PORT_FREQUENCY = (4e6, 12e6)
+PORT_MODEL_FREQUENCY = (6e6, 18e6)
 PORT_AMPLITUDE = 5e-3
 PORT_SETTLE    = 40e-9
 PORT_STEP      = 15e-12
