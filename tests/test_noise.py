@@ -489,6 +489,35 @@ def test_edge_run_needs_a_held_node():
         noise.edge_run(["a"], {"a": 0.0}, "b", "vin", "dec 5 1e3 1e6", "b.dat")
 
 
+def test_sensitivity_deck_raises_one_source_a_run(monkeypatch):
+    monkeypatch.setattr(noise.bench, "preamble", lambda corner, levels: "")
+    monkeypatch.setattr(noise, "_start", lambda corner: "")
+    monkeypatch.setattr(noise.vco, "controls", lambda vdd, code: "")
+    corner = noise.bench.Corner(header=None, netlist=None, folder=None, name="tt",
+                                process="tt", vdd=1.8, temp=27.0, seed=None)
+    deck = noise.sensitivity_deck(corner, 18, 0.77, F0)
+    files = {f"ipush{index}": f"push{index}.dat" for index in range(len(noise.TANK))}
+    files.update({f"vshift{index}": f"rail{index}.dat" for index in range(len(noise.RAILS))})
+    sources = list(files)
+    for source in sources:
+        assert sum(line.split()[:1] == [source] for line in deck.splitlines()) == 1
+
+    level = {}
+    raised = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:1] and words[0] in sources:
+            level[words[0]] = float(words[-1])
+        elif words[:1] == ["alter"]:
+            level[words[1]] = float(words[-1])
+        elif words[:1] == ["tran"]:
+            raised.append([name for name in sources if level[name] != 0.0])
+        elif words[:1] == ["wrdata"]:
+            assert words[1] == files[raised[-1][0]]
+    assert raised == [[name] for name in sources]
+    assert not any(level.values())
+
+
 def test_oscillation_amplitude_and_frequency():
     time = numpy.arange(0.0, 4e-9, 1.0 / (F0 * 200))
     tp = 0.7 + 0.75 * numpy.sin(OMEGA * time) + 0.05 * numpy.sin(3 * OMEGA * time)

@@ -31,6 +31,11 @@ KELVIN    = 273.15
 # model bench gave leeson_gap 2.486, 1.386 and 4.361 dB and jitter 0.5371,
 # 0.6987 and 0.4196 ps at tt, ss_hot and ff_cold, against 2.482, 1.357 and
 # 4.370 dB and 0.5373, 0.699 and 0.4197 ps on revision 55fe5af.
+# The push and rail runs share one deck, each its own transient from the
+# start state. In the model bench on revision df9fc30 their frequencies
+# moved by -205 to -43 Hz at tt, -366 to -51 Hz at ss_hot and -54 to
+# +85 Hz at ff_cold against decks of their own, and leeson_gap read 2.487,
+# 1.388 and 4.361 dB against 2.486, 1.386 and 4.361 dB.
 STEPS_CYCLE   = 200
 ISF_STEPS     = 100
 SETTLE        = 12e-9
@@ -289,20 +294,43 @@ def names_deck(corner, code, vtune, divider=False):
 wrdata names.dat all''')}"""
 
 
-def oscillation_deck(corner, code, vtune, f_carrier, saves, push=None,
-                     shift=(0.0, 0.0)):
-    """Settled oscillation over WINDOW, with a DC push into one tank node or
-    the rails raised by shift."""
+def oscillation_deck(corner, code, vtune, f_carrier, saves):
+    """Settled oscillation over WINDOW."""
     step = 1.0 / (f_carrier * STEPS_CYCLE)
-    extra = f"ipush 0 {push} dc {PUSH_CURRENT:.4e}\n" if push else ""
     saved = " ".join(f"v({name})" for name in saves)
     return f"""\
 * settled oscillation, code {code}, vtune {vtune:.4f} V, corner {corner.name}
-* push into {push}, rails raised by {shift[0]:.3f} and {shift[1]:.3f} V
-{bench.preamble(corner, levels=("vco",))}{_oscillator(corner, code, vtune, shift)}{extra}
+{bench.preamble(corner, levels=("vco",))}{_oscillator(corner, code, vtune)}
 {_start(corner)}{_control(f'''save {saved}
 tran {step:.4e} {SETTLE + WINDOW:.4e} {SETTLE:.4e} {step:.4e}
 wrdata oscillation.dat {saved}''')}"""
+
+
+def sensitivity_deck(corner, code, vtune, f_carrier):
+    """Settled oscillation with a DC push into each tank node, then with each
+    rail raised, one transient each.
+
+    Every push and shift source is in the netlist at zero and is altered up
+    for its own run alone, and each transient starts again from the start
+    state, so every run starts as a deck of its own would.
+    """
+    step = 1.0 / (f_carrier * STEPS_CYCLE)
+    saved = " ".join(f"v({name})" for name in TANK[:2])
+    pushes = "".join(f"ipush{index} 0 {node} dc 0\n" for index, node in enumerate(TANK))
+    tran = f"tran {step:.4e} {SETTLE + WINDOW:.4e} {SETTLE:.4e} {step:.4e}"
+    runs = [f"alter vshift{index} dc = 0" for index in range(len(RAILS))]
+    for index in range(len(TANK)):
+        runs += [f"alter ipush{index} dc = {PUSH_CURRENT:.4e}", tran,
+                 f"wrdata push{index}.dat {saved}", f"alter ipush{index} dc = 0"]
+    for index in range(len(RAILS)):
+        runs += [f"alter vshift{index} dc = {RAIL_STEP:.4f}", tran,
+                 f"wrdata rail{index}.dat {saved}", f"alter vshift{index} dc = 0"]
+    raised = (RAIL_STEP,) * len(RAILS)
+    return f"""\
+* settled oscillation with each tank node pushed and each rail raised,
+* code {code}, vtune {vtune:.4f} V, corner {corner.name}
+{bench.preamble(corner, levels=("vco",))}{_oscillator(corner, code, vtune, raised)}{pushes}
+{_start(corner)}{_control(chr(10).join(runs))}"""
 
 
 def divider_deck(corner, code, vtune, f_carrier, saves):
@@ -999,8 +1027,8 @@ def _names(log):
     return path.read_text(errors="replace").split("\n", 1)[0].split()
 
 
-def _frequency(log):
-    path = log.parent / "oscillation.dat"
+def _frequency(log, name="oscillation.dat"):
+    path = log.parent / name
     return oscillation(read_columns(path, "time"), path)[0]
 
 
@@ -1060,12 +1088,7 @@ def runs(corner, folder, code, vtune, f_lock, pool):
         core = submit(core_noise_deck(corner, code, vtune, f_vco, snapshot(columns, moments),
                                       held), "core")
         static = submit(static_deck(corner, code, vtune, f_vco, common_mode), "static")
-        pushes = [submit(oscillation_deck(corner, code, vtune, f_lock, TANK[:2], push=node),
-                         f"push{index}")
-                  for index, node in enumerate(TANK)]
-        shifts = [submit(oscillation_deck(corner, code, vtune, f_lock, TANK[:2],
-                                          shift=step), f"rail{index}")
-                  for index, step in enumerate(((RAIL_STEP, 0.0), (0.0, RAIL_STEP)))]
+        sensitivity = submit(sensitivity_deck(corner, code, vtune, f_lock), "sensitivity")
 
         # divider and detector held at their edges
         edge_log = edge_run.result()
@@ -1079,8 +1102,10 @@ def runs(corner, folder, code, vtune, f_lock, pool):
         return Runs(f_vco, swing, common_mode, edges,
                     isf.result(), core.result(), static.result(), pump.result(),
                     edge_noise.result(),
-                    [_frequency(run.result()) for run in pushes],
-                    [_frequency(run.result()) for run in shifts])
+                    [_frequency(sensitivity.result(), f"push{index}.dat")
+                     for index in range(len(TANK))],
+                    [_frequency(sensitivity.result(), f"rail{index}.dat")
+                     for index in range(len(RAILS))])
     except BaseException:
         for future in futures:
             future.cancel()
