@@ -318,9 +318,10 @@ R22), each amending one of them.
        rest straight behind R3, which overstated the margin at ss_hot's upper
        extreme by about 2°.
      - High
-     - blocks.measure fits R_in in series with C to two 5 mV tones (4 and
-       12 MHz, 1 and 3 MHz before the CPU cuts) on vtune with the tank
-       running, at both vtune extremes. The
+     - blocks.measure fits R_in in series with C to two 5 mV tones on
+       vtune with the tank running, at both vtune extremes (6 and 18 MHz in
+       the model bench, 8 and 24 MHz in the loop bench, 16 and 48 MHz in
+       the holdover bench, and 1 and 3 MHz before the CPU cuts). The
        model, its noise transfer functions and the settling run's
        behavioural oscillator put R_in in series with R3 and follow the
        voltage on C.

@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the tables of this section comes from the clean-clone rehearsal of CI from 05:40 UTC that section 2 describes (revision 7ee2de4, build/signoff/llaclk and build/signoff/vco_core of that rehearsal), in which every bench that holds vco_core simulated its extraction from the drawn layout, and is written by `make results` (tools/results_table.py). The later revisions change the tables' generator and the documents only. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of the schematic revision before the tank was drawn, and has not been recorded again from the extracted tank. The sources are named in the table as follows.
+Every figure in the tables of this section comes from the clean-clone rehearsal of CI from 23:56 UTC that section 2 describes (revision a042fb5, build/signoff/llaclk and build/signoff/vco_core of that rehearsal), in which every bench that holds vco_core simulated its extraction from the drawn layout, and is written by `make results` (tools/results_table.py). The later revisions change the documents only. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of the schematic revision before the tank was drawn, and has not been recorded again from the extracted tank. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
@@ -39,19 +39,19 @@ The table lists every row of the specification and the project's own rows, with 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
 | tune_low | ≤ 2.35 GHz | 2.3031 | ff_cold | extracted vco_core, schematic blocks | met |
-| tune_high | ≥ 2.45 GHz | 2.6006 | ss_hot | extracted vco_core, schematic blocks | met |
-| band_overlap | ≥ 3 steps | 4.203 | ss_hot | extracted vco_core, schematic blocks | met |
+| tune_high | ≥ 2.45 GHz | 2.6004 | ss_hot | extracted vco_core, schematic blocks | met |
+| band_overlap | ≥ 3 steps | 4.217 | ss_hot | extracted vco_core, schematic blocks | met |
 | tank_load | ≤ 50 fF | 26.82 | ff_cold | extracted vco_core, schematic blocks | met |
-| lock_time | ≤ 30 us | 23.637 | ss_hot | model, extracted vco_core, schematic blocks | met |
-| bandwidth | ≥ 1.2 and ≤ 3 MHz | 1.675 | ff_cold | model, extracted vco_core, schematic blocks | met |
-| phase_margin | ≥ 50 deg | 56.34 | ss_hot | model, extracted vco_core, schematic blocks | met |
-| jitter | ≤ 1.5 ps rms | 0.6991 | ss_hot | model, extracted vco_core, schematic blocks | met |
-| jitter_stretch | ≤ 1.2 ps rms | 0.6991 | ss_hot | model, extracted vco_core, schematic blocks | stretch, met |
-| leeson_check | ≤ 6 dB | 4.356 | ff_cold | model, extracted vco_core, schematic blocks | met |
-| ref_spur | ≤ -42 dBc | -95.18 | ff_cold sample 6 | extracted vco_core, schematic blocks | met |
+| lock_time | ≤ 30 us | 23.667 | ss_hot | model, extracted vco_core, schematic blocks | met |
+| bandwidth | ≥ 1.2 and ≤ 3 MHz | 1.671 | ff_cold | model, extracted vco_core, schematic blocks | met |
+| phase_margin | ≥ 50 deg | 56.75 | ss_hot | model, extracted vco_core, schematic blocks | met |
+| jitter | ≤ 1.5 ps rms | 0.6986 | ss_hot | model, extracted vco_core, schematic blocks | met |
+| jitter_stretch | ≤ 1.2 ps rms | 0.6986 | ss_hot | model, extracted vco_core, schematic blocks | stretch, met |
+| leeson_check | ≤ 6 dB | 4.357 | ff_cold | model, extracted vco_core, schematic blocks | met |
+| ref_spur | ≤ -42 dBc | -95.66 | ss_hot sample 8 | extracted vco_core, schematic blocks | met |
 | ref_loss_flag | ≤ 4 edges | 3 | tt temp=125 | model, extracted vco_core, schematic blocks | met |
-| ref_loss_drift | ≤ 0.5 % | 0.1338 | ff_cold temp=125 | model, extracted vco_core, schematic blocks | met |
-| gate_pulse | ≥ 40 % of period | 47.93 | ss_hot | schematic | met |
+| ref_loss_drift | ≤ 0.5 % | 0.1258 | ff_cold temp=125 | model, extracted vco_core, schematic blocks | met |
+| gate_pulse | ≥ 40 % of period | 47.96 | ss_hot | schematic | met |
 | duty_stretch | ≥ 48 and ≤ 52 % | 48.778 | tt sample 6 | schematic | stretch, met |
 | power | ≤ 30 mW | 9.221 | tt | extracted vco_core, schematic blocks, ten transistor cycles | met |
 | lock_typical | ≤ 50 ps | 4.2 | tt | extracted vco_core, schematic blocks, settling run, behavioural oscillator and divider | met |
@@ -62,13 +62,13 @@ The table lists every row of the specification and the project's own rows, with 
 | flow_violations | ≤ 0 | 0 | tt | routed logic of the stock flow | met |
 | flow_setup | ≥ 0 ns | 0.5155 | tt | routed logic of the stock flow | met |
 | flow_hold | ≥ 0 ns | 0.0949 | tt | routed logic of the stock flow | met |
-| vco_gate_peak | ≤ 1.95 V | 1.8362 | ff_cold | extracted vco_core, schematic blocks | met |
-| tank_device_peak | ≤ 1.95 V | 1.9154 | ff_cold | extracted vco_core, schematic blocks | met |
+| vco_gate_peak | ≤ 1.95 V | 1.839 | ff_cold | extracted vco_core, schematic blocks | met |
+| tank_device_peak | ≤ 1.95 V | 1.9152 | ff_cold | extracted vco_core, schematic blocks | met |
 | loop_count | ≥ 24 and ≤ 24 cycles | 24 | tt | extracted vco_core, schematic blocks, ten transistor cycles | met |
 | loop_correction | ≥ 0 ps | 49.01 | ff_cold | extracted vco_core, schematic blocks, ten transistor cycles | met |
-| ten_cycle_agreement | ≤ 20 % of correction | 6.29 | ss_hot | extracted vco_core, schematic blocks, model against the ten transistor cycles | met |
+| ten_cycle_agreement | ≤ 20 % of correction | 6.46 | ss_hot | extracted vco_core, schematic blocks, model against the ten transistor cycles | met |
 | flow_reset | ≤ 0 | 0 | tt | routed logic of the stock flow | met |
-| relock_drift | ≤ 0.5 % | 0.2251 | ss_hot temp=125 | model, extracted vco_core, schematic blocks | met |
+| relock_drift | ≤ 0.5 % | 0.2271 | ss_hot temp=125 | model, extracted vco_core, schematic blocks | met |
 <!-- end of results -->
 
 The benches print further figures that no row holds. The next table lists them from the same run, per corner. The holdover figures are at 125 °C at every corner.
@@ -77,39 +77,39 @@ The benches print further figures that no row holds. The next table lists them f
 | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
 | band code nearest 2.40 GHz at vtune 0.9 V | 17 | 11 | 22 | vco |
-| \|Kvco\| at the lock point (MHz/V) | 70.2 | 68.8 | 66.4 | vco |
+| \|Kvco\| at the lock point (MHz/V) | 70.0 | 69.3 | 65.8 | vco |
 | vtune input capacitance at 0.4 V (pF) | 1.54 | 1.70 | 1.39 | vco |
 | vtune input capacitance at 1.4 V (pF) | 2.17 | 2.28 | 2.06 | vco |
 | worst tank device stress: code / vtune (V) | 0 / 0.4 | 0 / 1.4 | 0 / 0.4 | vco |
 | vvar1/vtune at 1 MHz | 0.043 | 0.038 | 0.047 | vco |
 | vvar2/vtune at 1 MHz | 0.013 | 0.017 | 0.008 | vco |
-| VCO core power at code 16, 0.9 V (mW) | 3.81 | 2.97 | 4.90 | vco |
-| lowest vtune the search leaves (V) | 0.631 | 0.665 | 0.592 | model |
-| highest vtune the search leaves (V) | 0.907 | 0.814 | 0.998 | model |
-| \|Kvco\| there, low / high (MHz/V) | 72.1 / 70.0 | 81.0 / 80.7 | 60.4 / 55.1 | model |
-| vtune port with the tank running there, R_in low / high (kohm) | 2.96 / 2.96 | 3.44 / 3.55 | 2.54 / 2.68 | model |
-| vtune port with the tank running there, C low / high (pF) | 1.73 / 1.88 | 1.89 / 1.98 | 1.58 / 1.79 | model |
-| bandwidth, low / high (MHz) | 2.11 / 2.04 | 2.25 / 2.23 | 1.82 / 1.68 | model |
-| phase margin, low / high (deg) | 60.7 / 59.9 | 57.1 / 56.3 | 62.4 / 61.1 | model |
-| bias and core start-up (us) | 0.80 | 1.21 | 0.53 | model |
+| VCO core power at code 16, 0.9 V (mW) | 3.81 | 2.98 | 4.91 | vco |
+| lowest vtune the search leaves (V) | 0.632 | 0.666 | 0.592 | model |
+| highest vtune the search leaves (V) | 0.908 | 0.814 | 0.999 | model |
+| \|Kvco\| there, low / high (MHz/V) | 72.0 / 69.9 | 80.9 / 80.7 | 60.5 / 55.1 | model |
+| vtune port with the tank running there, R_in low / high (kohm) | 2.92 / 2.94 | 3.42 / 3.43 | 2.50 / 2.52 | model |
+| vtune port with the tank running there, C low / high (pF) | 1.71 / 1.85 | 1.86 / 1.94 | 1.57 / 1.77 | model |
+| bandwidth, low / high (MHz) | 2.10 / 2.04 | 2.25 / 2.23 | 1.82 / 1.67 | model |
+| phase margin, low / high (deg) | 60.9 / 60.1 | 57.4 / 56.8 | 62.5 / 61.4 | model |
+| bias and core start-up (us) | 0.80 | 1.24 | 0.53 | model |
 | jitter from the VCO core (fs) | 145 | 142 | 182 | model |
-| jitter from the pump and bias (fs) | 327 | 419 | 235 | model |
-| jitter from the filter resistors (fs) | 95 | 125 | 70 | model |
+| jitter from the pump and bias (fs) | 326 | 418 | 235 | model |
+| jitter from the filter resistors (fs) | 95 | 124 | 69 | model |
 | jitter from the feed resistors (fs) | 40 | 52 | 30 | model |
-| jitter from vvar1 and vvar2 (fs) | 90 | 102 | 80 | model |
+| jitter from vvar1 and vvar2 (fs) | 89 | 102 | 79 | model |
 | jitter from the divider and PFD (fs) | 371 | 510 | 268 | model |
 | jitter from the reference (fs) | 67 | 66 | 66 | model |
-| VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz) | -119.9 / -122.4 | -119.9 / -121.2 | -118.6 / -123.0 | model |
+| VCO phase noise at 1 MHz, estimate / Leeson (dBc/Hz) | -119.9 / -122.4 | -119.8 / -121.2 | -118.6 / -123.0 | model |
 | model settling time to 5 ps (us) | 2.44 | 3.01 | 2.07 | loop |
 | settling run length (us) | 3.37 | 4.11 | 2.89 | loop |
 | whole transistor run, estimated (min) | 45 | 55 | 39 | loop |
-| static phase offset, settling run (ps) | -4.04 | -4.31 | -3.77 | loop |
+| static phase offset, settling run (ps) | -4.04 | -4.32 | -3.77 | loop |
 | first error of the ten transistor cycles (ps) | 96.4 | 95.4 | 96.7 | loop |
-| correction over ten cycles, transistors / model (ps) | 52.1 / 52.1 | 53.5 / 50.3 | 49.0 / 49.4 | loop |
-| pump static phase offset at balance, low / high, sample 1 (ps) | 5.8 / 1.0 | -0.9 / -4.3 | 8.0 / 0.1 | pump |
+| correction over ten cycles, transistors / model (ps) | 52.3 / 52.4 | 53.5 / 50.2 | 49.0 / 49.7 | loop |
+| pump static phase offset at balance, low / high, sample 1 (ps) | 5.9 / 1.1 | -0.8 / -4.2 | 8.3 / -0.1 | pump |
 | pump leakage with hold, at the corner, sample 1 (nA) | -0.0018 | -0.1662 | -0.0017 | pump |
 | pump leakage with hold, at 125 C (nA) | -0.1662 | -0.1662 | -0.1660 | holdover |
-| vtune peak in the first 100 ns of a loss, 125 C (%) | 0.114 | 0.112 | 0.134 | holdover |
+| vtune peak in the first 100 ns of a loss, 125 C (%) | 0.120 | 0.119 | 0.126 | holdover |
 | relock after a 5 us loss, 125 C (us) | 5.54 | 5.54 | 5.54 | holdover |
 | output duty cycle, nominal (%) | 50.25 | 49.08 | 51.13 | gate |
 <!-- end of figures -->
@@ -120,7 +120,7 @@ Row relock_drift is the project's own row for the case that returns the referenc
 
 ### 1.1 Phase margin against the design target
 
-With the running vtune port in the model and the extracted tank, the design margin against the 55° target is 4.9° at tt, 1.3° at ss_hot and 6.1° at ff_cold, each at the upper vtune extreme (59.87°, 56.34° and 61.11°, the model bench of the run above). On the schematic revision before the tank was drawn, the pump's gain in lock, which pulse runs of the PFD, pump and filter measured 5 % above its DC current for UP at tt, 24 % above at ss_hot and 8 % below at ff_cold, gave 59.9°, 54.0° and 62.3° at the upper extremes, ss_hot 1° under the target and still inside both rows; that estimate has not been repeated on the extracted tank. The model bench still judges the rows with the DC currents, and this stands in signoff/pending as loop_pulse_gain (doc/notes/loop-ten-cycle-agreement.md, section 6).
+With the running vtune port in the model and the extracted tank, the design margin against the 55° target is 5.1° at tt, 1.8° at ss_hot and 6.4° at ff_cold, each at the upper vtune extreme (60.10°, 56.75° and 61.36°, the model bench of the run above). On the schematic revision before the tank was drawn, the pump's gain in lock, which pulse runs of the PFD, pump and filter measured 5 % above its DC current for UP at tt, 24 % above at ss_hot and 8 % below at ff_cold, gave 59.9°, 54.0° and 62.3° at the upper extremes, ss_hot 1° under the target and still inside both rows; that estimate has not been repeated on the extracted tank. The model bench still judges the rows with the DC currents, and this stands in signoff/pending as loop_pulse_gain (doc/notes/loop-ten-cycle-agreement.md, section 6).
 
 ### 1.2 Whole transistor lock
 
@@ -143,7 +143,7 @@ The transistors undershoot by 42 ps at ss_hot against the model's 60 ps and reac
 
 vco_core is drawn by layout/vco_core.py in gdstk (`make layout` writes build/layout/vco_core.gds, which is not committed), without the coil, which stays a pi model outside the cell. The script draws every kit device from plain shapes (layout/devices.py) and stacks three parts on the tank's axis: the bank (layout/bank.py) at the bottom, the varactors with the fixed MIM (layout/varactors.py) above it, and the core (layout/core.py), drawn upside down so that its cross-coupled pairs face the varactors and its tail-gate filter array ends the cell. tp and tn run on two matched 4 µm met5 spines from the pairs down through the varactors and the bank units to their pins at the bank's end, where the coil connects; every other port leaves on a met4 rail beside the parts with its pin at the bottom edge. The nfet and pfet pairs are interdigitated in common-centroid groups (ABBA) with a dummy finger at each end, and the mirror finger sits among the tail fingers on the axis with dummies. Bit 4's sixteen units fill the even rows of the bank column under the spines and bits 0 to 3 the odd rows beside them, the small bits lowest (doc/notes/layout-bank-bus-load.md).
 
-signoff/vco_core.toml, of kind analog, judges the drawn block alone: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction of capacitance only, and the tank bench (benches/tank.py), which runs every band at vtune 0.4, 0.9 and 1.4 V on the extracted block with the coil model and the bias block and prints span_steps for row tank_span. Every bench of signoff/llaclk.toml that holds vco_core simulates the same extraction, and the tank's estimated wire loads have left cells/levels/vco.spice. doc/plots/layout.png shows the drawn cell, drawn from the GDS by tools/plot_layout.py (`make plots`). The next table gives the figures of the drawn tank from the rehearsal's run of signoff/vco_core.toml.
+signoff/vco_core.toml, of kind analog, judges the drawn block alone: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction of capacitance only, and the tank bench (benches/tank.py), which runs every band at vtune 0.4, 0.9 and 1.4 V on the extracted block with the coil model and the bias block, each point with a 6 ns settle and a 2.5 ns count, and prints span_steps for row tank_span. Every bench of signoff/llaclk.toml that holds vco_core simulates the same extraction, and the tank's estimated wire loads have left cells/levels/vco.spice. doc/plots/layout.png shows the drawn cell, drawn from the GDS by tools/plot_layout.py (`make plots`). The next table gives the figures of the drawn tank from the rehearsal's run of signoff/vco_core.toml.
 
 <!-- tank -->
 | figure | value | run |
@@ -153,9 +153,9 @@ signoff/vco_core.toml, of kind analog, judges the drawn block alone: DRC in the 
 | pex | pass | `signoff run signoff/vco_core.toml`, build/signoff/vco_core |
 | area (um²) | 108987 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core |
 | extracted wiring capacitance, all nets (fF) | 4239 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core |
-| tank_span at tt (steps, at least 3) | 4.674 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core, extracted tank |
-| tank_span at ss_hot (steps, at least 3) | 4.199 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core, extracted tank |
-| tank_span at ff_cold (steps, at least 3) | 5.226 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core, extracted tank |
+| tank_span at tt (steps, at least 3) | 4.688 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core, extracted tank |
+| tank_span at ss_hot (steps, at least 3) | 4.218 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core, extracted tank |
+| tank_span at ff_cold (steps, at least 3) | 5.225 | `signoff run signoff/vco_core.toml`, build/signoff/vco_core, extracted tank |
 <!-- end of tank -->
 
 ### 1.4 Corner crossings
@@ -206,7 +206,7 @@ Two commands do all the set-up on a fresh machine:
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make sw` builds the C bring-up library into build/sw, `make flow` runs the stock OpenROAD flow on the logic into build/flow, `make datasheet` writes the generated tables of doc/datasheet.rst from the last sign-off run, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt (LOCK_CORNER), `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last CI run on record (`.ci/run` on the CI machine, revision 5348462) failed after 3110 s: its sign-off printed SIGNOFF FAIL for the spec check, and the part of its log on record names no row. That revision held the start-up run whose ss_hot draw had not settled in the rehearsal of 81fcfeb, and the run before it, of revision 1f2263a, passed in 3658 s (61 minutes). The clean-clone rehearsal of revision ef88e79 on this machine (`bash .ci/run` with an empty HOME, from 18:32 UTC, nothing beside it) printed CI time: 2459 s (41 minutes) and 18 627 sign-off core-seconds, SIGNOFF PASS for both configurations, every row within a tenth of its margin of the 9ca9c63 run. The rehearsal of 9ca9c63, before the CPU cuts, printed 4788 s and 30 860 core-seconds. CI is under its 60 minutes on 8 cores but not under the 30 aimed at, and at 18 627 core-seconds it would not finish within 120 minutes on 2 cores (doc/notes/ci-time.md, items 12 to 16). Earlier, revision f7c1caf, the first with the drawn tank, passed in 3944 s (66 minutes). The clean-clone rehearsal of revision 7ee2de4 on this 8-core machine (`bash .ci/run` with an empty HOME and a read-only copy of the shared lock beside the clone, from 05:40 UTC, with a release run of signoff/vco_core.toml at nice 10 beside it for its first 36 minutes) printed CI time: 4440 s (74 minutes), over the 60 minutes that CI must stay under. Its loop configuration ended SIGNOFF PASS with every row met at every corner (spec check 4020 s, its four faults 377 s, all caught), and signoff/vco_core.toml, run beside it, ended SIGNOFF PASS. The spec check's last runs were the pump's mismatch samples and the holdover bench at nice 10, which ended 67 minutes after the start. The flow bench's own flow took 32.6 minutes beside the other benches. A first rehearsal of the revision before, 3a5614f, was stopped after 34 minutes because the flow bench's former 30-minute time-out had ended it (doc/notes/ci-time.md, item 10).
+The last CI run on record (`.ci/run` on the CI machine, revision df9fc30) passed in 2906 s (48 minutes). The clean-clone rehearsal of revision a042fb5 on this machine (`bash .ci/run` with an empty HOME, from 23:56 UTC, nothing beside it) printed CI time: 2387 s (40 minutes) and 18 039 sign-off core-seconds, SIGNOFF PASS for both configurations (spec check 2154 s, faults 177 s), with every row within a tenth of its margin of the 9ca9c63 run. The rehearsal of ef88e79 printed 2459 s and 18 627 core-seconds, and that of 9ca9c63, before the CPU cuts, 4788 s and 30 860. CI is under its 60 minutes on 8 cores but not under the 30 aimed at, and at 18 039 core-seconds it would not finish within 120 minutes on 2 cores (doc/notes/ci-time.md, items 12 to 19). The run before df9fc30 on the CI machine, of revision 5348462, failed after 3110 s with SIGNOFF FAIL for the spec check. The part of its log on record names no row, and that revision held the start-up run whose ss_hot draw had not settled in the rehearsal of 81fcfeb. Earlier, revision f7c1caf, the first with the drawn tank, passed in 3944 s (66 minutes). The clean-clone rehearsal of revision 7ee2de4 on this 8-core machine (`bash .ci/run` with an empty HOME and a read-only copy of the shared lock beside the clone, from 05:40 UTC, with a release run of signoff/vco_core.toml at nice 10 beside it for its first 36 minutes) printed CI time: 4440 s (74 minutes), over the 60 minutes that CI must stay under. Its loop configuration ended SIGNOFF PASS with every row met at every corner (spec check 4020 s, its four faults 377 s, all caught), and signoff/vco_core.toml, run beside it, ended SIGNOFF PASS. The spec check's last runs were the pump's mismatch samples and the holdover bench at nice 10, which ended 67 minutes after the start. The flow bench's own flow took 32.6 minutes beside the other benches. A first rehearsal of the revision before, 3a5614f, was stopped after 34 minutes because the flow bench's former 30-minute time-out had ended it (doc/notes/ci-time.md, item 10).
 <!-- end of runtime -->
 
 The loop configuration plants six faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs four of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. tests/faults/logic_relock_strobe.patch sends RELOCK from the register block to clk_div as a strobe one pclk cycle long instead of a toggle, so a RELOCK written while the divider is held and clk_div is stopped is lost, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md. signoff/vco_core.toml plants one layout fault, tests/faults/bank_unit_via_missing.patch, which leaves out the via2 between bit 0's only unit and its switch-node buses in layout/bank.py, so that LVS of the drawn tank must fail, and it does (20 s in the rehearsal).

@@ -136,3 +136,41 @@ Tried and dropped: the start state found in two runs of 16 ns from the resting t
 | | total | 30 860 | 20 971 | 18 627 |
 
 The flow, gate and logic benches did not change between the three runs and took up to 15 % more core-seconds in the last, so part of each cut is hidden by the machine's own spread. The spec check kept the eight cores busy to its end: the vco bench ended 1114 s after the start, the model and loop benches 1395 to 1872 s, the gate bench 1838 s, and the pump samples and the holdover bench, at nice 10, 2030 to 2100 s. CI is under its 60 minutes but not yet under the 30 aimed at, which needs about 12 000 core-seconds in the spec check at this machine's speed. The largest shares left, from the bench runs of item 14 at tt: the model's start-up (about 265 core-seconds a corner), band grid (150), ISF run (115) and port (110); the loop bench's tuning runs (160), settling run (190), pulse runs (143, two thirds of it the disabled vco level that each pulse deck carries) and ten-cycle runs (116 and a prerun of 82); the pump's balance runs (54 a sample) and the start state, found again by every bench at every corner and by each pump sample in three runs (27 to 38 core-seconds each time); and the vco and tank benches' sweeps, which each run every band at three vtune points of the same extracted tank, one in each configuration.
+
+## Third round of cuts
+
+17. The third round cut every bench but the flow and logic benches. Each cut was run with `signoff sim` at tt and at the corner where its rows are worst, against runs of revision df9fc30 made the same way (the extracted tank where the worktree held its layout), and every row stayed within a tenth of its margin of the 9ca9c63 run.
+- Start state: the run from rest starts the tank at mid-supply, so its tail gate offset overstated the correction several times and run 1 never confirmed. Its correction is now scaled and shifted (vco.REST_GATE_GAIN and the constants beside it) onto the state that three runs confirmed in the ef88e79 rehearsal, within 0.02 mV of its gate and 0.4 mV of its common mode, and run 1 confirms it with the same test. A start state took 19 to 24 core-seconds instead of 30 to 48, and 40 of the 42 in a sign-off lose a run. The model bench at ff_cold kept its low extreme on code 24 at 0.5919 V and bandwidth_low at 1.823 MHz. The holdover bench at ff_cold and 125 °C, which had confirmed in two runs before, starts 0.35 mV and 3.6 mV lower, and its RTL locked on band 23 instead of 22, whose frequency at 0.9 V lies 0.3 MHz under 2.40 GHz: ref_loss_drift read 0.1223 against 0.1366 % and relock_drift 0.1895 against 0.2075 %.
+- Model start-up: the run pauses where tp first passes 1.0 V and ends 0.7 µs later, 1.8 µs at the latest. The deck took 82 371, 93 322 and 62 943 time points at tt, ss_hot and ff_cold against 100 324, 93 662 and 116 028, and startup_us read 0.802, 1.238 and 0.530 µs against 0.802, 1.242 and 0.530 µs. The tt and ss_hot runs follow the full runs point for point to their end. The ff_cold run resumed with fewer points in the noise window and leaves the full run 17 ns after its pause, once the tank has grown.
+- Model port at 6 and 18 MHz over 0.21 µs: phase_margin at ss_hot read 56.75° against 56.57° (0.65 of its tolerance from 9ca9c63), bandwidth moved by 0.002 MHz at most.
+- Model noise: the three push runs and the two rail steps run as five transients of one deck.
+- Loop pulse runs: each deck holds the disabled core's varactor side, taken from the vco_core of the netlist under test with its other nets grounded, in place of the whole vco level. The four decks took 58, 66 and 84 core-seconds at tt, ss_hot and ff_cold against 123, 198 and 168, and the UP and DN gains moved by 0.09 % at most.
+- Loop port at 8 and 24 MHz: C read 1.1 to 2.2 % lower and R_in 0.5 % lower, and ten_cycle_agreement moved by +0.09, +0.10 and +0.20 at tt, ss_hot and ff_cold (with the pulse runs above).
+- Pump: the band search starts from the corner's usual band with both neighbours in its first deck, so that a sample tunes in two decks of 3 and 4 points instead of four of 8 or 9, with the same lock points. The worst sample's spur moved by 0.07 dB at most in two samples at each corner.
+- Tank bench: a 2.5 ns count with the 6 ns settle, in one deck for each job. span_steps read 4.688, 4.218 and 5.225 against 4.686, 4.215 and 5.243, no point ran again, and the bench took 780 core-seconds over the three corners against 910.
+- Holdover: the band search starts from the process's lock band at 125 °C, and the points of each search step run in one deck for each job (11 runs in 6 decks instead of 12 to 13 in 9 to 10), which gives the same tuning rows. The vtune port is fitted at 16 and 48 MHz in a run of 103.5 ns: drift_pct rose by 0.0035 to 0.0040 % and relock_drift_pct by 0.0006 to 0.0012 %.
+- Gate: the sweep and bisection runs step at 3 ps instead of 2 (the duty run stays at 2 ps). Every pulse of a sweep deck at tt read within 0.011 % of the period of the 2 ps run, and the corner runs took about 90 core-seconds against 130.
+
+18. Tried and dropped in the third round: the loop's preruns and ten cycles from the start state with the divider released at 20 ns (at ss_hot the first clk_div edge came half a tank period late and the bench stopped); the armed reference delay in place of the loop bench's release run (the ss_hot pulse gains moved by -1.75 and +1.9 %); the model port at 8 and 24 MHz (phase_margin at ss_hot 56.93°, 0.93 of its tolerance); an earlier pump spur window (every extreme read 0.9 to 3.6 dB higher) and a one-period transform (ill-conditioned against the drift); a tank settle under 6 ns (the window halves parted by 1.12 to 1.6 times the check at ss_hot); dropping the holdover lock point's refining pair (ref_loss_drift at ff_cold 0.1146 against 0.1366 %) or measuring its lower neighbour band by extrapolation (band 23 at ff_cold); a start-state common mode aimed at each run's own settled value (frequencies moved by -0.06 to -0.10 MHz at ff_cold). Three cuts were run and kept out: the pump's first extreme in one deck whose second transient the control block places from its own sum of the first run's charge (about 5 core-seconds a sample, from a second copy of the bench's charge sum in the control language); the tank bench at the window's two ends only, and the vco bench at the two ends and the power point, which gave the same figures in every stored sweep, because each narrows the points over which a row takes its figure.
+
+Left: the loop bench runs the release, reset-pulse and watchdog runs that the model's pump event timing reads (model.Loop uses reset_pulse and the watchdog delays at every pump event), so they stay until that model is split; blocks.release and the four watchdog runs could share decks, the preset run could end sooner, and the leakage runs could share one deck.
+
+19. The clean-clone rehearsal of revision a042fb5, which holds every cut of item 17 (from 23:56 UTC, nothing beside it), printed CI time: 2387 s (40 minutes) and 18 039 core-seconds, SIGNOFF PASS for both configurations (spec check 2154 s, every row met at every corner, faults 177 s, all caught). Against the 9ca9c63 run every row's figure at every corner lies within a tenth of its margin. The nearest are phase_margin at ss_hot (56.75 against 56.34°, 0.65 of the tolerance), relock_drift at ff_cold (0.1901 against 0.2070 %, 0.58, where the holdover RTL now locks on band 23), vco_gate_peak and tank_device_peak at ss_hot (0.49, unchanged from item 16) and ref_spur at ff_cold (-97.64 against -95.18 dBc, 0.46). The table adds this run to that of item 16.
+
+| part | bench | 9ca9c63 | 81fcfeb | ef88e79 | a042fb5 |
+|---|---|---:|---:|---:|---:|
+| spec | model | 7680 | 5899 (ss_hot failed) | 4752 | 5007 |
+| spec | pump (24 samples) | 8589 | 4762 | 4034 | 3653 |
+| spec | loop | 5192 | 3762 | 3724 | 3539 |
+| spec | vco | 3351 | 1498 | 1496 | 1619 |
+| spec | tank | 1546 | 1044 | 1030 | 1025 |
+| spec | holdover | 1563 | 1201 | 861 | 785 |
+| faults | holdover | 1198 | 1058 | 779 | 616 |
+| spec | flow | 595 | 625 | 653 | 743 |
+| spec | gate | 353 | 358 | 404 | 329 |
+| faults | gate | 357 | 328 | 399 | 256 |
+| faults | logic | 293 | 287 | 331 | 285 |
+| spec | logic | 143 | 149 | 164 | 182 |
+| | total | 30 860 | 20 971 | 18 627 | 18 039 |
+
+The flow bench and the logic bench's spec run did not change and took 14 and 11 % more core-seconds than in the ef88e79 run, and the vco and tank benches, whose only changes cut runs, took as much as before or more, so this machine ran slower per core-second in this rehearsal, and the cuts show only within it. The bench runs of item 17, each against a run of df9fc30 made beside it, gave the savings by part: about 10 core-seconds a start state, 50 to 200 for the model's start-up a corner, 65 to 130 for the loop's pulse decks a corner, 13 a pump sample, 40 a gate corner run. CI is still over the 30 minutes aimed at, and at 18 039 core-seconds it would take about 150 minutes on 2 cores, over the 120 that CI must stay under there. This is the third recorded round of cuts (items 12, 14 and 17). What is left at this machine's speed: the model bench (start-up at ss_hot, noise and ISF runs, the band grid), the loop bench's settling, tuning, prerun and ten-cycle runs, the pump's three balance runs a sample, and the vco and tank benches' sweeps.

@@ -4,7 +4,7 @@
 
 Every oscillating deck starts at its DC operating point with en already high, so the tail gate filter's bypass has timed out before the run begins. The 32 pF tail gate then keeps whatever the starting swing couples onto it, and the 1 MΩ resistor cannot restore it within a run of tens of nanoseconds. A real start-up leaves the gate at the mean of the mirror's gate, because the bypass holds the two together while the swing builds. The tank's common mode also falls from the balance point (mid-supply) to about 0.7 V as the swing builds, which steps the bank's switch nodes through the unit MIMs, and their 53 kΩ feeds restore them only over some 50 ns.
 
-The vco module now finds a start state once for each corner and process (vco.start_state), from short runs at code 16 and 0.9 V. The first run starts at rest and the shift that the swing couples onto the tail gate is taken off its start, and later runs correct the start by their own offset until the settled mean of the tail gate lies within 0.5 mV of the mirror's, and the tank's common mode within 5 mV of the start. Every deck that runs the oscillating tank starts the tail gate there with .ic, and the tank at that common mode where the deck sets the tank itself. These are the vco bench and every user of vco.oscillation (the model's tuning table, the band search and Kvco, the pump bench's tank and the holdover bench), the oscillator decks of the noise module, the vtune port deck of the blocks module, the pump bench's spur deck and the whole-loop deck. The model bench's start-up run keeps its real start from en.
+The vco module now finds a start state once for each corner and process (vco.start_state), from short runs at code 16 and 0.9 V. The first run starts at rest, and its correction is scaled and shifted (vco.REST_GATE_GAIN and the three constants beside it) because the tank's common mode falls from mid-supply in that run alone, and later runs correct the start by their own offset until the settled mean of the tail gate lies within 0.5 mV of the mirror's, and the tank's common mode within 5 mV of the start. Every deck that runs the oscillating tank starts the tail gate there with .ic, and the tank at that common mode where the deck sets the tank itself. These are the vco bench and every user of vco.oscillation (the model's tuning table, the band search and Kvco, the pump bench's tank and the holdover bench), the oscillator decks of the noise module, the vtune port deck of the blocks module, the pump bench's spur deck and the whole-loop deck. The model bench's start-up run keeps its real start from en.
 
 ## 2 Check against a real start-up
 
