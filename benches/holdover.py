@@ -52,41 +52,6 @@ class HoldoverError(bench.BenchError):
 # Blocks at the corner
 # ------------------------------------------------------------------------------
 
-class Tank:
-    """Oscillation runs at the full timing, each point simulated once.
-
-    The points that one step of a search asks for run in turn in one deck
-    for each job, so that the netlist and models are read once a deck.
-    """
-
-    def __init__(self, corner, folder, pool, jobs):
-        self.corner = corner
-        self.folder = folder
-        self.pool = pool
-        self.jobs = jobs
-        self.known = {}
-
-    def run(self, points):
-        points = [(int(code), float(vtune)) for code, vtune in points]
-        missing = [point for point in dict.fromkeys(points) if point not in self.known]
-        if missing:
-            # Full timing: with the sweeps' shorter one, a run of this bench
-            # at tt read the bands 0.17 MHz higher at 0.9 V and the RTL
-            # locked on band 18 instead of 17.
-            found = vco.oscillations(self.corner, self.folder, missing, self.pool,
-                                     vco.FULL, size=math.ceil(len(missing) / self.jobs))
-            self.known.update({key: float(result.f_hz) for key, result in found.items()})
-        return [self.known[point] for point in points]
-
-    def frequency(self, code, vtune):
-        return self.run([(code, vtune)])[0]
-
-    def map(self, function, points):
-        points = list(points)
-        self.run(points)
-        return [function(point) for point in points]
-
-
 def tuning(corner, folder, pool, jobs):
     """Lock point and tuning rows of the lock band and its neighbours.
 
@@ -94,15 +59,18 @@ def tuning(corner, folder, pool, jobs):
     measured ones at each window vtune, since the bank adds capacitance in
     equal steps. They only carry the band search to the lock band.
     """
-    tank = Tank(corner, folder / "vco", pool, jobs)
+    # Full timing: with the sweeps' shorter one, a run of this bench at tt
+    # read the bands 0.17 MHz higher at 0.9 V and the RTL locked on band 18
+    # instead of 17.
+    tank = vco.PointRuns(corner, folder / "vco", pool, vco.FULL, jobs)
 
     # band, then the window points of it and its neighbours
     probe = PROBE_CODES.get(corner.process, PROBE_CODES["tt"])
     band = vco.band_search(tank.frequency, pool=tank, start=(probe, BAND_STEP))
     codes = [c for c in range(band - NEAR_CODES, band + NEAR_CODES + 1) if c in vco.CODES]
     tank.run([(c, v) for c in codes for v in vco.VTUNE_WINDOW])
-    point = vco.lock_point(tank.frequency, [band], tank, tank.known)
-    known = tank.known
+    point = vco.lock_point(tank.frequency, [band], tank, tank.known())
+    known = tank.known()
 
     rows = [[c, v, f] for (c, v), f in sorted(known.items()) if c in codes]
     for vtune in vco.VTUNE_WINDOW:

@@ -375,42 +375,12 @@ def balance(corner, folder, extreme, offset, slopes=None):
 # Lock points
 # ------------------------------------------------------------------------------
 
-class Tank:
-    """VCO runs of the vco module, each kept with its common mode.
-
-    The points that one step of a search asks for run in turn in one deck,
-    split over the pool's jobs, so that the netlist and models are read
-    once a deck.
-    """
+class Tank(vco.PointRuns):
+    """Point runs at the bench's tuning timing, each kept with its common
+    mode."""
 
     def __init__(self, corner, folder, pool, jobs=1):
-        self.corner = corner
-        self.folder = folder
-        self.pool = pool
-        self.jobs = jobs
-        self.results = {}
-
-    def run(self, points):
-        points = [(int(code), float(vtune)) for code, vtune in points]
-        missing = [point for point in dict.fromkeys(points)
-                   if point not in self.results]
-        if missing:
-            size = math.ceil(len(missing) / self.jobs)
-            self.results.update(vco.oscillations(self.corner, self.folder, missing,
-                                                 self.pool, TUNING, size=size))
-        return [self.results[point].f_hz for point in points]
-
-    def frequency(self, code, vtune):
-        return self.run([(code, vtune)])[0]
-
-    def map(self, function, points):
-        """Pool for the vco module's searches, one deck a call."""
-        points = list(points)
-        self.run(points)
-        return [function(point) for point in points]
-
-    def known(self):
-        return {point: result.f_hz for point, result in self.results.items()}
+        super().__init__(corner, folder, pool, TUNING, jobs)
 
     def common_mode(self, code, vtune):
         nearest = min((abs(v - vtune), v) for c, v in self.results if c == code)

@@ -1160,26 +1160,17 @@ def startup_control(saves):
     would otherwise stop the run again at the next point.
     """
     saves = " ".join(saves)
-    return f"""\
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save {saves}
-stop when v(tp) > {STARTUP_GROWN:.4f}
-tran {STARTUP_STEP:.4e} {STARTUP_STOP:.4e} 0 {STARTUP_STEP:.4e}
-let grown = time[length(time) - 1]
-if grown < {STARTUP_STOP - 0.5 * STARTUP_STEP:.6e}
-  let finish = grown + {STARTUP_RUN:.4e}
-  delete all
-  stop when time > $&finish
-  resume
-end
-wrdata result.dat {saves}
-.endc
-.end
-"""
+    return vco.control_lines(saves, [
+        f"stop when v(tp) > {STARTUP_GROWN:.4f}",
+        f"tran {STARTUP_STEP:.4e} {STARTUP_STOP:.4e} 0 {STARTUP_STEP:.4e}",
+        "let grown = time[length(time) - 1]",
+        f"if grown < {STARTUP_STOP - 0.5 * STARTUP_STEP:.6e}",
+        f"  let finish = grown + {STARTUP_RUN:.4e}",
+        "  delete all",
+        "  stop when time > $&finish",
+        "  resume",
+        "end",
+        f"wrdata result.dat {saves}"])
 
 
 def startup_end(time, tank):

@@ -669,6 +669,44 @@ def oscillations(corner, folder, points, pool, timing=SWEEP, level=VCO,
     return found
 
 
+
+class PointRuns:
+    """Oscillations of the points a search asks for, each point simulated
+    once, that also serve the module's searches as their pool.
+
+    The points of one step run in turn in decks split over jobs, so that
+    the netlist and models are read once a deck.
+    """
+
+    def __init__(self, corner, folder, pool, timing, jobs=1):
+        self.corner = corner
+        self.folder = folder
+        self.pool = pool
+        self.timing = timing
+        self.jobs = jobs
+        self.results = {}
+
+    def run(self, points):
+        points = [(int(code), float(vtune)) for code, vtune in points]
+        missing = [point for point in dict.fromkeys(points) if point not in self.results]
+        if missing:
+            size = math.ceil(len(missing) / self.jobs)
+            self.results.update(oscillations(self.corner, self.folder, missing, self.pool,
+                                             self.timing, size=size))
+        return [float(self.results[point].f_hz) for point in points]
+
+    def frequency(self, code, vtune):
+        return self.run([(code, vtune)])[0]
+
+    def map(self, function, points):
+        points = list(points)
+        self.run(points)
+        return [function(point) for point in points]
+
+    def known(self):
+        return {point: float(result.f_hz) for point, result in self.results.items()}
+
+
 def read_start(data, name="start", core=CORE):
     """Tail gate at the start, and the settled tank common mode and tail
     gate offset from the mirror, as (gate, common mode, offset)."""
