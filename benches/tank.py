@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
+import math
 import pathlib
 import sys
 import time
@@ -23,11 +24,7 @@ DEFAULT_JOBS = 2
 # 1.6 times. With 6 and 2.5 ns the bench read span_steps 4.688, 4.218 and
 # 5.225 at tt, ss_hot and ff_cold, against 4.686, 4.215 and 5.243 with 6
 # and 3 ns, and its window halves used 0.38, 0.88 and 0.52 of the check.
-TIMING       = vco.Timing(6e-9, 2.5e-9)
-
-# One deck for each job, so that the netlist and models are read twice a
-# corner instead of eight times
-DECK_POINTS  = 48
+TIMING       = vco.Timing(vco.SWEEP_SETTLE, 2.5e-9)
 
 FIGURES = (
     ("f_low_ghz",  "{:.4f}"),
@@ -42,11 +39,14 @@ FAILURES = (bench.BenchError, spice.SpiceError, ValueError)
 # Sweep
 # ------------------------------------------------------------------------------
 
-def sweep(corner, pool):
-    """Every band at the window points, {(code, vtune): f_hz}."""
-    points = [(code, vtune) for code in vco.CODES for vtune in vco.VTUNE_WINDOW]
-    results = vco.oscillations(corner, corner.folder, points, pool, TIMING,
-                               vco.TANK, DECK_POINTS)
+def sweep(corner, pool, jobs=DEFAULT_JOBS):
+    """Every band at the window points, {(code, vtune): f_hz}.
+
+    The points run in one deck for each job, so that the netlist and models
+    are read once a job.
+    """
+    size = math.ceil(len(vco.CODES) * len(vco.VTUNE_WINDOW) / jobs)
+    results = vco.sweep(corner, corner.folder, pool, vco.TANK, TIMING, size)
     return {point: result.f_hz for point, result in results.items()}
 
 
@@ -65,9 +65,9 @@ def main():
     started = time.monotonic()
     try:
         corner = bench.environment()
-        with concurrent.futures.ThreadPoolExecutor(
-                max_workers=bench.jobs(DEFAULT_JOBS)) as pool:
-            frequency = sweep(corner, pool)
+        jobs = bench.jobs(DEFAULT_JOBS)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            frequency = sweep(corner, pool, jobs)
         vco.write_tuning(corner.folder / "tuning.csv", frequency)
         values = figures(frequency)
     except FAILURES as error:

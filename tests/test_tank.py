@@ -201,7 +201,7 @@ def test_tank_bench_runs_every_point_in_one_deck_a_job(tank, monkeypatch, tmp_pa
     stop = tank.TIMING.settle + tank.TIMING.window
     tran = f"tran {vco.STEP:.4e} {stop:.4e} {tank.TIMING.settle:.4e} {vco.STEP:.4e}"
     for _, deck in decks:
-        assert deck.count(tran) == tank.DECK_POINTS
+        assert deck.count(tran) == 48
         assert "xcoil tp tn 0 coil" in deck
 
 

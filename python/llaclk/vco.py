@@ -669,7 +669,6 @@ def oscillations(corner, folder, points, pool, timing=SWEEP, level=VCO,
     return found
 
 
-
 class PointRuns:
     """Oscillations of the points a search asks for, each point simulated
     once, that also serve the module's searches as their pool.
@@ -1095,13 +1094,13 @@ def lock(corner, folder, pool, known=None):
 # Whole sweep
 # ------------------------------------------------------------------------------
 
-def sweep(corner, folder, pool, level=VCO):
+def sweep(corner, folder, pool, level=VCO, timing=SWEEP, size=DECK_POINTS):
     """Every band at the window points, {(code, vtune): Oscillation}.
 
     Every point must succeed.
     """
     points = [(code, vtune) for code in CODES for vtune in VTUNE_WINDOW]
-    return oscillations(corner, folder, points, pool, SWEEP, level)
+    return oscillations(corner, folder, points, pool, timing, level, size)
 
 
 # ------------------------------------------------------------------------------
