@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the tables of this section comes from the clean-clone rehearsal of CI from 23:56 UTC that section 2 describes (revision a042fb5, build/signoff/llaclk and build/signoff/vco_core of that rehearsal), in which every bench that holds vco_core simulated its extraction from the drawn layout, and is written by `make results` (tools/results_table.py). The later revisions change the documents and move the pump and holdover benches' point runner into the vco module, after which both benches printed the same figures at tt. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of the schematic revision before the tank was drawn, and has not been recorded again from the extracted tank. The sources are named in the table as follows.
+Every figure in the tables of this section comes from the clean-clone rehearsal of CI from 23:56 UTC that section 2 describes (revision a042fb5, build/signoff/llaclk and build/signoff/vco_core of that rehearsal), in which every bench that holds vco_core simulated its extraction from the drawn layout, and is written by `make results` (tools/results_table.py). The later revisions change the documents, move the pump and holdover benches' point runner into the vco module and let the tank bench sweep through the vco module's sweep. After them the holdover, pump and tank benches at tt and the model bench at ff_cold printed the same figures as in that rehearsal, and no whole CI has run on them. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of the schematic revision before the tank was drawn, and has not been recorded again from the extracted tank. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
