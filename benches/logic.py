@@ -85,9 +85,10 @@ def reset_test(runner, folder):
 # Cases around the model
 # ------------------------------------------------------------------------------
 
-def cases(runner, top, module, folder, table):
+def cases(runner, top, module, folder, table, library):
     """Misses of one module's cases, each case printed."""
-    records, passed = run(runner, top, module, folder, {cosim.PARAMETERS_ENV: str(table)})
+    records, passed = run(runner, top, module, folder,
+                          {cosim.PARAMETERS_ENV: str(table), bringup.LIBRARY_ENV: str(library)})
     failures = 0
     for record in records:
         values = {key: value for key, value in record.items()
@@ -169,9 +170,10 @@ def main():
         return 1
 
     unknown, problems = reset_test(runners[cosim.LOGIC], corner.folder / "reset")
-    failures = cases(runners[cosim.TOP], cosim.TOP, "test_logic", corner.folder / "cases", table)
+    failures = cases(runners[cosim.TOP], cosim.TOP, "test_logic", corner.folder / "cases",
+                     table, library)
     failures += cases(runners[cosim.LOGIC], cosim.LOGIC, "test_registers",
-                      corner.folder / "registers", table)
+                      corner.folder / "registers", table, library)
     failures += bring_up(runners[cosim.LOGIC], library, corner.folder / "replay", table)
 
     print(f"failures = {failures}")

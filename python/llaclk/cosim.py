@@ -29,7 +29,7 @@ PCLK_NS        = 20
 # div3 holds its output high for one of its three input cycles.
 DIVIDER_HIGH   = 8
 OUTPUTS        = ("band", "preset", "arm", "lock", "div_rst")
-MONITORED      = ("state", "cal_fail", "ref_lost", "clk_dead", "count")
+MONITORED      = ("en", "state", "cal_fail", "ref_lost", "clk_dead", "count")
 F_TARGET       = 2.40e9
 # Nanosecond steps allowed for a netlist's reset to reach its outputs
 RESET_STEPS    = 50
@@ -313,8 +313,9 @@ class Plant:
     reference_phase + k / f_ref after that time unless removed.
 
     dut is llaclk_control or llaclk_logic. On llaclk_logic, enable goes
-    through CTRL, and the controller's own outputs are read from inner (its
-    instance in the RTL) when given, and otherwise not at all.
+    through CTRL, en low holds the divider, and the controller's own outputs
+    are read from inner (its instance in the RTL) when given, and otherwise
+    not at all.
     """
 
     def __init__(self, dut, loop, f_ref=100e6, reference_phase=0.0, inner=None):
@@ -334,6 +335,7 @@ class Plant:
         self.extra = []
 
         self._edge = 1
+        self._accessing = False
         self._divider_fall = None
         self._last_ps = -STEP_PS
         self._controls = {}
@@ -422,7 +424,7 @@ class Plant:
 
     def _push_controls(self, time, names=OUTPUTS + MONITORED):
         """Pass changed outputs to the loop and note every change."""
-        changed = {}
+        moved = []
         for name in names:
             if name not in self._handles:
                 continue
@@ -430,8 +432,14 @@ class Plant:
             if self._controls.get(name) != value:
                 self._controls[name] = value
                 self.changes.append((time, name, value))
-                if name in OUTPUTS:
-                    changed[name] = value
+                moved.append(name)
+        changed = {name: self._controls[name] for name in moved if name in OUTPUTS}
+
+        # en low stops div_inbuf and the divider on transistors, so the
+        # model's divider is held as div_rst holds it. A top without en
+        # keeps its divider running.
+        if "en" in moved or "div_rst" in moved:
+            changed["div_rst"] = int(self._controls["div_rst"] or not self._controls.get("en", 1))
         if changed:
             self.loop.controls(max(time, self.loop.time), **changed)
 
@@ -564,7 +572,8 @@ class Plant:
             # inputs first, then the edge one step later
             target = max(math.ceil(time * 1e12 - 1e-3), self._last_ps + 2 * STEP_PS,
                          now_ps + STEP_PS)
-            await Timer(target - now_ps, unit="ps")
+            if not await self._wait(target - now_ps):
+                continue
             if kind in ("reference", "extra"):
                 dut.ref_in.value = 0
             else:
@@ -572,9 +581,10 @@ class Plant:
             await Timer(STEP_PS, unit="ps")
             self._last_ps = target + STEP_PS
 
-            # Only div_rst moves on a reference edge, and nothing on a falling
-            # clk_div edge. Reading div_rst at every reference time, present
-            # or not, also catches its release by clk_dead.
+            # Nothing moves on a falling clk_div edge. Reading every output at
+            # each reference time, present or not, catches what no clk_div
+            # edge moves: div_rst, its release by clk_dead, and en with the
+            # controller's reset while clk_div is stopped.
             if kind == "reference":
                 self._edge += 1
                 if self.present(time):
@@ -582,14 +592,14 @@ class Plant:
                     self.loop.reference_edge(time)
                     self.reference_edges.append(time)
                 await ReadOnly()
-                self._push_controls(time, ("div_rst", "clk_dead"))
+                self._push_controls(time)
             elif kind == "extra":
                 self.extra.pop(0)
                 dut.ref_in.value = 1
                 self.loop.reference_edge(time)
                 self.extra_edges.append(time)
                 await ReadOnly()
-                self._push_controls(time, ("div_rst", "clk_dead"))
+                self._push_controls(time)
             elif kind == "divider":
                 self.loop.divider_edge(time)
                 self.divider_edges.append(time)
@@ -601,6 +611,25 @@ class Plant:
             else:
                 dut.clk_div.value = 0
                 self._divider_fall = None
+
+    async def _wait(self, steps):
+        """Wait steps picoseconds, or until en moves; False in the second case.
+
+        en moves on a pclk edge of a CTRL write, between the loop's own
+        events, and the divider stops and starts with it, so during a bus
+        access its change reaches the loop at once.
+        """
+        from cocotb.triggers import First, ReadOnly, Timer, ValueChange
+
+        timer = Timer(steps, unit="ps")
+        if not self._accessing or "en" not in self._handles:
+            await timer
+            return True
+        if await First(timer, ValueChange(self._handles["en"])) is timer:
+            return True
+        await ReadOnly()
+        self._push_controls(self.now())
+        return False
 
     # --------------------------------------------------------------------------
     # Helpers for the cases
@@ -642,7 +671,11 @@ class Plant:
         if self.bus is None:
             raise CosimError("the top has no APB port")
         task = cocotb.start_soon(access(self.bus))
-        await self.run(duration=ACCESS_TIME, until=task.done)
+        self._accessing = True
+        try:
+            await self.run(duration=ACCESS_TIME, until=task.done)
+        finally:
+            self._accessing = False
         if not task.done():
             task.cancel()
             raise CosimError(f"bus access still running after {1e9 * ACCESS_TIME:.0f} ns")

@@ -2,11 +2,15 @@
 # test_registers.py  Register block cases on the logic top around the model
 # ------------------------------------------------------------------------------
 
+import math
+import os
+
 import cocotb
+from cocotb.task import bridge
 
 from case import Case, entries, nearest_band, parameters
 from ideal_loop import DeadLoop
-from llaclk import cosim
+from llaclk import bringup, cosim, registers
 from llaclk.cosim import (CMD, COMPARE, COUNT, CTRL, ENABLE, EVENTS, ID, OUT_EN, RELOCK,
                           STATUS)
 
@@ -17,6 +21,8 @@ from llaclk.cosim import (CMD, COMPARE, COUNT, CTRL, ENABLE, EVENTS, ID, OUT_EN,
 RESET, SETTLE, SEARCH, ACQUIRE, LOCKED, HOLDOVER = range(6)
 
 LOCK_LIMIT     = 30e-6
+LOCK_TIME      = 30e-6          # row lock_time, startup included
+DISABLED_TIME  = 2e-6           # ENABLE low, RESET by then
 RELOCK_LIMIT   = 8e-6
 SETTLED_SPAN   = 3e-6
 QUIET_TIME     = 3e-6           # CTRL written while locked, nothing may move
@@ -359,17 +365,18 @@ async def calibration_failure(dut):
 
 @cocotb.test()
 async def reference_absent_at_reset(dut):
-    """No reference from reset on: REF_LOST in STATUS and EVENTS."""
+    """No reference from reset on: REF_LOST in STATUS and EVENTS once ENABLE
+    lets clk_div run, read while the controller is in SETTLE."""
     p = parameters()
     case = Case("reference_absent_at_reset")
     plant = await started(dut, p)
     plant.remove_reference(plant.now())
-    await plant.reset(enable=False)
+    await plant.reset()
     await plant.run(duration=1e-6)
     fields = await status(plant)
     names = await events(plant)
     case.note(status=fields, events=names)
-    case.expect(fields["ref_lost"] == 1 and fields["state"] == RESET, f"STATUS {fields}")
+    case.expect(fields["ref_lost"] == 1 and fields["state"] == SETTLE, f"STATUS {fields}")
     case.expect(names == ["REF_LOST"], f"EVENTS {names}")
     plant.stop()
     case.finish()
@@ -394,6 +401,108 @@ async def dead_clock(dut):
     values = {name: plant.output(name) for name in ("band", "preset", "arm", "lock", "div_rst")}
     case.expect(values == {"band": 16, "preset": 1, "arm": 0, "lock": 0, "div_rst": 0},
                 f"outputs {values}")
+    plant.stop()
+    case.finish()
+
+
+# ------------------------------------------------------------------------------
+# ENABLE cleared with the divider stopped
+# ------------------------------------------------------------------------------
+
+def divider_ran(plant, start, stop):
+    return any(start < edge <= stop for edge in plant.divider_edges)
+
+
+async def status_reads(plant, duration, until=lambda: False):
+    """STATUS read every poll step for duration or until until() holds, as
+    (time, word) pairs."""
+    reads = []
+
+    def seen(word):
+        reads.append((plant.now(), word))
+        return until()
+
+    await plant.poll(STATUS, seen, duration)
+    return reads
+
+
+def shown_lock(reads, before=math.inf):
+    return [f"{word:#010x}" for time, word in reads
+            if time < before and word & registers.STATUS_LOCK]
+
+
+@cocotb.test()
+async def disable_in_lock(dut):
+    """CTRL.ENABLE cleared in lock stops clk_div with en, yet the controller
+    is in RESET with lock and arm low 2 us later and STATUS never shows LOCK.
+    ENABLE set again runs a new band search and locks within row lock_time."""
+    p = parameters()
+    case = Case("disable_in_lock")
+    plant = await locked(dut, p, case)
+    await plant.write(EVENTS, ALL_EVENTS)
+    cleared = plant.now()
+    await plant.write(CTRL, cosim.control_word(code=16))
+    reads = await status_reads(plant, DISABLED_TIME)
+
+    fields = await status(plant)
+    outputs = {name: plant.output(name) for name in ("lock", "arm", "preset")}
+    case.note(status=fields, outputs=outputs)
+    case.expect(not divider_ran(plant, cleared + 100e-9, plant.now()),
+                "clk_div ran with en low, the case shows nothing")
+    case.expect(plant.state() == RESET and outputs["lock"] == 0 and outputs["arm"] == 0,
+                f"controller in state {plant.state()} with {outputs} 2 us after ENABLE cleared")
+    case.expect(fields["state"] == RESET and not fields["lock"],
+                f"STATUS {fields} 2 us after ENABLE cleared")
+    case.expect(not shown_lock(reads), f"STATUS read with LOCK while ENABLE was low: "
+                f"{shown_lock(reads)}")
+
+    enabled = plant.now()
+    await plant.enable()
+    reads = await status_reads(plant, LOCK_TIME, until=lambda: plant.output("lock") == 1)
+    rose = plant.first("lock", 1, enabled)
+    lock = None if rose is None else rose - enabled + p.startup
+    names = await events(plant)
+    case.note(lock_us=None if lock is None else round(1e6 * lock, 3), events=names,
+              searches=(await status(plant))["searches"])
+    case.expect(lock is not None and lock <= LOCK_TIME, "no lock within row lock_time")
+    case.expect("SEARCH" in names and entries(plant, SEARCH, enabled) == 1,
+                "no band search after ENABLE set again")
+    early = shown_lock(reads, math.inf if rose is None else rose)
+    case.expect(not early, f"STATUS read with LOCK before the loop locked again: {early}")
+    plant.stop()
+    case.finish()
+
+
+@cocotb.test()
+async def power_up_when_locked(dut):
+    """llaclk_power_up on a part that is already locked returns only once the
+    loop has locked again after its restart from RESET."""
+    p = parameters()
+    case = Case("power_up_when_locked")
+    path = os.environ.get(bringup.LIBRARY_ENV)
+    if not path:
+        raise cosim.CosimError(f"{bringup.LIBRARY_ENV} is not set")
+    library = bringup.Library(path)
+    plant = await locked(dut, p, case)
+
+    called = plant.now()
+    report = await bridge(library.power_up)(cosim.Board(plant), bringup.POWER_UP_US)
+    returned = plant.now()
+    restarted = plant.first("state", RESET, called)
+    rose = None if restarted is None else plant.first("lock", 1, restarted)
+
+    def after_call(time):
+        return None if time is None else round(1e6 * (time - called), 3)
+
+    case.note(status=report["status"], searches=report["searches"],
+              reset_us=after_call(restarted), relocked_us=after_call(rose),
+              returned_us=after_call(returned))
+    case.expect(report["status"] == "LLACLK_OK", f"status {report['status']}")
+    case.expect(restarted is not None, "the controller never passed through RESET")
+    case.expect(rose is not None and rose <= returned,
+                "returned before the loop had locked again after RESET")
+    case.expect(report["searches"] == 1 and report["events_word"] & cosim.event_word("SEARCH"),
+                f"SEARCHES {report['searches']}, EVENTS {report['events_word']:#x}: no new search")
     plant.stop()
     case.finish()
 
