@@ -279,8 +279,12 @@ that the table does not name read 0.
      - 9:0 LOWER, 25:16 UPPER
 
 Setting CTRL.ENABLE raises en and starts the controller from RESET once
-clk_div runs. Clearing it returns the controller to RESET from any state,
-while EVENTS keeps its bits until they are cleared. OUT_EN drives out_en,
+clk_div runs. Clearing it stops clk_div with en, so it holds the controller
+and the clk_div side of the registers in reset instead of passing through a
+synchroniser. The controller is then in RESET at once from any state, and
+STATUS, COUNT and COMPARE read their reset values. A LOCK that STATUS showed
+sets EVENTS.UNLOCKED, and an event not yet carried to pclk is lost. EVENTS
+keeps its bits until they are cleared. OUT_EN drives out_en,
 which the output gate retimes on the output clock, so that no output pulse
 is shorter than 40 % of the period when the gate switches (row gate_pulse).
 
@@ -302,8 +306,9 @@ request and acknowledge handshake, so every field of one read comes from the
 same clk_div cycle. STATE reads 0 in RESET, 1 in SETTLE, 2 in SEARCH, 3 in
 ACQUIRE, 4 in LOCKED and 5 in HOLDOVER. SEARCHES counts the band searches
 started since the controller left RESET and saturates at 15. A relock after a
-reference loss runs no search and leaves it unchanged. If clk_div stops,
-STATUS freezes except CLK_DEAD, which the pclk domain sets after 20 µs.
+reference loss runs no search and leaves it unchanged. If clk_div stops
+while ENABLE is 1, STATUS freezes except CLK_DEAD, which the pclk domain sets
+after 20 µs.
 
 EVENTS bits are sticky and cleared by writing 1. They accumulate on the
 clk_div side between status transfers, so an event shorter than a transfer

@@ -284,8 +284,8 @@ measured tuning curves, lock transients and run times.
 =============================
 
 Table 4 lists the six cases found in the closed loop with its logic and model
-(R12 to R17), and the five cases found in the repairs they asked for (R18 to
-R22), each amending one of them.
+(R12 to R17), the five cases found in the repairs they asked for (R18 to
+R22), each amending one of them, and one found later in the logic top (R27).
 
 .. list-table:: Table 4. Findings on the closed loop and its repairs
    :header-rows: 1
@@ -417,6 +417,13 @@ R22), each amending one of them.
        55.4 pF, Icp 188 µA.
      - Rows bandwidth and phase_margin at both extremes at every corner, and
        the holdover rows.
+     - Built.
+   * - R27
+     - ENABLE cleared in lock stops clk_div with en, so the controller stays
+       LOCKED, STATUS shows LOCK and re-enabling runs no search.
+     - High
+     - ENABLE low holds the clk_div domain in reset.
+     - Logic bench cases disable_in_lock and power_up_when_locked.
      - Built.
 
 6 Items Found Sound

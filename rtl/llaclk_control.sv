@@ -51,17 +51,17 @@ module llaclk_control (
     // Synchronisers into clk_div
     // -------------------------------------------------------------------------
 
+    // en stops the divider, so ENABLE cannot reach the controller through a
+    // synchroniser on clk_div. ENABLE low holds the clk_div domain in reset
+    // instead, asserted at once and released on the second clk_div edge.
     logic reset_div_n;
 
     llaclk_reset_sync reset_synchroniser (
-        .clk (clk_div), .rst_n (rst_n), .rst_sync_n (reset_div_n));
+        .clk (clk_div), .rst_n (rst_n & enable), .rst_sync_n (reset_div_n));
 
-    logic enable_sync;
     logic realigned_sync;
     logic up_sync;
 
-    llaclk_sync enable_synchroniser (
-        .clk (clk_div), .rst_n (reset_div_n), .d (enable), .q (enable_sync));
     llaclk_sync realigned_synchroniser (
         .clk (clk_div), .rst_n (reset_div_n), .d (realigned), .q (realigned_sync));
     llaclk_sync up_synchroniser (
@@ -127,7 +127,6 @@ module llaclk_control (
     llaclk_sequencer sequencer (
         .clk_div       (clk_div),
         .rst_n         (reset_div_n),
-        .enable        (enable_sync),
         .hold          (hold_sync),
         .phase_late    (phase_late),
         .up_late       (up_sync),

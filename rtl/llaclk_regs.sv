@@ -61,13 +61,15 @@ module llaclk_regs (
     // Resets
     // -------------------------------------------------------------------------
 
+    // The clk_div side is held in reset while ENABLE is low, as the
+    // controller is, because en stops clk_div.
     logic reset_n;
     logic reset_div_n;
 
     llaclk_reset_sync pclk_reset_synchroniser (
         .clk (pclk), .rst_n (rst_n), .rst_sync_n (reset_n));
     llaclk_reset_sync div_reset_synchroniser (
-        .clk (clk_div), .rst_n (rst_n), .rst_sync_n (reset_div_n));
+        .clk (clk_div), .rst_n (rst_n & enable), .rst_sync_n (reset_div_n));
 
     // -------------------------------------------------------------------------
     // APB decode
@@ -125,7 +127,7 @@ module llaclk_regs (
                 applied_code     <= code_set;
             end
 
-            relock_request <= relock_request ^ relock_write;
+            relock_request <= enable && (relock_request ^ relock_write);
         end
 
     // -------------------------------------------------------------------------
@@ -149,7 +151,8 @@ module llaclk_regs (
     end
 
     // RELOCK crosses as a toggle, so a request made while clk_div is held
-    // still takes effect when the clock runs again.
+    // still takes effect when the clock runs again. Both ends of the toggle
+    // start from 0 while ENABLE is low.
     llaclk_sync relock_synchroniser (
         .clk (clk_div), .rst_n (reset_div_n), .d (relock_request), .q (relock_sync));
 
@@ -260,7 +263,10 @@ module llaclk_regs (
 
     // The held snapshot is copied once its acknowledge has passed two pclk
     // flops, and the next request leaves on the same edge. A transfer takes
-    // about three pclk and three clk_div cycles.
+    // about three pclk and three clk_div cycles. While ENABLE is low the held
+    // snapshot stays at its reset values, so it is copied on every cycle and
+    // no word from before ENABLE fell is shown after it. Clearing ENABLE
+    // drops LOCK with no transfer, so the fall is reported on this side.
     logic       acknowledge_sync;
     logic       transfer_done;
     logic       clk_dead_last;
@@ -284,6 +290,7 @@ module llaclk_regs (
 
     always_comb begin
         arrived           = transfer_done ? held_events : 7'd0;
+        arrived[UNLOCKED] = arrived[UNLOCKED] || (!enable && status_lock);
         arrived[CLK_DEAD] = clk_dead && !clk_dead_last;
     end
 
@@ -307,8 +314,10 @@ module llaclk_regs (
             clk_dead_last <= clk_dead;
             events        <= events & ~cleared | arrived;
 
-            if (transfer_done) begin
+            if (transfer_done)
                 transfer_request <= !transfer_request;
+
+            if (transfer_done || !enable) begin
                 status_state     <= held_state;
                 status_lock      <= held_lock;
                 status_cal_fail  <= held_cal_fail;

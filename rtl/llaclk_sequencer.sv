@@ -15,7 +15,6 @@ module llaclk_sequencer #(
 ) (
     input  logic       clk_div,
     input  logic       rst_n,
-    input  logic       enable,
     input  logic       hold,
     input  logic       phase_late,
     input  logic       up_late,
@@ -280,10 +279,8 @@ module llaclk_sequencer #(
                     drift_armed <= 1'b0;
                     drift_left  <= 3'd0;
                     searches    <= 4'd0;
-                    if (enable) begin
-                        state <= SETTLE;
-                        timer <= 8'(SETTLE_CYCLES - 1);
-                    end
+                    state       <= SETTLE;
+                    timer       <= 8'(SETTLE_CYCLES - 1);
                 end
 
                 SETTLE: begin
@@ -527,20 +524,6 @@ module llaclk_sequencer #(
                 window      <= WINDOW_IDLE;
                 attempt     <= ATTEMPT_SEARCHED;
                 retry       <= 1'b0;
-                resume      <= 1'b0;
-                drift_armed <= 1'b0;
-                drift_left  <= 3'd0;
-            end
-
-            // Enable low returns to RESET from any state
-            if (!enable && state != RESET) begin
-                state       <= RESET;
-                band        <= BAND_START;
-                preset      <= 1'b1;
-                arm         <= 1'b0;
-                lock        <= 1'b0;
-                realign     <= 1'b0;
-                window      <= WINDOW_IDLE;
                 resume      <= 1'b0;
                 drift_armed <= 1'b0;
                 drift_left  <= 3'd0;

@@ -142,6 +142,29 @@ def test_enable_low_returns_to_reset_and_events_stay(logic):
     assert logic.read(registers.EVENTS) == registers.EVENT_SEARCH
 
 
+def test_enable_low_in_lock_holds_the_clock_side_in_reset(logic):
+    enable(logic)
+    logic.delay_us(30)
+    assert logic.read(registers.STATUS) & registers.STATUS_LOCK
+    logic.write(registers.EVENTS, registers.EVENTS_MASK)
+    logic.write(registers.CTRL, registers.CTRL_RESET)
+    assert logic.read(registers.STATUS) == registers.STATUS_RESET
+    assert logic.read(registers.EVENTS) == registers.EVENT_UNLOCKED
+    assert logic.loop.next_divider_edge() is None
+    logic.delay_us(2)
+    assert logic.read(registers.STATUS) == registers.STATUS_RESET
+    assert logic.read(registers.COUNT) == 0
+
+    # ENABLE again starts from RESET with a new search
+    enable(logic)
+    logic.delay_us(30)
+    status = logic.read(registers.STATUS)
+    assert status & registers.STATUS_LOCK
+    assert status >> registers.SEARCHES_SHIFT == 1
+    assert logic.read(registers.EVENTS) == (registers.EVENT_UNLOCKED | registers.EVENT_LOCKED
+                                            | registers.EVENT_SEARCH)
+
+
 def test_relock_ignored_while_disabled(logic):
     logic.write(registers.CMD, registers.CMD_RELOCK)
     logic.delay_us(2)

@@ -128,6 +128,7 @@ class Controller:
 
     clock() is called on every clk_div edge with the reference edges, the
     detector's outputs and the pclk controls as the synchronisers pass them.
+    ENABLE low holds the controller in reset, so a new one stands for it.
     """
 
     def __init__(self):
@@ -180,7 +181,7 @@ class Controller:
     # One clk_div edge
     # --------------------------------------------------------------------------
 
-    def clock(self, steps, hold, late, up_late, realigned, enable, override, code, relock):
+    def clock(self, steps, hold, late, up_late, realigned, override, code, relock):
         before = (self.state, self.lock, self.cal_fail, self.ref_lost)
 
         # Missing reference edge
@@ -209,7 +210,7 @@ class Controller:
         cycle = Cycle(empty, missing, hold, up_late, realigned, result, lag, ready)
         state = self.state
         if state == RESET:
-            self._in_reset(enable)
+            self._in_reset()
         elif state == SETTLE:
             self._in_settle(override, code)
         elif state == SEARCH:
@@ -221,10 +222,8 @@ class Controller:
         else:
             self._in_holdover(cycle)
 
-        if relock and enable and state != RESET:
+        if relock and state != RESET:
             self._restart()
-        if not enable and state != RESET:
-            self._to_reset()
 
         self._note_events(before)
 
@@ -341,14 +340,13 @@ class Controller:
     # States
     # --------------------------------------------------------------------------
 
-    def _in_reset(self, enable):
+    def _in_reset(self):
         self._to_reset()
         self.cal_fail = False
         self._attempt = SEARCHED
         self._retry = False
-        if enable:
-            self.state = SETTLE
-            self._timer = SETTLE_CYCLES - 1
+        self.state = SETTLE
+        self._timer = SETTLE_CYCLES - 1
 
     def _in_settle(self, override, code):
         if self._timer:
@@ -555,7 +553,8 @@ class Logic:
     The model starts at the release of rst_n, with the filter discharged
     unless a loop is given, and the reference running. Each read or write is
     one APB access of two pclk cycles. The core and bias are taken as
-    running from the start.
+    running from the start, but the divider runs only while ENABLE is set,
+    as en stops it, and starts as after a release of div_rst.
     """
 
     def __init__(self, parameters, loop=None, reference_phase=REFERENCE_PHASE):
@@ -575,7 +574,6 @@ class Logic:
         self._enabled_at = None
 
         # controls as the clk_div side has them
-        self._enable = False
         self._override = False
         self._code = BAND_START
         self._previous_edge = -math.inf
@@ -590,6 +588,7 @@ class Logic:
         self.div_rst = False
         self.realigned = False
         self._realigned_sync = [False, False]
+        self._held = False
 
         # clk_div edges and the samples taken on them
         self._fall = None
@@ -598,6 +597,7 @@ class Logic:
 
         self._outputs = {}
         self._push(self.time)
+        self._hold_divider(self.time)
 
     # --------------------------------------------------------------------------
     # Bus
@@ -656,13 +656,33 @@ class Logic:
 
     def _write_ctrl(self, value):
         rose = value & CTRL_ENABLE and not self.ctrl & CTRL_ENABLE
+        fell = self.ctrl & CTRL_ENABLE and not value & CTRL_ENABLE
         self.ctrl = value
         if rose:
             self._enabled_at = self.time
         elif not value & CTRL_ENABLE:
             self._enabled_at = None
             self.clk_dead = False
+        if fell:
+            self._disable()
+        self._hold_divider(self.time)
         self._crossing.append((self.time, "ctrl", value))
+
+    def _disable(self):
+        """The clk_div side held in reset at once: snapshots and requests not
+        yet across are lost, STATUS reads its reset value, and a LOCK that it
+        showed is reported as UNLOCKED."""
+        if self._shown.status & STATUS_LOCK:
+            self._events |= EVENT_UNLOCKED
+        self.controller = Controller()
+        self._shown = Transfer(self.time, STATUS_RESET, 0, 0, 0)
+        self._transfers.clear()
+        self._crossing.clear()
+        self._samples.clear()
+        self._edges.clear()
+        self._fall = None
+        self._realigned_sync = [False, False]
+        self._push(self.time)
 
     # --------------------------------------------------------------------------
     # Outputs
@@ -691,9 +711,15 @@ class Logic:
             self.loop.controls(max(time, self.loop.time), **changed)
 
     def _divider_reset(self, time, level):
-        if level != self.div_rst:
-            self.div_rst = level
-            self.loop.controls(max(time, self.loop.time), div_rst=level)
+        self.div_rst = level
+        self._hold_divider(time)
+
+    def _hold_divider(self, time):
+        """The loop's divider stopped by div_rst or by ENABLE low."""
+        held = self.div_rst or not self.ctrl & CTRL_ENABLE
+        if held != self._held:
+            self._held = held
+            self.loop.controls(max(time, self.loop.time), div_rst=held)
 
     # --------------------------------------------------------------------------
     # Events
@@ -730,7 +756,9 @@ class Logic:
         if not self._reference_on:
             return
         self.loop.reference_edge(time)
-        self._edges.append(time)
+        # The clk_div side counts no edge while ENABLE holds it in reset.
+        if self.ctrl & CTRL_ENABLE:
+            self._edges.append(time)
         if self.clk_dead:
             return
 
@@ -782,7 +810,6 @@ class Logic:
         while self._crossing and self._crossing[0][0] <= self._previous_edge:
             _, kind, value = self._crossing.popleft()
             if kind == "ctrl":
-                self._enable = bool(value & CTRL_ENABLE)
                 self._override = bool(value & CTRL_OVERRIDE)
                 self._code = (value & CODE_MASK) >> CODE_SHIFT
             else:
@@ -794,7 +821,7 @@ class Logic:
 
         c = self.controller
         c.clock(sample["steps"], sample["hold"], sample["late"], sample["up"], realigned,
-                self._enable, self._override, self._code, relock)
+                self._override, self._code, relock)
         self._push(time)
         self._transfers.append(Transfer(time, c.status(), c.events, c.count, c.compare()))
 

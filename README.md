@@ -234,7 +234,7 @@ The pump bench's spur covers the pump path alone, with an ideal supply and clk_d
 
 The model (python/llaclk/model.py) is event-driven. The filter is a linear state space solved exactly between events, the tri-state PFD has the measured reset pulse and watchdog, the pump has its measured up and down currents, leakage and compliance, and the VCO follows the measured tuning table. The VCO's vtune port is R_in in series with C, fitted to two 5 mV tones on vtune with the tank running at both vtune extremes, and the tuning follows the voltage on C. python-control gives the open loop with the vvar rails' measured gain and a half-period sampling delay, and the transfer function that shapes each noise source.
 
-The controller (rtl/llaclk_control.sv) holds a sequencer (RESET, SETTLE, SEARCH, ACQUIRE, LOCKED, HOLDOVER), the band search over 256 reference cycles a window with a final nearest-of-two comparison, lock detection with counts and a phase condition, and the reference monitor, which times every prescaled reference period in clk_div cycles against a short and a long limit, so that a missing or an extra reference edge marks the hold as a reference fault, which never steps the band. The period that holds the divider's realignment pause is discarded. An ACQUIRE timeout steps to the neighbour band toward the count's error, or toward the detector's sign within ±1 count, and acquires there without a new search. A second timeout starts one search, and cal_fail follows if that search returns a code already tried. A two-bit prescaler on ref_in releases the divider realignment, and a monitor on pclk flags a dead clk_div after 20 µs. Each clock domain releases its reset through its own synchroniser, and every signal crossing into clk_div passes two flops. Every output to the analog side comes from a flop with asynchronous reset. The register block (rtl/llaclk_regs.sv) sits in front of the controller on pclk, and llaclk_logic holds both. Its registers are listed in section 3 of the datasheet (doc/datasheet.rst). ENABLE, OUT_EN and the analog enable come from pclk flops. The override code crosses into clk_div through two flops a bit and is read at the end of SETTLE, and a RELOCK command crosses as a toggle, so a request made while clk_div is held takes effect when the clock runs again. STATUS, COUNT and COMPARE cross the other way as one snapshot under a request and acknowledge handshake, which takes about three pclk and three clk_div cycles, and the events seen on clk_div between two snapshots are gathered with it, so EVENTS misses none however short. The reference monitor holds its missing-edge output for seven clk_div cycles after reset, because the first Gray step of the prescaler arrives only then (doc/notes/logic-register-crossings.md).
+The controller (rtl/llaclk_control.sv) holds a sequencer (RESET, SETTLE, SEARCH, ACQUIRE, LOCKED, HOLDOVER), the band search over 256 reference cycles a window with a final nearest-of-two comparison, lock detection with counts and a phase condition, and the reference monitor, which times every prescaled reference period in clk_div cycles against a short and a long limit, so that a missing or an extra reference edge marks the hold as a reference fault, which never steps the band. The period that holds the divider's realignment pause is discarded. An ACQUIRE timeout steps to the neighbour band toward the count's error, or toward the detector's sign within ±1 count, and acquires there without a new search. A second timeout starts one search, and cal_fail follows if that search returns a code already tried. A two-bit prescaler on ref_in releases the divider realignment, and a monitor on pclk flags a dead clk_div after 20 µs. Each clock domain releases its reset through its own synchroniser, and every signal crossing into clk_div passes two flops. en stops clk_div, so ENABLE low holds the whole clk_div domain in reset, and the controller is in RESET at once. Every output to the analog side comes from a flop with asynchronous reset. The register block (rtl/llaclk_regs.sv) sits in front of the controller on pclk, and llaclk_logic holds both. Its registers are listed in section 3 of the datasheet (doc/datasheet.rst). ENABLE, OUT_EN and the analog enable come from pclk flops. The override code crosses into clk_div through two flops a bit and is read at the end of SETTLE, and a RELOCK command crosses as a toggle, so a request made while clk_div is held takes effect when the clock runs again. STATUS, COUNT and COMPARE cross the other way as one snapshot under a request and acknowledge handshake, which takes about three pclk and three clk_div cycles, and the events seen on clk_div between two snapshots are gathered with it, so EVENTS misses none however short. The reference monitor holds its missing-edge output for seven clk_div cycles after reset, because the first Gray step of the prescaler arrives only then (doc/notes/logic-register-crossings.md).
 
 The logic goes through the kit's stock OpenROAD flow on sky130hd by one script (flow/flow.sh with flow/config.mk and flow/constraints.sdc), with clk_div and ref_in at 10 ns, pclk at 20 ns, asynchronous groups between them, port delays of a fifth of each period and a 5 % derate. The flow bench (benches/flow.py) then times the final database one corner at a time with the extracted parasitics and runs the reset test on the routed netlist with the kit's cell models. The hd Liberty files stop at 100 °C, so sky130_fd_sc_hd__ss_100C_1v60 stands for the slow corner (125 °C at 1.71 V): its supply is 110 mV lower, which slows the cells more than the missing 25 °C, and on the arcs of inv_2, nand2_1, xor2_1 and a21oi_1 it is slower than every hd file at 1.76 V. No file at −40 °C and 1.71 V was compared, so ss at −40 °C is covered by that reasoning only. sky130_fd_sc_hd__ff_n40C_1v95 stands for the fast corner. The first flow run missed setup at the slow corner by 1.68 ns on the band search arithmetic, mended by taking the window's count straight from its flop (doc/notes/logic-flow-setup-path.md).
 
