@@ -489,7 +489,9 @@ The figures come from the run of ``signoff run signoff/llaclk.toml`` in ``build/
 
 .. end of generated: run
 
-The next table gives every row at each corner. A row with mismatch samples or
+The next table gives every row at each corner. Rows bandwidth and
+phase_margin use the pump's DC currents, and both fail at ss_hot with the
+pump's charge slope at balance (section 11). A row with mismatch samples or
 a temperature of its own shows its worst sample or condition in parentheses.
 A dash marks a corner at which the row does not run, and a row without a
 figure in the run reads "not measured". The flow rows come from the kit's
@@ -1239,7 +1241,7 @@ lists every line, with its key and reason.
    * - crossing_duty_stretch
      - stretch target only: at the crossings the gate bench's output duty cycle was 46.55 % at ss_passives_low mismatch sample 1 and 47.34 % at ff_hot_low sample 1, against 48 to 52 %; gate_pulse was met there (45.68 % worst against 40 %), and the duty miss is not mended
    * - loop_pulse_gain
-     - the model bench's bandwidth and phase_margin use the pump's DC currents; on the schematic revision before the drawn tank, with the charge per cycle that pulse runs measure (24 % above DC for UP at ss_hot), ss_hot's upper vtune extreme gives 54.0 deg and 2.75 MHz, 1 deg under the 55 deg design target with both rows met; the pump's tail after each pulse is not traced; tt keeps 59.9 deg and ff_cold 62.3 deg with it (doc/notes/loop-ten-cycle-agreement.md, section 6)
+     - the model bench's bandwidth and phase_margin use the pump's DC currents; the pulse runs measure the charge per cycle between detector errors of 50 and 100 ps (24 % above DC for UP at ss_hot on the schematic revision before the drawn tank), but the charge per cycle rises faster with the error at the balance point, where the loop locks, and with that slope bandwidth fails at ss_hot at both vtune extremes and phase_margin fails at its upper extreme; the pump's tail after each pulse is not traced; tt keeps 59.9 deg and ff_cold 62.3 deg with the pulse runs' currents (doc/notes/loop-ten-cycle-agreement.md, section 6)
 
 .. end of generated: pending
 

@@ -120,7 +120,7 @@ Row relock_drift is the project's own row for the case that returns the referenc
 
 ### 1.1 Phase margin against the design target
 
-With the running vtune port in the model and the extracted tank, the design margin against the 55° target is 5.1° at tt, 1.8° at ss_hot and 6.4° at ff_cold, each at the upper vtune extreme (60.10°, 56.75° and 61.36°, the model bench of the run above). On the schematic revision before the tank was drawn, the pump's gain in lock, which pulse runs of the PFD, pump and filter measured 5 % above its DC current for UP at tt, 24 % above at ss_hot and 8 % below at ff_cold, gave 59.9°, 54.0° and 62.3° at the upper extremes, ss_hot 1° under the target and still inside both rows; that estimate has not been repeated on the extracted tank. The model bench still judges the rows with the DC currents, and this stands in signoff/pending as loop_pulse_gain (doc/notes/loop-ten-cycle-agreement.md, section 6).
+With the running vtune port in the model and the extracted tank, the design margin against the 55° target is 5.1° at tt, 1.8° at ss_hot and 6.4° at ff_cold, each at the upper vtune extreme (60.10°, 56.75° and 61.36°, the model bench of the run above). On the schematic revision before the tank was drawn, the pump's gain in lock, which pulse runs of the PFD, pump and filter measured 5 % above its DC current for UP at tt, 24 % above at ss_hot and 8 % below at ff_cold, gave 59.9°, 54.0° and 62.3° at the upper extremes; that estimate has not been repeated on the extracted tank. Those runs take the charge slope between detector errors of 50 and 100 ps, and at the balance point, where the loop locks, the slope is steeper, so that bandwidth fails at ss_hot at both vtune extremes and phase_margin at its upper extreme. The model bench still judges the rows with the DC currents, and this stands in signoff/pending as loop_pulse_gain (doc/notes/loop-ten-cycle-agreement.md, section 6).
 
 ### 1.2 Whole transistor lock
 

@@ -84,7 +84,7 @@ The model's bandwidth and phase margin were computed again with the pulse runs' 
 | tt | low (code 18, 0.553 V) | 1.96 MHz, 62.7 deg | 2.02 MHz, 62.5 deg |
 | tt | high (code 16, 0.865 V) | 2.22 MHz, 60.3 deg | 2.29 MHz, 60.0 deg |
 
-Both rows stay met with the pulse runs' currents (at most 3.0 MHz, at least 50 deg), but at ss_hot's upper extreme the margin falls 1 deg below the 55 deg design target. The model bench still judges the rows with the DC currents; taking the loop gain from the pulse runs, and tracing the pump's tail, is the next change to the loop.
+The pulse runs take the charge slope between errors of 50 and 100 ps. At the balance point, where the loop locks, the charge per cycle rises faster with the error, and with that slope bandwidth fails at ss_hot at both vtune extremes and phase_margin fails at its upper extreme. The model bench still judges the rows with the DC currents; taking the loop gain from the pulse runs, and tracing the pump's tail, is the next change to the loop.
 
 The same count was made later for all three corners from one clean-clone rehearsal of CI (its model bench's measurements.json and the pulse currents that its loop bench printed as ten_icp_up_ua and ten_icp_dn_ua, with a short script run by hand after it, not kept):
 
