@@ -2,7 +2,9 @@
 # case.py  Recorded checks and helpers shared by the cocotb cases
 # ------------------------------------------------------------------------------
 
-from llaclk import cosim
+import os
+
+from llaclk import bringup, cosim
 
 
 class Case:
@@ -28,6 +30,14 @@ class Case:
 
 def parameters():
     return cosim.load_parameters()
+
+
+def library():
+    """The compiled bring-up library that the bench names."""
+    path = os.environ.get(bringup.LIBRARY_ENV)
+    if not path:
+        raise cosim.CosimError(f"{bringup.LIBRARY_ENV} is not set")
+    return bringup.Library(path)
 
 
 def nearest_band(p):

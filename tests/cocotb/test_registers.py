@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 
 import cocotb
 from cocotb.task import bridge
 
-from case import Case, entries, nearest_band, parameters
+from case import Case, entries, library, nearest_band, parameters
 from ideal_loop import DeadLoop
 from llaclk import bringup, cosim, registers
 from llaclk.cosim import (CMD, COMPARE, COUNT, CTRL, ENABLE, EVENTS, ID, OUT_EN, RELOCK,
@@ -479,14 +478,11 @@ async def power_up_when_locked(dut):
     loop has locked again after its restart from RESET."""
     p = parameters()
     case = Case("power_up_when_locked")
-    path = os.environ.get(bringup.LIBRARY_ENV)
-    if not path:
-        raise cosim.CosimError(f"{bringup.LIBRARY_ENV} is not set")
-    library = bringup.Library(path)
+    sequences = library()
     plant = await locked(dut, p, case)
 
     called = plant.now()
-    report = await bridge(library.power_up)(cosim.Board(plant), bringup.POWER_UP_US)
+    report = await bridge(sequences.power_up)(cosim.Board(plant), bringup.POWER_UP_US)
     returned = plant.now()
     restarted = plant.first("state", RESET, called)
     rose = None if restarted is None else plant.first("lock", 1, restarted)

@@ -2,11 +2,10 @@
 # test_replay.py  C bring-up sequences on the logic top
 # ------------------------------------------------------------------------------
 
-import os
-
 import cocotb
 from cocotb.task import bridge
 
+from case import library
 from llaclk import bringup, cosim, registers
 
 
@@ -15,10 +14,7 @@ async def bring_up(dut):
     """The C library's four sequences, in the order of the register model
     run, as APB accesses on llaclk_logic around the model."""
     p = cosim.load_parameters()
-    path = os.environ.get(bringup.LIBRARY_ENV)
-    if not path:
-        raise cosim.CosimError(f"{bringup.LIBRARY_ENV} is not set")
-    library = bringup.Library(path)
+    sequences = library()
 
     # Reference phase and discharged filter as in the register model
     loop = cosim.make_loop(p, vtune=0.0)
@@ -31,7 +27,7 @@ async def bring_up(dut):
     # for its bus access or delay to run in the simulator.
     reports = {}
     try:
-        await bridge(bringup.bring_up)(library, cosim.Board(plant), reports)
+        await bridge(bringup.bring_up)(sequences, cosim.Board(plant), reports)
     finally:
         plant.stop()
         for name, report in reports.items():
