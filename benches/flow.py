@@ -243,7 +243,7 @@ def main():
             drc = drc_violations(folder / "drc.rpt")
         print(f"corner {name}: {' '.join(path.name for path in libraries)}")
 
-    # The netlist leaves out fill, tap and decap cells, and nothing else
+    # The netlist leaves out fill, tap, decap and antenna diode cells, and nothing else
     netlist = results / "6_final.v"
     listed = netlist_cells(netlist)
     if listed != cells:

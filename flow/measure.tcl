@@ -15,14 +15,23 @@ read_spef    $::env(LLACLK_SPEF)
 # Cells
 # ------------------------------------------------------------------------------
 
+# The router's antenna diodes have a signal pin, but the flow leaves them out
+# of the final netlist with the taps and fill, by their master's class.
+set physical_classes {CORE_ANTENNACELL CORE_WELLTAP CORE_SPACER ENDCAP*}
 set cells 0
 set physical 0
 foreach instance [[ord::get_db_block] getInsts] {
+    set master [$instance getMaster]
     set signal 0
-    foreach terminal [[$instance getMaster] getMTerms] {
+    foreach terminal [$master getMTerms] {
         if {[$terminal getSigType] ni {POWER GROUND}} {
             set signal 1
             break
+        }
+    }
+    foreach class $physical_classes {
+        if {[string match $class [$master getType]]} {
+            set signal 0
         }
     }
     if {$signal} { incr cells } else { incr physical }
