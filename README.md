@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the tables of this section comes from the clean-clone rehearsal of CI from 23:56 UTC that section 2 describes (revision a042fb5, build/signoff/llaclk and build/signoff/vco_core of that rehearsal), in which every bench that holds vco_core simulated its extraction from the drawn layout, and is written by `make results` (tools/results_table.py). The later revisions change the documents, move the pump and holdover benches' point runner into the vco module and let the tank bench sweep through the vco module's sweep. After them the holdover, pump and tank benches at tt and the model bench at ff_cold printed the same figures as in that rehearsal, and no whole CI has run on them. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of the schematic revision before the tank was drawn, and has not been recorded again from the extracted tank. The sources are named in the table as follows.
+Every figure in the tables of this section comes from the clean-clone rehearsal of CI from 09:26 UTC that section 2 describes (revision 8f602bc, build/signoff/llaclk and build/signoff/vco_core of that rehearsal), in which every bench that holds vco_core simulated its extraction from the drawn layout, and is written by `make results` (tools/results_table.py). The later revisions change the documents alone. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of the schematic revision before the tank was drawn, and has not been recorded again from the extracted tank. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
@@ -60,8 +60,8 @@ The table lists every row of the specification and the project's own rows, with 
 | logic_bench | ≤ 0 | 0 | tt | RTL around the model | met |
 | logic_reset | ≤ 0 | 0 | tt | RTL around the model | met |
 | flow_violations | ≤ 0 | 0 | tt | routed logic of the stock flow | met |
-| flow_setup | ≥ 0 ns | 0.5155 | tt | routed logic of the stock flow | met |
-| flow_hold | ≥ 0 ns | 0.0949 | tt | routed logic of the stock flow | met |
+| flow_setup | ≥ 0 ns | 0.385 | tt | routed logic of the stock flow | met |
+| flow_hold | ≥ 0 ns | 0.0978 | tt | routed logic of the stock flow | met |
 | vco_gate_peak | ≤ 1.95 V | 1.839 | ff_cold | extracted vco_core, schematic blocks | met |
 | tank_device_peak | ≤ 1.95 V | 1.9152 | ff_cold | extracted vco_core, schematic blocks | met |
 | loop_count | ≥ 24 and ≤ 24 cycles | 24 | tt | extracted vco_core, schematic blocks, ten transistor cycles | met |
@@ -206,7 +206,7 @@ Two commands do all the set-up on a fresh machine:
 `make tables` remakes the gm/ID and inverter delay tables in doc/tables, `make sim BENCH=vco CORNER=tt` runs one bench at one corner, `make logic` runs the logic bench, `make sw` builds the C bring-up library into build/sw, `make flow` runs the stock OpenROAD flow on the logic into build/flow, `make datasheet` writes the generated tables of doc/datasheet.rst from the last sign-off run, `make crossings` runs the corner crossings, `make plots` draws doc/plots from the last sign-off run and the lock plot from the whole transistor run at tt (LOCK_CORNER), `make lock-whole CORNER=tt` runs that whole transistor lock at one corner, and `make results` writes the tables of section 1 from it. CI (.ci/run) installs its system packages, runs `make tables`, `make test` and `make signoff`, and prints signoff/pending.
 
 <!-- runtime -->
-The last CI run on record (`.ci/run` on the CI machine, revision df9fc30) passed in 2906 s (48 minutes). The clean-clone rehearsal of revision a042fb5 on this machine (`bash .ci/run` with an empty HOME, from 23:56 UTC, nothing beside it) printed CI time: 2387 s (40 minutes) and 18 039 sign-off core-seconds, SIGNOFF PASS for both configurations (spec check 2154 s, faults 177 s), with every row within a tenth of its margin of the 9ca9c63 run. The rehearsal of ef88e79 printed 2459 s and 18 627 core-seconds, and that of 9ca9c63, before the CPU cuts, 4788 s and 30 860. CI is under its 60 minutes on 8 cores but not under the 30 aimed at, and at 18 039 core-seconds, counted with every core busy, it would not finish within 120 minutes on 2 cores at the same speed a core; CI has not been run on 2 cores (doc/notes/ci-time.md, items 12 to 19). The run before df9fc30 on the CI machine, of revision 5348462, failed after 3110 s with SIGNOFF FAIL for the spec check. The part of its log on record names no row, and that revision held the start-up run whose ss_hot draw had not settled in the rehearsal of 81fcfeb. Earlier, revision f7c1caf, the first with the drawn tank, passed in 3944 s (66 minutes). The clean-clone rehearsal of revision 7ee2de4 on this 8-core machine (`bash .ci/run` with an empty HOME and a read-only copy of the shared lock beside the clone, from 05:40 UTC, with a release run of signoff/vco_core.toml at nice 10 beside it for its first 36 minutes) printed CI time: 4440 s (74 minutes), over the 60 minutes that CI must stay under. Its loop configuration ended SIGNOFF PASS with every row met at every corner (spec check 4020 s, its four faults 377 s, all caught), and signoff/vco_core.toml, run beside it, ended SIGNOFF PASS. The spec check's last runs were the pump's mismatch samples and the holdover bench at nice 10, which ended 67 minutes after the start. The flow bench's own flow took 32.6 minutes beside the other benches. A first rehearsal of the revision before, 3a5614f, was stopped after 34 minutes because the flow bench's former 30-minute time-out had ended it (doc/notes/ci-time.md, item 10).
+The clean-clone rehearsal of revision 8f602bc on this machine (`bash .ci/run` with an empty HOME and a read-only copy of the shared lock beside the clone, from 09:26 UTC, nothing beside it) printed CI time: 2573 s (43 minutes) and 19 659 sign-off core-seconds, SIGNOFF PASS for both configurations (spec check 2342 s, faults 189 s). The last CI run on record (`.ci/run` on the CI machine, revision 5883984) passed in 2429 s (40 minutes), and the one before it, of revision df9fc30, in 2906 s (48 minutes). The clean-clone rehearsal of revision a042fb5 on this machine (`bash .ci/run` with an empty HOME, from 23:56 UTC, nothing beside it) printed CI time: 2387 s (40 minutes) and 18 039 sign-off core-seconds, SIGNOFF PASS for both configurations (spec check 2154 s, faults 177 s), with every row within a tenth of its margin of the 9ca9c63 run. The rehearsal of ef88e79 printed 2459 s and 18 627 core-seconds, and that of 9ca9c63, before the CPU cuts, 4788 s and 30 860. CI is under its 60 minutes on 8 cores but not under the 30 aimed at, and at 18 039 to 19 659 core-seconds, counted with every core busy, it would not finish within 120 minutes on 2 cores at the same speed a core; CI has not been run on 2 cores (doc/notes/ci-time.md, items 12 to 19). The run before df9fc30 on the CI machine, of revision 5348462, failed after 3110 s with SIGNOFF FAIL for the spec check. The part of its log on record names no row, and that revision held the start-up run whose ss_hot draw had not settled in the rehearsal of 81fcfeb. Earlier, revision f7c1caf, the first with the drawn tank, passed in 3944 s (66 minutes). The clean-clone rehearsal of revision 7ee2de4 on this 8-core machine (`bash .ci/run` with an empty HOME and a read-only copy of the shared lock beside the clone, from 05:40 UTC, with a release run of signoff/vco_core.toml at nice 10 beside it for its first 36 minutes) printed CI time: 4440 s (74 minutes), over the 60 minutes that CI must stay under. Its loop configuration ended SIGNOFF PASS with every row met at every corner (spec check 4020 s, its four faults 377 s, all caught), and signoff/vco_core.toml, run beside it, ended SIGNOFF PASS. The spec check's last runs were the pump's mismatch samples and the holdover bench at nice 10, which ended 67 minutes after the start. The flow bench's own flow took 32.6 minutes beside the other benches. A first rehearsal of the revision before, 3a5614f, was stopped after 34 minutes because the flow bench's former 30-minute time-out had ended it (doc/notes/ci-time.md, item 10).
 <!-- end of runtime -->
 
 The loop configuration plants six faults, each a patch that the sign-off tool applies to a copy and whose row it reruns at every corner. CI runs four of them. tests/faults/pfd_delay_load_wide.patch draws the load pfet of the reference delay's stages ten times wide, so the delayed reference arrives about 2 ns late and the relock after a realignment moves the output frequency by over 1 %, and row relock_drift of the model around the RTL must fail. tests/faults/outgate_latch_clock_swapped.patch swaps the enable latch's clocks in the output gate, so the first pulse after an enable starts late, and row gate_pulse must fail. tests/faults/logic_final_compare_inverted.patch inverts the final nearest-of-two comparison of the band search, and row logic_bench must fail. tests/faults/logic_relock_strobe.patch sends RELOCK from the register block to clk_div as a strobe one pclk cycle long instead of a toggle, so a RELOCK written while the divider is held and clk_div is stopped is lost, and row logic_bench must fail. Two more run only with `signoff run --release`, because their rows rerun the two longest benches: tests/faults/bank_switch_small.patch draws the bank switch at minimum width and 1.5 µm length, so a set bit adds almost no capacitance, and row tune_low must fail; tests/faults/filter_r2_short.patch draws the filter's R2 a decade short, and row bandwidth of the model must fail. The figures each fault gave in its own runs are in its patch and in doc/notes/faults-short-benches.md. signoff/vco_core.toml plants one layout fault, tests/faults/bank_unit_via_missing.patch, which leaves out the via2 between bit 0's only unit and its switch-node buses in layout/bank.py, so that LVS of the drawn tank must fail, and it does (20 s in the rehearsal).

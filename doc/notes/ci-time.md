@@ -174,3 +174,5 @@ Left: the loop bench runs the release, reset-pulse and watchdog runs that the mo
 | | total | 30 860 | 20 971 | 18 627 | 18 039 |
 
 The flow bench and the logic bench's spec run did not change and took 14 and 11 % more core-seconds than in the ef88e79 run, and the vco and tank benches, whose only changes cut runs, took as much as before or more, so this machine ran slower per core-second in this rehearsal, and the cuts show only within it. The bench runs of item 17, each against a run of df9fc30 made beside it, gave the savings by part: about 10 core-seconds a start state, 50 to 200 for the model's start-up a corner, 65 to 130 for the loop's pulse decks a corner, 13 a pump sample, 40 a gate corner run. The model bench at ff_cold of revision b868f73 (the same decks and figures as in this rehearsal), run with `signoff sim` beside the holdover and pump benches for its first five minutes and then alone, took 1246 core-seconds in 334 s against 1814 core-seconds in the rehearsal, so a core of this machine does about a third less work when all eight are busy, and the copies of one short deck in item 15 did not show it. CI is still over the 30 minutes aimed at. At this rehearsal's 18 039 core-seconds, counted with every core busy, it would take about 150 minutes on 2 cores at the same speed a core, over the 120 that CI must stay under there; CI has not been run on a 2-core machine. This is the third recorded round of cuts (items 12, 14 and 17). What is left at this machine's speed: the model bench (start-up at ss_hot, noise and ISF runs, the band grid), the loop bench's settling, tuning, prerun and ten-cycle runs, the pump's three balance runs a sample, and the vco and tank benches' sweeps.
+
+20. The clean-clone rehearsal of revision 8f602bc (from 09:26 UTC, nothing beside it), in which ENABLE low holds the logic's clk_div domain in reset and the logic bench holds two more cases, printed CI time: 2573 s (43 minutes) and 19 659 core-seconds, SIGNOFF PASS for both configurations (spec check 2342 s, faults 189 s, all caught). The README's results tables from it differ from those of the a042fb5 rehearsal in the flow rows alone. Its core-seconds by bench, to set beside the a042fb5 column above, were: model 4933, pump 4763, loop 3858, vco 1595, tank 1029, holdover 914, faults holdover 684, flow 800, gate 297, faults gate 263, faults logic 333 and logic 190. The pump bench, whose code did not change, took 1110 core-seconds more, and the logic bench's runs 56 more with the two cases and the plant's watch of en during bus accesses.
