@@ -289,8 +289,8 @@ module llaclk_regs (
     assign transfer_done = acknowledge_sync == transfer_request;
 
     always_comb begin
-        arrived           = transfer_done ? held_events : 7'd0;
-        arrived[UNLOCKED] = arrived[UNLOCKED] || (!enable && status_lock);
+        arrived           = (transfer_done ? held_events : 7'd0)
+                          | (!enable && status_lock ? 7'd1 << UNLOCKED : 7'd0);
         arrived[CLK_DEAD] = clk_dead && !clk_dead_last;
     end
 
