@@ -581,10 +581,10 @@ class Plant:
             await Timer(STEP_PS, unit="ps")
             self._last_ps = target + STEP_PS
 
-            # Nothing moves on a falling clk_div edge. Reading every output at
-            # each reference time, present or not, catches what no clk_div
-            # edge moves: div_rst, its release by clk_dead, and en with the
-            # controller's reset while clk_div is stopped.
+            # Only div_rst moves on a reference edge, and nothing on a falling
+            # clk_div edge. Reading div_rst at every reference time, present
+            # or not, also catches its release by clk_dead. en and the
+            # controller's reset with it are read as en moves.
             if kind == "reference":
                 self._edge += 1
                 if self.present(time):
@@ -592,14 +592,14 @@ class Plant:
                     self.loop.reference_edge(time)
                     self.reference_edges.append(time)
                 await ReadOnly()
-                self._push_controls(time)
+                self._push_controls(time, ("div_rst", "clk_dead"))
             elif kind == "extra":
                 self.extra.pop(0)
                 dut.ref_in.value = 1
                 self.loop.reference_edge(time)
                 self.extra_edges.append(time)
                 await ReadOnly()
-                self._push_controls(time)
+                self._push_controls(time, ("div_rst", "clk_dead"))
             elif kind == "divider":
                 self.loop.divider_edge(time)
                 self.divider_edges.append(time)
