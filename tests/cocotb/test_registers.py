@@ -19,8 +19,7 @@ from llaclk.cosim import (CMD, COMPARE, COUNT, CTRL, ENABLE, EVENTS, ID, OUT_EN,
 
 RESET, SETTLE, SEARCH, ACQUIRE, LOCKED, HOLDOVER = range(6)
 
-LOCK_LIMIT     = 30e-6
-LOCK_TIME      = 30e-6          # row lock_time, startup included
+LOCK_LIMIT     = 30e-6          # row lock_time, startup included
 DISABLED_TIME  = 2e-6           # ENABLE low, RESET by then
 RELOCK_LIMIT   = 8e-6
 SETTLED_SPAN   = 3e-6
@@ -457,13 +456,13 @@ async def disable_in_lock(dut):
 
     enabled = plant.now()
     await plant.enable()
-    reads = await status_reads(plant, LOCK_TIME, until=lambda: plant.output("lock") == 1)
+    reads = await status_reads(plant, LOCK_LIMIT, until=lambda: plant.output("lock") == 1)
     rose = plant.first("lock", 1, enabled)
     lock = None if rose is None else rose - enabled + p.startup
     names = await events(plant)
     case.note(lock_us=None if lock is None else round(1e6 * lock, 3), events=names,
               searches=(await status(plant))["searches"])
-    case.expect(lock is not None and lock <= LOCK_TIME, "no lock within row lock_time")
+    case.expect(lock is not None and lock <= LOCK_LIMIT, "no lock within row lock_time")
     case.expect("SEARCH" in names and entries(plant, SEARCH, enabled) == 1,
                 "no band search after ENABLE set again")
     early = shown_lock(reads, math.inf if rose is None else rose)
