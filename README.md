@@ -21,7 +21,7 @@ llaclk is a 2.40 GHz integer-N clock synthesiser IP for the sampling clock of a 
 
 ## 1 Results
 
-Every figure in the tables of this section comes from the clean-clone rehearsal of CI from 09:26 UTC that section 2 describes (revision 8f602bc, build/signoff/llaclk and build/signoff/vco_core of that rehearsal), in which every bench that holds vco_core simulated its extraction from the drawn layout, and is written by `make results` (tools/results_table.py). The later revisions change the documents alone. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of the schematic revision before the tank was drawn, and has not been recorded again from the extracted tank. The sources are named in the table as follows.
+Every figure in the tables of this section comes from the clean-clone rehearsal of CI from 09:26 UTC that section 2 describes (revision 8f602bc, build/signoff/llaclk and build/signoff/vco_core of that rehearsal), in which every bench that holds vco_core simulated its extraction from the drawn layout, and is written by `make results` (tools/results_table.py). The later revisions change the documents, one expression of the register block's events (032995f), the plant's reads at reference edges and one test constant. After them the logic bench printed the same figure for every case, and the flow bench gave 2085 cells, setup slack +0.4875 ns and hold slack +0.0903 ns, with no violation and no unknown output; no whole CI has run on them. The logic bench's tuning table in tests/cases was recorded with `make logic-table` from a model bench run at tt of the schematic revision before the tank was drawn, and has not been recorded again from the extracted tank. The sources are named in the table as follows.
 
 | source | meaning |
 |---|---|
